@@ -1,0 +1,65 @@
+* Avequad top netlist: quadrature clock generator, 100 MHz x N (5..8) -> 500..800 MHz.
+* Not a listed cell: decks and bench scripts .include it; the blocks come from spice/{cell}.sp.
+* Ports: vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en clk_i clk_q
+*        fb late vctrl
+* Enables: cp_en drives cp's en (pump off during band search while preset holds vctrl),
+* quad_en drives integ's en (integrator shorted until acquisition), ring_en drives the ring's en
+* (start kick), bias_en drives every other block's en.
+* Taps: I = o0 (stage 4), Q = o90 (stage 2); o0 and o90 each carry an outbuf and the gilbert,
+* o45 carries div, o135 carries div_dummy, so the four taps see equal loads.
+* Wire loads: every net between blocks carries an estimated 5 fF (cw*), until the top is drawn.
+.subckt avequad vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en
++ clk_i clk_q fb late vctrl
+
+* ---- bias and tuning ----
+xbias  vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
+xv2i   vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
+
+* ---- oscillator: four differential stages, 16 bands ----
+xring  vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
++      o0p o0n o45p o45n o90p o90n o135p o135n ring
+
+* ---- main loop: divider, detector, pump, filter ----
+xdiv   vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
+xdum   vdd vss bias_en ib_div o135p o135n div_dummy
+xpfd   vdd vss ref fb up upb dn dnb late pfd
+xcp    vdd vss cp_en ib_cp up upb dn dnb vctrl cp
+xlpf   vdd vss preset vctrl lpf
+
+* ---- quadrature correction: Gilbert detector on I x Q, integrator trims stages 1-2 vs 3-4 ----
+xgil   vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
+xint   vdd vss quad_en ib_int gp gn itr12 itr34 integ
+
+* ---- outputs: I for data, Q for the strobe, each into 50 fF outside ----
+xobi   vdd vss o0p o0n clk_i outbuf
+xobq   vdd vss o90p o90n clk_q outbuf
+
+* ---- estimated wire loads of the nets between blocks (5 fF each) ----
+cw_ibcp   ib_cp   vss 5f
+cw_ibv2i  ib_v2i  vss 5f
+cw_ibdiv  ib_div  vss 5f
+cw_ibgil  ib_gil  vss 5f
+cw_ibint  ib_int  vss 5f
+cw_vbp12  vbp12   vss 5f
+cw_vbn12  vbn12   vss 5f
+cw_vbp34  vbp34   vss 5f
+cw_vbn34  vbn34   vss 5f
+cw_itr12  itr12   vss 5f
+cw_itr34  itr34   vss 5f
+cw_o0p    o0p     vss 5f
+cw_o0n    o0n     vss 5f
+cw_o45p   o45p    vss 5f
+cw_o45n   o45n    vss 5f
+cw_o90p   o90p    vss 5f
+cw_o90n   o90n    vss 5f
+cw_o135p  o135p   vss 5f
+cw_o135n  o135n   vss 5f
+cw_fb     fb      vss 5f
+cw_up     up      vss 5f
+cw_upb    upb     vss 5f
+cw_dn     dn      vss 5f
+cw_dnb    dnb     vss 5f
+cw_vctrl  vctrl   vss 5f
+cw_gp     gp      vss 5f
+cw_gn     gn      vss 5f
+.ends avequad

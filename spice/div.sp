@@ -1,0 +1,204 @@
+* Avequad feedback divider: div (en ib ckp ckn ld0 ld1 ld2 fb) and div_dummy (en ib ckp ckn).
+*
+* div: synchronous 3-bit loadable down-counter of differential CML flip-flops, divide by
+* N = 5...8, ld[2:0] = N-1 (binary, ld0 = LSB, static CMOS levels). One rising edge of fb
+* every N cycles of (ckp, ckn) = ring tap o45.
+*
+* Count state (P, A, B): P is the top bit (count >= 4); the low two bits are held Johnson-coded
+* in (A, B) so that each low-bit next state is a single wire (A' = ~B, B' = A):
+*   low value 3 2 1 0  ->  (A,B) = 00 10 11 01, then back to 00 (3) by itself.
+* P toggles whenever the low bits are 0 (Z = ~A & B). T = (P = 0, low = 0) is terminal count.
+* The terminal count is registered: F' = ~P & Y with Y = A & B (the state before T), so F is
+* high in T and the load path starts at a flop output. In T the mux latches load
+* (A, B) <- Johnson(ld[1:0]) and P toggles to 1, i.e. the counter loads N-1 = 4 + ld[1:0].
+* ld2 is 1 for every N = 5...8 (N-1 >= 4): the top bit reloads to 1 by its own toggle, so the
+* counter does not read ld2 (port kept for the binary N-1 convention of the top netlist).
+* Any start state reaches T within 8 cycles (no lock-up state). A retiming flop R (R' = F),
+* clocked by the same buffered VCO clock, gives one clean pulse of one input cycle, and a
+* CML-to-CMOS stage makes fb from it.
+*
+* Signal levels (the stack is tail / clock / select / data, so each level sits lower):
+*   H: vdd ... vdd-0.4 V   data inputs (loads to vdd)
+*   M: vdd-0.4 ... vdd-0.8 select inputs (loads to vdd through a common-mode shift resistor)
+*   L: about vdd-0.65 ... vdd-1.2 V  clocks of the latches (input pair and clock buffer)
+* Bias: ib sinks 10 uA through a PMOS diode; a 1:2 PMOS mirror feeds the NMOS diode (20 uA)
+* that every tail mirrors. en low opens the PMOS supply switch and grounds vbn: no current.
+* Wire loads: cw* = 1 fF + 0.5 fF a fan-out on each net between cells (schematic estimate).
+
+* ---------------------------------------------------------------------------------------------
+* div_bias: en inverter, ib PMOS diode, NMOS bias line vbn (20 uA diode, W = 1, L = 1).
+.subckt div_bias vdd vss en ib vbn enb
+xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en inverter, static: minimum size
+xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ en inverter pull-up, 2x for balance
+xmsw vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ supply switch of the mirror: 30 uA at < 10 mV drop
+xmpd ib ib vp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 10 uA sink, L = 1 for matching
+xmpm vbn ib vp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x mirror: 20 uA into the NMOS diode
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode, unit of every tail (20 uA per W = 1, L = 1)
+xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en low: tails off
+.ends div_bias
+
+* ---------------------------------------------------------------------------------------------
+* div_lat: CML D latch, 60 uA, transparent while cp > cn; q = d. Loads to top (vdd: H level;
+* a shift resistor in the parent: M level). Swing 60 uA x 6.7 kOhm = 0.4 V.
+.subckt div_lat top dp dn cp cn qp qn vbn vss
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail 60 uA = 3 x the 20 uA diode, L = 1 for output resistance
+xmc1 st cp t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, track side: lvt for speed, steers 60 uA fully at 0.55 V swing
+xmc2 sh cn t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, hold side
+xmd1 qn dp st vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair: gm x R > 3, small enough to keep the input load low
+xmd2 qp dn st vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair
+xmx1 qn qp sh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair: loop gain > 2 at 60 uA, smallest that holds at ss
+xmx2 qp qn sh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair
+xrl1 top qp vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm load: 0.4 V swing at 60 uA
+xrl2 top qn vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm load
+.ends div_lat
+
+* ---------------------------------------------------------------------------------------------
+* div_mlat: CML mux latch, 60 uA, transparent while cp > cn; q = s ? a : b. s at M level,
+* a and b at H level or static CMOS levels (a constant: the pair is then a switch).
+.subckt div_mlat top sp sn ap an bp bn cp cn qp qn vbn vss
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail 60 uA = 3 x the 20 uA diode
+xmc1 st cp t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, track side
+xmc2 sh cn t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, hold side
+xms1 sa sp st vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ select pair: lvt, switches 60 uA at 0.4 V swing
+xms2 sb sn st vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ select pair
+xma1 qn ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair a (s = 1)
+xma2 qp an sa vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair a
+xmb1 qn bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair b (s = 0)
+xmb2 qp bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair b
+xmx1 qn qp sh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair: loop gain > 2 at 60 uA
+xmx2 qp qn sh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair
+xrl1 top qp vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm load: 0.4 V swing at 60 uA
+xrl2 top qn vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm load
+.ends div_mlat
+
+* ---------------------------------------------------------------------------------------------
+* div_and: CML AND gate, 50 uA, q = s & d; s at M level, d at H level.
+.subckt div_and top sp sn dp dn qp qn vbn vss
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ tail 50 uA = 2.5 x the diode: light load (two select pairs)
+xms1 sd sp t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ select pair
+xms2 qp sn t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ s = 0: pulls qp low, q = 0
+xmd1 qn dp sd vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair (s = 1: q = d)
+xmd2 qp dn sd vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair
+xrl1 top qp vss sky130_fd_pr__res_high_po_0p35 l=7.3 $ 8 kOhm load: 0.4 V swing at 50 uA
+xrl2 top qn vss sky130_fd_pr__res_high_po_0p35 l=7.3 $ 8 kOhm load
+.ends div_and
+
+* ---------------------------------------------------------------------------------------------
+* div_ckin: the clock-input pair on the ring tap (near rail to rail), 50 uA. Output at L level
+* (shift resistor in the parent) for the clock buffer. Shared by div and div_dummy.
+.subckt div_ckin top ckp ckn op on vbn vss
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ tail 50 uA = 2.5 x the diode
+xmi1 on ckp t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair: rail-to-rail input switches it fully; W = 1 keeps the ring tap load near 2 fF
+xmi2 op ckn t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair
+xrl1 top op vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kOhm load: 0.55 V swing at 50 uA
+xrl2 top on vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kOhm load
+.ends div_ckin
+
+* ---------------------------------------------------------------------------------------------
+.subckt div vdd vss en ib ckp ckn ld0 ld1 ld2 fb
+xbias vdd vss en ib vbn enb div_bias
+
+* clock: input pair (L level) -> CML clock buffer, 200 uA, driving the 11 latch clock pairs
+xckin ckt ckp ckn k1p k1n vbn vss div_ckin
+xrsk1 vdd ckt vss sky130_fd_pr__res_high_po_0p35 l=11 $ 12 kOhm: input-pair output high at vdd - 0.6 V (L level)
+cwk1p k1p vss 1.5f
+cwk1n k1n vss 1.5f
+xmkt kt vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clock buffer tail 200 uA = 10 x the diode
+xmk1 ckn2 k1p kt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ buffer pair: switches 200 uA at 0.55 V input swing
+xmk2 ckp2 k1n kt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ buffer pair
+xrk1 ckb ckp2 vss sky130_fd_pr__res_high_po_0p35 l=2.5 $ 2.75 kOhm load: 0.55 V swing at 200 uA, tau near 100 ps on the 11 clock pairs
+xrk2 ckb ckn2 vss sky130_fd_pr__res_high_po_0p35 l=2.5 $ 2.75 kOhm load
+xrskb vdd ckb vss sky130_fd_pr__res_high_po_0p69 l=6 $ 3.25 kOhm (0.69 wide for 200 uA): clock high at vdd - 0.65 V (L level)
+cwckp ckp2 vss 6.5f
+cwckn ckn2 vss 6.5f
+
+* static load decode: (A, B) loaded with Johnson(ld[1:0]): ja = ld1 ^ ld0, jb = ~ld1
+xdx ld1 ld0 vss vss vdd vdd jap sky130_fd_sc_hd__xor2_1
+xdxn ld1 ld0 vss vss vdd vdd jan sky130_fd_sc_hd__xnor2_1
+xdi ld1 vss vss vdd vdd jbp sky130_fd_sc_hd__inv_1
+
+* A: master A' = F ? ja : ~B, slave A (H) and slave copy A2 (M, for the gate selects)
+xam vdd fmp fmn jap jan bn bp ckn2 ckp2 amp amn vbn vss div_mlat
+xas vdd amp amn ckp2 ckn2 ap an vbn vss div_lat
+xrsa2 vdd a2t vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm shift: A2 at M level
+xa2s a2t amp amn ckp2 ckn2 a2p a2n vbn vss div_lat
+* B: master B' = F ? jb : A
+xbm vdd fmp fmn jbp ld1 ap an ckn2 ckp2 bmp bmn vbn vss div_mlat
+xbs vdd bmp bmn ckp2 ckn2 bp bn vbn vss div_lat
+* gates: Y = A & B (state before terminal count), Z = ~A & B (low bits 0), both at M level
+xrsy vdd yt vss sky130_fd_pr__res_high_po_0p35 l=7.3 $ 8 kOhm shift: Y at M level
+xgy yt a2p a2n bp bn yp yn vbn vss div_and
+xrsz vdd zt vss sky130_fd_pr__res_high_po_0p35 l=7.3 $ 8 kOhm shift: Z at M level
+xgz zt a2n a2p bp bn zp zn vbn vss div_and
+* P: master P' = Z ? ~P : P
+xpm vdd zp zn pn pp pp pn ckn2 ckp2 pmp pmn vbn vss div_mlat
+xps vdd pmp pmn ckp2 ckn2 pp pn vbn vss div_lat
+* F: master F' = Y ? ~P : 0, slave at M level (selects of the A and B masters)
+xfm vdd yp yn pn pp vss vdd ckn2 ckp2 fmmp fmmn vbn vss div_mlat
+xrsf vdd ft vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm shift: F at M level
+xfs ft fmmp fmmn ckp2 ckn2 fmp fmn vbn vss div_lat
+* R: retiming flop, R' = F
+xrm vdd fmp fmn ckn2 ckp2 rmp rmn vbn vss div_lat
+xrs vdd rmp rmn ckp2 ckn2 rp rn vbn vss div_lat
+
+* CML-to-CMOS: NMOS pair with PMOS mirror load, 40 uA, then kit inverters to fb
+xmot ot vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 40 uA = 2 x the diode
+xmo1 om rp ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair on R (H level), diode side
+xmo2 oo rn ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair; oo rises when R rises, so fb rises with R
+xmom om om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode: 40 uA at |Vgs| near 0.9 V
+xmoo oo om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output: swings oo near rail to rail
+xmoe oo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en low: holds oo high (no floating inverter input)
+cwoo oo vss 1.5f
+xoi1 oo vss vss vdd vdd ob sky130_fd_sc_hd__inv_1
+cwob ob vss 1.5f
+xoi2 ob vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
+
+* wire loads of the counter nets (1 fF + 0.5 fF a fan-out)
+cwamp amp vss 2f
+cwamn amn vss 2f
+cwap ap vss 1.5f
+cwan an vss 1.5f
+cwa2p a2p vss 2f
+cwa2n a2n vss 2f
+cwbp bp vss 2.5f
+cwbn bn vss 2.5f
+cwbmp bmp vss 1.5f
+cwbmn bmn vss 1.5f
+cwyp yp vss 1.5f
+cwyn yn vss 1.5f
+cwzp zp vss 1.5f
+cwzn zn vss 1.5f
+cwpp pp vss 2.5f
+cwpn pn vss 2.5f
+cwpmp pmp vss 1.5f
+cwpmn pmn vss 1.5f
+cwfmmp fmmp vss 1.5f
+cwfmmn fmmn vss 1.5f
+cwfmp fmp vss 2.5f
+cwfmn fmn vss 2.5f
+cwrmp rmp vss 1.5f
+cwrmn rmn vss 1.5f
+cwrp rp vss 1.5f
+cwrn rn vss 1.5f
+.ends div
+
+* ---------------------------------------------------------------------------------------------
+* div_dummy: the clock-input pair of div, biased like it, so the ring tap o135 sees the load
+* that o45 sees. Its ib is the same net as div's ib (div's PMOS diode): the dummy only taps that
+* diode with a 1:1 PMOS mirror into its own NMOS diode (10 uA, W = 0.5: the current density of
+* div's diode). Its outputs carry the gate load of the div clock buffer (two unbiased W = 6
+* devices) so that the Miller part of the input load matches too. 50 + 10 uA: 0.11 mW at tt.
+.subckt div_dummy vdd vss en ib ckp ckn
+xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en inverter, static: minimum size
+xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ en inverter pull-up
+xmsw vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supply switch: same few-mV drop as div's switch at 10 uA
+xmpm vbn ib vp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 tap of div's ib diode: 10 uA
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NMOS diode at div's density (20 uA per W = 1)
+xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en low: tail off
+xckin ckt ckp ckn k1p k1n vbn vss div_ckin
+xrsk1 vdd ckt vss sky130_fd_pr__res_high_po_0p35 l=11 $ as in div
+cwk1p k1p vss 1.5f
+cwk1n k1n vss 1.5f
+xmk1 vss k1p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate load of the div clock buffer pair
+xmk2 vss k1n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate load of the div clock buffer pair
+.ends div_dummy

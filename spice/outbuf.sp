@@ -1,0 +1,80 @@
+* outbuf: differential-to-CMOS clock buffer, one per quadrature output (clk_i on o0, clk_q on o90).
+* Ports: vdd vss inp inn out. out is high while inp > inn; it drives the 50 fF pin load.
+*
+* Circuit (no bias pin: self-biased):
+* 1. Two complementary self-biased differential stages (M. Bazes, "Two novel fully complementary
+*    self-biased CMOS differential amplifiers", IEEE JSSC 26(2), 1991, the single-ended form):
+*    an NMOS and a PMOS pair share the inputs, and the high-impedance node of the "bias" branch
+*    drives the gates of both tail devices. The stage switches where inp = inn (the differential
+*    crossing) for any input common mode from rail to rail, so the single-ended duty of the taps
+*    does not reach the output. Stage A has its output branch on inp, stage B on inn: each input
+*    sees one output branch and one bias branch, so both inputs load the tap alike (~3.5 fF, tt).
+* 2. A and B have the same rise/fall skew (25-35 ps at a mid-supply crossing, 80-100 ps at a low
+*    one), in opposite senses, so their complementary outputs a, b still cross at the right time.
+*    An inverter behind each (c, d) with an equally strong cross-coupled pair between c and d
+*    holds c and d complementary: they cross together, and the skew is gone (< 13 ps at c).
+* 3. A second such pair (e, f, half strength) keeps e and f aligned; e drives the 50 fF pin
+*    through a P = 2N driver. f is the matching dummy, so d is loaded as c is.
+* All L at the 0.15 um minimum: speed at ss 125 C; the buffer adds white jitter only, flicker is
+* the ring's. Junction areas ad/as = W x 0.29, pd/ps = 2(W + 0.29), one finger.
+* Wire loads (schematic estimate, removed once drawn): 1 fF + 0.5 fF a fan-out on each local net.
+.subckt outbuf vdd vss inp inn out
+
+* ---- stage A: output branch on inp, bias branch on inn; a is low while inp > inn ----
+Xmpta spa nba vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ PMOS tail 2x the pair: keeps spa high at ss, 125 C
+Xmnta sna nba vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS tail 2x the pair
+Xmp1a nba inn spa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ bias branch; P = 2.5 N: two PMOS in series pull as two NMOS
+Xmn1a nba inn sna vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ bias branch; small: the tap's load stays ~3.5 fF
+Xmp2a a   inp spa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ output branch, equal to the bias branch
+Xmn2a a   inp sna vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ output branch, equal to the bias branch
+
+* ---- stage B: the mirror image, output branch on inn; b is low while inn > inp ----
+Xmptb spb nbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ as stage A
+Xmntb snb nbb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as stage A
+Xmp1b nbb inp spb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as stage A
+Xmn1b nbb inp snb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as stage A
+Xmp2b b   inn spb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as stage A
+Xmn2b b   inn snb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as stage A
+
+* ---- first inverters: c high while inp > inn, d its complement ----
+Xmpc c a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ P = 2N: threshold near mid-supply
+Xmnc c a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small: light load on the stage output
+Xmpd d b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as on c
+Xmnd d b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as on c
+
+* ---- cross-coupled pair c <-> d, as strong as the first inverters: aligns their crossings ----
+Xmpxc d c vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1x: half strength left 35 ps of skew at c
+Xmnxc d c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1x; the stages still overturn it at ss
+Xmpxd c d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
+Xmnxd c d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as above
+
+* ---- second inverters: e (to the driver) and its dummy f ----
+Xmpe e c vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fan-out ~3.5 into the driver
+Xmne e c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fan-out ~3.5 into the driver
+Xmpf f d vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy of e: loads d as e loads c
+Xmnf f d vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy of e
+
+* ---- cross-coupled pair e <-> f, half strength: keeps e on time although f carries no driver ----
+Xmpxe f e vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5x of the e inverter
+Xmnxe f e vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5x
+Xmpxf e f vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5x
+Xmnxf e f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5x
+
+* ---- driver: 50 fF pin ----
+Xmpo out e vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 50 fF edge ~50 ps at tt; P = 2N: rise = fall within 5 ps over corners
+Xmno out e vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ fan-out ~4 from the pin load
+
+* ---- estimated wire loads ----
+cw_nba nba vss 2f
+cw_nbb nbb vss 2f
+cw_spa spa vss 1f
+cw_sna sna vss 1f
+cw_spb spb vss 1f
+cw_snb snb vss 1f
+cw_a   a   vss 1.5f
+cw_b   b   vss 1.5f
+cw_c   c   vss 2f
+cw_d   d   vss 2f
+cw_e   e   vss 2f
+cw_f   f   vss 1.5f
+.ends outbuf

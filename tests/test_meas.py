@@ -1,0 +1,455 @@
+"""Unit tests of tools/meas.py: signals with known answers, tight enough to
+catch a factor of 2, a swapped edge or a swapped sign, and garbled or missing
+input, which must raise ValueError.  Waveform files: tests/cases/
+(written by tests/cases/make_cases.py)."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from tools import meas  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def pm_clock_edges(fc, fm, beta, n, t_start=0.0):
+    """Rising-edge times of cos(2*pi*fc*t + beta*sin(2*pi*fm*t)): the times
+    where the phase reaches 2*pi*k, solved by fixed-point iteration."""
+    k = np.arange(n, dtype=float)
+    t = k / fc
+    for _ in range(30):
+        t = (k - beta / (2 * np.pi) * np.sin(2 * np.pi * fm * t)) / fc
+    return t + t_start
+
+
+# ------------------------------------------------------------ read_wrdata
+
+def test_read_wrdata_iq_file():
+    w = meas.read_wrdata(case("iq_800mhz.txt"))
+    assert list(w) == ["time", "v(o0p)", "v(o0n)", "v(o90p)", "v(o90n)"]
+    assert all(v.size == 321 for v in w.values())
+    assert w["time"][0] == 0.0
+    assert w["time"][-1] == pytest.approx(10e-9, rel=1e-6)
+    assert np.all(np.diff(w["time"]) > 0)
+    assert w["v(o90n)"][0] == pytest.approx(1.75)
+
+
+def test_read_wrdata_real_ngspice_layout(tmp_path):
+    # Leading and trailing blanks as ngspice writes them, and a blank line.
+    p = tmp_path / "w.txt"
+    p.write_text(" time            v(a)            i(v1)          \n"
+                 " 0.00000000e+00  1.00000000e+00 -1.00000000e-03 \n"
+                 "\n"
+                 " 1.00000000e-12  2.00000000e+00 -2.00000000e-03 \n")
+    w = meas.read_wrdata(p)
+    np.testing.assert_array_equal(w["i(v1)"], [-1e-3, -2e-3])
+    np.testing.assert_array_equal(w["time"], [0.0, 1e-12])
+
+
+@pytest.mark.parametrize("name", [
+    "does_not_exist.txt", "ragged.txt", "extra_column.txt", "nan.txt", "time_back.txt",
+    "time_repeat.txt", "no_header.txt", "text_field.txt", "header_only.txt",
+    "empty.txt"])
+def test_read_wrdata_garbled_raises(name):
+    with pytest.raises(ValueError):
+        meas.read_wrdata(case(name))
+
+
+def test_read_wrdata_header_not_time_raises(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" frequency v(a)\n 1 2\n 2 3\n")
+    with pytest.raises(ValueError, match="time"):
+        meas.read_wrdata(p)
+
+
+def test_read_wrdata_directory_raises():
+    with pytest.raises(ValueError):
+        meas.read_wrdata(CASES)
+
+
+# ------------------------------------------------------------ differential
+
+def test_differential_sign_and_missing_key():
+    w = {"time": np.array([0.0, 1.0]), "p": np.array([1.0, 0.5]),
+         "n": np.array([0.2, 0.9])}
+    np.testing.assert_allclose(meas.differential(w, "p", "n"), [0.8, -0.4])
+    np.testing.assert_allclose(meas.differential(w, "n", "p"), [-0.8, 0.4])
+    with pytest.raises(ValueError):
+        meas.differential(w, "p", "v(missing)")
+    with pytest.raises(ValueError):
+        meas.differential({"p": np.ones(3), "n": np.ones(2)}, "p", "n")
+
+
+# ------------------------------------------------------------ crossings
+
+def test_crossings_rise_fall_both_exact():
+    # Triangle 0 -> 2 -> 0 -> 2: level 0.5 rises at 0.25, falls at 1.75,
+    # rises at 2.25.
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 2.0, 0.0, 2.0])
+    np.testing.assert_allclose(meas.crossings(t, v, 0.5, "rise"), [0.25, 2.25])
+    np.testing.assert_allclose(meas.crossings(t, v, 0.5, "fall"), [1.75])
+    np.testing.assert_allclose(meas.crossings(t, v, 0.5, "both"),
+                               [0.25, 1.75, 2.25])
+    np.testing.assert_allclose(meas.crossings(t, v, 0.5, "rise", t0=1.0),
+                               [2.25])
+    np.testing.assert_allclose(meas.crossings(t, v, 0.5, "rise", t1=1.0),
+                               [0.25])
+
+
+def test_crossings_level_matters():
+    t = np.array([0.0, 1.0])
+    v = np.array([0.0, 1.8])
+    assert meas.crossings(t, v, 0.9)[0] == pytest.approx(0.5)
+    assert meas.crossings(t, v, 0.45)[0] == pytest.approx(0.25)
+
+
+def test_crossings_from_file_differential():
+    w = meas.read_wrdata(case("iq_800mhz.txt"))
+    d = meas.differential(w, "v(o0p)", "v(o0n)")
+    r = meas.crossings(w["time"], d, 0.0, "rise", t0=0.1e-9)
+    f = meas.crossings(w["time"], d, 0.0, "fall")
+    np.testing.assert_allclose(r, np.arange(1, 8) * 1.25e-9, atol=0.05e-12)
+    np.testing.assert_allclose(f, np.arange(8) * 1.25e-9 + 0.625e-9,
+                               atol=0.05e-12)
+
+
+def test_crossings_none_in_window_raises():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 2.0, 0.0, 2.0])
+    with pytest.raises(ValueError):
+        meas.crossings(t, v, 0.5, "rise", t0=0.5, t1=2.0)
+    with pytest.raises(ValueError):
+        meas.crossings(t, v, 5.0, "both")
+
+
+@pytest.mark.parametrize("t,v,kw", [
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], {}),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], {}),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], {}),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], {}),
+    ([], [], {}),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], {"edge": "up"}),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], {"t0": 1.5, "t1": 0.5}),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], {"level": float("nan")}),
+])
+def test_crossings_garbled_raises(t, v, kw):
+    with pytest.raises(ValueError):
+        meas.crossings(t, v, **kw)
+
+
+# ------------------------------------------------------------ frequency
+
+def test_frequency_sine_file():
+    w = meas.read_wrdata(case("iq_800mhz.txt"))
+    d = meas.differential(w, "v(o0p)", "v(o0n)")
+    assert meas.frequency(w["time"], d) == pytest.approx(800e6, rel=1e-5)
+    # Single-ended at mid-rail gives the same.
+    assert meas.frequency(w["time"], w["v(o90p)"], 0.9) == \
+        pytest.approx(800e6, rel=1e-5)
+
+
+def test_frequency_needs_two_edges():
+    # Rising crossings at 0 and 1 ns only.
+    t = np.linspace(0, 1.5e-9, 301)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    assert meas.frequency(t, v) == pytest.approx(1e9, rel=1e-5)
+    with pytest.raises(ValueError):
+        meas.frequency(t, v, t0=0.1e-9)
+
+
+# ------------------------------------------------------------ duty
+
+def test_duty_30_pct_square_file():
+    w = meas.read_wrdata(case("square_duty30.txt"))
+    t, v = w["time"], w["v(out)"]
+    assert meas.duty_pct(t, v, 0.9) == pytest.approx(30.0, abs=0.1)
+    # The complement is high 70 % of the time: a swapped edge reads 70.
+    assert meas.duty_pct(t, 1.8 - v, 0.9) == pytest.approx(70.0, abs=0.1)
+    # 800 MHz
+    assert meas.frequency(t, v, 0.9) == pytest.approx(800e6, rel=1e-9)
+
+
+def test_duty_sine_is_50():
+    w = meas.read_wrdata(case("iq_800mhz.txt"))
+    d = meas.differential(w, "v(o90p)", "v(o90n)")
+    assert meas.duty_pct(w["time"], d) == pytest.approx(50.0, abs=0.05)
+
+
+def test_duty_offset_level_on_sine():
+    # sin above 0.5 for (1/2 - asin(0.5)/pi) = 1/3 of the period.
+    t = np.linspace(0, 10e-9, 20001)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    assert meas.duty_pct(t, v, 0.5) == pytest.approx(100 / 3, abs=0.05)
+
+
+def test_duty_uneven_periods_whole_periods_only():
+    # Rises at 0.5, 3.5, 5.5, 8.5; falls at 1.5, 4.5, 6.5 (and 9.5, after
+    # the last whole period): high 3 of 8 -> 37.5 %.
+    t = np.arange(11, dtype=float)
+    v = np.array([0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0], dtype=float)
+    assert meas.duty_pct(t, v, 0.5) == pytest.approx(37.5, abs=1e-9)
+
+
+def test_duty_one_edge_raises():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+    with pytest.raises(ValueError):
+        meas.duty_pct(t, v, 0.5)
+
+
+# ------------------------------------------------------------ phase
+
+def test_phase_q_lags_i_by_90_file():
+    w = meas.read_wrdata(case("iq_800mhz.txt"))
+    t = w["time"]
+    i = meas.differential(w, "v(o0p)", "v(o0n)")
+    q = meas.differential(w, "v(o90p)", "v(o90n)")
+    assert meas.phase_lag_deg(t, i, q) == pytest.approx(90.0, abs=0.1)
+    assert meas.phase_lag_deg(t, q, i) == pytest.approx(270.0, abs=0.1)
+    # Swapping Q's polarity adds 180.
+    assert meas.phase_lag_deg(t, i, -q) == pytest.approx(270.0, abs=0.1)
+
+
+@pytest.mark.parametrize("lag", [1.0, 45.0, 135.0, 200.0, 359.0])
+def test_phase_known_lags(lag):
+    t = np.linspace(0, 20e-9, 40001)
+    a = np.sin(2 * np.pi * 1e9 * t)
+    b = np.sin(2 * np.pi * 1e9 * t - math.radians(lag))
+    got = meas.phase_lag_deg(t, a, b)
+    assert 0.0 <= got < 360.0
+    assert got == pytest.approx(lag, abs=0.05)
+
+
+def test_phase_zero_lag_reads_zero_not_360():
+    t = np.linspace(0, 20e-9, 40001)
+    a = np.sin(2 * np.pi * 1e9 * t)
+    got = meas.phase_lag_deg(t, a, a.copy())
+    assert 0.0 <= got < 360.0
+    assert min(got, 360.0 - got) < 1e-6
+
+
+def test_phase_different_frequency_raises():
+    t = np.linspace(0, 20e-9, 40001)
+    a = np.sin(2 * np.pi * 1e9 * t)
+    b = np.sin(2 * np.pi * 1.1e9 * t)
+    with pytest.raises(ValueError):
+        meas.phase_lag_deg(t, a, b)
+    with pytest.raises(ValueError):
+        meas.phase_lag_deg(t, a, np.zeros_like(a))
+
+
+# ------------------------------------------------------------ edge errors
+
+def test_edge_errors_sign():
+    ref = np.arange(10) * 10e-9
+    late = ref + 30e-12
+    early = ref - 30e-12
+    np.testing.assert_allclose(meas.edge_errors(ref, late), 30e-12, rtol=1e-6)
+    np.testing.assert_allclose(meas.edge_errors(ref, early), -30e-12,
+                               rtol=1e-6)
+
+
+def test_edge_errors_picks_nearest():
+    ref = np.array([0.0, 10.0, 20.0])
+    fb = np.array([-4.0, 3.0, 12.0, 16.0, 27.0])
+    np.testing.assert_allclose(meas.edge_errors(ref, fb), [3.0, 2.0, -4.0])
+    # Feedback faster than reference: nearest still wins.
+    np.testing.assert_allclose(meas.edge_errors([5.0], [0.0, 1.0, 4.5, 9.0]),
+                               [-0.5])
+
+
+@pytest.mark.parametrize("ref,fb", [
+    ([], [1.0]), ([1.0], []), ([2.0, 1.0], [1.0]), ([1.0], [2.0, 2.0]),
+    ([float("nan")], [1.0])])
+def test_edge_errors_garbled_raises(ref, fb):
+    with pytest.raises(ValueError):
+        meas.edge_errors(ref, fb)
+
+
+# ------------------------------------------------------------ TIE
+
+def test_tie_of_linear_ramp_is_zero():
+    edges = 3.7e-9 + np.arange(200) * 1.25e-9
+    x = meas.tie(edges)
+    assert x.size == 200
+    assert np.max(np.abs(x)) < 1e-20
+
+
+def test_tie_of_sinusoidal_modulation():
+    # 800 MHz edges with a 2 ps-peak sinusoidal displacement at fc/8
+    # (samples land on the peaks), 25 modulation periods: pk-pk 4 ps.
+    fc, a = 800e6, 2e-12
+    k = np.arange(200)
+    edges = 1e-9 + k / fc + a * np.sin(2 * np.pi * k / 8)
+    x = meas.tie(edges)
+    assert meas.pk_pk(x) == pytest.approx(2 * a, rel=0.01)
+    # The straight line carries the frequency, not the TIE: a frequency
+    # offset alone gives no TIE.
+    assert meas.pk_pk(meas.tie(k / 801e6)) < 1e-20
+
+
+def test_tie_garbled_raises():
+    with pytest.raises(ValueError):
+        meas.tie([0.0, 1.0])
+    with pytest.raises(ValueError):
+        meas.tie([0.0, 2.0, 1.0, 3.0])
+    with pytest.raises(ValueError):
+        meas.pk_pk([])
+    with pytest.raises(ValueError):
+        meas.pk_pk([1.0, float("inf")])
+
+
+def test_pk_pk():
+    assert meas.pk_pk([1.0, -2.0, 0.5]) == pytest.approx(3.0)
+
+
+# ------------------------------------------------------------ spur
+
+@pytest.mark.parametrize("level", [-30.0, -40.0, -60.0])
+def test_spur_of_known_pm_clock(level):
+    fc, fm = 800e6, 100e6
+    beta = 2 * 10 ** (level / 20)
+    edges = pm_clock_edges(fc, fm, beta, 241, t_start=0.3e-9)  # 30 periods
+    assert meas.spur_dbc(edges, fm) == pytest.approx(level, abs=0.5)
+
+
+def test_spur_short_record_and_non_integer_periods():
+    # 4.4 periods of the offset frequency, starting mid-cycle.
+    fc, fm = 800e6, 100e6
+    beta = 2 * 10 ** (-40 / 20)
+    edges = pm_clock_edges(fc, fm, beta, 37, t_start=0.1e-9)
+    assert meas.spur_dbc(edges, fm) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_spur_from_waveform_crossings():
+    # PM sine at 800 MHz, -34 dBc at 100 MHz, 50 points a cycle: edges by
+    # crossings(), then spur.  A factor of 2 in beta would read -28 or -40.
+    fc, fm, level = 800e6, 100e6, -34.0
+    beta = 2 * 10 ** (level / 20)
+    t = np.arange(0, 60e-9, 1 / fc / 50)
+    v = np.cos(2 * np.pi * fc * t + beta * np.sin(2 * np.pi * fm * t)
+               - np.pi / 2)
+    edges = meas.crossings(t, v, 0.0, "rise")
+    assert meas.spur_dbc(edges, fm) == pytest.approx(level, abs=0.5)
+
+
+def test_spur_wrong_offset_reads_low():
+    fc, fm = 800e6, 100e6
+    edges = pm_clock_edges(fc, fm, 2 * 10 ** (-40 / 20), 241)
+    assert meas.spur_dbc(edges, 50e6) < -70.0
+
+
+def test_spur_raises():
+    fc, fm = 800e6, 100e6
+    edges = pm_clock_edges(fc, fm, 0.02, 241)
+    with pytest.raises(ValueError):  # 3.75 periods of fm
+        meas.spur_dbc(edges[:31], fm)
+    with pytest.raises(ValueError):
+        meas.spur_dbc(edges, 0.0)
+    with pytest.raises(ValueError):
+        meas.spur_dbc(edges, 500e6)  # above half the carrier
+    with pytest.raises(ValueError):
+        meas.spur_dbc(edges[::-1], fm)
+    with pytest.raises(ValueError):
+        meas.spur_dbc(edges, float("nan"))
+
+
+def test_spur_clean_clock_reads_far_below():
+    assert meas.spur_dbc(np.arange(100) / 800e6, 100e6) < -150.0
+
+
+# ------------------------------------------------------------ power
+
+def test_power_known_current_file():
+    w = meas.read_wrdata(case("supply_2ma.txt"))
+    t, i = w["time"], w["i(vdd)"]
+    assert meas.average_power_w(t, i, 1.8) == pytest.approx(4.176e-3,
+                                                            rel=1e-9)
+    # Either sign of probe.
+    assert meas.average_power_w(t, -i, 1.8) == pytest.approx(4.176e-3,
+                                                             rel=1e-9)
+    # Window between spikes 1 and 2 (1.0 to 2.0 ns holds the spike at
+    # 1.875 ns): 2 mA + 0.4 pC / 1 ns = 2.4 mA.
+    assert meas.average_power_w(t, i, 1.8, 1.0e-9, 2.0e-9) == \
+        pytest.approx(1.8 * 2.4e-3, rel=1e-9)
+    # Window inside a flat part, between samples.
+    assert meas.average_power_w(t, i, 1.71, 0.7e-9, 1.8e-9) == \
+        pytest.approx(1.71 * 2e-3, rel=1e-9)
+
+
+def test_power_non_uniform_grid_trapezoid():
+    # i = -(1 mA + 1 mA * t/T) on a non-uniform grid: mean 1.5 mA exactly.
+    t = np.array([0.0, 0.1, 0.15, 0.6, 1.0]) * 1e-9
+    i = -(1e-3 + 1e-3 * t / 1e-9)
+    assert meas.average_power_w(t, i, 2.0) == pytest.approx(3e-3, rel=1e-12)
+
+
+def test_power_small_reverse_glitch_accepted():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.full_like(t, -1e-3)
+    i[500] = 2e-3  # one sample of reverse current
+    p = meas.average_power_w(t, i, 1.8)
+    assert p == pytest.approx(1.8e-3, rel=0.01)
+
+
+def test_power_sign_changing_probe_raises():
+    t = np.linspace(0, 10e-9, 1001)
+    i = 1e-3 * np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(ValueError):
+        meas.average_power_w(t, i, 1.8)
+    with pytest.raises(ValueError):  # mostly reverse, offset by a DC part
+        meas.average_power_w(t, -0.2e-3 + 1e-3 * np.sin(2e9 * np.pi * t), 1.8)
+
+
+@pytest.mark.parametrize("kw", [
+    {"vdd": 0.0}, {"vdd": -1.8}, {"vdd": float("nan")},
+    {"t0": 5e-9, "t1": 5e-9}, {"t0": -1e-9}, {"t1": 11e-9}])
+def test_power_garbled_raises(kw):
+    t = np.linspace(0, 10e-9, 101)
+    i = np.full_like(t, -1e-3)
+    args = {"vdd": 1.8}
+    args.update(kw)
+    with pytest.raises(ValueError):
+        meas.average_power_w(t, i, **args)
+
+
+def test_power_zero_or_nan_current_raises():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        meas.average_power_w(t, np.zeros_like(t), 1.8)
+    i = np.full_like(t, -1e-3)
+    i[3] = np.nan
+    with pytest.raises(ValueError):
+        meas.average_power_w(t, i, 1.8)
+
+
+# ------------------------------------------------------------ worst
+
+def test_worst_both_orders():
+    assert meas.worst([1.0, 2.0], "max") == 2.0
+    assert meas.worst([2.0, 1.0], "max") == 2.0
+    assert meas.worst([1.0, 2.0], "min") == 1.0
+    assert meas.worst([2.0, 1.0], "min") == 1.0
+    assert meas.worst([-3.0, 2.0], "absmax") == -3.0
+    assert meas.worst([2.0, -3.0], "absmax") == -3.0
+    assert meas.worst([3.0, -2.0], "absmax") == 3.0
+    assert meas.worst([-2.0, 3.0], "absmax") == 3.0
+    assert meas.worst(np.array([0.5, -0.7, 0.6])) == 0.6
+
+
+@pytest.mark.parametrize("values,sense", [
+    ([], "max"), ([1.0, float("nan")], "max"), ([1.0], "mean"),
+    (None, "max"), (3.0, "min")])
+def test_worst_garbled_raises(values, sense):
+    with pytest.raises(ValueError):
+        meas.worst(values, sense)

@@ -1,0 +1,1 @@
+"""Avequad measurement tools (tools.meas: edges, frequency, duty, phase, TIE, spur, power)."""
