@@ -19,21 +19,24 @@
 *
 * Signal levels (the stack is tail / clock / select / data, so each level sits lower):
 *   H: vdd ... vdd-0.4 V   data inputs (loads to vdd)
-*   M: vdd-0.4 ... vdd-0.8 select inputs (loads to vdd through a common-mode shift resistor)
-*   L: about vdd-0.65 ... vdd-1.2 V  clocks of the latches (input pair and clock buffer)
+*   M: vdd-0.3 ... vdd-0.7 V select inputs (loads to vdd through a common-mode shift resistor)
+*   L: vdd-0.5 ... vdd-1.05 V clocks of the latches (input pair and clock buffer)
+* The shifts are I x R of kit poly resistors on a bias current that goes as 1/R, so the levels
+* hold across the corners; at ss (1.71 V, 125 C) the tightest stack (tail, clock, select, data)
+* still leaves every tail above 0.25 V.
 * Bias: ib sinks 10 uA through a PMOS diode; a 1:2 PMOS mirror feeds the NMOS diode (20 uA)
 * that every tail mirrors. en low opens the PMOS supply switch and grounds vbn: no current.
 * Wire loads: cw* = 1 fF + 0.5 fF a fan-out on each net between cells (schematic estimate).
 
 * ---------------------------------------------------------------------------------------------
-* div_bias: en inverter, ib PMOS diode, NMOS bias line vbn (20 uA diode, W = 1, L = 1).
+* div_bias: en inverter, ib PMOS diode, NMOS bias line vbn (20 uA diode, W = 4, L = 0.5).
 .subckt div_bias vdd vss en ib vbn enb
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en inverter, static: minimum size
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ en inverter pull-up, 2x for balance
 xmsw vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ supply switch of the mirror: 30 uA at < 10 mV drop
 xmpd ib ib vp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 10 uA sink, L = 1 for matching
 xmpm vbn ib vp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x mirror: 20 uA into the NMOS diode
-xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode, unit of every tail (20 uA per W = 1, L = 1)
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS diode, unit of every tail: 20 uA per W = 4, L = 0.5 (Vov near 0.1 V: tails saturate at 0.2 V, ss)
 xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en low: tails off
 .ends div_bias
 
@@ -41,7 +44,7 @@ xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * div_lat: CML D latch, 60 uA, transparent while cp > cn; q = d. Loads to top (vdd: H level;
 * a shift resistor in the parent: M level). Swing 60 uA x 6.7 kOhm = 0.4 V.
 .subckt div_lat top dp dn cp cn qp qn vbn vss
-xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail 60 uA = 3 x the 20 uA diode, L = 1 for output resistance
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail 60 uA = 3 x the 20 uA diode unit; saturated down to 0.2 V
 xmc1 st cp t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, track side: lvt for speed, steers 60 uA fully at 0.55 V swing
 xmc2 sh cn t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, hold side
 xmd1 qn dp st vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair: gm x R > 3, small enough to keep the input load low
@@ -56,7 +59,7 @@ xrl2 top qn vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm load
 * div_mlat: CML mux latch, 60 uA, transparent while cp > cn; q = s ? a : b. s at M level,
 * a and b at H level or static CMOS levels (a constant: the pair is then a switch).
 .subckt div_mlat top sp sn ap an bp bn cp cn qp qn vbn vss
-xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail 60 uA = 3 x the 20 uA diode
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail 60 uA = 3 x the 20 uA diode unit
 xmc1 st cp t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, track side
 xmc2 sh cn t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clock, hold side
 xms1 sa sp st vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ select pair: lvt, switches 60 uA at 0.4 V swing
@@ -74,7 +77,7 @@ xrl2 top qn vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm load
 * ---------------------------------------------------------------------------------------------
 * div_and: CML AND gate, 50 uA, q = s & d; s at M level, d at H level.
 .subckt div_and top sp sn dp dn qp qn vbn vss
-xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ tail 50 uA = 2.5 x the diode: light load (two select pairs)
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail 50 uA = 2.5 x the diode unit: light load (two select pairs)
 xms1 sd sp t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ select pair
 xms2 qp sn t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ s = 0: pulls qp low, q = 0
 xmd1 qn dp sd vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ data pair (s = 1: q = d)
@@ -87,7 +90,7 @@ xrl2 top qn vss sky130_fd_pr__res_high_po_0p35 l=7.3 $ 8 kOhm load
 * div_ckin: the clock-input pair on the ring tap (near rail to rail), 50 uA. Output at L level
 * (shift resistor in the parent) for the clock buffer. Shared by div and div_dummy.
 .subckt div_ckin top ckp ckn op on vbn vss
-xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ tail 50 uA = 2.5 x the diode
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail 50 uA = 2.5 x the diode unit
 xmi1 on ckp t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair: rail-to-rail input switches it fully; W = 1 keeps the ring tap load near 2 fF
 xmi2 op ckn t vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair
 xrl1 top op vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kOhm load: 0.55 V swing at 50 uA
@@ -100,15 +103,15 @@ xbias vdd vss en ib vbn enb div_bias
 
 * clock: input pair (L level) -> CML clock buffer, 200 uA, driving the 11 latch clock pairs
 xckin ckt ckp ckn k1p k1n vbn vss div_ckin
-xrsk1 vdd ckt vss sky130_fd_pr__res_high_po_0p35 l=11 $ 12 kOhm: input-pair output high at vdd - 0.6 V (L level)
+xrsk1 vdd ckt vss sky130_fd_pr__res_high_po_0p35 l=8.3 $ 9 kOhm: input-pair output high at vdd - 0.45 V, keeps the buffer tail above 0.25 V at ss
 cwk1p k1p vss 1.5f
 cwk1n k1n vss 1.5f
-xmkt kt vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clock buffer tail 200 uA = 10 x the diode
+xmkt kt vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ clock buffer tail 200 uA = 10 x the diode unit
 xmk1 ckn2 k1p kt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ buffer pair: switches 200 uA at 0.55 V input swing
 xmk2 ckp2 k1n kt vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ buffer pair
 xrk1 ckb ckp2 vss sky130_fd_pr__res_high_po_0p35 l=2.5 $ 2.75 kOhm load: 0.55 V swing at 200 uA, tau near 100 ps on the 11 clock pairs
 xrk2 ckb ckn2 vss sky130_fd_pr__res_high_po_0p35 l=2.5 $ 2.75 kOhm load
-xrskb vdd ckb vss sky130_fd_pr__res_high_po_0p69 l=6 $ 3.25 kOhm (0.69 wide for 200 uA): clock high at vdd - 0.65 V (L level)
+xrskb vdd ckb vss sky130_fd_pr__res_high_po_0p69 l=4.6 $ 2.5 kOhm (0.69 wide for 200 uA): clock high at vdd - 0.5 V (L level)
 cwckp ckp2 vss 6.5f
 cwckn ckn2 vss 6.5f
 
@@ -120,29 +123,29 @@ xdi ld1 vss vss vdd vdd jbp sky130_fd_sc_hd__inv_1
 * A: master A' = F ? ja : ~B, slave A (H) and slave copy A2 (M, for the gate selects)
 xam vdd fmp fmn jap jan bn bp ckn2 ckp2 amp amn vbn vss div_mlat
 xas vdd amp amn ckp2 ckn2 ap an vbn vss div_lat
-xrsa2 vdd a2t vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm shift: A2 at M level
+xrsa2 vdd a2t vss sky130_fd_pr__res_high_po_0p35 l=4.6 $ 5 kOhm shift (0.3 V at 60 uA): A2 at M level
 xa2s a2t amp amn ckp2 ckn2 a2p a2n vbn vss div_lat
 * B: master B' = F ? jb : A
 xbm vdd fmp fmn jbp ld1 ap an ckn2 ckp2 bmp bmn vbn vss div_mlat
 xbs vdd bmp bmn ckp2 ckn2 bp bn vbn vss div_lat
 * gates: Y = A & B (state before terminal count), Z = ~A & B (low bits 0), both at M level
-xrsy vdd yt vss sky130_fd_pr__res_high_po_0p35 l=7.3 $ 8 kOhm shift: Y at M level
+xrsy vdd yt vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ 6 kOhm shift (0.3 V at 50 uA): Y at M level
 xgy yt a2p a2n bp bn yp yn vbn vss div_and
-xrsz vdd zt vss sky130_fd_pr__res_high_po_0p35 l=7.3 $ 8 kOhm shift: Z at M level
+xrsz vdd zt vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ 6 kOhm shift (0.3 V at 50 uA): Z at M level
 xgz zt a2n a2p bp bn zp zn vbn vss div_and
 * P: master P' = Z ? ~P : P
 xpm vdd zp zn pn pp pp pn ckn2 ckp2 pmp pmn vbn vss div_mlat
 xps vdd pmp pmn ckp2 ckn2 pp pn vbn vss div_lat
 * F: master F' = Y ? ~P : 0, slave at M level (selects of the A and B masters)
 xfm vdd yp yn pn pp vss vdd ckn2 ckp2 fmmp fmmn vbn vss div_mlat
-xrsf vdd ft vss sky130_fd_pr__res_high_po_0p35 l=6.1 $ 6.7 kOhm shift: F at M level
+xrsf vdd ft vss sky130_fd_pr__res_high_po_0p35 l=4.6 $ 5 kOhm shift (0.3 V at 60 uA): F at M level
 xfs ft fmmp fmmn ckp2 ckn2 fmp fmn vbn vss div_lat
 * R: retiming flop, R' = F
 xrm vdd fmp fmn ckn2 ckp2 rmp rmn vbn vss div_lat
 xrs vdd rmp rmn ckp2 ckn2 rp rn vbn vss div_lat
 
 * CML-to-CMOS: NMOS pair with PMOS mirror load, 40 uA, then kit inverters to fb
-xmot ot vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail 40 uA = 2 x the diode
+xmot ot vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 40 uA = 2 x the diode unit
 xmo1 om rp ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair on R (H level), diode side
 xmo2 oo rn ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair; oo rises when R rises, so fb rises with R
 xmom om om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode: 40 uA at |Vgs| near 0.9 V
@@ -193,10 +196,10 @@ xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ en inverter pull-up
 xmsw vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ supply switch: same few-mV drop as div's switch at 10 uA
 xmpm vbn ib vp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 tap of div's ib diode: 10 uA
-xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NMOS diode at div's density (20 uA per W = 1)
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS diode at div's density (20 uA per W = 4, L = 0.5)
 xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en low: tail off
 xckin ckt ckp ckn k1p k1n vbn vss div_ckin
-xrsk1 vdd ckt vss sky130_fd_pr__res_high_po_0p35 l=11 $ as in div
+xrsk1 vdd ckt vss sky130_fd_pr__res_high_po_0p35 l=8.3 $ as in div
 cwk1p k1p vss 1.5f
 cwk1n k1n vss 1.5f
 xmk1 vss k1p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate load of the div clock buffer pair

@@ -9,8 +9,9 @@
 * whose gate (cmg) sets the loads. The output nodes with c1/c2 hold the dominant pole; resistor
 * degeneration keeps the CMFB pairs' gm low, so the loop crosses below the cmg pole.
 * Steering: an lvt NMOS pair on outp/outn with split tails and a kit resistor between the
-* sources (gm_eff ~ 1/(rdeg + 2/gm) ~ 1/13 kohm) steers +/-dI; PMOS mirrors source
-* itr12 = Ic + dI and itr34 = Ic - dI into v2i. The pair clamps at +/- the half-tail.
+* sources (gm_eff ~ 1/(rdeg + 2/gm) ~ 1/13 kohm) steers +/-dI; 5:1 PMOS mirrors source
+* itr12 = Ic + dI/5 and itr34 = Ic - dI/5 into v2i (Ic = 2 uA). The pair clamps at +/- the
+* half-tail, so the trim is limited to +/-2 uA, +/-15 % of v2i's half current at vmid.
 * Sign: Q lag > 90 degrees -> gilbert's outp sinks less -> outp rises -> itr12 rises, itr34
 * falls -> stages 1-2 faster, stages 3-4 slower -> the lag shrinks.
 * Offsets: only those ahead of the integrator matter (the loop removes the rest): ml1/ml2 are
@@ -19,7 +20,7 @@
 * en (quad_en) low: the transmission gate shorts outp to outn (the caps' difference), so the
 * trim sits centred (itr12 = itr34 up to the steering match).
 * Power (tt): ib 10 + bias line 10 + vref 3.5 + CMFB 10 + 5 + 5 + loads 20 + steering 20 +
-* outputs 20 uA ~ 105 uA, 0.19 mW.
+* outputs 4 uA ~ 90 uA, 0.16 mW.
 *
 * Ports: vdd vss en ib outp outn itr12 itr34
 .subckt integ vdd vss en ib outp outn itr12 itr34
@@ -93,12 +94,13 @@ xrdeg ss1 ss2 vss sky130_fd_pr__res_high_po_0p35 l=4.5
 * split tails: one unit (10 uA) each
 xmts1 ss1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmts2 ss2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS diodes (W = 8, L = 0.5: VSG ~ 1.0 V keeps the pair's drains near 0.8 V) and 1:1 output
-* mirrors sourcing into v2i
+* PMOS diodes (W = 8, L = 0.5: VSG ~ 1.0 V keeps the pair's drains near 0.8 V) and 5:1 output
+* mirrors sourcing into v2i's itr diodes (1:1 with its 13 uA half current at vmid, tt):
+* itr = 2 uA each at centre, 0 ... 4 uA at full steering, i.e. +/-15 % of the half current
 xmd1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmd2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo1 itr12 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo2 itr34 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo1 itr12 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmo2 itr34 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * estimated wire loads: local nets 1 fF + 0.5 fF a fan-out
 cwenb enb vss 2.5f

@@ -8,57 +8,62 @@
 *    drives the gates of both tail devices. The stage switches where inp = inn (the differential
 *    crossing) for any input common mode from rail to rail, so the single-ended duty of the taps
 *    does not reach the output. Stage A has its output branch on inp, stage B on inn: each input
-*    sees one output branch and one bias branch, so both inputs load the tap alike (~3.5 fF, tt).
-* 2. A and B have the same rise/fall skew (25-35 ps at a mid-supply crossing, 80-100 ps at a low
-*    one), in opposite senses, so their complementary outputs a, b still cross at the right time.
+*    sees one output branch and one bias branch, so both inputs load the tap alike (~5.5 fF, tt).
+* 2. A and B have the same rise/fall skew (a slow rise: 20-35 ps at a mid-supply crossing, up to
+*    100 ps at a low one), so their complementary outputs a, b still cross at the right time.
 *    An inverter behind each (c, d) with an equally strong cross-coupled pair between c and d
-*    holds c and d complementary: they cross together, and the skew is gone (< 13 ps at c).
+*    holds c and d complementary: they cross together, and the skew is gone (< 15 ps left at c).
 * 3. A second such pair (e, f, half strength) keeps e and f aligned; e drives the 50 fF pin
 *    through a P = 2N driver. f is the matching dummy, so d is loaded as c is.
+* Sizes are set by mismatch more than by speed: the kit's Vth mismatch grows steeply below
+* ~0.3 um^2 (σVth ≈ 44 mV for 0.5/0.15 NMOS, 20 mV for 1.0/0.15), and every device that sets a
+* rise or a fall current moves the duty by (ΔI/I) x its delay. With the sizes below the buffer's
+* own duty error is σ ≈ 4.4 ps (0.35 % at 800 MHz; 8 seeds, tt, bench source); at half these
+* widths it was 11 ps (doc/notes/outbuf-mismatch.md).
 * All L at the 0.15 um minimum: speed at ss 125 C; the buffer adds white jitter only, flicker is
 * the ring's. Junction areas ad/as = W x 0.29, pd/ps = 2(W + 0.29), one finger.
 * Wire loads (schematic estimate, removed once drawn): 1 fF + 0.5 fF a fan-out on each local net.
 .subckt outbuf vdd vss inp inn out
 
 * ---- stage A: output branch on inp, bias branch on inn; a is low while inp > inn ----
-Xmpta spa nba vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ PMOS tail 2x the pair: keeps spa high at ss, 125 C
-Xmnta sna nba vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS tail 2x the pair
-Xmp1a nba inn spa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ bias branch; P = 2.5 N: two PMOS in series pull as two NMOS
-Xmn1a nba inn sna vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ bias branch; small: the tap's load stays ~3.5 fF
-Xmp2a a   inp spa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ output branch, equal to the bias branch
-Xmn2a a   inp sna vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ output branch, equal to the bias branch
+Xmpta spa nba vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ PMOS tail 4x the pair: sets a's rise; σVth 8 mV, faster rise tail
+Xmnta sna nba vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NMOS tail 4x the pair: sets a's fall; σVth 8 mV
+Xmp1a nba inn spa vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ bias branch; P = 2.5 N: the PMOS path pulls as the NMOS path
+Xmn1a nba inn sna vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ bias branch; pair kept small: tap load ~5.5 fF, its offset costs < 1 ps
+Xmp2a a   inp spa vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ output branch, equal to the bias branch
+Xmn2a a   inp sna vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ output branch, equal to the bias branch
 
 * ---- stage B: the mirror image, output branch on inn; b is low while inn > inp ----
-Xmptb spb nbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ as stage A
-Xmntb snb nbb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as stage A
-Xmp1b nbb inp spb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as stage A
-Xmn1b nbb inp snb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as stage A
-Xmp2b b   inn spb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ as stage A
-Xmn2b b   inn snb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as stage A
+Xmptb spb nbb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ as stage A
+Xmntb snb nbb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as stage A
+Xmp1b nbb inp spb vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ as stage A
+Xmn1b nbb inp snb vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as stage A
+Xmp2b b   inn spb vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ as stage A
+Xmn2b b   inn snb vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as stage A
 
 * ---- first inverters: c high while inp > inn, d its complement ----
-Xmpc c a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ P = 2N: threshold near mid-supply
-Xmnc c a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small: light load on the stage output
-Xmpd d b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as on c
-Xmnd d b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as on c
+Xmpc c a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P = 2N: threshold near mid-supply; σVth 20 mV
+Xmnc c a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1.0 um: 0.5 um doubled the c/d share of the duty spread
+Xmpd d b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as on c
+Xmnd d b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as on c
 
 * ---- cross-coupled pair c <-> d, as strong as the first inverters: aligns their crossings ----
-Xmpxc d c vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1x: half strength left 35 ps of skew at c
-Xmnxc d c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1x; the stages still overturn it at ss
-Xmpxd c d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
-Xmnxd c d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as above
+Xmpxc d c vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x: half strength left 35 ps of skew at c (doc/notes)
+Xmnxc d c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1x; the stages still overturn it at ss 125 C
+Xmpxd c d vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as above
+Xmnxd c d vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
 * ---- second inverters: e (to the driver) and its dummy f ----
-Xmpe e c vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fan-out ~3.5 into the driver
-Xmne e c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fan-out ~3.5 into the driver
-Xmpf f d vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy of e: loads d as e loads c
-Xmnf f d vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy of e
+Xmpe e c vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ fan-out ~2.3 into the driver
+Xmne e c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ fan-out ~2.3 into the driver
+Xmpf f d vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ dummy of e: loads d as e loads c
+Xmnf f d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ dummy of e
 
 * ---- cross-coupled pair e <-> f, half strength: keeps e on time although f carries no driver ----
-Xmpxe f e vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5x of the e inverter
-Xmnxe f e vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5x
-Xmpxf e f vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5x
-Xmnxf e f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5x
+Xmpxe f e vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.5x of the e inverter
+Xmnxe f e vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ 0.5x
+Xmpxf e f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.5x
+Xmnxf e f vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ 0.5x
 
 * ---- driver: 50 fF pin ----
 Xmpo out e vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 50 fF edge ~50 ps at tt; P = 2N: rise = fall within 5 ps over corners

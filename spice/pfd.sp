@@ -41,22 +41,25 @@ xrd  rn    vss vss vdd vdd rstb sky130_fd_sc_hd__clkdlybuf4s18_1
 * ---- output drivers, complementary and matched for the cp switches
 xun1 qu   vss vss vdd vdd qun  sky130_fd_sc_hd__inv_1
 xun2 qun  vss vss vdd vdd up   sky130_fd_sc_hd__inv_2
-xub  qu   vss vss vdd vdd upb  sky130_fd_sc_hd__inv_1
+xub  qu   vss vss vdd vdd upb  sky130_fd_sc_hd__inv_2
 xuk1 up   vss vss vdd vdd upb  sky130_fd_sc_hd__inv_1
 xuk2 upb  vss vss vdd vdd up   sky130_fd_sc_hd__inv_1
 xdn1 qd   vss vss vdd vdd qdn  sky130_fd_sc_hd__inv_1
 xdn2 qdn  vss vss vdd vdd dn   sky130_fd_sc_hd__inv_2
-xdb  qd   vss vss vdd vdd dnb  sky130_fd_sc_hd__inv_1
+xdb  qd   vss vss vdd vdd dnb  sky130_fd_sc_hd__inv_2
 xdk1 dn   vss vss vdd vdd dnb  sky130_fd_sc_hd__inv_1
 xdk2 dnb  vss vss vdd vdd dn   sky130_fd_sc_hd__inv_1
 
 * ---- late detector: error pulse, its copy delayed by tau, catch flop, output flop
 xlx  qu qd vss vss vdd vdd x    sky130_fd_sc_hd__xor2_1
-xld1 x     vss vss vdd vdd xd1  sky130_fd_sc_hd__dlygate4sd1_1
-xld2 xd1   vss vss vdd vdd xd   sky130_fd_sc_hd__clkdlybuf4s15_1
-xlc  xd x rstb vss vss vdd vdd caught sky130_fd_sc_hd__dfrtp_1
-xla  rn    vss vss vdd vdd both sky130_fd_sc_hd__inv_1
-xlo  both caught vdd vss vss vdd vdd late sky130_fd_sc_hd__dfrtp_1
+xld1 x     vss vss vdd vdd xd1  sky130_fd_sc_hd__clkdlybuf4s15_1
+xld2 xd1   vss vss vdd vdd xd   sky130_fd_sc_hd__buf_1
+xlc  xd x clrc vss vss vdd vdd caught sky130_fd_sc_hd__dfrtp_1
+xla  rn    vss vss vdd vdd both  sky130_fd_sc_hd__inv_1
+xls1 both  vss vss vdd vdd both1 sky130_fd_sc_hd__clkdlybuf4s18_1
+xls2 both1 vss vss vdd vdd bothd sky130_fd_sc_hd__clkdlybuf4s18_1
+xlo  bothd caught vdd vss vss vdd vdd late sky130_fd_sc_hd__dfrtp_1
+xlr  bothd vss vss vdd vdd clrc  sky130_fd_sc_hd__inv_1
 
 * ---- wire loads (1 fF + 0.5 fF a fan-out)
 cwrefb  refb  vss 1.5f
@@ -78,4 +81,7 @@ cwxd1   xd1   vss 1.5f
 cwxd    xd    vss 1.5f
 cwcau   caught vss 1.5f
 cwboth  both  vss 1.5f
+cwboth1 both1 vss 1.5f
+cwbothd bothd vss 2f
+cwclrc  clrc  vss 1.5f
 .ends pfd

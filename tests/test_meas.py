@@ -55,9 +55,22 @@ def test_read_wrdata_real_ngspice_layout(tmp_path):
     np.testing.assert_array_equal(w["time"], [0.0, 1e-12])
 
 
+def test_read_wrdata_repeated_time_keeps_later_row(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" time v(a)\n 0 1\n 1e-12 2\n 1e-12 5\n 2e-12 3\n")
+    w = meas.read_wrdata(p)
+    np.testing.assert_array_equal(w["time"], [0.0, 1e-12, 2e-12])
+    np.testing.assert_array_equal(w["v(a)"], [1.0, 5.0, 3.0])
+
+
+def test_read_wrdata_repeated_time_case_reads():
+    w = meas.read_wrdata(case("time_repeat.txt"))
+    assert np.all(np.diff(w["time"]) > 0)
+
+
 @pytest.mark.parametrize("name", [
     "does_not_exist.txt", "ragged.txt", "extra_column.txt", "nan.txt", "time_back.txt",
-    "time_repeat.txt", "no_header.txt", "text_field.txt", "header_only.txt",
+    "no_header.txt", "text_field.txt", "header_only.txt",
     "empty.txt"])
 def test_read_wrdata_garbled_raises(name):
     with pytest.raises(ValueError):

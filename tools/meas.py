@@ -99,7 +99,8 @@ def read_wrdata(path):
     Returns a dict of vector name (as in the header, e.g. 'time', 'v(o0p)')
     to a float array.  Raises ValueError on a missing or unreadable file, a
     missing or bad header, ragged rows, non-numeric or non-finite fields,
-    fewer than two rows, or time that does not strictly increase.
+    fewer than two rows, or time that goes back.  A time point written twice
+    (ngspice does so at event breakpoints) keeps its later row.
     """
     path = os.fspath(path)
     try:
@@ -151,10 +152,16 @@ def read_wrdata(path):
         n = body[int(np.nonzero(bad.any(axis=1))[0][0])][0]
         raise ValueError(f"{path}:{n}: NaN or infinite field")
     d = np.diff(arr[:, 0])
-    if not np.all(d > 0):
-        k = int(np.argmax(d <= 0))
-        raise ValueError(f"{path}: time does not increase after data row "
+    if not np.all(d >= 0):
+        k = int(np.argmax(d < 0))
+        raise ValueError(f"{path}: time goes back after data row "
                          f"{k + 1} ({arr[k, 0]!r} then {arr[k + 1, 0]!r})")
+    # ngspice writes a time point twice at an event breakpoint (XSPICE bridges, source
+    # corners): keep the later row of each such pair, so that time strictly increases.
+    keep = np.append(d > 0, True)
+    arr = arr[keep]
+    if arr.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than 2 distinct time points")
     return {name: arr[:, j].copy() for j, name in enumerate(names)}
 
 

@@ -91,9 +91,15 @@ def main():
         includes += [f".include {ROOT}/spice/{c}.sp" for c in FILES[g]]
     includes.append(f".include {folder}/top_bringup.sp")
     vdd = 1.8
-    code, v0, table = loopdeck.pick_band(includes, folder, vdd, meas, 800e6,
-                                         top="avequad_bringup")
-    print("band", code, "vctrl", round(v0, 4), [round(f / 1e6, 1) for f in table["f_band"]])
+    if "osc" in real:
+        code, v0, table = loopdeck.pick_band(includes, folder, vdd, meas, 800e6,
+                                             top="avequad_bringup")
+        print("band", code, "vctrl", round(v0, 4), [round(f / 1e6, 1) for f in table["f_band"]])
+    else:
+        # the stand-in's tuning law is known: f = 1.1 GHz * 0.945^code * (1 + 0.3 (vctrl - 0.9))
+        code = min(range(16), key=lambda c: abs(1.1e9 * 0.945 ** c - 800e6))
+        v0 = 0.9 + (800e6 / (1.1e9 * 0.945 ** code) - 1) / 0.3
+        print("stand-in oscillator: band", code, "vctrl", round(v0, 4))
     loopdeck.run_ngspice(loopdeck.loop_deck(includes, vdd, code, v0, 0, 0, 60e-9,
                                             top="avequad_bringup", prerun=True),
                          folder, "prerun")

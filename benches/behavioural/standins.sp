@@ -11,8 +11,8 @@
 + ffast=1.1e9 step=0.945 kr=0.3
 bcode code vss v = (v(b0)>0.9?1:0) + (v(b1)>0.9?2:0) + (v(b2)>0.9?4:0) + (v(b3)>0.9?8:0)
 bw w vss v = '2*3.14159265e-9*ffast*pow(step, v(code))*(1 + kr*(v(vctrl) - 0.9))'
-gx vss x cur = '1e9*(-v(w)*v(y) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(x)) + (v(en) > 0.9 ? 0 : 1e11*(1 - v(x)))'
-gy vss y cur = '1e9*( v(w)*v(x) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(y)) - (v(en) > 0.9 ? 0 : 1e11*v(y))'
+gx vss x cur = '1e9*(-v(w)*v(y) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(x)) + 5e9*(1 - tanh(10*(v(en) - 0.9)))*(1 - v(x))'
+gy vss y cur = '1e9*( v(w)*v(x) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(y)) - 5e9*(1 - tanh(10*(v(en) - 0.9)))*v(y)'
 cx x vss 1
 cy y vss 1
 rx x vss 1e12

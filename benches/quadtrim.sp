@@ -1,0 +1,243 @@
+quadtrim bench: the quadrature loop removes a known load's shift, and with the right sign
+* Avequad. The quad bench's circuit (cells bias, v2i, ring, gilbert, integ, outbuf, div_dummy on
+* o45 and o135; see benches/quad.sp), at the band nearest 800 MHz at vmid, plus kit MIM
+* capacitors on the eight ring taps: 1 x 1 um (~2.6 fF) on each in the base run; in run l12 the
+* four nodes of stages 1-2 (o45, o90) get 2.5 x 2.5 um (~14 fF, +11 fF), in run l34 those of
+* stages 3-4 (o135, o0). A load on stages 1-2 delays Q: the error rises; on 3-4 it falls.
+* Each run: ring_en kick for 1 ns, quad_en low until tq = 40 ns (correction off: the off window
+* is 25 ... 40 ns), then 0.6 us with the correction on. benches/quad_post.py reads trim_base.txt,
+* trim_l12.txt and trim_l34.txt and prints the share of each load's shift that the loop removes
+* (trim_removed_pct, the worse of the two) and the shifts themselves: a dead loop leaves ~0 %,
+* a reversed one a negative share.
+* Prints here: band_800, f_800_mhz.
+
+.param c12 = 1
+.param c34 = 1
+.param b0v = 0
+.param b1v = 0
+.param b2v = 0
+.param b3v = 0
+.param tq = 40n
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbias_en bias_en 0 {vdd}
+vring_en ring_en 0 pwl(0 0 1n 0 1.05n {vdd})
+vquad_en quad_en 0 pwl(0 0 {tq} 0 {tq+50p} {vdd})
+vvctrl vctrl 0 {vdd/2}
+vb0 b0 0 {vdd*b0v}
+vb1 b1 0 {vdd*b1v}
+vb2 b2 0 {vdd*b2v}
+vb3 b3 0 {vdd*b3v}
+
+* ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
+xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
+xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
+xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
++ o0p o0n o45p o45n o90p o90n o135p o135n ring
+* div's place on o45 (see above); div's ib diode (2/1 um) stays, and both dummies tap it
+xdv45 vdd vss bias_en ib_div o45p o45n div_dummy
+xdum vdd vss bias_en ib_div o135p o135n div_dummy
+xdivd ib_div ib_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
+xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
+xobi vdd vss o0p o0n clk_i outbuf
+xobq vdd vss o90p o90n clk_q outbuf
+* the pins' external load
+cload_i clk_i 0 50f
+cload_q clk_q 0 50f
+* bias_cp has no pump here: a PMOS diode as cp's receiving end keeps its mirror in place
+xcpd ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---- estimated wire loads of the nets between blocks (5 fF each), as in the top netlist ----
+cw_ibcp ib_cp vss 5f
+cw_ibv2i ib_v2i vss 5f
+cw_ibdiv ib_div vss 5f
+cw_ibgil ib_gil vss 5f
+cw_ibint ib_int vss 5f
+cw_vbp12 vbp12 vss 5f
+cw_vbn12 vbn12 vss 5f
+cw_vbp34 vbp34 vss 5f
+cw_vbn34 vbn34 vss 5f
+cw_itr12 itr12 vss 5f
+cw_itr34 itr34 vss 5f
+cw_o0p o0p vss 5f
+cw_o0n o0n vss 5f
+cw_o45p o45p vss 5f
+cw_o45n o45n vss 5f
+cw_o90p o90p vss 5f
+cw_o90n o90n vss 5f
+cw_o135p o135p vss 5f
+cw_o135n o135n vss 5f
+cw_vctrl vctrl vss 5f
+cw_gp gp vss 5f
+cw_gn gn vss 5f
+
+* known loads: kit MIM on every tap, stages 1-2 (o45, o90) sized by c12, stages 3-4 by c34
+xk45p o45p vss sky130_fd_pr__cap_mim_m3_1 w={c12} l={c12}
+xk45n o45n vss sky130_fd_pr__cap_mim_m3_1 w={c12} l={c12}
+xk90p o90p vss sky130_fd_pr__cap_mim_m3_1 w={c12} l={c12}
+xk90n o90n vss sky130_fd_pr__cap_mim_m3_1 w={c12} l={c12}
+xk135p o135p vss sky130_fd_pr__cap_mim_m3_1 w={c34} l={c34}
+xk135n o135n vss sky130_fd_pr__cap_mim_m3_1 w={c34} l={c34}
+xk0p o0p vss sky130_fd_pr__cap_mim_m3_1 w={c34} l={c34}
+xk0n o0n vss sky130_fd_pr__cap_mim_m3_1 w={c34} l={c34}
+
+.options method=trap noinit
+.control
+set wr_singlescale
+set wr_vecnames
+* ---------------- 1. band search at vmid ----------------
+* fband[c] = frequency of code c in MHz, 0 = not timed yet
+let fband = vector(16)*0
+let ntg = 1
+let targets = vector(ntg)
+let targets[0] = 800
+let chosen = vector(ntg)
+let tdone = vector(ntg)
+* timing list: codes 0 and 15 first
+let queue = vector(2)
+let queue[0] = 0
+let queue[1] = 15
+let nq = 2
+let iq = 0
+let it = 0
+let phase = 0
+while phase < 3
+  * time every code in the queue that has no frequency yet
+  while iq < nq
+    let cc = queue[iq]
+    if fband[cc] = 0
+      let bit0 = cc - 2*floor(cc/2)
+      let bit1 = floor(cc/2) - 2*floor(cc/4)
+      let bit2 = floor(cc/4) - 2*floor(cc/8)
+      let bit3 = floor(cc/8)
+      alterparam b0v = $&bit0
+      alterparam b1v = $&bit1
+      alterparam b2v = $&bit2
+      alterparam b3v = $&bit3
+      alterparam tq = 1u
+      reset
+      tran 20p 22n 0 20p
+      meas tran srch_t1 when v(o0p)=v(o0n) rise=2 td=8n
+      meas tran srch_t2 when v(o0p)=v(o0n) rise=5 td=8n
+      let fband[cc] = 3/(srch_t2 - srch_t1)/1e6
+      destroy all
+    end
+    let iq = iq + 1
+  end
+  if phase = 0
+    * period linear in code: guess the code nearest each target
+    let t0 = 1/fband[0]
+    let t15 = 1/fband[15]
+    let it = 0
+    while it < ntg
+      let g = floor(15*(1/targets[it] - t0)/(t15 - t0) + 0.5)
+      if g < 0
+        let g = 0
+      end
+      if g > 15
+        let g = 15
+      end
+      let chosen[it] = g
+      let it = it + 1
+    end
+    let queue = chosen
+    let nq = ntg
+    let iq = 0
+    let phase = 1
+  else
+    * step each target's guess toward its target until it is bracketed (or at an end)
+    let queue = vector(ntg)
+    let nq = 0
+    let it = 0
+    while it < ntg
+      if tdone[it] = 0
+        let c = chosen[it]
+        let ft = targets[it]
+        * f falls as the code rises
+        if fband[c] > ft
+          let c2 = c + 1
+        else
+          let c2 = c - 1
+        end
+        if c2 < 0
+          let tdone[it] = 1
+        end
+        if c2 > 15
+          let tdone[it] = 1
+        end
+        if tdone[it] = 0
+          if fband[c2] = 0
+            let queue[nq] = c2
+            let nq = nq + 1
+          else
+            * both timed: bracketed if they lie on both sides of the target
+            if (fband[c] - ft)*(fband[c2] - ft) <= 0
+              if abs(fband[c2] - ft) < abs(fband[c] - ft)
+                let chosen[it] = c2
+              end
+              let tdone[it] = 1
+            else
+              let chosen[it] = c2
+            end
+          end
+        end
+      end
+      let it = it + 1
+    end
+    let iq = 0
+    if mean(tdone) = 1
+      let phase = 3
+    end
+  end
+end
+let band_800 = chosen[0]
+let f_800_mhz = fband[band_800]
+echo "band_800 = $&band_800"
+echo "f_800_mhz = $&f_800_mhz"
+
+* ---------------- 2. three correction runs at that band ----------------
+let cc = chosen[0]
+let bit0 = cc - 2*floor(cc/2)
+let bit1 = floor(cc/2) - 2*floor(cc/4)
+let bit2 = floor(cc/4) - 2*floor(cc/8)
+let bit3 = floor(cc/8)
+alterparam b0v = $&bit0
+alterparam b1v = $&bit1
+alterparam b2v = $&bit2
+alterparam b3v = $&bit3
+alterparam tq = 40n
+let kr = 0
+while kr < 3
+  if kr = 0
+    alterparam c12 = 1
+    alterparam c34 = 1
+  end
+  if kr = 1
+    alterparam c12 = 2.5
+    alterparam c34 = 1
+  end
+  if kr = 2
+    alterparam c12 = 1
+    alterparam c34 = 2.5
+  end
+  reset
+  tran 25p 640n 0 25p
+  let o0d = v(o0p) - v(o0n)
+  let o90d = v(o90p) - v(o90n)
+  let vd_int = v(gp) - v(gn)
+  if kr = 0
+    wrdata trim_base.txt o0d o90d v(clk_i) v(clk_q) vd_int
+  end
+  if kr = 1
+    wrdata trim_l12.txt o0d o90d v(clk_i) v(clk_q) vd_int
+  end
+  if kr = 2
+    wrdata trim_l34.txt o0d o90d v(clk_i) v(clk_q) vd_int
+  end
+  destroy all
+  let kr = kr + 1
+end
+.endc
+.end
