@@ -5,16 +5,18 @@ buffer bench: duty cycle of I and Q at the outbuf pins, ring open loop, bands ne
 * its real loads, and the nets between blocks their 5 fF wire estimates, as in spice/avequad.sp.
 * Open loop: vctrl is held at vmid = vdd/2 by a bench source; no pfd, cp or lpf (fb drives the
 * pfd's first kit inverter, cp's bias input is a PMOS diode as in cp).
-* 1. Band search at the run's corner, at vmid: frequency falls as the code rises, so each target
-*    is bracketed by a binary search over codes 0...15 (each timed code kept), and the nearer of
-*    the two codes around it is taken. A timing run: ring_en low for 1 ns (kick), 26 ns, the
-*    period from four cycles of o0 after 10 ns.
-* 2. For each band, 100 cycles after a 15 ns start: the taps o0, o90 (both ends), the pins and
-*    the two buffers' supply currents go to buffer_800.txt and buffer_500.txt; the post script
-*    benches/buffer_post.py measures the duty cycles and prints duty_i_pct and duty_q_pct.
+* 1. Band search at the run's corner, at vmid (details at the search below). A timing run:
+*    ring_en low for 1 ns (kick), 20 ns, the frequency from two cycles of o0 after 6 ns
+*    (two cycles fit down to ~300 MHz, below code 15 at ss).
+* 2. For each band, 104 cycles after an 8 ns start (100 measured): the taps o0, o90 (both
+*    ends), the pins and the two buffers' supply currents go to buffer_800.txt and
+*    buffer_500.txt; the post script benches/buffer_post.py measures the duty cycles and prints
+*    duty_i_pct and duty_q_pct (and the figures listed in it).
 * Prints here: band_800, f_800_mhz, band_500, f_500_mhz (band and its frequency at vmid).
-* Time step: 1/50 of the search cycle and 1/100 of the measured cycle at most (the duty is read
-* from interpolated crossings on the simulator's own points).
+* Time step: at most 20 ps in the search and 1/50 of the cycle in the measured runs; the duty is
+* read from crossings interpolated between the simulator's own points.
+* CPU: 264...319 s a run at tt, ss and ff (one ngspice thread; six timing runs and 360 ns of
+* measured transient on ~600 kit devices), over the 1 min the plan gave this bench.
 
 .param b0v = 0
 .param b1v = 0
@@ -87,35 +89,46 @@ cw_vctrl vctrl  vss 5f
 cw_gp    gp     vss 5f
 cw_gn    gn     vss 5f
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
 * ---------------- 1. band search at vmid ----------------
-* fband[c]: frequency of code c in MHz, 0 while not timed
+* fband[c]: frequency of code c in MHz, 0 while not timed. Codes 0 and 15 are timed first; the
+* period, nearly linear in the code, gives a first guess for each target; then the guess steps
+* toward the target until two adjacent timed codes bracket it (or an end code is reached), and the
+* nearer of the two is taken. Every timed code is kept, so the two targets share runs.
 let fband = vector(16)*0
 let targets = vector(2)
 let targets[0] = 800
 let targets[1] = 500
 let chosen = vector(2)
-let it = 0
+let it = -2
 while it < 2
-  * invariant: f(lo) >= target >= f(hi) once both are timed; f falls as the code rises
-  let lo = 0
-  let hi = 15
-  let step = 0
-  while step < 6
-    * next code to time: lo, then hi, then the middle while the bracket is wider than one code
-    if fband[lo] = 0
-      let cc = lo
-    else
-      if fband[hi] = 0
-        let cc = hi
-      else
-        let cc = floor((lo + hi)/2)
-      end
+  if it < 0
+    * the two end codes
+    let cc = 15*(it + 2)
+    let ntime = 1
+  else
+    let ft = targets[it]
+    let per0 = 1/fband[0]
+    let per15 = 1/fband[15]
+    let g = floor(15*(1/ft - per0)/(per15 - per0) + 0.5)
+    if g < 0
+      let g = 0
     end
+    if g > 15
+      let g = 15
+    end
+    let cc = g
+    let ntime = 0
     if fband[cc] = 0
+      let ntime = 1
+    end
+  end
+  let walk = 1
+  while walk > 0
+    if ntime > 0
       let bit0 = cc - 2*floor(cc/2)
       let bit1 = floor(cc/2) - 2*floor(cc/4)
       let bit2 = floor(cc/4) - 2*floor(cc/8)
@@ -125,35 +138,54 @@ while it < 2
       alterparam b2v = $&bit2
       alterparam b3v = $&bit3
       reset
-      tran 20p 26n 0 20p
-      meas tran srch_t1 when v(o0p)=v(o0n) rise=3 td=10n
-      meas tran srch_t2 when v(o0p)=v(o0n) rise=7 td=10n
-      let fband[cc] = 4/(srch_t2 - srch_t1)/1e6
+      tran 20p 20n 0 20p
+      meas tran srch_t1 when v(o0p)=v(o0n) rise=2 td=6n
+      meas tran srch_t2 when v(o0p)=v(o0n) rise=4 td=6n
+      let fband[cc] = 2/(srch_t2 - srch_t1)/1e6
       destroy all
+      * a failed measure leaves fband[cc] at 0 (its vectors went with the plot): stop there
+      if fband[cc] <= 0
+        echo "buffer: code $&cc did not oscillate in the timing run"
+        quit 1
+      end
+      let ntime = 0
     end
-    if cc > lo
-      if cc < hi
-        if fband[cc] >= targets[it]
-          let lo = cc
+    if it < 0
+      let walk = 0
+    else
+      * the neighbour on the target's side (f falls as the code rises)
+      if fband[cc] > ft
+        let c2 = cc + 1
+      else
+        let c2 = cc - 1
+      end
+      if c2 < 0
+        let chosen[it] = cc
+        let walk = 0
+      end
+      if c2 > 15
+        let chosen[it] = cc
+        let walk = 0
+      end
+      if walk > 0
+        if fband[c2] = 0
+          let cc = c2
+          let ntime = 1
+          * timed on the next pass, then compared with the code it came from
         else
-          let hi = cc
+          if (fband[cc] - ft)*(fband[c2] - ft) <= 0
+            if abs(fband[c2] - ft) < abs(fband[cc] - ft)
+              let chosen[it] = c2
+            else
+              let chosen[it] = cc
+            end
+            let walk = 0
+          else
+            let cc = c2
+          end
         end
       end
     end
-    if hi - lo <= 1
-      if fband[lo] > 0
-        if fband[hi] > 0
-          let step = 6
-        end
-      end
-    end
-    let step = step + 1
-  end
-  * the nearer of the two bracketing codes (an end code when the target is outside the range)
-  if abs(fband[hi] - targets[it]) < abs(fband[lo] - targets[it])
-    let chosen[it] = hi
-  else
-    let chosen[it] = lo
   end
   let it = it + 1
 end
@@ -189,8 +221,8 @@ while kb < 2
     alterparam ld2v = 1
   end
   let per = 1e-6/fband[cc]
-  let tmax = per/100
-  let tstop = 15e-9 + 102*per
+  let tmax = per/50
+  let tstop = 8e-9 + 104*per
   reset
   tran $&tmax $&tstop 0 $&tmax
   if kb = 0

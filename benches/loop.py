@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
-"""Loop bench (command): the whole Avequad loop on transistors at the run's corner.
+"""Loop bench (command): the Avequad loop at the run's corner, N = 8, 800 MHz, schematic.
 
-Steps, all in this run's folder ($SIGNOFF_DIR), with signoff's header and cells:
- 1. its own short ring sweep around the whole top: the band nearest 800 MHz at vmid and the
-    vctrl for 800 MHz in it (no cache, nothing shared with another bench);
- 2. a pre-run from that band and vctrl with the pump off, to find the feedback edges;
- 3. the closed loop, 1.0 us, trap with 200 time steps a cycle, the reference placed 1 ns ahead of
-    a feedback edge (a 1 ns phase error at the PFD) and the pump enabled 2 ns before it.
-Prints lock_err_ps (largest ref-to-fb edge error over the last 20 reference cycles), spur_dbc and
-dj_pp_ps (I, last 0.3 us), power_mw (supply, last 0.3 us), all from the schematic netlist.
-Exits non-zero when a simulation or a measurement fails.
+The whole loop on transistors for 1.0 us at 200 steps a cycle would take well over 30 minutes a
+corner (doc/cpu.rst), so the specification's two runs stand in for it (benches/loopdeck.py):
+ 1. its own ring sweep with the real tap loads: the band nearest 800 MHz and the vctrl for 800 MHz
+    (no cache, nothing shared with another bench);
+ 2. transistors alone, every block (spice/avequad.sp): a pre-run finds the feedback edges, then
+    the loop starts in lock (band and vctrl preset, reference 50 ps ahead of a feedback edge, pump
+    on) for ten reference cycles at 200 steps a cycle: ring cycles per fb cycle, the sign of the
+    correction, I's spur and deterministic jitter over the last 8 reference cycles, supply power;
+ 3. the settling run: PFD, pump, filter and bias on transistors, oscillator and divider
+    behavioural (this sweep's tuning curve, the divider delay of run 2), from the preset vctrl with
+    a 1 ns phase error, 1.0 us: the lock error over the last 20 reference cycles.
+Figures: lock_err_ps (run 3), spur_dbc, dj_pp_ps, power_mw (run 2), count_errors and
+sign_errors (run 2). Exits non-zero when a simulation or a measurement fails.
 """
 import os
 import sys
@@ -19,37 +23,60 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from tools import meas  # noqa: E402
-import loopdeck  # noqa: E402
+import loopdeck as ld  # noqa: E402
 
-T_STOP = 1.0e-6
 F_TARGET = 800e6
+N_CYCLES = 10       # reference cycles of the transistor run
+LEAD = 50e-12       # reference ahead of feedback at the transistor run's start
+T_SETTLE = 1.0e-6   # settling run
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    includes = [
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {os.path.join(ROOT, 'spice', 'avequad.sp')}",
-    ]
-    t_start = time.time()
-    code, vctrl0, table = loopdeck.pick_band(includes, folder, vdd, meas, F_TARGET)
-    print(f"preset band code {code}, vctrl {vctrl0:.4f} V "
-          f"(band at {table['vs'][0]:.2f}..{table['vs'][-1]:.2f} V: "
-          f"{table['f_band'][0]/1e6:.1f}..{table['f_band'][-1]/1e6:.1f} MHz)")
-    loopdeck.run_ngspice(loopdeck.loop_deck(includes, vdd, code, vctrl0, 0, 0, 60e-9,
-                                            prerun=True), folder, "prerun")
-    ref_delay, cp_en_at, t_ref = loopdeck.place_reference(folder, meas, vdd)
-    print(f"reference edge at {t_ref*1e9:.3f} ns, 1 ns ahead of feedback; pump on at "
-          f"{cp_en_at*1e9:.3f} ns")
-    loopdeck.run_ngspice(loopdeck.loop_deck(includes, vdd, code, vctrl0, ref_delay, cp_en_at,
-                                            T_STOP), folder, "loop")
-    fig = loopdeck.loop_figures(folder, meas, vdd, T_STOP)
-    print(f"I at {fig['f_i_mhz']:.3f} MHz over the last 0.3 us; "
-          f"{(time.time() - t_start)/60:.1f} min")
-    for k in ("lock_err_ps", "spur_dbc", "dj_pp_ps", "power_mw"):
-        print(f"{k} = {fig[k]:.4g}")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    cells = [f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    top = cells + [f".include {os.path.join(ROOT, 'spice', 'avequad.sp')}"]
+    t0 = time.time()
+
+    code, vs, fs = ld.pick_band(cells, folder, vdd, meas, F_TARGET)
+    v0 = ld.invert_curve(vs, fs, F_TARGET)
+    print(f"[sweep, {corner}, schematic] band {code}: "
+          + ", ".join(f"{f/1e6:.1f} MHz at {v:.3f} V" for v, f in zip(vs, fs))
+          + f"; preset vctrl {v0:.4f} V; {(time.time() - t0)/60:.1f} min")
+
+    t1 = time.time()
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, 30e-9, name="prerun", steps_per_cycle=50),
+                   folder, "prerun")
+    ref_delay, cp_en_at, t_ref = ld.place_reference(folder, meas, vdd, LEAD, 15e-9)
+    t_stop = t_ref + N_CYCLES * ld.T_REF + 1e-9
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, t_stop, ref_delay, cp_en_at, name="tr"),
+                   folder, "tr")
+    tr = ld.tr_figures(folder, meas, vdd, t_ref, N_CYCLES)
+    if tr["sign_checked"] == 0:
+        raise RuntimeError("transistor run: no cycle with an edge error to check the sign on")
+    print(f"[transistor run, {corner}, schematic] started in lock at {t_ref*1e9:.2f} ns: edge "
+          f"errors (fb - ref) " + " ".join(f"{e*1e12:.0f}" for e in tr["errs"]) + " ps; counts "
+          + " ".join(str(c) for c in tr["counts"]) + f"; divider delay "
+          f"{tr['div_delay']*1e12:.0f} ps; sign checked on {tr['sign_checked']} cycles; I at "
+          f"{tr['f_i_mhz']:.2f} MHz; {(time.time() - t1)/60:.1f} min")
+
+    t2 = time.time()
+    deck, t_ref_s = ld.settle_deck(cells, vdd, vs, fs, v0, tr["div_delay"], T_SETTLE)
+    ld.run_ngspice(deck, folder, "settle")
+    st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
+    print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
+          f"divider] first edge errors " + " ".join(f"{e*1e12:.0f}" for e in st["errs_all"][:12])
+          + f" ps; {(time.time() - t2)/60:.1f} min")
+
+    print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
+    print(f"spur_dbc = {tr['spur_dbc']:.4g}")
+    print(f"dj_pp_ps = {tr['dj_pp_ps']:.4g}")
+    print(f"power_mw = {tr['power_mw']:.4g}")
+    print(f"count_errors = {tr['count_errors']}")
+    print(f"sign_errors = {tr['sign_errors']}")
+    print(f"[loop bench, {corner}] {(time.time() - t0)/60:.1f} min in all")
 
 
 if __name__ == "__main__":

@@ -1,104 +1,44 @@
-"""Decks of the whole Avequad loop (spice/avequad.sp) and the ngspice runs behind the loop bench.
+"""Decks and ngspice runs of the loop bench (benches/loop.py) and the bring-up.
 
-Three decks share one bench around the top netlist:
-  sweep  - vctrl held by the bench, reference idle, pump off: ring frequency at o0 per band code
-           and control voltage (the loop picks its own preset band and vctrl from it);
-  loop   - the closed loop from the preset band and vctrl, the reference edge placed a set time
-           ahead of a feedback edge (the phase error), pump enabled just before that edge.
-The bench around the top: a 100 MHz reference with 100 ps edges through 100 ohm, static control
-bits, 50 fF on clk_i and clk_q, the supply from {vdd}. The caller supplies the include lines
-(signoff's header and cells, or the bring-up stand-ins) and the top's subckt name.
+The whole transistor loop at 200 time steps a cycle costs about 35 ms a step here (some 630
+MOSFETs, most in the PFD's kit flip-flops and the CML divider), so 1.0 us would take well over
+30 minutes a corner. The specification's two-run form therefore stands in for it, each figure
+naming its run:
+
+  sweep    - the ring with its real tap loads (bias, v2i, ring, two outbufs, gilbert, integ held
+             centred, div_dummy on o45 as div's input pair and on o135), vctrl held by the bench:
+             o0's frequency per band code and vctrl. The bench picks its own preset band and vctrl.
+  tr       - transistors alone (spice/avequad.sp, every block), started in lock: band and vctrl
+             preset, the reference edge placed `lead` ahead of a feedback edge found by a
+             pre-run, the pump on 2 ns before it, then ten reference cycles. It shows the count
+             (ring cycles per fb cycle), the sign of the correction, and gives I's spur and
+             deterministic jitter over its last cycles and the supply power.
+  settle   - the settling run: the PFD, pump, filter and bias on transistors, the oscillator and
+             divider behavioural (a phase-domain oscillator at f/N whose tuning curve is the sweep's,
+             with the divider delay measured in `tr`), from the preset vctrl with a 1 ns phase
+             error, 1.0 us. It gives the lock error over the last 20 reference cycles.
+
+Benches drive the reference through 100 ohm with 100 ps edges and load clk_i and clk_q with
+50 fF; the supply comes from {vdd}. The caller gives the include lines (signoff's header and
+cells, or the bring-up's).
 """
+import math
 import os
 import subprocess
 
+import numpy as np
+
 F_REF = 100e6
 T_REF = 1.0 / F_REF
+N_DIV = 8
 
 
 def _bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
 
 
-def bench_top(vdd, code, n_div, top="avequad", vctrl=None, ref_delay=None,
-              cp_en_at=None, ring_en_at=0.5e-9, quad_en=True):
-    """Bench lines around the top netlist: supplies, control bits, reference, loads."""
-    b = _bits(code, 4)
-    ld = _bits(n_div - 1, 3)
-    lines = [
-        f"vdd vdd 0 {vdd}",
-        f"vss vss 0 0",
-    ]
-    for k in range(4):
-        lines.append(f"vb{k} b{k} 0 {vdd * b[k]}")
-    for k in range(3):
-        lines.append(f"vld{k} ld{k} 0 {vdd * ld[k]}")
-    lines += [
-        f"vbias_en bias_en 0 {vdd}",
-        # the ring's start kick: en low holds o0p low and o0n high until released
-        f"vring_en ring_en 0 pwl(0 0 {ring_en_at:.4g} 0 {ring_en_at + 50e-12:.4g} {vdd})",
-        "vpreset preset 0 0",
-        f"vquad_en quad_en 0 {vdd if quad_en else 0}",
-    ]
-    if cp_en_at is None:
-        lines.append("vcp_en cp_en 0 0")
-    else:
-        lines.append(f"vcp_en cp_en 0 pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})")
-    if ref_delay is None:
-        lines.append("vrefs refs 0 0")
-    else:
-        # 100 MHz, 100 ps edges, 50 % duty, through a 100 ohm source impedance
-        lines.append(f"vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p 4.9n 10n)")
-    lines.append("rref refs ref 100")
-    if vctrl is not None:
-        lines.append(f"vctl vctrl 0 {vctrl}")
-    lines += [
-        "cli clk_i 0 50f",
-        "clq clk_q 0 50f",
-        f"xt vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en"
-        f" clk_i clk_q fb late vctrl {top}",
-    ]
-    return lines
-
-
-def sweep_deck(includes, vdd, points, t_run=24e-9, top="avequad"):
-    """One ngspice session: o0p/o0n at each (code, vctrl) point, written to sweep_K.txt."""
-    code0, v0 = points[0]
-    lines = ["* Avequad ring sweep around the whole top (pump off, reference idle)"]
-    lines += includes
-    lines += bench_top(vdd, code0, 8, top=top, vctrl=v0)
-    step = 1.0 / 1.2e9 / 50  # 50 steps a cycle at the fastest band
-    lines += [
-        ".options method=trap",
-        ".save v(xt.o0p) v(xt.o0n)",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for i, (code, v) in enumerate(points):
-        b = _bits(code, 4)
-        for k in range(4):
-            lines.append(f"alter vb{k} dc = {vdd * b[k]}")
-        lines.append(f"alter vctl dc = {v}")
-        lines.append(f"tran {step:.4g} {t_run:.4g} 0 {step:.4g}")
-        lines.append(f"wrdata sweep_{i}.txt v(xt.o0p) v(xt.o0n)")
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def sweep_frequencies(folder, points, meas, t_from=10e-9):
-    """Frequency (Hz) at o0 for each sweep point, from the run's second part; raises if any fails."""
-    freqs = []
-    for i, _ in enumerate(points):
-        w = meas.read_wrdata(os.path.join(folder, f"sweep_{i}.txt"))
-        d = meas.differential(w, "v(xt.o0p)", "v(xt.o0n)")
-        freqs.append(meas.frequency(w["time"], d, 0.0, t0=t_from))
-    return freqs
-
-
 def run_ngspice(deck_text, folder, name):
-    """Write deck, run ngspice in batch in folder, return its output; raise on failure."""
+    """Write the deck, run ngspice in batch in folder, return its output; raise on failure."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)
@@ -109,99 +49,297 @@ def run_ngspice(deck_text, folder, name):
         f.write(out)
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} (exit {p.returncode}); see {log}")
-    for bad in ("Error:", "error:", "Timestep too small", "singular matrix"):
+    for bad in ("Error:", "error:", "Timestep too small", "singular matrix", "aborted"):
         if bad in out:
             raise RuntimeError(f"ngspice reported '{bad}' on {name}; see {log}")
     return out
 
 
-def loop_deck(includes, vdd, code, vctrl0, ref_delay, cp_en_at, t_stop, top="avequad",
-              prerun=False):
-    """The closed loop (or, with prerun, the same start with the pump off and no reference)."""
-    lines = ["* Avequad closed loop from a preset band and vctrl with a phase error"]
+# ---------------------------------------------------------------- sweep of the loaded ring
+
+def sweep_deck(includes, vdd, points, t_run=12e-9):
+    """One ngspice session: o0p/o0n at each (code, vctrl) point, written to sweep_K.txt."""
+    code0, v0 = points[0]
+    b = _bits(code0, 4)
+    lines = ["* Avequad ring sweep: bias, v2i and ring with their tap loads, vctrl held"]
     lines += includes
-    lines += bench_top(vdd, code, 8, top=top,
-                       ref_delay=None if prerun else ref_delay,
-                       cp_en_at=None if prerun else cp_en_at)
-    step = 1.0 / 800e6 / 200  # 200 time steps a cycle at 800 MHz
+    lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
+              f"vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})", "vqoff quad_off 0 0",
+              f"vctl vctrl 0 {v0}"]
+    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
     lines += [
-        f".ic v(vctrl)={vctrl0:.5f}",
+        "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
+        "xv2i vdd vss en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i",
+        "xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
+        " o0p o0n o45p o45n o90p o90n o135p o135n ring",
+        # tap loads as in the top: outbuf and gilbert on o0/o90, div on o45, div_dummy on
+        # o135; the integrator held centred (quad_en low)
+        f"xdiv vdd vss en ib_div o45p o45n en en en fb div",
+        "xd135 vdd vss en ib_div o135p o135n div_dummy",
+        "cw_fb fb vss 5f",
+        "xgil vdd vss en ib_gil o0p o0n o90p o90n gp gn gilbert",
+        "xint vdd vss quad_off ib_int gp gn itr12 itr34 integ",
+        "xobi vdd vss o0p o0n clk_i outbuf",
+        "xobq vdd vss o90p o90n clk_q outbuf",
+        "cli clk_i 0 50f", "clq clk_q 0 50f",
+    ]
+    lines += [f"cw_{n} {n} vss 5f" for n in (
+        "o0p", "o0n", "o45p", "o45n", "o90p", "o90n", "o135p", "o135n",
+        "vbp12", "vbn12", "vbp34", "vbn34", "itr12", "itr34", "gp", "gn")]
+    step = 1.0 / 1.2e9 / 50  # 50 steps a cycle at the fastest band
+    lines += [".options method=trap", ".save v(o0p) v(o0n)", ".control",
+              "set wr_singlescale", "set wr_vecnames"]
+    for i, (code, v) in enumerate(points):
+        b = _bits(code, 4)
+        lines += [f"alter vb{k} dc = {vdd * b[k]}" for k in range(4)]
+        lines.append(f"alter vctl dc = {v}")
+        lines.append(f"tran {step:.4g} {t_run:.4g} 0 {step:.4g}")
+        lines.append(f"wrdata sweep_{i}.txt v(o0p) v(o0n)")
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(includes, folder, vdd, meas, points, name):
+    run_ngspice(sweep_deck(includes, vdd, points), folder, name)
+    freqs = []
+    for i, _ in enumerate(points):
+        w = meas.read_wrdata(os.path.join(folder, f"sweep_{i}.txt"))
+        d = meas.differential(w, "v(o0p)", "v(o0n)")
+        freqs.append(meas.frequency(w["time"], d, 0.0, t0=5e-9))
+        os.remove(os.path.join(folder, f"sweep_{i}.txt"))
+    return freqs
+
+
+def pick_band(includes, folder, vdd, meas, f_target):
+    """The band nearest f_target at vmid, and its tuning curve over the control window.
+
+    Codes 0, 5, 10, 15 at vmid, then the three codes around the log-interpolated estimate, then
+    five control points in the chosen band. Returns (code, vs, fs): fs at vs (0.4 .. vdd - 0.4).
+    Raises when the target is outside the chosen band's window.
+    """
+    vmid = vdd / 2
+    coarse = [0, 5, 10, 15]
+    fc = sweep(includes, folder, vdd, meas, [(c, vmid) for c in coarse], "sweep_coarse")
+    lf = [math.log(f) for f in fc]
+    lt = math.log(f_target)
+    est = 15
+    for k in range(3):
+        if (lf[k] - lt) * (lf[k + 1] - lt) <= 0:
+            est = coarse[k] + 5 * (lf[k] - lt) / (lf[k] - lf[k + 1])
+            break
+    else:
+        est = 0 if lt > lf[0] else 15
+    near = sorted({min(15, max(0, round(est) + d)) for d in (-1, 0, 1)})
+    fn = sweep(includes, folder, vdd, meas, [(c, vmid) for c in near], "sweep_near")
+    table = dict(zip(coarse, fc))
+    table.update(zip(near, fn))
+    code = min(table, key=lambda c: abs(table[c] - f_target))
+    lo, hi = 0.4, vdd - 0.4
+    vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
+    fs = sweep(includes, folder, vdd, meas, [(code, v) for v in vs], "sweep_band")
+    if not (min(fs) <= f_target <= max(fs)):
+        raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
+                           f"{min(fs)/1e6:.1f}..{max(fs)/1e6:.1f} MHz")
+    return code, vs, fs
+
+
+def invert_curve(vs, fs, f):
+    """vctrl giving frequency f on the piecewise-linear curve (vs, fs), monotonic segment."""
+    for k in range(len(vs) - 1):
+        fa, fb = fs[k], fs[k + 1]
+        if (fa - f) * (fb - f) <= 0 and fa != fb:
+            return vs[k] + (f - fa) * (vs[k + 1] - vs[k]) / (fb - fa)
+    raise RuntimeError("no control voltage for the target on the tuning curve")
+
+
+# ---------------------------------------------------------------- transistors alone, in lock
+
+def top_bench(vdd, code, ref_delay=None, cp_en_at=None, top="avequad"):
+    """Bench lines around the top netlist: supplies, control bits, reference, loads."""
+    b = _bits(code, 4)
+    ld = _bits(N_DIV - 1, 3)
+    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
+    lines += [f"vld{k} ld{k} 0 {vdd * ld[k]}" for k in range(3)]
+    lines += [
+        f"vbias_en bias_en 0 {vdd}",
+        # the ring's start kick: en low holds o0p low and o0n high until released
+        f"vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+        "vpreset preset 0 0",
+        f"vquad_en quad_en 0 {vdd}",
+    ]
+    if cp_en_at is None:
+        lines.append("vcp_en cp_en 0 0")
+    else:
+        lines.append(f"vcp_en cp_en 0 pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})")
+    if ref_delay is None:
+        lines.append("vrefs refs 0 0")
+    else:
+        lines.append(f"vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p 4.9n 10n)")
+    lines += [
+        "rref refs ref 100",
+        "cli clk_i 0 50f",
+        "clq clk_q 0 50f",
+        f"xt vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en"
+        f" clk_i clk_q fb late vctrl {top}",
+    ]
+    return lines
+
+
+TR_PROBES = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(xt.xlpf.vc1) v(xt.o45p) v(xt.o45n)"
+             " v(late) i(vdd)")
+
+
+def tr_deck(includes, vdd, code, vctrl0, t_stop, ref_delay=None, cp_en_at=None,
+            top="avequad", name="tr", steps_per_cycle=200, probes=TR_PROBES,
+            ic_nodes=("vctrl", "xt.xlpf.vc1")):
+    """The whole top on transistors from the preset band and vctrl (pre-run: no reference, pump
+    off, coarser steps)."""
+    lines = ["* Avequad on transistors, from a preset band and vctrl"]
+    lines += includes
+    lines += top_bench(vdd, code, ref_delay, cp_en_at, top)
+    step = 1.0 / 800e6 / steps_per_cycle
+    vecs = probes
+    lines += [
+        ".ic " + " ".join(f"v({n})={vctrl0:.5f}" for n in ic_nodes),
         ".options method=trap",
-        ".save v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(late) i(vdd)",
+        ".save " + vecs,
         f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {'prerun' if prerun else 'loop'}.txt v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl)"
-        " v(late) i(vdd)",
-        ".endc",
-        ".end",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt {vecs}",
+        ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def pick_band(includes, folder, vdd, meas, f_target, top="avequad"):
-    """Band code nearest f_target at vmid, and the vctrl that gives f_target in it.
-
-    First all 16 codes at vmid, then three control points in the chosen band; vctrl is
-    interpolated on the measured curve. Returns (code, vctrl, table) or raises when the target
-    is outside the chosen band's window.
-    """
-    vmid = vdd / 2
-    pts = [(c, vmid) for c in range(16)]
-    run_ngspice(sweep_deck(includes, vdd, pts, top=top), folder, "sweep_codes")
-    f_codes = sweep_frequencies(folder, pts, meas)
-    code = min(range(16), key=lambda c: abs(f_codes[c] - f_target))
-    lo, hi = 0.4, vdd - 0.4
-    vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
-    pts2 = [(code, v) for v in vs]
-    run_ngspice(sweep_deck(includes, vdd, pts2, top=top), folder, "sweep_band")
-    f_band = sweep_frequencies(folder, pts2, meas)
-    if not (min(f_band) <= f_target <= max(f_band)):
-        raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
-                           f"{min(f_band)/1e6:.1f}..{max(f_band)/1e6:.1f} MHz")
-    # piecewise-linear inverse on the monotonic segment that holds the target
-    for k in range(len(vs) - 1):
-        fa, fb_ = f_band[k], f_band[k + 1]
-        if (fa - f_target) * (fb_ - f_target) <= 0 and fa != fb_:
-            v = vs[k] + (f_target - fa) * (vs[k + 1] - vs[k]) / (fb_ - fa)
-            return code, v, {"f_codes": f_codes, "vs": vs, "f_band": f_band}
-    raise RuntimeError("no control voltage found for the target (tuning curve not monotonic)")
-
-
-def place_reference(folder, meas, vdd, t_after=40e-9, lead=1e-9):
-    """From the prerun's fb edges: the reference delay that puts a reference edge `lead` ahead
-    of the first fb edge after t_after, and the time to enable the pump (2 ns before it)."""
-    w = meas.read_wrdata(os.path.join(folder, "prerun.txt"))
+def place_reference(folder, meas, vdd, lead, t_after, name="prerun"):
+    """From the pre-run's fb edges: a reference delay putting a reference edge `lead` ahead of
+    the first fb edge after t_after, that edge's time, and the pump's enable (2 ns before)."""
+    w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
     e = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise", t0=t_after)
-    t_fb = e[0]
+    t_ref = e[0] - lead
+    return t_ref % T_REF, t_ref - 2e-9, t_ref
+
+
+def tr_figures(folder, meas, vdd, t_ref, n_cycles, name="tr"):
+    """Figures of the transistor run started in lock."""
+    w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
+    t = w["time"]
+    t_end = t_ref + n_cycles * T_REF
+    ref_e = meas.crossings(t, w["v(ref)"], vdd / 2, "rise", t0=t_ref - 1e-9, t1=t_end)
+    fb_e = meas.crossings(t, w["v(fb)"], vdd / 2, "rise", t0=t_ref - 5e-9)
+    if len(ref_e) < n_cycles:
+        raise RuntimeError(f"transistor run: {len(ref_e)} reference edges, expected {n_cycles}")
+    errs = meas.edge_errors(ref_e, fb_e)          # fb minus ref: > 0 when the reference leads
+    # count: ring cycles (o45, the divider's clock) per fb cycle
+    o45 = meas.differential(w, "v(xt.o45p)", "v(xt.o45n)")
+    ck = meas.crossings(t, o45, 0.0, "rise", t0=fb_e[0])
+    fbw = fb_e[fb_e < t_end]
+    counts = [int(((ck > a) & (ck <= b)).sum()) for a, b in zip(fbw[:-1], fbw[1:])]
+    if len(counts) < n_cycles - 2:
+        raise RuntimeError(f"transistor run: only {len(counts)} whole fb cycles")
+    count_errors = sum(1 for c in counts if c != N_DIV)
+    # divider delay: last o45 rising crossing before each fb edge, to that edge
+    delays = [b - ck[ck < b][-1] for b in fbw[1:] if (ck < b).any()]
+    # correction sign: the charge on C1 over each cycle follows the edge error's sign
+    vc1 = w["v(xt.xlpf.vc1)"]
+    sign_errors, sign_checked = 0, 0
+    for r, e in zip(ref_e, errs):
+        if abs(e) < 20e-12 or r + 8e-9 > t[-1]:
+            continue
+        dv = float(np.interp(r + 8e-9, t, vc1) - np.interp(r - 1e-9, t, vc1))
+        sign_checked += 1
+        if dv * e <= 0:
+            sign_errors += 1
+    # I over the last 8 reference cycles: spur, deterministic jitter; supply power
+    t0 = t_end - 8 * T_REF
+    i_e = meas.crossings(t, w["v(clk_i)"], vdd / 2, "rise", t0=t0, t1=t_end)
+    return {
+        "errs": errs,
+        "count_errors": count_errors,
+        "counts": counts,
+        "div_delay": sum(delays) / len(delays),
+        "sign_errors": sign_errors,
+        "sign_checked": sign_checked,
+        "spur_dbc": meas.spur_dbc(i_e, F_REF),
+        "dj_pp_ps": 1e12 * meas.pk_pk(meas.tie(i_e)),
+        "power_mw": 1e3 * meas.average_power_w(t, w["i(vdd)"], vdd, t0=t0, t1=t_end),
+        "f_i_mhz": meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t0, t1=t_end) / 1e6,
+    }
+
+
+# ---------------------------------------------------------------- settling run
+
+def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_pump=20e-9):
+    """PFD, pump, filter and bias on transistors; oscillator and divider behavioural.
+
+    The phase-domain oscillator runs at f(vctrl)/N (two integrators, x = cos, y = sin), f(vctrl)
+    the sweep's piecewise-linear curve; fb is its sin, advanced by the divider's delay, squared
+    by two kit inverters like div's output. It starts at phase 0 with vctrl preset, so its fb
+    edges come at (k + phi) / f_fb; the reference leads the one after t_pump by `lead`.
+    """
+    pts = " ".join(f"{v:.5f} {f / N_DIV:.6g}" for v, f in zip(vs, fs))
+    f_fb = None
+    for k in range(len(vs) - 1):
+        if vs[k] <= vctrl0 <= vs[k + 1]:
+            f_fb = (fs[k] + (vctrl0 - vs[k]) * (fs[k + 1] - fs[k]) / (vs[k + 1] - vs[k])) / N_DIV
+    if f_fb is None:
+        raise RuntimeError("preset vctrl outside the swept window")
+    phi = (2 * math.pi * f_fb * div_delay) % (2 * math.pi)
+    # fb rises where sin(theta + phi) crosses 0 upwards: theta = 2 pi k - phi
+    k0 = math.ceil(t_pump * f_fb + phi / (2 * math.pi))
+    t_fb = (k0 - phi / (2 * math.pi)) / f_fb
     t_ref = t_fb - lead
     ref_delay = t_ref % T_REF
-    return ref_delay, t_ref - 2e-9, t_ref
+    lines = ["* Avequad settling run: transistor PFD, pump, filter and bias; behavioural"
+             " oscillator and divider fitted to this corner's sweep and divider delay"]
+    lines += includes
+    lines += [
+        f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", "vpreset preset 0 0",
+        f"vcp_en cp_en 0 pwl(0 0 {t_ref - 2e-9:.5g} 0 {t_ref - 2e-9 + 50e-12:.5g} {vdd})",
+        f"vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p 4.9n 10n)",
+        "rref refs ref 100",
+        "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
+        # the other bias outputs each feed a PMOS diode, as their blocks do
+        "xdv ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xdd ib_div ib_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xdg ib_gil ib_gil vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xdi ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xpfd vdd vss ref fb up upb dn dnb late pfd",
+        "xcp vdd vss cp_en ib_cp up upb dn dnb vctrl cp",
+        "xlpf vdd vss preset vctrl lpf",
+        "cw_vctrl vctrl vss 5f", "cw_fb fb vss 5f",
+        "cw_up up vss 5f", "cw_upb upb vss 5f", "cw_dn dn vss 5f", "cw_dnb dnb vss 5f",
+        # behavioural oscillator and divider: w = 2 pi f(vctrl)/N (in 1/ns), amplitude held at 1
+        f"bw w 0 v = '6.283185307e-9*pwl(v(vctrl), {pts.replace(' ', ', ')})'",
+        "gx 0 x cur = '1e9*(-v(w)*v(y) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(x))'",
+        "gy 0 y cur = '1e9*( v(w)*v(x) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(y))'",
+        "cx x 0 1", "cy y 0 1", "rx x 0 1e12", "ry y 0 1e12",
+        f"bfb fbs 0 v = '{vdd / 2} + {vdd / 2}*tanh(8*(v(y)*{math.cos(phi):.6f}"
+        f" + v(x)*{math.sin(phi):.6f}))'",
+        "xfo1 fbs vss vss vdd vdd fbi sky130_fd_sc_hd__inv_1",
+        "xfo2 fbi vss vss vdd vdd fb sky130_fd_sc_hd__inv_2",
+        f".ic v(x)=1 v(y)=0 v(vctrl)={vctrl0:.5f} v(xlpf.vc1)={vctrl0:.5f}",
+        ".options method=trap",
+        ".save v(ref) v(fb) v(vctrl) v(up) v(dn)",
+        f".tran 25p {t_stop:.4g} 0 25p",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata settle.txt v(ref) v(fb) v(vctrl)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", t_ref
 
 
-def loop_figures(folder, meas, vdd, t_stop, t_last=0.3e-6, n_lock=20):
-    """Figures of the closed-loop run: lock error, spur, deterministic jitter, power."""
-    w = meas.read_wrdata(os.path.join(folder, "loop.txt"))
+def settle_figures(folder, meas, vdd, t_stop, n_lock=20, name="settle"):
+    w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
     t = w["time"]
-    t0 = t_stop - t_last
     ref_e = meas.crossings(t, w["v(ref)"], vdd / 2, "rise")
     fb_e = meas.crossings(t, w["v(fb)"], vdd / 2, "rise")
-    last_ref = ref_e[ref_e > t_stop - n_lock * T_REF - 0.5 * T_REF]
-    last_ref = last_ref[last_ref < t_stop - 2e-9]
-    if len(last_ref) < n_lock - 1:
-        raise RuntimeError(f"only {len(last_ref)} reference edges in the lock window")
-    errs = meas.edge_errors(last_ref, fb_e)
-    lock_err = max(abs(x) for x in errs)
-    i_e = meas.crossings(t, w["v(clk_i)"], vdd / 2, "rise", t0=t0)
-    dj = meas.pk_pk(meas.tie(i_e))
-    spur = meas.spur_dbc(i_e, F_REF)
-    p = meas.average_power_w(t, w["i(vdd)"], vdd, t0=t0, t1=t_stop)
-    return {
-        "lock_err_ps": lock_err * 1e12,
-        "spur_dbc": spur,
-        "dj_pp_ps": dj * 1e12,
-        "power_mw": p * 1e3,
-        "f_i_mhz": meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t0) / 1e6,
-    }
+    last = ref_e[(ref_e > t_stop - (n_lock + 0.5) * T_REF) & (ref_e < t_stop - 2e-9)]
+    if len(last) < n_lock - 1:
+        raise RuntimeError(f"settling run: {len(last)} reference edges in the lock window")
+    errs = meas.edge_errors(last, fb_e)
+    first = meas.edge_errors(ref_e[:40], fb_e)
+    return {"lock_err_ps": 1e12 * max(abs(x) for x in errs),
+            "errs_all": first}

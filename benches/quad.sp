@@ -83,11 +83,13 @@ set wr_vecnames
 * fband[c] = frequency of code c in MHz, 0 = not timed yet
 let fband = vector(16)*0
 let ntg = 2
-let targets = vector(ntg)
+* vectors one longer than ntg (a one-element vector would be a scalar)
+let targets = vector(ntg + 1)
 let targets[0] = 800
 let targets[1] = 500
-let chosen = vector(ntg)
-let tdone = vector(ntg)
+let chosen = vector(ntg + 1)
+let tdone = vector(ntg + 1)
+let tdone[ntg] = 1
 * timing list: codes 0 and 15 first
 let queue = vector(2)
 let queue[0] = 0
@@ -141,7 +143,7 @@ while phase < 3
     let phase = 1
   else
     * step each target's guess toward its target until it is bracketed (or at an end)
-    let queue = vector(ntg)
+    let queue = vector(ntg + 1)
     let nq = 0
     let it = 0
     while it < ntg

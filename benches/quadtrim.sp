@@ -2,8 +2,10 @@ quadtrim bench: the quadrature loop removes a known load's shift, and with the r
 * Avequad. The quad bench's circuit (cells bias, v2i, ring, gilbert, integ, outbuf, div_dummy on
 * o45 and o135; see benches/quad.sp), at the band nearest 800 MHz at vmid, plus kit MIM
 * capacitors on the eight ring taps: 1 x 1 um (~2.6 fF) on each in the base run; in run l12 the
-* four nodes of stages 1-2 (o45, o90) get 2.5 x 2.5 um (~14 fF, +11 fF), in run l34 those of
+* four nodes of stages 1-2 (o45, o90) get 1.5 x 1.5 um (~5.4 fF, +2.8 fF), in run l34 those of
 * stages 3-4 (o135, o0). A load on stages 1-2 delays Q: the error rises; on 3-4 it falls.
+* The load is small because the trim reaches only ~+/-0.9 degree (+/-15 % of the half current;
+* +11 fF shifts Q by ~2.5 degrees, see doc/notes/quad-trim-authority.md).
 * Each run: ring_en kick for 1 ns, quad_en low until tq = 40 ns (correction off: the off window
 * is 25 ... 40 ns), then 0.6 us with the correction on. benches/quad_post.py reads trim_base.txt,
 * trim_l12.txt and trim_l34.txt and prints the share of each load's shift that the loop removes
@@ -91,10 +93,12 @@ set wr_vecnames
 * fband[c] = frequency of code c in MHz, 0 = not timed yet
 let fband = vector(16)*0
 let ntg = 1
-let targets = vector(ntg)
+* vectors one longer than ntg (a one-element vector would be a scalar)
+let targets = vector(ntg + 1)
 let targets[0] = 800
-let chosen = vector(ntg)
-let tdone = vector(ntg)
+let chosen = vector(ntg + 1)
+let tdone = vector(ntg + 1)
+let tdone[ntg] = 1
 * timing list: codes 0 and 15 first
 let queue = vector(2)
 let queue[0] = 0
@@ -148,7 +152,7 @@ while phase < 3
     let phase = 1
   else
     * step each target's guess toward its target until it is bracketed (or at an end)
-    let queue = vector(ntg)
+    let queue = vector(ntg + 1)
     let nq = 0
     let it = 0
     while it < ntg
@@ -215,12 +219,12 @@ while kr < 3
     alterparam c34 = 1
   end
   if kr = 1
-    alterparam c12 = 2.5
+    alterparam c12 = 1.5
     alterparam c34 = 1
   end
   if kr = 2
     alterparam c12 = 1
-    alterparam c34 = 2.5
+    alterparam c34 = 1.5
   end
   reset
   tran 25p 640n 0 25p

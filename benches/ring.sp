@@ -4,12 +4,14 @@ ring bench: the 16 bands over the control window, tuning gain and range
 * integ on the gilbert outputs with quad_en low (it then sources its centre current into itr12
 * and itr34, which the frequency plan counts). Nets between blocks carry their 5 fF estimates.
 * No loop: vctrl is a bench source.
-* For each code 0...15 and each vctrl in 0.4, 0.5, vdd/2, vdd - 0.5, vdd - 0.4 V: ring_en low for
-* 0.5 ns (start kick), then the differential o0 crossings 3 to 7 after 1.5 ns give the frequency
-* (50 time steps a cycle or more). Each point is one line "code vctrl_v f_hz" in ring_pts.txt;
-* benches/ring_post.py turns the table into the figures (f_low_mhz, f_high_mhz, overlap_pct,
-* Kv per band, vctrl and Kv at the 800 and 500 MHz points). A point that does not oscillate
-* fails its measure, and the run with it.
+* Sweep: vctrl at 0.4, vdd/2 and vdd - 0.4 V, each a transient per half of the codes (0-7, 8-15):
+* ring_en low for 0.5 ns (start kick), then b[2:0] count up through the 8 codes, one slot each
+* (b0 driven by a pulse of one slot, b1 two, b2 four; b3 held). A slot lasts 2.4 periods of the
+* slowest code of its half at ss; the ring settles for 0.4 slot after each switch, then two
+* differential o0 crossings give the half period. Time step: 20 ps for codes 0-7 and 35 ps for
+* 8-15 (50 a cycle at 1 GHz and 570 MHz; the fastest codes at ff get about 38). Each point is a line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes
+* the figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band, vctrl and Kv at the 800 and
+* 500 MHz points). A slot with no crossing fails its measure, and the run with it.
 
 .csparam vddc = {vdd}
 
@@ -19,10 +21,15 @@ vbias_en bias_en 0 {vdd}
 vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})
 vquad_en quad_en 0 0
 vvctrl vctrl 0 {vdd/2}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
+* band bits through kit buffers, as the controller drives them
+vb0 b0s 0 pulse(0 0 1 50p 50p 1 2)
+vb1 b1s 0 pulse(0 0 1 50p 50p 1 2)
+vb2 b2s 0 pulse(0 0 1 50p 50p 1 2)
+vb3 b3s 0 pulse(0 0 1 50p 50p 1 2)
+xbb0 b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
+xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
+xbb2 b2s vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
+xbb3 b3s vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
 * N = 8: ld = 7
 vld0 ld0 0 {vdd}
 vld1 ld1 0 {vdd}
@@ -69,44 +76,64 @@ cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
 
-.options method=trap
+.options method=trap gminsteps=0
 .control
 * loop vectors live in the const plot (defined before any analysis); each tran is destroyed
-let vc_pts = vector(5)
-let vc_pts[0] = 0.4
-let vc_pts[1] = 0.5
-let vc_pts[2] = vddc/2
-let vc_pts[3] = vddc - 0.5
-let vc_pts[4] = vddc - 0.4
+let lev = vector(3)
+let lev[0] = 0.4
+let lev[1] = vddc/2
+let lev[2] = vddc - 0.4
+* slowest period expected at a level, relative to the bottom of the window
+let levf = vector(3)
+let levf[0] = 1
+let levf[1] = 0.85
+let levf[2] = 0.8
+let tstart = 1.5e-9
+let edge = 50e-12
 echo "code vctrl_v f_hz" > ring_pts.txt
-let cc = 0
-while cc < 16
-  let bv0 = vddc*(cc - 2*floor(cc/2))
-  let bv1 = vddc*(floor(cc/2) - 2*floor(cc/4))
-  let bv2 = vddc*(floor(cc/4) - 2*floor(cc/8))
-  let bv3 = vddc*floor(cc/8)
-  alter vb0 dc = $&bv0
-  alter vb1 dc = $&bv1
-  alter vb2 dc = $&bv2
-  alter vb3 dc = $&bv3
-  * time step: about 1/50 of the slowest period expected for this code at ss
-  let tstep = 20e-12*(1 + cc/6)
-  let tstop = 1.5e-9 + 9*50*tstep
-  let k = 0
-  while k < 5
-    let vc = vc_pts[k]
-    alter vvctrl dc = $&vc
+let kl = 0
+while kl < 3
+  let vc = lev[kl]
+  alter vvctrl dc = $&vc
+  let grp = 0
+  let ngrp = 2
+  while grp < ngrp
+    let nslot = 8
+    let slot = 2.4*1.35e-9*(1 + 0.12*(8*grp + 7))*levf[kl]
+    let tmaxv = 20e-12 + grp*15e-12
+    let tdv = tstart
+    let pw1 = slot
+    let pe1 = 2*slot
+    let pw2 = 2*slot
+    let pe2 = 4*slot
+    let pw4 = 4*slot
+    let pe4 = 8*slot
+    let td1 = tstart + slot
+    let td2 = tstart + 2*slot
+    let td4 = tstart + 4*slot
+    let b3v = grp*vddc
+    alter @vb0[pulse] = [ 0 $&vddc $&td1 $&edge $&edge $&pw1 $&pe1 ]
+    alter @vb1[pulse] = [ 0 $&vddc $&td2 $&edge $&edge $&pw2 $&pe2 ]
+    alter @vb2[pulse] = [ 0 $&vddc $&td4 $&edge $&edge $&pw4 $&pe4 ]
+    alter @vb3[pulse] = [ $&b3v $&b3v 1 $&edge $&edge 1 2 ]
+    let tstop = tstart + nslot*slot
     save v(o0p) v(o0n) v(vctrl)
-    tran $&tstep $&tstop 0 $&tstep
-    meas tran ring_t3 when v(o0p)=v(o0n) rise=3 td=1.5n
-    meas tran ring_t7 when v(o0p)=v(o0n) rise=7 td=1.5n
+    tran $&tmaxv $&tstop 0 $&tmaxv
     meas tran ring_vc find v(vctrl) at=1n
-    let fr = 4/(ring_t7 - ring_t3)
-    echo "$&cc $&ring_vc $&fr" >> ring_pts.txt
+    let js = 0
+    while js < nslot
+      let tm = tstart + (js + 0.4)*slot
+      meas tran ring_ta when v(o0p)=v(o0n) cross=1 td=$&tm
+      meas tran ring_tb when v(o0p)=v(o0n) cross=2 td=$&tm
+      let fr = 0.5/(ring_tb - ring_ta)
+      let code = 8*grp + js
+      echo "$&code $&ring_vc $&fr" >> ring_pts.txt
+      let js = js + 1
+    end
     destroy all
-    let k = k + 1
+    let grp = grp + 1
   end
-  let cc = cc + 1
+  let kl = kl + 1
 end
 .endc
 .end

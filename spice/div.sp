@@ -23,10 +23,16 @@
 *   L: vdd-0.5 ... vdd-1.05 V clocks of the latches (input pair and clock buffer)
 * The shifts are I x R of kit poly resistors on a bias current that goes as 1/R, so the levels
 * hold across the corners; at ss (1.71 V, 125 C) the tightest stack (tail, clock, select, data)
-* still leaves every tail above 0.25 V.
+* still leaves every tail at 0.23 V or more (op, ss), above the tails' 0.1 V overdrive.
 * Bias: ib sinks 10 uA through a PMOS diode; a 1:2 PMOS mirror feeds the NMOS diode (20 uA)
 * that every tail mirrors. en low opens the PMOS supply switch and grounds vbn: no current.
 * Wire loads: cw* = 1 fF + 0.5 fF a fan-out on each net between cells (schematic estimate).
+* Simulated (benches/div.sp through signoff, schematic with cw* loads, real bias block, no
+* mismatch): every N = 5...8 counts right at N x 100 MHz, N x 115 MHz and on the 900...1300 MHz
+* grid at tt, ss and ff; power at N = 8, 800 MHz: 1.90 mW tt, 1.75 ss, 2.07 ff (div_dummy 0.13).
+* Scratch runs, same deck: the crossings (ss at -40 C, ff at 125 C, both 1.71 V) count right at
+* N x 115 MHz, 1.0 and 1.3 GHz; ss counted right up to 2.1 GHz before the last output-stage
+* change. Not run: mismatch samples, extracted layout.
 
 * ---------------------------------------------------------------------------------------------
 * div_bias: en inverter, ib PMOS diode, NMOS bias line vbn (20 uA diode, W = 4, L = 0.5).
@@ -144,13 +150,23 @@ xfs ft fmmp fmmn ckp2 ckn2 fmp fmn vbn vss div_lat
 xrm vdd fmp fmn ckn2 ckp2 rmp rmn vbn vss div_lat
 xrs vdd rmp rmn ckp2 ckn2 rp rn vbn vss div_lat
 
-* CML-to-CMOS: NMOS pair with PMOS mirror load, 40 uA, then kit inverters to fb
+* CML-to-CMOS: NMOS pair (40 uA) into two PMOS diodes; the diode of the R = 1 side is copied
+* straight onto oo (pull-up), the other through an NMOS mirror (pull-down), so oo swings rail to
+* rail (a pair with one mirror load stops at its tail node, about 0.7 V: doc/notes/div-output-swing.md).
+* Kit inverters then drive fb.
 xmot ot vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 40 uA = 2 x the diode unit
-xmo1 om rp ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair on R (H level), diode side
-xmo2 oo rn ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair; oo rises when R rises, so fb rises with R
-xmom om om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode: 40 uA at |Vgs| near 0.9 V
-xmoo oo om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output: swings oo near rail to rail
+xmo1 od1 rp ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair on R (H level): od1 carries the 40 uA while R = 1
+xmo2 od2 rn ot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair: od2 carries it while R = 0
+xmd1 od1 od1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS diode: 40 uA at |Vgs| near 0.9 V, two small gates keep it fast
+xmd2 od2 od2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS diode
+xmu oo od1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up copy, 40 uA while R = 1: oo to vdd
+xmc od3 od2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the R = 0 side into the NMOS mirror
+xmn3 od3 od3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS diode, 40 uA
+xmdn oo od3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down copy, 40 uA while R = 0: oo to vss
 xmoe oo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en low: holds oo high (no floating inverter input)
+cwod1 od1 vss 2f
+cwod2 od2 vss 2f
+cwod3 od3 vss 2f
 cwoo oo vss 1.5f
 xoi1 oo vss vss vdd vdd ob sky130_fd_sc_hd__inv_1
 cwob ob vss 1.5f
@@ -190,7 +206,7 @@ cwrn rn vss 1.5f
 * that o45 sees. Its ib is the same net as div's ib (div's PMOS diode): the dummy only taps that
 * diode with a 1:1 PMOS mirror into its own NMOS diode (10 uA, W = 0.5: the current density of
 * div's diode). Its outputs carry the gate load of the div clock buffer (two unbiased W = 6
-* devices) so that the Miller part of the input load matches too. 50 + 10 uA: 0.11 mW at tt.
+* devices) so that the Miller part of the input load matches too. 50 + 10 uA: 0.12 mW at tt (bench).
 .subckt div_dummy vdd vss en ib ckp ckn
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ en inverter, static: minimum size
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ en inverter pull-up

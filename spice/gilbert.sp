@@ -12,13 +12,15 @@
 * Output: currents sunk from outp/outn (the integ block supplies the loads, the common-mode
 * feedback and the integrating capacitors). outp carries the current while sign(I) = sign(Q),
 * so outp sinks less than outn when Q lags I by more than 90 degrees.
-*   Kpd = d(Ioutn - Ioutp)/dphi = 2 * (2 * 10 uA) / pi = 12.7 uA/rad = 0.22 uA/degree (ideal).
+*   Kpd = d(Ioutn - Ioutp)/dphi = 2 * (2 * 20 uA) / pi = 25 uA/rad = 0.44 uA/degree (ideal);
+*   the ring's trim authority is small (~0.16 degree a uA), so the loop needs this detector gain.
+*   benches/gilbert.sp measures 0.32 uA/degree at tt (finite edges and switching: 73 %).
 * Offsets: the switches enter only as timing (sigma(Vt) / edge slope, ~0.2 ps = 0.06 degree at
 * 800 MHz); the current-carrying match (sigma(dI)/I <= 0.5 %) is in integ's large loads.
 * Tail mismatch between the cells does not move the null (each cell nulls at 90 degrees).
 *
 * en low (bias_en): enb pulls the tail gate line to vss, both tails off.
-* Power: 2 x 10 uA tails (drawn through integ's loads) + 10 uA reference branch + 10 uA ib diode
+* Power: 2 x 20 uA tails (drawn through integ's loads) + 10 uA reference branch + 10 uA ib diode
 * + 5 uA cascode bias: 25 uA of its own, 0.05 mW.
 *
 * Ports: vdd vss en ib ip in qp qn outp outn
@@ -40,10 +42,11 @@ xmoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * ---- output cascodes ----
 * Without them the tail and quad nodes, which dip to ~0.3 V at every crossing and are recharged
 * from whichever output is connected, act as a switched-capacitor conductance (~100 uS) across the
-* integrator. The cascodes hold sp/sn at vcas - VGS whatever the outputs do; L = 2 um and
-* ~0.5 V of VDS give gm*ro ~ 100, so that leak falls to ~1 uS. lvt, W = 8 um: VGS ~ 0.55 V.
-xmcp outp vcas sp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcn outn vcas sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* integrator. The cascodes hold sp/sn at vcas - VGS whatever the outputs do. sp/sn still see
+* ~10 kohm (the switching), so the output conductance is gds / (1 + gm x 10 k): L = 4 um for a
+* low gds, W = 16 um for gm, ~0.25 uS left. lvt: VGS ~ 0.55 V.
+xmcp outp vcas sp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcn outn vcas sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascode bias: 5 uA (mp2, half of mp0) into two stacked diodes, vcas ~ 1.1 V, so sp/sn sit
 * near 0.55 V (the quad stays saturated at its crossings) and the outputs may go down to ~0.8 V
 xmp2 vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -53,10 +56,10 @@ xmb2 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xmoffc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- cell A: I on the lower pair, Q on the quad ----
-* tail: one mn0 unit = 10 uA; at a crossing the pair's common source sits at ~0.9 - 0.63 V,
-* so the tail keeps ~0.25 V against a VDSAT of ~0.12 V
-xmta ta nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* switches: lvt, W = 2 um, L = 0.15 um: VGS ~ 0.63 V at 10 uA (headroom above at a crossing),
+* tail: two mn0 units = 20 uA; at a crossing the pair's common source sits at ~0.9 - 0.68 V,
+* so the tail keeps ~0.22 V against a VDSAT of ~0.12 V
+xmta ta nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* switches: lvt, W = 2 um, L = 0.15 um: VGS ~ 0.68 V at 20 uA (headroom above at a crossing),
 * ~4 fF of gate each, three gates on each tap side (12 fF);
 * sigma(Vt) ~ 8 mV against a ~20 mV/ps crossing slope = 0.4 ps, averaged over the cells
 xm1a xa1 ip ta vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,7 +70,7 @@ xm5a sn qp xa2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xm6a sp qn xa2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- cell B: Q on the lower pair, I on the quad (same sizes as cell A) ----
-xmtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1b xb1 qp tb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b xb2 qn tb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3b sp ip xb1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -16,18 +16,20 @@
 * 3. A second such pair (e, f, half strength) keeps e and f aligned; e drives the 50 fF pin
 *    through a P = 2N driver. f is the matching dummy, so d is loaded as c is.
 * Sizes are set by mismatch more than by speed: the kit's Vth mismatch grows steeply below
-* ~0.3 um^2 (σVth ≈ 44 mV for 0.5/0.15 NMOS, 20 mV for 1.0/0.15), and every device that sets a
-* rise or a fall current moves the duty by (ΔI/I) x its delay. With the sizes below the buffer's
-* own duty error is σ ≈ 4.4 ps (0.35 % at 800 MHz; 8 seeds, tt, bench source); at half these
+* ~0.3 um^2 (sigma(Vth) ~ 44 mV for 0.5/0.15 NMOS, 20 mV for 1.0/0.15), and every device that sets a
+* rise or a fall current moves the duty by (dI/I) x its delay. With the sizes below the buffer's
+* own duty error is sigma ~ 4.4 ps (0.35 % at 800 MHz; 8 seeds, tt, bench source); at half these
 * widths it was 11 ps (doc/notes/outbuf-mismatch.md).
 * All L at the 0.15 um minimum: speed at ss 125 C; the buffer adds white jitter only, flicker is
 * the ring's. Junction areas ad/as = W x 0.29, pd/ps = 2(W + 0.29), one finger.
 * Wire loads (schematic estimate, removed once drawn): 1 fF + 0.5 fF a fan-out on each local net.
+* Schematic figures (buffer bench, ring taps, 50 fF pin): 0.48 mW at 800 MHz tt (0.43 ss, 0.55 ff);
+* tap-to-pin delay ~0.3 ns tt; pin duty within 50 +- 0.5 % at tt, ss and ff in both bands.
 .subckt outbuf vdd vss inp inn out
 
 * ---- stage A: output branch on inp, bias branch on inn; a is low while inp > inn ----
-Xmpta spa nba vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ PMOS tail 4x the pair: sets a's rise; σVth 8 mV, faster rise tail
-Xmnta sna nba vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NMOS tail 4x the pair: sets a's fall; σVth 8 mV
+Xmpta spa nba vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ PMOS tail 4x the pair: sets a's rise; sigma(Vth) 8 mV, faster rise tail
+Xmnta sna nba vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NMOS tail 4x the pair: sets a's fall; sigma(Vth) 8 mV
 Xmp1a nba inn spa vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ bias branch; P = 2.5 N: the PMOS path pulls as the NMOS path
 Xmn1a nba inn sna vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ bias branch; pair kept small: tap load ~5.5 fF, its offset costs < 1 ps
 Xmp2a a   inp spa vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ output branch, equal to the bias branch
@@ -42,7 +44,7 @@ Xmp2b b   inn spb vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=
 Xmn2b b   inn snb vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as stage A
 
 * ---- first inverters: c high while inp > inn, d its complement ----
-Xmpc c a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P = 2N: threshold near mid-supply; σVth 20 mV
+Xmpc c a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P = 2N: threshold near mid-supply; sigma(Vth) 20 mV
 Xmnc c a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1.0 um: 0.5 um doubled the c/d share of the duty spread
 Xmpd d b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as on c
 Xmnd d b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as on c

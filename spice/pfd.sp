@@ -12,11 +12,12 @@
 * same time (skew figures: benches/pfd.sp).
 *
 * late: the edge-error pulse x = up XOR dn (from the flip-flop outputs) is caught by its own copy
-* delayed by tau (dlygate4sd1_1 + clkdlybuf4s15_1, about 250 ps effective at tt with the set-up
-* of the catching flop): the catch flop is clocked by the delayed copy and samples x, so it is set
-* only if the error pulse is longer than tau. The output flop samples the catch flop when both
-* flip-flops are set (the end of the error pulse, before the reset), so `late` holds the verdict of
-* one cycle until the next; the pfd reset then clears the catch flop.
+* delayed by tau (clkdlybuf4s15_1 + buf_1): the catch flop is clocked by the delayed copy and
+* samples x, so it is set only if the error pulse outlasts the delay (threshold ~0.25 ns at tt, both
+* signs, set-up included). The output flop samples the catch flop ~0.3 ns (two clkdlybuf4s18_1)
+* after both state flops are set, which covers the catch flop's clock-to-Q; that same delayed edge
+* then clears the catch flop. `late` thus holds one cycle's verdict until the next cycle's.
+* Figures at tt from benches/pfd.sp: reset pulse ~0.47 ns, up/upb and dn/dnb crossings within ~56 ps.
 *
 * Wire loads: cw* = 1 fF + 0.5 fF a fan-out (local nets, schematic estimate).
 * Ports: vdd vss ref fb up upb dn dnb late

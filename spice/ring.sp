@@ -31,10 +31,12 @@ xmpsa op ip spa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xmnsa op ip sna vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpsb on in spb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnsb on in snb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* starved sources: 16 x the v2i diodes (PMOS 2/0.5, NMOS 0.5/0.5), L = 0.5 um against flicker
-xmpca spa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* starved sources: 16 x the v2i half current (PMOS 8 x a 2/0.5 diode that carries twice it,
+* NMOS 16 x a 0.5/0.5 diode), L = 0.5 um against flicker; the gate area on vbp* is kept small
+* so the bias settles in ~2 ns (the tuning path is inside the PLL's loop)
+xmpca spa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnca sna vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpcb spb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmpcb spb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmncb snb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cross-coupled pair: 5/5 um; NMOS-heavy so the all-high common-mode stage (PMOS in triode
 * against it) regenerates; smaller and the latch state holds, larger and the stage stops

@@ -10,10 +10,11 @@
 * Node d1 sums IF - IN + IP (both falling with vctrl); x takes I0 minus a copy of it, so the
 * NMOS diode md2 carries it, rising with slope 1/RN + 1/RP. I0 (5.25 x ib) exceeds IF (4 x ib)
 * plus the largest IP, so x never starves.
-* Halves: copies of it (1:1) are drawn from the PMOS diodes vbp12 and vbp34; itr12 / itr34 are
-* current inputs (the integrator's PMOS drains) into NMOS diodes whose 1:1 copies are drawn from
-* the same PMOS diodes, so each half's current is it + itr. vbn12 / vbn34 are NMOS diodes fed
-* by 1:1 PMOS copies. The ring's starved sources are 16 x these diodes.
+* Halves: 2 x it is drawn from each of the PMOS diodes vbp12 and vbp34; itr12 / itr34 are
+* current inputs (the integrator's PMOS drains) into NMOS diodes whose x 2 copies are drawn from
+* the same PMOS diodes, so each half's current is it + itr (the PMOS diode carries twice that).
+* vbn12 / vbn34 are NMOS diodes fed by 1/2 PMOS copies. The ring's starved sources carry
+* 16 x (it + itr).
 * Figures (scratch, schematic, itr = 0; benches/v2i.sp holds the signed-off slope):
 *   half current (each vbp diode) at vmid: 20 uA at tt; the ring sources carry 16 x that.
 *   window 0.4 -> vdd - 0.4: 3.4 -> 32 uA tt, 6.0 -> 27 uA ss, 1.1 -> 37 uA ff.
@@ -57,27 +58,28 @@ cwrp rp vss 1.5f
 xmd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd1m x d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwd1 d1 vss 3f
-* md2 carries it (4/1); each half draws a 1:1 copy (4/1)
+* md2 carries it (4/1); each half draws twice it (8/1) through its PMOS diode
 xmd2 x x vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt12 vbp12 x vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt34 vbp34 x vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt12 vbp12 x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt34 vbp34 x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwx x vss 3f
 
-* trim inputs: NMOS diodes (2/1) and 1:1 copies into the halves
+* trim inputs: NMOS diodes (2/1), copied x 2 (4/1) into the halves' PMOS diodes
 xma12 itr12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb12 vbp12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb12 vbp12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma34 itr34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb34 vbp34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb34 vbp34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwi12 itr12 vss 2f
 cwi34 itr34 vss 2f
 
-* half bias diodes: PMOS 2/0.5 (low VSG keeps the 1:1 copies saturated at ss) and NMOS
-* 0.5/0.5, each 1/16 of a ring starved source
+* half bias diodes: the PMOS diode (2/0.5) carries 2 x (it + itr), 1/8 of a ring PMOS source
+* (16/0.5); its 1/2 copy (1/0.5) feeds the NMOS diode (0.5/0.5), 1/16 of a ring NMOS source.
+* Twice the current on the PMOS side makes vbp* settle as fast as vbn* (~2 ns)
 xmp12 vbp12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc12 vbn12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc12 vbn12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn12 vbn12 vbn12 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp34 vbp34 vbp34 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc34 vbn34 vbp34 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc34 vbn34 vbp34 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn34 vbn34 vbn34 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cwp12 vbp12 vss 3f
 cwn12 vbn12 vss 2f

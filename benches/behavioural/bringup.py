@@ -1,24 +1,26 @@
 #!/usr/bin/env python3
-"""Bring-up of the Avequad loop at tt: the loop bench's sequence on a top netlist in which the
-blocks not named real are behavioural stand-ins (benches/behavioural/standins.sp).
+"""Bring-up of the Avequad loop at tt: the closed loop on a top netlist in which the blocks not
+named real are behavioural stand-ins (benches/behavioural/standins.sp).
 
-    python3 benches/behavioural/bringup.py FOLDER [real block ...]
+    python3 benches/behavioural/bringup.py FOLDER [real group ...]
 
-Real blocks are taken from spice/{block}.sp. Groups: osc (v2i + ring), bias, div (div +
-div_dummy), pfd, cp, lpf, quad (gilbert + integ), outbuf. Used by no signoff row: the loop bench
-runs the transistors alone.
+Groups: osc (v2i + ring), bias, div (div + div_dummy), pfd, cp, lpf, quad (gilbert + integ),
+outbuf; real blocks come from spice/*.sp. From the preset band and vctrl (the loop bench's sweep
+for a real oscillator, the stand-in's tuning law otherwise) with a 1 ns phase error, for
+BRINGUP_TSTOP seconds (default 1 us): prints the edge errors and the lock error over the last 20
+reference cycles. Used by no signoff row.
 """
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from tools import meas  # noqa: E402
-import loopdeck  # noqa: E402
+import loopdeck as ld  # noqa: E402
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = PDK_ROOT + "/sky130A/libs.tech/combined"
 HEADER_TT = [
     ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
     ".param process_mc_factor=1", ".param mismatch_factor=1",
@@ -31,8 +33,7 @@ HEADER_TT = [
     "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
     "rescap/res_typical__cap_typical__lin.spice")] + [
     ".temp 27",
-    f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/"
-    "sky130_fd_sc_hd.spice",
+    f".include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
 ]
 
 STANDIN = {
@@ -59,9 +60,8 @@ def top_with_standins(real):
     for group, (insts, repl) in STANDIN.items():
         if group in real:
             continue
-        lines = text.split("\n")
         out, skip = [], False
-        for ln in lines:
+        for ln in text.split("\n"):
             head = ln.split()[0].lower() if ln.split() else ""
             if head in insts:
                 skip = True
@@ -86,30 +86,37 @@ def main():
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "top_bringup.sp"), "w") as f:
         f.write(top_with_standins(real))
-    includes = HEADER_TT + [f".include {ROOT}/benches/behavioural/standins.sp"]
+    cells = HEADER_TT + [f".include {ROOT}/benches/behavioural/standins.sp"]
     for g in real:
-        includes += [f".include {ROOT}/spice/{c}.sp" for c in FILES[g]]
-    includes.append(f".include {folder}/top_bringup.sp")
+        cells += [f".include {ROOT}/spice/{c}.sp" for c in FILES[g]]
+    top = cells + [f".include {folder}/top_bringup.sp"]
     vdd = 1.8
     if "osc" in real:
-        code, v0, table = loopdeck.pick_band(includes, folder, vdd, meas, 800e6,
-                                             top="avequad_bringup")
-        print("band", code, "vctrl", round(v0, 4), [round(f / 1e6, 1) for f in table["f_band"]])
+        all_cells = HEADER_TT + [f".include {ROOT}/spice/{c}.sp" for c in (
+            "bias", "v2i", "ring", "div", "gilbert", "integ", "outbuf")]
+        code, vs, fs = ld.pick_band(all_cells, folder, vdd, meas, 800e6)
+        v0 = ld.invert_curve(vs, fs, 800e6)
     else:
-        # the stand-in's tuning law is known: f = 1.1 GHz * 0.945^code * (1 + 0.3 (vctrl - 0.9))
+        # the stand-in's tuning law: f = 1.1 GHz * 0.945^code * (1 + 0.3 (vctrl - 0.9))
         code = min(range(16), key=lambda c: abs(1.1e9 * 0.945 ** c - 800e6))
         v0 = 0.9 + (800e6 / (1.1e9 * 0.945 ** code) - 1) / 0.3
-        print("stand-in oscillator: band", code, "vctrl", round(v0, 4))
-    loopdeck.run_ngspice(loopdeck.loop_deck(includes, vdd, code, v0, 0, 0, 60e-9,
-                                            top="avequad_bringup", prerun=True),
-                         folder, "prerun")
-    ref_delay, cp_en_at, t_ref = loopdeck.place_reference(folder, meas, vdd)
+    print("band", code, "vctrl", round(v0, 4))
+    probes = "v(ref) v(fb) v(clk_i) v(vctrl) i(vdd)"
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, 30e-9, top="avequad_bringup", name="prerun",
+                              steps_per_cycle=50, probes=probes, ic_nodes=("vctrl",)),
+                   folder, "prerun")
+    ref_delay, cp_en_at, t_ref = ld.place_reference(folder, meas, vdd, 1e-9, 15e-9)
     t_stop = float(os.environ.get("BRINGUP_TSTOP", "1e-6"))
-    loopdeck.run_ngspice(loopdeck.loop_deck(includes, vdd, code, v0, ref_delay, cp_en_at,
-                                            t_stop, top="avequad_bringup"), folder, "loop")
-    fig = loopdeck.loop_figures(folder, meas, vdd, t_stop)
-    for k, v in fig.items():
-        print(f"{k}: {v:.4g}")
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, t_stop, ref_delay, cp_en_at,
+                              top="avequad_bringup", name="loop", probes=probes,
+                              ic_nodes=("vctrl",)), folder, "loop")
+    w = meas.read_wrdata(os.path.join(folder, "loop.txt"))
+    ref_e = meas.crossings(w["time"], w["v(ref)"], vdd / 2, "rise", t0=t_ref - 1e-9)
+    fb_e = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
+    errs = meas.edge_errors(ref_e[ref_e < t_stop - 2e-9], fb_e)
+    print("edge errors (ps), every 5th:", [round(e * 1e12) for e in errs[::5]])
+    print(f"lock error over the last 20 reference cycles: "
+          f"{max(abs(e) for e in errs[-20:]) * 1e12:.1f} ps")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,130 @@
+* cp: cascoded current-steering charge pump, Icp = 10 x the 10 uA reference = 100 uA.
+*
+* ib sinks 10 uA (bias block) from a self-biased cascoded PMOS diode: the reference current flows
+* through rp (res_high_po), which holds the source device at Vsd = Ib*rp + Vsg(src) - Vsg(cas)
+* (about 0.18 V), so output source and cascode both stay saturated to vctrl = vdd - 0.4 V at ss.
+* A 1x PMOS copy feeds the same kind of cascoded NMOS diode (rn) for the down current.
+* Output branches copy 10x; the source current never stops: the steering pairs send it either to
+* vctrl or to the dummy node `dum`, which a unity-gain amplifier of transistors holds at vctrl
+* (so the cascode nodes do not jump when a switch turns on, and the up/down currents see the same
+* drain voltage on both sides). The amplifier is two 5-transistor OTAs in parallel, an NMOS (lvt)
+* pair and a PMOS pair, outputs tied: one pair or the other conducts over the whole window (dc
+* follower error within 40 mV at the window ends, 20 mV inside; scratch dc run, tt/ss/ff).
+*
+* Switch polarity: up high -> PMOS out switch (gate upb low) on, current into vctrl; up low -> the
+* current goes to dum. dn high -> NMOS out switch on, current out of vctrl.
+* en low: the output sources' gate lines are cut from the references by transmission gates and
+* pulled to the rails (vpgo to vdd, vngo to vss): no current into or out of vctrl (junction leakage
+* only). The references and the amplifier stay on (40 uA), so dum keeps following vctrl: the
+* steering switches still toggle with the pfd, and with dum at vctrl the charge they share between
+* vctrl, the floating cascode nodes and dum nets to nothing (doc/notes/cp-en-charge-sharing.md).
+*
+* Sizing (tt): PMOS source L = 0.5 (ro, matching), W/L = 160 at 100 uA -> Vov ~ 0.12 V;
+* NMOS source L = 0.5, W/L = 52 -> Vov ~ 0.12 V; cascodes L = 0.25 (PMOS same width, NMOS twice);
+* switches minimum length, W for ~ 40 mV drop at 100 uA (headroom at the window ends,
+* doc/notes/cp-headroom.md). The PMOS outputs are nf = 10 devices of the unit's finger width (they
+* mirror 10.00x); the NMOS outputs are ten separate unit devices (doc/notes/cp-nmos-ratio.md).
+* Junctions: single finger ad = as = 0.29 W, pd = ps = 2 (W + 0.29); nf = 10: five drain and six
+* source strips of one finger's width.
+* Wire loads: cw* = 1 fF + 0.5 fF a fan-out (local nets, schematic estimate).
+* Ports: vdd vss en ib up upb dn dnb vctrl
+
+.subckt cp vdd vss en ib up upb dn dnb vctrl
+
+* ---- enable inverter
+xmen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ logic inverter, minimum
+xmen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x for equal edges
+
+* ---- PMOS reference: self-biased cascoded diode (ib sinks 10 uA)
+xmpr  xr  vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ unit source (one output finger)
+xmprc vpg ib xr  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ unit cascode (one output finger)
+xrp   vpg ib  vss sky130_fd_pr__res_high_po_0p69 l=36                                      $ ~18 kOhm: 10 uA x rp sets the source's Vsd ~ 0.18 V
+
+* ---- enable gating of the PMOS output gate line
+xmtgn vpg en  vpgo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ transmission gate, carries no dc current
+xmtgp vpg enb vpgo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpu  vpgo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ off: output sources' gates to vdd
+
+* ---- 1x PMOS copy feeding the NMOS reference
+xmpk  xk  vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ equal to the unit source (always on)
+xmpkc vnc ib  xk  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ equal to the unit cascode
+
+* ---- NMOS reference: self-biased cascoded diode
+xrn   vnc vng vss sky130_fd_pr__res_high_po_0p69 l=42                                      $ ~20 kOhm: Vds of the NMOS source ~ 0.2 V
+xmnrc vng vnc xn  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode (one output finger)
+xmnr  xn  vng vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source (one output finger)
+* ---- enable gating of the NMOS output gate line
+xmtgn2 vng en  vngo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ transmission gate, carries no dc current
+xmtgp2 vng enb vngo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd  vngo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ off: output sinks' gates to vss
+
+* ---- up branch: source, cascode, steering pair
+xmps  ps  vpgo vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 unit fingers: 100 uA
+xmpsc pc  ib  ps  vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 unit cascode fingers
+xmpo  vctrl upb pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ out switch: up high -> into vctrl
+xmpd2 dum   up  pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ dummy switch, equal to the out switch
+
+* ---- down branch: steering pair, cascode, source
+xmno  vctrl dn  nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ out switch: dn high -> out of vctrl
+xmnd2 dum   dnb nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy switch, equal to the out switch
+* 10 copies of the unit cascode and source, as separate devices: one nf=10 device lands in another
+* model bin than the unit and mirrors 11.5x, not 10x (doc/notes/cp-nmos-ratio.md)
+xmnsc0 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc1 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc2 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc3 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc4 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc5 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc6 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc7 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc8 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc9 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmns0  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns1  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns2  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns3  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns4  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns5  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns6  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns7  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns8  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns9  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+
+* ---- unity-gain amplifier holding dum at vctrl: NMOS-pair OTA || PMOS-pair OTA, outputs tied
+* NMOS (lvt) pair, 10 uA tail, PMOS mirror load; works from vctrl ~ 0.5 V up
+xman1 a1  vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair, lvt for the low end
+xman2 dum dum   tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmal1 a1  a1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ mirror load
+xmal2 dum a1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmant tn  vng vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ tail = unit source, 10 uA
+* PMOS pair, 10 uA tail, NMOS mirror load; works from vctrl ~ vdd - 0.6 V down
+xmap1 b1  vctrl tp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ input pair
+xmap2 dum dum   tp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbl1 b1  b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ mirror load
+xmbl2 dum b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmapt tp  vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ tail = unit source, 10 uA
+* dum holding capacitor: keeps dum within ~0.1 V during a 1 ns one-sided pulse (100 fC)
+xcd1  dum vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                         $ ~0.8 pF
+xcd2  dum vss sky130_fd_pr__cap_mim_m3_2 w=20 l=20                                         $ ~0.8 pF, stacked over xcd1
+
+* ---- wire loads (1 fF + 0.5 fF a fan-out)
+cwenb  enb  vss 2.5f
+cwvpg  vpg  vss 2f
+cwib   ib   vss 3f
+cwvpgo vpgo vss 4f
+cwvng  vng  vss 3f
+cwvngo vngo vss 3f
+cwvnc  vnc  vss 2f
+cwxr   xr   vss 1.5f
+cwxk   xk   vss 1.5f
+cwxn   xn   vss 1.5f
+cwps   ps   vss 1.5f
+cwpc   pc   vss 2f
+cwns   ns   vss 1.5f
+cwnc   nc   vss 2f
+cwdum  dum  vss 4f
+cwa1   a1   vss 2f
+cwb1   b1   vss 2f
+cwtn   tn   vss 2f
+cwtp   tp   vss 2f
+.ends cp

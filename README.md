@@ -1,0 +1,60 @@
+# Avequad
+
+Avequad is a quadrature clock generator IP for the clock and strobe timing of a DRAM PHY, on
+SKY130 at 1.8 V ± 5 % from −40 to 125 °C. An integer-N charge-pump PLL multiplies a 100 MHz
+reference by N = 5…8 (500–800 MHz). A four-stage differential ring gives I, which clocks the data,
+and Q, 90° later, which places the strobe at the eye centre. A Gilbert multiplying phase detector
+senses I × Q at the ring's taps, ahead of the buffers; its natural null at 90° drives a transistor
+integrator that trims the starved current of stages 1–2 against that of stages 3–4, and the main
+loop absorbs the small frequency shift this causes.
+
+## Block diagram
+
+```
+ ref ──►┌─────┐ up,dn ┌────┐  vctrl ┌─────┐ vbp/vbn12,34 ┌──────────────────────┐ o0 (I)  ┌────────┐
+        │ pfd ├──────►│ cp ├───┬───►│ v2i ├─────────────►│ ring: 4 diff stages, ├───┬────►│ outbuf ├─► clk_i 50 fF
+ fb ───►│     │ late  └────┘   │    └──▲──┘              │ 16 bands, b[3:0], en │o90(Q)  ├────────┤
+  ▲     └─────┘                │ lpf   │ itr12, itr34    └──┬───────────────┬───┘───┼────►│ outbuf ├─► clk_q 50 fF
+  │                            │R,C1,C2│                    │o45            │o135   │     └────────┘
+  │                            │preset │    ┌───────┐  ┌────┴─────┐  ┌──────┴────┐  │
+  │                            └───────┘    │ integ │◄─┤ gilbert  │◄─┼─ o0, o90  │  │
+  │                                         └───────┘  └──────────┘  │ div_dummy │  │
+  │                                      ┌─────┐ ckp,ckn = o45       └───────────┘  │
+  └──────────────────────────────────────┤ div │◄────────────────────────────────────┘
+                    fb (CMOS, ref/N)     └─────┘        bias ──► 10 µA to each block
+```
+
+Blocks (one hand-written SPICE subcircuit a file in `spice/`, the top in `spice/avequad.sp`):
+bias (β-multiplier), v2i (complementary V-to-I), ring (fast ∥ current-starved inverters,
+cross-coupled, 16 bands of cap_mim_m3_1), pfd (kit flip-flops), cp (cascoded current steering),
+lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter), gilbert
+(double-balanced multiplier), integ (differential integrator and trim pair), outbuf
+(differential-to-CMOS).
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+    make          # the main job: the whole transistor loop at tt, with its figures
+    make test     # everything: unit tests, then the whole sign-off run (signoff run signoff/avequad.toml)
+
+Both install the Python packages they use. `make bringup REAL="bias osc div"` closes the loop with
+behavioural stand-ins for the blocks not named (bring-up only; no sign-off row uses it).
+
+## Sign-off
+
+The project needs the sign-off tool `signoff` (installed on the machine; `signoff help`). It runs
+the benches in `signoff/` at the typical, slow and fast corners of the locked limits
+(`signoff/avequad.limits.toml`) and holds every figure to the specification. Its last line is the
+verdict, and only **SIGNOFF PASS** is signed off. Until then every row not yet met, and every part
+of the specification not yet built, stands in `signoff/pending` with its figure and reason, and
+`signoff run` ends in SIGNOFF OPEN.
+
+## Layout of the repository
+
+`spice/` blocks and top · `benches/` ngspice decks and bench scripts (`benches/behavioural/`
+bring-up stand-ins) · `tools/` measurements with their tests in `tests/` · `signoff/`
+configuration, locked limits, pending list · `doc/` design review, notes of design failures, the
+logic's rules, CPU record.
