@@ -27,17 +27,14 @@ xbb0 b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
 xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xbb2 b2s vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xbb3 b3s vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
-* N = 8: ld = 7
-vld0 ld0 0 {vdd}
-vld1 ld1 0 {vdd}
-vld2 ld2 0 {vdd}
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
 xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
-xdiv vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
+* o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
+xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
 xdum vdd vss bias_en ib_div o135p o135n div_dummy
 xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
 xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
@@ -68,7 +65,6 @@ cw_o90p o90p vss 5f
 cw_o90n o90n vss 5f
 cw_o135p o135p vss 5f
 cw_o135n o135n vss 5f
-cw_fb fb vss 5f
 cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
@@ -98,15 +94,12 @@ while ke < 2
   option temp = $&tc
   alter vdd dc = $&vs
   alter vbias_en dc = $&vs
-  alter vld0 dc = $&vs
-  alter vld1 dc = $&vs
-  alter vld2 dc = $&vs
   let vc = vs/2
   alter vvctrl dc = $&vc
   alter @vring_en[pwl] = [ 0 0 0.5e-9 0 0.55e-9 $&vs ]
   let grp = 0
   while grp < 2
-    let slot = 2.4*1.35e-9*(1 + 0.12*(8*grp + 7))*0.85
+    let slot = 1.8*1.35e-9*(1 + 0.12*(8*grp + 7))*0.85
     let tmaxv = 20e-12 + grp*15e-12
     let pw1 = slot
     let pe1 = 2*slot
@@ -128,7 +121,7 @@ while ke < 2
     meas tran drift_vc find v(vctrl) at=1n
     let js = 0
     while js < 8
-      let tm = tstart + (js + 0.4)*slot
+      let tm = tstart + (js + 0.35)*slot
       meas tran drift_ta when v(o0p)=v(o0n) cross=1 td=$&tm
       meas tran drift_tb when v(o0p)=v(o0n) cross=2 td=$&tm
       let code = 8*grp + js
@@ -167,15 +160,12 @@ while ke < 2
   option temp = $&tc
   alter vdd dc = $&vs
   alter vbias_en dc = $&vs
-  alter vld0 dc = $&vs
-  alter vld1 dc = $&vs
-  alter vld2 dc = $&vs
   alter @vring_en[pwl] = [ 0 0 0.5e-9 0 0.55e-9 $&vs ]
   * slot 0 holds the 800 MHz code, slot 1 the 500 MHz code chosen at the first extreme
   let ca = pick[2*ke]
   let cb = pick[2*ke + 1]
-  let slot0 = 2.4*1.35e-9*(1 + 0.12*ca)
-  let slot1 = 2.4*1.35e-9*(1 + 0.12*cb)
+  let slot0 = 1.8*1.35e-9*(1 + 0.12*ca)
+  let slot1 = 1.8*1.35e-9*(1 + 0.12*cb)
   let tsw = tstart + slot0
   let ba0 = vs*(ca - 2*floor(ca/2))
   let ba1 = vs*(floor(ca/2) - 2*floor(ca/4))
@@ -197,12 +187,12 @@ while ke < 2
     save v(o0p) v(o0n) v(vctrl)
     tran 20e-12 $&tstop 0 20e-12
     meas tran drift_vc find v(vctrl) at=1n
-    let tm = tstart + 0.4*slot0
+    let tm = tstart + 0.35*slot0
     meas tran drift_ta when v(o0p)=v(o0n) cross=1 td=$&tm
     meas tran drift_tb when v(o0p)=v(o0n) cross=2 td=$&tm
     let fr = 0.5/(drift_tb - drift_ta)
     echo "$&ko $&ca $&drift_vc $&fr" >> drift_pts.txt
-    let tm = tsw + 0.4*slot1
+    let tm = tsw + 0.35*slot1
     meas tran drift_ta when v(o0p)=v(o0n) cross=1 td=$&tm
     meas tran drift_tb when v(o0p)=v(o0n) cross=2 td=$&tm
     let fr = 0.5/(drift_tb - drift_ta)

@@ -47,11 +47,10 @@ def main():
           + f"; preset vctrl {v0:.4f} V; {(time.time() - t0)/60:.1f} min")
 
     t1 = time.time()
-    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, 30e-9, name="prerun", steps_per_cycle=50),
-                   folder, "prerun")
-    ref_delay, cp_en_at, t_ref = ld.place_reference(folder, meas, vdd, LEAD, 15e-9)
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, 34e-9, name="prerun"), folder, "prerun")
+    t_ref, cp_en_at = ld.place_reference(folder, meas, vdd, LEAD, 24e-9)
     t_stop = t_ref + N_CYCLES * ld.T_REF + 1e-9
-    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, t_stop, ref_delay, cp_en_at, name="tr"),
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, t_stop, t_ref, cp_en_at, name="tr"),
                    folder, "tr")
     tr = ld.tr_figures(folder, meas, vdd, t_ref, N_CYCLES)
     if tr["sign_checked"] == 0:

@@ -57,8 +57,12 @@ def run_ngspice(deck_text, folder, name):
 
 # ---------------------------------------------------------------- sweep of the loaded ring
 
-def sweep_deck(includes, vdd, points, t_run=12e-9):
-    """One ngspice session: o0p/o0n at each (code, vctrl) point, written to sweep_K.txt."""
+def sweep_deck(includes, vdd, points, t_run=12e-9, step=1.0 / 1.2e9 / 50):
+    """One ngspice session: o0p/o0n at each (code, vctrl) point, written to sweep_K.txt.
+
+    Trap integration reads an oscillator slow by about (2 pi / steps)^2 / 12 of its frequency
+    (0.13 % at 50 steps a cycle): the band's tuning curve, which sets the preset vctrl, is taken
+    at the loop's 200 steps a cycle of the target."""
     code0, v0 = points[0]
     b = _bits(code0, 4)
     lines = ["* Avequad ring sweep: bias, v2i and ring with their tap loads, vctrl held"]
@@ -86,7 +90,6 @@ def sweep_deck(includes, vdd, points, t_run=12e-9):
     lines += [f"cw_{n} {n} vss 5f" for n in (
         "o0p", "o0n", "o45p", "o45n", "o90p", "o90n", "o135p", "o135n",
         "vbp12", "vbn12", "vbp34", "vbn34", "itr12", "itr34", "gp", "gn")]
-    step = 1.0 / 1.2e9 / 50  # 50 steps a cycle at the fastest band
     lines += [".options method=trap", ".save v(o0p) v(o0n)", ".control",
               "set wr_singlescale", "set wr_vecnames"]
     for i, (code, v) in enumerate(points):
@@ -100,8 +103,8 @@ def sweep_deck(includes, vdd, points, t_run=12e-9):
     return "\n".join(lines) + "\n"
 
 
-def sweep(includes, folder, vdd, meas, points, name):
-    run_ngspice(sweep_deck(includes, vdd, points), folder, name)
+def sweep(includes, folder, vdd, meas, points, name, step=1.0 / 1.2e9 / 50):
+    run_ngspice(sweep_deck(includes, vdd, points, step=step), folder, name)
     freqs = []
     for i, _ in enumerate(points):
         w = meas.read_wrdata(os.path.join(folder, f"sweep_{i}.txt"))
@@ -137,7 +140,8 @@ def pick_band(includes, folder, vdd, meas, f_target):
     code = min(table, key=lambda c: abs(table[c] - f_target))
     lo, hi = 0.4, vdd - 0.4
     vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
-    fs = sweep(includes, folder, vdd, meas, [(code, v) for v in vs], "sweep_band")
+    fs = sweep(includes, folder, vdd, meas, [(code, v) for v in vs], "sweep_band",
+               step=1.0 / f_target / 200)
     if not (min(fs) <= f_target <= max(fs)):
         raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
                            f"{min(fs)/1e6:.1f}..{max(fs)/1e6:.1f} MHz")
@@ -155,7 +159,22 @@ def invert_curve(vs, fs, f):
 
 # ---------------------------------------------------------------- transistors alone, in lock
 
-def top_bench(vdd, code, ref_delay=None, cp_en_at=None, top="avequad"):
+def reference(vdd, t_ref):
+    """The 100 MHz reference (100 ps edges, through 100 ohm): idle, then one clearing pulse 5 ns
+    before t_ref, then periodic from t_ref.
+
+    The PFD's flip-flops start in whatever state the operating point gives. With the reference
+    idle, each fb edge leaves dn set; the clearing pulse sets up, which resets both; so the edge
+    at t_ref meets a PFD at rest and is paired with the next fb edge (no false cycle slip).
+    Needs two fb edges before t_ref - 5 ns."""
+    if t_ref is None:
+        return ["vrefs refs 0 0", "rref refs ref 100"]
+    return [f"vrefc refs refp pulse(0 {vdd} {t_ref - 5e-9:.6g} 100p 100p 2n 1)",
+            f"vrefs refp 0 pulse(0 {vdd} {t_ref:.6g} 100p 100p 4.9n 10n)",
+            "rref refs ref 100"]
+
+
+def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad"):
     """Bench lines around the top netlist: supplies, control bits, reference, loads."""
     b = _bits(code, 4)
     ld = _bits(N_DIV - 1, 3)
@@ -173,12 +192,8 @@ def top_bench(vdd, code, ref_delay=None, cp_en_at=None, top="avequad"):
         lines.append("vcp_en cp_en 0 0")
     else:
         lines.append(f"vcp_en cp_en 0 pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})")
-    if ref_delay is None:
-        lines.append("vrefs refs 0 0")
-    else:
-        lines.append(f"vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p 4.9n 10n)")
+    lines += reference(vdd, t_ref)
     lines += [
-        "rref refs ref 100",
         "cli clk_i 0 50f",
         "clq clk_q 0 50f",
         f"xt vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en"
@@ -191,14 +206,14 @@ TR_PROBES = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(xt.xlpf.vc1) v(xt.o45p) 
              " v(late) i(vdd)")
 
 
-def tr_deck(includes, vdd, code, vctrl0, t_stop, ref_delay=None, cp_en_at=None,
+def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
             top="avequad", name="tr", steps_per_cycle=200, probes=TR_PROBES,
             ic_nodes=("vctrl", "xt.xlpf.vc1")):
     """The whole top on transistors from the preset band and vctrl (pre-run: no reference, pump
     off, coarser steps)."""
     lines = ["* Avequad on transistors, from a preset band and vctrl"]
     lines += includes
-    lines += top_bench(vdd, code, ref_delay, cp_en_at, top)
+    lines += top_bench(vdd, code, t_ref, cp_en_at, top)
     step = 1.0 / 800e6 / steps_per_cycle
     vecs = probes
     lines += [
@@ -214,12 +229,19 @@ def tr_deck(includes, vdd, code, vctrl0, t_stop, ref_delay=None, cp_en_at=None,
 
 
 def place_reference(folder, meas, vdd, lead, t_after, name="prerun"):
-    """From the pre-run's fb edges: a reference delay putting a reference edge `lead` ahead of
-    the first fb edge after t_after, that edge's time, and the pump's enable (2 ns before)."""
+    """From the pre-run's fb edges: the first reference edge, `lead` ahead of the first fb edge
+    after t_after (with two fb edges before its clearing pulse), and the pump's enable (2 ns
+    before it)."""
     w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
-    e = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise", t0=t_after)
+    e = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
+    e = e[e > t_after]
+    if len(e) == 0:
+        raise RuntimeError(f"pre-run: no fb edge after {t_after*1e9:.1f} ns")
     t_ref = e[0] - lead
-    return t_ref % T_REF, t_ref - 2e-9, t_ref
+    before = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise", t1=t_ref - 5e-9)
+    if len(before) < 2:
+        raise RuntimeError("pre-run: fewer than two fb edges before the clearing pulse")
+    return t_ref, t_ref - 2e-9
 
 
 def tr_figures(folder, meas, vdd, t_ref, n_cycles, name="tr"):
@@ -271,7 +293,7 @@ def tr_figures(folder, meas, vdd, t_ref, n_cycles, name="tr"):
 
 # ---------------------------------------------------------------- settling run
 
-def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_pump=20e-9):
+def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_pump=25e-9):
     """PFD, pump, filter and bias on transistors; oscillator and divider behavioural.
 
     The phase-domain oscillator runs at f(vctrl)/N (two integrators, x = cos, y = sin), f(vctrl)
@@ -291,15 +313,13 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_p
     k0 = math.ceil(t_pump * f_fb + phi / (2 * math.pi))
     t_fb = (k0 - phi / (2 * math.pi)) / f_fb
     t_ref = t_fb - lead
-    ref_delay = t_ref % T_REF
     lines = ["* Avequad settling run: transistor PFD, pump, filter and bias; behavioural"
              " oscillator and divider fitted to this corner's sweep and divider delay"]
     lines += includes
     lines += [
         f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", "vpreset preset 0 0",
         f"vcp_en cp_en 0 pwl(0 0 {t_ref - 2e-9:.5g} 0 {t_ref - 2e-9 + 50e-12:.5g} {vdd})",
-        f"vrefs refs 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p 4.9n 10n)",
-        "rref refs ref 100",
+    ] + reference(vdd, t_ref) + [
         "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
         # the other bias outputs each feed a PMOS diode, as their blocks do
         "xdv ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -340,6 +360,6 @@ def settle_figures(folder, meas, vdd, t_stop, n_lock=20, name="settle"):
     if len(last) < n_lock - 1:
         raise RuntimeError(f"settling run: {len(last)} reference edges in the lock window")
     errs = meas.edge_errors(last, fb_e)
-    first = meas.edge_errors(ref_e[:40], fb_e)
+    first = meas.edge_errors(ref_e[1:40], fb_e)  # the clearing pulse left out
     return {"lock_err_ps": 1e12 * max(abs(x) for x in errs),
             "errs_all": first}

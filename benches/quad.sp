@@ -9,10 +9,12 @@ quad bench: quadrature error after correction, open loop, bands nearest 800 and 
 *    linear in the code to guess the band nearest each target, then neighbours are timed until
 *    the target lies between two timed codes; the nearer one is used.
 * 2. For each band: ring_en low for 1 ns (start kick), quad_en low until tq = 40 ns, then the
-*    correction runs for 0.6 us (time step <= 1/50 of a cycle). The waveforms (differential taps o0, o90 and the pins clk_i,
-*    clk_q) are written to quad_800.txt and quad_500.txt; benches/quad_post.py measures the
-*    quadrature error at the taps and at the pins from them, before tq (correction off) and in
-*    the last 40 ns.
+*    correction runs for 0.6 us (time step <= 1/50 of a cycle). The waveforms (differential
+*    taps o0, o90 and the pins clk_i, clk_q) are written to quad_800.txt and quad_500.txt;
+*    benches/quad_post.py measures the quadrature error at the taps and at the pins from them,
+*    before tq (correction off) and in the last 40 ns.
+* CPU: about 10 min a run on the shared machine (2 x 0.64 us at <= 25/40 ps steps, ~40 k
+* steps at ~14 ms), five times the plan's 2 minutes.
 * Prints here: band_800, f_800_mhz, band_500, f_500_mhz (band and its frequency at vmid).
 
 .param b0v = 0
@@ -113,7 +115,7 @@ while phase < 3
       alterparam b3v = $&bit3
       alterparam tq = 1u
       reset
-      tran 20p 22n 0 20p
+      tran 20p 30n 0 20p
       meas tran srch_t1 when v(o0p)=v(o0n) rise=2 td=8n
       meas tran srch_t2 when v(o0p)=v(o0n) rise=5 td=8n
       let fband[cc] = 3/(srch_t2 - srch_t1)/1e6

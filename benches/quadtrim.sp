@@ -122,7 +122,7 @@ while phase < 3
       alterparam b3v = $&bit3
       alterparam tq = 1u
       reset
-      tran 20p 22n 0 20p
+      tran 20p 30n 0 20p
       meas tran srch_t1 when v(o0p)=v(o0n) rise=2 td=8n
       meas tran srch_t2 when v(o0p)=v(o0n) rise=5 td=8n
       let fband[cc] = 3/(srch_t2 - srch_t1)/1e6

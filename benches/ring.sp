@@ -1,16 +1,17 @@
 ring bench: the 16 bands over the control window, tuning gain and range
 * Avequad. Cells: bias, v2i, ring, with the taps' real next stages as in spice/avequad.sp:
-* outbuf (into 50 fF) and gilbert on o0 and o90, div on o45 (N = 8 loaded), div_dummy on o135,
+* outbuf (into 50 fF) and gilbert on o0 and o90, div_dummy on o45 (the divider's input pair:
+* the tap sees nothing of its counter) and on o135,
 * integ on the gilbert outputs with quad_en low (it then sources its centre current into itr12
 * and itr34, which the frequency plan counts). Nets between blocks carry their 5 fF estimates.
 * No loop: vctrl is a bench source.
 * Sweep: vctrl at 0.4, vdd/2 and vdd - 0.4 V, each a transient per half of the codes (0-7, 8-15):
 * ring_en low for 0.5 ns (start kick), then b[2:0] count up through the 8 codes, one slot each
-* (b0 driven by a pulse of one slot, b1 two, b2 four; b3 held). A slot lasts 2.4 periods of the
-* slowest code of its half at ss; the ring settles for 0.4 slot after each switch, then two
+* (b0 driven by a pulse of one slot, b1 two, b2 four; b3 held). A slot lasts 1.8 periods of the
+* slowest code of its half at ss; the ring settles for 0.35 slot after each switch, then two
 * differential o0 crossings give the half period. Time step: 20 ps for codes 0-7 and 35 ps for
-* 8-15 (50 a cycle at 1 GHz and 570 MHz; the fastest codes at ff get about 38). Each point is a line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes
-* the figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band, vctrl and Kv at the 800 and
+* 8-15 (50 a cycle at 1 GHz and 570 MHz; the fastest codes at ff get about 38). Each point is a
+* line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes the figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band, vctrl and Kv at the 800 and
 * 500 MHz points). A slot with no crossing fails its measure, and the run with it.
 
 .csparam vddc = {vdd}
@@ -30,17 +31,14 @@ xbb0 b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
 xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xbb2 b2s vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xbb3 b3s vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
-* N = 8: ld = 7
-vld0 ld0 0 {vdd}
-vld1 ld1 0 {vdd}
-vld2 ld2 0 {vdd}
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
 xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
-xdiv vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
+* o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
+xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
 xdum vdd vss bias_en ib_div o135p o135n div_dummy
 xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
 xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
@@ -71,7 +69,6 @@ cw_o90p o90p vss 5f
 cw_o90n o90n vss 5f
 cw_o135p o135p vss 5f
 cw_o135n o135n vss 5f
-cw_fb fb vss 5f
 cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
@@ -99,7 +96,7 @@ while kl < 3
   let ngrp = 2
   while grp < ngrp
     let nslot = 8
-    let slot = 2.4*1.35e-9*(1 + 0.12*(8*grp + 7))*levf[kl]
+    let slot = 1.8*1.35e-9*(1 + 0.12*(8*grp + 7))*levf[kl]
     let tmaxv = 20e-12 + grp*15e-12
     let tdv = tstart
     let pw1 = slot
@@ -122,7 +119,7 @@ while kl < 3
     meas tran ring_vc find v(vctrl) at=1n
     let js = 0
     while js < nslot
-      let tm = tstart + (js + 0.4)*slot
+      let tm = tstart + (js + 0.35)*slot
       meas tran ring_ta when v(o0p)=v(o0n) cross=1 td=$&tm
       meas tran ring_tb when v(o0p)=v(o0n) cross=2 td=$&tm
       let fr = 0.5/(ring_tb - ring_ta)

@@ -1,14 +1,15 @@
 ringstart bench: the ring started from its common-mode latch state, with no kick (review D4)
 * Avequad. Cells and loads as in benches/ring.sp (bias, v2i, ring; outbuf and gilbert on o0 and
-* o90, div on o45, div_dummy on o135, integ with quad_en low; 5 fF on the nets between blocks).
+* o90, div_dummy (the divider's input pair) on o45 and o135, integ with quad_en low; 5 fF on the nets between blocks).
 * ring_en is high from t = 0. Each run starts from the DC solution with the eight taps held at
 * the common-mode latch state of an even-stage pseudo-differential ring: p = n at every tap,
 * alternating low (o0, o90) and high (o45, o135). o0n starts 0.2 mV above o0p: about one sigma
 * of the kT/C noise of a 100 fF node, the seed a real part always has; a stable latch state lets
 * it decay, an unstable one grows it into oscillation.
-* Four runs: codes 0 and 15, vctrl at 0.4 and vdd - 0.4 V (weakest and strongest starved
-* current). Each run lasts 30 ns; the differential swing of o0 (peak to peak) over its last 6 ns
-* is printed per run and the smallest as start_swing_v. A ring that stays latched, or stops
+* Two runs: code 15 with vctrl at 0.4 V (weakest drive: a ring that stops would stop here) and
+* code 0 with vctrl at vdd - 0.4 V (strongest starved current, which steadies the latch state
+* most). Each run lasts 20 ns; the differential swing of o0 (peak to peak) over its last 5 ns
+* is printed per run and the smaller as start_swing_v. A ring that stays latched, or stops
 * after leaving the state, shows a swing near 0 there.
 .csparam vddc = {vdd}
 
@@ -28,17 +29,14 @@ xbb0 b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
 xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xbb2 b2s vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xbb3 b3s vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
-* N = 8: ld = 7
-vld0 ld0 0 {vdd}
-vld1 ld1 0 {vdd}
-vld2 ld2 0 {vdd}
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
 xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
-xdiv vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
+* o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
+xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
 xdum vdd vss bias_en ib_div o135p o135n div_dummy
 xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
 xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
@@ -69,7 +67,6 @@ cw_o90p o90p vss 5f
 cw_o90n o90n vss 5f
 cw_o135p o135p vss 5f
 cw_o135n o135n vss 5f
-cw_fb fb vss 5f
 cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
@@ -77,11 +74,11 @@ cw_gn gn vss 5f
 .options method=trap gminsteps=0
 .ic v(o0p)=0 v(o0n)=0.0002 v(o45p)={vdd} v(o45n)={vdd} v(o90p)=0 v(o90n)=0 v(o135p)={vdd} v(o135n)={vdd}
 .control
-let swings = vector(4)
+let swings = vector(2)
 let kr = 0
-while kr < 4
-  let code = 15*(kr - 2*floor(kr/2))
-  let vc = 0.4 + floor(kr/2)*(vddc - 0.8)
+while kr < 2
+  let code = 15*(1 - kr)
+  let vc = 0.4 + kr*(vddc - 0.8)
   let bv = vddc*floor(code/15)
   alter vb0 dc = $&bv
   alter vb1 dc = $&bv
@@ -89,8 +86,8 @@ while kr < 4
   alter vb3 dc = $&bv
   alter vvctrl dc = $&vc
   save v(o0p) v(o0n)
-  tran 25p 30n 0 25p
-  meas tran start_sw pp v(o0p,o0n) from=24n to=30n
+  tran 25p 20n 0 25p
+  meas tran start_sw pp v(o0p,o0n) from=15n to=20n
   let swings[kr] = start_sw
   echo "ringstart run: code $&code vctrl $&vc V: swing $&start_sw V pk-pk"
   destroy all

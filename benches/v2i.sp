@@ -2,7 +2,7 @@ v2i bench: tuning current against vctrl over the window, at three temperatures (
 * Avequad. Cells: bias, v2i, and the ring it biases, wired and loaded as in benches/ring.sp
 * (integ with quad_en low sources its centre current into itr12 / itr34). DC only: ring_en low.
 * The tuning current is read as the ring sees it: two replicas of one ring starved source, an
-* NMOS 8/0.5 um on vbn12 and a PMOS 16/0.5 um on vbp12 (16 x the half current), their drains held
+* NMOS 12/0.5 um on vbn12 and a PMOS 24/0.5 um on vbp12 (24 x the half current), their drains held
 * at vdd/2 by bench sources that serve as ammeters. vctrl is swept 0.3 ... vdd - 0.3 V at 27,
 * -40 and 125 C (each corner's own temperature among them) at the corner's supply. The slope of
 * each replica's current at both window ends (0.4 and vdd - 0.4 V) is printed per temperature;
@@ -25,17 +25,14 @@ xbb0 b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
 xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xbb2 b2s vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xbb3 b3s vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
-* N = 8: ld = 7
-vld0 ld0 0 {vdd}
-vld1 ld1 0 {vdd}
-vld2 ld2 0 {vdd}
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
 xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
-xdiv vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
+* o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
+xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
 xdum vdd vss bias_en ib_div o135p o135n div_dummy
 xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
 xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
@@ -66,15 +63,14 @@ cw_o90p o90p vss 5f
 cw_o90n o90n vss 5f
 cw_o135p o135p vss 5f
 cw_o135n o135n vss 5f
-cw_fb fb vss 5f
 cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
 
 * replicas of a ring starved source (ammeters at vdd/2)
-xrepn dn vbn12 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepn dn vbn12 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vamn dn 0 {vdd/2}
-xrepp dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrepp dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 vamp dp 0 {vdd/2}
 
 .control
@@ -91,7 +87,7 @@ let kt = 0
 while kt < 3
   let tc = temps[kt]
   option temp = $&tc
-  dc vvctrl 0.3 $&vtop 0.01
+  dc vvctrl 0.3 $&vtop 0.02
   let itn = i(vamn)*1e6
   let itp = -i(vamp)*1e6
   meas dc v2i_sn_lo deriv itn at=$&vlo

@@ -3,7 +3,10 @@
 * Integrator: gilbert sinks its two output currents (2 x 20 uA in total) from outp/outn; the
 * matched PMOS loads ml1/ml2 source 20 uA each, and the difference integrates on the grounded MIM
 * capacitors c1/c2: d(Voutp - Voutn)/dt = (Ioutn - Ioutp)/C. No resistor leaks the state (the
-* common mode is sensed by MOS gates), so the quadrature loop keeps a large DC gain.
+* common mode is sensed by MOS gates); what leaks is the loads' and gilbert's cascodes' output
+* conductance, ~0.55 uS, which with the ring's small trim authority leaves the quadrature loop a
+* DC gain near 4 (benches/quadtrim.sp: ~75 % of a known shift removed at tt, see
+* doc/notes/integ-loop-leak.md and doc/notes/quad-trim-authority.md).
 * Common-mode feedback: two NMOS pairs compare outp and outn with vref (a kit-resistor divider,
 * 0.6 vdd); their vref-side current runs through pa -> pb -> nb -> nc into the load diode md,
 * whose gate (cmg) sets the loads. The output nodes with c1/c2 hold the dominant pole; resistor
@@ -29,16 +32,16 @@
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* reset: transmission gate across the integrator, on while en is low; W gives < 5 kohm on,
-* well below the 0.5 pF / 1 MHz loop impedance
+* reset: transmission gate across the integrator, on while en is low; W gives < 5 kohm on, so
+* the detector's current leaves < 10 mV across it
 xmrn outp enb outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrp outp en outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integrating capacitors, outp and outn to vss: 9 x 9 um MIM ~ 0.17 pF each, ~0.55 pF a node
+* integrating capacitors, outp and outn to vss: 6 x 6 um MIM ~ 0.08 pF each, ~0.45 pF a node
 * with the devices' own capacitance; with gilbert's 0.44 uA/degree, the steering's ~30 uS and
-* the ring's ~0.16 degree/uA this puts the quad loop's time constant near 0.25 us
-xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* the ring's ~0.16 degree/uA this puts the quad loop's time constant near 0.15 us
+xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * bias: ib (10 uA sunk by bias) into the PMOS diode mp0; mp1 copies it into the NMOS diode mn1
 xmp0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

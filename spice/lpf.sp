@@ -20,7 +20,7 @@
 * Thevenin 5.5 kOhm) from vdd to vss, switched off at BOTH ends while preset is low (no current, leakage
 * only), and two transmission gates from its midpoint vmid, one to vctrl and one to the C1 node vc1,
 * so C1 is charged directly (tau ~ (5.5k + TG) * C1 ~ 0.15 us; 0.9 V -> 5 mV in 5.2 tau ~ 0.8 us) instead of through R.
-* Power while on: vdd^2 / 22 kOhm = 0.15 mW (tt), ~0.19 mW (ff, res low). The PMOS top switch is 2.5x the NMOS bottom
+* Power while on: vdd^2 / 22 kOhm = 0.15 mW (tt), ~0.19 mW (ff, res low). The PMOS top switch is 4x the NMOS bottom
 * switch so that their on-resistances (~60 Ohm) match and vmid stays within ~1 mV of vdd/2.
 * Wire loads: cw* = 1 fF + 0.5 fF a fan-out (local nets, schematic estimate).
 * Ports: vdd vss preset vctrl
@@ -57,7 +57,7 @@ xmi1  presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xmi2  presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ drives 4 PMOS gates (~70 um)
 
 * ---- divider, switched at both ends
-xmst  dtop presetb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ top switch, ~60 Ohm (2.5x the NMOS)
+xmst  dtop presetb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ top switch, 4x the NMOS: its Ron matches the bottom one
 xrt   dtop vmid vss sky130_fd_pr__res_high_po_0p69 l=22.2                $ 11 kOhm (tt): Thevenin 5.5 kOhm
 xrb   vmid dbot vss sky130_fd_pr__res_high_po_0p69 l=22.2                $ equal to the top half
 xmsb  dbot preset vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ bottom switch, ~60 Ohm

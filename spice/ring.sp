@@ -1,12 +1,12 @@
 * ring: four-stage differential ring oscillator with 16 capacitor bands (SKY130, 1.8 V)
 *
 * Each stage, per side: a fast inverter (always on) in parallel with a current-starved inverter
-* whose PMOS source hangs on vbp and NMOS source on vbn (the v2i mirror gates: 16 x its diodes).
+* whose PMOS source hangs on vbp and NMOS source on vbn (the v2i mirror gates).
 * The fast share sets the band's floor and the edge rate; the starved share is the tuning reach.
 * A cross-coupled inverter pair between the two outputs of every stage makes the ring
 * differential: it is sized so that the common-mode latch state (p = n, alternating H/L around
 * the ring, a DC solution of any even-stage pseudo-differential ring) is unstable (design review
-* D4), yet weaker than the fast inverter so the stage still flips at the lowest tuning current.
+* D4), yet not so strong that a stage stops flipping at the lowest tuning current.
 * Stage 4 closes the loop with a twist, so each tap lags the previous one by 45 degrees:
 *   o45 = stage 1 (o0), o90 = stage 2 (o45, Q), o135 = stage 3 (o90), o0 = stage 4 (o135, I).
 * Bands: every output node carries a bank of cap_mim_m3_1 units, 1:2:4:8 on b0..b3, each group's
@@ -26,18 +26,19 @@ xmpfa op ip vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 xmnfa op ip vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpfb on in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnfb on in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* starved inverter: switches 4/2 um, current-limited by the sources below
-xmpsa op ip spa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnsa op ip sna vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpsb on in spb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnsb on in snb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* starved sources: 16 x the v2i half current (PMOS 8 x a 2/0.5 diode that carries twice it,
-* NMOS 16 x a 0.5/0.5 diode), L = 0.5 um against flicker; the gate area on vbp* is kept small
-* so the bias settles in ~2 ns (the tuning path is inside the PLL's loop)
-xmpca spa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnca sna vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpcb spb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmncb snb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* starved inverter: switches 6/3 um (at 4/2 um they, not the sources, capped the current at the
+* top of the window: see doc/notes/ring-starved-saturation.md)
+xmpsa op ip spa vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnsa op ip sna vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpsb on in spb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnsb on in snb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* starved sources: 24 x the v2i half current (PMOS 12 x a 2/0.5 diode that carries twice it,
+* NMOS 24 x a 0.5/0.5 diode), L = 0.5 um against flicker; the gate area on vbp* is kept small
+* so the bias settles in a few ns (the tuning path is inside the PLL's loop)
+xmpca spa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmnca sna vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcb spb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmncb snb vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * cross-coupled pair: 5/5 um; NMOS-heavy so the all-high common-mode stage (PMOS in triode
 * against it) regenerates; smaller and the latch state holds, larger and the stage stops
 * flipping at the bottom of the tuning range (doc/notes/ring-common-mode-latch.md)

@@ -14,9 +14,10 @@
 * current inputs (the integrator's PMOS drains) into NMOS diodes whose x 2 copies are drawn from
 * the same PMOS diodes, so each half's current is it + itr (the PMOS diode carries twice that).
 * vbn12 / vbn34 are NMOS diodes fed by 1/2 PMOS copies. The ring's starved sources carry
-* 16 x (it + itr).
+* 24 x (it + itr).
 * Figures (scratch, schematic, itr = 0; benches/v2i.sp holds the signed-off slope):
-*   half current (each vbp diode) at vmid: 20 uA at tt; the ring sources carry 16 x that.
+*   half current at vmid: 20 uA at tt (the vbp diode carries twice it); the ring sources carry
+*   24 x that.
 *   window 0.4 -> vdd - 0.4: 3.4 -> 32 uA tt, 6.0 -> 27 uA ss, 1.1 -> 37 uA ff.
 *   itr12 / itr34 sit at 0.45 ... 0.75 V (an NMOS diode 2/1, 0 ... 25 uA).
 * en low: ib gate pulled to vdd (mirrors off), rp cut, vbp* to vdd and vbn* to vss (ring's
@@ -72,8 +73,8 @@ xmb34 vbp34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 cwi12 itr12 vss 2f
 cwi34 itr34 vss 2f
 
-* half bias diodes: the PMOS diode (2/0.5) carries 2 x (it + itr), 1/8 of a ring PMOS source
-* (16/0.5); its 1/2 copy (1/0.5) feeds the NMOS diode (0.5/0.5), 1/16 of a ring NMOS source.
+* half bias diodes: the PMOS diode (2/0.5) carries 2 x (it + itr), 1/12 of a ring PMOS source
+* (24/0.5); its 1/2 copy (1/0.5) feeds the NMOS diode (0.5/0.5), 1/24 of a ring NMOS source.
 * Twice the current on the PMOS side makes vbp* settle as fast as vbn* (~2 ns)
 xmp12 vbp12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc12 vbn12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

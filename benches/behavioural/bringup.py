@@ -102,16 +102,15 @@ def main():
         v0 = 0.9 + (800e6 / (1.1e9 * 0.945 ** code) - 1) / 0.3
     print("band", code, "vctrl", round(v0, 4))
     probes = "v(ref) v(fb) v(clk_i) v(vctrl) i(vdd)"
-    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, 30e-9, top="avequad_bringup", name="prerun",
-                              steps_per_cycle=50, probes=probes, ic_nodes=("vctrl",)),
-                   folder, "prerun")
-    ref_delay, cp_en_at, t_ref = ld.place_reference(folder, meas, vdd, 1e-9, 15e-9)
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, 34e-9, top="avequad_bringup", name="prerun",
+                              probes=probes, ic_nodes=("vctrl",)), folder, "prerun")
+    t_ref, cp_en_at = ld.place_reference(folder, meas, vdd, 1e-9, 24e-9)
     t_stop = float(os.environ.get("BRINGUP_TSTOP", "1e-6"))
-    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, t_stop, ref_delay, cp_en_at,
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, v0, t_stop, t_ref, cp_en_at,
                               top="avequad_bringup", name="loop", probes=probes,
                               ic_nodes=("vctrl",)), folder, "loop")
     w = meas.read_wrdata(os.path.join(folder, "loop.txt"))
-    ref_e = meas.crossings(w["time"], w["v(ref)"], vdd / 2, "rise", t0=t_ref - 1e-9)
+    ref_e = meas.crossings(w["time"], w["v(ref)"], vdd / 2, "rise", t0=t_ref - 1e-9)  # no clearing pulse
     fb_e = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
     errs = meas.edge_errors(ref_e[ref_e < t_stop - 2e-9], fb_e)
     print("edge errors (ps), every 5th:", [round(e * 1e12) for e in errs[::5]])

@@ -12,5 +12,5 @@ detector is a switched-capacitor resistor between the outputs.
 
 **Fix:** lvt NMOS cascodes (8/2 um, gate at ~1.3 V from a two-diode stack) between the quads and
 outp/outn. The quad drains now sit at vcas - VGS whatever the outputs do; the leak fell to
-0.5 uS (same forced-output test). The steering gain in integ was raised (5 kohm degeneration,
-full steering at ~0.13 V) so that the loop's DC gain stands well above the remaining leak.
+0.5 uS (same forced-output test); later 16/4 um cascodes (doc/notes/integ-loop-leak.md). The
+steering gain in integ was raised so that the loop's DC gain stands above the remaining leak.
