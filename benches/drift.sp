@@ -35,6 +35,8 @@ xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
 xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
+* div's receiving diode on ib_div (2/1 um, as in spice/div.sp): both div_dummy copies tap it
+xdivd ib_div ib_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdum vdd vss bias_en ib_div o135p o135n div_dummy
 xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
 xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
@@ -69,7 +71,12 @@ cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
 
-.options method=trap gminsteps=0
+* start the DC solution from the kicked state (o0p low, o0n high and the taps that follow), so
+* the operating point converges without stepping through the ring's other DC solutions
+.nodeset v(o0p)=0 v(o0n)={vdd} v(o45p)=0 v(o45n)={vdd} v(o90p)=0 v(o90n)={vdd} v(o135p)=0 v(o135n)={vdd}
+* rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates
+* have a DC path (the operating point otherwise fails to converge at some vctrl)
+.options method=trap rshunt=1e12
 .control
 let xt = vector(2)
 let xv = vector(2)

@@ -61,8 +61,8 @@ def sweep_deck(includes, vdd, points, t_run=12e-9, step=1.0 / 1.2e9 / 50):
     """One ngspice session: o0p/o0n at each (code, vctrl) point, written to sweep_K.txt.
 
     Trap integration reads an oscillator slow by about (2 pi / steps)^2 / 12 of its frequency
-    (0.13 % at 50 steps a cycle): the band's tuning curve, which sets the preset vctrl, is taken
-    at the loop's 200 steps a cycle of the target."""
+    (0.13 % at 50 steps a cycle, 0.03 % at 100): the band's tuning curve, which sets the preset
+    vctrl, is taken at 100 steps a cycle of the target."""
     code0, v0 = points[0]
     b = _bits(code0, 4)
     lines = ["* Avequad ring sweep: bias, v2i and ring with their tap loads, vctrl held"]
@@ -103,13 +103,13 @@ def sweep_deck(includes, vdd, points, t_run=12e-9, step=1.0 / 1.2e9 / 50):
     return "\n".join(lines) + "\n"
 
 
-def sweep(includes, folder, vdd, meas, points, name, step=1.0 / 1.2e9 / 50):
-    run_ngspice(sweep_deck(includes, vdd, points, step=step), folder, name)
+def sweep(includes, folder, vdd, meas, points, name, step=1.0 / 1.2e9 / 50, t_run=12e-9):
+    run_ngspice(sweep_deck(includes, vdd, points, t_run=t_run, step=step), folder, name)
     freqs = []
     for i, _ in enumerate(points):
         w = meas.read_wrdata(os.path.join(folder, f"sweep_{i}.txt"))
         d = meas.differential(w, "v(o0p)", "v(o0n)")
-        freqs.append(meas.frequency(w["time"], d, 0.0, t0=5e-9))
+        freqs.append(meas.frequency(w["time"], d, 0.0, t0=4e-9))
         os.remove(os.path.join(folder, f"sweep_{i}.txt"))
     return freqs
 
@@ -141,7 +141,7 @@ def pick_band(includes, folder, vdd, meas, f_target):
     lo, hi = 0.4, vdd - 0.4
     vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
     fs = sweep(includes, folder, vdd, meas, [(code, v) for v in vs], "sweep_band",
-               step=1.0 / f_target / 200)
+               step=1.0 / f_target / 100, t_run=10e-9)
     if not (min(fs) <= f_target <= max(fs)):
         raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
                            f"{min(fs)/1e6:.1f}..{max(fs)/1e6:.1f} MHz")

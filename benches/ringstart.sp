@@ -8,8 +8,8 @@ ringstart bench: the ring started from its common-mode latch state, with no kick
 * it decay, an unstable one grows it into oscillation.
 * Two runs: code 15 with vctrl at 0.4 V (weakest drive: a ring that stops would stop here) and
 * code 0 with vctrl at vdd - 0.4 V (strongest starved current, which steadies the latch state
-* most). Each run lasts 20 ns; the differential swing of o0 (peak to peak) over its last 5 ns
-* is printed per run and the smaller as start_swing_v. A ring that stays latched, or stops
+* most). Each run lasts 20 ns; the swing (peak to peak) of o0p and of o0n over its last 5 ns,
+* the smaller of the two, is printed per run and the smaller of the runs as start_swing_v. A ring that stays latched, or stops
 * after leaving the state, shows a swing near 0 there.
 .csparam vddc = {vdd}
 
@@ -37,6 +37,8 @@ xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
 xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
+* div's receiving diode on ib_div (2/1 um, as in spice/div.sp): both div_dummy copies tap it
+xdivd ib_div ib_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdum vdd vss bias_en ib_div o135p o135n div_dummy
 xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
 xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
@@ -71,7 +73,9 @@ cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
 
-.options method=trap gminsteps=0
+* rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates
+* have a DC path (the operating point otherwise fails to converge at some vctrl)
+.options method=trap rshunt=1e12
 .ic v(o0p)=0 v(o0n)=0.0002 v(o45p)={vdd} v(o45n)={vdd} v(o90p)=0 v(o90n)=0 v(o135p)={vdd} v(o135n)={vdd}
 .control
 let swings = vector(2)
@@ -87,9 +91,14 @@ while kr < 2
   alter vvctrl dc = $&vc
   save v(o0p) v(o0n)
   tran 25p 20n 0 25p
-  meas tran start_sw pp v(o0p,o0n) from=15n to=20n
-  let swings[kr] = start_sw
-  echo "ringstart run: code $&code vctrl $&vc V: swing $&start_sw V pk-pk"
+  meas tran start_swp pp v(o0p) from=15n to=20n
+  meas tran start_swn pp v(o0n) from=15n to=20n
+  let sw = start_swp
+  if start_swn < sw
+    let sw = start_swn
+  end
+  let swings[kr] = sw
+  echo "ringstart run: code $&code vctrl $&vc V: swing of o0p and o0n (smaller) $&sw V pk-pk"
   destroy all
   let kr = kr + 1
 end

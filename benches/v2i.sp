@@ -5,9 +5,10 @@ v2i bench: tuning current against vctrl over the window, at three temperatures (
 * NMOS 12/0.5 um on vbn12 and a PMOS 24/0.5 um on vbp12 (24 x the half current), their drains held
 * at vdd/2 by bench sources that serve as ammeters. vctrl is swept 0.3 ... vdd - 0.3 V at 27,
 * -40 and 125 C (each corner's own temperature among them) at the corner's supply. The slope of
-* each replica's current at both window ends (0.4 and vdd - 0.4 V) is printed per temperature;
-* the smallest of all is v2i_slope_min_ua_per_v (> 0: monotonic at both ends). The NMOS replica's current at
-* vdd/2 and 27 C is printed as itune_mid_ua.
+* each replica's current over the first and the last 40 mV of the window (0.4 ... 0.44 V and
+* vdd - 0.44 ... vdd - 0.4 V) is printed per temperature; the smallest of all is
+* v2i_slope_min_ua_per_v (> 0: monotonic at both ends). The NMOS replica's current at vdd/2 and
+* 27 C is printed as itune_mid_ua.
 .csparam vddc = {vdd}
 
 vdd vdd 0 {vdd}
@@ -33,6 +34,8 @@ xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
 xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
+* div's receiving diode on ib_div (2/1 um, as in spice/div.sp): both div_dummy copies tap it
+xdivd ib_div ib_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdum vdd vss bias_en ib_div o135p o135n div_dummy
 xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert
 xint vdd vss quad_en ib_int gp gn itr12 itr34 integ
@@ -73,10 +76,18 @@ vamn dn 0 {vdd/2}
 xrepp dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 vamp dp 0 {vdd/2}
 
+* start the DC solution from the kicked state (o0p low, o0n high and the taps that follow), so
+* the operating point converges without stepping through the ring's other DC solutions
+.nodeset v(o0p)=0 v(o0n)={vdd} v(o45p)=0 v(o45n)={vdd} v(o90p)=0 v(o90n)={vdd} v(o135p)=0 v(o135n)={vdd}
+* rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates
+* have a DC path (the operating point otherwise fails to converge)
+.options rshunt=1e12
 .control
 let vtop = vddc - 0.3
 let vlo = 0.4
 let vhi = vddc - 0.4
+let vlo2 = 0.44
+let vhi2 = vddc - 0.44
 let vmid = vddc/2
 let slopes = vector(12)
 let temps = vector(3)
@@ -87,13 +98,22 @@ let kt = 0
 while kt < 3
   let tc = temps[kt]
   option temp = $&tc
-  dc vvctrl 0.3 $&vtop 0.02
-  let itn = i(vamn)*1e6
-  let itp = -i(vamp)*1e6
-  meas dc v2i_sn_lo deriv itn at=$&vlo
-  meas dc v2i_sn_hi deriv itn at=$&vhi
-  meas dc v2i_sp_lo deriv itp at=$&vlo
-  meas dc v2i_sp_hi deriv itp at=$&vhi
+  dc vvctrl 0.3 $&vtop 0.01
+  let itn = -i(vamn)*1e6
+  let itp = i(vamp)*1e6
+  * slopes over the first and the last 40 mV of the window
+  meas dc v2i_n0 find itn at=$&vlo
+  meas dc v2i_n1 find itn at=$&vlo2
+  meas dc v2i_n2 find itn at=$&vhi2
+  meas dc v2i_n3 find itn at=$&vhi
+  meas dc v2i_p0 find itp at=$&vlo
+  meas dc v2i_p1 find itp at=$&vlo2
+  meas dc v2i_p2 find itp at=$&vhi2
+  meas dc v2i_p3 find itp at=$&vhi
+  let v2i_sn_lo = (v2i_n1 - v2i_n0)/0.04
+  let v2i_sn_hi = (v2i_n3 - v2i_n2)/0.04
+  let v2i_sp_lo = (v2i_p1 - v2i_p0)/0.04
+  let v2i_sp_hi = (v2i_p3 - v2i_p2)/0.04
   let slopes[4*kt] = v2i_sn_lo
   let slopes[4*kt+1] = v2i_sn_hi
   let slopes[4*kt+2] = v2i_sp_lo

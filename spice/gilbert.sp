@@ -14,9 +14,11 @@
 * so outp sinks less than outn when Q lags I by more than 90 degrees.
 *   Kpd = d(Ioutn - Ioutp)/dphi = 2 * (2 * 20 uA) / pi = 25 uA/rad = 0.44 uA/degree (ideal);
 *   the ring's trim authority is small (~0.16 degree a uA), so the loop needs this detector gain.
-*   benches/gilbert.sp measures 0.32 uA/degree at tt (finite edges and switching: 73 %).
-* Offsets: the switches enter only as timing (sigma(Vt) / edge slope, ~0.2 ps = 0.06 degree at
-* 800 MHz); the current-carrying match (sigma(dI)/I <= 0.5 %) is in integ's large loads.
+*   benches/gilbert.sp measures 0.31 ... 0.32 uA/degree at tt, ss, ff (finite edges: ~72 %).
+* Offsets: as timing, the switches' sigma(Vt) / edge slope is only ~0.2 ps (0.06 degree at
+* 800 MHz), but benches/gilbert.sp under mismatch (tt, 10 samples) gives a null sigma of 0.6
+* degree: the crossing-recharge charge depends on the switches' Vt (doc/notes/gilbert-null-
+* mismatch.md, an estimate). The loads' match (sigma(dI)/I ~ 0.4 %) is in integ.
 * Tail mismatch between the cells does not move the null (each cell nulls at 90 degrees).
 *
 * en low (bias_en): enb pulls the tail gate line to vss, both tails off.
@@ -44,11 +46,11 @@ xmoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * from whichever output is connected, act as a switched-capacitor conductance (~100 uS) across the
 * integrator. The cascodes hold sp/sn at vcas - VGS whatever the outputs do. sp/sn still see
 * ~10 kohm (the switching), so the output conductance is gds / (1 + gm x 10 k): L = 4 um for a
-* low gds, W = 16 um for gm, ~0.25 uS left. lvt: VGS ~ 0.55 V.
+* low gds, W = 16 um for gm (~0.25 uS left, an estimate from gds and gm). lvt: VGS ~ 0.6 V.
 xmcp outp vcas sp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcn outn vcas sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cascode bias: 5 uA (mp2, half of mp0) into two stacked diodes, vcas ~ 1.1 V, so sp/sn sit
-* near 0.55 V (the quad stays saturated at its crossings) and the outputs may go down to ~0.8 V
+* cascode bias: 5 uA (mp2, half of mp0) into two stacked diodes, vcas ~ 1.3 V (tt), so sp/sn
+* sit near 0.6 V (the quad stays saturated at its crossings); the outputs may go down to ~0.8 V
 xmp2 vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmb1 vcas vcas vb1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

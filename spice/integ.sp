@@ -5,8 +5,9 @@
 * capacitors c1/c2: d(Voutp - Voutn)/dt = (Ioutn - Ioutp)/C. No resistor leaks the state (the
 * common mode is sensed by MOS gates); what leaks is the loads' and gilbert's cascodes' output
 * conductance, ~0.55 uS, which with the ring's small trim authority leaves the quadrature loop a
-* DC gain near 4 (benches/quadtrim.sp: ~75 % of a known shift removed at tt, see
-* doc/notes/integ-loop-leak.md and doc/notes/quad-trim-authority.md).
+* DC gain near 4 (benches/quadtrim.sp at tt: 74.8 % of a known shift removed with the earlier
+* 9 x 9 um capacitors and the ring before its starved path was widened; the present 6 x 6 um
+* were not rerun there; see doc/notes/integ-loop-leak.md and doc/notes/quad-trim-authority.md).
 * Common-mode feedback: two NMOS pairs compare outp and outn with vref (a kit-resistor divider,
 * 0.6 vdd); their vref-side current runs through pa -> pb -> nb -> nc into the load diode md,
 * whose gate (cmg) sets the loads. The output nodes with c1/c2 hold the dominant pole; resistor
@@ -39,7 +40,7 @@ xmrp outp en outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * integrating capacitors, outp and outn to vss: 6 x 6 um MIM ~ 0.08 pF each, ~0.45 pF a node
 * with the devices' own capacitance; with gilbert's 0.44 uA/degree, the steering's ~30 uS and
-* the ring's ~0.16 degree/uA this puts the quad loop's time constant near 0.15 us
+* the ring's ~0.16 degree/uA this puts the quad loop's time constant near 0.15 us (estimate)
 xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Plots for the datasheet, from a sign-off run's folders (build/signoff/avequad/spec/...).
+
+    python3 tools/plots.py build/signoff/avequad/spec doc/plots "RUN NAME"
+
+Writes doc/plots/tuning_curves.png (ring bench: every band at the window's three points, tt ss ff)
+and doc/plots/lock_transient.png (loop bench at tt: vctrl and the edge error of the settling run,
+and vctrl of the transistor run). The PNGs are generated files; this script is their generator.
+Raises when an input is missing.
+"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tools import meas  # noqa: E402
+
+
+def tuning(spec, out, run):
+    fig, axes = plt.subplots(1, 3, figsize=(11, 3.6), sharey=True)
+    for ax, corner in zip(axes, ("tt", "ss", "ff")):
+        path = os.path.join(spec, "ring", corner, "ring_pts.txt")
+        rows = [ln.split() for ln in open(path).read().split("\n")[1:] if ln.strip()]
+        pts = {}
+        for c, v, f in rows:
+            pts.setdefault(int(c), []).append((float(v), float(f) / 1e6))
+        for c in sorted(pts):
+            vs, fs = zip(*sorted(pts[c]))
+            ax.plot(vs, fs, marker=".", lw=1)
+        ax.axhline(800, color="k", ls=":", lw=0.8)
+        ax.axhline(500, color="k", ls=":", lw=0.8)
+        ax.set_title(f"{corner} (schematic)")
+        ax.set_xlabel("vctrl (V)")
+    axes[0].set_ylabel("o0 frequency (MHz), bands 0..15")
+    fig.suptitle(f"Ring tuning curves, ring bench, {run}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "tuning_curves.png"), dpi=80)
+
+
+def lock(spec, out, run):
+    folder = os.path.join(spec, "loop", "tt")
+    st = meas.read_wrdata(os.path.join(folder, "settle.txt"))
+    t = st["time"]
+    ref = meas.crossings(t, st["v(ref)"], 0.9, "rise")[1:]
+    fb = meas.crossings(t, st["v(fb)"], 0.9, "rise")
+    err = meas.edge_errors(ref, fb)
+    tr = meas.read_wrdata(os.path.join(folder, "tr.txt"))
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    a1.plot(t * 1e6, st["v(vctrl)"], lw=0.6, label="settling run (behavioural osc./div.)")
+    a1.plot(tr["time"] * 1e6, tr["v(vctrl)"], lw=0.6, label="transistor run (all blocks)")
+    a1.set_ylabel("vctrl (V)")
+    a1.legend(fontsize=7)
+    a2.plot(ref * 1e6, [e * 1e12 for e in err], marker=".", lw=0.8)
+    a2.set_ylabel("fb - ref edge (ps)")
+    a2.set_xlabel("time (µs)")
+    fig.suptitle(f"Lock from a 1 ns phase error at 800 MHz, loop bench at tt, {run}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "lock_transient.png"), dpi=80)
+
+
+def main():
+    spec, out, run = sys.argv[1:4]
+    os.makedirs(out, exist_ok=True)
+    tuning(spec, out, run)
+    lock(spec, out, run)
+
+
+if __name__ == "__main__":
+    main()

@@ -12,3 +12,8 @@ current difference of ~1 % of the tails between the outputs, i.e. a few tenths o
 **Fix:** none yet. The mismatch row follows the plan's budget for detector offset (2 degrees,
 architecture section 9); the nominal row stays at +/-1 degree. Candidates: wider switches (less
 Vt spread, more tap load), or chopping I and Q polarity in the two cells.
+
+**Seen in the loop (quad bench, tt, 3 mismatch samples, ring of 19:20):** error at the taps
+with the correction off -0.50 ... -0.27 degree (sigma 0.08), after it -0.64 ... +0.67 (sigma
+0.54). With this ring the taps are closer to quadrature by themselves than the detector's null
+is, so the loop moves them to the detector's offset; the locked +/-4 degree row still holds.

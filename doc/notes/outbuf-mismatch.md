@@ -17,3 +17,9 @@ Larger inverters alone made it worse: the stage slowed under the load.
 **Fix.** Tails 4× the pair (7.5/3.0 µm), pairs 1.9/0.75 µm, first inverters and latch 2.0/1.0 µm,
 second inverters 3.0/1.5 µm. Buffer alone: σ ≈ 4.4 ps (0.35 % at 800 MHz, 8 seeds, tt); the input
 load went from 3.7 to 5.5 fF a side and the power from 0.38 to 0.47 mW at 800 MHz, tt.
+
+**Result on the ring.** `buffer` bench, 10 mismatch samples at tt (`signoff sim
+signoff/avequad.toml buffer --corner tt`), schematic: duty 48.7…50.2 % (I, σ 0.39 %) and
+49.0…50.5 % (Q, σ 0.39 %) over both bands. Left open: the delay difference between the I and Q
+buffers under mismatch, −12.7…+2.8 ps (σ 3.7 ps, about 1° at 800 MHz), misses its stretch row
+(±3.5 ps); halving it would take about four times the area of the delay-setting devices.

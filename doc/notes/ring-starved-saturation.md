@@ -15,3 +15,9 @@ current). Scratch, ss, code 0: 777 / 951 / 975 MHz at 0.4 / vdd/2 / vdd - 0.4 V 
 711 / 868 / 897 in the same scratch set-up). The upper half still tunes less than the lower
 half; see the ring bench's per-band table for the current figures. A further step would shape
 the v2i so that its slope rises toward the top of the window (larger 1/RN, smaller 1/RP).
+
+**Side effect, open.** The wider starved path also raised the bottom of the range at ff:
+code 15 at 0.4 V reads 481 MHz (ring bench, ff; plan: <= 455 MHz, locked row <= 500 MHz met),
+the 500 MHz lock point at ff sits at 5.7 % of the window (plan: inside 12.5 ... 87.5 %), and the
+gain at the 800 MHz point at ff is 421 MHz/V. Next step: larger band units (about 2.4 x 2.4 um)
+and a v2i with less current at the bottom of the window at ff (I0 - IF margin), then re-centre.
