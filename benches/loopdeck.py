@@ -57,20 +57,28 @@ def run_ngspice(deck_text, folder, name):
 
 # ---------------------------------------------------------------- sweep of the loaded ring
 
-def sweep_deck(includes, vdd, points, t_run=12e-9, step=1.0 / 1.2e9 / 50):
-    """One ngspice session: o0p/o0n at each (code, vctrl) point, written to sweep_K.txt.
+def _steps(values, t_win, edge=50e-12):
+    """PWL points holding values[k] over window k (length t_win), switching at each window start."""
+    pts = [f"0 {values[0]}"]
+    for k in range(1, len(values)):
+        t = k * t_win
+        pts.append(f"{t:.6g} {values[k - 1]}")
+        pts.append(f"{t + edge:.6g} {values[k]}")
+    return "pwl(" + " ".join(pts) + ")"
 
-    Trap integration reads an oscillator slow by about (2 pi / steps)^2 / 12 of its frequency
-    (0.13 % at 50 steps a cycle, 0.03 % at 100): the band's tuning curve, which sets the preset
-    vctrl, is taken at 100 steps a cycle of the target."""
-    code0, v0 = points[0]
-    b = _bits(code0, 4)
-    lines = ["* Avequad ring sweep: bias, v2i and ring with their tap loads, vctrl held"]
+
+def sweep_deck(includes, vdd, points, t_win=12e-9, step=1.0 / 1.2e9 / 50):
+    """One transient through all (code, vctrl) points, each held for t_win, so that there is a
+    single operating point (an operating point found again after an `alter` failed to converge
+    at some corners and fell back to a slow pseudo-transient start)."""
+    codes = [c for c, _ in points]
+    lines = ["* Avequad ring sweep: bias, v2i and ring with their tap loads, vctrl stepped"]
     lines += includes
     lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
               f"vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})", "vqoff quad_off 0 0",
-              f"vctl vctrl 0 {v0}"]
-    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
+              f"vctl vctrl 0 {_steps([v for _, v in points], t_win)}"]
+    for k in range(4):
+        lines.append(f"vb{k} b{k} 0 {_steps([vdd * _bits(c, 4)[k] for c in codes], t_win)}")
     lines += [
         "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
         "xv2i vdd vss en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i",
@@ -78,7 +86,7 @@ def sweep_deck(includes, vdd, points, t_run=12e-9, step=1.0 / 1.2e9 / 50):
         " o0p o0n o45p o45n o90p o90n o135p o135n ring",
         # tap loads as in the top: outbuf and gilbert on o0/o90, div on o45, div_dummy on
         # o135; the integrator held centred (quad_en low)
-        f"xdiv vdd vss en ib_div o45p o45n en en en fb div",
+        "xdiv vdd vss en ib_div o45p o45n en en en fb div",
         "xd135 vdd vss en ib_div o135p o135n div_dummy",
         "cw_fb fb vss 5f",
         "xgil vdd vss en ib_gil o0p o0n o90p o90n gp gn gilbert",
@@ -90,27 +98,23 @@ def sweep_deck(includes, vdd, points, t_run=12e-9, step=1.0 / 1.2e9 / 50):
     lines += [f"cw_{n} {n} vss 5f" for n in (
         "o0p", "o0n", "o45p", "o45n", "o90p", "o90n", "o135p", "o135n",
         "vbp12", "vbn12", "vbp34", "vbn34", "itr12", "itr34", "gp", "gn")]
-    lines += [".options method=trap", ".save v(o0p) v(o0n)", ".control",
-              "set wr_singlescale", "set wr_vecnames"]
-    for i, (code, v) in enumerate(points):
-        b = _bits(code, 4)
-        lines += [f"alter vb{k} dc = {vdd * b[k]}" for k in range(4)]
-        lines.append(f"alter vctl dc = {v}")
-        lines.append(f"tran {step:.4g} {t_run:.4g} 0 {step:.4g}")
-        lines.append(f"wrdata sweep_{i}.txt v(o0p) v(o0n)")
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
+    t_stop = len(points) * t_win
+    lines += [".options method=trap", ".save v(o0p) v(o0n)",
+              f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata sweep.txt v(o0p) v(o0n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sweep(includes, folder, vdd, meas, points, name, step=1.0 / 1.2e9 / 50, t_run=12e-9):
-    run_ngspice(sweep_deck(includes, vdd, points, t_run=t_run, step=step), folder, name)
-    freqs = []
-    for i, _ in enumerate(points):
-        w = meas.read_wrdata(os.path.join(folder, f"sweep_{i}.txt"))
-        d = meas.differential(w, "v(o0p)", "v(o0n)")
-        freqs.append(meas.frequency(w["time"], d, 0.0, t0=4e-9))
-        os.remove(os.path.join(folder, f"sweep_{i}.txt"))
+def sweep(includes, folder, vdd, meas, points, name, step=1.0 / 1.2e9 / 50, t_win=12e-9,
+          settle=4e-9):
+    """o0's frequency at each point: rising differential crossings in the window's last part."""
+    run_ngspice(sweep_deck(includes, vdd, points, t_win=t_win, step=step), folder, name)
+    w = meas.read_wrdata(os.path.join(folder, "sweep.txt"))
+    d = meas.differential(w, "v(o0p)", "v(o0n)")
+    freqs = [meas.frequency(w["time"], d, 0.0, t0=k * t_win + settle, t1=(k + 1) * t_win)
+             for k in range(len(points))]
+    os.remove(os.path.join(folder, "sweep.txt"))
     return freqs
 
 
@@ -119,7 +123,10 @@ def pick_band(includes, folder, vdd, meas, f_target):
 
     Codes 0, 5, 10, 15 at vmid, then the three codes around the log-interpolated estimate, then
     five control points in the chosen band. Returns (code, vs, fs): fs at vs (0.4 .. vdd - 0.4).
-    Raises when the target is outside the chosen band's window.
+    Raises when the target is outside the chosen band's window. Trap integration reads an
+    oscillator slow by about (2 pi / steps)^2 / 12 of its frequency (0.13 % at 50 steps a cycle,
+    0.03 % at 100): the band's tuning curve, which sets the preset vctrl, is taken at 100 steps
+    a cycle of the target.
     """
     vmid = vdd / 2
     coarse = [0, 5, 10, 15]
@@ -141,7 +148,7 @@ def pick_band(includes, folder, vdd, meas, f_target):
     lo, hi = 0.4, vdd - 0.4
     vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
     fs = sweep(includes, folder, vdd, meas, [(code, v) for v in vs], "sweep_band",
-               step=1.0 / f_target / 100, t_run=10e-9)
+               step=1.0 / f_target / 100, t_win=10e-9)
     if not (min(fs) <= f_target <= max(fs)):
         raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
                            f"{min(fs)/1e6:.1f}..{max(fs)/1e6:.1f} MHz")

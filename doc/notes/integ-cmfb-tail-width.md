@@ -10,6 +10,7 @@ short of the detector's current. (2) Heavy degeneration (400 kohm) left the CMFB
 load current a volt, so the shortfall became a 0.3 V offset; at that level the sense pairs'
 tails went into triode and the regular-Vt pairs ran out of headroom.
 
-**Fix:** tails W/L = 2/2, lvt sense pairs, degeneration cut to ~95 kohm (~20 uS a volt on each
-output, CM loop still crossing below the load-gate pole), vref raised to 0.6 vdd for the
-detector's cascodes. Output common mode now 1.13 to 1.15 V at tt against 1.08 V.
+**Fix:** tails sized against the unit (first 2/2, now 2.2/1 um after the currents doubled),
+lvt sense pairs, degeneration cut to ~95 kohm (later 200 kohm, when larger loads slowed the
+load-gate node), vref raised to 0.6 vdd for the detector's cascodes. Output common mode in
+scratch transients: 1.14 V tt, 1.06 V ss, 1.21 V ff against vref 1.08 / 1.03 / 1.13 V.

@@ -1,13 +1,17 @@
-# ring benches: operating point did not converge at some vctrl
+# ring benches: operating point does not converge at some points (open)
 
-**Seen.** ring, drift and v2i benches (schematic, real loads): at some control voltages the DC
-solution failed dynamic and true gmin stepping and source stepping, and the pseudo-transient
-operating point ran for many minutes (ring at ss, vdd/2; drift at tt, second extreme; v2i DC
-sweeps at every point), so the runs timed out. It began when o45's load became div_dummy.
+**Seen.** ring, drift and v2i benches (schematic, real loads): at some points the DC solution
+fails dynamic and true gmin stepping and source stepping, and the pseudo-transient operating
+point then runs for many minutes: ring at ss at vctrl = vdd/2 (after the 0.4 V level had run),
+drift at tt at the second extreme (125 C / 1.71 V), v2i's DC sweeps slow at every point. The
+runs time out, so those benches gave no figure there.
 
-**Cause.** Two floating nets: (1) the bottom plates of the band units that are switched off
-(a MIM capacitor on one side, an off NMOS drain on the other); (2) ib_div, once the divider
-(which holds the receiving PMOS diode) was replaced by div_dummy, which only taps that diode.
+**Causes found and fixed.** ib_div floated once the divider (which holds the receiving PMOS
+diode) was replaced on o45 by div_dummy, which only taps that diode: the decks now add div's
+diode (2/1 um) on ib_div. The decks also start the DC solution from the kicked state (.nodeset
+on the taps) and set rshunt = 1e12 for the off band units' floating bottom plates.
 
-**Fix.** The decks add div's receiving diode (2/1 um) on ib_div, start the DC solution from the
-kicked state (.nodeset on the taps), and set rshunt = 1e12 (1 Tohm to ground on every node).
+**Still open.** With those three changes the ring at ss (vdd/2) and drift at tt (second
+extreme) still fell into the pseudo-transient operating point. Not yet understood; next steps:
+run the failing operating point alone with the ring's en kick released (uic from the previous
+transient's end state), and check the integrator's vref node, which ngspice flags as singular.
