@@ -193,12 +193,14 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad"):
         # the ring's start kick: en low holds o0p low and o0n high until released
         f"vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
         "vpreset preset 0 0",
-        f"vquad_en quad_en 0 {vdd}",
     ]
+    # acquisition (the logic's step 4): pump on and quadrature integrator released together;
+    # until then the integrator is shorted, its trim centred as in the sweep
     if cp_en_at is None:
-        lines.append("vcp_en cp_en 0 0")
+        lines += ["vcp_en cp_en 0 0", "vquad_en quad_en 0 0"]
     else:
-        lines.append(f"vcp_en cp_en 0 pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})")
+        on = f"pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})"
+        lines += [f"vcp_en cp_en 0 {on}", f"vquad_en quad_en 0 {on}"]
     lines += reference(vdd, t_ref)
     lines += [
         "cli clk_i 0 50f",

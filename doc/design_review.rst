@@ -34,7 +34,7 @@ First review (D1–D9)
      - high
      - Stiff preset in lpf, on only while ``preset`` is high; a wait of 150 reference cycles on
        every entry to the search.
-     - Bench ``preset`` (row ``preset_settle``): vctrl from 0 V and from vdd to within 5 mV of vmid
+     - Bench ``preset`` (row ``preset_time``): vctrl from 0 V and from vdd to within 5 mV of vmid
        inside 150 cycles at every corner. The relock case of the logic bench: pending ``logic``.
    * - D3
      - ss, N = 8: band 0 reads 55.8 at vmid but reaches 802 MHz at the window top; the 64 ± 2 test
@@ -57,8 +57,8 @@ First review (D1–D9)
        at ff, N = 5 band 15 bottoms out at ≈ 547 MHz.
      - high
      - Complementary v2i (NMOS and PMOS transconductors, currents summed).
-     - Bench ``v2i`` (row ``v2i_monotonic``) at both window ends, −40 and 125 °C; ring bench
-       ``kv_end_min_mhz_per_v`` and the range rows.
+     - Bench ``v2i`` (row ``tuning_monotonic``) at both window ends, −40 and 125 °C; ring bench
+       ``kv_end_min_mhz_per_v`` (row ``kv_ends``) and the range rows.
    * - D6
      - With real MIM units and the switch's off-state residue the band ratio is 1.48, short of
        1.6; after extraction 1.0–1.15; lock points at the window ends.
@@ -119,14 +119,14 @@ Second review (R1–R5)
      - high
      - The top netlist drives cp's ``en`` from cp_en, integ's from quad_en, the other blocks'
        from bias_en (the ring's from ring_en).
-     - Bench ``cpen`` (row ``cpen_hold``): preset high, cp_en low, fb off frequency; vctrl stays
+     - Bench ``cpen`` (row ``cp_en_off``): preset high, cp_en low, fb off frequency; vctrl stays
        at vmid.
    * - R4
      - The quadrature row passes with the correction dead or reversed, since the ring is
        symmetric: the bench does not show the sign.
      - high
      - A known load on stages 1–2, then on 3–4, measured with correction off and on.
-     - Quad bench figure ``trim_removed_pct`` (row ``quad_trim``): a dead or reversed loop fails.
+     - Bench ``quadtrim``, figure ``trim_removed_pct`` (row ``quad_trim_removed``): a dead or reversed loop fails.
    * - R5
      - A write of a new N while running does not restart the search: locked at N = 5 with
        auto-relock off, a write of N = 8 leaves the band at ≈ 575 MHz; a change during the

@@ -18,3 +18,7 @@ against 1 x 1 um), a ~0.6 degree shift that lies inside the trim's reach. Ring m
 (six scratch samples, correction off) gave 0.0 ... 0.65 degree at the taps, inside the reach.
 Open: more authority needs the ring side (v2i weighting itr more, or the trim reaching the fast
 inverters); posted to the ring designer. The +/-15 % limit of the plan is kept.
+
+**After the fix (tt, schematic, ring with the widened starved path):** quadtrim shifts +0.56 /
+-0.54 degree with the correction off; 97.6 % / 83.7 % of them removed after 0.6 us
+(trim_removed_pct 83.7). ss and ff were not run.
