@@ -49,7 +49,9 @@ def run_ngspice(deck_text, folder, name):
         f.write(out)
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} (exit {p.returncode}); see {log}")
-    for bad in ("Error:", "error:", "Timestep too small", "singular matrix", "aborted"):
+    # a warning met on the way to the operating point (gmin or source stepping) is no failure:
+    # a run that fails leaves an error here or no waveform, and reading the waveform then fails
+    for bad in ("Error:", "error:", "Timestep too small", "aborted"):
         if bad in out:
             raise RuntimeError(f"ngspice reported '{bad}' on {name}; see {log}")
     return out
@@ -147,8 +149,10 @@ def pick_band(includes, folder, vdd, meas, f_target):
     code = min(table, key=lambda c: abs(table[c] - f_target))
     lo, hi = 0.4, vdd - 0.4
     vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
+    # each control step settles for 16 ns before its 8 ns measurement: the tuning path's bias
+    # creeps for over 10 ns after a step (doc/notes/loop-sweep-settling.md)
     fs = sweep(includes, folder, vdd, meas, [(code, v) for v in vs], "sweep_band",
-               step=1.0 / f_target / 100, t_win=10e-9)
+               step=1.0 / f_target / 100, t_win=24e-9, settle=16e-9)
     if not (min(fs) <= f_target <= max(fs)):
         raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
                            f"{min(fs)/1e6:.1f}..{max(fs)/1e6:.1f} MHz")

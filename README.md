@@ -35,6 +35,18 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 RESULTS_TABLE
 
+## How the loop bench runs
+
+The whole loop on transistors costs about 35 ms a time step on this machine (some 630 MOSFETs),
+so 1.0 µs at 200 steps an 800 MHz cycle would take well over 30 minutes a corner. The loop bench
+(`benches/loop.py`) therefore takes the specification's two-run form, and each figure names its
+run: ten reference cycles on transistors alone, every block, started in lock (count, sign of the
+correction, spur, deterministic jitter, power), and a 1.0 µs settling run from a 1 ns phase error
+with the PFD, pump, filter and bias on transistors and the oscillator and divider behavioural,
+fitted to the bench's own ring sweep and divider delay at that corner (lock error). Random jitter
+and phase noise are not simulated yet: they come with the model, as estimates from the ring's
+impulse sensitivity function and .noise (ngspice's devices are silent in transient).
+
 ## Commands
 
     make          # the main job: the whole transistor loop at tt, with its figures

@@ -15,3 +15,12 @@ on the taps) and set rshunt = 1e12 for the off band units' floating bottom plate
 extreme) still fell into the pseudo-transient operating point. Not yet understood; next steps:
 run the failing operating point alone with the ring's en kick released (uic from the previous
 transient's end state), and check the integrator's vref node, which ngspice flags as singular.
+
+**Later finding (loop bench at ss, scratch op runs).** The loop bench's ring sweep at ss stalls the
+same way. Bisecting its deck: bias + v2i + ring alone (no tap loads) already fails dynamic and
+true gmin stepping and source stepping at ss, 125 °C, and falls into the slow pseudo-transient
+operating point; gmin = 1e-10, KLU, a kicked-state .nodeset and a diode on the unused ib_cp output
+did not change that. At tt the same deck converges in seconds; at ff the source stepping reports a
+singular node (the integrator's vref) on the way but completes. Still open: the next step is to
+start these benches from an initial condition (uic with .ic on the bias core and vctrl) instead
+of an operating point, and to find which node of the oscillator core leaves the homotopy at ss.
