@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the datasheet, from a sign-off run's folders (build/signoff/avequad/spec/...).
 
-    python3 tools/plots.py build/signoff/avequad/spec doc/plots "RUN NAME"
+    python3 tools/plots.py SPEC_DIR LOOP_TT_DIR doc/plots "RUN NAME" [tt,ss,ff]
 
 Writes doc/plots/tuning_curves.png (ring bench: every band at the window's three points, tt ss ff)
 and doc/plots/lock_transient.png (loop bench at tt: vctrl and the edge error of the settling run,
@@ -19,9 +19,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools import meas  # noqa: E402
 
 
-def tuning(spec, out, run):
-    fig, axes = plt.subplots(1, 3, figsize=(11, 3.6), sharey=True)
-    for ax, corner in zip(axes, ("tt", "ss", "ff")):
+def tuning(spec, out, run, corners):
+    fig, axes = plt.subplots(1, len(corners), figsize=(3.8 * len(corners), 3.6), sharey=True)
+    for ax, corner in zip(axes, corners):
         path = os.path.join(spec, "ring", corner, "ring_pts.txt")
         rows = [ln.split() for ln in open(path).read().split("\n")[1:] if ln.strip()]
         pts = {}
@@ -40,8 +40,7 @@ def tuning(spec, out, run):
     fig.savefig(os.path.join(out, "tuning_curves.png"), dpi=80)
 
 
-def lock(spec, out, run):
-    folder = os.path.join(spec, "loop", "tt")
+def lock(folder, out, run):
     st = meas.read_wrdata(os.path.join(folder, "settle.txt"))
     t = st["time"]
     ref = meas.crossings(t, st["v(ref)"], 0.9, "rise")[1:]
@@ -62,10 +61,11 @@ def lock(spec, out, run):
 
 
 def main():
-    spec, out, run = sys.argv[1:4]
+    ring_spec, loop_tt, out, run = sys.argv[1:5]
+    corners = sys.argv[5].split(",") if len(sys.argv) > 5 else ["tt", "ss", "ff"]
     os.makedirs(out, exist_ok=True)
-    tuning(spec, out, run)
-    lock(spec, out, run)
+    tuning(ring_spec, out, run, corners)
+    lock(loop_tt, out, run)
 
 
 if __name__ == "__main__":

@@ -33,7 +33,33 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (with `cw*` wire-load estimates; nothing is drawn or extracted yet). Rows of
+the ring, quad and buffer benches come from the CI run (`.ci/run` on a clean clone) of commit
+27cd9fe; the loop rows from `signoff sim signoff/avequad.toml loop --corner tt|ff` of the loop bench
+as committed (its band sweep changed after that CI run). The full table of every row is
+`doc/datasheet.md`; every row not met is in `signoff/pending` with its reason.
+
+| row | limit | tt | ss | ff | run | status |
+|---|---|---|---|---|---|---|
+| range_low (MHz) | ≤ 500 | 389 | — | 481 | ring bench, schematic | no value at ss (operating point) |
+| range_high (MHz) | ≥ 800 | 1206 | — | 1515 | ring bench, schematic | no value at ss |
+| band_overlap (%) | ≥ 10 | 74 | — | 84 | ring bench, schematic | no value at ss |
+| lock_typical / lock (ps) | ≤ 50 | 107 | — | 90 | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) | missed: static phase offset from the pump |
+| ref_spur (dBc) | ≤ −35 | −45.3 | — | −29.3 | loop bench, transistor run, last 8 cycles | missed at ff |
+| det_jitter (ps pk-pk) | ≤ 15 | 131 | — | 412 | loop bench, transistor run, last 8 cycles (still pulling in) | missed |
+| power (mW) | ≤ 12 | 8.80 | | | loop bench, transistor run, every block | met |
+| quadrature (deg) | ±4 | −0.05 / +0.09 | — | −0.02 / +0.10 | quad bench, 800 / 500 MHz bands | no value at ss |
+| quadrature_mismatch (deg) | ±4 | −1.20 … +0.67 | | | quad bench, 10 samples at tt | met |
+| duty_i, duty_q (%) | 47 … 53 | 49.5 … 49.8 | — | met | buffer bench | no value at ss |
+| duty mismatch (%) | 47 … 53 | 48.7 … 50.6 | | | buffer bench, 10 samples at tt | met |
+| random_jitter, cold_lock, phase_margin, bandwidth, model_agreement | | | | | model | not built yet |
+| logic and flow rows | | | | | logic bench, flow | not built yet |
+
+Random jitter is not given: ngspice's devices are silent in transient, and the estimate from the
+ring's impulse sensitivity function and .noise comes with the model. The transistor run's jitter
+above is deterministic jitter of a noiseless run, taken while the loop still pulls in.
+
+The last `signoff run` ends in SIGNOFF OPEN at best: nothing is signed off.
 
 ## How the loop bench runs
 
@@ -68,5 +94,5 @@ of the specification not yet built, stands in `signoff/pending` with its figure 
 
 `spice/` blocks and top · `benches/` ngspice decks and bench scripts (`benches/behavioural/`
 bring-up stand-ins) · `tools/` measurements with their tests in `tests/` · `signoff/`
-configuration, locked limits, pending list · `doc/` design review, notes of design failures, the
-logic's rules, CPU record.
+configuration, locked limits, pending list · `doc/` datasheet, design review, notes of design failures
+(`doc/notes/`), the logic's rules, CPU record, plots (`doc/plots/`, made by `tools/plots.py`).
