@@ -78,7 +78,9 @@ First review (D1–D9)
      - high
      - Budget ≤ 180 CPU-min: loop 1.0 µs, quad 0.6 µs a band, buffer 100 cycles, faults on short
        benches.
-     - The CPU record ``doc/cpu.rst`` from the CI run.
+     - The CPU record ``doc/cpu.rst`` from the CI run: not met yet (75 min wall on 8 cores;
+       the loop bench about 35 CPU-min a corner in its two-run form, the buffer and quad
+       mismatch sets about 65 and 80 CPU-min).
    * - D9
      - ss: Icp·R × 1.30 and Kv × 1.1 give fc 5.2 MHz and 53.9° of phase margin.
      - medium
