@@ -6,7 +6,7 @@ MOSFETs, most in the PFD's kit flip-flops and the CML divider), so 1.0 us would 
 naming its run:
 
   sweep    - the ring with its real tap loads (bias, v2i, ring, two outbufs, gilbert, integ held
-             centred, div_dummy on o45 as div's input pair and on o135), vctrl held by the bench:
+             centred, div on o45, div_dummy on o135), vctrl held by the bench, one transient:
              o0's frequency per band code and vctrl. The bench picks its own preset band and vctrl.
   tr       - transistors alone (spice/avequad.sp, every block), started in lock: band and vctrl
              preset, the reference edge placed `lead` ahead of a feedback edge found by a
@@ -222,8 +222,8 @@ TR_PROBES = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(xt.xlpf.vc1) v(xt.o45p) 
 def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
             top="avequad", name="tr", steps_per_cycle=200, probes=TR_PROBES,
             ic_nodes=("vctrl", "xt.xlpf.vc1")):
-    """The whole top on transistors from the preset band and vctrl (pre-run: no reference, pump
-    off, coarser steps)."""
+    """The whole top on transistors from the preset band and vctrl (pre-run: t_ref None, no
+    reference, pump off and integrator shorted throughout)."""
     lines = ["* Avequad on transistors, from a preset band and vctrl"]
     lines += includes
     lines += top_bench(vdd, code, t_ref, cp_en_at, top)
