@@ -44,7 +44,7 @@ as committed (its band sweep changed after that CI run). The full table of every
 | range_low (MHz) | ≤ 500 | 389 | — | 481 | ring bench, schematic | no value at ss (operating point) |
 | range_high (MHz) | ≥ 800 | 1206 | — | 1515 | ring bench, schematic | no value at ss |
 | band_overlap (%) | ≥ 10 | 74 | — | 84 | ring bench, schematic | no value at ss |
-| lock_typical / lock (ps) | ≤ 50 | 107 | — | 90 | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) | missed: static phase offset from the pump |
+| lock_typical / lock (ps) | ≤ 50 | 107 | — | 90 | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) | missed: static phase offset from the PFD's output edges into the pump |
 | ref_spur (dBc) | ≤ −35 | −45.3 | — | −29.3 | loop bench, transistor run, last 8 cycles | missed at ff |
 | det_jitter (ps pk-pk) | ≤ 15 | 131 | — | 412 | loop bench, transistor run, last 8 cycles (still pulling in) | missed |
 | power (mW) | ≤ 12 | 8.80 | | | loop bench, transistor run, every block | met |
@@ -59,7 +59,9 @@ Random jitter is not given: ngspice's devices are silent in transient, and the e
 ring's impulse sensitivity function and .noise comes with the model. The transistor run's jitter
 above is deterministic jitter of a noiseless run, taken while the loop still pulls in.
 
-The last `signoff run` ends in SIGNOFF OPEN at best: nothing is signed off.
+The last whole `signoff run` (CI run of 27cd9fe) ended in SIGNOFF FAIL: the pending list did not
+yet hold the rows it showed failing, and was completed from that run's report afterwards, so the
+next run is meant to end in SIGNOFF OPEN. Nothing is signed off.
 
 ## How the loop bench runs
 
