@@ -1,4 +1,4 @@
-# Avequad: make runs the main job (the transistor loop at tt); make test builds everything, runs
+# Avequad: make runs the main job (the loop bench at tt); make test builds everything, runs
 # the unit tests and the whole sign-off. Both install what they use on a fresh machine.
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -11,7 +11,8 @@ all: loop
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-# The main job: the whole loop on transistors at the typical corner, with its figures.
+# The main job: the loop bench at the typical corner (its two runs: every block on transistors
+# started in lock, and the settling run), with its figures.
 loop: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 

@@ -62,7 +62,7 @@ def main():
           f"{tr['f_i_mhz']:.2f} MHz; {(time.time() - t1)/60:.1f} min")
 
     t2 = time.time()
-    deck, t_ref_s = ld.settle_deck(cells, vdd, vs, fs, v0, tr["div_delay"], T_SETTLE)
+    deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, tr["div_delay"], T_SETTLE)
     ld.run_ngspice(deck, folder, "settle")
     st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
     print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
