@@ -1,15 +1,19 @@
 drift bench: band held while temperature and supply drift (issue case)
 * Avequad. Cells and loads as in benches/ring.sp. At the run's process corner, two extremes:
 * X0 = -40 C, 1.89 V and X1 = 125 C, 1.71 V (temperature by option temp, supply by alter).
-* 1. At each extreme, all 16 codes are timed at vctrl = vdd/2 (two transients, codes 0-7 and
-*    8-15, as in the ring bench).
+* 1. At each extreme, all 16 codes are timed at vctrl = vdd/2 in one transient (slots as in the
+*    ring bench).
 * 2. For each target (800 and 500 MHz) and each extreme, the code nearest the target at vdd/2
-*    is chosen there and held; at the other extreme that code is timed at vctrl = 0.4 V and
-*    vdd - 0.4 V (both targets' codes in one transient a level).
+*    is chosen there and held; at the other extreme both targets' codes are timed at vctrl =
+*    0.4 V and then at vdd - 0.4 V, in one transient.
+* Each transient starts as in benches/ring.sp: the operating point with the taps held at the
+* kicked state, ring_en released at 0.5 ns, the first slot 15 ns later, 15 ns of settling after a
+* vctrl step, 12.5 ps time step (50 a cycle up to 1.6 GHz; a faster slot stops the run).
 * Lines "ext code vctrl_v f_hz" go to drift_pts.txt (ext 0 = X0, 1 = X1) and "lock ext target
 * code" lines record the choices; benches/drift_post.py finds the vctrl each held code needs at
 * the other extreme (piecewise linear through its three points) and prints drift_margin_v, the
-* smallest distance of that vctrl from the nearer window end (negative when outside).
+* smallest distance of that vctrl from the nearer window end (negative when outside). A slot
+* whose crossings fail to measure or fall outside it stops the run (exit 1).
 .csparam vddc = {vdd}
 
 vdd vdd 0 {vdd}
@@ -17,12 +21,12 @@ vss vss 0 0
 vbias_en bias_en 0 {vdd}
 vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})
 vquad_en quad_en 0 0
-vvctrl vctrl 0 {vdd/2}
+vvctrl vctrl 0 pwl(0 {vdd/2} 1 {vdd/2})
 * band bits through kit buffers, as the controller drives them
-vb0 b0s 0 pulse(0 0 1 50p 50p 1 2)
-vb1 b1s 0 pulse(0 0 1 50p 50p 1 2)
-vb2 b2s 0 pulse(0 0 1 50p 50p 1 2)
-vb3 b3s 0 pulse(0 0 1 50p 50p 1 2)
+vb0 b0s 0 pwl(0 0 1 0)
+vb1 b1s 0 pwl(0 0 1 0)
+vb2 b2s 0 pwl(0 0 1 0)
+vb3 b3s 0 pwl(0 0 1 0)
 xbb0 b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
 xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xbb2 b2s vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
@@ -71,9 +75,10 @@ cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
 
-* start the DC solution from the kicked state (o0p low, o0n high and the taps that follow), so
-* the operating point converges without stepping through the ring's other DC solutions
-.nodeset v(o0p)=0 v(o0n)={vdd} v(o45p)=0 v(o45n)={vdd} v(o90p)=0 v(o90n)={vdd} v(o135p)=0 v(o135n)={vdd}
+* hold the taps' p sides low (the kicked state) through the operating point: this cuts the
+* ring's loop, so gmin and source stepping do not meet its other DC solutions, and 0 V holds at
+* both extremes' supplies (doc/notes/ring-bench-operating-point.md)
+.ic v(o0p)=0 v(o45p)=0 v(o90p)=0 v(o135p)=0
 * rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates
 * have a DC path (the operating point otherwise fails to converge at some vctrl)
 .options method=trap rshunt=1e12
@@ -90,124 +95,158 @@ let tgt[1] = 500e6
 * fmid[16*ext + code]: frequency at vdd/2; pick[2*ext + it]: code chosen at ext for target it
 let fmid = vector(32)
 let pick = vector(4)
-let tstart = 1.5e-9
+* slots of one transient: code, vctrl, start, length
+let scode = vector(16)
+let svc = vector(16)
+let ts = vector(16)
+let tw = vector(16)
+let tstart = 15.5e-9
+let tgap = 15e-9
+let tmaxv = 12.5e-12
 let edge = 50e-12
 echo "ext code vctrl_v f_hz" > drift_pts.txt
-* ---------------- 1. all codes at vdd/2, each extreme ----------------
-let ke = 0
-while ke < 2
-  let tc = xt[ke]
-  let vs = xv[ke]
-  option temp = $&tc
-  alter vdd dc = $&vs
-  alter vbias_en dc = $&vs
-  let vc = vs/2
-  alter vvctrl dc = $&vc
-  alter @vring_en[pwl] = [ 0 0 0.5e-9 0 0.55e-9 $&vs ]
-  let grp = 0
-  while grp < 2
-    let slot = 1.8*1.35e-9*(1 + 0.12*(8*grp + 7))*0.85
-    let tmaxv = 20e-12 + grp*15e-12
-    let pw1 = slot
-    let pe1 = 2*slot
-    let pw2 = 2*slot
-    let pe2 = 4*slot
-    let pw4 = 4*slot
-    let pe4 = 8*slot
-    let td1 = tstart + slot
-    let td2 = tstart + 2*slot
-    let td4 = tstart + 4*slot
-    let b3v = grp*vs
-    alter @vb0[pulse] = [ 0 $&vs $&td1 $&edge $&edge $&pw1 $&pe1 ]
-    alter @vb1[pulse] = [ 0 $&vs $&td2 $&edge $&edge $&pw2 $&pe2 ]
-    alter @vb2[pulse] = [ 0 $&vs $&td4 $&edge $&edge $&pw4 $&pe4 ]
-    alter @vb3[pulse] = [ $&b3v $&b3v 1 $&edge $&edge 1 2 ]
-    let tstop = tstart + 8*slot
+
+* 1. all codes at vdd/2, then 2. the held codes at the other extreme's window ends
+let phase = 1
+while phase < 3
+  let ke = 0
+  while ke < 2
+
+    * set the extreme and the slots
+    if phase = 1
+      let kx = ke
+      let nk = 16
+      let k = 0
+      while k < 16
+        let scode[k] = k
+        let svc[k] = xv[kx]/2
+        let tw[k] = 1.8*1.35e-9*(1 + 0.12*(8*floor(k/8) + 7))*0.85
+        let k = k + 1
+      end
+    else
+      let kx = 1 - ke
+      let nk = 4
+      let k = 0
+      while k < 4
+        let scode[k] = pick[2*ke + k - 2*floor(k/2)]
+        let svc[k] = 0.4 + floor(k/2)*(xv[kx] - 0.8)
+        let tw[k] = 1.8*1.35e-9*(1 + 0.12*scode[k])
+        let k = k + 1
+      end
+    end
+    let tc = xt[kx]
+    let vs = xv[kx]
+    option temp = $&tc
+    alter vdd dc = $&vs
+    alter vbias_en dc = $&vs
+    alter @vring_en[pwl] = [ 0 0 0.5e-9 0 0.55e-9 $&vs ]
+
+    * build the band bits and vctrl: bits switch at a slot's start, or at the vctrl step
+    let c = scode[0]
+    let v = svc[0]
+    let n0 = vs*(c - 2*floor(c/2))
+    let n1 = vs*(floor(c/2) - 2*floor(c/4))
+    let n2 = vs*(floor(c/4) - 2*floor(c/8))
+    let n3 = vs*floor(c/8)
+    set pc = ( 0 $&v )
+    set p0 = ( 0 $&n0 )
+    set p1 = ( 0 $&n1 )
+    set p2 = ( 0 $&n2 )
+    set p3 = ( 0 $&n3 )
+    let t = tstart
+    let k = 0
+    while k < nk
+      if k > 0
+        let tb = t
+        let te = t + edge
+        if svc[k] <> svc[k - 1]
+          let vp = svc[k - 1]
+          let vn = svc[k]
+          set pc = ( $pc $&tb $&vp $&te $&vn )
+          let t = t + tgap
+        end
+        let o0 = n0
+        let o1 = n1
+        let o2 = n2
+        let o3 = n3
+        let c = scode[k]
+        let n0 = vs*(c - 2*floor(c/2))
+        let n1 = vs*(floor(c/2) - 2*floor(c/4))
+        let n2 = vs*(floor(c/4) - 2*floor(c/8))
+        let n3 = vs*floor(c/8)
+        set p0 = ( $p0 $&tb $&o0 $&te $&n0 )
+        set p1 = ( $p1 $&tb $&o1 $&te $&n1 )
+        set p2 = ( $p2 $&tb $&o2 $&te $&n2 )
+        set p3 = ( $p3 $&tb $&o3 $&te $&n3 )
+      end
+      let ts[k] = t
+      let t = t + tw[k]
+      let k = k + 1
+    end
+    alter @vvctrl[pwl] = [ $pc ]
+    alter @vb0[pwl] = [ $p0 ]
+    alter @vb1[pwl] = [ $p1 ]
+    alter @vb2[pwl] = [ $p2 ]
+    alter @vb3[pwl] = [ $p3 ]
+
+    * run the slots in one transient
+    let tstop = t
     save v(o0p) v(o0n) v(vctrl)
     tran $&tmaxv $&tstop 0 $&tmaxv
-    meas tran drift_vc find v(vctrl) at=1n
-    let js = 0
-    while js < 8
-      let tm = tstart + (js + 0.35)*slot
+
+    * time every slot: vctrl, then two differential o0 crossings after 0.35 slot
+    let k = 0
+    while k < nk
+      let code = scode[k]
+      let tm = ts[k] + 0.35*tw[k]
+      let tend = ts[k] + tw[k]
+
+      * preset every result: a failed meas keeps the value it had
+      let drift_vc = -1
+      let drift_ta = -1
+      let drift_tb = -1
+      meas tran drift_vc find v(vctrl) at=$&tm
       meas tran drift_ta when v(o0p)=v(o0n) cross=1 td=$&tm
       meas tran drift_tb when v(o0p)=v(o0n) cross=2 td=$&tm
-      let code = 8*grp + js
-      let fmid[16*ke + code] = 0.5/(drift_tb - drift_ta)
-      let fr = fmid[16*ke + code]
-      echo "$&ke $&code $&drift_vc $&fr" >> drift_pts.txt
-      let js = js + 1
-    end
-    destroy all
-    let grp = grp + 1
-  end
-  * the code nearest each target at vdd/2
-  let it = 0
-  while it < 2
-    let best = 0
-    let cc = 1
-    while cc < 16
-      if abs(fmid[16*ke + cc] - tgt[it]) < abs(fmid[16*ke + best] - tgt[it])
-        let best = cc
+      if drift_vc < 0 or drift_ta < tm or drift_tb <= drift_ta or drift_tb > tend
+        echo "drift: code $&code at extreme $&kx has no vctrl or no two crossings inside its slot"
+        quit 1
       end
-      let cc = cc + 1
+
+      let fr = 0.5/(drift_tb - drift_ta)
+      if fr*tmaxv*50 > 1
+        echo "drift: code $&code at $&fr Hz gets fewer than 50 time steps a cycle"
+        quit 1
+      end
+      if phase = 1
+        let fmid[16*kx + code] = fr
+      end
+      echo "$&kx $&code $&drift_vc $&fr" >> drift_pts.txt
+      let k = k + 1
     end
-    let pick[2*ke + it] = best
-    let tmhz = tgt[it]/1e6
-    echo "lock $&ke $&tmhz $&best" >> drift_pts.txt
-    let it = it + 1
-  end
-  let ke = ke + 1
-end
-* ---------------- 2. held codes at the window ends of the other extreme ----------------
-let ke = 0
-while ke < 2
-  let ko = 1 - ke
-  let tc = xt[ko]
-  let vs = xv[ko]
-  option temp = $&tc
-  alter vdd dc = $&vs
-  alter vbias_en dc = $&vs
-  alter @vring_en[pwl] = [ 0 0 0.5e-9 0 0.55e-9 $&vs ]
-  * slot 0 holds the 800 MHz code, slot 1 the 500 MHz code chosen at the first extreme
-  let ca = pick[2*ke]
-  let cb = pick[2*ke + 1]
-  let slot0 = 1.8*1.35e-9*(1 + 0.12*ca)
-  let slot1 = 1.8*1.35e-9*(1 + 0.12*cb)
-  let tsw = tstart + slot0
-  let ba0 = vs*(ca - 2*floor(ca/2))
-  let ba1 = vs*(floor(ca/2) - 2*floor(ca/4))
-  let ba2 = vs*(floor(ca/4) - 2*floor(ca/8))
-  let ba3 = vs*floor(ca/8)
-  let bb0 = vs*(cb - 2*floor(cb/2))
-  let bb1 = vs*(floor(cb/2) - 2*floor(cb/4))
-  let bb2 = vs*(floor(cb/4) - 2*floor(cb/8))
-  let bb3 = vs*floor(cb/8)
-  alter @vb0[pulse] = [ $&ba0 $&bb0 $&tsw $&edge $&edge 1 2 ]
-  alter @vb1[pulse] = [ $&ba1 $&bb1 $&tsw $&edge $&edge 1 2 ]
-  alter @vb2[pulse] = [ $&ba2 $&bb2 $&tsw $&edge $&edge 1 2 ]
-  alter @vb3[pulse] = [ $&ba3 $&bb3 $&tsw $&edge $&edge 1 2 ]
-  let kl = 0
-  while kl < 2
-    let vc = 0.4 + kl*(vs - 0.8)
-    alter vvctrl dc = $&vc
-    let tstop = tsw + slot1
-    save v(o0p) v(o0n) v(vctrl)
-    tran 20e-12 $&tstop 0 20e-12
-    meas tran drift_vc find v(vctrl) at=1n
-    let tm = tstart + 0.35*slot0
-    meas tran drift_ta when v(o0p)=v(o0n) cross=1 td=$&tm
-    meas tran drift_tb when v(o0p)=v(o0n) cross=2 td=$&tm
-    let fr = 0.5/(drift_tb - drift_ta)
-    echo "$&ko $&ca $&drift_vc $&fr" >> drift_pts.txt
-    let tm = tsw + 0.35*slot1
-    meas tran drift_ta when v(o0p)=v(o0n) cross=1 td=$&tm
-    meas tran drift_tb when v(o0p)=v(o0n) cross=2 td=$&tm
-    let fr = 0.5/(drift_tb - drift_ta)
-    echo "$&ko $&cb $&drift_vc $&fr" >> drift_pts.txt
     destroy all
-    let kl = kl + 1
+
+    * choose the code nearest each target at vdd/2
+    if phase = 1
+      let it = 0
+      while it < 2
+        let best = 0
+        let cc = 1
+        while cc < 16
+          if abs(fmid[16*ke + cc] - tgt[it]) < abs(fmid[16*ke + best] - tgt[it])
+            let best = cc
+          end
+          let cc = cc + 1
+        end
+        let pick[2*ke + it] = best
+        let tmhz = tgt[it]/1e6
+        echo "lock $&ke $&tmhz $&best" >> drift_pts.txt
+        let it = it + 1
+      end
+    end
+    let ke = ke + 1
   end
-  let ke = ke + 1
+  let phase = phase + 1
 end
 .endc
 .end

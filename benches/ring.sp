@@ -5,14 +5,17 @@ ring bench: the 16 bands over the control window, tuning gain and range
 * integ on the gilbert outputs with quad_en low (it then sources its centre current into itr12
 * and itr34, which the frequency plan counts). Nets between blocks carry their 5 fF estimates.
 * No loop: vctrl is a bench source.
-* Sweep: vctrl at 0.4, vdd/2 and vdd - 0.4 V, each a transient per half of the codes (0-7, 8-15):
-* ring_en low for 0.5 ns (start kick), then b[2:0] count up through the 8 codes, one slot each
-* (b0 driven by a pulse of one slot, b1 two, b2 four; b3 held). A slot lasts 1.8 periods of the
-* slowest code of its half at ss; the ring settles for 0.35 slot after each switch, then two
-* differential o0 crossings give the half period. Time step: 20 ps for codes 0-7 and 35 ps for
-* 8-15 (50 a cycle at 1 GHz and 570 MHz; the fastest codes at ff get about 38). Each point is a
-* line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes the figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band, vctrl and Kv at the 800 and
-* 500 MHz points). A slot with no crossing fails its measure, and the run with it.
+* Start: the operating point is solved with the taps held at the kicked state (.ic, no uic),
+* ring_en is released at 0.5 ns, and the ring runs for 15 ns before the first slot.
+* Sweep: one transient per half of the codes (0-7, 8-15), each through vctrl = 0.4, vdd/2 and
+* vdd - 0.4 V. At each level b[2:0] count up through the 8 codes, one slot each (b3 held); after
+* each vctrl step the ring settles for 15 ns before the next level's first slot. A slot lasts
+* 1.8 periods of the slowest code of its half at ss; the ring settles for 0.35 slot after each
+* switch, then two differential o0 crossings give the half period. Time step: 12.5 ps for codes
+* 0-7 and 20 ps for 8-15 (50 a cycle up to 1.6 GHz and 1 GHz; a faster slot stops the run).
+* Each point is a line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes the
+* figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band, vctrl and Kv at the 800 and 500 MHz
+* points). A slot whose crossings fail to measure or fall outside it stops the run (exit 1).
 
 .csparam vddc = {vdd}
 
@@ -21,11 +24,11 @@ vss vss 0 0
 vbias_en bias_en 0 {vdd}
 vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})
 vquad_en quad_en 0 0
-vvctrl vctrl 0 {vdd/2}
+vvctrl vctrl 0 pwl(0 {vdd/2} 1 {vdd/2})
 * band bits through kit buffers, as the controller drives them
-vb0 b0s 0 pulse(0 0 1 50p 50p 1 2)
-vb1 b1s 0 pulse(0 0 1 50p 50p 1 2)
-vb2 b2s 0 pulse(0 0 1 50p 50p 1 2)
+vb0 b0s 0 pwl(0 0 1 0)
+vb1 b1s 0 pwl(0 0 1 0)
+vb2 b2s 0 pwl(0 0 1 0)
 vb3 b3s 0 pulse(0 0 1 50p 50p 1 2)
 xbb0 b0s vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
 xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
@@ -75,9 +78,10 @@ cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
 
-* start the DC solution from the kicked state (o0p low, o0n high and the taps that follow), so
-* the operating point converges without stepping through the ring's other DC solutions
-.nodeset v(o0p)=0 v(o0n)={vdd} v(o45p)=0 v(o45n)={vdd} v(o90p)=0 v(o90n)={vdd} v(o135p)=0 v(o135n)={vdd}
+* hold the taps' p sides low (the kicked state) through the operating point: this cuts the
+* ring's loop, so gmin and source stepping do not meet its other DC solutions
+* (doc/notes/ring-bench-operating-point.md)
+.ic v(o0p)=0 v(o45p)=0 v(o90p)=0 v(o135p)=0
 * rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates
 * have a DC path (the operating point otherwise fails to converge at some vctrl)
 .options method=trap rshunt=1e12
@@ -92,52 +96,104 @@ let levf = vector(3)
 let levf[0] = 1
 let levf[1] = 0.85
 let levf[2] = 0.8
-let tstart = 1.5e-9
+let tstart = 15.5e-9
+let tgap = 15e-9
 let edge = 50e-12
+let ts = vector(24)
+let tw = vector(24)
 echo "code vctrl_v f_hz" > ring_pts.txt
-let kl = 0
-while kl < 3
-  let vc = lev[kl]
-  alter vvctrl dc = $&vc
-  let grp = 0
-  let ngrp = 2
-  while grp < ngrp
-    let nslot = 8
+let grp = 0
+while grp < 2
+  let tmaxv = 12.5e-12 + grp*7.5e-12
+  let b3v = grp*vddc
+  alter @vb3[pulse] = [ $&b3v $&b3v 1 $&edge $&edge 1 2 ]
+
+  * build the slot times, band bits and vctrl steps of the three levels
+  let v0 = lev[0]
+  set pc = ( 0 $&v0 )
+  set p0 = ( 0 0 )
+  set p1 = ( 0 0 )
+  set p2 = ( 0 0 )
+  let t = tstart
+  let kl = 0
+  while kl < 3
     let slot = 1.8*1.35e-9*(1 + 0.12*(8*grp + 7))*levf[kl]
-    let tmaxv = 20e-12 + grp*15e-12
-    let tdv = tstart
-    let pw1 = slot
-    let pe1 = 2*slot
-    let pw2 = 2*slot
-    let pe2 = 4*slot
-    let pw4 = 4*slot
-    let pe4 = 8*slot
-    let td1 = tstart + slot
-    let td2 = tstart + 2*slot
-    let td4 = tstart + 4*slot
-    let b3v = grp*vddc
-    alter @vb0[pulse] = [ 0 $&vddc $&td1 $&edge $&edge $&pw1 $&pe1 ]
-    alter @vb1[pulse] = [ 0 $&vddc $&td2 $&edge $&edge $&pw2 $&pe2 ]
-    alter @vb2[pulse] = [ 0 $&vddc $&td4 $&edge $&edge $&pw4 $&pe4 ]
-    alter @vb3[pulse] = [ $&b3v $&b3v 1 $&edge $&edge 1 2 ]
-    let tstop = tstart + nslot*slot
-    save v(o0p) v(o0n) v(vctrl)
-    tran $&tmaxv $&tstop 0 $&tmaxv
-    meas tran ring_vc find v(vctrl) at=1n
+    if kl > 0
+      let vp = lev[kl - 1]
+      let vn = lev[kl]
+      let te = t + edge
+      set pc = ( $pc $&t $&vp $&te $&vn )
+      let t = t + tgap
+    end
     let js = 0
-    while js < nslot
-      let tm = tstart + (js + 0.35)*slot
-      meas tran ring_ta when v(o0p)=v(o0n) cross=1 td=$&tm
-      meas tran ring_tb when v(o0p)=v(o0n) cross=2 td=$&tm
-      let fr = 0.5/(ring_tb - ring_ta)
-      let code = 8*grp + js
-      echo "$&code $&ring_vc $&fr" >> ring_pts.txt
+    while js < 8
+      let k = 8*kl + js
+      let ts[k] = t
+      let tw[k] = slot
+      let jp = js - 1
+      if js = 0
+        let jp = 7
+      end
+      if kl + js > 0
+        let tb = t - edge
+        if js = 0
+          let tb = t - tgap
+        end
+        let te = tb + edge
+        let o0 = vddc*(jp - 2*floor(jp/2))
+        let o1 = vddc*(floor(jp/2) - 2*floor(jp/4))
+        let o2 = vddc*floor(jp/4)
+        let n0 = vddc*(js - 2*floor(js/2))
+        let n1 = vddc*(floor(js/2) - 2*floor(js/4))
+        let n2 = vddc*floor(js/4)
+        set p0 = ( $p0 $&tb $&o0 $&te $&n0 )
+        set p1 = ( $p1 $&tb $&o1 $&te $&n1 )
+        set p2 = ( $p2 $&tb $&o2 $&te $&n2 )
+      end
+      let t = t + slot
       let js = js + 1
     end
-    destroy all
-    let grp = grp + 1
+    let kl = kl + 1
   end
-  let kl = kl + 1
+  alter @vvctrl[pwl] = [ $pc ]
+  alter @vb0[pwl] = [ $p0 ]
+  alter @vb1[pwl] = [ $p1 ]
+  alter @vb2[pwl] = [ $p2 ]
+
+  * run the group's three levels in one transient
+  let tstop = t
+  save v(o0p) v(o0n) v(vctrl)
+  tran $&tmaxv $&tstop 0 $&tmaxv
+
+  * time every slot: vctrl, then two differential o0 crossings after 0.35 slot
+  let k = 0
+  while k < 24
+    let code = 8*grp + k - 8*floor(k/8)
+    let tm = ts[k] + 0.35*tw[k]
+    let tend = ts[k] + tw[k]
+
+    * preset every result: a failed meas keeps the value it had
+    let ring_vc = -1
+    let ring_ta = -1
+    let ring_tb = -1
+    meas tran ring_vc find v(vctrl) at=$&tm
+    meas tran ring_ta when v(o0p)=v(o0n) cross=1 td=$&tm
+    meas tran ring_tb when v(o0p)=v(o0n) cross=2 td=$&tm
+    if ring_vc < 0 or ring_ta < tm or ring_tb <= ring_ta or ring_tb > tend
+      echo "ring: code $&code, slot $&k of group $&grp: no vctrl or no two crossings in the slot"
+      quit 1
+    end
+
+    let fr = 0.5/(ring_tb - ring_ta)
+    if fr*tmaxv*50 > 1
+      echo "ring: code $&code at $&fr Hz gets fewer than 50 time steps a cycle"
+      quit 1
+    end
+    echo "$&code $&ring_vc $&fr" >> ring_pts.txt
+    let k = k + 1
+  end
+  destroy all
+  let grp = grp + 1
 end
 .endc
 .end

@@ -91,8 +91,17 @@ while kr < 2
   alter vvctrl dc = $&vc
   save v(o0p) v(o0n)
   tran 25p 20n 0 25p
+
+  * preset both swings: a failed meas keeps the value it had
+  let start_swp = -1
+  let start_swn = -1
   meas tran start_swp pp v(o0p) from=15n to=20n
   meas tran start_swn pp v(o0n) from=15n to=20n
+  if start_swp < 0 or start_swn < 0
+    echo "ringstart: swing not measured for code $&code"
+    quit 1
+  end
+
   let sw = start_swp
   if start_swn < sw
     let sw = start_swn

@@ -1,6 +1,9 @@
 v2i bench: tuning current against vctrl over the window, at three temperatures (review D5)
 * Avequad. Cells: bias, v2i, and the ring it biases, wired and loaded as in benches/ring.sp
-* (integ with quad_en low sources its centre current into itr12 / itr34). DC only: ring_en low.
+* (integ with quad_en low sources its centre current into itr12 / itr34). DC only: the ring sits
+* on a bench supply (vddr) held at 0 V with ring_en low. v2i sees only the gates of the ring's
+* starved sources, so the ring need not run, and a powered ring's operating point fails gmin and
+* source stepping at some points (doc/notes/ring-bench-operating-point.md).
 * The tuning current is read as the ring sees it: two replicas of one ring starved source, an
 * NMOS 12/0.5 um on vbn12 and a PMOS 24/0.5 um on vbp12 (24 x the half current), their drains held
 * at vdd/2 by bench sources that serve as ammeters. vctrl is swept 0.3 ... vdd - 0.3 V at 27,
@@ -14,6 +17,8 @@ v2i bench: tuning current against vctrl over the window, at three temperatures (
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias_en bias_en 0 {vdd}
+* ring off: supply at 0 V
+vddr vddr 0 0
 vring_en ring_en 0 0
 vquad_en quad_en 0 0
 vvctrl vctrl 0 {vdd/2}
@@ -30,7 +35,7 @@ xbb3 b3s vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
-xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
+xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * o45: the divider's input pair, which div_dummy is exactly (its counter does not load the tap)
 xdum45 vdd vss bias_en ib_div o45p o45n div_dummy
@@ -76,9 +81,6 @@ vamn dn 0 {vdd/2}
 xrepp dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 vamp dp 0 {vdd/2}
 
-* start the DC solution from the kicked state (o0p low, o0n high and the taps that follow), so
-* the operating point converges without stepping through the ring's other DC solutions
-.nodeset v(o0p)=0 v(o0n)={vdd} v(o45p)=0 v(o45n)={vdd} v(o90p)=0 v(o90n)={vdd} v(o135p)=0 v(o135n)={vdd}
 * rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates
 * have a DC path (the operating point otherwise fails to converge)
 .options rshunt=1e12
@@ -90,6 +92,7 @@ let vlo2 = 0.44
 let vhi2 = vddc - 0.44
 let vmid = vddc/2
 let slopes = vector(12)
+let imid = vector(2)
 let temps = vector(3)
 let temps[0] = 27
 let temps[1] = -40
@@ -101,7 +104,19 @@ while kt < 3
   dc vvctrl 0.3 $&vtop 0.01
   let itn = -i(vamn)*1e6
   let itp = i(vamp)*1e6
-  * slopes over the first and the last 40 mV of the window
+
+  * preset every result: a failed meas keeps the value it had
+  let v2i_n0 = -1e30
+  let v2i_n1 = -1e30
+  let v2i_n2 = -1e30
+  let v2i_n3 = -1e30
+  let v2i_p0 = -1e30
+  let v2i_p1 = -1e30
+  let v2i_p2 = -1e30
+  let v2i_p3 = -1e30
+  let v2i_imid = -1e30
+
+  * currents at the window ends and 40 mV inside them, and at vdd/2
   meas dc v2i_n0 find itn at=$&vlo
   meas dc v2i_n1 find itn at=$&vlo2
   meas dc v2i_n2 find itn at=$&vhi2
@@ -110,6 +125,17 @@ while kt < 3
   meas dc v2i_p1 find itp at=$&vlo2
   meas dc v2i_p2 find itp at=$&vhi2
   meas dc v2i_p3 find itp at=$&vhi
+  meas dc v2i_imid find itn at=$&vmid
+  if v2i_n0 < -1e29 or v2i_n1 < -1e29 or v2i_n2 < -1e29 or v2i_n3 < -1e29
+    echo "v2i: NMOS replica current not measured at $&tc C"
+    quit 1
+  end
+  if v2i_p0 < -1e29 or v2i_p1 < -1e29 or v2i_p2 < -1e29 or v2i_p3 < -1e29 or v2i_imid < -1e29
+    echo "v2i: PMOS replica or mid current not measured at $&tc C"
+    quit 1
+  end
+
+  * slopes over the first and the last 40 mV of the window
   let v2i_sn_lo = (v2i_n1 - v2i_n0)/0.04
   let v2i_sn_hi = (v2i_n3 - v2i_n2)/0.04
   let v2i_sp_lo = (v2i_p1 - v2i_p0)/0.04
@@ -119,14 +145,14 @@ while kt < 3
   let slopes[4*kt+2] = v2i_sp_lo
   let slopes[4*kt+3] = v2i_sp_hi
   if kt = 0
-    meas dc v2i_imid find itn at=$&vmid
-    let itune_mid_ua = v2i_imid
+    let imid[0] = v2i_imid
   end
   echo "v2i at $&tc C: slope at 0.4 V / vdd - 0.4 V (uA/V): NMOS replica $&v2i_sn_lo / $&v2i_sn_hi, PMOS replica $&v2i_sp_lo / $&v2i_sp_hi"
   destroy all
   let kt = kt + 1
 end
 let v2i_slope_min_ua_per_v = vecmin(slopes)
+let itune_mid_ua = imid[0]
 echo "v2i_slope_min_ua_per_v = $&v2i_slope_min_ua_per_v"
 echo "itune_mid_ua = $&itune_mid_ua"
 .endc
