@@ -12,8 +12,9 @@
 *   pfd_sign           1 if up is the wider pulse for e > 0 and dn for e < 0 (all four), else 0
 *   pfd_late_small     late at |e| = 0.1 ns (1 if either is high), must be 0
 *   pfd_late_large     late at |e| = 0.5 ns (0 if either is low), must be 1
-*   pfd_skew_ps        largest time between the vdd/2 crossings of up and upb (and of dn and dnb),
-*                      both edges, at e = 0, ps
+*   pfd_order          1 if every steering pair switches make-before-break at turn-on and
+*                      out switch first at turn-off (upb leads up, dn leads dnb, both edges), else 0
+*   pfd_lead_ps        smallest of those four leads at e = 0, ps (printed)
 *   pump_power_mw      pfd + cp supply power at e = 0 (100 MHz, in lock), mW
 
 vdd vdd 0 {vdd}
@@ -173,24 +174,29 @@ let llarge = 1
 if lt0 < h or lt4 < h
   let llarge = 0
 end
-let skew = abs(sk1)
-if abs(sk2) > skew
-  let skew = abs(sk2)
+let order = 0
+if sk1 < 0 and sk2 < 0 and sk3 > 0 and sk4 > 0
+  let order = 1
 end
-if abs(sk3) > skew
-  let skew = abs(sk3)
+let lead = abs(sk1)
+if abs(sk2) < lead
+  let lead = abs(sk2)
 end
-if abs(sk4) > skew
-  let skew = abs(sk4)
+if abs(sk3) < lead
+  let lead = abs(sk3)
 end
-let skew_ps = skew * 1e12
+if abs(sk4) < lead
+  let lead = abs(sk4)
+end
+let lead_ps = lead * 1e12
 let pmw = -ip * v(vdd)[0] * 1e3
 echo "pfd_reset_ns = $&reset_ns"
 echo "pfd_width_err_ps = $&werr"
 echo "pfd_sign = $&sign"
 echo "pfd_late_small = $&lsmall"
 echo "pfd_late_large = $&llarge"
-echo "pfd_skew_ps = $&skew_ps"
+echo "pfd_order = $&order"
+echo "pfd_lead_ps = $&lead_ps"
 echo "pump_power_mw = $&pmw"
 .endc
 .end

@@ -1,4 +1,4 @@
-# Loop: a static phase offset of 107 ps (open)
+# Loop: a static phase offset of 107 ps (fixed)
 
 **Seen.** The loop bench's settling run at tt (transistor PFD, pump, filter, bias; behavioural
 oscillator and divider) pulled in from a 1 ns error in about 12 reference cycles, then settled at
@@ -20,7 +20,20 @@ pulse edges. Driven by four ideal aligned pulses (480 ps, 50 ps edges) instead o
 nets −0.06 fC a cycle. The offset therefore comes from the PFD's output edges (their timing and
 shape at the two switches' thresholds), not from the pump.
 
-**Fix (not done yet).** Rework the PFD's four output drivers so that the PMOS output switch (gate upb)
-and the NMOS one (gate dn) start and stop conducting at the same instants, each steering pair
-make-before-break; then check the pump's net charge at zero error from the real PFD over the
-window and corners (a pfd/cp bench row), and the `loop_sign` and `lock` rows.
+**Cause, found.** Each of the pump's steering pairs had its two gates crossing together (the
+cross-coupled keepers pulled the crossings to mid-rail). At dn's turn-on the NMOS pair's gates
+both sat near 0.9 V, with its common node nc at ~0.75 V, so both switches were off for ~100 ps:
+the sink kept drawing 100 uA and nc dipped ~0.3 V, then refilled from vctrl through the out
+switch once dn rose. That refill, about I x (dead time), was the -11 fC. The PMOS pair's dead
+time fell at up's turn-off, where its node refilled into dum, so nothing balanced it.
+
+**Fix.** spice/pfd.sp drives each dummy gate from its out gate through three inv_2 (~100 ps
+later), without keepers. Each pair then turns its out switch on before its dummy turns off and
+off before its dummy turns on, so both pairs' dead-time charge goes to dum. The flip-flops carry
+equal loads (one inv_2 each). Net charge a cycle at zero error, pfd driving the pump (bench
+`pumpq`, schematic, 0.4 V to vdd - 0.4 V): -1.4 ... +2.1 fC at tt, -0.9 ... +4.0 at ss, -4.0 ... +2.5
+at ff (row `pump_net_charge`, at most 5 fC). The settling run at tt (scratch run of the loop
+bench's settle deck with the new pfd, band 5, preset 0.798 V) then ends 3.7 ps from the
+reference, against 107 ps before. The old row `pfd_skew` (up and upb crossing within 75 ps)
+asked for the very alignment that caused the offset; `pfd_order` (out switch leads its dummy,
+both edges) and `pump_net_charge` take its place.
