@@ -1,17 +1,11 @@
-* Avequad top netlist: quadrature clock generator, 100 MHz x N (5..8) -> 500..800 MHz.
-* Not a listed cell: decks and bench scripts .include it; the blocks come from spice/{cell}.sp.
-* Ports: vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en clk_i clk_q
-*        fb late vctrl
-* Enables: cp_en drives cp's en (pump off during band search while preset holds vctrl),
-* quad_en drives integ's en (integrator shorted until acquisition), ring_en drives the ring's en
-* (start kick), bias_en drives every other block's en.
-* Taps: I = o0 (stage 4), Q = o90 (stage 2); o0 and o90 each carry an outbuf and the gilbert,
-* o45 carries div, o135 carries div_dummy, so the four taps see equal loads.
-* Wire loads: every net between blocks carries an estimated 5 fF (cw*), until the top is drawn.
+* Avequad top netlist
+* Taps: I = o0 and Q = o90 each carry an outbuf and the gilbert (~15 fF); o45 carries div and
+* o135 div_dummy (~3 fF). Each half of the ring holds one heavy and one light tap, so the
+* quadrature stays balanced although the four taps' loads differ.
 .subckt avequad vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en
 + clk_i clk_q fb late vctrl
 
-* ---- bias and tuning ----
+* ---- bias and tuning (bias_en enables every block but the ring, pump and integrator) ----
 xbias  vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i   vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
 
