@@ -3,10 +3,12 @@
 * pfd, cp, lpf, v2i and bias as connected in the top netlist, with cp_en low and preset high, and
 * the feedback off frequency: ref 100 MHz and fb 80 MHz, each a bench pulse (80 ps edges) through
 * 100 Ohm and two kit inverters, so the pfd pumps up most of each cycle. vctrl and C1 start at vdd/2
-* (the settling from the rails is the preset bench's); 0.3 us of pumping go by before the window. A pump that ignored en would pull vctrl by
-* ~Icp x 5.5 kOhm x duty, hundreds of mV.
+* (the settling from the rails is the preset bench's); 0.3 us of pumping go by before the window.
+* A pump that ignored en would pull vctrl by ~Icp x 5.5 kOhm x duty, hundreds of mV.
+* The window is 0.1 us: ref and fb repeat their relative phase every 50 ns, so it holds every
+* pumping pattern twice.
 * Figure:
-*   cpen_dev_mv   largest |vctrl - vdd/2| from 0.3 us to 1.0 us, mV
+*   cpen_dev_mv   largest |vctrl - vdd/2| from 0.3 us to 0.4 us, mV
 
 vdd vdd 0 {vdd}
 vr rs 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
@@ -44,15 +46,24 @@ cwvc vctrl 0 5f
 cwib ibcp 0 5f
 
 .ic v(vctrl)={vdd/2} v(xlpf.vc1)={vdd/2}
-.options method=trap
-.tran 0.2n 1u
+.options method=trap klu
+.tran 0.2n 0.4u
 
 .control
 run
 let vm = v(vdd)[0] / 2
-meas tran vmax max v(vctrl) from=0.3u to=1u
-meas tran vmin min v(vctrl) from=0.3u to=1u
-meas tran nup avg v(up) from=0.3u to=1u
+
+* preset every result: a failed meas keeps the value it had
+let vmax = -1
+let vmin = -1
+let nup = -1
+meas tran vmax max v(vctrl) from=0.3u to=0.4u
+meas tran vmin min v(vctrl) from=0.3u to=0.4u
+meas tran nup avg v(up) from=0.3u to=0.4u
+if vmax < 0 or vmin < 0 or nup < 0
+  echo "error: a measurement of the window failed"
+  quit 1
+end
 let dev = vmax - vm
 if vm - vmin > dev
   let dev = vm - vmin

@@ -5,12 +5,14 @@ Avequad div bench: count of input cycles per fb cycle for N = 5...8, highest fre
 * div_dummy hangs on the same ib_div net, on a second equal driver (its place on o135), and the
 * real bias block (spice/bias.sp) sinks ib_div. Supplies: vdiv (div alone), vdum (div_dummy),
 * vdrv (drivers, bias, fb load), so power_mw is the divider's own.
-* Cases, all in this one session (alterparam + reset):
+* Cases, all in this one session (alter on the load bits and the clock), each from its own
+* operating point:
 *   counts: N = 5, 6, 7, 8 at N x 100 MHz and at N x 115 MHz (acquisition overshoot);
-*   fmax grid: every N at 900, 1000, 1100, 1200, 1300 MHz.
-* Each case runs (7 N + 16) input cycles at 50 time steps a cycle and writes div_n<N>_f<MHz>.txt;
-* benches/div_count.py counts input cycles per fb cycle (5 fb cycles after 16 settling cycles)
-* and prints wrong_counts, fmax_mhz, power_mw (N = 8, 800 MHz) and dummy_power_mw.
+*   fmax grid: 900, 1000, 1100, 1200, 1300 MHz, every N at each, lowest first.
+* A case runs at 50 time steps an input cycle and ends at the sixth rising edge of fb after
+* 2 settling cycles, so it holds the 5 fb cycles that benches/div_count.py counts. The grid stops
+* at the first frequency where an N gives fb periods other than N input cycles: the highest good
+* frequency needs every point below it and the first failing one, never the points above.
 
 .param nd=8
 .param fclk=800e6
@@ -64,37 +66,113 @@ xdum vdum 0 en ib_div cqp cqn div_dummy
 xfbl fb 0 0 vdrv vdrv fbo sky130_fd_sc_hd__inv_2
 cw_fb fb 0 5f
 
-.options method=trap
+* Give the operating point's own Newton run 3000 iterations: within fewer it falls back to gmin
+* stepping (at ff after 500), which takes longer.
+.options method=trap klu itl1=3000
+
+.csparam vmid={vdd/2}
+.csparam vhigh={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-* counts at N x 100 MHz and N x 115 MHz
-foreach n 5 6 7 8
-  foreach k 100 115
-    let f = $n * $k * 1e6
-    let fm = $n * $k
-    alterparam nd = $n
-    alterparam fclk = $&f
-    reset
-    let ts = 1 / (50 * f)
-    let tst = (7 * $n + 16) / f
-    tran $&ts $&tst 0 $&ts
-    wrdata div_n{$n}_f{$&fm}.txt v(ckp) v(fb) i(vdiv) i(vdum)
+let settle = 2
+
+* case list: counts first, then the grid by rising frequency
+compose cn values 5 5 6 6 7 7 8 8 5 6 7 8 5 6 7 8 5 6 7 8 5 6 7 8 5 6 7 8
+compose cf values 500 575 600 690 700 805 800 920 900 900 900 900 1000 1000 1000 1000 1100 1100 1100 1100 1200 1200 1200 1200 1300 1300 1300 1300
+compose cg values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+let gridstop = 1e6
+save v(ckp) v(fb) i(vdiv) i(vdum)
+let k = 0
+while k < length(cn)
+  let n = cn[k]
+  let fm = cf[k]
+  let run = 1
+  if cg[k] > 0
+    if fm > gridstop
+      let run = 0
+    end
   end
-end
-* fmax grid
-foreach fm 900 1000 1100 1200 1300
-  foreach n 5 6 7 8
-    let f = $fm * 1e6
-    alterparam nd = $n
-    alterparam fclk = $&f
-    reset
-    let ts = 1 / (50 * f)
-    let tst = (7 * $n + 16) / f
-    tran $&ts $&tst 0 $&ts
-    wrdata div_n{$n}_f{$fm}.txt v(ckp) v(fb) i(vdiv) i(vdum)
+  if run > 0
+
+    * Set N and the clock with alter, not alterparam: a reset reloads the kit's models (1.2 s).
+    let f = fm * 1e6
+    let per = 1 / f
+    let thi = per / 2 - 80e-12
+    let m = n - 1
+    let b0 = vhigh * (m - 2 * floor(m / 2))
+    let b1 = vhigh * (floor(m / 2) - 2 * floor(m / 4))
+    let b2 = vhigh * floor(m / 4)
+    alter vl0 dc = $&b0
+    alter vl1 dc = $&b1
+    alter vl2 dc = $&b2
+    alter @vca[pulse] = [ 0 $&vhigh 0 80p 80p $&thi $&per ]
+    alter @vcb[pulse] = [ $&vhigh 0 0 80p 80p $&thi $&per ]
+    let ts = per / 50
+
+    * Count only edges that stop the run two time steps after the settling cycles: the crossing
+    * then lies after them too, and the post counts from the same edge.
+    let tcount = (settle + 0.04) * per
+    let tend = (settle + 5 * n + 12) * per
+
+    * Run from one fb edge to the next; the sixth rising edge after the settling cycles ends
+    * the case (the next tran replaces the paused one). Only conditions on the waveforms stop
+    * it: a stop on time would fall in the past of the paused run. The first stop, at the first
+    * clock edge, comes after the run's own vectors exist (a stop at its first time point
+    * leaves the vectors below outside the run's plot).
+    stop when v(ckp) > $&vmid
+    tran $&ts $&tend 0 $&ts
+    let edges = 0
+    let tfb = vector(6)
+    delete all
+    stop when v(fb) < $&vmid
+    resume
+    while edges < 6
+      delete all
+      let tnow = vecmax(time)
+      if tnow >= tend * 0.9999
+        break
+      end
+      stop when v(fb) > $&vmid
+      resume
+      delete all
+      let tnow = vecmax(time)
+      if tnow >= tend * 0.9999
+        break
+      end
+      if tnow > tcount
+        let tfb[edges] = tnow
+        let edges = edges + 1
+      end
+      if edges < 6
+        stop when v(fb) < $&vmid
+        resume
+      end
+    end
+    wrdata div_n{$&n}_f{$&fm}.txt v(ckp) v(fb) i(vdiv) i(vdum)
+
+    * Mark the grid's first bad frequency from the fb periods (the count itself is the post's)
+    if cg[k] > 0
+      let bad = 0
+      if edges < 6
+        let bad = 1
+      else
+        let j = 0
+        while j < 5
+          if abs(tfb[j + 1] - tfb[j] - n * per) > per / 2
+            let bad = 1
+          end
+          let j = j + 1
+        end
+      end
+      if bad > 0
+        echo "grid: N $&n fails at $&fm MHz; the frequencies above it are left out"
+        let gridstop = fm
+      end
+    end
   end
+  let k = k + 1
 end
 .endc
 .end

@@ -4,7 +4,8 @@ Reads the div_n<N>_f<MHz>.txt files that benches/div.sp writes into $SIGNOFF_DIR
     wrong_counts   = cases (N, f) whose count of input cycles per fb cycle is not N in every one
                      of COUNTED fb cycles after SETTLE input cycles (too few fb edges: wrong)
     fmax_mhz       = highest grid frequency at which every N counts right, and every lower grid
-                     frequency too
+                     frequency too (the grid is read from the lowest frequency up, and the deck
+                     leaves out the frequencies above the first one that fails)
     power_mw       = div supply power at N = 8, 800 MHz, over whole fb cycles
     dummy_power_mw = div_dummy supply power in the same case
 It exits non-zero when a file is missing or garbled, or when no grid frequency counts right.
@@ -22,7 +23,7 @@ from tools import meas  # noqa: E402
 NS = (5, 6, 7, 8)
 COUNT_MHZ = {n: (n * 100, n * 115) for n in NS}   # N x 100 MHz and +15 % (acquisition overshoot)
 GRID_MHZ = (900, 1000, 1100, 1200, 1300)          # fmax grid, every N
-SETTLE = 16        # input cycles left out at the start (counter start-up, bias, output stage)
+SETTLE = 2         # input cycles left out at the start (output stage leaving its operating point)
 COUNTED = 5        # fb cycles counted in each case
 POWER_CASE = (8, 800)
 
@@ -62,15 +63,22 @@ def case_right(counts, n):
 def fmax_mhz(right, grid, ns):
     """Highest grid frequency f such that every N is right at every grid frequency <= f.
 
-    right maps (n, f_mhz) -> bool and must hold every grid case. Raises ValueError when a case
-    is missing or when even the lowest grid frequency fails.
+    right is a mapping (n, f_mhz) -> bool, or a function of (n, f_mhz) that returns it. The grid
+    is read from its lowest frequency up and reading stops at the first frequency where an N is
+    wrong, so cases above it may be absent. Raises ValueError when a case that is needed is
+    missing, or when even the lowest grid frequency fails.
     """
-    best = None
-    for f in sorted(grid):
-        for n in ns:
+    if callable(right):
+        judge = right
+    else:
+        def judge(n, f):
             if (n, f) not in right:
                 raise ValueError(f"no result for N = {n} at {f} MHz")
-        if all(right[(n, f)] for n in ns):
+            return right[(n, f)]
+    best = None
+    for f in sorted(grid):
+        # Judge every N at the point, not up to the first wrong one: each must be there.
+        if all([judge(n, f) for n in ns]):
             best = f
         else:
             break
@@ -88,28 +96,33 @@ def load_case(folder, n, f_mhz):
     return w
 
 
+def judge_case(folder, n, f, level):
+    """Count one case's file; print its counts; True when it counts right."""
+    w = load_case(folder, n, f)
+    counts = cycle_counts(w["time"], w["v(ckp)"], w["v(fb)"], level, SETTLE / (f * 1e6), COUNTED)
+    ok = case_right(counts, n)
+    print(f"* N = {n} at {f} MHz: counts {counts}{'' if ok else ' (wrong)'}")
+    return ok
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
     if vdd is None:
         raise SystemExit("SIGNOFF_VDD is not set")
     level = vdd / 2
-    count_cases = [(n, f) for n in NS for f in COUNT_MHZ[n]]
-    cases = count_cases + [(n, f) for f in GRID_MHZ for n in NS]
-    right = {}
-    wrong = 0
-    for n, f in cases:
-        w = load_case(folder, n, f)
-        counts = cycle_counts(w["time"], w["v(ckp)"], w["v(fb)"], level,
-                              SETTLE / (f * 1e6), COUNTED)
-        ok = case_right(counts, n)
-        right[(n, f)] = ok
-        if (n, f) in count_cases and not ok:
-            wrong += 1
-        if not ok:
-            print(f"* N = {n} at {f} MHz: counts {counts}")
-    fmax = fmax_mhz(right, GRID_MHZ, NS)
 
+    # count cases
+    wrong = 0
+    for n in NS:
+        for f in COUNT_MHZ[n]:
+            if not judge_case(folder, n, f, level):
+                wrong += 1
+
+    # grid, lowest frequency first
+    fmax = fmax_mhz(lambda n, f: judge_case(folder, n, f, level), GRID_MHZ, NS)
+
+    # power over four whole fb cycles
     n, f = POWER_CASE
     w = load_case(folder, n, f)
     fb_edges = [e for e in meas.crossings(w["time"], w["v(fb)"], level, "rise")

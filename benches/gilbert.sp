@@ -3,12 +3,13 @@ gilbert block bench: detector output current against I-to-Q phase at 800 MHz, nu
 * detector's outputs, the reset switch carries the differential current, which the two 0 V
 * sources measure). I and Q come from pulse sources (60 ps edges) through 100 ohm into kit
 * inverters, two a side, each tap side loaded with a ring node's 10 fF wire estimate.
-* Q lags I by phi = 80 ... 100 degrees in 2.5-degree steps; phi is measured at the detector's
-* pins (differential crossings), not taken from the sources.
+* Q lags I by phi = 80 ... 100 degrees in 5-degree steps; phi is measured at the detector's
+* pins (differential crossings), not taken from the sources. Each step runs 16 cycles from its
+* operating point and averages cycles 8 to 16 (the difference current settles within 7).
 * Prints:
 *   null_deg    phase (minus 90) where Ioutn - Ioutp crosses zero (linear fit over the sweep)
 *   kpd_ua_deg  d(Ioutn - Ioutp)/dphi in uA a degree (positive: outn sinks more as Q lags more)
-*   gil_ua      average of Ioutp + Ioutn (the tails' total) at phi nearest 90
+*   gil_ua      average of Ioutp + Ioutn (the tails' total) at phi = 90
 
 .param per = 1.25n
 .param phi = 90
@@ -55,28 +56,48 @@ xint vdd vss qen ibi oip oin itr12 itr34 integ
 xl12 itr12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl34 itr34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.options method=trap
+.options method=trap klu
+.csparam vhigh={vdd}
+.csparam per={per}
+.csparam tr={tr}
+.csparam pw={per/2-tr}
+
 .control
 set wr_singlescale
-let npts = 9
+let npts = 5
 let phis = vector(npts)
 let dimeas = vector(npts)
 let phmeas = vector(npts)
 let gsum = vector(npts)
 let k = 0
-let tstop = 24*1.25e-9
-let tbeg = 12*1.25e-9
+let tbeg = 8*per
+let tfin = 16*per
+let tstop = tfin + 0.1e-9
 while k < npts
-  let ph = 80 + 2.5*k
-  alterparam phi = $&ph
-  reset
+  let ph = 80 + 5*k
+
+  * Delay Q with alter, not alterparam: a reset reloads the kit's models
+  let tdq = per/4 + per*ph/360
+  alter @vsqp[pulse] = [ 0 $&vhigh $&tdq $&tr $&tr $&pw $&per ]
+  alter @vsqn[pulse] = [ $&vhigh 0 $&tdq $&tr $&tr $&pw $&per ]
   tran 10p $&tstop
-  meas tran ipav avg i(vmp) from=$&tbeg to=$&tstop
-  meas tran inav avg i(vmn) from=$&tbeg to=$&tstop
-  * I crossing (ip rising through in) after tbeg, then the next Q crossing the same way
-  meas tran ti when v(ip)=v(in) rise=14
-  meas tran tq when v(qp)=v(qn) rise=14
-  meas tran ti2 when v(ip)=v(in) rise=15
+
+  * preset every result: a failed meas keeps the value it had
+  let ipav = 1
+  let inav = 1
+  let ti = -1
+  let tq = -1
+  let ti2 = -1
+  meas tran ipav avg i(vmp) from=$&tbeg to=$&tfin
+  meas tran inav avg i(vmn) from=$&tbeg to=$&tfin
+  * I crossing (ip rising through in) inside the window, then the next Q crossing the same way
+  meas tran ti when v(ip)=v(in) rise=10
+  meas tran tq when v(qp)=v(qn) rise=10
+  meas tran ti2 when v(ip)=v(in) rise=11
+  if ipav > 0.5 or inav > 0.5 or ti < tbeg or tq <= ti or ti2 <= ti or ti2 > tfin
+    echo "gilbert: no currents or no crossings inside the window at phi = $&ph"
+    quit 1
+  end
   let phmeas[k] = 360*(tq - ti)/(ti2 - ti)
   let dimeas[k] = 1e6*(inav - ipav)
   let gsum[k] = 1e6*(inav + ipav)
@@ -93,7 +114,7 @@ let b = (n*sxy - sx*sy)/(n*sxx - sx*sx)
 let a = (sy - b*sx)/n
 let null_deg = -a/b - 90
 let kpd_ua_deg = b
-let gil_ua = gsum[4]
+let gil_ua = gsum[2]
 echo "null_deg = $&null_deg"
 echo "kpd_ua_deg = $&kpd_ua_deg"
 echo "gil_ua = $&gil_ua"

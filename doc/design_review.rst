@@ -138,3 +138,89 @@ Second review (R1–R5)
        wait before the search, whatever auto-relock says (written into the logic's rules, ``doc/logic.rst``).
      - Logic bench cases "N changed in lock" and "N changed during the search": pending
        ``logic``.
+
+Review of the first loop (L1–L10)
+---------------------------------
+
+The built loop was read against the specification with hand calculation and short scripts, and
+its figures were checked against the sign-off run's own waveforms at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The filter was sized for Kv = 250 MHz/V; the ring bench measured 364 (tt) and 422 (ff) at
+       the 800 MHz point, so the bandwidth is ≈ 5.7 MHz at tt and the phase margin ≈ 54° at ss.
+     - high
+     - Re-derive R, C1, C2 (or Icp) from the measured gain at each N's lock point. Not done yet.
+     - The model's ``bandwidth`` and ``phase_margin`` rows: pending ``model``.
+   * - L2
+     - The tuning curve is concave: the upper half of the window gains 0.2–0.4 of the lower half,
+       so the loop gain moves 3–15 times with the lock point. At ss the 800 MHz point sits in
+       band 2's flat top (≈ 44 MHz/V), and the settling run is still 321 ps off after 1.0 µs.
+     - high
+     - Flatten the gain over the window (v2i shaping, starved-stack headroom) or set Icp by band.
+       Not done yet.
+     - Ring bench ``kv_800`` and the lock point rows; loop bench ``lock`` at ss (pending).
+   * - L3
+     - The transistor run starts 1–2.6 % off frequency, so its spur and deterministic jitter are
+       the pull-in's, and ``spur_dbc`` fits a line plus the tone.
+     - high
+     - Start in lock from a preset corrected by a pre-run's measured frequency; fail on drift.
+     - Loop bench ``ref_spur`` and ``det_jitter`` rows (pending with their figures).
+   * - L4
+     - The 107 ps static phase offset: the pump nets −12 fC a cycle at zero error from the PFD's
+       output edges, which also sets the ripple once locked.
+     - high
+     - Each dummy gate is its out gate through three inverters, so both steering pairs switch
+       make-before-break and their common-node charge goes to dum, never to vctrl
+       (``doc/notes/loop-static-phase-offset.md``).
+     - Bench ``pumpq`` (row ``pump_net_charge``, at most 5 fC over the window at every corner);
+       bench ``pfd`` (row ``pfd_order``, which replaces ``pfd_skew``); loop bench
+       ``lock_typical``.
+   * - L5
+     - The DC operating point fails gmin and source stepping at ss and some tt points, and the
+       pseudo-transient start outlasts the bench: no ss figure, and the ring rows not reproduced.
+     - high
+     - The operating point is solved with the ring's taps held at the kicked state (``.ic``
+       without ``uic``), the state ``ring_en`` low already holds; the v2i bench keeps the ring on
+       a bench supply held at 0 V.
+     - Every ring, drift and v2i figure at tt, ss and ff in the sign-off run.
+   * - L6
+     - CI took ≈ 500 CPU-min, ≈ 275 of them in the time-outs of L5: over 4 hours on 2 cores.
+     - high
+     - Whole ``.ci/run`` ≤ 200 CPU-min, no run over 20 minutes, loop ≤ 20 CPU-min a corner, a
+       mismatch sample ≤ 3 CPU-min.
+     - ``doc/cpu.rst`` from the CI run.
+   * - L7
+     - The drawn ring will likely miss 800 MHz at ss: the schematic's ss top (964 MHz) leaves
+       17 % for extraction, against an expected 5–45 %.
+     - high
+     - Schematic top at ss ≥ 1000 MHz before drawing; one series-gated kick on o0. Not done yet.
+     - Ring bench at ss (``range_high_schematic``); the drawn ring's row: pending ``ring-layout``.
+   * - L8
+     - The settling run's behavioural oscillator follows vctrl at once and leaves the v2i's gate
+       capacitance off vctrl: 4.5–6° of phase margin unaccounted.
+     - medium
+     - A first-order lag fitted from a vctrl step, and the v2i's capacitance on vctrl, in the
+       settling run and the model. Not done yet.
+     - The model's ``phase_margin`` and ``model_agreement`` rows: pending ``model``.
+   * - L9
+     - ``ring.sp`` and ``drift.sp`` wrote the previous slot's frequency when a ``meas`` failed.
+     - medium
+     - Every result is set to an impossible value before its ``meas``; an unchanged result, or
+       crossings outside the slot, stop the run with exit 1.
+     - Ring and drift benches (their failure paths checked in scratch runs).
+   * - L10
+     - Block files began with long descriptions; the top netlist said the four taps see equal
+       loads; an empty file at the root.
+     - low
+     - The top netlist and ``spice/pfd.sp`` have title heads and state the taps' loads as they
+       are; the empty file is gone. The other block files' heads are still long.
+     - Read when the files change.

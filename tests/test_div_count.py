@@ -145,3 +145,87 @@ def test_missing_or_garbled_file_raises(tmp_path):
     p.write_text("time v(ckp) v(xx)\n0 0 0\n1e-12 1 0\n2e-12 1 0\n")
     with pytest.raises(ValueError):
         dc.load_case(str(tmp_path), 5, 500)
+
+
+def test_fmax_reads_the_grid_from_the_bottom_and_stops_at_the_first_failure():
+    grid = (900, 1000, 1100, 1200, 1300)
+    ns = (5, 8)
+    asked = []
+
+    def judge(n, f):
+        asked.append((n, f))
+        if f > 1100:
+            raise ValueError(f"no result for N = {n} at {f} MHz")
+        return not (n == 8 and f == 1100)
+
+    assert dc.fmax_mhz(judge, grid, ns) == 1000
+    assert (5, 1100) in asked and (8, 1100) in asked          # every N at the failing point
+    assert not any(f > 1100 for _, f in asked)                # nothing above it
+
+
+def test_fmax_needs_every_case_up_to_the_first_failure():
+    grid = (900, 1000, 1100)
+    ns = (5, 8)
+
+    def judge(n, f):
+        if (n, f) == (5, 1000):
+            raise ValueError("no result for N = 5 at 1000 MHz")
+        return True
+
+    with pytest.raises(ValueError):
+        dc.fmax_mhz(judge, grid, ns)
+    right = {(n, f): True for n in ns for f in grid}
+    del right[(8, 1100)]                                       # top point missing, all below right
+    with pytest.raises(ValueError):
+        dc.fmax_mhz(right, grid, ns)
+
+
+def write_case(folder, n_file, n_div, f_mhz, cycles):
+    """A case file as the deck writes it: clock at f, fb every n_div cycles, 1 mA supplies."""
+    f = f_mhz * 1e6
+    t = np.arange(0, cycles / f, 1 / (50 * f))
+    ck = np.where(((t * f - 0.1) % 1.0) < 0.5, VDD, 0.0)
+    fb = np.zeros_like(t)
+    for k in range(cycles // n_div + 1):
+        r = (k * n_div + 5.35) / f
+        fb[(t >= r) & (t < r + 1 / f)] = VDD
+    path = os.path.join(folder, f"div_n{n_file}_f{f_mhz}.txt")
+    with open(path, "w") as fh:
+        fh.write("time v(ckp) v(fb) i(vdiv) i(vdum)\n")
+        for row in zip(t, ck, fb):
+            fh.write(f"{row[0]:.6e} {row[1]:.4f} {row[2]:.4f} -1e-3 -1e-4\n")
+
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    dc.main()
+    out = capsys.readouterr().out
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+def test_main_with_the_grid_left_out_above_its_first_failure(tmp_path, monkeypatch, capsys):
+    for n in dc.NS:
+        for f in dc.COUNT_MHZ[n]:
+            write_case(tmp_path, n, n, f, 8 + 6 * n)
+        for f in (900, 1000, 1100):
+            write_case(tmp_path, n, n + (n == 7 and f == 1100), f, 8 + 6 * (n + 1))
+    figures = run_main(tmp_path, monkeypatch, capsys)
+    assert figures["wrong_counts"] == "0"
+    assert figures["fmax_mhz"] == "1000"
+    assert abs(float(figures["power_mw"]) - 1.8) < 0.01        # 1 mA from 1.8 V
+    assert abs(float(figures["dummy_power_mw"]) - 0.18) < 0.001
+
+
+def test_main_counts_a_wrong_case_and_fails_on_a_missing_one(tmp_path, monkeypatch, capsys):
+    for n in dc.NS:
+        for f in dc.COUNT_MHZ[n]:
+            write_case(tmp_path, n, n + (f == 6 * 115), f, 8 + 6 * (n + 1))
+        for f in dc.GRID_MHZ:
+            write_case(tmp_path, n, n, f, 8 + 6 * n)
+    figures = run_main(tmp_path, monkeypatch, capsys)
+    assert figures["wrong_counts"] == "1"
+    assert figures["fmax_mhz"] == "1300"
+    os.remove(os.path.join(tmp_path, "div_n6_f1200.txt"))
+    with pytest.raises(ValueError):
+        run_main(tmp_path, monkeypatch, capsys)
