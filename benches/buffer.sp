@@ -5,48 +5,48 @@ buffer bench: duty cycle of I and Q at the outbuf pins, ring open loop, bands ne
 * its real loads, and the nets between blocks their 5 fF wire estimates, as in spice/avequad.sp.
 * Open loop: vctrl is held at vmid = vdd/2 by a bench source; no pfd, cp or lpf (fb drives the
 * pfd's first kit inverter, cp's bias input is a PMOS diode as in cp).
-* 1. Band search at the run's corner, at vmid (details at the search below). A timing run:
-*    ring_en low for 1 ns (kick), 20 ns, the frequency from two cycles of o0 after 6 ns
-*    (two cycles fit down to ~300 MHz, below code 15 at ss).
-* 2. For each band, 104 cycles after an 8 ns start (100 measured): the taps o0, o90 (both
-*    ends), the pins and the two buffers' supply currents go to buffer_800.txt and
-*    buffer_500.txt; the post script benches/buffer_post.py measures the duty cycles and prints
-*    duty_i_pct and duty_q_pct (and the figures listed in it).
+* Two transient runs, each from one operating point with the ring unpowered (see vddr):
+* 1. 800 MHz run (25 ps steps): 20 ns for the bias to settle after the ring supply comes up,
+*    then the band search, one code after another in the same run (codes 0 and 15, then
+*    neighbours of the period-linear guess until each target lies between two timed codes; the
+*    nearer is used); then the 800 MHz band, 4 ns to settle (a code settles within a cycle) and
+*    104 cycles.
+* 2. 500 MHz run (25 ps steps as well): started at its band, 25 ns and 104 cycles. The delay
+*    skew needs the fixed step: at 1/50 of the 500 MHz cycle (40 ps) it read 2.2 ps against
+*    0.0 ps at 12.5 ps.
+* The taps o0, o90 (both ends), the pins and the two buffers' supply currents go to
+* buffer_800.txt and buffer_500.txt; benches/buffer_post.py measures the last 100 whole cycles
+* of each and prints duty_i_pct and duty_q_pct (and the figures listed in it).
 * Prints here: band_800, f_800_mhz, band_500, f_500_mhz (band and its frequency at vmid).
-* Time step: at most 20 ps in the search and 1/50 of the cycle in the measured runs; the duty is
-* read from crossings interpolated between the simulator's own points.
-* CPU: 264...319 s a run at tt, ss and ff (one ngspice thread; six timing runs and 360 ns of
-* measured transient on ~600 kit devices), over the 1 min the plan gave this bench.
 
-.param b0v = 0
-.param b1v = 0
-.param b2v = 0
-.param b3v = 0
-.param ld0v = 1
-.param ld1v = 1
-.param ld2v = 1
+.csparam vddc = {vdd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 * the two buffers on their own supply sources, for their power
 vddi vddi 0 {vdd}
 vddq vddq 0 {vdd}
+* ring supply: 0 V through the operating point, up from 1 to 3 ns. A running ring makes the
+* operating point fail at ss (pseudo-transient start); the ring stays kicked (en low) until 3.5 ns.
+vddr vddr 0 pwl(0 0 1n 0 3n {vdd})
 vbias_en bias_en 0 {vdd}
 vquad_en quad_en 0 0
-vring_en ring_en 0 pwl(0 0 1n 0 1.05n {vdd})
+vring_en ring_en 0 pwl(0 0 3.5n 0 3.55n {vdd})
 vvctrl vctrl 0 {vdd/2}
-vb0 b0 0 {vdd*b0v}
-vb1 b1 0 {vdd*b1v}
-vb2 b2 0 {vdd*b2v}
-vb3 b3 0 {vdd*b3v}
-vld0 ld0 0 {vdd*ld0v}
-vld1 ld1 0 {vdd*ld1v}
-vld2 ld2 0 {vdd*ld2v}
+* band bits and ld are stepped by the control section (alter) while the run is stopped;
+* ld = N - 1 = 7 (N = 8) in the 800 MHz run, 4 (N = 5) in the 500 MHz run
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vld0 ld0 0 {vdd}
+vld1 ld1 0 {vdd}
+vld2 ld2 0 {vdd}
 
 * ---- the blocks, wired as in spice/avequad.sp ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i  vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
-xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
+xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 +     o0p o0n o45p o45n o90p o90n o135p o135n ring
 xdiv  vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
 xdum  vdd vss bias_en ib_div o135p o135n div_dummy
@@ -93,101 +93,169 @@ cw_gn    gn     vss 5f
 .control
 set wr_singlescale
 set wr_vecnames
-* ---------------- 1. band search at vmid ----------------
-* fband[c]: frequency of code c in MHz, 0 while not timed. Codes 0 and 15 are timed first; the
-* period, nearly linear in the code, gives a first guess for each target; then the guess steps
-* toward the target until two adjacent timed codes bracket it (or an end code is reached), and the
-* nearer of the two is taken. Every timed code is kept, so the two targets share runs.
+save v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
+
+* search state, made before the first run so that it outlives the run's plot
+* fband[c] = frequency of code c in MHz, 0 = not timed yet
 let fband = vector(16)*0
-let targets = vector(2)
+let ntg = 2
+* vectors one longer than ntg (a one-element vector would be a scalar)
+let targets = vector(ntg + 1)
 let targets[0] = 800
 let targets[1] = 500
-let chosen = vector(2)
-let it = -2
-while it < 2
-  if it < 0
-    * the two end codes
-    let cc = 15*(it + 2)
-    let ntime = 1
-  else
-    let ft = targets[it]
-    let per0 = 1/fband[0]
-    let per15 = 1/fband[15]
-    let g = floor(15*(1/ft - per0)/(per15 - per0) + 0.5)
-    if g < 0
-      let g = 0
-    end
-    if g > 15
-      let g = 15
-    end
-    let cc = g
-    let ntime = 0
+let chosen = vector(ntg + 1)*0
+let tdone = vector(ntg + 1)*0
+let tdone[ntg] = 1
+* timing list: codes 0 and 15 first
+let queue = vector(17)
+let queue[0] = 0
+let queue[1] = 15
+let nq = 2
+let iq = 0
+let it = 0
+let phase = 0
+let cc = 0
+let c = 0
+let c2 = 0
+let g = 0
+let ft = 0
+let t0 = 0
+let t15 = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let vbit = 0
+let tm = 0
+let srch_t1 = -1
+let srch_t2 = -1
+let pwin = 0
+let per = 0
+let tend = 0
+
+* ---------------- 1. 800 MHz run: bias settling, then the band search ----------------
+let tnow = 20e-9
+stop when time > $&tnow
+tran 25p 3u 0 25p
+let it = 0
+while phase < 3
+  * time every code in the queue that has no frequency yet
+  while iq < nq
+    let cc = queue[iq]
     if fband[cc] = 0
-      let ntime = 1
-    end
-  end
-  let walk = 1
-  while walk > 0
-    if ntime > 0
+      * switch to code cc, wait 2 ns, then time two cycles of o0. The run stops three
+      * periods later, each taken as 1.3 x the period-linear estimate; before that is known,
+      * code 0 (the fastest) as 2 ns and code 15 as 3 x code 0's. A failed measure must not be
+      * retried: signoff voids a run whose log holds one.
       let bit0 = cc - 2*floor(cc/2)
       let bit1 = floor(cc/2) - 2*floor(cc/4)
       let bit2 = floor(cc/4) - 2*floor(cc/8)
       let bit3 = floor(cc/8)
-      alterparam b0v = $&bit0
-      alterparam b1v = $&bit1
-      alterparam b2v = $&bit2
-      alterparam b3v = $&bit3
-      reset
-      tran 20p 20n 0 20p
-      meas tran srch_t1 when v(o0p)=v(o0n) rise=2 td=6n
-      meas tran srch_t2 when v(o0p)=v(o0n) rise=4 td=6n
-      let fband[cc] = 2/(srch_t2 - srch_t1)/1e6
-      destroy all
-      * a failed measure leaves fband[cc] at 0 (its vectors went with the plot): stop there
-      if fband[cc] <= 0
-        echo "buffer: code $&cc did not oscillate in the timing run"
+      let vbit = vddc*bit0
+      alter vb0 dc = $&vbit
+      let vbit = vddc*bit1
+      alter vb1 dc = $&vbit
+      let vbit = vddc*bit2
+      alter vb2 dc = $&vbit
+      let vbit = vddc*bit3
+      alter vb3 dc = $&vbit
+      if fband[0] = 0
+        let pwin = 2e-9
+      else
+        if fband[15] = 0
+          let pwin = 3e-6/fband[0]
+        else
+          let pwin = 1.3e-6*(1/fband[0] + (1/fband[15] - 1/fband[0])*cc/15)
+        end
+      end
+      let tm = tnow + 2e-9
+      let tnow = tm + 3*pwin
+      delete all
+      stop when time > $&tnow
+      resume
+      let srch_t1 = -1
+      let srch_t2 = -1
+      meas tran srch_t1 when v(o0p)=v(o0n) rise=1 td=$&tm
+      meas tran srch_t2 when v(o0p)=v(o0n) rise=3 td=$&tm
+      if srch_t1 < 0
+        let srch_t2 = -1
+      end
+      if srch_t2 < 0
+        echo "buffer: code $&cc gave no two cycles in its timing window"
         quit 1
       end
-      let ntime = 0
+      let fband[cc] = 2/(srch_t2 - srch_t1)/1e6
     end
-    if it < 0
-      let walk = 0
-    else
-      * the neighbour on the target's side (f falls as the code rises)
-      if fband[cc] > ft
-        let c2 = cc + 1
-      else
-        let c2 = cc - 1
+    let iq = iq + 1
+  end
+  if phase = 0
+    * period linear in code: guess the code nearest each target
+    let t0 = 1/fband[0]
+    let t15 = 1/fband[15]
+    let it = 0
+    while it < ntg
+      let g = floor(15*(1/targets[it] - t0)/(t15 - t0) + 0.5)
+      if g < 0
+        let g = 0
       end
-      if c2 < 0
-        let chosen[it] = cc
-        let walk = 0
+      if g > 15
+        let g = 15
       end
-      if c2 > 15
-        let chosen[it] = cc
-        let walk = 0
-      end
-      if walk > 0
-        if fband[c2] = 0
-          let cc = c2
-          let ntime = 1
-          * timed on the next pass, then compared with the code it came from
+      let chosen[it] = g
+      let it = it + 1
+    end
+    let it = 0
+    while it < ntg
+      let queue[it] = chosen[it]
+      let it = it + 1
+    end
+    let nq = ntg
+    let iq = 0
+    let phase = 1
+  else
+    * step each target's guess toward its target until it is bracketed (or at an end)
+    let nq = 0
+    let it = 0
+    while it < ntg
+      if tdone[it] = 0
+        let c = chosen[it]
+        let ft = targets[it]
+        * f falls as the code rises
+        if fband[c] > ft
+          let c2 = c + 1
         else
-          if (fband[cc] - ft)*(fband[c2] - ft) <= 0
-            if abs(fband[c2] - ft) < abs(fband[cc] - ft)
-              let chosen[it] = c2
-            else
-              let chosen[it] = cc
-            end
-            let walk = 0
+          let c2 = c - 1
+        end
+        if c2 < 0
+          let tdone[it] = 1
+        end
+        if c2 > 15
+          let tdone[it] = 1
+        end
+        if tdone[it] = 0
+          if fband[c2] = 0
+            let queue[nq] = c2
+            let nq = nq + 1
           else
-            let cc = c2
+            * both timed: bracketed if they lie on both sides of the target
+            if (fband[c] - ft)*(fband[c2] - ft) <= 0
+              if abs(fband[c2] - ft) < abs(fband[c] - ft)
+                let chosen[it] = c2
+              end
+              let tdone[it] = 1
+            else
+              let chosen[it] = c2
+            end
           end
         end
       end
+      let it = it + 1
+    end
+    let iq = 0
+    if mean(tdone) = 1
+      let phase = 3
     end
   end
-  let it = it + 1
 end
 let band_800 = chosen[0]
 let band_500 = chosen[1]
@@ -198,40 +266,52 @@ echo "f_800_mhz = $&f_800_mhz"
 echo "band_500 = $&band_500"
 echo "f_500_mhz = $&f_500_mhz"
 
-* ---------------- 2. 100 cycles a band ----------------
-let kb = 0
-while kb < 2
-  let cc = chosen[kb]
-  let bit0 = cc - 2*floor(cc/2)
-  let bit1 = floor(cc/2) - 2*floor(cc/4)
-  let bit2 = floor(cc/4) - 2*floor(cc/8)
-  let bit3 = floor(cc/8)
-  alterparam b0v = $&bit0
-  alterparam b1v = $&bit1
-  alterparam b2v = $&bit2
-  alterparam b3v = $&bit3
-  * ld = N - 1: N = 8 for the 800 MHz band, N = 5 for the 500 MHz band
-  if kb = 0
-    alterparam ld0v = 1
-    alterparam ld1v = 1
-    alterparam ld2v = 1
-  else
-    alterparam ld0v = 0
-    alterparam ld1v = 0
-    alterparam ld2v = 1
-  end
-  let per = 1e-6/fband[cc]
-  let tmax = per/50
-  let tstop = 8e-9 + 104*per
-  reset
-  tran $&tmax $&tstop 0 $&tmax
-  if kb = 0
-    wrdata buffer_800.txt v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
-  else
-    wrdata buffer_500.txt v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
-  end
-  destroy all
-  let kb = kb + 1
-end
+* ---------------- 2. 800 MHz band, N = 8: 4 ns to settle, then 104 cycles ----------------
+let cc = chosen[0]
+let bit0 = cc - 2*floor(cc/2)
+let bit1 = floor(cc/2) - 2*floor(cc/4)
+let bit2 = floor(cc/4) - 2*floor(cc/8)
+let bit3 = floor(cc/8)
+let vbit = vddc*bit0
+alter vb0 dc = $&vbit
+let vbit = vddc*bit1
+alter vb1 dc = $&vbit
+let vbit = vddc*bit2
+alter vb2 dc = $&vbit
+let vbit = vddc*bit3
+alter vb3 dc = $&vbit
+let per = 1e-6/fband[cc]
+let tend = tnow + 4e-9 + 104*per
+delete all
+stop when time > $&tend
+resume
+wrdata buffer_800.txt v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
+destroy all
+
+* ---------------- 3. 500 MHz run at its band, N = 5: 25 ns, then 104 cycles ----------------
+reset
+let cc = chosen[1]
+let bit0 = cc - 2*floor(cc/2)
+let bit1 = floor(cc/2) - 2*floor(cc/4)
+let bit2 = floor(cc/4) - 2*floor(cc/8)
+let bit3 = floor(cc/8)
+let vbit = vddc*bit0
+alter vb0 dc = $&vbit
+let vbit = vddc*bit1
+alter vb1 dc = $&vbit
+let vbit = vddc*bit2
+alter vb2 dc = $&vbit
+let vbit = vddc*bit3
+alter vb3 dc = $&vbit
+alter vld0 dc = 0
+alter vld1 dc = 0
+let per = 1e-6/fband[cc]
+let tend = 25e-9 + 104*per
+delete all
+save v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
+stop when time > $&tend
+tran 25p 3u 0 25p
+wrdata buffer_500.txt v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
+destroy all
 .endc
 .end

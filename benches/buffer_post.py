@@ -15,6 +15,9 @@ record does (Q's window: its first CYCLES periods from the same start):
 and, at the 800 MHz band only:
     power_i_mw, power_q_mw    each buffer's mean supply power over the same window
 
+The deck writes the whole 800 MHz run, band search included: the window must hold one band
+only, so no period may differ from the one before by more than STEP (a band step is 3 % or
+more; the slow drift while the integrator's common mode settles is well under 1 % a cycle).
 Band order in the output: 800 first, then 500. vdd is taken from $SIGNOFF_VDD. The script exits
 non-zero (an uncaught ValueError or KeyError) when a file or vector is missing or garbled, or a
 window holds fewer than CYCLES periods.
@@ -30,6 +33,7 @@ sys.path.insert(0, ROOT)
 from tools import meas  # noqa: E402
 
 CYCLES = 100
+STEP = 0.01   # largest change from one clk_i period to the next inside the window
 BANDS = ("800", "500")
 VECTORS = ("v(o0p)", "v(o0n)", "v(o90p)", "v(o90n)", "v(clk_i)", "v(clk_q)",
            "i(vddi)", "i(vddq)")
@@ -67,6 +71,11 @@ def measure_band(path, vdd, cycles=CYCLES):
     if r.size < cycles + 2:
         raise ValueError(f"{path}: {r.size - 1} whole clk_i periods, need {cycles + 1}")
     t0, t1 = r[-cycles - 2], r[-2]
+    periods = np.diff(r[-cycles - 2:-1])
+    step = float(np.max(np.abs(periods[1:] / periods[:-1] - 1)))
+    if step > STEP:
+        raise ValueError(f"{path}: a clk_i period in the window steps by {100 * step:.2f} % "
+                         f"(band switch inside it)")
     i_tap = meas.differential(w, "v(o0p)", "v(o0n)")
     q_tap = meas.differential(w, "v(o90p)", "v(o90n)")
     out = {

@@ -5,39 +5,43 @@ quad bench: quadrature error after correction, open loop, bands nearest 800 and 
 * load of div's clock buffer, so on o45 it loads the tap as div does; the counter itself, which
 * would double the CPU time of this bench, is left out (its kickback reaches o45 only through
 * that input stage). No PLL: vctrl is held at vmid = vdd/2 by a bench source.
-* 1. Band search at the run's corner and vmid: codes 0 and 15 are timed, the period is taken as
-*    linear in the code to guess the band nearest each target, then neighbours are timed until
-*    the target lies between two timed codes; the nearer one is used.
-* 2. For each band: ring_en low for 1 ns (start kick), quad_en low until tq = 40 ns, then the
-*    correction runs for 0.6 us (time step <= 1/50 of a cycle). The waveforms (differential
-*    taps o0, o90 and the pins clk_i, clk_q) are written to quad_800.txt and quad_500.txt;
-*    benches/quad_post.py measures the quadrature error at the taps and at the pins from them,
-*    before tq (correction off) and in the last 40 ns.
-* CPU: about 10 min a run on the shared machine (2 x 0.64 us at <= 25/40 ps steps, ~40 k
-* steps at ~14 ms), five times the plan's 2 minutes.
+* One transient run at 25 ps steps (1/50 of an 800 MHz cycle) from one operating point, with the
+* ring unpowered (see vddr): 20 ns for the bias to settle after the ring supply comes up, then
+* the band search, one code after another in the same run (codes 0 and 15, then neighbours of
+* the period-linear guess until each target lies between two timed codes; the nearer is used).
+* Then the 800 MHz band with quad_en low for 20 ns and 0.6 us with the correction on, and the
+* 500 MHz band with quad_en low for 20 ns (the integrator shorted) and 0.45 us on. The 500 MHz
+* band needs less: the integrator's output common mode, which rings for about 0.25 us after the
+* ring starts and holds the steering off meanwhile, has settled by then. It keeps the 25 ps step:
+* at 1/50 of its own cycle (40 ps) the taps read 0.12 degree and the pins 0.53 degree at tt,
+* against 0.00 and 0.02 at 25 ps.
+* The waveforms (differential taps o0, o90, the pins clk_i, clk_q and quad_en) go to
+* quad_800.txt (the run up to the end of its band) and quad_500.txt (the whole run);
+* benches/quad_post.py measures the quadrature error at the taps and at the pins, in the 15 ns
+* before quad_en's last rise (correction off) and in the last 40 ns.
 * Prints here: band_800, f_800_mhz, band_500, f_500_mhz (band and its frequency at vmid).
 
-.param b0v = 0
-.param b1v = 0
-.param b2v = 0
-.param b3v = 0
-.param tq = 40n
+.csparam vddc = {vdd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+* ring supply: 0 V through the operating point, up from 1 to 3 ns. A running ring makes the
+* operating point fail at ss (pseudo-transient start); the ring stays kicked (en low) until 3.5 ns.
+vddr vddr 0 pwl(0 0 1n 0 3n {vdd})
 vbias_en bias_en 0 {vdd}
-vring_en ring_en 0 pwl(0 0 1n 0 1.05n {vdd})
-vquad_en quad_en 0 pwl(0 0 {tq} 0 {tq+50p} {vdd})
+vring_en ring_en 0 pwl(0 0 3.5n 0 3.55n {vdd})
+* quad_en and the band bits are stepped by the control section (alter) while the run is stopped
+vquad_en quad_en 0 0
 vvctrl vctrl 0 {vdd/2}
-vb0 b0 0 {vdd*b0v}
-vb1 b1 0 {vdd*b1v}
-vb2 b2 0 {vdd*b2v}
-vb3 b3 0 {vdd*b3v}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
-xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
+xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * div's place on o45 (see above); div's ib diode (2/1 um) stays, and both dummies tap it
 xdv45 vdd vss bias_en ib_div o45p o45n div_dummy
@@ -81,7 +85,9 @@ cw_gn gn vss 5f
 .control
 set wr_singlescale
 set wr_vecnames
-* ---------------- 1. band search at vmid ----------------
+save v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) v(gp) v(gn) v(itr12) v(itr34) v(quad_en)
+
+* search state, made before the first run so that it outlives the run's plot
 * fband[c] = frequency of code c in MHz, 0 = not timed yet
 let fband = vector(16)*0
 let ntg = 2
@@ -89,37 +95,86 @@ let ntg = 2
 let targets = vector(ntg + 1)
 let targets[0] = 800
 let targets[1] = 500
-let chosen = vector(ntg + 1)
-let tdone = vector(ntg + 1)
+let chosen = vector(ntg + 1)*0
+let tdone = vector(ntg + 1)*0
 let tdone[ntg] = 1
 * timing list: codes 0 and 15 first
-let queue = vector(2)
+let queue = vector(17)
 let queue[0] = 0
 let queue[1] = 15
 let nq = 2
 let iq = 0
 let it = 0
 let phase = 0
+let cc = 0
+let c = 0
+let c2 = 0
+let g = 0
+let ft = 0
+let t0 = 0
+let t15 = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let vbit = 0
+let tm = 0
+let srch_t1 = -1
+let srch_t2 = -1
+let pwin = 0
+
+* ---------------- 1. bias settling, then the band search ----------------
+let tnow = 20e-9
+stop when time > $&tnow
+tran 25p 3u 0 25p
+let it = 0
 while phase < 3
   * time every code in the queue that has no frequency yet
   while iq < nq
     let cc = queue[iq]
     if fband[cc] = 0
+      * switch to code cc, wait 2 ns, then time two cycles of o0. The run stops three
+      * periods later, each taken as 1.3 x the period-linear estimate; before that is known,
+      * code 0 (the fastest) as 2 ns and code 15 as 3 x code 0's. A failed measure must not be
+      * retried: signoff voids a run whose log holds one.
       let bit0 = cc - 2*floor(cc/2)
       let bit1 = floor(cc/2) - 2*floor(cc/4)
       let bit2 = floor(cc/4) - 2*floor(cc/8)
       let bit3 = floor(cc/8)
-      alterparam b0v = $&bit0
-      alterparam b1v = $&bit1
-      alterparam b2v = $&bit2
-      alterparam b3v = $&bit3
-      alterparam tq = 1u
-      reset
-      tran 20p 30n 0 20p
-      meas tran srch_t1 when v(o0p)=v(o0n) rise=2 td=8n
-      meas tran srch_t2 when v(o0p)=v(o0n) rise=5 td=8n
-      let fband[cc] = 3/(srch_t2 - srch_t1)/1e6
-      destroy all
+      let vbit = vddc*bit0
+      alter vb0 dc = $&vbit
+      let vbit = vddc*bit1
+      alter vb1 dc = $&vbit
+      let vbit = vddc*bit2
+      alter vb2 dc = $&vbit
+      let vbit = vddc*bit3
+      alter vb3 dc = $&vbit
+      if fband[0] = 0
+        let pwin = 2e-9
+      else
+        if fband[15] = 0
+          let pwin = 3e-6/fband[0]
+        else
+          let pwin = 1.3e-6*(1/fband[0] + (1/fband[15] - 1/fband[0])*cc/15)
+        end
+      end
+      let tm = tnow + 2e-9
+      let tnow = tm + 3*pwin
+      delete all
+      stop when time > $&tnow
+      resume
+      let srch_t1 = -1
+      let srch_t2 = -1
+      meas tran srch_t1 when v(o0p)=v(o0n) rise=1 td=$&tm
+      meas tran srch_t2 when v(o0p)=v(o0n) rise=3 td=$&tm
+      if srch_t1 < 0
+        let srch_t2 = -1
+      end
+      if srch_t2 < 0
+        echo "quad: code $&cc gave no two cycles in its timing window"
+        quit 1
+      end
+      let fband[cc] = 2/(srch_t2 - srch_t1)/1e6
     end
     let iq = iq + 1
   end
@@ -139,13 +194,16 @@ while phase < 3
       let chosen[it] = g
       let it = it + 1
     end
-    let queue = chosen
+    let it = 0
+    while it < ntg
+      let queue[it] = chosen[it]
+      let it = it + 1
+    end
     let nq = ntg
     let iq = 0
     let phase = 1
   else
     * step each target's guess toward its target until it is bracketed (or at an end)
-    let queue = vector(ntg + 1)
     let nq = 0
     let it = 0
     while it < ntg
@@ -198,36 +256,62 @@ echo "f_800_mhz = $&f_800_mhz"
 echo "band_500 = $&band_500"
 echo "f_500_mhz = $&f_500_mhz"
 
-* ---------------- 2. correction runs, one a band ----------------
-let kb = 0
-while kb < 2
-  let cc = chosen[kb]
-  let bit0 = cc - 2*floor(cc/2)
-  let bit1 = floor(cc/2) - 2*floor(cc/4)
-  let bit2 = floor(cc/4) - 2*floor(cc/8)
-  let bit3 = floor(cc/8)
-  alterparam b0v = $&bit0
-  alterparam b1v = $&bit1
-  alterparam b2v = $&bit2
-  alterparam b3v = $&bit3
-  if kb = 0
-    let tmax = 25e-12
-  else
-    let tmax = 40e-12
-  end
-  alterparam tq = 40n
-  reset
-  tran $&tmax 640n 0 $&tmax
-  let o0d = v(o0p) - v(o0n)
-  let o90d = v(o90p) - v(o90n)
-  let vd_int = v(gp) - v(gn)
-  if kb = 0
-    wrdata quad_800.txt o0d o90d v(clk_i) v(clk_q) vd_int v(itr12) v(itr34)
-  else
-    wrdata quad_500.txt o0d o90d v(clk_i) v(clk_q) vd_int v(itr12) v(itr34)
-  end
-  destroy all
-  let kb = kb + 1
-end
+* ---------------- 2. 800 MHz band: 20 ns with the correction off, then 0.6 us on ----------------
+let cc = chosen[0]
+let bit0 = cc - 2*floor(cc/2)
+let bit1 = floor(cc/2) - 2*floor(cc/4)
+let bit2 = floor(cc/4) - 2*floor(cc/8)
+let bit3 = floor(cc/8)
+let vbit = vddc*bit0
+alter vb0 dc = $&vbit
+let vbit = vddc*bit1
+alter vb1 dc = $&vbit
+let vbit = vddc*bit2
+alter vb2 dc = $&vbit
+let vbit = vddc*bit3
+alter vb3 dc = $&vbit
+let tq = tnow + 20e-9
+delete all
+stop when time > $&tq
+resume
+alter vquad_en dc = $&vddc
+let tend = tq + 600e-9
+delete all
+stop when time > $&tend
+resume
+let o0d = v(o0p) - v(o0n)
+let o90d = v(o90p) - v(o90n)
+let vd_int = v(gp) - v(gn)
+wrdata quad_800.txt o0d o90d v(clk_i) v(clk_q) vd_int v(itr12) v(itr34) v(quad_en)
+
+* ---------------- 3. 500 MHz band, same run: 20 ns with the correction off, then 0.45 us on ----------------
+alter vquad_en dc = 0
+let cc = chosen[1]
+let bit0 = cc - 2*floor(cc/2)
+let bit1 = floor(cc/2) - 2*floor(cc/4)
+let bit2 = floor(cc/4) - 2*floor(cc/8)
+let bit3 = floor(cc/8)
+let vbit = vddc*bit0
+alter vb0 dc = $&vbit
+let vbit = vddc*bit1
+alter vb1 dc = $&vbit
+let vbit = vddc*bit2
+alter vb2 dc = $&vbit
+let vbit = vddc*bit3
+alter vb3 dc = $&vbit
+let tq = tend + 20e-9
+delete all
+stop when time > $&tq
+resume
+alter vquad_en dc = $&vddc
+let tend = tq + 450e-9
+delete all
+stop when time > $&tend
+resume
+let o0d = v(o0p) - v(o0n)
+let o90d = v(o90p) - v(o90n)
+let vd_int = v(gp) - v(gn)
+wrdata quad_500.txt o0d o90d v(clk_i) v(clk_q) vd_int v(itr12) v(itr34) v(quad_en)
+destroy all
 .endc
 .end

@@ -6,36 +6,40 @@ quadtrim bench: the quadrature loop removes a known load's shift, and with the r
 * stages 3-4 (o135, o0). A load on stages 1-2 delays Q: the error rises; on 3-4 it falls.
 * The load is small because the trim reaches only ~+/-0.9 degree (+/-15 % of the half current;
 * +11 fF shifts Q by ~2.5 degrees, see doc/notes/quad-trim-authority.md).
-* Each run: ring_en kick for 1 ns, quad_en low until tq = 40 ns (correction off: the off window
-* is 25 ... 40 ns), then 0.6 us with the correction on. benches/quad_post.py reads trim_base.txt,
-* trim_l12.txt and trim_l34.txt and prints the share of each load's shift that the loop removes
-* (trim_removed_pct, the worse of the two) and the shifts themselves: a dead loop leaves ~0 %,
-* a reversed one a negative share.
+* Three runs at 25 ps steps, each from one operating point with the ring unpowered (see vddr).
+* Base run: 20 ns for the bias to settle, the band search in the same run (as in
+* benches/quad.sp), then the band with quad_en low for 20 ns and 0.6 us with the correction on.
+* Runs l12 and l34: started at that band, quad_en low until the base run's quad_en rose, then
+* 0.6 us. The same times matter: the integrator's output common mode rings for a few hundred ns
+* after the ring starts, and moves both trim currents alike.
+* benches/quad_post.py reads trim_base.txt, trim_l12.txt and trim_l34.txt and prints the share
+* of each load's shift that the loop removes (trim_removed_pct, the worse of the two) and the
+* shifts themselves: a dead loop leaves ~0 %, a reversed one a negative share.
 * Prints here: band_800, f_800_mhz.
 
 .param c12 = 1
 .param c34 = 1
-.param b0v = 0
-.param b1v = 0
-.param b2v = 0
-.param b3v = 0
-.param tq = 40n
+.csparam vddc = {vdd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+* ring supply: 0 V through the operating point, up from 1 to 3 ns. A running ring makes the
+* operating point fail at ss (pseudo-transient start); the ring stays kicked (en low) until 3.5 ns.
+vddr vddr 0 pwl(0 0 1n 0 3n {vdd})
 vbias_en bias_en 0 {vdd}
-vring_en ring_en 0 pwl(0 0 1n 0 1.05n {vdd})
-vquad_en quad_en 0 pwl(0 0 {tq} 0 {tq+50p} {vdd})
+vring_en ring_en 0 pwl(0 0 3.5n 0 3.55n {vdd})
+* quad_en and the band bits are stepped by the control section (alter) while the run is stopped
+vquad_en quad_en 0 0
 vvctrl vctrl 0 {vdd/2}
-vb0 b0 0 {vdd*b0v}
-vb1 b1 0 {vdd*b1v}
-vb2 b2 0 {vdd*b2v}
-vb3 b3 0 {vdd*b3v}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
-xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
+xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * div's place on o45 (see above); div's ib diode (2/1 um) stays, and both dummies tap it
 xdv45 vdd vss bias_en ib_div o45p o45n div_dummy
@@ -89,44 +93,97 @@ xk0n o0n vss sky130_fd_pr__cap_mim_m3_1 w={c34} l={c34}
 .control
 set wr_singlescale
 set wr_vecnames
-* ---------------- 1. band search at vmid ----------------
+save v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) v(gp) v(gn) v(quad_en)
+
+* search state, made before the first run so that it outlives the run's plot
 * fband[c] = frequency of code c in MHz, 0 = not timed yet
 let fband = vector(16)*0
 let ntg = 1
 * vectors one longer than ntg (a one-element vector would be a scalar)
 let targets = vector(ntg + 1)
 let targets[0] = 800
-let chosen = vector(ntg + 1)
-let tdone = vector(ntg + 1)
+let chosen = vector(ntg + 1)*0
+let tdone = vector(ntg + 1)*0
 let tdone[ntg] = 1
 * timing list: codes 0 and 15 first
-let queue = vector(2)
+let queue = vector(17)
 let queue[0] = 0
 let queue[1] = 15
 let nq = 2
 let iq = 0
 let it = 0
 let phase = 0
+let cc = 0
+let c = 0
+let c2 = 0
+let g = 0
+let ft = 0
+let t0 = 0
+let t15 = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let vbit = 0
+let tm = 0
+let srch_t1 = -1
+let srch_t2 = -1
+let pwin = 0
+* the base run's correction start, kept for the load runs
+let tqv = vector(2)*0
+
+* ---------------- 1. base run: bias settling, then the band search ----------------
+let tnow = 20e-9
+stop when time > $&tnow
+tran 25p 3u 0 25p
+let it = 0
 while phase < 3
   * time every code in the queue that has no frequency yet
   while iq < nq
     let cc = queue[iq]
     if fband[cc] = 0
+      * switch to code cc, wait 2 ns, then time two cycles of o0. The run stops three
+      * periods later, each taken as 1.3 x the period-linear estimate; before that is known,
+      * code 0 (the fastest) as 2 ns and code 15 as 3 x code 0's. A failed measure must not be
+      * retried: signoff voids a run whose log holds one.
       let bit0 = cc - 2*floor(cc/2)
       let bit1 = floor(cc/2) - 2*floor(cc/4)
       let bit2 = floor(cc/4) - 2*floor(cc/8)
       let bit3 = floor(cc/8)
-      alterparam b0v = $&bit0
-      alterparam b1v = $&bit1
-      alterparam b2v = $&bit2
-      alterparam b3v = $&bit3
-      alterparam tq = 1u
-      reset
-      tran 20p 30n 0 20p
-      meas tran srch_t1 when v(o0p)=v(o0n) rise=2 td=8n
-      meas tran srch_t2 when v(o0p)=v(o0n) rise=5 td=8n
-      let fband[cc] = 3/(srch_t2 - srch_t1)/1e6
-      destroy all
+      let vbit = vddc*bit0
+      alter vb0 dc = $&vbit
+      let vbit = vddc*bit1
+      alter vb1 dc = $&vbit
+      let vbit = vddc*bit2
+      alter vb2 dc = $&vbit
+      let vbit = vddc*bit3
+      alter vb3 dc = $&vbit
+      if fband[0] = 0
+        let pwin = 2e-9
+      else
+        if fband[15] = 0
+          let pwin = 3e-6/fband[0]
+        else
+          let pwin = 1.3e-6*(1/fband[0] + (1/fband[15] - 1/fband[0])*cc/15)
+        end
+      end
+      let tm = tnow + 2e-9
+      let tnow = tm + 3*pwin
+      delete all
+      stop when time > $&tnow
+      resume
+      let srch_t1 = -1
+      let srch_t2 = -1
+      meas tran srch_t1 when v(o0p)=v(o0n) rise=1 td=$&tm
+      meas tran srch_t2 when v(o0p)=v(o0n) rise=3 td=$&tm
+      if srch_t1 < 0
+        let srch_t2 = -1
+      end
+      if srch_t2 < 0
+        echo "quadtrim: code $&cc gave no two cycles in its timing window"
+        quit 1
+      end
+      let fband[cc] = 2/(srch_t2 - srch_t1)/1e6
     end
     let iq = iq + 1
   end
@@ -146,13 +203,16 @@ while phase < 3
       let chosen[it] = g
       let it = it + 1
     end
-    let queue = chosen
+    let it = 0
+    while it < ntg
+      let queue[it] = chosen[it]
+      let it = it + 1
+    end
     let nq = ntg
     let iq = 0
     let phase = 1
   else
     * step each target's guess toward its target until it is bracketed (or at an end)
-    let queue = vector(ntg + 1)
     let nq = 0
     let it = 0
     while it < ntg
@@ -201,44 +261,77 @@ let f_800_mhz = fband[band_800]
 echo "band_800 = $&band_800"
 echo "f_800_mhz = $&f_800_mhz"
 
-* ---------------- 2. three correction runs at that band ----------------
+* ---------------- 2. base run at that band: 20 ns off, then 0.6 us on ----------------
 let cc = chosen[0]
 let bit0 = cc - 2*floor(cc/2)
 let bit1 = floor(cc/2) - 2*floor(cc/4)
 let bit2 = floor(cc/4) - 2*floor(cc/8)
 let bit3 = floor(cc/8)
-alterparam b0v = $&bit0
-alterparam b1v = $&bit1
-alterparam b2v = $&bit2
-alterparam b3v = $&bit3
-alterparam tq = 40n
-let kr = 0
+let vbit = vddc*bit0
+alter vb0 dc = $&vbit
+let vbit = vddc*bit1
+alter vb1 dc = $&vbit
+let vbit = vddc*bit2
+alter vb2 dc = $&vbit
+let vbit = vddc*bit3
+alter vb3 dc = $&vbit
+let tq = tnow + 20e-9
+let tqv[0] = tq
+delete all
+stop when time > $&tq
+resume
+alter vquad_en dc = $&vddc
+let tend = tq + 600e-9
+delete all
+stop when time > $&tend
+resume
+let o0d = v(o0p) - v(o0n)
+let o90d = v(o90p) - v(o90n)
+let vd_int = v(gp) - v(gn)
+wrdata trim_base.txt o0d o90d v(clk_i) v(clk_q) vd_int v(quad_en)
+destroy all
+
+* ---------------- 3. runs l12 and l34 at that band, on the base run's timeline ----------------
+let kr = 1
 while kr < 3
-  if kr = 0
-    alterparam c12 = 1
-    alterparam c34 = 1
-  end
   if kr = 1
     alterparam c12 = 1.5
     alterparam c34 = 1
-  end
-  if kr = 2
+  else
     alterparam c12 = 1
     alterparam c34 = 1.5
   end
   reset
-  tran 25p 640n 0 25p
+  let bit0 = cc - 2*floor(cc/2)
+  let bit1 = floor(cc/2) - 2*floor(cc/4)
+  let bit2 = floor(cc/4) - 2*floor(cc/8)
+  let bit3 = floor(cc/8)
+  let vbit = vddc*bit0
+  alter vb0 dc = $&vbit
+  let vbit = vddc*bit1
+  alter vb1 dc = $&vbit
+  let vbit = vddc*bit2
+  alter vb2 dc = $&vbit
+  let vbit = vddc*bit3
+  alter vb3 dc = $&vbit
+  alter vquad_en dc = 0
+  delete all
+  save v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) v(gp) v(gn) v(quad_en)
+  let tq = tqv[0]
+  stop when time > $&tq
+  tran 25p 3u 0 25p
+  alter vquad_en dc = $&vddc
+  let tend = tq + 600e-9
+  delete all
+  stop when time > $&tend
+  resume
   let o0d = v(o0p) - v(o0n)
   let o90d = v(o90p) - v(o90n)
   let vd_int = v(gp) - v(gn)
-  if kr = 0
-    wrdata trim_base.txt o0d o90d v(clk_i) v(clk_q) vd_int
-  end
   if kr = 1
-    wrdata trim_l12.txt o0d o90d v(clk_i) v(clk_q) vd_int
-  end
-  if kr = 2
-    wrdata trim_l34.txt o0d o90d v(clk_i) v(clk_q) vd_int
+    wrdata trim_l12.txt o0d o90d v(clk_i) v(clk_q) vd_int v(quad_en)
+  else
+    wrdata trim_l34.txt o0d o90d v(clk_i) v(clk_q) vd_int v(quad_en)
   end
   destroy all
   let kr = kr + 1

@@ -130,6 +130,36 @@ def test_too_few_cycles_fails(tmp_path):
         buffer_post.measure_band(str(write_case(tmp_path / "e.txt", n_per=90)), VDD)
 
 
+def test_band_switch_in_window_fails(tmp_path):
+    """A record whose last 100 cycles still hold the search's faster band is refused."""
+    p = write_case(tmp_path / "h.txt")
+    data = np.loadtxt(p, skiprows=1)
+    t = data[:, 0]
+    fast = t < 20 * PER
+    data[fast, 5] = clock(t[fast], 0.9 * PER, 0.47, X_TAP + 300e-12 - T_PIN / 2, T_PIN, T_PIN)
+    with open(p, "w") as f:
+        f.write(" ".join(HEADER) + "\n")
+        np.savetxt(f, data, fmt="%.9e")
+    with pytest.raises(ValueError, match="steps"):
+        buffer_post.measure_band(str(p), VDD)
+
+
+def test_slow_drift_in_window_passes(tmp_path):
+    """A period that drifts by 3 % over the window (no step) is still one band."""
+    p = write_case(tmp_path / "k.txt", n_per=106)
+    data = np.loadtxt(p, skiprows=1)
+    t = data[:, 0]
+    # warp time so that the period shrinks smoothly by 3 % over the record
+    warp = t * (1 + 0.015 * t / t[-1])
+    for col in range(1, 7):
+        data[:, col] = np.interp(warp, t, data[:, col])
+    with open(p, "w") as f:
+        f.write(" ".join(HEADER) + "\n")
+        np.savetxt(f, data[warp <= t[-1]], fmt="%.9e")
+    f = buffer_post.measure_band(str(p), VDD)
+    assert f["duty_i_pct"] == pytest.approx(47.0, abs=0.2)
+
+
 def test_missing_vector_fails(tmp_path):
     with pytest.raises(ValueError):
         buffer_post.measure_band(str(write_case(tmp_path / "f.txt", drop="v(clk_q)")), VDD)

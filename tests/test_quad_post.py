@@ -99,14 +99,17 @@ def test_worst_of_two_in_both_orders():
     assert quad_post.trim_figures(base, poor, good)[4] == pytest.approx(60.0)
 
 
-def write_run(path, t, i, q, vdd=1.8):
+TQ = 50e-9         # quad_en rises here in the synthetic runs
+RUN_END = 660e-9   # 610 ns of correction
+
+
+def write_run(path, t, i, q, vdd=1.8, tq=TQ, quad_en=True):
     names = ["time", "o0d", "o90d", "v(clk_i)", "v(clk_q)"]
-    ci = (i + 1) / 2 * vdd
-    cq = (q + 1) / 2 * vdd
-    with open(path, "w") as fh:
-        fh.write(" ".join(names) + "\n")
-        for row in zip(t, i, q, ci, cq):
-            fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    cols = [t, i, q, (i + 1) / 2 * vdd, (q + 1) / 2 * vdd]
+    if quad_en:
+        names.append("v(quad_en)")
+        cols.append(np.where(t > tq, vdd, 0.0))
+    np.savetxt(path, np.column_stack(cols), fmt="%.9e", header=" ".join(names), comments="")
 
 
 def run_post(run_dir, vdd="1.8"):
@@ -115,24 +118,85 @@ def run_post(run_dir, vdd="1.8"):
                           env=env, capture_output=True, text=True)
 
 
+def figures(stdout, name):
+    return [float(ln.split("=")[1]) for ln in stdout.splitlines() if ln.startswith(name + " =")]
+
+
+def two_phase_q(t, lag_off, lag_on, tq=TQ):
+    """Q lagging I by lag_off degrees before tq and by lag_on after it."""
+    return np.where(t < tq, clock(t, 0.1e-9 + T * lag_off / 360),
+                    clock(t, 0.1e-9 + T * lag_on / 360))
+
+
+def test_correction_start_found():
+    t = grid(t_end=100e-9, step=10e-12)
+    en = np.where(t > 40e-9, 1.8, 0.0)
+    assert quad_post.correction_start(t, en, 1.8) == pytest.approx(40e-9, abs=20e-12)
+
+
+def test_correction_start_takes_the_last_rise():
+    # first band: on at 40 ns, reset at 300 ns; second band: on again at 320 ns
+    t = grid(t_end=400e-9, step=10e-12)
+    en = np.where(((t > 40e-9) & (t < 300e-9)) | (t > 320e-9), 1.8, 0.0)
+    assert quad_post.correction_start(t, en, 1.8) == pytest.approx(320e-9, abs=20e-12)
+
+
+def test_correction_start_needs_the_off_window_low():
+    # reset only 10 ns before the last rise: the 15 ns off window is not clean
+    t = grid(t_end=400e-9, step=10e-12)
+    en = np.where(((t > 40e-9) & (t < 310e-9)) | (t > 320e-9), 1.8, 0.0)
+    with pytest.raises(ValueError):
+        quad_post.correction_start(t, en, 1.8)
+
+
+def test_correction_start_needs_one_rise_from_low():
+    t = grid(t_end=100e-9, step=10e-12)
+    with pytest.raises(ValueError):
+        quad_post.correction_start(t, np.zeros_like(t), 1.8)
+    with pytest.raises(ValueError):
+        quad_post.correction_start(t, np.full_like(t, 1.8), 1.8)
+    pulse = np.where((t > 40e-9) & (t < 60e-9), 1.8, 0.0)
+    with pytest.raises(ValueError):
+        quad_post.correction_start(t, pulse, 1.8)
+
+
 def test_main_prints_each_band(tmp_path):
-    t = grid(t_end=100e-9, step=5e-12)
+    t = grid(t_end=RUN_END, step=10e-12)
     i = clock(t, 0.1e-9)
-    write_run(tmp_path / "quad_800.txt", t, i, clock(t, 0.1e-9 + T * 91 / 360))
-    write_run(tmp_path / "quad_500.txt", t, i, clock(t, 0.1e-9 + T * 88 / 360))
+    write_run(tmp_path / "quad_800.txt", t, i, two_phase_q(t, 93, 91))
+    write_run(tmp_path / "quad_500.txt", t, i, two_phase_q(t, 85, 88))
     r = run_post(tmp_path)
     assert r.returncode == 0, r.stderr
-    errs = [float(ln.split("=")[1]) for ln in r.stdout.splitlines()
-            if ln.startswith("error_deg =")]
-    assert errs == pytest.approx([1.0, -2.0], abs=0.05)
+    assert figures(r.stdout, "error_off_deg") == pytest.approx([3.0, -5.0], abs=0.05)
+    assert figures(r.stdout, "error_deg") == pytest.approx([1.0, -2.0], abs=0.05)
+    assert figures(r.stdout, "pin_error_deg") == pytest.approx([1.0, -2.0], abs=0.05)
 
 
 def test_main_missing_band_fails(tmp_path):
-    t = grid(t_end=100e-9, step=5e-12)
+    t = grid(t_end=RUN_END, step=10e-12)
     i = clock(t, 0.1e-9)
     write_run(tmp_path / "quad_800.txt", t, i, clock(t, 0.1e-9 + T / 4))
     r = run_post(tmp_path)
     assert r.returncode != 0
+
+
+def test_main_without_quad_en_fails(tmp_path):
+    t = grid(t_end=RUN_END, step=10e-12)
+    i = clock(t, 0.1e-9)
+    for band in ("800", "500"):
+        write_run(tmp_path / f"quad_{band}.txt", t, i, clock(t, 0.1e-9 + T / 4), quad_en=False)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_main_short_correction_fails(tmp_path):
+    # the run ends 300 ns after quad_en rises: not settled, so no figure
+    t = grid(t_end=TQ + 300e-9, step=10e-12)
+    i = clock(t, 0.1e-9)
+    for band in ("800", "500"):
+        write_run(tmp_path / f"quad_{band}.txt", t, i, clock(t, 0.1e-9 + T / 4))
+    r = run_post(tmp_path)
+    assert r.returncode != 0
+    assert "quad_en rises" in r.stderr
 
 
 def test_main_garbled_file_fails(tmp_path):
@@ -143,3 +207,32 @@ def test_main_garbled_file_fails(tmp_path):
 
 def test_main_no_files_fails(tmp_path):
     assert run_post(tmp_path).returncode != 0
+
+
+def test_main_trim_figures(tmp_path):
+    # base off 90.5 / on 90.1; l12 shifts +1.0 off and +0.1 on (90 % removed); l34 shifts
+    # -1.0 off and -0.2 on (80 % removed)
+    t = grid(t_end=RUN_END, step=10e-12)
+    i = clock(t, 0.1e-9)
+    write_run(tmp_path / "trim_base.txt", t, i, two_phase_q(t, 90.5, 90.1))
+    write_run(tmp_path / "trim_l12.txt", t, i, two_phase_q(t, 91.5, 90.2))
+    write_run(tmp_path / "trim_l34.txt", t, i, two_phase_q(t, 89.5, 89.9))
+    r = run_post(tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout, "shift12_off_deg") == pytest.approx([1.0], abs=0.02)
+    assert figures(r.stdout, "shift34_neg_off_deg") == pytest.approx([1.0], abs=0.02)
+    assert figures(r.stdout, "trim_removed_pct") == pytest.approx([80.0], abs=2.0)
+
+
+def test_main_small_shift_gives_no_share(tmp_path):
+    # l12 shifts by only 0.3 degree: the shifts are printed, the share is not
+    t = grid(t_end=RUN_END, step=10e-12)
+    i = clock(t, 0.1e-9)
+    write_run(tmp_path / "trim_base.txt", t, i, two_phase_q(t, 90.5, 90.1))
+    write_run(tmp_path / "trim_l12.txt", t, i, two_phase_q(t, 90.8, 90.1))
+    write_run(tmp_path / "trim_l34.txt", t, i, two_phase_q(t, 89.5, 89.9))
+    r = run_post(tmp_path)
+    assert figures(r.stdout, "shift12_off_deg") == pytest.approx([0.3], abs=0.02)
+    assert figures(r.stdout, "shift34_neg_off_deg") == pytest.approx([1.0], abs=0.02)
+    assert figures(r.stdout, "trim_removed_pct") == []
+    assert "no trim_removed_pct" in r.stderr
