@@ -1,15 +1,16 @@
 """Decks and ngspice runs of the loop bench (benches/loop.py) and the bring-up.
 
-The whole transistor loop at 200 time steps a cycle costs about 35 ms a step here (some 630
-MOSFETs, most in the PFD's kit flip-flops and the CML divider), so 1.0 us would take well over
-30 minutes a corner. The specification's two-run form therefore stands in for it, each figure
+The specification's two-run form stands in for a whole transistor loop of 1.0 us, each figure
 naming its run:
 
   sweep    - the ring with its real tap loads (bias, v2i, ring, two outbufs, gilbert, integ held
              centred, div on o45, div_dummy on o135), vctrl held by the bench, one transient:
              o0's frequency per band code and vctrl. The bench picks its own preset band and vctrl.
+  prerun   - the top from the preset, without reference and with the pump off: I's frequency
+             before the placement (the bench corrects the preset until it is on target) and the
+             feedback edges the reference is placed on.
   tr       - transistors alone (spice/avequad.sp, every block), started in lock: band and vctrl
-             preset, the reference edge placed `lead` ahead of a feedback edge found by a
+             preset, the reference edge placed `lead` ahead of a feedback edge of the last
              pre-run, the pump on 2 ns before it, then ten reference cycles. It shows the count
              (ring cycles per fb cycle), the sign of the correction, and gives I's spur and
              deterministic jitter over its last cycles and the supply power.
@@ -31,6 +32,8 @@ import numpy as np
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 N_DIV = 8
+REF_EDGE = 100e-12
+PSEUDO_TRANSIENT = "Transient op started"
 
 
 def _bits(code, n):
@@ -38,15 +41,29 @@ def _bits(code, n):
 
 
 def run_ngspice(deck_text, folder, name):
-    """Write the deck, run ngspice in batch in folder, return its output; raise on failure."""
+    """Write the deck, run ngspice in batch in folder, return its output; raise on failure.
+
+    A run whose operating point falls into ngspice's pseudo-transient start is stopped at once
+    and fails: that start can outlast the bench's time limit."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)
     log = os.path.join(folder, name + ".log")
-    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    out = p.stdout + p.stderr
+    lines = []
+    with subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", path], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as p:
+        for line in p.stdout:
+            lines.append(line)
+            if PSEUDO_TRANSIENT in line:
+                p.kill()
+                break
+        p.wait()
+    out = "".join(lines)
     with open(log, "w") as f:
         f.write(out)
+    if PSEUDO_TRANSIENT in out:
+        raise RuntimeError(f"{name}: the operating point fell into the pseudo-transient start; "
+                           f"see {log}")
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} (exit {p.returncode}); see {log}")
     # a warning met on the way to the operating point (gmin or source stepping) is no failure:
@@ -59,32 +76,45 @@ def run_ngspice(deck_text, folder, name):
 
 # ---------------------------------------------------------------- sweep of the loaded ring
 
-def _steps(values, t_win, edge=50e-12):
-    """PWL points holding values[k] over window k (length t_win), switching at each window start."""
+def _steps(values, t_win, edge=50e-12, t_start=0.0):
+    """PWL points holding values[k] over window k (length t_win, the first from 0 to t_start +
+    t_win), switching at each window start."""
     pts = [f"0 {values[0]}"]
     for k in range(1, len(values)):
-        t = k * t_win
+        t = t_start + k * t_win
         pts.append(f"{t:.6g} {values[k - 1]}")
         pts.append(f"{t + edge:.6g} {values[k]}")
     return "pwl(" + " ".join(pts) + ")"
 
 
+# The ring's own supply is held at 0 V through the operating point and ramped after it: with the
+# ring running at its supply, the DC solution of bias, v2i and ring fails gmin and source stepping
+# at ss and ngspice falls into its pseudo-transient start (doc/notes/ring-bench-operating-point.md).
+RING_UP = (1e-9, 3e-9)      # ramp of the ring's bench supply
+RING_EN = 3.5e-9            # the kick released once the ring is powered
+SWEEP_START = 20e-9         # the tuning path settles for about 25 ns after the ring starts
+
+
 def sweep_deck(includes, vdd, points, t_win=12e-9, step=1.0 / 1.2e9 / 50):
-    """One transient through all (code, vctrl) points, each held for t_win, so that there is a
-    single operating point (an operating point found again after an `alter` failed to converge
-    at some corners and fell back to a slow pseudo-transient start)."""
+    """One transient through all (code, vctrl) points, each held for t_win after SWEEP_START, so
+    that there is a single operating point (an operating point found again after an `alter`
+    failed to converge at some corners and fell back to a slow pseudo-transient start)."""
     codes = [c for c, _ in points]
+    up0, up1 = RING_UP
     lines = ["* Avequad ring sweep: bias, v2i and ring with their tap loads, vctrl stepped"]
     lines += includes
     lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}",
-              f"vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})", "vqoff quad_off 0 0",
-              f"vctl vctrl 0 {_steps([v for _, v in points], t_win)}"]
+              f"vddr vddr 0 pwl(0 0 {up0:.4g} 0 {up1:.4g} {vdd})",
+              f"vring_en ring_en 0 pwl(0 0 {RING_EN:.4g} 0 {RING_EN + 50e-12:.4g} {vdd})",
+              "vqoff quad_off 0 0",
+              f"vctl vctrl 0 {_steps([v for _, v in points], t_win, t_start=SWEEP_START)}"]
     for k in range(4):
-        lines.append(f"vb{k} b{k} 0 {_steps([vdd * _bits(c, 4)[k] for c in codes], t_win)}")
+        bits = [vdd * _bits(c, 4)[k] for c in codes]
+        lines.append(f"vb{k} b{k} 0 {_steps(bits, t_win, t_start=SWEEP_START)}")
     lines += [
         "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
         "xv2i vdd vss en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i",
-        "xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
+        "xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
         " o0p o0n o45p o45n o90p o90n o135p o135n ring",
         # tap loads as in the top: outbuf and gilbert on o0/o90, div on o45, div_dummy on
         # o135; the integrator held centred (quad_en low)
@@ -100,7 +130,7 @@ def sweep_deck(includes, vdd, points, t_win=12e-9, step=1.0 / 1.2e9 / 50):
     lines += [f"cw_{n} {n} vss 5f" for n in (
         "o0p", "o0n", "o45p", "o45n", "o90p", "o90n", "o135p", "o135n",
         "vbp12", "vbn12", "vbp34", "vbn34", "itr12", "itr34", "gp", "gn")]
-    t_stop = len(points) * t_win
+    t_stop = SWEEP_START + len(points) * t_win
     lines += [".options method=trap", ".save v(o0p) v(o0n)",
               f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -114,7 +144,9 @@ def sweep(includes, folder, vdd, meas, points, name, step=1.0 / 1.2e9 / 50, t_wi
     run_ngspice(sweep_deck(includes, vdd, points, t_win=t_win, step=step), folder, name)
     w = meas.read_wrdata(os.path.join(folder, "sweep.txt"))
     d = meas.differential(w, "v(o0p)", "v(o0n)")
-    freqs = [meas.frequency(w["time"], d, 0.0, t0=k * t_win + settle, t1=(k + 1) * t_win)
+    t0 = SWEEP_START
+    freqs = [meas.frequency(w["time"], d, 0.0, t0=t0 + k * t_win + settle,
+                            t1=t0 + (k + 1) * t_win)
              for k in range(len(points))]
     os.remove(os.path.join(folder, "sweep.txt"))
     return freqs
@@ -149,10 +181,10 @@ def pick_band(includes, folder, vdd, meas, f_target):
     code = min(table, key=lambda c: abs(table[c] - f_target))
     lo, hi = 0.4, vdd - 0.4
     vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
-    # each control step settles for 16 ns before its 8 ns measurement: the tuning path's bias
-    # creeps for over 10 ns after a step (doc/notes/loop-sweep-settling.md)
+    # each control step settles for 24 ns before its 8 ns measurement: the tuning path's bias
+    # creeps for over 20 ns after a step (doc/notes/loop-sweep-settling.md)
     fs = sweep(includes, folder, vdd, meas, [(code, v) for v in vs], "sweep_band",
-               step=1.0 / f_target / 100, t_win=24e-9, settle=16e-9)
+               step=1.0 / f_target / 100, t_win=32e-9, settle=24e-9)
     if not (min(fs) <= f_target <= max(fs)):
         raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
                            f"{min(fs)/1e6:.1f}..{max(fs)/1e6:.1f} MHz")
@@ -180,8 +212,9 @@ def reference(vdd, t_ref):
     Needs two fb edges before t_ref - 5 ns."""
     if t_ref is None:
         return ["vrefs refs 0 0", "rref refs ref 100"]
-    return [f"vrefc refs refp pulse(0 {vdd} {t_ref - 5e-9:.6g} 100p 100p 2n 1)",
-            f"vrefs refp 0 pulse(0 {vdd} {t_ref:.6g} 100p 100p 4.9n 10n)",
+    edge = f"{REF_EDGE * 1e12:.0f}p"
+    return [f"vrefc refs refp pulse(0 {vdd} {t_ref - 5e-9:.6g} {edge} {edge} 2n 1)",
+            f"vrefs refp 0 pulse(0 {vdd} {t_ref:.6g} {edge} {edge} 4.9n 10n)",
             "rref refs ref 100"]
 
 
@@ -215,15 +248,25 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad"):
     return lines
 
 
+BIAS_GATE = "v(xt.xbias.n1)"
 TR_PROBES = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(xt.xlpf.vc1) v(xt.o45p) v(xt.o45n)"
-             " v(late) i(vdd)")
+             f" v(late) i(vdd) {BIAS_GATE}")
+
+
+# Hold the taps at the kicked state (every p low, every n high) through the operating point: the
+# DC solution of the running ring fails gmin and source stepping at ss and ngspice then falls into
+# its pseudo-transient start. Released, the ring starts from the kick at once.
+KICK_STATE = tuple((f"o{tap}{side}", side == "n") for tap in (0, 45, 90, 135) for side in "pn")
 
 
 def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
             top="avequad", name="tr", steps_per_cycle=200, probes=TR_PROBES,
-            ic_nodes=("vctrl", "xt.xlpf.vc1")):
+            ic_nodes=("vctrl", "xt.xlpf.vc1"), hold_taps=None):
     """The whole top on transistors from the preset band and vctrl (pre-run: t_ref None, no
-    reference, pump off and integrator shorted throughout)."""
+    reference, pump off and integrator shorted throughout). The taps are held kicked through the
+    operating point on the real top (hold_taps None) and where hold_taps says so."""
+    if hold_taps is None:
+        hold_taps = top == "avequad"
     lines = ["* Avequad on transistors, from a preset band and vctrl"]
     lines += includes
     lines += top_bench(vdd, code, t_ref, cp_en_at, top)
@@ -231,6 +274,10 @@ def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
     vecs = probes
     lines += [
         ".ic " + " ".join(f"v({n})={vctrl0:.5f}" for n in ic_nodes),
+    ]
+    if hold_taps:
+        lines.append(".ic " + " ".join(f"v(xt.{n})={vdd * high}" for n, high in KICK_STATE))
+    lines += [
         ".options method=trap",
         ".save " + vecs,
         f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
@@ -242,19 +289,81 @@ def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
 
 
 def place_reference(folder, meas, vdd, lead, t_after, name="prerun"):
-    """From the pre-run's fb edges: the first reference edge, `lead` ahead of the first fb edge
-    after t_after (with two fb edges before its clearing pulse), and the pump's enable (2 ns
-    before it)."""
+    """From the pre-run's fb edges: the start of the first reference edge, whose mid-point comes
+    `lead` ahead of the first fb edge after t_after (with two fb edges before its clearing
+    pulse), and the pump's enable (2 ns before it)."""
     w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
     e = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise")
     e = e[e > t_after]
     if len(e) == 0:
         raise RuntimeError(f"pre-run: no fb edge after {t_after*1e9:.1f} ns")
-    t_ref = e[0] - lead
+    t_ref = e[0] - lead - REF_EDGE / 2
     before = meas.crossings(w["time"], w["v(fb)"], vdd / 2, "rise", t1=t_ref - 5e-9)
     if len(before) < 2:
         raise RuntimeError("pre-run: fewer than two fb edges before the clearing pulse")
     return t_ref, t_ref - 2e-9
+
+
+def start_state(folder, meas, vdd, t_ref, gate_min, name="prerun"):
+    """I's frequency over the reference period before t_ref, and the bias core's gate voltage
+    (its lowest there; near 0 V while the bias has not started). Raises below gate_min."""
+    w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
+    t = w["time"]
+    f_i = meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t_ref - T_REF, t1=t_ref)
+    inside = (t >= t_ref - T_REF) & (t <= t_ref)
+    if not inside.any():
+        raise RuntimeError(f"{name}: no samples in the period before {t_ref*1e9:.2f} ns")
+    gate = float(w[BIAS_GATE][inside].min())
+    if gate < gate_min:
+        raise RuntimeError(f"{name}: the bias has not started ({gate:.3f} V on its core gate)")
+    return f_i, gate
+
+
+def check_frequency(f, f_target, tol, what):
+    """Raise unless f is within tol (a fraction) of f_target; return the offset in %."""
+    off = f / f_target - 1
+    if not abs(off) <= tol:
+        raise RuntimeError(f"{what}: I at {f/1e6:.3f} MHz, {off*100:+.3f} % off "
+                           f"{f_target/1e6:.0f} MHz (at most {tol*100:.2f} %)")
+    return off * 100
+
+
+def correct_preset(tried, vs, fs, f_target):
+    """The next preset vctrl from the pre-runs so far, tried = [(vctrl, I's frequency), ...].
+
+    Three pre-runs give vctrl as a quadratic in frequency, two a secant; after the first, or
+    when the others fall outside the sweep's window or do not rise, the slope of the sweep's
+    curve at the last preset does. The tuning curve is concave, so a secant alone overshoots."""
+    v1, f1 = tried[-1]
+    lo, hi = min(vs), max(vs)
+    if len(tried) >= 3:
+        pts = tried[-3:]
+        if len({f for _, f in pts}) == 3 and all(
+                (vb - va) * (fb - fa) > 0 for (va, fa), (vb, fb) in zip(pts, pts[1:])
+                if vb != va):
+            v = 0.0
+            for i, (vi, fi) in enumerate(pts):
+                w = 1.0
+                for j, (_, fj) in enumerate(pts):
+                    if j != i:
+                        w *= (f_target - fj) / (fi - fj)
+                v += w * vi
+            if lo <= v <= hi:
+                return v
+    if len(tried) >= 2:
+        v0, f0 = tried[-2]
+        if v1 != v0 and (f1 - f0) / (v1 - v0) > 0:
+            v = v1 + (f_target - f1) * (v1 - v0) / (f1 - f0)
+            if lo <= v <= hi:
+                return v
+    k = max(0, min(len(vs) - 2, int(np.searchsorted(vs, v1)) - 1))
+    slope = (fs[k + 1] - fs[k]) / (vs[k + 1] - vs[k])
+    if slope <= 0:
+        raise RuntimeError(f"the tuning curve does not rise at {v1:.4f} V")
+    v = v1 + (f_target - f1) / slope
+    if not lo <= v <= hi:
+        raise RuntimeError(f"corrected preset {v:.4f} V outside the window {lo:.3f}..{hi:.3f} V")
+    return v
 
 
 def tr_figures(folder, meas, vdd, t_ref, n_cycles, name="tr"):
@@ -301,6 +410,8 @@ def tr_figures(folder, meas, vdd, t_ref, n_cycles, name="tr"):
         "dj_pp_ps": 1e12 * meas.pk_pk(meas.tie(i_e)),
         "power_mw": 1e3 * meas.average_power_w(t, w["i(vdd)"], vdd, t0=t0, t1=t_end),
         "f_i_mhz": meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t0, t1=t_end) / 1e6,
+        "f_i_start_mhz": meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t_ref - T_REF,
+                                        t1=t_ref) / 1e6,
     }
 
 

@@ -51,7 +51,8 @@ def _fb_file(tmp_path, edges, t_end=40e-9):
 def test_place_reference_leads_first_edge_after(tmp_path):
     folder = _fb_file(tmp_path, [5e-9, 15e-9, 25e-9, 35e-9])
     t_ref, cp_on = ld.place_reference(str(folder), meas, 1.8, 50e-12, 24e-9)
-    assert t_ref == pytest.approx(25e-9 - 50e-12, abs=2e-12)
+    # the reference edge's mid-point, half its 100 ps rise after its start, leads by 50 ps
+    assert t_ref == pytest.approx(25e-9 - 50e-12 - 50e-12, abs=2e-12)
     assert cp_on == pytest.approx(t_ref - 2e-9)
 
 
@@ -64,3 +65,119 @@ def test_place_reference_needs_two_edges_before_clearing_pulse(tmp_path):
 def test_place_reference_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
         ld.place_reference(str(tmp_path), meas, 1.8, 50e-12, 24e-9)
+
+
+def test_correct_preset_linear_curve_one_step():
+    vs = [0.4, 0.9, 1.4]
+    fs = [600e6, 800e6, 1000e6]            # 400 MHz/V
+    # the top runs 8 MHz fast at 0.9 V with the sweep's gain: 20 mV lower
+    assert ld.correct_preset([(0.9, 808e6)], vs, fs, 800e6) == pytest.approx(0.88)
+
+
+def test_correct_preset_secant_known_answer():
+    vs = [0.4, 0.9, 1.4]
+    fs = [600e6, 800e6, 1000e6]
+    tried = [(0.9, 808e6), (0.88, 804e6)]   # 200 MHz/V measured, not the sweep's 400
+    assert ld.correct_preset(tried, vs, fs, 800e6) == pytest.approx(0.86)
+
+
+def test_correct_preset_quadratic_exact():
+    vs = [0.4, 0.9, 1.4]
+    fs = [600e6, 800e6, 1000e6]
+
+    def v_of(f):                          # vctrl a quadratic in frequency
+        x = f / 1e6 - 800
+        return 0.85 + 0.004 * x + 1e-4 * x * x
+
+    tried = [(v_of(f), f) for f in (814e6, 807e6, 799e6)]
+    assert ld.correct_preset(tried, vs, fs, 800e6) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_correct_preset_outside_window_or_flat_fails():
+    with pytest.raises(RuntimeError):
+        ld.correct_preset([(0.9, 900e6)], [0.4, 0.9, 1.4], [600e6, 800e6, 1000e6], 600e6 - 1e8)
+    with pytest.raises(RuntimeError):
+        ld.correct_preset([(0.9, 810e6)], [0.4, 0.9, 1.4], [800e6, 800e6, 800e6], 800e6)
+
+
+def test_check_frequency_offset_fails():
+    assert ld.check_frequency(800.2e6, 800e6, 5e-4, "x") == pytest.approx(0.025)
+    with pytest.raises(RuntimeError):
+        ld.check_frequency(800.8e6, 800e6, 5e-4, "x")      # +0.1 %
+    with pytest.raises(RuntimeError):
+        ld.check_frequency(799.2e6, 800e6, 5e-4, "x")      # -0.1 %, the sign does not matter
+    with pytest.raises(RuntimeError):
+        ld.check_frequency(float("nan"), 800e6, 5e-4, "x")
+
+
+def _start_file(tmp_path, f_i, gate, t_end=30e-9):
+    t = np.linspace(0, t_end, 60001)
+    clk = np.where(np.sin(2 * np.pi * f_i * t) > 0, 1.8, 0.0)
+    n1 = np.full_like(t, gate)
+    with open(tmp_path / "prerun.txt", "w") as f:
+        f.write(f" time v(clk_i) {ld.BIAS_GATE}\n")
+        for a, b, c in zip(t, clk, n1):
+            f.write(f" {a:.9e} {b:.6e} {c:.6e}\n")
+    return str(tmp_path)
+
+
+def test_start_state_known_answer(tmp_path):
+    folder = _start_file(tmp_path, 804e6, 0.66)
+    f_i, gate = ld.start_state(folder, meas, 1.8, 25e-9, 0.3)
+    assert f_i == pytest.approx(804e6, rel=2e-4)
+    assert gate == pytest.approx(0.66)
+
+
+def test_start_state_unstarted_bias_fails(tmp_path):
+    folder = _start_file(tmp_path, 800e6, 0.04)
+    with pytest.raises(RuntimeError, match="bias"):
+        ld.start_state(folder, meas, 1.8, 25e-9, 0.3)
+
+
+def test_start_state_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        ld.start_state(str(tmp_path), meas, 1.8, 25e-9, 0.3)
+
+
+def test_tr_deck_holds_taps_kicked_through_operating_point():
+    deck = ld.tr_deck([], 1.71, 5, 0.9, 30e-9)
+    ic = " ".join(line for line in deck.splitlines() if line.startswith(".ic"))
+    for tap in ("o0", "o45", "o90", "o135"):
+        assert f"v(xt.{tap}p)=0.0" in ic and f"v(xt.{tap}n)=1.71" in ic
+    assert "v(vctrl)=0.90000" in ic
+
+
+def test_sweep_deck_ring_supply_ramped_after_operating_point():
+    deck = ld.sweep_deck([], 1.71, [(5, 0.9), (6, 0.9)])
+    lines = deck.splitlines()
+    ring = next(line for line in lines if line.startswith("xring "))
+    assert ring.split()[1] == "vddr"
+    supply = next(line for line in lines if line.startswith("vddr "))
+    assert supply.startswith("vddr vddr 0 pwl(0 0 ")          # 0 V at the operating point
+    en = next(line for line in lines if line.startswith("vring_en "))
+    assert float(en.split()[5]) > ld.RING_UP[1]               # kick held until powered
+    # the second point starts one window after SWEEP_START
+    vctl = next(line for line in lines if line.startswith("vctl "))
+    assert f"{ld.SWEEP_START + 12e-9:.6g}" in vctl
+
+
+def test_run_ngspice_stops_pseudo_transient(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    script = fake / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Note: Transient op started'\nsleep 30\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(RuntimeError, match="pseudo-transient"):
+        ld.run_ngspice("* deck\n.end\n", str(tmp_path), "op")
+
+
+def test_run_ngspice_error_line_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    script = fake / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: no such vector'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(RuntimeError, match="Error:"):
+        ld.run_ngspice("* deck\n.end\n", str(tmp_path), "run")

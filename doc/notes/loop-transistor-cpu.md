@@ -11,3 +11,10 @@ the whole top took about two minutes a point.
 reference cycles on transistors alone, started in lock, and a 1.0 µs settling run with the PFD,
 pump and filter on transistors and a behavioural oscillator and divider fitted at that corner.
 The ring sweep runs on the ring with its real tap loads rather than the whole top.
+
+**Later (review L6).** The bench now prints each stage's wall and CPU minutes. With the machine
+shared, a corner takes 9 to 12 CPU-min: sweep 2.1 to 2.7, pre-runs 2.0 to 3.5 (two or three), the
+transistor run 3.4 to 3.5 and the settling run 1.7 to 2.2. The transistor run's 20,000 steps cost
+about 10 ms each, not the 35 ms above. The bench's time limit is now 20 minutes. The pre-runs
+repeat the transistor run's first 27 to 31 ns, about a fifth of its cost, and are kept because the
+reference is placed on the trajectory that they share with it.

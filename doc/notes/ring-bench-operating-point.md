@@ -45,13 +45,15 @@ and 35 ps steps gave about 38 at ff. The steps are now 12.5 ps for codes 0-7 and
 8-15 in the ring bench, and 12.5 ps in the drift bench.
 
 **Loop bench (fixed).** The loop bench's sweep puts the ring alone on a bench supply that is held
-at 0 V through the operating point and ramped to vdd from 1 to 3 ns, with the kick released at
-3.5 ns. The operating point converges at once at every corner and the ring runs before the first
-window at 8 ns. In the transistor run the ring shares the top's vdd, so the deck holds the eight
-taps at the kicked state (every p low, every n high) with `.ic` through the operating point
-instead. With the ring's loop open there, the operating point converges at tt, ss and ff (ff
-after true gmin stepping), the bias starts at once (core gate 0.66 to 0.69 V) and the ring runs
-from 0.5 ns. A whole-supply ramp was tried first and dropped: the bias took over 40 ns to start,
-because its weak start-up pull-up charges su slowly, and while vdd was at 0 V the preset on
-vctrl leaked through the pump's junctions (C1 0.90 to 0.82 V). The bench now stops any run whose
-log shows "Transient op started" and fails at once instead of waiting for the time limit.
+at 0 V through the operating point and ramped to vdd from 1 to 3 ns, with the kick released at 3.5
+ns. The operating point converges at once at every corner and the ring runs within a few ns; its
+tuning path settles for about 25 ns, so the first window begins at 20 ns and is measured from 24
+ns. In the transistor run the ring shares the top's vdd, so the deck holds the eight taps at the
+kicked state (every p low, every n high) with `.ic` through the operating point instead. Without
+this the top's operating point fails at ss (band 2, 0.948 V) as the sweep's does. With the ring's
+loop open there, it converges at tt, ss and ff (ff after true gmin stepping), the bias starts at
+once (core gate 0.66 to 0.69 V) and the ring runs from 0.5 ns. A whole-supply ramp was tried first
+and dropped: the bias took over 40 ns to start, because its weak start-up pull-up charges su
+slowly, and while vdd was at 0 V the preset on vctrl leaked through the pump's junctions (C1 0.90
+to 0.82 V). The bench now stops any run whose log shows "Transient op started" and fails at once
+instead of waiting for the time limit.
