@@ -3,7 +3,7 @@ drift bench: band held while temperature and supply drift (issue case)
 * X0 = -40 C, 1.89 V and X1 = 125 C, 1.71 V (temperature by option temp, supply by alter).
 * 1. At each extreme, all 16 codes are timed at vctrl = vdd/2 in one transient (slots as in the
 *    ring bench).
-* 2. For each target (800 and 500 MHz) and each extreme, the code nearest the target at vdd/2
+* 2. For each target (800 and 500 MHz) and each extreme, the slowest code reaching the target at vdd/2
 *    is chosen there and held; at the other extreme both targets' codes are timed at vctrl =
 *    0.4 V and then at vdd - 0.4 V, in one transient.
 * Each transient starts as in benches/ring.sp: the operating point with the taps held at the
@@ -226,14 +226,14 @@ while phase < 3
     end
     destroy all
 
-    * choose the code nearest each target at vdd/2
+    * choose the slowest code reaching each target at vdd/2 (code 0 if none does)
     if phase = 1
       let it = 0
       while it < 2
         let best = 0
         let cc = 1
         while cc < 16
-          if abs(fmid[16*ke + cc] - tgt[it]) < abs(fmid[16*ke + best] - tgt[it])
+          if fmid[16*ke + cc] >= tgt[it]
             let best = cc
           end
           let cc = cc + 1

@@ -3,7 +3,7 @@
 benches/drift.sp writes drift_pts.txt into $SIGNOFF_DIR:
     ext code vctrl_v f_hz        header
     <ext> <code> <vctrl> <f>     a timed point (ext 0 = -40 C, 1.89 V; ext 1 = 125 C, 1.71 V)
-    lock <ext> <target_mhz> <code>   the code chosen at ext for a target (nearest at vdd/2)
+    lock <ext> <target_mhz> <code>   the code chosen at ext for a target (slowest reaching it at vdd/2)
 For each lock (ext X, target, code c), the other extreme Y holds the points of c at 0.4 V,
 vdd_Y/2 and vdd_Y - 0.4 V. The vctrl that gives the target there is found piecewise linearly
 through them (extrapolated from the end segment outside), and its margin is its distance from
@@ -78,12 +78,13 @@ def cases(pts, locks):
     """[(ext_lock, target_mhz, code, vneed, margin)] for every lock."""
     out = []
     for ext, tgt, code in locks:
-        # the choice must be the nearest code at vdd/2 at its own extreme
+        # the choice must be the slowest code reaching the target at vdd/2 at its own extreme
         fmid = {c: _at(pts.get((ext, c), []), VDD[ext] / 2, f"ext {ext} code {c}")
                 for c in range(16)}
-        best = min(range(16), key=lambda c: (abs(fmid[c] - tgt * 1e6), c))
+        above = [c for c in range(16) if fmid[c] >= tgt * 1e6]
+        best = max(above) if above else 0
         if best != code:
-            raise ValueError(f"ext {ext}, {tgt:g} MHz: deck chose code {code}, nearest is {best}")
+            raise ValueError(f"ext {ext}, {tgt:g} MHz: deck chose code {code}, the rule gives {best}")
         other = 1 - ext
         vdd = VDD[other]
         p = pts.get((other, code), [])

@@ -4,8 +4,8 @@
 The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a bench
 (doc/notes/loop-transistor-cpu.md), so the specification's two runs stand in for it
 (benches/loopdeck.py):
- 1. its own ring sweep with the real tap loads: the band nearest 800 MHz and the vctrl for 800 MHz
-    (no cache, nothing shared with another bench);
+ 1. its own ring sweep with the real tap loads: the slowest band that reaches 800 MHz at vmid,
+    and the vctrl for 800 MHz (no cache, nothing shared with another bench);
  2. transistors alone, every block (spice/avequad.sp): pre-runs correct the preset vctrl until I
     runs within 0.05 % of 800 MHz and find the feedback edges, then the loop starts in lock (band
     and vctrl preset, reference 50 ps ahead of a feedback edge, pump on) for ten reference cycles

@@ -153,7 +153,10 @@ def sweep(includes, folder, vdd, meas, points, name, step=1.0 / 1.2e9 / 50, t_wi
 
 
 def pick_band(includes, folder, vdd, meas, f_target):
-    """The band nearest f_target at vmid, and its tuning curve over the control window.
+    """The band for f_target, and its tuning curve over the control window.
+
+    The band is the slowest one that reaches f_target at vmid (choose_band), so that the lock
+    point lies in the lower, steeper half of the concave tuning curve.
 
     Codes 0, 5, 10, 15 at vmid, then the three codes around the log-interpolated estimate, then
     five control points in the chosen band. Returns (code, vs, fs): fs at vs (0.4 .. vdd - 0.4).
@@ -178,7 +181,12 @@ def pick_band(includes, folder, vdd, meas, f_target):
     fn = sweep(includes, folder, vdd, meas, [(c, vmid) for c in near], "sweep_near")
     table = dict(zip(coarse, fc))
     table.update(zip(near, fn))
-    code = min(table, key=lambda c: abs(table[c] - f_target))
+    # time the next slower code too where the rule needs it
+    while True:
+        code = choose_band(table, f_target)
+        if code == 15 or code + 1 in table:
+            break
+        table[code + 1] = sweep(includes, folder, vdd, meas, [(code + 1, vmid)], "sweep_next")[0]
     lo, hi = 0.4, vdd - 0.4
     vs = [lo, (lo + vmid) / 2, vmid, (vmid + hi) / 2, hi]
     # each control step settles for 24 ns before its 8 ns measurement: the tuning path's bias
@@ -189,6 +197,16 @@ def pick_band(includes, folder, vdd, meas, f_target):
         raise RuntimeError(f"{f_target/1e6:.0f} MHz is outside band {code}: "
                            f"{min(fs)/1e6:.1f}..{max(fs)/1e6:.1f} MHz")
     return code, vs, fs
+
+
+def choose_band(table, f_target):
+    """Slowest code whose frequency at vmid is at or above f_target (code 0 if none is).
+
+    table maps codes to their frequency at vmid; a higher code is a slower band."""
+    if not table:
+        raise ValueError("no band timed")
+    above = [c for c, f in table.items() if f >= f_target]
+    return max(above) if above else 0
 
 
 def invert_curve(vs, fs, f):

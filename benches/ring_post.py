@@ -10,7 +10,7 @@ Figures (MHz, V, MHz/V, %):
     kv_end_min_mhz_per_v   smallest tuning gain over all bands, taken as the secant over each
                            outer half of the window (0.4 ... vdd/2 and vdd/2 ... vdd - 0.4)
     band_800, f_800_mid_mhz, vctrl_800_v, kv_800_mhz_per_v, pos_800_pct
-                           the band nearest 800 MHz at vdd/2, its frequency there, the control
+                           the slowest band reaching 800 MHz at vdd/2, its frequency there, the control
                            voltage that gives 800 MHz in it (piecewise linear between the three
                            points, extrapolated from the end segment when outside), the gain of
                            that segment, and the position in the window in % (0 = 0.4 V,
@@ -106,7 +106,10 @@ def secant_gains(curve):
 
 def lock_point(curves, target_mhz):
     """(band, f_mid_mhz, vctrl_v, kv_mhz_per_v, pos_pct) for a target frequency."""
-    band = min(range(N_CODES), key=lambda c: (abs(curves[c][4] / 1e6 - target_mhz), c))
+    # the slowest band that reaches the target at vdd/2: the lock point then lies in the
+    # lower, steeper half of the concave tuning curve
+    above = [c for c in range(N_CODES) if curves[c][4] / 1e6 >= target_mhz]
+    band = max(above) if above else 0
     v_lo, v_mid, v_hi, f_lo, f_mid, f_hi = curves[band]
     ft = target_mhz * 1e6
     # segment: lower half if the target is below the middle point, else upper half

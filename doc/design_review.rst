@@ -224,3 +224,55 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - The top netlist and ``spice/pfd.sp`` have title heads and state the taps' loads as they
        are; the empty file is gone. The other block files' heads are still long.
      - Read when the files change.
+
+Review of the band choice (B1–B5)
+---------------------------------
+
+The band search's rule was changed from "the code nearest 64" to "the slowest code reaching the
+target at vmid", because the concave tuning curve put the tt and ss lock points in the flat top
+of their bands (L2). One fresh reviewer read the change against the specification, by hand
+calculation; its findings follow. The rule is a workaround for L2, to be revisited once the
+tuning curve is flattened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - A 64-cycle count reads floor or ceil with the phase, so "64 or more" accepts a band up to
+       1.6 % slow at vmid, whose lock point is back in the flat top.
+     - high
+     - The logic accepts a band at a count of 65 or more (``doc/logic.rst``).
+     - Logic bench: a band whose true count is 63.5, at both start phases: pending ``logic``.
+   * - B2
+     - The ``cal_fail`` limits (× 0.88, × 1.12) assume a symmetric reach; the measured reach is
+       +1.6…6.6 % above vmid and −12…−28 % below. At ff, N = 5, band 15 counts ≈ 81 and raises
+       ``cal_fail`` although 500 MHz is reachable.
+     - high
+     - At code 0 or 15 the logic counts again with the preset at the window's top or bottom
+       (``doc/logic.rst``).
+     - Logic bench: N = 5 at ff locks; band 15 counting 90 and code 0 counting 60 give
+       ``cal_fail``; the model's cold lock: pending ``logic``, ``model``.
+   * - B3
+     - At ss the step from band 1 to band 2 is 9.3 %; a lock point one step below vmid sits 11 %
+       into the window, 4 % from its bottom, and cooling after lock can take it out.
+     - medium
+     - Narrow the ss band step to 7 % or less; a row on the room from the worst lock point to each
+       window end against the drift. Not done yet.
+     - Drift bench at the worst lock point (``drift_margin``, pending).
+   * - B4
+     - The loop gain still moves ×0.35…×2.5 over the chosen points (ff, N = 5, ≈ 388 MHz/V).
+     - medium
+     - Set Icp by band and N from the logic, with L1 and L2. Not done yet.
+     - The model's ``bandwidth`` and ``phase_margin`` at each N's lock point: pending ``model``.
+   * - B5
+     - The search steps on "count above 64" while the choice takes "65 or more": a code reading
+       exactly 64 sends the search the wrong way.
+     - low
+     - One test (65 or more) for the step, the neighbour and the choice (``doc/logic.rst``).
+     - Logic bench: codes reading exactly 64 and 65: pending ``logic``.

@@ -14,15 +14,22 @@ Sequence (all on the 100 MHz reference clock)
 3. Band search, binary from code 8 in four steps, then the neighbour (clamped to 0…15, counted
    if it has no count). Each step: settle 8 cycles, count ``fb`` edges over 64 cycles into an
    8-bit window count built from a synchronised 4-bit Gray counter's per-cycle differences (D1).
-   A count above 64 raises the code. The code whose count is nearest 64 wins (D3). A count of 0
+   A count of 65 or more raises the code, and the slowest code counting 65 or more wins (code 0
+   if none does), so that the lock point lies in the lower, steeper half of the concave tuning
+   curve (first-loop review L2, band-choice review B1 and B5; this replaced "the code nearest
+   64", D3). A 64-cycle window reads a true 63.2 as 64 at some phases, hence 65. A count of 0
    pulses the ring's ``en`` and repeats the step, twice at most, then ``cal_fail`` (D4).
 4. Acquire: ``preset`` low, ``cp_en`` high, ``quad_en`` high.
 5. Lock after 64 cycles with ``late`` low; loss of lock when ``late`` is high in 8 of 16 cycles or
    the running count is off 64 by more than 2; with auto-relock, back to step 2. A watchdog on
    ``fb`` clears lock and sets ``lol`` and ``ref_lost`` when the reference stops for 8 ``fb``
    cycles (D7).
-6. ``cal_fail`` only when the target is out of reach: the search ends at code 0 below 64 × 0.88,
-   at code 15 above 64 × 1.12, or no lock 8 µs after acquisition starts (D3).
+6. ``cal_fail`` only when the target is out of reach. Where the search ends at code 0 or code 15,
+   the logic counts once more with the preset at the window's top (code 0) or bottom (code 15);
+   a count still short of 64 (code 0) or above it (code 15) raises ``cal_fail``. The band's reach
+   is not symmetric about vmid (+1.6 to +6.6 % above, −12 to −28 % below), so fixed limits of
+   64 × 0.88 and 64 × 1.12 would fail reachable targets (band-choice review B2). No lock 8 µs
+   after acquisition starts also raises ``cal_fail`` (D3).
 
 A change of N (second review, R5)
 ---------------------------------

@@ -28,7 +28,7 @@ def table(scale1=0.9, kv_shape=(0.85, 1.0, 1.1)):
     locks = []
     for ext in (0, 1):
         for tgt in (800, 500):
-            c = min(range(16), key=lambda k: (abs(fm[(ext, k)] - tgt * 1e6), k))
+            c = max([k for k in range(16) if fm[(ext, k)] >= tgt * 1e6] or [0])
             locks.append((ext, tgt, c))
             rows.append(f"lock {ext} {tgt} {c}")
     for ext, tgt, c in locks:

@@ -181,3 +181,22 @@ def test_run_ngspice_error_line_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     with pytest.raises(RuntimeError, match="Error:"):
         ld.run_ngspice("* deck\n.end\n", str(tmp_path), "run")
+
+
+def test_choose_band_slowest_reaching_target():
+    # codes 5 and 6 straddle 800 MHz: 6 is nearer but does not reach it, so 5 is chosen
+    table = {0: 1100e6, 5: 826e6, 6: 776e6, 10: 600e6}
+    assert ld.choose_band(table, 800e6) == 5
+    # the order of the table does not matter
+    assert ld.choose_band(dict(reversed(list(table.items()))), 800e6) == 5
+    # exactly at the target counts as reaching it
+    assert ld.choose_band({4: 800e6, 5: 799e6}, 800e6) == 4
+
+
+def test_choose_band_ends_and_empty():
+    # nothing reaches the target: code 0, the fastest
+    assert ld.choose_band({0: 700e6, 8: 500e6}, 800e6) == 0
+    # everything reaches it: the slowest code timed
+    assert ld.choose_band({0: 1500e6, 15: 900e6}, 800e6) == 15
+    with pytest.raises(ValueError):
+        ld.choose_band({}, 800e6)

@@ -46,14 +46,16 @@ def test_known_table(tmp_path):
 
 def test_lock_point(tmp_path):
     d = figs_of(tmp_path, synthetic())
-    # 800 MHz: f_mid = 1000 * 0.94^c nearest 800 -> c = 4 (780.9); 800 lies in the upper half
-    assert d["band_800"] == 4
-    f_mid = 1000 * 0.94 ** 4
-    kv = f_mid * 0.1 / 0.5
+    # 800 MHz: the slowest band with f_mid = 1000 * 0.94^c at or above 800 is c = 3 (830.6), not
+    # the nearest (c = 4, 780.9); 800 then lies in the lower half of band 3
+    assert d["band_800"] == 3
+    f_mid = 1000 * 0.94 ** 3
+    kv = f_mid * 0.15 / 0.5
     assert d["kv_800_mhz_per_v"] == pytest.approx(kv, rel=1e-6)
     assert d["vctrl_800_v"] == pytest.approx(V_MID + (800 - f_mid) / kv, rel=1e-6)
+    assert d["vctrl_800_v"] < V_MID
     assert d["pos_800_pct"] == pytest.approx(100 * (d["vctrl_800_v"] - V_LO) / 1.0, rel=1e-6)
-    # 500 MHz: c = 11 (506.3) lies in the lower half of its band
+    # 500 MHz: c = 11 (506.3; c = 12 reads 475.9) lies in the lower half of its band
     assert d["band_500"] == 11
     f_mid = 1000 * 0.94 ** 11
     kv = f_mid * 0.15 / 0.5
@@ -137,4 +139,4 @@ def test_script_prints_figures(tmp_path):
                        env=env, capture_output=True, text=True)
     assert r.returncode == 0
     assert "f_high_mhz = 1100" in r.stdout
-    assert "band_800 = 4" in r.stdout
+    assert "band_800 = 3" in r.stdout
