@@ -5,9 +5,7 @@
 * capacitors c1/c2: d(Voutp - Voutn)/dt = (Ioutn - Ioutp)/C. No resistor leaks the state (the
 * common mode is sensed by MOS gates); what leaks is the loads' and gilbert's cascodes' output
 * conductance, ~0.55 uS, which with the ring's small trim authority leaves the quadrature loop a
-* finite DC gain (benches/quadtrim.sp at tt, schematic: 97.6 % and 83.7 % of a known load's
-* shift removed on stages 1-2 and 3-4; ss and ff not run; see doc/notes/integ-loop-leak.md,
-* doc/notes/quad-trim-authority.md and doc/plots/quad_trim_tt.png).
+* finite DC gain (doc/notes/integ-loop-leak.md, doc/notes/quad-trim-authority.md).
 * Common-mode feedback: two NMOS pairs compare outp and outn with vref (a kit-resistor divider,
 * 0.6 vdd); their vref-side current runs through pa -> pb -> nb -> nc into the load diode md,
 * whose gate (cmg) sets the loads. The output nodes with c1/c2 hold the dominant pole; resistor
