@@ -32,6 +32,8 @@ import numpy as np
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 N_DIV = 8
+# a pre-run's reference and pump enable: idle beyond any run's end
+T_IDLE = 1e-3
 REF_EDGE = 100e-12
 PSEUDO_TRANSIENT = "Transient op started"
 
@@ -227,9 +229,11 @@ def reference(vdd, t_ref):
     The PFD's flip-flops start in whatever state the operating point gives. With the reference
     idle, each fb edge leaves dn set; the clearing pulse sets up, which resets both; so the edge
     at t_ref meets a PFD at rest and is paired with the next fb edge (no false cycle slip).
-    Needs two fb edges before t_ref - 5 ns."""
+    Needs two fb edges before t_ref - 5 ns. Without t_ref (a pre-run) the same sources stay idle
+    past the run's end: the deck then differs from the transistor run in no element, so both
+    reach the same operating point, the divider's count state included."""
     if t_ref is None:
-        return ["vrefs refs 0 0", "rref refs ref 100"]
+        t_ref = T_IDLE
     edge = f"{REF_EDGE * 1e12:.0f}p"
     return [f"vrefc refs refp pulse(0 {vdd} {t_ref - 5e-9:.6g} {edge} {edge} 2n 1)",
             f"vrefs refp 0 pulse(0 {vdd} {t_ref:.6g} {edge} {edge} 4.9n 10n)",
@@ -252,10 +256,9 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad"):
     # acquisition (the logic's step 4): pump on and quadrature integrator released together;
     # until then the integrator is shorted, its trim centred as in the sweep
     if cp_en_at is None:
-        lines += ["vcp_en cp_en 0 0", "vquad_en quad_en 0 0"]
-    else:
-        on = f"pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})"
-        lines += [f"vcp_en cp_en 0 {on}", f"vquad_en quad_en 0 {on}"]
+        cp_en_at = T_IDLE
+    on = f"pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})"
+    lines += [f"vcp_en cp_en 0 {on}", f"vquad_en quad_en 0 {on}"]
     lines += reference(vdd, t_ref)
     lines += [
         "cli clk_i 0 50f",

@@ -32,7 +32,18 @@ def test_steps_hold_and_switch():
 def test_reference_clearing_pulse_before_first_edge():
     lines = ld.reference(1.8, 30e-9)
     assert "2.5e-08" in lines[0] and "3e-08" in lines[1]
-    assert ld.reference(1.8, None)[0] == "vrefs refs 0 0"
+
+
+
+def test_prerun_deck_has_the_transistor_runs_elements():
+    # a pre-run differs from the transistor run only in its sources' timing, never in an element,
+    # so both reach the same operating point (the divider's count state included)
+    pre = ld.top_bench(1.8, 5)
+    run = ld.top_bench(1.8, 5, t_ref=30e-9, cp_en_at=28e-9)
+    assert [ln.split()[:3] for ln in pre] == [ln.split()[:3] for ln in run]
+    idle = ld.reference(1.8, None)
+    assert len(idle) == 3 and f"{ld.T_IDLE:.6g}" in idle[1]
+    assert pre != run
 
 
 def _fb_file(tmp_path, edges, t_end=40e-9):
