@@ -33,47 +33,54 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 ## Results
 
-Schematic figures (with `cw*` wire-load estimates; nothing is drawn or extracted yet). Rows of
-the ring, quad and buffer benches come from the CI run (`.ci/run` on a clean clone) of commit
-27cd9fe; the loop rows from `signoff sim signoff/avequad.toml loop --corner tt|ff` of the loop bench
-as committed (its band sweep changed after that CI run). The full table of every row is
-`doc/datasheet.md`; every row not met is in `signoff/pending` with its reason.
+Schematic figures (with `cw*` wire-load estimates; nothing is drawn or extracted yet), from the
+CI run (`.ci/run` on a clean clone) of commit CIRUN. The full table of every row is
+`doc/datasheet.md`; every row not met is in `signoff/pending` with its figure and reason.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 389 | — | 481 | ring bench, schematic | no value at ss (operating point) |
-| range_high (MHz) | ≥ 800 | 1206 | — | 1515 | ring bench, schematic | no value at ss |
-| band_overlap (%) | ≥ 10 | 74 | — | 84 | ring bench, schematic | no value at ss |
-| lock_typical / lock (ps) | ≤ 50 | 107 | — | 90 | loop bench, settling run (transistor PFD, pump, filter, bias; behavioural oscillator and divider) | missed: static phase offset from the PFD's output edges into the pump |
-| ref_spur (dBc) | ≤ −35 | −45.3 | — | −29.3 | loop bench, transistor run, last 8 cycles | missed at ff |
-| det_jitter (ps pk-pk) | ≤ 15 | 131 | — | 412 | loop bench, transistor run, last 8 cycles (still pulling in) | missed |
-| power (mW) | ≤ 12 | 8.80 | | | loop bench, transistor run, every block | met |
-| quadrature (deg) | ±4 | −0.05 / +0.09 | — | −0.02 / +0.10 | quad bench, 800 / 500 MHz bands | no value at ss |
-| quadrature_mismatch (deg) | ±4 | −1.20 … +0.67 | | | quad bench, 10 samples at tt | met |
-| duty_i, duty_q (%) | 47 … 53 | 49.5 … 49.8 | — | met | buffer bench | no value at ss |
-| duty mismatch (%) | 47 … 53 | 48.7 … 50.6 | | | buffer bench, 10 samples at tt | met |
+| range_low (MHz) | ≤ 500 | 389 | 320 | 482 | ring bench | met |
+| range_high (MHz) | ≥ 800 | 1220 | 964 | 1530 | ring bench | met |
+| band_overlap (%) | ≥ 10 | 73 | 38 | 84 | ring bench | met |
+| lock_typical, lock (ps) | ≤ 50 | 3.7 | 2.8 | 11.0 | loop bench, settling run | met |
+| ref_spur (dBc) | ≤ −35 | −62.1 | −54.4 | −56.0 | loop bench, transistor run | met |
+| det_jitter (ps pk-pk) | ≤ 15 | 42.3 | 78.9 | 88.9 | loop bench, transistor run | missed: the response to the run's starting step, not locked jitter |
+| power (mW) | ≤ 12 | 8.77 | | | loop bench, transistor run, every block | met |
+| quadrature (deg), 800 / 500 MHz bands | ±4 | −0.02 / 0.00 | −0.02 / 0.00 | 0.30 / −0.02 | quad bench | met |
+| quadrature_mismatch (deg) | ±4 | QMM | | | quad bench, 10 samples at tt | met |
+| duty_i, duty_q (%) | 47 … 53 | 49.6 … 49.8 | 50.0 | 49.6 … 49.7 | buffer bench | met |
+| duty mismatch (%) | 47 … 53 | DMM | | | buffer bench, 10 samples at tt | met |
 | random_jitter, cold_lock, phase_margin, bandwidth, model_agreement | | | | | model | not built yet |
 | logic and flow rows | | | | | logic bench, flow | not built yet |
 
+The settling run takes the lock error; the transistor run (every block on transistors, ten
+reference cycles started in lock) takes the spur, the deterministic jitter and the power. Its
+jitter figure is of a noiseless run that starts with the reference 50 ps ahead of fb, so its last
+eight cycles still hold the loop's response to that step: it is not yet locked jitter (pending).
 Random jitter is not given: ngspice's devices are silent in transient, and the estimate from the
-ring's impulse sensitivity function and .noise comes with the model. The transistor run's jitter
-above is deterministic jitter of a noiseless run, taken while the loop still pulls in.
+ring's impulse sensitivity function and .noise comes with the model.
 
-The last whole `signoff run` (CI run of 27cd9fe) ended in SIGNOFF FAIL: the pending list did not
-yet hold the rows it showed failing, and was completed from that run's report afterwards, so the
-next run is meant to end in SIGNOFF OPEN. Nothing is signed off.
+The band search takes the slowest band that reaches the target at vmid. The tuning curves are
+concave (the upper half of each band's window gains a fifth to a half of its lower half), so this
+places the lock point in the steeper, lower half; the nearest band put the tt and ss lock points
+in the flat top, where the loop settled too slowly to lock within 1 µs. Flattening the curve is
+open (`signoff/pending`, design review L2).
+
+The CI run of CIRUN ended in VERDICT. Nothing is signed off.
 
 ## How the loop bench runs
 
-The whole loop on transistors costs about 35 ms a time step on this machine (some 630 MOSFETs),
-so 1.0 µs at 200 steps an 800 MHz cycle would take well over 30 minutes a corner. The loop bench
-(`benches/loop.py`) therefore takes the specification's two-run form, and each figure names its
-run: ten reference cycles on transistors alone, every block, started in lock (count, sign of the
-correction, spur, deterministic jitter, power), and a 1.0 µs settling run from a 1 ns phase error
-with the PFD, pump, filter and bias on transistors and the oscillator and divider behavioural,
-fitted to the bench's own ring sweep and divider delay at that corner (lock error). Random jitter
-and phase noise are not simulated yet: they come with the model, as estimates from the ring's
-impulse sensitivity function and .noise (ngspice's devices are silent in transient).
+The whole loop on transistors costs about 10 ms of CPU a time step here (most of its MOSFETs are
+in the PFD's kit flip-flops and the CML divider), so 1.0 µs at 200 steps an 800 MHz cycle would
+take about 27 CPU-min of ngspice alone, over 30 minutes a corner with the bench's sweep and
+preset, and above the project's limit of 20 minutes a run. The loop bench (`benches/loop.py`)
+therefore takes the specification's two-run form, and each figure names its run. First its own
+ring sweep picks the band and the preset vctrl, and pre-runs of the whole top correct the preset
+until I runs within 0.02 % of 800 MHz. Then ten reference cycles run on transistors alone, every
+block, started in lock (count, sign of the correction, spur, deterministic jitter, power). Last, a
+1.0 µs settling run from a 1 ns phase error runs with the PFD, pump, filter and bias on
+transistors and the oscillator and divider behavioural, fitted to the bench's own sweep and
+divider delay at that corner (lock error). The bench takes about 12 CPU-min a corner.
 
 ## Commands
 
