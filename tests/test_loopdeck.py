@@ -172,24 +172,24 @@ def test_sweep_deck_ring_supply_ramped_after_operating_point():
     assert f"{ld.SWEEP_START + 12e-9:.6g}" in vctl
 
 
-def test_run_ngspice_stops_pseudo_transient(tmp_path, monkeypatch):
+def _fake_ngspice(tmp_path, monkeypatch, body):
+    """Put a stand-in ngspice that runs body (sh) first on PATH."""
     fake = tmp_path / "bin"
     fake.mkdir()
     script = fake / "ngspice"
-    script.write_text("#!/bin/sh\necho 'Note: Transient op started'\nsleep 30\n")
+    script.write_text("#!/bin/sh\n" + body)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+
+
+def test_run_ngspice_stops_pseudo_transient(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started'\nsleep 30\n")
     with pytest.raises(RuntimeError, match="pseudo-transient"):
         ld.run_ngspice("* deck\n.end\n", str(tmp_path), "op")
 
 
 def test_run_ngspice_error_line_fails(tmp_path, monkeypatch):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    script = fake / "ngspice"
-    script.write_text("#!/bin/sh\necho 'Error: no such vector'\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector'\n")
     with pytest.raises(RuntimeError, match="Error:"):
         ld.run_ngspice("* deck\n.end\n", str(tmp_path), "run")
 
