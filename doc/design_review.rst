@@ -78,9 +78,9 @@ First review (D1–D9)
      - high
      - Budget ≤ 180 CPU-min: loop 1.0 µs, quad 0.6 µs a band, buffer 100 cycles, faults on short
        benches.
-     - The CPU record ``doc/cpu.rst`` from the CI run: not met yet (75 min wall on 8 cores;
-       the loop bench about 35 CPU-min a corner in its two-run form, the buffer and quad
-       mismatch sets about 65 and 80 CPU-min).
+     - The CPU record ``doc/cpu.rst`` from the CI run of 5a208bb: 153 run-minutes in all (wall
+       spans, an upper bound on CPU), 27 min wall on 8 cores, the longest run the loop bench at
+       13.4 minutes a corner, no time-out.
    * - D9
      - ss: Icp·R × 1.30 and Kv × 1.1 give fc 5.2 MHz and 53.9° of phase margin.
      - medium
@@ -162,11 +162,14 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - The model's ``bandwidth`` and ``phase_margin`` rows: pending ``model``.
    * - L2
      - The tuning curve is concave: the upper half of the window gains 0.2–0.4 of the lower half,
-       so the loop gain moves 3–15 times with the lock point. At ss the 800 MHz point sits in
-       band 2's flat top (≈ 44 MHz/V), and the settling run is still 321 ps off after 1.0 µs.
+       so the loop gain moves 3–15 times with the lock point. With the nearest band, the ss
+       800 MHz point sat in band 2's flat top (≈ 44 MHz/V) and the settling run was still
+       321 ps off after 1.0 µs; at tt band 6 put it at 1.35 V (≈ 30 MHz/V), 533 ps off.
      - high
-     - Flatten the gain over the window (v2i shaping, starved-stack headroom) or set Icp by band.
-       Not done yet.
+     - For now the band search takes the slowest band reaching the target at vmid, which puts
+       the lock point in the steep half (review B1–B5 below): lock 3.7, 2.8 and 11.0 ps at tt,
+       ss and ff. Flattening the gain over the window (v2i shaping, starved-stack headroom) or
+       setting Icp by band is not done yet.
      - Ring bench ``kv_800`` and the lock point rows; loop bench ``lock`` at ss (pending).
    * - L3
      - The transistor run starts 1–2.6 % off frequency, so its spur and deterministic jitter are
@@ -197,7 +200,8 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - high
      - Whole ``.ci/run`` ≤ 200 CPU-min, no run over 20 minutes, loop ≤ 20 CPU-min a corner, a
        mismatch sample ≤ 3 CPU-min.
-     - ``doc/cpu.rst`` from the CI run.
+     - ``doc/cpu.rst`` from the CI run of 5a208bb: met (153 run-minutes, longest run 13.4 min,
+       each mismatch sample of quad about 3 minutes, of buffer about 1.5).
    * - L7
      - The drawn ring will likely miss 800 MHz at ss: the schematic's ss top (964 MHz) leaves
        17 % for extraction, against an expected 5–45 %.

@@ -34,7 +34,7 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 ## Results
 
 Schematic figures (with `cw*` wire-load estimates; nothing is drawn or extracted yet), from the
-CI run (`.ci/run` on a clean clone) of commit CIRUN. The full table of every row is
+CI run (`.ci/run` on a clean clone) of commit 5a208bb. The full table of every row is
 `doc/datasheet.md`; every row not met is in `signoff/pending` with its figure and reason.
 
 | row | limit | tt | ss | ff | run | status |
@@ -47,9 +47,9 @@ CI run (`.ci/run` on a clean clone) of commit CIRUN. The full table of every row
 | det_jitter (ps pk-pk) | ≤ 15 | 42.3 | 78.9 | 88.9 | loop bench, transistor run | missed: the response to the run's starting step, not locked jitter |
 | power (mW) | ≤ 12 | 8.77 | | | loop bench, transistor run, every block | met |
 | quadrature (deg), 800 / 500 MHz bands | ±4 | −0.02 / 0.00 | −0.02 / 0.00 | 0.30 / −0.02 | quad bench | met |
-| quadrature_mismatch (deg) | ±4 | QMM | | | quad bench, 10 samples at tt | met |
+| quadrature_mismatch (deg) | ±4 | −1.27 … +0.63 | | | quad bench, 10 samples at tt | met |
 | duty_i, duty_q (%) | 47 … 53 | 49.6 … 49.8 | 50.0 | 49.6 … 49.7 | buffer bench | met |
-| duty mismatch (%) | 47 … 53 | DMM | | | buffer bench, 10 samples at tt | met |
+| duty mismatch (%) | 47 … 53 | 48.8 … 50.8 | | | buffer bench, 10 samples at tt | met |
 | random_jitter, cold_lock, phase_margin, bandwidth, model_agreement | | | | | model | not built yet |
 | logic and flow rows | | | | | logic bench, flow | not built yet |
 
@@ -66,7 +66,8 @@ places the lock point in the steeper, lower half; the nearest band put the tt an
 in the flat top, where the loop settled too slowly to lock within 1 µs. Flattening the curve is
 open (`signoff/pending`, design review L2).
 
-The CI run of CIRUN ended in VERDICT. Nothing is signed off.
+The CI run of 5a208bb ended in SIGNOFF OPEN (every failing item is in `signoff/pending`), in 27
+minutes on the 8-core machine (`doc/cpu.rst`). Nothing is signed off.
 
 ## How the loop bench runs
 
@@ -80,7 +81,7 @@ until I runs within 0.02 % of 800 MHz. Then ten reference cycles run on transist
 block, started in lock (count, sign of the correction, spur, deterministic jitter, power). Last, a
 1.0 µs settling run from a 1 ns phase error runs with the PFD, pump, filter and bias on
 transistors and the oscillator and divider behavioural, fitted to the bench's own sweep and
-divider delay at that corner (lock error). The bench takes about 12 CPU-min a corner.
+divider delay at that corner (lock error). The bench takes 11 to 13 CPU-min a corner.
 
 ## Commands
 
