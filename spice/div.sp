@@ -1,38 +1,4 @@
-* Avequad feedback divider: div (en ib ckp ckn ld0 ld1 ld2 fb) and div_dummy (en ib ckp ckn).
-*
-* div: synchronous 3-bit loadable down-counter of differential CML flip-flops, divide by
-* N = 5...8, ld[2:0] = N-1 (binary, ld0 = LSB, static CMOS levels). One rising edge of fb
-* every N cycles of (ckp, ckn) = ring tap o45.
-*
-* Count state (P, A, B): P is the top bit (count >= 4); the low two bits are held Johnson-coded
-* in (A, B) so that each low-bit next state is a single wire (A' = ~B, B' = A):
-*   low value 3 2 1 0  ->  (A,B) = 00 10 11 01, then back to 00 (3) by itself.
-* P toggles whenever the low bits are 0 (Z = ~A & B). T = (P = 0, low = 0) is terminal count.
-* The terminal count is registered: F' = ~P & Y with Y = A & B (the state before T), so F is
-* high in T and the load path starts at a flop output. In T the mux latches load
-* (A, B) <- Johnson(ld[1:0]) and P toggles to 1, i.e. the counter loads N-1 = 4 + ld[1:0].
-* ld2 is 1 for every N = 5...8 (N-1 >= 4): the top bit reloads to 1 by its own toggle, so the
-* counter does not read ld2 (port kept for the binary N-1 convention of the top netlist).
-* Any start state reaches T within 8 cycles (no lock-up state). A retiming flop R (R' = F),
-* clocked by the same buffered VCO clock, gives one clean pulse of one input cycle, and a
-* CML-to-CMOS stage makes fb from it.
-*
-* Signal levels (the stack is tail / clock / select / data, so each level sits lower):
-*   H: vdd ... vdd-0.4 V   data inputs (loads to vdd)
-*   M: vdd-0.3 ... vdd-0.7 V select inputs (loads to vdd through a common-mode shift resistor)
-*   L: vdd-0.5 ... vdd-1.05 V clocks of the latches (input pair and clock buffer)
-* The shifts are I x R of kit poly resistors on a bias current that goes as 1/R, so the levels
-* hold across the corners; at ss (1.71 V, 125 C) the tightest stack (tail, clock, select, data)
-* still leaves every tail at 0.23 V or more (op, ss), above the tails' 0.1 V overdrive.
-* Bias: ib sinks 10 uA through a PMOS diode; a 1:2 PMOS mirror feeds the NMOS diode (20 uA)
-* that every tail mirrors. en low opens the PMOS supply switch and grounds vbn: no current.
-* Wire loads: cw* = 1 fF + 0.5 fF a fan-out on each net between cells (schematic estimate).
-* Simulated (benches/div.sp through signoff, schematic with cw* loads, real bias block, no
-* mismatch): every N = 5...8 counts right at N x 100 MHz, N x 115 MHz and on the 900...1300 MHz
-* grid at tt, ss and ff; power at N = 8, 800 MHz: 1.90 mW tt, 1.75 ss, 2.07 ff (div_dummy 0.13).
-* Scratch runs, same deck: the crossings (ss at -40 C, ff at 125 C, both 1.71 V) count right at
-* N x 115 MHz, 1.0 and 1.3 GHz; ss counted right up to 2.1 GHz before the last output-stage
-* change. Not run: mismatch samples, extracted layout.
+* Avequad feedback divider
 
 * ---------------------------------------------------------------------------------------------
 * div_bias: en inverter, ib PMOS diode, NMOS bias line vbn (20 uA diode, W = 4, L = 0.5).

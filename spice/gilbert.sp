@@ -1,31 +1,4 @@
-* gilbert: multiplying quadrature phase detector for Avequad (SKY130, 1.8 V)
-*
-* Two double-balanced NMOS multipliers share the outputs. Cell A has I = (ip,in) on its lower pair
-* and Q = (qp,qn) on its switching quad; cell B has them swapped. Both taps are near rail to rail,
-* so every pair switches fully at the differential crossing of its input (p = n): the output is
-* Itail * sign(I) * sign(Q), whose average is Itail * (1 - 2*phi/pi) for a Q lag phi, zero at 90
-* degrees whatever the duty cycles of the taps are (the product changes sign only at crossings).
-* Summing the two cells gives each tap one lower-pair gate and two quad gates (equal loads on I
-* and Q) and cancels the delay difference between the lower-pair path and the quad path.
-* Cf. "A 200-MHz CMOS Phase-Locked Loop with Dual Phase Detectors", section III-B.
-*
-* Output: currents sunk from outp/outn (the integ block supplies the loads, the common-mode
-* feedback and the integrating capacitors). outp carries the current while sign(I) = sign(Q),
-* so outp sinks less than outn when Q lags I by more than 90 degrees.
-*   Kpd = d(Ioutn - Ioutp)/dphi = 2 * (2 * 20 uA) / pi = 25 uA/rad = 0.44 uA/degree (ideal);
-*   the ring's trim authority is small (~0.16 degree a uA), so the loop needs this detector gain.
-*   benches/gilbert.sp measures 0.31 ... 0.32 uA/degree at tt, ss, ff (finite edges: ~72 %).
-* Offsets: as timing, the switches' sigma(Vt) / edge slope is only ~0.2 ps (0.06 degree at
-* 800 MHz), but benches/gilbert.sp under mismatch (tt, 10 samples) gives a null sigma of 0.6
-* degree: the crossing-recharge charge depends on the switches' Vt (doc/notes/gilbert-null-
-* mismatch.md, an estimate). The loads' match (sigma(dI)/I ~ 0.4 %) is in integ.
-* Tail mismatch between the cells does not move the null (each cell nulls at 90 degrees).
-*
-* en low (bias_en): enb pulls the tail gate line to vss, both tails off.
-* Power: 2 x 20 uA tails (drawn through integ's loads) + 10 uA reference branch + 10 uA ib diode
-* + 5 uA cascode bias: 25 uA of its own, 0.05 mW.
-*
-* Ports: vdd vss en ib ip in qp qn outp outn
+* Avequad quadrature detector
 .subckt gilbert vdd vss en ib ip in qp qn outp outn
 
 * en inverter: minimum size, static

@@ -1,30 +1,4 @@
-* integ: quadrature-loop integrator and trim steering for Avequad (SKY130, 1.8 V)
-*
-* Integrator: gilbert sinks its two output currents (2 x 20 uA in total) from outp/outn; the
-* matched PMOS loads ml1/ml2 source 20 uA each, and the difference integrates on the grounded MIM
-* capacitors c1/c2: d(Voutp - Voutn)/dt = (Ioutn - Ioutp)/C. No resistor leaks the state (the
-* common mode is sensed by MOS gates); what leaks is the loads' and gilbert's cascodes' output
-* conductance, ~0.55 uS, which with the ring's small trim authority leaves the quadrature loop a
-* finite DC gain (doc/notes/integ-loop-leak.md, doc/notes/quad-trim-authority.md).
-* Common-mode feedback: two NMOS pairs compare outp and outn with vref (a kit-resistor divider,
-* 0.6 vdd); their vref-side current runs through pa -> pb -> nb -> nc into the load diode md,
-* whose gate (cmg) sets the loads. The output nodes with c1/c2 hold the dominant pole; resistor
-* degeneration keeps the CMFB pairs' gm low, so the loop crosses below the cmg pole.
-* Steering: an lvt NMOS pair on outp/outn (gm/2 ~ 0.1 mS a side) steers +/-dI; 10:3 PMOS
-* mirrors source itr12 = Ic + 0.3 dI and itr34 = Ic - 0.3 dI into v2i (Ic = 3 uA). The pair
-* clamps at +/- half its tail, so the trim is limited to +/-3 uA, +/-15 % of v2i's half current
-* at vmid (20 uA, tt).
-* Sign: Q lag > 90 degrees -> gilbert's outp sinks less -> outp rises -> itr12 rises, itr34
-* falls -> stages 1-2 faster, stages 3-4 slower -> the lag shrinks.
-* Offsets: only those ahead of the integrator matter (the loop removes the rest): ml1/ml2 are
-* 30 x 6 um (180 um2 each), sigma(dI)/I ~ 0.4 % (scratch Monte Carlo, scaled from 20 x 4 um),
-* i.e. 45 degrees x 0.4 % ~ 0.2 degree of quadrature.
-* en (quad_en) low: the transmission gate shorts outp to outn (the caps' difference), so the
-* trim sits centred (itr12 = itr34 up to the steering match).
-* Power (tt): ib 10 + bias line 10 + vref 3.5 + CMFB 20 + 10 + 10 + loads 40 + steering 20 +
-* outputs 6 uA ~ 130 uA, 0.23 mW (with gilbert's 25 uA: 0.28 mW for the pair, budget 0.4).
-*
-* Ports: vdd vss en ib outp outn itr12 itr34
+* Avequad quadrature integrator
 .subckt integ vdd vss en ib outp outn itr12 itr34
 
 * en inverter: minimum size, static

@@ -1,30 +1,4 @@
-* outbuf: differential-to-CMOS clock buffer, one per quadrature output (clk_i on o0, clk_q on o90).
-* Ports: vdd vss inp inn out. out is high while inp > inn; it drives the 50 fF pin load.
-*
-* Circuit (no bias pin: self-biased):
-* 1. Two complementary self-biased differential stages (M. Bazes, "Two novel fully complementary
-*    self-biased CMOS differential amplifiers", IEEE JSSC 26(2), 1991, the single-ended form):
-*    an NMOS and a PMOS pair share the inputs, and the high-impedance node of the "bias" branch
-*    drives the gates of both tail devices. The stage switches where inp = inn (the differential
-*    crossing) for any input common mode from rail to rail, so the single-ended duty of the taps
-*    does not reach the output. Stage A has its output branch on inp, stage B on inn: each input
-*    sees one output branch and one bias branch, so both inputs load the tap alike (~5.5 fF, tt).
-* 2. A and B have the same rise/fall skew (a slow rise: 20-35 ps at a mid-supply crossing, up to
-*    100 ps at a low one), so their complementary outputs a, b still cross at the right time.
-*    An inverter behind each (c, d) with an equally strong cross-coupled pair between c and d
-*    holds c and d complementary: they cross together, and the skew is gone (< 15 ps left at c).
-* 3. A second such pair (e, f, half strength) keeps e and f aligned; e drives the 50 fF pin
-*    through a P = 2N driver. f is the matching dummy, so d is loaded as c is.
-* Sizes are set by mismatch more than by speed: the kit's Vth mismatch grows steeply below
-* ~0.3 um^2 (sigma(Vth) ~ 44 mV for 0.5/0.15 NMOS, 20 mV for 1.0/0.15), and every device that sets a
-* rise or a fall current moves the duty by (dI/I) x its delay. With the sizes below the buffer's
-* own duty error is sigma ~ 4.4 ps (0.35 % at 800 MHz; 8 seeds, tt, bench source); at half these
-* widths it was 11 ps (doc/notes/outbuf-mismatch.md).
-* All L at the 0.15 um minimum: speed at ss 125 C; the buffer adds white jitter only, flicker is
-* the ring's. Junction areas ad/as = W x 0.29, pd/ps = 2(W + 0.29), one finger.
-* Wire loads (schematic estimate, removed once drawn): 1 fF + 0.5 fF a fan-out on each local net.
-* Schematic figures (buffer bench, ring taps, 50 fF pin): 0.48 mW at 800 MHz tt (0.43 ss, 0.55 ff);
-* tap-to-pin delay ~0.3 ns tt; pin duty within 50 +- 0.5 % at tt, ss and ff in both bands.
+* Avequad output buffer
 .subckt outbuf vdd vss inp inn out
 
 * ---- stage A: output branch on inp, bias branch on inn; a is low while inp > inn ----
