@@ -9,7 +9,7 @@ CONFIG := signoff/avequad.toml
 all: loop
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # The main job: the loop bench at the typical corner (its two runs: every block on transistors
 # started in lock, and the settling run), with its figures.

@@ -1,0 +1,59 @@
+// Avequad loop model: linearised loop, margins and phase noise
+#pragma once
+
+#include <complex>
+#include <string>
+#include <vector>
+
+#include "params.hpp"
+
+namespace avequad {
+
+// The loop linearised at one lock point
+struct LockPoint {
+    int n = 8, band = 0;
+    double vctrl = 0, kv_hz_v = 0, icp_a = 0, t_ref = 10e-9;
+};
+
+// Band and vctrl where band's curve reaches n / t_ref; throws when the band cannot reach it
+LockPoint lock_point(const Params& p, int n, int band, double t_ref);
+
+class LinearLoop {
+public:
+    LinearLoop(const Params& p, const LockPoint& at);
+
+    // L(j 2 pi f) = (Icp / 2pi) Z (2pi Kv / s) / N e^(-s T/2) / (1 + s lag)
+    std::complex<double> gain(double f) const;
+    double gain_phase_deg(double f) const;   // unwrapped arg L
+    double crossover_hz() const;             // highest unity-gain crossing
+    double phase_margin_deg() const;
+    // vctrl per volt in series with R (the resistor's noise to vctrl)
+    std::complex<double> resistor_to_vctrl(double f) const;
+
+private:
+    const Params& p_;
+    LockPoint at_;
+    double c2_, tau_p_;
+};
+
+// Index of the lowest phase margin; throws when empty
+size_t index_of_lowest(const std::vector<double>& values);
+
+struct NoiseTable {
+    std::vector<double> f_hz;
+    // output phase PSD of each source, single-sided, rad^2/Hz, at N x f_ref
+    std::vector<double> ring, reference, divider, pump, resistor;
+    double total(size_t i) const { return ring[i] + reference[i] + divider[i] + pump[i] + resistor[i]; }
+};
+
+NoiseTable phase_noise(const Params& p, const LockPoint& at, double f_lo, double f_hi, int points);
+
+struct Jitter {
+    double rms_s = 0;
+    double share_ring = 0, share_reference = 0, share_divider = 0, share_pump = 0, share_resistor = 0;
+};
+
+// rms jitter over [f_lo, f_hi] from the table's own grid (trapezoid in ln f)
+Jitter integrate_jitter(const NoiseTable& table, double f_out);
+
+}  // namespace avequad

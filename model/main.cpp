@@ -1,0 +1,246 @@
+// Avequad loop model: command line
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "ctrl_rtl.hpp"
+#include "linear.hpp"
+#include "params.hpp"
+#include "runs.hpp"
+
+using namespace avequad;
+
+namespace {
+
+constexpr double kLockLimit = 40e-6;
+constexpr double kNoiseLow = 10e3, kNoiseHigh = 40e6;
+constexpr int kNoisePoints = 2001;
+
+struct Clock {
+    std::chrono::steady_clock::time_point start = std::chrono::steady_clock::now();
+    double seconds() const {
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    }
+};
+
+std::vector<ColdStart> starting_states(const Params& p, int n) {
+    std::vector<ColdStart> states;
+    for (double v : {0.0, p.vdd})
+        for (double phase : {0.0, 1.0 / 3, 2.0 / 3}) states.push_back({n, v, phase});
+    return states;
+}
+
+std::string describe(const ColdStart& s) {
+    char text[96];
+    std::snprintf(text, sizeof text, "N=%d, vctrl from %.2f V, divider at %.2f of its count", s.n,
+                  s.v_start, s.phase);
+    return text;
+}
+
+struct NResult {
+    ColdResult worst;
+    ColdStart worst_start;
+    std::map<int, int> bands;   // lock band -> cases
+};
+
+// Run every starting state at N; throw after printing a case that does not lock
+NResult cold_starts(const Params& p, int n, double t_after = 0) {
+    NResult result;
+    std::vector<ColdResult> runs;
+    std::vector<ColdStart> states = starting_states(p, n);
+    for (const ColdStart& s : states) {
+        RtlController ctrl;
+        Clock clock;
+        ColdResult r = cold_start(p, ctrl, s, kLockLimit, t_after);
+        if (!r.locked) {
+            std::printf("[model, %s] cold start %s: no lock within %.0f us (%s), band %d, vctrl "
+                        "%.3f V\n", p.corner.c_str(), describe(s).c_str(), kLockLimit * 1e6,
+                        r.cal_fail ? "cal_fail raised" : "cal_fail low", r.band, r.vctrl);
+            throw std::runtime_error("cold start did not lock");
+        }
+        std::printf("[model, %s] cold start %s: lock at %.2f us in band %d, vctrl %.3f V "
+                    "(%.3f s)\n", p.corner.c_str(), describe(s).c_str(), r.lock_s * 1e6, r.band,
+                    r.vctrl, clock.seconds());
+        result.bands[r.band] += 1;
+        runs.push_back(std::move(r));
+    }
+    size_t slowest = index_of_slowest(runs);
+    result.worst = runs[slowest];
+    result.worst_start = states[slowest];
+    return result;
+}
+
+struct Margins {
+    double pm_deg = 0, bw_hz = 0;
+    LockPoint at;
+};
+
+// The lowest phase margin over the bands the cold starts locked in
+Margins margins(const Params& p, int n, const std::map<int, int>& bands) {
+    std::vector<Margins> all;
+    std::vector<double> pm;
+    for (const auto& [band, cases] : bands) {
+        LockPoint at = lock_point(p, n, band, kRefPeriod);
+        LinearLoop loop(p, at);
+        Margins m{loop.phase_margin_deg(), loop.crossover_hz(), at};
+        std::printf("[model, %s] N=%d band %d lock point %.3f V Kv %.0f MHz/V Icp %.1f uA: "
+                    "bw %.3f MHz, pm %.2f deg (%d cases)\n", p.corner.c_str(), n, band, at.vctrl,
+                    at.kv_hz_v / 1e6, at.icp_a * 1e6, m.bw_hz / 1e6, m.pm_deg, cases);
+        all.push_back(m);
+        pm.push_back(m.pm_deg);
+    }
+    return all[index_of_lowest(pm)];
+}
+
+Jitter noise(const Params& p, const LockPoint& at, NoiseTable* table) {
+    NoiseTable t = phase_noise(p, at, kNoiseLow, kNoiseHigh, kNoisePoints);
+    Jitter j = integrate_jitter(t, at.n / at.t_ref);
+    std::printf("[model, %s] random jitter at %.0f MHz, band %d, 10 kHz - 40 MHz (estimate): "
+                "%.3f ps rms; shares ring %.1f %%, reference %.1f %%, divider %.1f %%, pump "
+                "%.1f %%, resistor %.1f %%\n", p.corner.c_str(), at.n / at.t_ref / 1e6, at.band,
+                j.rms_s * 1e12, 100 * j.share_ring, 100 * j.share_reference,
+                100 * j.share_divider, 100 * j.share_pump, 100 * j.share_resistor);
+    if (table) *table = t;
+    return j;
+}
+
+void write_noise(const std::string& path, const NoiseTable& t, const LockPoint& at) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error(path + ": cannot write");
+    out << "# avequad_model --noise: output phase noise by source at " << at.n / at.t_ref / 1e6
+        << " MHz, band " << at.band << ", single-sided rad^2/Hz (an estimate)\n";
+    out << "f_hz ring reference divider pump resistor total\n";
+    char line[256];
+    for (size_t i = 0; i < t.f_hz.size(); ++i) {
+        std::snprintf(line, sizeof line, "%.6e %.6e %.6e %.6e %.6e %.6e %.6e\n", t.f_hz[i],
+                      t.ring[i], t.reference[i], t.divider[i], t.pump[i], t.resistor[i],
+                      t.total(i));
+        out << line;
+    }
+    if (!out) throw std::runtime_error(path + ": write failed");
+}
+
+void write_cold(const std::string& path, const NResult& r) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error(path + ": cannot write");
+    out << "# avequad_model --cold: slowest cold start, " << describe(r.worst_start)
+        << ", lock at " << r.worst.lock_s * 1e6 << " us after the release of rst_n\n";
+    out << "t_s vctrl_v f_hz band lock\n";
+    char line[160];
+    for (const Sample& s : r.worst.record) {
+        std::snprintf(line, sizeof line, "%.6e %.6f %.6e %d %d\n", s.t, s.vctrl, s.f_ring,
+                      s.band, int(s.out.lock));
+        out << line;
+    }
+    if (!out) throw std::runtime_error(path + ": write failed");
+}
+
+int parse_int(const char* text, const char* what) {
+    char* end = nullptr;
+    long x = std::strtol(text, &end, 10);
+    if (end == text || *end) throw std::runtime_error(std::string("not an integer: ") + what);
+    return int(x);
+}
+
+double parse_double(const char* text, const char* what) {
+    char* end = nullptr;
+    double x = std::strtod(text, &end);
+    if (end == text || *end || !std::isfinite(x))
+        throw std::runtime_error(std::string("not a number: ") + what);
+    return x;
+}
+
+int usage() {
+    std::fprintf(stderr,
+                 "usage: avequad_model PARAMS\n"
+                 "       avequad_model PARAMS --step N BAND VCTRL0 LEAD_S CYCLES\n"
+                 "       avequad_model PARAMS --noise FILE\n"
+                 "       avequad_model PARAMS --cold N FILE\n");
+    return 2;
+}
+
+int run(int argc, char** argv) {
+    if (argc < 2) return usage();
+    Clock clock;
+    Params p = read_params(argv[1]);
+    std::string mode = argc > 2 ? argv[2] : "";
+
+    // Phase step from lock, band fixed
+    if (mode == "--step") {
+        if (argc != 8) return usage();
+        std::vector<double> e = step_response(p, parse_int(argv[3], "N"),
+                                              parse_int(argv[4], "BAND"),
+                                              parse_double(argv[5], "VCTRL0"),
+                                              parse_double(argv[6], "LEAD_S"),
+                                              parse_int(argv[7], "CYCLES"));
+        std::printf("edge_errors_s");
+        for (double x : e) std::printf(" %.6e", x);
+        std::printf("\n");
+        return 0;
+    }
+
+    if ((mode.empty() || mode == "--noise") && !p.has_noise)
+        throw ParamError(std::string(argv[1]) + ": no noise keys (ring_sphi_a ... div_jitter_s2_hz)");
+
+    // Phase noise table at the 800 MHz lock point
+    if (mode == "--noise") {
+        if (argc != 4) return usage();
+        NResult r = cold_starts(p, 8);
+        NoiseTable t;
+        Margins m = margins(p, 8, r.bands);
+        noise(p, m.at, &t);
+        write_noise(argv[3], t, m.at);
+        std::printf("[model, %s] run time %.2f s\n", p.corner.c_str(), clock.seconds());
+        return 0;
+    }
+
+    // Slowest cold start at one N, with 1 us past lock
+    if (mode == "--cold") {
+        if (argc != 5) return usage();
+        int n = parse_int(argv[3], "N");
+        if (n < 5 || n > 8) throw std::runtime_error("N must be 5 to 8");
+        NResult r = cold_starts(p, n, 1e-6);
+        write_cold(argv[4], r);
+        std::printf("[model, %s] run time %.2f s\n", p.corner.c_str(), clock.seconds());
+        return 0;
+    }
+    if (!mode.empty()) return usage();
+
+    // Cold starts, then the linear loop at each N's lock point, then noise at 800 MHz
+    std::printf("[model, %s] vdd %.3f V, %.0f C; R %.0f Ohm, C1 %.2f pF, C2 %.3f pF + v2i %.3f pF, "
+                "lag %.2f ns\n", p.corner.c_str(), p.vdd, p.temp_c, p.r_ohm, p.c1_f * 1e12,
+                p.c2_f * 1e12, p.c_v2i_f * 1e12, p.lag_s * 1e9);
+    std::vector<Margins> per_n;
+    double lock_worst = 0;
+    for (int n = 5; n <= 8; ++n) {
+        NResult r = cold_starts(p, n);
+        lock_worst = std::max(lock_worst, r.worst.lock_s);
+        per_n.push_back(margins(p, n, r.bands));
+    }
+    Jitter j = noise(p, per_n.back().at, nullptr);
+
+    for (const Margins& m : per_n) std::printf("pm_deg = %.4g\n", m.pm_deg);
+    for (const Margins& m : per_n) std::printf("bw_mhz = %.4g\n", m.bw_hz / 1e6);
+    std::printf("lock_us = %.4g\n", lock_worst * 1e6);
+    std::printf("rj_ps = %.4g\n", j.rms_s * 1e12);
+    std::printf("[model, %s] run time %.2f s\n", p.corner.c_str(), clock.seconds());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& e) {
+        std::fflush(stdout);
+        std::fprintf(stderr, "avequad_model: %s\n", e.what());
+        return 1;
+    }
+}

@@ -1,0 +1,197 @@
+// Avequad loop model: parameter file
+#include "params.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace avequad {
+
+namespace {
+
+struct Entry {
+    std::vector<double> values;
+    int line = 0;
+};
+
+double parse_number(const std::string& word, const std::string& where) {
+    const char* begin = word.c_str();
+    char* end = nullptr;
+    errno = 0;
+    double x = std::strtod(begin, &end);
+    if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(x))
+        throw ParamError(where + ": not a number: '" + word + "'");
+    return x;
+}
+
+class Reader {
+public:
+    Reader(std::map<std::string, Entry> entries, std::string name)
+        : entries_(std::move(entries)), name_(std::move(name)) {}
+
+    const Entry& take(const std::string& key) {
+        auto it = entries_.find(key);
+        if (it == entries_.end()) throw ParamError(name_ + ": missing key '" + key + "'");
+        used_.push_back(key);
+        return it->second;
+    }
+
+    std::vector<double> list(const std::string& key, size_t count_wanted = 0) {
+        const Entry& e = take(key);
+        if (count_wanted && e.values.size() != count_wanted)
+            throw ParamError(where(key, e) + ": " + std::to_string(e.values.size()) +
+                             " values, " + std::to_string(count_wanted) + " expected");
+        return e.values;
+    }
+
+    double scalar(const std::string& key) { return list(key, 1)[0]; }
+
+    bool has(const std::string& key) const { return entries_.count(key) > 0; }
+
+    double positive(const std::string& key) {
+        double x = scalar(key);
+        if (!(x > 0)) throw ParamError(where(key, entries_.at(key)) + ": must be positive");
+        return x;
+    }
+
+    double non_negative(const std::string& key) {
+        double x = scalar(key);
+        if (x < 0) throw ParamError(where(key, entries_.at(key)) + ": must not be negative");
+        return x;
+    }
+
+    void check_all_used() const {
+        for (const auto& [key, e] : entries_) {
+            bool used = false;
+            for (const auto& u : used_) used = used || u == key;
+            if (!used) throw ParamError(where(key, e) + ": unknown key '" + key + "'");
+        }
+    }
+
+    std::string where(const std::string& key, const Entry& e) const {
+        return name_ + ":" + std::to_string(e.line) + " (" + key + ")";
+    }
+
+private:
+    std::map<std::string, Entry> entries_;
+    std::vector<std::string> used_;
+    std::string name_;
+};
+
+void require_increasing(const std::vector<double>& x, const std::string& what) {
+    for (size_t i = 1; i < x.size(); ++i)
+        if (!(x[i] > x[i - 1]))
+            throw ParamError(what + ": not strictly increasing at point " + std::to_string(i));
+}
+
+}  // namespace
+
+Params parse_params(const std::string& text, const std::string& name) {
+    std::map<std::string, Entry> entries;
+    std::string corner;
+    int corner_line = 0;
+
+    // Split lines into a key and its numbers
+    std::istringstream in(text);
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key)) continue;
+        std::string where = name + ":" + std::to_string(number);
+        if (key == "corner") {
+            std::string extra;
+            if (corner_line || !(words >> corner) || (words >> extra))
+                throw ParamError(where + ": corner takes one name, once");
+            corner_line = number;
+            continue;
+        }
+        if (entries.count(key)) throw ParamError(where + ": key '" + key + "' repeated");
+        Entry e;
+        e.line = number;
+        for (std::string word; words >> word;) e.values.push_back(parse_number(word, where));
+        if (e.values.empty()) throw ParamError(where + ": key '" + key + "' has no value");
+        entries[key] = e;
+    }
+    if (!corner_line) throw ParamError(name + ": missing key 'corner'");
+
+    Params p;
+    Reader r(std::move(entries), name);
+    p.corner = corner;
+    p.vdd = r.positive("vdd");
+    p.temp_c = r.scalar("temp_c");
+
+    // Tuning curves
+    p.vctrl_points = r.list("vctrl_points");
+    if (p.vctrl_points.size() < 5) throw ParamError(name + ": vctrl_points needs at least 5 points");
+    require_increasing(p.vctrl_points, name + ": vctrl_points");
+    for (int b = 0; b < kBands; ++b) {
+        std::string key = "f_band_" + std::to_string(b);
+        p.f_band[b] = r.list(key, p.vctrl_points.size());
+        for (double f : p.f_band[b])
+            if (!(f > 0)) throw ParamError(name + ": " + key + ": frequencies must be positive");
+        require_increasing(p.f_band[b], name + ": " + key);
+    }
+    p.lag_s = r.non_negative("lag_s");
+    p.c_v2i_f = r.non_negative("c_v2i_f");
+
+    // Pump
+    p.icp_points = r.list("icp_points");
+    if (p.icp_points.size() < 2) throw ParamError(name + ": icp_points needs at least 2 points");
+    require_increasing(p.icp_points, name + ": icp_points");
+    p.icp_up_a = r.list("icp_up_a", p.icp_points.size());
+    p.icp_dn_a = r.list("icp_dn_a", p.icp_points.size());
+    for (size_t i = 0; i < p.icp_points.size(); ++i)
+        if (!(p.icp_up_a[i] > 0) || !(p.icp_dn_a[i] > 0))
+            throw ParamError(name + ": pump currents are magnitudes and must be positive");
+    p.leak_a = r.scalar("leak_a");
+
+    // Filter, PFD, divider
+    p.r_ohm = r.positive("r_ohm");
+    p.c1_f = r.positive("c1_f");
+    p.c2_f = r.positive("c2_f");
+    p.pfd_reset_s = r.positive("pfd_reset_s");
+    p.pump_q0_c = r.scalar("pump_q0_c");
+    p.late_tau_s = r.positive("late_tau_s");
+    p.div_delay_s = r.non_negative("div_delay_s");
+
+    // Preset and ring start
+    p.preset_v = r.scalar("preset_v");
+    p.preset_top_v = r.scalar("preset_top_v");
+    p.preset_bottom_v = r.scalar("preset_bottom_v");
+    p.preset_tau_s = r.positive("preset_tau_s");
+    p.ring_start_s = r.non_negative("ring_start_s");
+
+    // Noise: all six keys or none (a file for the phase step alone carries none)
+    const char* noise_keys[] = {"ring_sphi_a", "ring_sphi_b", "cp_noise_a2_hz", "cp_flicker_a2",
+                                "ref_jitter_s2_hz", "div_jitter_s2_hz"};
+    int present = 0;
+    for (const char* key : noise_keys) present += r.has(key);
+    p.has_noise = present > 0;
+    if (p.has_noise) {
+        p.ring_sphi_a = r.non_negative("ring_sphi_a");
+        p.ring_sphi_b = r.non_negative("ring_sphi_b");
+        p.cp_noise_a2_hz = r.non_negative("cp_noise_a2_hz");
+        p.cp_flicker_a2 = r.non_negative("cp_flicker_a2");
+        p.ref_jitter_s2_hz = r.non_negative("ref_jitter_s2_hz");
+        p.div_jitter_s2_hz = r.non_negative("div_jitter_s2_hz");
+    }
+
+    r.check_all_used();
+    return p;
+}
+
+Params read_params(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw ParamError(path + ": cannot open");
+    std::stringstream text;
+    text << f.rdbuf();
+    return parse_params(text.str(), path);
+}
+
+}  // namespace avequad

@@ -1,0 +1,23 @@
+// Reset release synchroniser
+`timescale 1ns / 1ps
+
+module reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic rst_sync_n
+);
+
+  logic meta_n;
+
+  // Assert at once, release two clock edges later
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      meta_n     <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      meta_n     <= 1'b1;
+      rst_sync_n <= meta_n;
+    end
+  end
+
+endmodule

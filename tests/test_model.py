@@ -1,0 +1,313 @@
+"""Tests of the loop model (build/model/avequad_model; make model first)."""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "model", "avequad_model")
+SELFTEST = os.path.join(ROOT, "build", "model", "model_selftest")
+LINEAR = os.path.join(ROOT, "tests", "cases", "model_linear.txt")
+UNDERDAMPED = os.path.join(ROOT, "tests", "cases", "model_underdamped.txt")
+sys.path.insert(0, ROOT)
+from tools import model_plots  # noqa: E402
+
+T_REF = 10e-9
+KV = 250e6           # Hz/V, every band of both cases
+ICP = 100e-6
+LOCK_BANDS = {5: 12, 6: 9, 7: 7, 8: 4}   # slowest band counting 65 or more at vmid
+
+
+def run(*args, ok=True):
+    if not os.path.exists(MODEL):
+        pytest.fail(f"{MODEL} is not built (make model)")
+    result = subprocess.run([MODEL, *args], capture_output=True, text=True, timeout=60)
+    if ok:
+        assert result.returncode == 0, result.stdout + result.stderr
+    return result
+
+
+def figures(stdout, name):
+    return [float(m) for m in re.findall(rf"^{name} = (\S+)$", stdout, re.M)]
+
+
+def params(path):
+    values = {}
+    for line in open(path):
+        words = line.split("#")[0].split()
+        if words and words[0] != "corner":
+            values[words[0]] = [float(w) for w in words[1:]]
+    return {k: v[0] if len(v) == 1 else v for k, v in values.items()}
+
+
+def edited(tmp_path, key, new_line):
+    """The synthetic case with one key's line replaced (None drops it)."""
+    lines = []
+    for line in open(LINEAR):
+        if line.split() and line.split()[0] == key:
+            if new_line is None:
+                continue
+            line = new_line + "\n"
+        lines.append(line)
+    path = tmp_path / f"edited_{key}.txt"
+    path.write_text("".join(lines))
+    return str(path)
+
+
+def loop_gain(p, n, f):
+    """L(j 2 pi f), written from the filter's parallel form."""
+    s = 2j * np.pi * f
+    c2 = p["c2_f"] + p["c_v2i_f"]
+    z = 1 / (s * c2 + 1 / (p["r_ohm"] + 1 / (s * p["c1_f"])))
+    return (ICP / (2 * np.pi) * z * 2 * np.pi * KV / s / n
+            * np.exp(-s * T_REF / 2) / (1 + s * p["lag_s"]))
+
+
+def crossover(p, n):
+    lo, hi = 1e5, 1e9
+    for _ in range(200):
+        mid = np.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(loop_gain(p, n, mid)) > 1 else (lo, mid)
+    return lo
+
+
+def margin(p, n):
+    fc = crossover(p, n)
+    return 180 + np.degrees(np.angle(loop_gain(p, n, fc))), fc
+
+
+def test_library_selftest():
+    # Filter against RK4, curves, edge pairing and divider timing (model/test/selftest.cpp)
+    if not os.path.exists(SELFTEST):
+        pytest.fail(f"{SELFTEST} is not built (make model)")
+    result = subprocess.run([SELFTEST], capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "[selftest] 0 failed" in result.stdout
+    assert result.stdout.count(" ok\n") >= 30
+
+
+def test_margins_and_bandwidth_match_the_closed_form():
+    out = run(LINEAR).stdout
+    p = params(LINEAR)
+    pm, bw = figures(out, "pm_deg"), figures(out, "bw_mhz")
+    assert len(pm) == 4 and len(bw) == 4
+    for k, n in enumerate([5, 6, 7, 8]):
+        want_pm, want_fc = margin(p, n)
+        print(f"N={n}: pm {pm[k]:.2f} (closed form {want_pm:.2f}), bw {bw[k]:.3f} MHz "
+              f"(closed form {want_fc/1e6:.3f})")
+        assert pm[k] == pytest.approx(want_pm, rel=0.02)
+        assert bw[k] * 1e6 == pytest.approx(want_fc, rel=0.02)
+        assert f"N={n} band {LOCK_BANDS[n]} lock point" in out
+
+    # Above the zero, |L| ~ Icp R Kv / (N w): 3.98 MHz at N = 8, less the C2 pole and lag
+    assert 3.6 < bw[3] < 3.98
+
+
+def test_resistor_doubled_moves_the_bandwidth(tmp_path):
+    p = params(LINEAR)
+    base = figures(run(LINEAR).stdout, "bw_mhz")
+    doubled = figures(run(edited(tmp_path, "r_ohm", "r_ohm 16e3")).stdout, "bw_mhz")
+    p2 = dict(p, r_ohm=16e3)
+    for k, n in enumerate([5, 6, 7, 8]):
+        want = crossover(p2, n) / crossover(p, n)
+        got = doubled[k] / base[k]
+        print(f"N={n}: bandwidth x{got:.3f} with R doubled (closed form x{want:.3f})")
+        assert got == pytest.approx(want, rel=0.02)
+        assert 1.5 < got < 2.0
+
+
+@pytest.mark.parametrize("key, line, message", [
+    ("r_ohm", None, "missing key 'r_ohm'"),
+    ("c1_f", "c1_f 25p", "not a number"),
+    ("lag_s", "lag_s nan", "not a number"),
+    ("f_band_7", "f_band_7 495e6 607.5e6 720e6 832.5e6", "4 values, 5 expected"),
+    ("icp_dn_a", "icp_dn_a 100e-6 100e-6", "2 values, 3 expected"),
+    ("f_band_3", "f_band_3 655e6 767.5e6 880e6 870e6 1105e6", "not strictly increasing"),
+    ("leak_a", "leak_a 1e-9\nquad_gain 3", "unknown key 'quad_gain'"),
+    ("leak_a", "leak_a 1e-9\nleak_a 2e-9", "repeated"),
+    ("vdd", "vdd", "has no value"),
+    ("ring_sphi_b", None, "missing key 'ring_sphi_b'"),
+])
+def test_bad_parameter_file_fails(tmp_path, key, line, message):
+    result = run(edited(tmp_path, key, line), ok=False)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "pm_deg" not in result.stdout
+
+
+def test_noise_keys_all_or_none(tmp_path):
+    noise = ("ring_sphi", "cp_noise", "cp_flicker", "ref_jitter", "div_jitter")
+    path = tmp_path / "no_noise.txt"
+    path.write_text("".join(ln for ln in open(LINEAR) if not ln.startswith(noise)))
+
+    # A phase-step file needs no noise keys; the figures and the noise table do
+    out = run(str(path), "--step", "8", "4", "0.74", "50e-12", "3").stdout
+    assert out.startswith("edge_errors_s 5.0")
+    for args in [(), ("--noise", str(tmp_path / "n.txt"))]:
+        result = run(str(path), *args, ok=False)
+        assert result.returncode != 0 and "no noise keys" in result.stderr
+        assert "rj_ps" not in result.stdout
+
+    # Five of the six fail in every mode
+    partial = edited(tmp_path, "div_jitter_s2_hz", None)
+    result = run(partial, "--step", "8", "4", "0.74", "50e-12", "3", ok=False)
+    assert result.returncode != 0 and "missing key 'div_jitter_s2_hz'" in result.stderr
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    result = run(str(tmp_path / "absent.txt"), ok=False)
+    assert result.returncode != 0 and "cannot open" in result.stderr
+
+
+def test_bad_step_arguments_fail():
+    assert run(UNDERDAMPED, "--step", "9", "4", "0.74", "200e-12", "10", ok=False).returncode != 0
+    assert run(UNDERDAMPED, "--step", "8", "4", "0.74", "2x", "10", ok=False).returncode != 0
+    assert run(UNDERDAMPED, "--step", "8", "4", "0.74", ok=False).returncode != 0
+
+
+def step(lead, cycles=60):
+    out = run(UNDERDAMPED, "--step", "8", "4", "0.74", str(lead), str(cycles)).stdout
+    words = out.split()
+    assert words[0] == "edge_errors_s" and len(words) == cycles + 1
+    return np.array([float(w) for w in words[1:]])
+
+
+def test_step_starts_in_lock_near_the_lock_point():
+    # 0.75 V runs band 4 at 802.5 MHz: the step run starts in lock there all the same
+    at_lock = step(200e-12, 20)
+    near = run(UNDERDAMPED, "--step", "8", "4", "0.75", "200e-12", "20").stdout.split()[1:]
+    assert np.max(np.abs(np.array([float(x) for x in near]) - at_lock)) < 1e-12
+
+    # 1.2 V is 11 % off 800 MHz: refused
+    result = run(UNDERDAMPED, "--step", "8", "4", "1.2", "200e-12", "20", ok=False)
+    assert result.returncode != 0 and "off N x f_ref" in result.stderr
+
+
+def second_order(p, lead, t):
+    c = p["c1_f"] + p["c2_f"] + p["c_v2i_f"]
+    wn = np.sqrt(ICP * KV / (8 * c))
+    zeta = wn * p["r_ohm"] * p["c1_f"] / 2
+    wd = wn * np.sqrt(1 - zeta**2)
+    return lead * np.exp(-zeta * wn * t) * (np.cos(wd * t) - zeta / np.sqrt(1 - zeta**2)
+                                            * np.sin(wd * t)), wd
+
+
+@pytest.mark.parametrize("lead", [200e-12, -150e-12])
+def test_step_response_follows_the_second_order_loop(lead):
+    p = params(UNDERDAMPED)
+    e = step(lead)
+    t = np.arange(len(e)) * T_REF
+    want, wd = second_order(p, lead, t)
+    print(f"lead {lead*1e12:.0f} ps: first errors {e[:4]*1e12} ps; largest departure from the "
+          f"second-order loop {np.max(np.abs(e - want))/abs(lead)*100:.1f} % of the step")
+
+    # First edge carries the step; the next is corrected toward zero
+    assert e[0] == pytest.approx(lead, abs=0.1e-12)
+    assert abs(e[1]) < abs(e[0]) and np.sign(e[1]) == np.sign(e[0])
+    assert np.max(np.abs(e - want)) < 0.08 * abs(lead)
+
+    # Two zero crossings half a damped period apart
+    zeros = [k + e[k] / (e[k] - e[k + 1]) for k in range(len(e) - 1) if e[k] * e[k + 1] < 0]
+    assert len(zeros) >= 2
+    half = (zeros[1] - zeros[0]) * T_REF
+    assert half == pytest.approx(np.pi / wd, rel=0.08)
+
+
+def test_cold_start_locks_and_reports_the_worst_case():
+    out = run(LINEAR).stdout
+    cases = re.findall(r"cold start N=(\d), .*: lock at (\S+) us in band (\d+), .*\((\S+) s\)", out)
+    assert len(cases) == 24
+    for n, lock_us, band, seconds in cases:
+        assert int(band) == LOCK_BANDS[int(n)]
+        assert float(seconds) < 1.0
+    times = [float(c[1]) for c in cases]
+    assert times.index(max(times)) not in (0, len(times) - 1)
+    lock = figures(out, "lock_us")
+    assert len(lock) == 1 and lock[0] == pytest.approx(max(times), abs=0.01)
+    assert 3 < lock[0] < 20
+
+
+def read_noise(path):
+    title, table = model_plots.read_table(path, ["f_hz"] + model_plots.SOURCES)
+    assert "estimate" in title
+    return table
+
+
+def test_noise_table_known_answers(tmp_path):
+    path = str(tmp_path / "noise.txt")
+    run(LINEAR, "--noise", path)
+    t = read_noise(path)
+    p = params(LINEAR)
+    f, n, f_out = t["f_hz"], 8, 800e6
+    assert f[0] == pytest.approx(10e3) and f[-1] == pytest.approx(40e6)
+    l_lo, l_hi = loop_gain(p, n, f[0]), loop_gain(p, n, f[-1])
+
+    # Reference and divider pass at 10 kHz as timing noise at 800 MHz
+    closed = abs(l_lo / (1 + l_lo)) ** 2
+    want = (2 * np.pi * f_out) ** 2 * p["ref_jitter_s2_hz"] * closed
+    assert t["reference"][0] == pytest.approx(want, rel=0.01)
+    assert t["divider"][0] == pytest.approx(want, rel=0.01)
+
+    # Ring passes at 40 MHz, shaped by 1 / (1 + L)
+    ring = (p["ring_sphi_a"] / f[-1] ** 2 + p["ring_sphi_b"] / f[-1] ** 3) / abs(1 + l_hi) ** 2
+    assert t["ring"][-1] == pytest.approx(ring, rel=0.01)
+
+    # Pump at 10 kHz: its duty times the current noise, referred through Icp / 2pi
+    duty = p["pfd_reset_s"] / T_REF
+    pump = (duty * (p["cp_noise_a2_hz"] + p["cp_flicker_a2"] / f[0])
+            * (2 * np.pi / ICP) ** 2 * n**2 * closed)
+    assert t["pump"][0] == pytest.approx(pump, rel=0.01)
+
+    # Resistor at 40 MHz: 4kTR divided onto vctrl, through the lagged oscillator
+    c2 = p["c2_f"] + p["c_v2i_f"]
+    s = 2j * np.pi * f[-1]
+    to_vctrl = (1 / (s * c2)) / (p["r_ohm"] + 1 / (s * p["c1_f"]) + 1 / (s * c2))
+    vco = 2 * np.pi * KV / s / (1 + s * p["lag_s"])
+    res = 4 * 1.380649e-23 * 300.15 * p["r_ohm"] * abs(to_vctrl * vco / (1 + l_hi)) ** 2
+    assert t["resistor"][-1] == pytest.approx(res, rel=0.01)
+
+    # Integrated total is the printed estimate
+    rj = figures(run(LINEAR).stdout, "rj_ps")[0]
+    y, x = t["total"] * f, np.log(f)
+    area = np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x))
+    assert np.sqrt(area) / (2 * np.pi * f_out) * 1e12 == pytest.approx(rj, rel=0.01)
+
+
+def test_plots_from_the_synthetic_part(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_plots.py"),
+                             LINEAR, str(tmp_path)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    for name in ["model_phase_noise.png", "model_cold_lock.png"]:
+        size = os.path.getsize(tmp_path / name)
+        assert 5e3 < size < 100e3
+
+
+def test_plot_table_reader_refuses_garbled_input(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("# title\nt_s vctrl_v f_hz band lock\n0 0.9 1e9 4\n")
+    with pytest.raises(ValueError):
+        model_plots.read_table(str(path), ["t_s", "vctrl_v", "f_hz", "band", "lock"])
+    path.write_text("# title\nt_s vctrl_v f_hz band\n0 0.9 1e9 4\n1 0.9 1e9 4\n")
+    with pytest.raises(ValueError):
+        model_plots.read_table(str(path), ["t_s", "vctrl_v", "f_hz", "band", "lock"])
+
+
+@pytest.mark.parametrize("up, dn", [(100e-6, 100e-6), (105e-6, 95e-6), (95e-6, 105e-6)])
+def test_static_phase_offset_from_the_pump_charge(tmp_path, up, dn):
+    # Locked, each cycle's net charge is zero: dn alone for |e| removes q0 plus the leak's
+    # charge, the overlap's mismatch being part of the measured q0
+    path = edited(tmp_path, "icp_up_a", f"icp_up_a {up} {up} {up}")
+    text = open(path).read().replace("icp_dn_a 100e-6 100e-6 100e-6",
+                                     f"icp_dn_a {dn} {dn} {dn}")
+    open(path, "w").write(text)
+    p = params(path)
+    e = [float(x) for x in run(path, "--step", "8", "4", "0.74", "0", "400").stdout.split()[1:]]
+    want = -(p["pump_q0_c"] + p["leak_a"] * T_REF) / dn
+    print(f"up {up*1e6:.0f} uA, dn {dn*1e6:.0f} uA: locked edge error {e[-1]*1e12:.3f} ps, "
+          f"expected {want*1e12:.3f} ps")
+    assert e[-1] == pytest.approx(want, abs=0.05e-12)
