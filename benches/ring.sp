@@ -7,15 +7,17 @@ ring bench: the 16 bands over the control window, tuning gain and range
 * No loop: vctrl is a bench source.
 * Start: the operating point is solved with the taps held at the kicked state (.ic, no uic),
 * ring_en is released at 0.5 ns, and the ring runs for 15 ns before the first slot.
-* Sweep: one transient per half of the codes (0-7, 8-15), each through vctrl = 0.4, vdd/2 and
-* vdd - 0.4 V. At each level b[2:0] count up through the 8 codes, one slot each (b3 held); after
-* each vctrl step the ring settles for 15 ns before the next level's first slot. A slot lasts
-* 1.8 periods of the slowest code of its half at ss; the ring settles for 0.35 slot after each
-* switch, then two differential o0 crossings give the half period. Time step: 12.5 ps for codes
-* 0-7 and 20 ps for 8-15 (50 a cycle up to 1.6 GHz and 1 GHz; a faster slot stops the run).
+* Sweep: one transient per half of the codes (0-7, 8-15), each through five control levels
+* evenly spaced from 0.4 to vdd - 0.4 V (vdd/2 the middle one). At each level b[2:0] count up
+* through the 8 codes, one slot each (b3 held); after each vctrl step the ring settles for 15 ns
+* before the next level's first slot. A slot lasts 1.8 periods of the slowest code of its half
+* at ss; the ring settles for 0.35 slot after each switch, then two differential o0 crossings
+* give the half period. Time step: 11 ps for codes 0-7 and 20 ps for 8-15 (50 a cycle up to
+* 1.8 GHz and 1 GHz; a faster slot stops the run).
 * Each point is a line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes the
-* figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band, vctrl and Kv at the 800 and 500 MHz
-* points). A slot whose crossings fail to measure or fall outside it stops the run (exit 1).
+* figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band and the ratio of its two halves,
+* vctrl and Kv at the 800, 700, 600 and 500 MHz lock points). A slot whose crossings fail to
+* measure or fall outside it stops the run (exit 1).
 
 .csparam vddc = {vdd}
 
@@ -87,28 +89,27 @@ cw_gn gn vss 5f
 .options method=trap rshunt=1e12
 .control
 * loop vectors live in the const plot (defined before any analysis); each tran is destroyed
-let lev = vector(3)
-let lev[0] = 0.4
-let lev[1] = vddc/2
-let lev[2] = vddc - 0.4
-* slowest period expected at a level, relative to the bottom of the window
-let levf = vector(3)
-let levf[0] = 1
-let levf[1] = 0.85
-let levf[2] = 0.8
+let nlev = 5
+let lev = vector(nlev)
+let kl = 0
+while kl < nlev
+  let lev[kl] = 0.4 + kl*(vddc - 0.8)/(nlev - 1)
+  let kl = kl + 1
+end
 let tstart = 15.5e-9
 let tgap = 15e-9
 let edge = 50e-12
-let ts = vector(24)
-let tw = vector(24)
+let nslot = 8*nlev
+let ts = vector(nslot)
+let tw = vector(nslot)
 echo "code vctrl_v f_hz" > ring_pts.txt
 let grp = 0
 while grp < 2
-  let tmaxv = 12.5e-12 + grp*7.5e-12
+  let tmaxv = 11e-12 + grp*9e-12
   let b3v = grp*vddc
   alter @vb3[pulse] = [ $&b3v $&b3v 1 $&edge $&edge 1 2 ]
 
-  * build the slot times, band bits and vctrl steps of the three levels
+  * build the slot times, band bits and vctrl steps of the levels
   let v0 = lev[0]
   set pc = ( 0 $&v0 )
   set p0 = ( 0 0 )
@@ -116,8 +117,8 @@ while grp < 2
   set p2 = ( 0 0 )
   let t = tstart
   let kl = 0
-  while kl < 3
-    let slot = 1.8*1.35e-9*(1 + 0.12*(8*grp + 7))*levf[kl]
+  while kl < nlev
+    let slot = 1.8*1.35e-9*(1 + 0.12*(8*grp + 7))
     if kl > 0
       let vp = lev[kl - 1]
       let vn = lev[kl]
@@ -160,14 +161,14 @@ while grp < 2
   alter @vb1[pwl] = [ $p1 ]
   alter @vb2[pwl] = [ $p2 ]
 
-  * run the group's three levels in one transient
+  * run the group's levels in one transient
   let tstop = t
   save v(o0p) v(o0n) v(vctrl)
   tran $&tmaxv $&tstop 0 $&tmaxv
 
   * time every slot: vctrl, then two differential o0 crossings after 0.35 slot
   let k = 0
-  while k < 24
+  while k < nslot
     let code = 8*grp + k - 8*floor(k/8)
     let tm = ts[k] + 0.35*tw[k]
     let tend = ts[k] + tw[k]

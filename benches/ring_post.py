@@ -1,7 +1,8 @@
-"""Post script of the ring bench: band table to figures.
+"""Ring bench post script: band table to range, overlap, gain and lock-point figures.
 
 benches/ring.sp writes ring_pts.txt into $SIGNOFF_DIR: a header line "code vctrl_v f_hz", then
-one line a point, for codes 0...15 at vctrl = 0.4, vdd/2 and vdd - 0.4 V (vdd from SIGNOFF_VDD).
+one line a point, for codes 0...15 at five or more control voltages from 0.4 to vdd - 0.4 V,
+vdd/2 among them (vdd from SIGNOFF_VDD).
 Figures (MHz, V, MHz/V, %):
     f_low_mhz              code 15 at the bottom of the window (0.4 V)
     f_high_mhz             code 0 at the top of the window (vdd - 0.4 V)
@@ -9,16 +10,18 @@ Figures (MHz, V, MHz/V, %):
                            band's span (span = f_top - f_bottom)
     kv_end_min_mhz_per_v   smallest tuning gain over all bands, taken as the secant over each
                            outer half of the window (0.4 ... vdd/2 and vdd/2 ... vdd - 0.4)
-    band_800, f_800_mid_mhz, vctrl_800_v, kv_800_mhz_per_v, pos_800_pct
-                           the slowest band reaching 800 MHz at vdd/2, its frequency there, the control
-                           voltage that gives 800 MHz in it (piecewise linear between the three
-                           points, extrapolated from the end segment when outside), the gain of
-                           that segment, and the position in the window in % (0 = 0.4 V,
-                           100 = vdd - 0.4 V)
-    band_500, ...          the same for 500 MHz
-Each band's two secant gains are printed as a table (lines without '='). The script exits
-non-zero when the file is missing or garbled, a code or a window point is missing, or a band
-does not rise with vctrl.
+    kv_half_ratio_min      smallest ratio, over all bands, of the upper half's secant gain to
+                           the lower half's
+    band_T, f_T_mid_mhz, vctrl_T_v, kv_T_mhz_per_v, pos_T_pct, kv_per_f_T
+                           for T = 800, 700, 600, 500 MHz: the slowest band reaching T at vdd/2,
+                           its frequency there, the control voltage that gives T in it
+                           (piecewise linear between the points, extrapolated from the end
+                           segment when outside), the gain of that segment, the position in the
+                           window in % (0 = 0.4 V, 100 = vdd - 0.4 V), and the gain over T (1/V)
+    kv_per_f_spread        largest over smallest kv_per_f_T of the four targets
+Each band's points and half gains are printed as a table (lines without '='). The script exits
+non-zero when the file is missing or garbled, a code or a window point is missing, a band has
+fewer than five points in the window, or a band does not rise with vctrl.
 """
 
 import os
@@ -26,8 +29,9 @@ import sys
 
 WINDOW_MARGIN_V = 0.4   # the control window is 0.4 ... vdd - 0.4 V
 POINT_TOL_V = 0.01      # a point counts as a window end or the middle within this
+MIN_POINTS = 5
 N_CODES = 16
-TARGETS_MHZ = (800.0, 500.0)
+TARGETS_MHZ = (800.0, 700.0, 600.0, 500.0)
 
 
 def read_points(path):
@@ -68,28 +72,40 @@ def _at(points, v, what):
     return hits[0]
 
 
+def window(vdd):
+    """(bottom, middle, top) of the control window in V."""
+    return WINDOW_MARGIN_V, vdd / 2, vdd - WINDOW_MARGIN_V
+
+
 def band_curves(table, vdd):
-    """{code: (v_lo, v_mid, v_hi, f_lo, f_mid, f_hi)}; each band must rise with vctrl."""
-    v_lo, v_hi = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
-    v_mid = vdd / 2
+    """{code: [(vctrl_v, f_hz), ...]} inside the window; each band must rise with vctrl."""
+    v_lo, v_mid, v_hi = window(vdd)
     out = {}
     for c in range(N_CODES):
-        f_lo = _at(table[c], v_lo, f"code {c}")
-        f_mid = _at(table[c], v_mid, f"code {c}")
-        f_hi = _at(table[c], v_hi, f"code {c}")
-        if not f_lo < f_mid < f_hi:
-            raise ValueError(f"code {c}: frequency does not rise with vctrl "
-                             f"({f_lo:.4g}, {f_mid:.4g}, {f_hi:.4g} Hz)")
-        out[c] = (v_lo, v_mid, v_hi, f_lo, f_mid, f_hi)
+        for v in (v_lo, v_mid, v_hi):
+            _at(table[c], v, f"code {c}")
+        pts = [(v, f) for v, f in table[c] if v_lo - POINT_TOL_V <= v <= v_hi + POINT_TOL_V]
+        if len(pts) < MIN_POINTS:
+            raise ValueError(f"code {c}: {len(pts)} points in the window, need {MIN_POINTS}")
+        for (va, fa), (vb, fb) in zip(pts, pts[1:]):
+            if not (vb > va and fb > fa):
+                raise ValueError(f"code {c}: frequency does not rise with vctrl "
+                                 f"({fa:.4g} Hz at {va:.3f} V, {fb:.4g} Hz at {vb:.3f} V)")
+        out[c] = pts
     return out
+
+
+def span(curve):
+    """(f_bottom, f_top) of a band in Hz."""
+    return curve[0][1], curve[-1][1]
 
 
 def overlap_pct(curves):
     """Worst adjacent-band overlap in % of the narrower span (code k+1 is the slower band)."""
     worst = None
     for c in range(N_CODES - 1):
-        lo_k, hi_k = curves[c][3], curves[c][5]
-        lo_n, hi_n = curves[c + 1][3], curves[c + 1][5]
+        lo_k, hi_k = span(curves[c])
+        lo_n, hi_n = span(curves[c + 1])
         if not (lo_n < lo_k and hi_n < hi_k):
             raise ValueError(f"codes {c} and {c + 1}: band {c + 1} is not the slower one")
         narrow = min(hi_k - lo_k, hi_n - lo_n)
@@ -98,46 +114,55 @@ def overlap_pct(curves):
     return worst
 
 
-def secant_gains(curve):
+def secant_gains(curve, vdd):
     """(Kv over the lower half, Kv over the upper half) in MHz/V."""
-    v_lo, v_mid, v_hi, f_lo, f_mid, f_hi = curve
+    v_lo, v_mid, v_hi = window(vdd)
+    f_lo, f_mid, f_hi = (_at(curve, v, "band") for v in (v_lo, v_mid, v_hi))
     return ((f_mid - f_lo) / (v_mid - v_lo) / 1e6, (f_hi - f_mid) / (v_hi - v_mid) / 1e6)
 
 
-def lock_point(curves, target_mhz):
+def lock_point(curves, target_mhz, vdd):
     """(band, f_mid_mhz, vctrl_v, kv_mhz_per_v, pos_pct) for a target frequency."""
-    # the slowest band that reaches the target at vdd/2: the lock point then lies in the
-    # lower, steeper half of the concave tuning curve
-    above = [c for c in range(N_CODES) if curves[c][4] / 1e6 >= target_mhz]
+    v_lo, v_mid, v_hi = window(vdd)
+    # pick the band as the logic does: the slowest band reaching the target at vdd/2
+    mids = {c: _at(curves[c], v_mid, f"code {c}") for c in range(N_CODES)}
+    above = [c for c in range(N_CODES) if mids[c] / 1e6 >= target_mhz]
     band = max(above) if above else 0
-    v_lo, v_mid, v_hi, f_lo, f_mid, f_hi = curves[band]
+    pts = curves[band]
     ft = target_mhz * 1e6
-    # segment: lower half if the target is below the middle point, else upper half
-    if ft <= f_mid:
-        (va, fa), (vb, fb) = (v_lo, f_lo), (v_mid, f_mid)
-    else:
-        (va, fa), (vb, fb) = (v_mid, f_mid), (v_hi, f_hi)
+
+    # find the segment holding the target (the end segments extrapolate)
+    seg = len(pts) - 2
+    for k in range(len(pts) - 1):
+        if ft <= pts[k + 1][1]:
+            seg = k
+            break
+    (va, fa), (vb, fb) = pts[seg], pts[seg + 1]
     kv = (fb - fa) / (vb - va)
     vctrl = va + (ft - fa) / kv
     pos = 100.0 * (vctrl - v_lo) / (v_hi - v_lo)
-    return band, f_mid / 1e6, vctrl, kv / 1e6, pos
+    return band, mids[band] / 1e6, vctrl, kv / 1e6, pos
 
 
 def figures(table, vdd):
-    """All figures as an ordered list of (name, value), plus the per-band gain table."""
+    """All figures as an ordered list of (name, value), plus the curves and half gains."""
     curves = band_curves(table, vdd)
-    gains = {c: secant_gains(curves[c]) for c in range(N_CODES)}
+    gains = {c: secant_gains(curves[c], vdd) for c in range(N_CODES)}
     figs = [
-        ("f_low_mhz", curves[N_CODES - 1][3] / 1e6),
-        ("f_high_mhz", curves[0][5] / 1e6),
+        ("f_low_mhz", span(curves[N_CODES - 1])[0] / 1e6),
+        ("f_high_mhz", span(curves[0])[1] / 1e6),
         ("overlap_pct", overlap_pct(curves)),
         ("kv_end_min_mhz_per_v", min(min(g) for g in gains.values())),
+        ("kv_half_ratio_min", min(up / low for low, up in gains.values())),
     ]
+    per_f = []
     for target in TARGETS_MHZ:
-        band, f_mid, vctrl, kv, pos = lock_point(curves, target)
+        band, f_mid, vctrl, kv, pos = lock_point(curves, target, vdd)
         t = int(target)
+        per_f.append(kv / target)
         figs += [(f"band_{t}", band), (f"f_{t}_mid_mhz", f_mid), (f"vctrl_{t}_v", vctrl),
-                 (f"kv_{t}_mhz_per_v", kv), (f"pos_{t}_pct", pos)]
+                 (f"kv_{t}_mhz_per_v", kv), (f"pos_{t}_pct", pos), (f"kv_per_f_{t}", kv / target)]
+    figs.append(("kv_per_f_spread", max(per_f) / min(per_f)))
     return figs, curves, gains
 
 
@@ -147,13 +172,15 @@ def main():
     if not run_dir or not vdd_s:
         raise SystemExit("ring_post: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     vdd = float(vdd_s)
+    print(f"ring_post: reading {run_dir}/ring_pts.txt, vdd {vdd} V")
     table = read_points(os.path.join(run_dir, "ring_pts.txt"))
     figs, curves, gains = figures(table, vdd)
-    print("ring bands (schematic): code  f_bottom  f_mid  f_top (MHz)  Kv lower/upper half (MHz/V)")
+    print("ring bands (schematic): f at each control point (MHz), then Kv lower/upper half "
+          "(MHz/V) and their ratio")
     for c in range(N_CODES):
-        cv = curves[c]
-        print(f"  band {c:2d}: {cv[3] / 1e6:8.1f} {cv[4] / 1e6:8.1f} {cv[5] / 1e6:8.1f}"
-              f"   {gains[c][0]:6.1f} {gains[c][1]:6.1f}")
+        fs = " ".join(f"{f / 1e6:7.1f}" for _, f in curves[c])
+        low, up = gains[c]
+        print(f"  band {c:2d}: {fs}   {low:6.1f} {up:6.1f} {up / low:5.2f}")
     for name, value in figs:
         print(f"{name} = {value:.6g}")
 

@@ -5,7 +5,7 @@ v2i bench: tuning current against vctrl over the window, at three temperatures (
 * starved sources, so the ring need not run, and a powered ring's operating point fails gmin and
 * source stepping at some points (doc/notes/ring-bench-operating-point.md).
 * The tuning current is read as the ring sees it: two replicas of one ring starved source, an
-* NMOS 12/0.5 um on vbn12 and a PMOS 24/0.5 um on vbp12 (24 x the half current), their drains held
+* NMOS 24/0.3 um on vbn12 and a PMOS 48/0.3 um on vbp12 (24 x the half current), their drains held
 * at vdd/2 by bench sources that serve as ammeters. vctrl is swept 0.3 ... vdd - 0.3 V at 27,
 * -40 and 125 C (each corner's own temperature among them) at the corner's supply. The slope of
 * each replica's current over the first and the last 40 mV of the window (0.4 ... 0.44 V and
@@ -76,9 +76,9 @@ cw_gp gp vss 5f
 cw_gn gn vss 5f
 
 * replicas of a ring starved source (ammeters at vdd/2)
-xrepn dn vbn12 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrepn dn vbn12 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 vamn dn 0 {vdd/2}
-xrepp dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrepp dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 vamp dp 0 {vdd/2}
 
 * rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates

@@ -41,8 +41,10 @@ within 0.6 %.
 **Stale measures (review L9).** Each meas result is preset to an impossible value before the
 meas, and the deck quits with exit code 1 if it stays unchanged or falls outside its slot. The
 ring and drift decks also quit if a slot has fewer than 50 time steps a cycle. The earlier 20 ps
-and 35 ps steps gave about 38 at ff. The steps are now 12.5 ps for codes 0-7 and 20 ps for codes
-8-15 in the ring bench, and 12.5 ps in the drift bench.
+and 35 ps steps gave about 38 at ff. The steps are now 11 ps for codes 0-7 and 20 ps for codes
+8-15 in the ring bench, and 12.5 ps in the drift bench. The ring bench had 12.5 ps for codes 0-7
+until the flattened tuning curve (review L2) put code 0 at 1.65 GHz at the window top at ff, where
+the check stopped the run.
 
 **Loop bench (fixed).** The loop bench's sweep puts the ring alone on a bench supply that is held
 at 0 V through the operating point and ramped to vdd from 1 to 3 ns, with the kick released at 3.5

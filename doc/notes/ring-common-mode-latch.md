@@ -19,3 +19,7 @@ inverter when the starved path is weak.
 ss, codes 0 and 15; the ring oscillates at ss code 15 at the bottom of the tuning range. The
 `ringstart` bench holds this at every corner (four runs: codes 0 and 15, vctrl at both window
 ends), seeded with 0.2 mV (kT/C of a node).
+
+**Later sizing (reviews L2, L7).** Fast inverter 4/2 um, starved switches 10/5 um, pair still
+5/5 um. The `ringstart` bench still leaves the latch state at every corner (swing 1.81, 1.72 and
+1.91 V at tt, ss and ff).

@@ -13,3 +13,7 @@ minimum L = 0.15 um. The starved current sources, which carry the tuning current
 the low-frequency noise that the ring up-converts, use L = 0.5 um (> 3 x minimum); the v2i
 mirrors use L = 0.5 ... 2 um. The flicker contribution of the minimum-length switches is to be
 counted in the model's jitter estimate.
+
+**Later change (reviews L2, L7).** The starved sources are now 48/0.3 and 24/0.3 um (L twice the
+minimum): at L = 0.5 um and the same gate area their overdrive left the starved switches too
+little headroom at the top of the window at ss (ring-starved-saturation.md).

@@ -15,3 +15,8 @@ fixed source IF, so it sits at ~1.2 V; node d1 collects IF - IN + IP and the tun
 I0 - (IF - IN + IP). The halves' PMOS diodes are 2/0.5 um. The tuning current now rises over the
 whole window at tt, ss and ff (scratch: 3.4 -> 32 uA tt, 6.0 -> 27 uA ss, 1.1 -> 37 uA ff at
 the window ends); benches/v2i.sp holds the end slopes at -40, 27 and 125 C.
+
+**Seen again (review L2).** At ss with vctrl = 0.855 V, the v2i's input diode (2/2 um) took
+VSG = 1.50 V from the 10.9 uA that bias sinks, which left the bias's output device 0.21 V.
+
+**Fix.** Input diode 8/1 um and its copies I0 and IF at L = 1 um with the same ratios.
