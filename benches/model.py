@@ -1,0 +1,904 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at the run's corner, the parameter file, the loop model."""
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from tools import blockfit as bf  # noqa: E402
+from tools import meas  # noqa: E402
+import loopdeck as ld  # noqa: E402
+
+F_LOCK = 800e6
+N_LOCK = 8
+BAND_MARGIN = 65 / 64       # the logic's band rule: f at vmid at least 800 MHz x 65/64
+WINDOW_EDGE = 0.4           # control window: 0.4 V .. vdd - 0.4 V
+MODEL = os.path.join(ROOT, "build", "model", "avequad_model")
+TAPS = [f"o{tap}{side}" for tap in (0, 45, 90, 135) for side in "pn"]
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def levels(vdd):
+    """Five control points: the window's ends, vmid and two between."""
+    lo, hi, mid = WINDOW_EDGE, vdd - WINDOW_EDGE, vdd / 2
+    return [lo, (lo + mid) / 2, mid, (mid + hi) / 2, hi]
+
+
+def bits(code, n):
+    return [(code >> k) & 1 for k in range(n)]
+
+
+def subckt_ports(includes, name):
+    """Ports of subcircuit name as the included netlists define it (continuation lines too)."""
+    for line in includes:
+        path = line.split(None, 1)[1].strip().strip('"') if line.lower().startswith(".include") \
+            else None
+        if not path or not os.path.exists(path):
+            continue
+        with open(path) as f:
+            text = f.read().replace("\n+", " ")
+        for row in text.splitlines():
+            fields = row.split()
+            if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+                return fields[2:]
+    raise RuntimeError(f"no .subckt {name} in the included netlists")
+
+
+def lpf_line(includes, inst, nets):
+    """An lpf instance: its ports by name from nets (vdd, vss, preset, vctrl; preset_top and
+    preset_bottom where the filter has them)."""
+    ports = subckt_ports(includes, "lpf")
+    missing = [q for q in ports if q not in nets]
+    if missing:
+        raise RuntimeError(f"lpf port(s) {missing} not wired by the bench")
+    return f"{inst} " + " ".join(nets[q] for q in ports) + " lpf"
+
+
+# ---------------------------------------------------------------- the loaded ring
+
+def ring_lines(vdd, real_div=False, n_div=N_LOCK):
+    """bias, v2i and ring with the taps' next stages as in spice/avequad.sp.
+
+    o45 carries div (real_div) or div_dummy, its clock-input pair: the tap sees the same load
+    and nothing of the counter, which costs a quarter of the run time. integ runs with quad_en
+    low, so it sources its centre current into itr12 and itr34."""
+    lines = [
+        f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vbias_en bias_en 0 {vdd}", "vquad_en quad_en 0 0",
+        "xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias",
+        "xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i",
+        "xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
+        " o0p o0n o45p o45n o90p o90n o135p o135n ring",
+        "xdum vdd vss bias_en ib_div o135p o135n div_dummy",
+        "xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert",
+        "xint vdd vss quad_en ib_int gp gn itr12 itr34 integ",
+        "xobi vdd vss o0p o0n clk_i outbuf",
+        "xobq vdd vss o90p o90n clk_q outbuf",
+        "cload_i clk_i 0 50f", "cload_q clk_q 0 50f",
+        # ib_cp has no pump here: a PMOS diode stands for cp's receiving end
+        "xcpd ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+    ]
+    if real_div:
+        ldv = bits(n_div - 1, 3)
+        lines += [f"vld{k} ld{k} 0 {vdd * ldv[k]}" for k in range(3)]
+        lines += ["xdiv vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div",
+                  # fb's next stage: the PFD's input inverter
+                  "xfbl fb vss vss vdd vdd fbo sky130_fd_sc_hd__inv_1", "cw_fb fb vss 5f"]
+    else:
+        lines += ["xdum45 vdd vss bias_en ib_div o45p o45n div_dummy",
+                  # div's receiving diode on ib_div (2/1 um, as in spice/div.sp)
+                  "xdivd ib_div ib_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58"
+                  " pd=4.58 ps=4.58"]
+    nets = ["ib_cp", "ib_v2i", "ib_div", "ib_gil", "ib_int", "vbp12", "vbn12", "vbp34", "vbn34",
+            "itr12", "itr34", "vctrl", "gp", "gn"] + TAPS
+    lines += [f"cw_{n} {n} vss 5f" for n in nets]
+    # Hold the p taps low (the kicked state) through the operating point: this cuts the ring's
+    # loop, whose other DC solutions make gmin and source stepping fail at ss.
+    lines += [".ic v(o0p)=0 v(o45p)=0 v(o90p)=0 v(o135p)=0",
+              ".options method=trap rshunt=1e12"]
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+RING_EN = 0.5e-9        # ring_en released
+T_FIRST = 15.5e-9       # the ring's start has settled
+T_GAP = 18e-9           # the tuning path settles after a vctrl step (a lag of ~5.5 ns)
+EDGE = 50e-12
+
+
+def sweep_plan(codes, vs, slot_of):
+    """Slots (code, vctrl, start, length) through the levels vs, codes in order at each level."""
+    plan, t = [], T_FIRST
+    for k, v in enumerate(vs):
+        if k:
+            t += T_GAP
+        for c in codes:
+            plan.append((c, v, t, slot_of(c, k)))
+            t += slot_of(c, k)
+    return plan, t
+
+
+def sweep_deck(includes, vdd, plan, t_stop, step):
+    lines = ["* Avequad model bench: loaded ring, bands and control points"] + includes
+    lines += ring_lines(vdd)
+    lines.append(f"vring_en ring_en 0 pwl(0 0 {RING_EN:.4g} 0 {RING_EN + EDGE:.4g} {vdd})")
+    vpts = [(0, plan[0][1])]
+    bpts = [[(0, vdd * bits(plan[0][0], 4)[k])] for k in range(4)]
+    for (c0, v0, _, _), (c1, v1, t1, _) in zip(plan, plan[1:]):
+        if v1 != v0:
+            t_switch = t1 - T_GAP
+            vpts += [(t_switch, v0), (t_switch + EDGE, v1)]
+        else:
+            t_switch = t1
+        for k in range(4):
+            a, b = vdd * bits(c0, 4)[k], vdd * bits(c1, 4)[k]
+            if a != b:
+                bpts[k] += [(t_switch - EDGE, a), (t_switch, b)]
+    lines.append(f"vvctrl vctrl 0 {pwl(vpts)}")
+    # band bits through kit buffers, as the logic drives them
+    for k in range(4):
+        lines += [f"vb{k} b{k}s 0 {pwl(bpts[k])}",
+                  f"xbb{k} b{k}s vss vss vdd vdd b{k} sky130_fd_sc_hd__buf_1"]
+    lines += [".save v(o0p) v(o0n)", f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata sweep.txt v(o0p) v(o0n)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slowest(code, level):
+    """The longest period expected of a code at a level (ss: 0.88 of 1.35 ns x (1 + 0.12 code)
+    at the window bottom, 0.78 above it), with a margin."""
+    return 1.35e-9 * (1 + 0.12 * code) * (0.92 if level == 0 else 0.82)
+
+
+def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
+    """f(code, vctrl) of the loaded ring: two transients (codes 0-7 and 8-15), each through the
+    five control points with every code of its half in a slot at each.
+
+    A slot lasts 2.1 of its code's slowest expected period at its level; the ring settles for
+    half a period after the band switch, then the slot's differential o0 crossings give its
+    frequency over whole cycles (1.6 periods hold three crossings, one whole cycle)."""
+    vs = levels(vdd) if levels_v is None else list(levels_v)
+    curves = {}
+    # 50 time steps a cycle up to 1.8 GHz (code 0 reaches 1.62 GHz at ff) and 1.17 GHz
+    for half, step in ((range(0, 8), 11e-12), (range(8, 16), 17e-12)):
+        part = [c for c in codes if c in half]
+        if not part:
+            continue
+
+        def slot_of(c, k):
+            return 2.1 * slowest(c, k)
+
+        plan, t_stop = sweep_plan(part, vs, slot_of)
+        name = f"sweep_{part[0]}"
+        ld.run_ngspice(sweep_deck(includes, vdd, plan, t_stop, step), folder, name)
+        w = meas.read_wrdata(os.path.join(folder, "sweep.txt"))
+        d = meas.differential(w, "v(o0p)", "v(o0n)")
+        for c, v, t0, length in plan:
+            settle = 0.5 * slowest(c, vs.index(v))
+            f = bf.whole_cycle_frequency(w["time"], d, t0 + settle, t0 + length)
+            if f * step * 50 > 1:
+                raise RuntimeError(f"code {c} at {f/1e6:.0f} MHz gets fewer than 50 steps a cycle")
+            curves.setdefault(c, []).append(f)
+        os.remove(os.path.join(folder, "sweep.txt"))
+    return vs, curves
+
+
+def lock_point(vdd, vs, curves, f_target=F_LOCK):
+    """The logic's band for f_target (the slowest whose f at vmid reaches f_target x 65/64) and
+    the vctrl that gives f_target on its curve."""
+    k_mid = vs.index(vdd / 2) if vdd / 2 in vs else int(np.argmin([abs(v - vdd / 2) for v in vs]))
+    table = {c: f[k_mid] for c, f in curves.items()}
+    code = ld.choose_band(table, f_target * BAND_MARGIN)
+    return code, ld.invert_curve(vs, curves[code], f_target)
+
+
+# ---------------------------------------------------------------- ISF, lag, start, divider
+
+ISF_KICKS = 20
+KICK_Q = 4e-15           # at most ~2 ps of shift: linear, yet far above the time step's error
+KICK_RISE = 10e-12
+KICK_FLAT = 30e-12
+T_KICK0 = 20e-9          # the ring's start and its tuning path have settled
+KICK_SPACING = 3         # cycles from one kick to the next
+LAG_DV = 0.02            # the vctrl step of the lag run
+LAG_CLEAR = 4            # cycles from the last kick to the step
+LAG_SPAN = 20e-9
+LAG_SETTLED = 15e-9      # from the step to the settled frequency
+ISF_STEPS = 100          # time steps a cycle
+BIAS_PHASES = 8         # bias points of the cycle for .noise
+ISF_SAVE = ("v(o0p) v(o0n) v(o45p) v(o45n) v(o135p) v(o135n) v(vbp34) v(vbn34) v(fb)"
+            " v(xdiv.rp) v(xdiv.rn) v(ring_en) i(vstep)")
+
+
+def isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop):
+    """The loaded ring (real divider, N = 8) at the lock point: released from the kicked state at
+    RING_EN, charge kicks on o0p, then a vctrl step through 100 ohm."""
+    b = bits(code, 4)
+    lines = ["* Avequad model bench: ring ISF kicks, tuning-path lag, start, divider delay"]
+    lines += includes + ring_lines(vdd, real_div=True)
+    lines += [f"vring_en ring_en 0 pwl(0 0 {RING_EN:.4g} 0 {RING_EN + EDGE:.4g} {vdd})"]
+    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
+    lines += [f"vstep vs 0 pwl(0 {vctrl:.5f} {t_step:.6g} {vctrl:.5f} {t_step + EDGE:.6g}"
+              f" {vctrl + LAG_DV:.5f})", "rstep vs vctrl 100"]
+    pts = [(0, 0)]
+    amp = KICK_Q / (KICK_FLAT + KICK_RISE)
+    for t in kicks:
+        pts += [(t, 0), (t + KICK_RISE, amp), (t + KICK_RISE + KICK_FLAT, amp),
+                (t + 2 * KICK_RISE + KICK_FLAT, 0)]
+    # bench stimulus: the kick charge into o0p
+    lines.append(f"ikick 0 o0p {pwl(pts)}")
+    step = 1 / F_LOCK / ISF_STEPS
+    lines += [".save " + ISF_SAVE, f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata isf.txt " + ISF_SAVE, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_dynamics(includes, folder, vdd, code, vctrl):
+    """ISF from the kicks, tuning-path lag and v2i input charge, ring start, divider delay, and
+    the bias points of the ring's o0p devices over one cycle. The kicks also give the tuning
+    path 100 ns to settle before the step."""
+    period = 1 / F_LOCK
+    kicks = [T_KICK0 + k * (KICK_SPACING + 1 / ISF_KICKS) * period for k in range(ISF_KICKS)]
+    t_step = kicks[-1] + LAG_CLEAR * period
+    t_stop = t_step + LAG_SPAN
+    ld.run_ngspice(isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop), folder, "isf")
+    w = meas.read_wrdata(os.path.join(folder, "isf.txt"))
+    t = w["time"]
+    d0 = meas.differential(w, "v(o0p)", "v(o0n)")
+    out = {}
+
+    # start: ring_en to the first cycle of settled swing and period
+    t_en = meas.crossings(t, w["v(ring_en)"], vdd / 2, "rise")[0]
+    out["ring_start_s"] = bf.start_time(t, d0, t_en, T_KICK0 - 5e-9, T_KICK0)
+
+    # divider delay: o45's rising crossing to the next fb edge
+    o45 = meas.differential(w, "v(o45p)", "v(o45n)")
+    out["div_delay_s"] = bf.edge_delay(t, o45, w["v(fb)"], vdd / 2, 10e-9, t_stop)
+    # fb rises after the retiming latch's output (R) rises: its slew at the output stage
+    r_diff = meas.differential(w, "v(xdiv.rp)", "v(xdiv.rn)")
+    out["div_slew_v_s"] = bf.slew(t, r_diff, 0.0, 10e-9, t_stop, "rise")
+
+    # ISF from the kicks
+    out.update(bf.isf_from_kicks(t, d0, w["v(o0p)"], kicks, KICK_Q,
+                                 KICK_RISE + KICK_FLAT / 2, t_end=t_step))
+
+    # lag: frequency per cycle around the step, the first-order lag of equal area
+    tc, fc = bf.cycle_frequencies(t, d0, t_step - 3.5 * period, t_stop)
+    out["lag_s"] = bf.step_lag(tc, fc, t_step + EDGE / 2, t_step + LAG_SETTLED)
+    out["kv_hz_v"] = (np.mean(fc[tc > t_step + LAG_SETTLED]) - np.mean(fc[tc < t_step])) / LAG_DV
+    # v2i input charge through the step's resistor, less the vctrl wire estimate
+    q = bf.integrate(t, w["i(vstep)"], t_step - 0.1e-9, t_step + 2e-9)
+    out["c_v2i_f"] = -q / LAG_DV - 5e-15
+
+    # bias points of the o0p devices, one cycle before the first kick
+    names = ("v(o0p)", "v(o0n)", "v(o135p)", "v(vbp34)", "v(vbn34)")
+    out["bias_points"] = bf.cycle_points(t, d0, {n: w[n] for n in names}, T_KICK0 - 3 * period,
+                                         T_KICK0, BIAS_PHASES)
+    out["f_run_hz"] = meas.frequency(t, d0, 0.0, t0=T_KICK0 - 5 * period, t1=T_KICK0)
+    os.remove(os.path.join(folder, "isf.txt"))
+    return out
+
+
+# ---------------------------------------------------------------- pump, filter, PFD, preset
+
+DIODE = "sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+NOISE_SWEEP = "dec 10 1k 1g"
+# the band over which a timing noise source is averaged into a white PSD: the loop's, where the
+# closed loop passes it to the output
+TIMING_BAND = (10e3, 4e6)
+CP_POINTS = 7
+
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by header name."""
+    with open(path) as f:
+        rows = [ln.split() for ln in f if ln.strip()]
+    if len(rows) < 2:
+        raise RuntimeError(f"{path}: no data")
+    names, body = rows[0], rows[1:]
+    if any(len(r) != len(names) for r in body):
+        raise RuntimeError(f"{path}: ragged rows")
+    data = np.array(body, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise RuntimeError(f"{path}: NaN or infinity")
+    return {n: data[:, k] for k, n in enumerate(names)}
+
+
+def pump_deck(includes, vdd, vctrl_lock):
+    """Icp up and down over the window, the idle leakage into vctrl, the pump's output current
+    noise while on (the cp bench's three pumps on one bias block; lpf with preset low on the idle
+    pump's vctrl)."""
+    lo, hi = WINDOW_EDGE, vdd - WINDOW_EDGE
+    st = (hi - lo) / (CP_POINTS - 1)
+    return [
+        f"vdd vdd 0 {vdd}", f"vh hi 0 {vdd}", "vl lo 0 0",
+        "xb vdd 0 vdd ib1 ib2 ib3 ib4 ib5 bias",
+        f"xl4 ib4 ib4 vdd vdd {DIODE}", f"xl5 ib5 ib5 vdd vdd {DIODE}",
+        "cwib1 ib1 0 5f", "cwib2 ib2 0 5f", "cwib3 ib3 0 5f",
+        # one control voltage for the three pumps: a bench source and two copies of it
+        f"vvc vcs 0 dc {vctrl_lock:.5f} ac 1",
+        "evd vcd 0 vcs 0 1", "evi vci 0 vcs 0 1",
+        # ammeters and their 1 ohm transresistances for .noise
+        "vamu vcs vcu 0", "hu nu 0 vamu 1",
+        "vamd vcd vcdd 0", "hd nd 0 vamd 1",
+        "xup  vdd 0 hi ib1 hi lo lo hi vcu cp",
+        "xdn  vdd 0 hi ib2 lo hi hi lo vcdd cp",
+        "xidle vdd 0 hi ib3 lo hi lo hi vci cp",
+        lpf_line(includes, "xlpf", {"vdd": "vdd", "vss": "0", "preset": "lo", "preset_top": "lo",
+                                    "preset_bottom": "lo", "vctrl": "vci"}),
+        ".options sparse",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        # the stop a tenth of a step past the top keeps the top point from rounding away
+        f"dc vvc {lo:.5f} {hi + st / 10:.5f} {st:.6f}",
+        "let iup = i(vvc)", "let idn = -i(evd)", "let ileak = i(evi)",
+        "wrdata cp_dc.txt iup idn ileak",
+        "destroy all",
+        f"noise v(nu) vvc {NOISE_SWEEP}", "wrdata cp_noise_up.txt noise1.onoise_spectrum",
+        "destroy all",
+        f"noise v(nd) vvc {NOISE_SWEEP}", "wrdata cp_noise_dn.txt noise1.onoise_spectrum",
+        ".endc", ".end"]
+
+
+def lpf_deck(includes, vdd):
+    """AC current into vctrl of the filter alone (preset low); 1 Gohm sets its DC level."""
+    return [f"vdd vdd 0 {vdd}", "vl lo 0 0", f"vm vm 0 {vdd / 2}", "rdc vm vctrl 1g",
+            "iac 0 vctrl dc 0 ac 1",
+            lpf_line(includes, "xlpf", {"vdd": "vdd", "vss": "0", "preset": "lo",
+                                        "preset_top": "lo", "preset_bottom": "lo",
+                                        "vctrl": "vctrl"}),
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "ac dec 20 1k 1g", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
+            "wrdata lpf_ac.txt zr zi", ".endc", ".end"]
+
+
+# edge errors (ref ahead of fb) between which late's threshold is bisected: it lies near
+# 225 ps at ff, 255 ps at tt and 300 ps at ss
+LATE_RANGE = (150e-12, 500e-12)
+LATE_STEPS = 4
+T_Q0 = (34.5e-9, 64.5e-9)                       # the fourth to sixth cycles
+T_LATE = 24.5e-9        # late of the second cycle is read before the third
+
+
+def pfd_deck(vdd, vctrl_lock, errors, t_stop, probes=""):
+    """PFD loaded by its pump, one channel an edge error (ref ahead of fb), edges through
+    100 ohm, the pumps' vctrl at the lock point.
+
+    The flip-flops are held reset through the operating point: with one of them set there, the
+    pump's dum follower starts off by the pump current and needs ~100 ns to return (benches/
+    pumpq.sp waits for it); from reset the net charge a cycle is within 1 % of its settled value
+    after three cycles."""
+    lines = [f"vdd vdd 0 {vdd}", "xb vdd 0 vdd ib0 ib1 ib2 ib3 ib4 bias"]
+    lines += [f"xl{k} ib{k} ib{k} vdd vdd {DIODE}" for k in range(len(errors), 5)]
+    for k, e in enumerate(errors):
+        vc = f"{vctrl_lock:.5f}"
+        lines += [
+            f"vr{k} rs{k} 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)", f"rr{k} rs{k} ref{k} 100",
+            f"vf{k} fs{k} 0 pulse(0 {vdd} {5e-9 + e:.4g} 100p 100p 4.9n 10n)",
+            f"rf{k} fs{k} fb{k} 100",
+            f"xp{k} vdd 0 ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} late{k} pfd",
+            f"xc{k} vdd 0 vdd ib{k} up{k} upb{k} dn{k} dnb{k} vc{k} cp",
+            f"vct{k} vc{k} 0 {vc}"]
+        lines += [f"cw{n}{k} {n}{k} 0 5f" for n in ("up", "upb", "dn", "dnb", "ib")]
+        lines.append(f".ic v(xp{k}.rstb)=0")
+    save = " ".join(f"v(up{k}) v(dn{k}) v(late{k}) i(vct{k})" for k in range(len(errors)))
+    save += probes
+    lines += [".options method=trap", f".save {save}", f".tran 20p {t_stop:.4g} 0 20p",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata pfd.txt {save}", ".endc", ".end"]
+    return lines
+
+
+PRESET_EDGE = 20e-9
+PRESET_STOP = 1.2e-6
+
+
+PRESETS = {"mid": ("lo", "lo", 0.0), "top": ("hi", "lo", 0.0), "bottom": ("lo", "hi", 1.0)}
+
+
+def preset_deck(includes, vdd, selects):
+    """The vctrl net as in the top (lpf, cp with en low, v2i), a copy a preset: preset rising at
+    20 ns through 100 ohm and two kit inverters (the preset bench's method), mid and top from
+    0 V, bottom from vdd. selects: the presets this lpf has."""
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        f"vps ps 0 pulse(0 {vdd} {PRESET_EDGE - 0.1e-9:.4g} 80p 80p 10u 20u)", "rps ps p0 100",
+        "xp0 p0 0 0 vdd vdd p1 sky130_fd_sc_hd__inv_1",
+        "xp1 p1 0 0 vdd vdd pre sky130_fd_sc_hd__inv_2",
+        "vlo lo 0 0", f"vhi hi 0 {vdd}"]
+    ics, probes = [], []
+    for name in selects:
+        top, bottom, start = PRESETS[name]
+        n = name[0]
+        lines += [
+            # integ's centre current into each itr input
+            f"ii{n}1 vdd it{n}1 2u", f"ii{n}2 vdd it{n}2 2u",
+            f"xb{n} vdd 0 hi ibcp{n} ibv2i{n} i{n}3 i{n}4 i{n}5 bias",
+            f"x{n}3 i{n}3 i{n}3 vdd vdd {DIODE}", f"x{n}4 i{n}4 i{n}4 vdd vdd {DIODE}",
+            f"x{n}5 i{n}5 i{n}5 vdd vdd {DIODE}",
+            f"xcp{n} vdd 0 lo ibcp{n} lo hi lo hi vc{n} cp",
+            lpf_line(includes, f"xlp{n}", {"vdd": "vdd", "vss": "0", "preset": "pre",
+                                          "preset_top": top, "preset_bottom": bottom,
+                                          "vctrl": f"vc{n}"}),
+            f"xv2i{n} vdd 0 hi ibv2i{n} vc{n} it{n}1 it{n}2 bp{n}1 bn{n}1 bp{n}2 bn{n}2 v2i",
+            f"cwvc{n} vc{n} 0 5f"]
+        ics += [f"v(vc{n})={vdd * start}", f"v(xlp{n}.vc1)={vdd * start}"]
+        probes += [f"v(vc{n})", f"v(xlp{n}.vc1)"]
+    lines += [".ic " + " ".join(ics), ".options method=trap", f".tran 1n {PRESET_STOP:.4g}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata preset.txt " + " ".join(probes), ".endc", ".end"]
+    return lines
+
+
+# ---------------------------------------------------------------- noise at the bias points
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+# o0p's own devices (stage 4, side a, spice/ring.sp), a path each: drain on o0p, gates on o135p
+# (inverters) or o0n (cross-coupled pair); the starved paths with their source device
+RING_PATHS = {
+    "fast_p": [f"{PFET} w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58", "g", "vdd"],
+    "fast_n": [f"{NFET} w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58", "g", "0"],
+    "starved_p": [f"{PFET} w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58", "g", "sp"],
+    "starved_n": [f"{NFET} w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58", "g", "sn"],
+    "cross_p": [f"{PFET} w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58", "x", "vdd"],
+    "cross_n": [f"{NFET} w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58", "x", "0"],
+}
+STARVED_SOURCE = {
+    "sp": f"{PFET} w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+    "sn": f"{NFET} w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+}
+
+
+def ring_noise_deck(vdd, points):
+    """Copies of o0p's devices held at each bias point of the cycle (drain, gate and source
+    voltages from the transient); each path's drain current through its own ammeter."""
+    lines = [f"vdd vdd 0 {vdd}", "vin nin 0 dc 0 ac 1", "rin nin 0 1k"]
+    outputs = []
+    for j, p in enumerate(points):
+        lines += [f"vd{j} d{j} 0 {p['v(o0p)']:.5f}", f"vg{j} g{j} 0 {p['v(o135p)']:.5f}",
+                  f"vx{j} x{j} 0 {p['v(o0n)']:.5f}", f"vbp{j} bp{j} 0 {p['v(vbp34)']:.5f}",
+                  f"vbn{j} bn{j} 0 {p['v(vbn34)']:.5f}"]
+        for name, (model, gate, source) in RING_PATHS.items():
+            node = f"a{j}_{name}"
+            bulk = "vdd" if model.startswith(PFET) else "0"
+            src = source
+            if source in STARVED_SOURCE:
+                src = f"{source}{j}"
+                bias = f"bp{j}" if source == "sp" else f"bn{j}"
+                rail = "vdd" if source == "sp" else "0"
+                lines.append(f"xs{j}_{name} {src} {bias} {rail} {rail} {STARVED_SOURCE[source]}")
+            lines += [f"vam{j}_{name} d{j} {node} 0",
+                      f"xm{j}_{name} {node} {gate}{j} {src} {bulk} {model}",
+                      f"h{j}_{name} n{j}_{name} 0 vam{j}_{name} 1"]
+            outputs.append((j, name))
+    lines += [".options sparse", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames"]
+    for j, name in outputs:
+        lines += [f"noise v(n{j}_{name}) vin {NOISE_SWEEP}",
+                  f"wrdata nz_{j}_{name}.txt noise1.onoise_spectrum", "destroy all"]
+    lines += [".endc", ".end"]
+    return lines, outputs
+
+
+def tuning_noise_deck(includes, vdd, code, vctrl):
+    """Noise of the tuning path (bias, v2i, integ's centre current) referred to vctrl: copies of
+    one starved NMOS source and one starved PMOS source of stages 3-4 on vbn34 and vbp34 (drains
+    held at vdd/2 through ammeters), their currents summed, since a stage's delay follows both;
+    the v2i loaded by the ring and the taps' next stages as in the top. The ring sits on a bench
+    supply at 0 V (the v2i bench's method): v2i sees only its starved sources' gates, and a
+    running ring has no operating point for .noise."""
+    lines = [line for line in ring_lines(vdd) if not line.startswith((".ic", "xring"))]
+    b = bits(code, 4)
+    lines += [
+        "xring vss vss vss vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
+        " o0p o0n o45p o45n o90p o90n o135p o135n ring",
+        f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1"]
+    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
+    lines += [f"xrepn drn vbn34 vss vss {STARVED_SOURCE['sn']}", "vamn dmid drn 0",
+              f"xrepp drp vbp34 vdd vdd {STARVED_SOURCE['sp']}", "vamp drp dmid 0",
+              f"vdm dmid 0 {vdd / 2}", "hrepn nrepn 0 vamn 1", "hrepp nrep nrepn vamp 1",
+              ".options sparse rshunt=1e12",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(nrep) vvctrl {NOISE_SWEEP}",
+              "wrdata tuning_noise.txt noise1.inoise_spectrum", ".endc", ".end"]
+    return lines
+
+
+def timing_noise_deck(vdd):
+    """Timing noise sources at their switching points, each a copy of the stage that sets the
+    edge: the PFD's reference input (its two kit inverters and wire loads, spice/pfd.sp, the
+    flip-flop's clock pin stood in for by an inv_1) driven through 100 ohm, and div's output
+    stage (CML-to-CMOS pair, mirrors, kit inverters, sizes from spice/div.sp) driven by a
+    differential input at the H level. The PFD itself has no operating point at its input's
+    switching point at ss: its flip-flops' clock sits half way and the solution falls into
+    ngspice's pseudo-transient start."""
+    half = vdd / 2
+    return [
+        f"vdd vdd 0 {vdd}",
+        f"vref rs 0 dc {half} ac 1", "rr rs ref 100",
+        "xir1 ref 0 0 vdd vdd refb sky130_fd_sc_hd__inv_1", "cwrefb refb 0 1.5f",
+        "xir2 refb 0 0 vdd vdd refck sky130_fd_sc_hd__inv_2", "cwrefck refck 0 1.5f",
+        "xirl refck 0 0 vdd vdd refl sky130_fd_sc_hd__inv_1",
+        # div's output stage: its bias line (a 20 uA NMOS diode), the pair, mirrors, inverters
+        "ibn vdd vbn 20u",
+        f"xmnd vbn vbn 0 0 {NFET} w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        f"vcm cm 0 {vdd - 0.2}", "vdx dx 0 dc 0 ac 1",
+        "erp rp cm dx 0 0.5", "ern rn cm dx 0 -0.5",
+        f"xmot ot vbn 0 0 {NFET} w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        f"xmo1 od1 rp ot 0 {NFET}_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xmo2 od2 rn ot 0 {NFET}_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xmd1 od1 od1 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"xmd2 od2 od2 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"xmu oo od1 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"xmc od3 od2 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"xmn3 od3 od3 0 0 {NFET} w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xmdn oo od3 0 0 {NFET} w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xmoe oo vdd vdd vdd {PFET} w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+        "cwod1 od1 0 2f", "cwod2 od2 0 2f", "cwod3 od3 0 2f", "cwoo oo 0 1.5f",
+        "xoi1 oo 0 0 vdd vdd ob sky130_fd_sc_hd__inv_1", "cwob ob 0 1.5f",
+        "xoi2 ob 0 0 vdd vdd fbo sky130_fd_sc_hd__inv_2",
+        "xfl fbo 0 0 vdd vdd fbl sky130_fd_sc_hd__inv_1", "cwfb fbo 0 5f",
+        ".options sparse",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        # reference: the input level at which the PFD's first inverter sits at vdd/2
+        "let trip = -1",
+        f"dc vref 0 {vdd} 0.005",
+        f"meas dc trip when v(refb)={half} cross=1",
+        "if trip < 0", "  echo \"timing noise: no switching point of the reference input\"",
+        "  quit 1", "end",
+        "alter vref dc = $&trip",
+        f"noise v(refb) vref {NOISE_SWEEP}", "wrdata ref_noise.txt noise1.inoise_spectrum",
+        "destroy all",
+        # divider: the differential input at which the stage's first inverter sits at vdd/2
+        "let dtrip = -1",
+        "dc vdx -0.1 0.1 0.001",
+        f"meas dc dtrip when v(ob)={half} cross=1",
+        "if dtrip < -0.5", "  echo \"timing noise: no switching point of the divider output\"",
+        "  quit 1", "end",
+        "alter vdx dc = $&dtrip",
+        f"noise v(ob) vdx {NOISE_SWEEP}", "wrdata div_noise.txt noise1.inoise_spectrum",
+        "echo \"trip points: reference $&trip V, divider input $&dtrip V\"",
+        "echo \"timing_trip_ref = $&trip\"",
+        ".endc", ".end"]
+
+
+# ---------------------------------------------------------------- runs
+
+def run_deck(includes, folder, name, title, lines):
+    return ld.run_ngspice("\n".join([title] + includes + lines) + "\n", folder, name)
+
+
+
+def parse_figure(log, name):
+    """The value of a 'name = number' line of an ngspice log; raises when there is none."""
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            return float(parts[1])
+    raise RuntimeError(f"no {name} in the log")
+
+
+def pump_figures(includes, folder, vdd, vctrl):
+    run_deck(includes, folder, "pump", "* Avequad model bench: pump currents, leakage, noise",
+             pump_deck(includes, vdd, vctrl))
+    dc = read_columns(os.path.join(folder, "cp_dc.txt"))
+    v = list(dc.values())[0]
+    if len(v) < CP_POINTS:
+        raise RuntimeError(f"pump: the sweep stopped after {len(v)} points")
+    out = {"icp_points": v, "icp_up_a": dc["iup"], "icp_dn_a": dc["idn"],
+           "leak_a": float(np.interp(vctrl, v, dc["ileak"]))}
+    if min(out["icp_up_a"].min(), out["icp_dn_a"].min()) <= 0:
+        raise RuntimeError("pump: a current of the wrong sign")
+    fits = []
+    for side in ("up", "dn"):
+        n = read_columns(os.path.join(folder, f"cp_noise_{side}.txt"))
+        fits.append(bf.white_flicker(n["frequency"], n["noise1.onoise_spectrum"] ** 2))
+    white, flicker = bf.noisier(fits)
+    out["cp_noise_a2_hz"], out["cp_flicker_a2"] = white, flicker
+    return out
+
+
+def lpf_figures(includes, folder, vdd):
+    run_deck(includes, folder, "lpf", "* Avequad model bench: loop filter impedance",
+             lpf_deck(includes, vdd))
+    z = read_columns(os.path.join(folder, "lpf_ac.txt"))
+    r, c1, c2 = bf.rc_filter(z["frequency"], z["zr"] + 1j * z["zi"], 1e3, 20e6)
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2}
+
+
+def pfd_figures(includes, folder, vdd, vctrl):
+    run_deck(includes, folder, "pfd_q0", "* Avequad model bench: PFD and pump at zero error",
+             pfd_deck(vdd, vctrl, [0.0], T_Q0[1] + 0.1e-9, " v(ref0)"))
+    w = meas.read_wrdata(os.path.join(folder, "pfd.txt"))
+    t = w["time"]
+    up = bf.pulse_widths(t, w["v(up0)"], vdd / 2, T_Q0[0] - 10e-9, T_Q0[1])
+    dn = bf.pulse_widths(t, w["v(dn0)"], vdd / 2, T_Q0[0] - 10e-9, T_Q0[1])
+    out = {"pfd_reset_s": float(min(up.mean(), dn.mean())),
+           "pump_q0_c": bf.integrate(t, w["i(vct0)"], *T_Q0) / 3,
+           "ref_t": t, "ref_v": w["v(ref0)"]}
+    errors, flags = [], []
+    lo, hi = LATE_RANGE
+    for _ in range(LATE_STEPS):
+        e = (lo + hi) / 2
+        run_deck(includes, folder, "pfd_late", "* Avequad model bench: late against edge error",
+                 pfd_deck(vdd, vctrl, [e], T_LATE))
+        w = meas.read_wrdata(os.path.join(folder, "pfd.txt"))
+        late = float(np.interp(T_LATE - 0.6e-9, w["time"], w["v(late0)"])) > vdd / 2
+        errors.append(e)
+        flags.append(late)
+        lo, hi = (lo, e) if late else (e, hi)
+    out["late_flags"] = list(zip(errors, flags))
+    out["late_tau_s"] = bf.threshold(errors, flags)
+    os.remove(os.path.join(folder, "pfd.txt"))
+    return out
+
+
+def preset_figures(includes, folder, vdd):
+    """Each preset's level and the slowest time constant (vctrl or the C1 node) of all."""
+    ports = subckt_ports(includes, "lpf")
+    selects = ["mid"] + [k for k in ("top", "bottom") if f"preset_{k}" in ports]
+    run_deck(includes, folder, "preset", "* Avequad model bench: presets of vctrl",
+             preset_deck(includes, vdd, selects))
+    w = meas.read_wrdata(os.path.join(folder, "preset.txt"))
+    out, taus = {}, []
+    for name in selects:
+        n = name[0]
+        level, tau = bf.settle_fit(w["time"], w[f"v(vc{n})"], PRESET_EDGE)
+        _, tau1 = bf.settle_fit(w["time"], w[f"v(xlp{n}.vc1)"], PRESET_EDGE)
+        out["preset_v" if name == "mid" else f"preset_{name}_v"] = level
+        taus += [tau, tau1]
+    out["preset_tau_s"] = max(taus)
+    return out
+
+
+def noise_figures(includes, folder, vdd, dyn):
+    """S_phi of the ring (ISF x .noise at the cycle's bias points, plus its tuning path's noise
+    through Kv) and the reference and divider timing noise."""
+    lines, outputs = ring_noise_deck(vdd, dyn["bias_points"])
+    run_deck(includes, folder, "ring_noise", "* Avequad model bench: ring device noise", lines)
+    paths = list(RING_PATHS)
+    m = len(dyn["bias_points"])
+    white = np.zeros((len(paths), m))
+    flicker = np.zeros((len(paths), m))
+    for j, name in outputs:
+        n = read_columns(os.path.join(folder, f"nz_{j}_{name}.txt"))
+        white[paths.index(name), j], flicker[paths.index(name), j] = bf.white_flicker(
+            n["frequency"], n["noise1.onoise_spectrum"] ** 2)
+    h = bf.sensitivity_at(dyn, [p["x"] for p in dyn["bias_points"]])
+    a, b = bf.phase_noise_coefficients(h, white, flicker, nodes=len(TAPS))
+
+    # The tuning path's noise moves every stage's current at once: referred to vctrl, it
+    # modulates the frequency through Kv like noise on vctrl itself.
+    run_deck(includes, folder, "tuning_noise", "* Avequad model bench: tuning path noise",
+             tuning_noise_deck(includes, vdd, dyn["code"], dyn["vctrl"]))
+    n = read_columns(os.path.join(folder, "tuning_noise.txt"))
+    s_v, k_v = bf.white_flicker(n["frequency"], n["noise1.inoise_spectrum"] ** 2, 1e3, 1e7)
+    kv = dyn["kv_hz_v"]
+    out = {"ring_devices_a": a, "ring_devices_b": b, "tuning_v_white": s_v,
+           "tuning_v_flicker": k_v, "ring_sphi_a": a + kv ** 2 * s_v,
+           "ring_sphi_b": b + kv ** 2 * k_v}
+    text = run_deck(includes, folder, "timing_noise", "* Avequad model bench: timing noise sources",
+                    timing_noise_deck(vdd))
+    trip = parse_figure(text, "timing_trip_ref")
+    ref_t, ref_v = dyn["ref_wave"]
+    slews = {"ref": bf.slew(ref_t, ref_v, trip, 10e-9, None, "rise"),
+             "div": dyn["div_slew_v_s"]}
+    # Refer each source's noise to its input and divide by the input edge's slew: at a static
+    # switching point the output carries the stage's whole DC gain, the edge only a fraction.
+    for key, name in (("ref_jitter_s2_hz", "ref"), ("div_jitter_s2_hz", "div")):
+        n = read_columns(os.path.join(folder, f"{name}_noise.txt"))
+        s_t = n["noise1.inoise_spectrum"] ** 2 / slews[name] ** 2
+        out[key] = bf.band_average(n["frequency"], s_t, *TIMING_BAND)
+    return out
+
+
+# ---------------------------------------------------------------- the parameter file
+
+NOISE_KEYS = ("ring_sphi_a", "ring_sphi_b", "cp_noise_a2_hz", "cp_flicker_a2", "ref_jitter_s2_hz",
+              "div_jitter_s2_hz")
+
+
+def format_params(p, corner, vdd, temp_c, preset_ends_measured):
+    """The model's parameter file as text (one entry a line, SI units)."""
+    def num(x):
+        return f"{float(x):.6g}"
+
+    def row(name, values):
+        if np.ndim(values) == 0:
+            values = [values]
+        return f"{name} " + " ".join(num(x) for x in values)
+
+    lines = [f"# Avequad model parameters: block simulations of the model bench at {corner}"]
+    if any(key in p for key in NOISE_KEYS):
+        lines.append("# ring_sphi_*, cp_*, ref_jitter and div_jitter are estimates from the impulse"
+                     " sensitivity function and .noise at the cycle's bias points; ring_sphi"
+                     " includes the tuning path's noise referred to vctrl through Kv")
+    lines += [
+        f"corner {corner}", row("vdd", vdd), row("temp_c", temp_c),
+        row("vctrl_points", p["vctrl_points"])]
+    lines += [row(f"f_band_{c}", p["curves"][c]) for c in range(16)]
+    for key in ("lag_s", "c_v2i_f"):
+        lines.append(row(key, p[key]))
+    lines += [row("icp_points", p["icp_points"]), row("icp_up_a", p["icp_up_a"]),
+              row("icp_dn_a", p["icp_dn_a"])]
+    for key in ("leak_a", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "pump_q0_c", "late_tau_s",
+                "div_delay_s", "preset_v"):
+        lines.append(row(key, p[key]))
+    if not preset_ends_measured:
+        lines.append("# preset_top_v and preset_bottom_v: design values (the lpf has only the"
+                     " vmid preset)")
+    lines += [row("preset_top_v", p["preset_top_v"]),
+              row("preset_bottom_v", p["preset_bottom_v"])]
+    for key in ("preset_tau_s", "ring_start_s"):
+        lines.append(row(key, p[key]))
+    # the noise figures go in all together or not at all
+    if any(key in p for key in NOISE_KEYS):
+        lines += [row(key, p[key]) for key in NOISE_KEYS]
+    return "\n".join(lines) + "\n"
+
+
+def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print):
+    """Simulate the blocks at the corner and write folder/params.txt; returns its path.
+
+    cells: the include lines (signoff's header and cell netlists). noise=False leaves out the
+    noise decks and the six noise keys (ring_sphi_*, cp_*, ref/div jitter; the model takes them
+    all or none), which the loop bench does not need."""
+    if temp_c is None:
+        temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    c_start = cpu_minutes()
+    p = {}
+
+    def stage(name, c0, text):
+        log(f"[{name}, {corner}] {text}; {cpu_minutes() - c0:.2f} CPU-min", flush=True)
+
+    # Tuning curves of every band
+    c0 = cpu_minutes()
+    p["vctrl_points"], p["curves"] = tuning_curves(cells, folder, vdd)
+    code, v_lock = lock_point(vdd, p["vctrl_points"], p["curves"])
+    stage("tuning curves", c0, "bands 0..15 at " + " ".join(f"{v:.3f}" for v in
+          p["vctrl_points"]) + " V: band 0 " + " ".join(f"{f/1e6:.0f}" for f in p["curves"][0])
+          + " MHz, band 15 " + " ".join(f"{f/1e6:.0f}" for f in p["curves"][15])
+          + f" MHz; 800 MHz in band {code} at {v_lock:.4f} V")
+
+    # ISF, lag, start and divider delay at the lock point
+    c0 = cpu_minutes()
+    dyn = ring_dynamics(cells, folder, vdd, code, v_lock)
+    p.update({k: dyn[k] for k in ("lag_s", "c_v2i_f", "ring_start_s", "div_delay_s")})
+    dyn["code"], dyn["vctrl"] = code, v_lock
+    text = (f"{dyn['f_run_hz']/1e6:.2f} MHz; lag {dyn['lag_s']*1e9:.2f} ns (Kv "
+            f"{dyn['kv_hz_v']/1e6:.0f} MHz/V over the step), v2i input "
+            f"{dyn['c_v2i_f']*1e15:.0f} fF, start {dyn['ring_start_s']*1e9:.2f} ns, divider "
+            f"delay {dyn['div_delay_s']*1e12:.0f} ps")
+    text += (f"; ISF from {ISF_KICKS} kicks of {KICK_Q*1e15:.0f} fC: Gamma_rms "
+             f"{dyn['gamma_rms']:.3f}, Gamma_dc {dyn['gamma_dc']:.3f} (q_max "
+             f"{dyn['q_max_c']*1e15:.0f} fC, largest shift {dyn['shift_max_s']*1e12:.2f} ps)")
+    stage("ring at the lock point", c0, text)
+
+    # Pump currents, leakage, noise
+    c0 = cpu_minutes()
+    pump = pump_figures(cells, folder, vdd, v_lock)
+    p.update({k: v for k, v in pump.items() if noise or k not in NOISE_KEYS})
+    stage("pump", c0, "Icp up " + " ".join(f"{i*1e6:.1f}" for i in pump["icp_up_a"]) + ", dn "
+          + " ".join(f"{i*1e6:.1f}" for i in pump["icp_dn_a"]) + f" uA over "
+          f"{pump['icp_points'][0]:.2f}..{pump['icp_points'][-1]:.2f} V; idle leakage "
+          f"{pump['leak_a']*1e12:.1f} pA at {v_lock:.3f} V; output noise while on "
+          f"{pump['cp_noise_a2_hz']:.3g} A^2/Hz + {pump['cp_flicker_a2']:.3g} A^2 / f")
+
+    # Filter
+    c0 = cpu_minutes()
+    p.update(lpf_figures(cells, folder, vdd))
+    stage("filter", c0, f"R {p['r_ohm']/1e3:.2f} kOhm, C1 {p['c1_f']*1e12:.2f} pF, C2 "
+          f"{p['c2_f']*1e12:.3f} pF")
+
+    # PFD
+    c0 = cpu_minutes()
+    pfd = pfd_figures(cells, folder, vdd, v_lock)
+    p.update({k: pfd[k] for k in ("pfd_reset_s", "pump_q0_c", "late_tau_s")})
+    dyn["ref_wave"] = (pfd["ref_t"], pfd["ref_v"])
+    stage("PFD", c0, f"reset pulse {pfd['pfd_reset_s']*1e12:.0f} ps, pump net charge "
+          f"{pfd['pump_q0_c']*1e15:+.2f} fC a cycle at zero error, late at "
+          + " ".join(f"{e*1e12:.0f} ps: {int(f)}" for e, f in pfd["late_flags"])
+          + f" -> late_tau {pfd['late_tau_s']*1e12:.0f} ps")
+
+    # Preset
+    c0 = cpu_minutes()
+    p.update(preset_figures(cells, folder, vdd))
+    measured_ends = "preset_top_v" in p and "preset_bottom_v" in p
+    if not measured_ends:
+        p["preset_top_v"], p["preset_bottom_v"] = vdd - WINDOW_EDGE, WINDOW_EDGE
+    stage("preset", c0, f"mid {p['preset_v']:.4f} V, top {p['preset_top_v']:.4f} V, bottom "
+          f"{p['preset_bottom_v']:.4f} V" + ("" if measured_ends else " (design values: the lpf"
+          " has only the mid preset)") + f", tau {p['preset_tau_s']*1e9:.0f} ns")
+
+    # Noise: an estimate from the ISF and .noise
+    if noise:
+        c0 = cpu_minutes()
+        p.update(noise_figures(cells, folder, vdd, dyn))
+        stage("noise (estimate from the ISF and .noise)", c0,
+              f"ring S_phi = {p['ring_sphi_a']:.3g}/f^2 + {p['ring_sphi_b']:.3g}/f^3 rad^2/Hz: "
+              f"its devices {p['ring_devices_a']:.3g}/f^2 + {p['ring_devices_b']:.3g}/f^3 (8 "
+              f"nodes like o0p, o0p's devices at {BIAS_PHASES} bias points), the tuning path "
+              f"{p['tuning_v_white']**0.5*1e9:.0f} nV/rtHz + {p['tuning_v_flicker']:.3g} V^2 / f "
+              f"at vctrl through Kv {dyn['kv_hz_v']/1e6:.0f} MHz/V; reference "
+              f"{p['ref_jitter_s2_hz']:.3g} s^2/Hz, divider {p['div_jitter_s2_hz']:.3g} s^2/Hz")
+
+    path = os.path.join(folder, "params.txt")
+    with open(path, "w") as f:
+        f.write(format_params(p, corner, vdd, temp_c, measured_ends))
+    log(f"[block simulations, {corner}] {cpu_minutes() - c_start:.2f} CPU-min in all; "
+        f"{path}", flush=True)
+    return path
+
+
+def run_model(path):
+    """Run the loop model on the parameter file; its output passes through. Returns its exit
+    code (non-zero also when it is missing)."""
+    if not os.access(MODEL, os.X_OK):
+        print(f"model bench: {MODEL} is missing (make model)", file=sys.stderr)
+        return 1
+    proc = subprocess.run([MODEL, path], capture_output=True, text=True)
+    sys.stdout.write(proc.stdout)
+    sys.stderr.write(proc.stderr)
+    if proc.returncode != 0:
+        print(f"model bench: the model failed (exit {proc.returncode})", file=sys.stderr)
+    return proc.returncode
+
+
+def cases(target):
+    """Run the model bench at tt, ss and ff through signoff and copy each params.txt."""
+    os.makedirs(target, exist_ok=True)
+    for corner in ("tt", "ss", "ff"):
+        out = os.path.join("build", "cases", corner)
+        cmd = ["signoff", "sim", "signoff/avequad.toml", "model", "--corner", corner,
+               "--samples", "0", "--out", out]
+        print(f"[cases] {' '.join(cmd)}", flush=True)
+        subprocess.run(cmd, cwd=ROOT)
+        found = [os.path.join(dp, "params.txt") for dp, _, files in os.walk(os.path.join(ROOT, out))
+                 if "params.txt" in files]
+        if len(found) != 1:
+            raise RuntimeError(f"{corner}: {len(found)} params.txt files under {out}")
+        with open(found[0]) as f:
+            text = f.read()
+        dest = os.path.join(target, f"params_{corner}.txt")
+        with open(dest, "w") as f:
+            f.write(f"# Generated by make cases (benches/model.py cases) from "
+                    f"{os.path.relpath(found[0], ROOT)}\n" + text)
+        print(f"[cases] {dest}", flush=True)
+
+
+def main():
+    if len(sys.argv) >= 2 and sys.argv[1] == "cases":
+        if len(sys.argv) != 3:
+            raise RuntimeError("usage: model.py cases FOLDER")
+        cases(sys.argv[2])
+        return 0
+    if len(sys.argv) != 2 or sys.argv[1] != "model":
+        raise RuntimeError("usage: model.py model | model.py cases FOLDER")
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    cells = [f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    path = block_params(folder, vdd, corner, cells)
+    return run_model(path)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as exc:  # a check that can't run fails
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
