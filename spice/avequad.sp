@@ -2,8 +2,8 @@
 * Taps: I = o0 and Q = o90 each carry an outbuf and the gilbert (~15 fF); o45 carries div and
 * o135 div_dummy (~3 fF). Each half of the ring holds one heavy and one light tap, so the
 * quadrature stays balanced although the four taps' loads differ.
-.subckt avequad vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en
-+ clk_i clk_q fb late vctrl
+.subckt avequad vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset preset_top preset_bottom
++ cp_en quad_en clk_i clk_q fb late vctrl
 
 * ---- bias and tuning (bias_en enables every block but the ring, pump and integrator) ----
 xbias  vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
@@ -18,7 +18,7 @@ xdiv   vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
 xdum   vdd vss bias_en ib_div o135p o135n div_dummy
 xpfd   vdd vss ref fb up upb dn dnb late pfd
 xcp    vdd vss cp_en ib_cp up upb dn dnb vctrl cp
-xlpf   vdd vss preset vctrl lpf
+xlpf   vdd vss preset preset_top preset_bottom vctrl lpf
 
 * ---- quadrature correction: Gilbert detector on I x Q, integrator trims stages 1-2 vs 3-4 ----
 xgil   vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert

@@ -1,33 +1,4 @@
-* cp: cascoded current-steering charge pump, Icp = 10 x the 10 uA reference = 100 uA.
-*
-* ib sinks 10 uA (bias block) from a self-biased cascoded PMOS diode: the reference current flows
-* through rp (res_high_po), which holds the source device at Vsd = Ib*rp + Vsg(src) - Vsg(cas)
-* (about 0.18 V), so output source and cascode both stay saturated to vctrl = vdd - 0.4 V at ss.
-* A 1x PMOS copy feeds the same kind of cascoded NMOS diode (rn) for the down current.
-* Output branches copy 10x; the source current never stops: the steering pairs send it either to
-* vctrl or to the dummy node `dum`, which a unity-gain amplifier of transistors holds at vctrl
-* (so the cascode nodes do not jump when a switch turns on, and the up/down currents see the same
-* drain voltage on both sides). The amplifier is two 5-transistor OTAs in parallel, an NMOS (lvt)
-* pair and a PMOS pair, outputs tied: one pair or the other conducts over the whole window (dc
-* follower error within 40 mV at the window ends, 20 mV inside; scratch dc run, tt/ss/ff).
-*
-* Switch polarity: up high -> PMOS out switch (gate upb low) on, current into vctrl; up low -> the
-* current goes to dum. dn high -> NMOS out switch on, current out of vctrl.
-* en low: the output sources' gate lines are cut from the references by transmission gates and
-* pulled to the rails (vpgo to vdd, vngo to vss): no current into or out of vctrl (junction leakage
-* only). The references and the amplifier stay on (40 uA), so dum keeps following vctrl: the
-* steering switches still toggle with the pfd, and with dum at vctrl the charge they share between
-* vctrl, the floating cascode nodes and dum nets to nothing (doc/notes/cp-en-charge-sharing.md).
-*
-* Sizing (tt): PMOS source L = 0.5 (ro, matching), W/L = 160 at 100 uA -> Vov ~ 0.12 V;
-* NMOS source L = 0.5, W/L = 52 -> Vov ~ 0.12 V; cascodes L = 0.25 (PMOS same width, NMOS twice);
-* switches minimum length, W for ~ 40 mV drop at 100 uA (headroom at the window ends,
-* doc/notes/cp-headroom.md). The PMOS outputs are nf = 10 devices of the unit's finger width (they
-* mirror 10.00x); the NMOS outputs are ten separate unit devices (doc/notes/cp-nmos-ratio.md).
-* Junctions: single finger ad = as = 0.29 W, pd = ps = 2 (W + 0.29); nf = 10: five drain and six
-* source strips of one finger's width.
-* Wire loads: cw* = 1 fF + 0.5 fF a fan-out (local nets, schematic estimate).
-* Ports: vdd vss en ib up upb dn dnb vctrl
+* cp: cascoded current-steering charge pump
 
 .subckt cp vdd vss en ib up upb dn dnb vctrl
 
@@ -41,6 +12,8 @@ xmprc vpg ib xr  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58
 xrp   vpg ib  vss sky130_fd_pr__res_high_po_0p69 l=36                                      $ ~18 kOhm: 10 uA x rp sets the source's Vsd ~ 0.18 V
 
 * ---- enable gating of the PMOS output gate line
+* en cuts the output gate lines and parks the steering switches; the references and the follower
+* stay on, so dum keeps following vctrl (doc/notes/cp-en-charge-sharing.md, cp-en-feedthrough.md).
 xmtgn vpg en  vpgo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ transmission gate, carries no dc current
 xmtgp vpg enb vpgo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpu  vpgo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ off: output sources' gates to vdd
@@ -58,15 +31,24 @@ xmtgn2 vng en  vngo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmtgp2 vng enb vngo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd  vngo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ off: output sinks' gates to vss
 
+* ---- steering gates: out switches held off while en is low
+* Each pair's two gates pass the same kit cell, so the pfd's 100 ps lead of the out gate over the
+* dummy gate is kept; the dummies keep toggling into dum while en is low. The _1 cells' slower
+* edges gave the smallest net charge at zero error (pumpq at ss: 1.7 fC, 4.7 fC with _2 cells).
+xgu   upb enb vss vss vdd vdd upbg sky130_fd_sc_hd__or2_1    $ out PMOS gate: held high (off) while en is low
+xgud  up  vss vss vss vdd vdd upg  sky130_fd_sc_hd__or2_1    $ dummy PMOS gate: same cell, input tied inactive
+xgd   dn  en  vss vss vdd vdd dng  sky130_fd_sc_hd__and2_1   $ out NMOS gate: held low (off) while en is low
+xgdd  dnb vdd vss vss vdd vdd dnbg sky130_fd_sc_hd__and2_1   $ dummy NMOS gate: same cell, input tied inactive
+
 * ---- up branch: source, cascode, steering pair
-xmps  ps  vpgo vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 unit fingers: 100 uA
-xmpsc pc  ib  ps  vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 unit cascode fingers
-xmpo  vctrl upb pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ out switch: up high -> into vctrl
-xmpd2 dum   up  pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ dummy switch, equal to the out switch
+xmps  ps  vpgo vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 unit fingers: 100 uA, W/L 160 for Vov ~0.12 V; L 0.5 for ro and matching
+xmpsc pc  ib  ps  vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 unit cascode fingers (5 drain, 6 source strips)
+xmpo  vctrl upbg pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ out switch: up high -> into vctrl; 12 um for ~40 mV at 100 uA (headroom)
+xmpd2 dum   upg  pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ dummy switch, equal to the out switch
 
 * ---- down branch: steering pair, cascode, source
-xmno  vctrl dn  nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ out switch: dn high -> out of vctrl
-xmnd2 dum   dnb nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy switch, equal to the out switch
+xmno  vctrl dng  nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ out switch: dn high -> out of vctrl
+xmnd2 dum   dnbg nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy switch, equal to the out switch
 * 10 copies of the unit cascode and source, as separate devices: one nf=10 device lands in another
 * model bin than the unit and mirrors 11.5x, not 10x (doc/notes/cp-nmos-ratio.md)
 xmnsc0 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
@@ -79,7 +61,7 @@ xmnsc6 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd
 xmnsc7 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
 xmnsc8 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
 xmnsc9 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmns0  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns0  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA (W/L 52 in all: Vov ~0.12 V)
 xmns1  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
 xmns2  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
 xmns3  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
@@ -108,7 +90,7 @@ xcd1  dum vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                              
 xcd2  dum vss sky130_fd_pr__cap_mim_m3_2 w=20 l=20                                         $ ~0.8 pF, stacked over xcd1
 
 * ---- wire loads (1 fF + 0.5 fF a fan-out)
-cwenb  enb  vss 2.5f
+cwenb  enb  vss 3f
 cwvpg  vpg  vss 2f
 cwib   ib   vss 3f
 cwvpgo vpgo vss 4f
@@ -127,4 +109,8 @@ cwa1   a1   vss 2f
 cwb1   b1   vss 2f
 cwtn   tn   vss 2f
 cwtp   tp   vss 2f
+cwupbg upbg vss 1.5f
+cwupg  upg  vss 1.5f
+cwdng  dng  vss 1.5f
+cwdnbg dnbg vss 1.5f
 .ends cp
