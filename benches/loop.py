@@ -4,22 +4,34 @@
 The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a bench
 (doc/notes/loop-transistor-cpu.md), so the specification's two runs stand in for it
 (benches/loopdeck.py):
- 1. its own ring sweep with the real tap loads: the slowest band that reaches 800 MHz at vmid,
-    and the vctrl for 800 MHz (no cache, nothing shared with another bench);
- 2. transistors alone, every block (spice/avequad.sp): pre-runs correct the preset vctrl until I
-    runs within 0.05 % of 800 MHz and find the feedback edges, then the loop starts in lock (band
-    and vctrl preset, reference 50 ps ahead of a feedback edge, pump on) for ten reference cycles
-    at 200 steps a cycle: ring cycles per fb cycle, the sign of the correction, I's spur and
-    deterministic jitter over the last 8 reference cycles, supply power;
+ 1. the model bench's block simulations at this corner (benches/model.py, block_params without
+    the noise parts): every band's tuning curve, the logic's band and vctrl for 800 MHz, the
+    tuning path's first-order lag, the v2i's capacitance on vctrl, R, C1 and C2;
+ 2. pre-runs of the top on transistors, the reference following fb and the pump on from the
+    operating point, the quadrature integrator held (a settled quadrature loop holds its trim;
+    released here, its slow ramp would pull the loop through the whole run), correct the preset
+    vctrl until I runs within 0.02 % of 800 MHz, and give the feedback edges and the divider's
+    delay;
  3. the settling run: PFD, pump, filter and bias on transistors, oscillator and divider
-    behavioural (this sweep's tuning curve, the divider delay of run 2), from the preset vctrl with
-    a 1 ns phase error, 1.0 us: the lock error over the last 20 reference cycles.
-Figures: lock_err_ps (run 3), spur_dbc, dj_pp_ps, power_mw (run 2), count_errors and
-sign_errors (run 2). Exits non-zero when a simulation or a measurement fails, and when I runs
-more than 0.05 % off 800 MHz over the reference period before the transistor run's start.
+    behavioural (the band's tuning curve behind the lag, the v2i's capacitance on vctrl), from
+    the preset vctrl with a 1 ns phase error, 1.0 us: the lock error and the loop's static
+    offset over the last 20 reference cycles;
+ 4. the transistor run, every block (spice/avequad.sp), as the pre-runs until the reference
+    turns periodic on the feedback edges at the static offset: K_LOCK reference cycles in lock
+    give I's spur and deterministic jitter and the power; then the reference steps STEP_LEAD
+    ahead and M_STEP cycles give the step response; the count and the pump charge's sign over
+    the whole run;
+ 5. the model (build/model/avequad_model --step) on the same step from the same band and
+    vctrl, against the transistor run.
+Figures: lock_err_ps (3), spur_dbc, dj_pp_ps, power_mw, count_errors, sign_errors (4),
+model_error_pct (5). Exits non-zero when a simulation or a measurement fails, when I runs more
+than 0.05 % off 800 MHz over the locked stretch or its edge errors drift, and when the step
+response does not settle within its window.
 """
+import math
 import os
 import resource
+import subprocess
 import sys
 import time
 
@@ -28,17 +40,26 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from tools import meas  # noqa: E402
 import loopdeck as ld  # noqa: E402
+import model  # noqa: E402
 
 F_TARGET = 800e6
-F_TOL = 5e-4        # I's frequency off 800 MHz at the transistor run's start
-F_AIM = 2e-4        # the pre-runs' aim, inside F_TOL: the transistor run's start differs a little
-N_CYCLES = 10       # reference cycles of the transistor run
-LEAD = 50e-12       # reference ahead of feedback at the transistor run's start
-T_PLACE = 24e-9     # the tuning path has settled (doc/notes/loop-sweep-settling.md)
-T_PRERUN = 34.5e-9  # one fb period past T_PLACE
+F_TOL = 5e-4        # I's frequency off 800 MHz over the locked stretch
+F_AIM = 2e-4        # the pre-runs' aim, inside F_TOL
+DRIFT_MAX = 20e-12  # edge errors' straight-line movement over the locked stretch
+K_LOCK = 6          # locked reference cycles: spur over 5 whole periods, jitter, power
+M_STEP = 14         # reference cycles after the phase step, past the overshoot's peak
+STEP_LEAD = 100e-12
+SETTLE_BAND = 0.2   # settling threshold, a share of the step
+T_PLACE = 55e-9     # the ring's start has settled (doc/notes/loop-start-drift.md)
+T_PRERUN = 65.5e-9  # one fb period past T_PLACE
 PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
 T_SETTLE = 1.0e-6   # settling run
+PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a")
+
+MODEL_BINARY = os.path.join(ROOT, "build", "model", "avequad_model")
+NOISE_KEYS = ("ring_sphi_a", "ring_sphi_b", "cp_noise_a2_hz", "cp_flicker_a2", "ref_jitter_s2_hz",
+              "div_jitter_s2_hz")
 
 
 def cpu_minutes():
@@ -51,6 +72,37 @@ def stage(t_wall, cpu):
     return f"{(time.time() - t_wall)/60:.1f} min, {cpu_minutes() - cpu:.1f} CPU-min"
 
 
+def lag_cost_deg(vs, fs, v, lag, c_v2i, r, c1, c2, icp):
+    """Phase the tuning path's lag and the v2i's capacitance take at the crossover, from the
+    filter and the band's gain at v: (crossover in Hz, degrees)."""
+    k = next((j for j in range(len(vs) - 1) if vs[j + 1] >= v), len(vs) - 2)
+    kv = (fs[k + 1] - fs[k]) / (vs[k + 1] - vs[k])
+    fc = icp * r * kv / (2 * math.pi * ld.N_DIV)
+    pole = lambda c: (c + c1) / (2 * math.pi * r * c * c1)  # noqa: E731
+    cost = math.degrees(math.atan(2 * math.pi * fc * lag)
+                        + math.atan(fc / pole(c2 + c_v2i)) - math.atan(fc / pole(c2)))
+    return fc, cost
+
+
+def model_step(params, code, vctrl0, lead, cycles):
+    """The model's edge errors after the phase step, from lock at vctrl0 in band code.
+
+    The model takes its noise keys all or none, and block_params without the noise parts still
+    writes the pump's two, so the step run gets a copy of the file without them."""
+    if not os.access(MODEL_BINARY, os.X_OK):
+        return None
+    step_params = os.path.join(os.path.dirname(params), "params_step.txt")
+    with open(params) as f, open(step_params, "w") as g:
+        g.writelines(ln for ln in f if not ln.split()[:1] or ln.split()[0] not in NOISE_KEYS)
+    cmd = [MODEL_BINARY, step_params, "--step", str(ld.N_DIV), str(code), f"{vctrl0:.5f}",
+           f"{lead:.4g}", str(cycles)]
+    done = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise RuntimeError(f"{' '.join(cmd)} exited with {done.returncode}: "
+                           f"{done.stderr.strip()[-300:]}")
+    return ld.parse_model_errors(done.stdout, cycles)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -60,20 +112,32 @@ def main():
     top = cells + [f".include {os.path.join(ROOT, 'spice', 'avequad.sp')}"]
     t0, c0 = time.time(), cpu_minutes()
 
-    # Sweep the loaded ring: band and preset
-    code, vs, fs = ld.pick_band(cells, folder, vdd, meas, F_TARGET)
-    v0 = ld.invert_curve(vs, fs, F_TARGET)
-    print(f"[sweep, {corner}, schematic] band {code}: "
+    # Block parameters: band, preset, tuning lag, the v2i's capacitance, filter
+    params = model.block_params(folder, vdd, corner, cells, noise=False)
+    bands = ld.read_params(params, tuple(f"f_band_{c}" for c in range(16)))
+    p = ld.read_params(params, PARAMS)
+    vs = p["vctrl_points"]
+    curves = {c: bands[f"f_band_{c}"] for c in range(16)}
+    code, v0 = model.lock_point(vdd, vs, curves, F_TARGET)
+    fs = curves[code]
+    lag, c_v2i = p["lag_s"][0], p["c_v2i_f"][0]
+    r, c1, c2 = p["r_ohm"][0], p["c1_f"][0], p["c2_f"][0]
+    icp = (sum(p["icp_up_a"]) + sum(p["icp_dn_a"])) / (len(p["icp_up_a"]) + len(p["icp_dn_a"]))
+    fc, cost = lag_cost_deg(vs, fs, v0, lag, c_v2i, r, c1, c2, icp)
+    print(f"[block parameters, {corner}, schematic] band {code}: "
           + ", ".join(f"{f/1e6:.1f} MHz at {v:.3f} V" for v, f in zip(vs, fs))
-          + f"; preset vctrl {v0:.4f} V; {stage(t0, c0)}", flush=True)
+          + f"; preset vctrl {v0:.4f} V; tuning lag {lag*1e9:.2f} ns and the v2i's "
+          f"{c_v2i*1e15:.0f} fF on C2 ({c2*1e15:.0f} fF) take {cost:.1f} deg of phase margin at "
+          f"the {fc/1e6:.1f} MHz crossover; {stage(t0, c0)}", flush=True)
 
     # Correct the preset from I's frequency in the pre-runs
-    t1, c1 = time.time(), cpu_minutes()
+    t1, c1_cpu = time.time(), cpu_minutes()
     vset, tried = v0, []
     for attempt in range(1, PRESET_TRIES + 1):
-        ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, T_PRERUN, name="prerun"),
+        ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, T_PRERUN, cp_en_at=0.0,
+                                  quad_en_at=ld.T_IDLE, track=True, name="prerun"),
                        folder, "prerun")
-        t_ref, cp_en_at = ld.place_reference(folder, meas, vdd, LEAD, T_PLACE)
+        t_ref, _ = ld.place_reference(folder, meas, vdd, 0.0, T_PLACE)
         f_i, gate = ld.start_state(folder, meas, vdd, t_ref, BIAS_STARTED)
         tried.append((vset, f_i))
         print(f"[pre-run {attempt}, {corner}] preset vctrl {vset:.5f} V: I at {f_i/1e6:.3f} MHz "
@@ -85,40 +149,75 @@ def main():
     else:
         raise RuntimeError(f"pre-runs: I not within {F_AIM*100:.2f} % of 800 MHz after "
                            f"{PRESET_TRIES} presets")
-    print(f"[pre-runs, {corner}] {stage(t1, c1)}", flush=True)
+    ld.check_tracking(folder, meas, vdd, t_ref)
+    div_delay = ld.divider_delay(folder, meas, vdd, 10e-9)
+    print(f"[pre-runs, {corner}] divider delay {div_delay*1e12:.0f} ps; {stage(t1, c1_cpu)}",
+          flush=True)
 
-    # Transistor run started in lock
-    t2, c2 = time.time(), cpu_minutes()
-    t_stop = t_ref + N_CYCLES * ld.T_REF + 1e-9
-    ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, t_stop, t_ref, cp_en_at, name="tr"),
-                   folder, "tr")
-    tr = ld.tr_figures(folder, meas, vdd, t_ref, N_CYCLES)
-    print(f"[transistor run, {corner}, schematic] started in lock at {t_ref*1e9:.2f} ns, I at "
-          f"{tr['f_i_start_mhz']:.3f} MHz: edge errors (fb - ref) "
-          + " ".join(f"{e*1e12:.0f}" for e in tr["errs"]) + " ps; counts "
-          + " ".join(str(c) for c in tr["counts"]) + f"; divider delay "
-          f"{tr['div_delay']*1e12:.0f} ps; sign checked on {tr['sign_checked']} cycles; I at "
-          f"{tr['f_i_mhz']:.3f} MHz ({(tr['f_i_mhz']*1e6/F_TARGET - 1)*100:+.3f} %) over the "
-          f"last 8 cycles; {stage(t2, c2)}", flush=True)
-    if tr["sign_checked"] == 0:
-        raise RuntimeError("transistor run: no cycle with an edge error to check the sign on")
-    ld.check_frequency(tr["f_i_start_mhz"] * 1e6, F_TARGET, F_TOL, "transistor run, start")
-
-    # Settling run
+    # Settling run: lock error and the static offset
     t3, c3 = time.time(), cpu_minutes()
-    deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, tr["div_delay"], T_SETTLE)
+    deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, div_delay, T_SETTLE, lag, c_v2i)
     ld.run_ngspice(deck, folder, "settle")
     st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
     print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
-          f"divider] first edge errors " + " ".join(f"{e*1e12:.0f}" for e in st["errs_all"][:12])
-          + f" ps; {stage(t3, c3)}", flush=True)
+          f"divider behind the tuning lag] first edge errors "
+          + " ".join(f"{e*1e12:.0f}" for e in st["errs_all"][:12])
+          + f" ps; static offset {st['offset_s']*1e12:+.1f} ps over the last 20 cycles; "
+          f"{stage(t3, c3)}", flush=True)
+
+    # Transistor run: in lock at the static offset, then the phase step
+    t2, c2_cpu = time.time(), cpu_minutes()
+    t_ref, _ = ld.place_reference(folder, meas, vdd, st["offset_s"], T_PLACE)
+    t_stop = t_ref + (K_LOCK + M_STEP - 1) * ld.T_REF + 3e-9
+    ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, t_stop, t_ref, cp_en_at=0.0,
+                              quad_en_at=ld.T_IDLE, track=True, step=(K_LOCK, STEP_LEAD),
+                              name="tr"), folder, "tr")
+    tr = ld.tr_figures(folder, meas, vdd, t_ref, K_LOCK, M_STEP, (c1, c2 + c_v2i))
+    step = tr["step_errs"]
+    threshold = SETTLE_BAND * STEP_LEAD
+    print(f"[transistor run, {corner}, schematic] reference periodic from {t_ref*1e9:.2f} ns, "
+          f"I at {tr['f_i_start_mhz']:.3f} MHz before it: edge errors (fb - ref) "
+          + " ".join(f"{e*1e12:.0f}" for e in tr["errs"][:K_LOCK]) + " ps locked, then "
+          + " ".join(f"{e*1e12:.0f}" for e in tr["errs"][K_LOCK:])
+          + f" ps after a {STEP_LEAD*1e12:.0f} ps step; pump charge "
+          + " ".join(f"{q*1e15:.1f}" for q in tr["charges"]) + " fC; counts "
+          + " ".join(str(c) for c in tr["counts"])
+          + f"; locked: I at {tr['f_i']/1e6:.3f} MHz ({(tr['f_i']/F_TARGET - 1)*100:+.3f} %), "
+          f"offset {tr['lock_offset']*1e12:+.1f} ps, drift {tr['drift']*1e12:+.1f} ps; "
+          f"sign checked on {tr['sign_checked']} cycles; {stage(t2, c2_cpu)}", flush=True)
+
+    # Judge the locked stretch, then measure it
+    ld.check_frequency(tr["f_i"], F_TARGET, F_TOL, "transistor run, locked stretch")
+    ld.check_drift(tr["errs"][:K_LOCK], DRIFT_MAX)
+    if tr["sign_checked"] == 0:
+        raise RuntimeError("transistor run: no cycle with an edge error to check the sign on")
+    spur = meas.spur_dbc(tr["i_edges"], ld.F_REF, F_TARGET, tol=F_TOL)
+    dj_pp = meas.pk_pk(meas.tie(tr["i_edges"]))
+    peak = meas.step_peak(step)
+    settle = meas.settling_cycles(step, threshold)
+    print(f"[step response, {corner}] peak {peak*1e12:.1f} ps after the first zero crossing, "
+          f"first within {threshold*1e12:.0f} ps after {settle:.2f} reference cycles", flush=True)
 
     print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
-    print(f"spur_dbc = {tr['spur_dbc']:.4g}")
-    print(f"dj_pp_ps = {tr['dj_pp_ps']:.4g}")
+    print(f"spur_dbc = {spur:.4g}")
+    print(f"dj_pp_ps = {dj_pp*1e12:.4g}")
     print(f"power_mw = {tr['power_mw']:.4g}")
     print(f"count_errors = {tr['count_errors']}")
     print(f"sign_errors = {tr['sign_errors']}")
+
+    # Model against the transistor run on the same step
+    model_errs = model_step(params, code, vset, STEP_LEAD, 3 * M_STEP)
+    if model_errs is None:
+        print(f"[model, {corner}] no {MODEL_BINARY} (make model): model_error_pct is not given")
+    else:
+        print(f"[model, {corner}] edge errors after the same step "
+              + " ".join(f"{e*1e12:.0f}" for e in model_errs) + " ps", flush=True)
+        peak_x = meas.step_peak(model_errs)
+        settle_x = meas.settling_cycles(model_errs, threshold)
+        error = meas.step_model_error_pct(step, model_errs, threshold)
+        print(f"[model, {corner}] peak {peak_x*1e12:.1f} ps, first within "
+              f"{threshold*1e12:.0f} ps after {settle_x:.2f} reference cycles", flush=True)
+        print(f"model_error_pct = {error:.4g}")
     print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
 
 

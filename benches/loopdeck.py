@@ -3,25 +3,26 @@
 The specification's two-run form stands in for a whole transistor loop of 1.0 us, each figure
 naming its run:
 
-  sweep    - the ring with its real tap loads (bias, v2i, ring, two outbufs, gilbert, integ held
-             centred, div on o45, div_dummy on o135), vctrl held by the bench, one transient:
-             o0's frequency per band code and vctrl. The bench picks its own preset band and vctrl.
-  prerun   - the top from the preset, without reference and with the pump off: I's frequency
-             before the placement (the bench corrects the preset until it is on target) and the
-             feedback edges the reference is placed on.
-  tr       - transistors alone (spice/avequad.sp, every block), started in lock: band and vctrl
-             preset, the reference edge placed `lead` ahead of a feedback edge of the last
-             pre-run, the pump on 2 ns before it, then ten reference cycles. It shows the count
-             (ring cycles per fb cycle), the sign of the correction, and gives I's spur and
-             deterministic jitter over its last cycles and the supply power.
+  prerun   - the top from the preset band and vctrl, the pump on through the operating point and
+             the reference following fb (no phase error), the quadrature integrator held with
+             its trim centred: I's frequency before the placement (the bench
+             corrects the preset until it is on target), the feedback edges the reference is
+             placed on, and the divider's delay.
+  tr       - transistors alone (spice/avequad.sp, every block), the pre-run's deck until the
+             reference turns periodic on a feedback edge at the loop's static offset: locked
+             reference cycles (I's spur and deterministic jitter, supply power), then a phase
+             step of the reference and the cycles after it (the step response). The count (ring
+             cycles per fb cycle) and the pump charge's sign over the whole run.
   settle   - the settling run: the PFD, pump, filter and bias on transistors, the oscillator and
-             divider behavioural (a phase-domain oscillator at f/N whose tuning curve is the sweep's,
-             with the divider delay measured in `tr`), from the preset vctrl with a 1 ns phase
-             error, 1.0 us. It gives the lock error over the last 20 reference cycles.
+             divider behavioural (a phase-domain oscillator at f/N on the band's tuning curve,
+             behind the tuning path's first-order lag, the v2i's capacitance on vctrl, the
+             divider delay of the pre-run), from the preset vctrl with a 1 ns phase error,
+             1.0 us. It gives the lock error and the static offset over the last 20 reference
+             cycles.
 
-Benches drive the reference through 100 ohm with 100 ps edges and load clk_i and clk_q with
-50 fF; the supply comes from {vdd}. The caller gives the include lines (signoff's header and
-cells, or the bring-up's).
+The sweep below (the ring with its real tap loads) serves the bring-up. Benches drive the
+reference through 100 ohm with 100 ps edges and load clk_i and clk_q with 50 fF; the supply comes
+from {vdd}. The caller gives the include lines (signoff's header and cells, or the bring-up's).
 """
 import math
 import os
@@ -35,6 +36,8 @@ N_DIV = 8
 # a pre-run's reference and pump enable: idle beyond any run's end
 T_IDLE = 1e-3
 REF_EDGE = 100e-12
+REF_HIGH = 4.9e-9
+T_SWITCH = 3e-9        # a tracking reference turns periodic this long before its first edge
 PSEUDO_TRANSIENT = "Transient op started"
 
 
@@ -222,9 +225,15 @@ def invert_curve(vs, fs, f):
 
 # ---------------------------------------------------------------- transistors alone, in lock
 
-def reference(vdd, t_ref):
+def reference(vdd, t_ref, t_stop=None, step=None, track=False):
     """The 100 MHz reference (100 ps edges, through 100 ohm): idle, then one clearing pulse 5 ns
-    before t_ref, then periodic from t_ref.
+    before t_ref, then periodic from t_ref until t_stop. step = (k, lead) moves every rising edge
+    from the k-th on (k = 0 at t_ref) `lead` earlier: a phase step with the reference ahead.
+
+    With track, the reference follows fb itself (a bench source copying fb) until T_SWITCH
+    before t_ref, where fb is low, and is periodic from t_ref: the PFD sees no error while the
+    pump's enable transient settles, so the run starts in lock
+    (doc/notes/loop-pump-enable-transient.md).
 
     The PFD's flip-flops start in whatever state the operating point gives. With the reference
     idle, each fb edge leaves dn set; the clearing pulse sets up, which resets both; so the edge
@@ -233,14 +242,40 @@ def reference(vdd, t_ref):
     past the run's end: the deck then differs from the transistor run in no element, so both
     reach the same operating point, the divider's count state included."""
     if t_ref is None:
-        t_ref = T_IDLE
+        t_ref, t_stop = T_IDLE, T_IDLE
+    if t_stop is None:
+        raise ValueError("reference: t_stop is needed with t_ref")
+    k_step, lead = step if step is not None else (None, 0.0)
     edge = f"{REF_EDGE * 1e12:.0f}p"
-    return [f"vrefc refs refp pulse(0 {vdd} {t_ref - 5e-9:.6g} {edge} {edge} 2n 1)",
-            f"vrefs refp 0 pulse(0 {vdd} {t_ref:.6g} {edge} {edge} 4.9n 10n)",
+    points = ["0 0"]
+    k = 0
+    while True:
+        rise = t_ref + k * T_REF - (lead if k_step is not None and k >= k_step else 0.0)
+        if k > 0 and rise > t_stop + 1e-12:
+            break
+        fall = rise + REF_EDGE + REF_HIGH
+        points += [f"{rise:.7g} 0", f"{rise + REF_EDGE:.7g} {vdd}",
+                   f"{fall:.7g} {vdd}", f"{fall + REF_EDGE:.7g} 0"]
+        k += 1
+    if track:
+        return [f"vrefs refp 0 pwl({' '.join(points)})",
+                f"bref refs 0 v = 'time < {t_ref - T_SWITCH:.7g} ? v(fb) : v(refp)'",
+                "rref refs ref 100"]
+    return [f"vrefc refs refp pulse(0 {vdd} {t_ref - 5e-9:.7g} {edge} {edge} 2n 1)",
+            f"vrefs refp 0 pwl({' '.join(points)})",
             "rref refs ref 100"]
 
 
-def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad"):
+def _switch_on(vdd, t_on):
+    """A control source's value: low, then high from t_on (high through the operating point
+    when t_on is 0)."""
+    if t_on == 0:
+        return f"{vdd}"
+    return f"pwl(0 0 {t_on:.5g} 0 {t_on + 50e-12:.5g} {vdd})"
+
+
+def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad", t_stop=None, step=None,
+              track=False, quad_en_at=None):
     """Bench lines around the top netlist: supplies, control bits, reference, loads."""
     b = _bits(code, 4)
     ld = _bits(N_DIV - 1, 3)
@@ -253,17 +288,20 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad"):
         f"vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
         "vpreset preset 0 0",
     ]
-    # acquisition (the logic's step 4): pump on and quadrature integrator released together;
-    # until then the integrator is shorted, its trim centred as in the sweep
+    # acquisition (the logic's step 4): pump on and quadrature integrator released together
+    # unless quad_en_at says otherwise; until then the integrator is shorted, its trim centred
+    # as in the sweep. cp_en_at 0 has the pump on through the operating point.
     if cp_en_at is None:
         cp_en_at = T_IDLE
-    on = f"pwl(0 0 {cp_en_at:.5g} 0 {cp_en_at + 50e-12:.5g} {vdd})"
-    lines += [f"vcp_en cp_en 0 {on}", f"vquad_en quad_en 0 {on}"]
-    lines += reference(vdd, t_ref)
+    if quad_en_at is None:
+        quad_en_at = cp_en_at
+    lines += [f"vcp_en cp_en 0 {_switch_on(vdd, cp_en_at)}",
+              f"vquad_en quad_en 0 {_switch_on(vdd, quad_en_at)}"]
+    lines += reference(vdd, t_ref, t_stop, step, track)
     lines += [
         "cli clk_i 0 50f",
         "clq clk_q 0 50f",
-        f"xt vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset cp_en quad_en"
+        f"xt vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset vss vss cp_en quad_en"
         f" clk_i clk_q fb late vctrl {top}",
     ]
     return lines
@@ -271,7 +309,7 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad"):
 
 BIAS_GATE = "v(xt.xbias.n1)"
 TR_PROBES = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(xt.xlpf.vc1) v(xt.o45p) v(xt.o45n)"
-             f" v(late) i(vdd) {BIAS_GATE}")
+             f" v(late) v(xt.up) v(xt.dn) i(vdd) {BIAS_GATE}")
 
 
 # Hold the taps at the kicked state (every p low, every n high) through the operating point: the
@@ -282,15 +320,18 @@ KICK_STATE = tuple((f"o{tap}{side}", side == "n") for tap in (0, 45, 90, 135) fo
 
 def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
             top="avequad", name="tr", steps_per_cycle=200, probes=TR_PROBES,
-            ic_nodes=("vctrl", "xt.xlpf.vc1"), hold_taps=None):
+            ic_nodes=("vctrl", "xt.xlpf.vc1"), hold_taps=None, step=None, track=False,
+            quad_en_at=None):
     """The whole top on transistors from the preset band and vctrl (pre-run: t_ref None, no
     reference, pump off and integrator shorted throughout). The taps are held kicked through the
-    operating point on the real top (hold_taps None) and where hold_taps says so."""
+    operating point on the real top (hold_taps None) and where hold_taps says so. step as in
+    `reference`."""
     if hold_taps is None:
         hold_taps = top == "avequad"
     lines = ["* Avequad on transistors, from a preset band and vctrl"]
     lines += includes
-    lines += top_bench(vdd, code, t_ref, cp_en_at, top)
+    lines += top_bench(vdd, code, t_ref, cp_en_at, top, t_stop=t_stop, step=step,
+                       track=track, quad_en_at=quad_en_at)
     step = 1.0 / 800e6 / steps_per_cycle
     vecs = probes
     lines += [
@@ -298,6 +339,10 @@ def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
     ]
     if hold_taps:
         lines.append(".ic " + " ".join(f"v(xt.{n})={vdd * high}" for n, high in KICK_STATE))
+    if track:
+        # hold the PFD's flip-flops reset through the operating point: with the pump on there,
+        # an up or dn left set would drive vctrl until the first fb edge (ff: 1.47 V at 10 ns)
+        lines.append(".ic v(xt.xpfd.rstb)=0")
     lines += [
         ".options method=trap",
         ".save " + vecs,
@@ -338,6 +383,22 @@ def start_state(folder, meas, vdd, t_ref, gate_min, name="prerun"):
     if gate < gate_min:
         raise RuntimeError(f"{name}: the bias has not started ({gate:.3f} V on its core gate)")
     return f_i, gate
+
+
+def check_tracking(folder, meas, vdd, t_ref, name="prerun"):
+    """Check a pre-run for the tracking reference: the PFD at rest through the operating point
+    (the pump is on from there) and fb low where the reference turns periodic."""
+    w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
+    t = w["time"]
+    for node in ("v(xt.up)", "v(xt.dn)"):
+        if w[node][0] > vdd / 2:
+            raise RuntimeError(f"{name}: {node} high at the operating point, so the pump drives "
+                               "vctrl until the first fb edge")
+    t_sw = t_ref - T_SWITCH
+    near = (t > t_sw - 0.2e-9) & (t < t_sw + 0.2e-9)
+    if not near.any() or w["v(fb)"][near].max() > vdd / 2:
+        raise RuntimeError(f"{name}: fb not low where the reference turns periodic "
+                           f"({t_sw*1e9:.2f} ns)")
 
 
 def check_frequency(f, f_target, tol, what):
@@ -387,65 +448,172 @@ def correct_preset(tried, vs, fs, f_target):
     return v
 
 
-def tr_figures(folder, meas, vdd, t_ref, n_cycles, name="tr"):
-    """Figures of the transistor run started in lock."""
+def divider_delay(folder, meas, vdd, t_after, name="prerun"):
+    """Mean delay from the last rising o45 crossing (the divider's clock) to each fb edge after
+    t_after."""
     w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
     t = w["time"]
-    t_end = t_ref + n_cycles * T_REF
-    ref_e = meas.crossings(t, w["v(ref)"], vdd / 2, "rise", t0=t_ref - 1e-9, t1=t_end)
+    fb_e = meas.crossings(t, w["v(fb)"], vdd / 2, "rise", t0=t_after)
+    ck = meas.crossings(t, meas.differential(w, "v(xt.o45p)", "v(xt.o45n)"), 0.0, "rise",
+                        t0=t_after - 2e-9)
+    delays = [b - ck[ck < b][-1] for b in fb_e if (ck < b).any()]
+    if not delays:
+        raise RuntimeError(f"{name}: no fb edge with an o45 edge before it")
+    return float(np.mean(delays))
+
+
+def pump_charge(t, vctrl, vc1, ref_edge, err, c1, c2_total, before=0.3e-9, after=1.5e-9):
+    """Charge the pump delivers over one comparison: C1 dv(vc1) + (C2 + the v2i's capacitance)
+    dv(vctrl), from `before` ahead of the earlier of the reference and fb edges to `after`
+    past the later (the PFD's reset pulse and the switches' edges)."""
+    a = ref_edge + min(0.0, err) - before
+    b = ref_edge + max(0.0, err) + after
+    if a < t[0] or b > t[-1]:
+        raise RuntimeError(f"pump charge: window {a*1e9:.2f}..{b*1e9:.2f} ns outside the run")
+    dv = lambda v: float(np.interp(b, t, v) - np.interp(a, t, v))  # noqa: E731
+    return c1 * dv(vc1) + c2_total * dv(vctrl)
+
+
+def sign_check(errs, charges, judged=20e-12):
+    """(wrong, checked): cycles whose pump charge has the wrong sign for the edge error (fb
+    late, error > 0, needs charge up, > 0), and cycles judged (errors under `judged` are not)."""
+    if len(errs) != len(charges):
+        raise ValueError(f"sign_check: {len(errs)} errors against {len(charges)} charges")
+    checked = [(e, q) for e, q in zip(errs, charges) if abs(e) >= judged]
+    if any(not np.isfinite(x) for pair in checked for x in pair):
+        raise ValueError("sign_check: non-finite error or charge")
+    return sum(1 for e, q in checked if e * q <= 0), len(checked)
+
+
+def check_drift(errs, limit):
+    """Raise when the edge errors' drift (see drift) exceeds limit; return it."""
+    moved = drift(errs)
+    if not abs(moved) <= limit:
+        raise RuntimeError(f"edge errors drift by {moved*1e12:+.1f} ps over the locked stretch "
+                           f"(at most {limit*1e12:.0f} ps)")
+    return moved
+
+
+def drift(errs):
+    """Movement of the straight-line fit of the edge errors from the first to the last."""
+    e = np.asarray(errs, dtype=float)
+    if e.size < 3 or not np.all(np.isfinite(e)):
+        raise ValueError(f"drift: {e.size} edge errors, need 3 finite")
+    k = np.arange(e.size, dtype=float)
+    return float(np.polyfit(k, e, 1)[0] * (e.size - 1))
+
+
+def tr_figures(folder, meas, vdd, t_ref, k_lock, m_step, caps, name="tr"):
+    """Figures of the transistor run: k_lock reference cycles in lock from t_ref, then m_step
+    cycles after the reference's phase step.
+
+    Over the locked stretch (t_ref to the first stepped reference edge): I's frequency and
+    rising edges (for its spur and jitter, once the stretch is found locked), the edge errors'
+    drift, the supply power. Over the whole run: the count (ring cycles per fb cycle) and the
+    sign of the pump's charge against the edge error (caps = (C1, C2 + the v2i's
+    capacitance)). The step response: edge errors after the step, less the locked mean."""
+    w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
+    t = w["time"]
+    n = k_lock + m_step
+    ref_e = meas.crossings(t, w["v(ref)"], vdd / 2, "rise", t0=t_ref - 1e-9)
     fb_e = meas.crossings(t, w["v(fb)"], vdd / 2, "rise", t0=t_ref - 5e-9)
-    if len(ref_e) < n_cycles:
-        raise RuntimeError(f"transistor run: {len(ref_e)} reference edges, expected {n_cycles}")
+    if len(ref_e) < n:
+        raise RuntimeError(f"transistor run: {len(ref_e)} reference edges, expected {n}")
+    ref_e = ref_e[:n]
     errs = meas.edge_errors(ref_e, fb_e)          # fb minus ref: > 0 when the reference leads
-    # count: ring cycles (o45, the divider's clock) per fb cycle
+
+    # Locked stretch
+    t0, t1 = ref_e[0], ref_e[k_lock]
+    locked = errs[:k_lock]
+    f_i = meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t0, t1=t1)
+    i_e = meas.crossings(t, w["v(clk_i)"], vdd / 2, "rise", t0=t0, t1=t1)
+
+    # Count over the run
     o45 = meas.differential(w, "v(xt.o45p)", "v(xt.o45n)")
     ck = meas.crossings(t, o45, 0.0, "rise", t0=fb_e[0])
-    fbw = fb_e[fb_e < t_end]
+    fbw = fb_e[fb_e < ref_e[-1] + T_REF / 2]
     counts = [int(((ck > a) & (ck <= b)).sum()) for a, b in zip(fbw[:-1], fbw[1:])]
-    if len(counts) < n_cycles - 2:
+    if len(counts) < n - 2:
         raise RuntimeError(f"transistor run: only {len(counts)} whole fb cycles")
-    count_errors = sum(1 for c in counts if c != N_DIV)
-    # divider delay: last o45 rising crossing before each fb edge, to that edge
-    delays = [b - ck[ck < b][-1] for b in fbw[1:] if (ck < b).any()]
-    # correction sign: the charge on C1 over each cycle follows the edge error's sign
-    vc1 = w["v(xt.xlpf.vc1)"]
-    sign_errors, sign_checked = 0, 0
-    for r, e in zip(ref_e, errs):
-        if abs(e) < 20e-12 or r + 8e-9 > t[-1]:
-            continue
-        dv = float(np.interp(r + 8e-9, t, vc1) - np.interp(r - 1e-9, t, vc1))
-        sign_checked += 1
-        if dv * e <= 0:
-            sign_errors += 1
-    # I over the last 8 reference cycles: spur, deterministic jitter; supply power
-    t0 = t_end - 8 * T_REF
-    i_e = meas.crossings(t, w["v(clk_i)"], vdd / 2, "rise", t0=t0, t1=t_end)
+
+    # Sign of the pump's charge
+    c1, c2_total = caps
+    charges = [pump_charge(t, w["v(vctrl)"], w["v(xt.xlpf.vc1)"], r, e, c1, c2_total)
+               for r, e in zip(ref_e, errs)]
+    sign_errors, sign_checked = sign_check(errs, charges)
+
     return {
         "errs": errs,
-        "count_errors": count_errors,
+        "charges": charges,
+        "lock_offset": float(np.mean(locked)),
+        "drift": drift(locked),
+        "step_errs": errs[k_lock:] - float(np.mean(locked)),
+        "count_errors": sum(1 for c in counts if c != N_DIV),
         "counts": counts,
-        "div_delay": sum(delays) / len(delays),
         "sign_errors": sign_errors,
         "sign_checked": sign_checked,
-        "spur_dbc": meas.spur_dbc(i_e, F_REF),
-        "dj_pp_ps": 1e12 * meas.pk_pk(meas.tie(i_e)),
-        "power_mw": 1e3 * meas.average_power_w(t, w["i(vdd)"], vdd, t0=t0, t1=t_end),
-        "f_i_mhz": meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t0, t1=t_end) / 1e6,
+        "f_i": f_i,
+        "i_edges": i_e,
+        "power_mw": 1e3 * meas.average_power_w(t, w["i(vdd)"], vdd, t0=t0, t1=t1),
         "f_i_start_mhz": meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t_ref - T_REF,
                                         t1=t_ref) / 1e6,
     }
 
 
+def parse_model_errors(text, cycles):
+    """The model's line 'edge_errors_s e1 e2 ...' as floats (s); raises when it is missing,
+    repeated, short or not numeric."""
+    lines = [ln.split() for ln in text.splitlines() if ln.startswith("edge_errors_s")]
+    if len(lines) != 1:
+        raise ValueError(f"model: {len(lines)} lines of edge_errors_s, expected 1")
+    try:
+        errs = [float(x) for x in lines[0][1:]]
+    except ValueError:
+        raise ValueError(f"model: edge_errors_s not numeric: {' '.join(lines[0])[:120]}") from None
+    if len(errs) < cycles or not all(math.isfinite(e) for e in errs):
+        raise ValueError(f"model: {len(errs)} finite edge errors, expected {cycles}")
+    return errs
+
+
+def read_params(path, keys):
+    """The model's parameter file (one key a line, then its numbers) as a dict of float lists;
+    raises when a key of `keys` is missing, repeated or not numeric."""
+    found = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#") or fields[0] not in keys:
+                continue
+            if fields[0] in found:
+                raise ValueError(f"{path}:{n}: {fields[0]} given twice")
+            try:
+                values = [float(x) for x in fields[1:]]
+            except ValueError:
+                raise ValueError(f"{path}:{n}: {fields[0]} not numeric") from None
+            if not values or not all(math.isfinite(x) for x in values):
+                raise ValueError(f"{path}:{n}: {fields[0]} has no finite value")
+            found[fields[0]] = values
+    missing = [k for k in keys if k not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
 # ---------------------------------------------------------------- settling run
 
-def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_pump=25e-9):
+def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lag, c_v2i, lead=1e-9,
+                t_pump=25e-9):
     """PFD, pump, filter and bias on transistors; oscillator and divider behavioural.
 
-    The phase-domain oscillator runs at f(vctrl)/N (two integrators, x = cos, y = sin), f(vctrl)
-    the sweep's piecewise-linear curve; fb is its sin, advanced by the divider's delay, squared
-    by two kit inverters like div's output. It starts at phase 0 with vctrl preset, so its fb
-    edges come at (k + phi) / f_fb; the reference leads the one after t_pump by `lead`.
+    The phase-domain oscillator runs at f(vlag)/N (two integrators, x = cos, y = sin), f the
+    sweep's piecewise-linear curve and vlag vctrl through the tuning path's first-order lag
+    (tau = lag); the v2i's measured capacitance c_v2i loads vctrl. fb is its sin, advanced by
+    the divider's delay, squared by two kit inverters like div's output. It starts at phase 0
+    with vctrl preset, so its fb edges come at (k + phi) / f_fb; the reference leads the one
+    after t_pump by `lead`.
     """
+    if not lag > 0 or not c_v2i > 0:
+        raise ValueError(f"settle_deck: lag {lag!r} and c_v2i {c_v2i!r} must be positive")
     pts = " ".join(f"{v:.5f} {f / N_DIV:.6g}" for v, f in zip(vs, fs))
     f_fb = None
     for k in range(len(vs) - 1):
@@ -464,7 +632,7 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_p
     lines += [
         f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", "vpreset preset 0 0",
         f"vcp_en cp_en 0 pwl(0 0 {t_ref - 2e-9:.5g} 0 {t_ref - 2e-9 + 50e-12:.5g} {vdd})",
-    ] + reference(vdd, t_ref) + [
+    ] + reference(vdd, t_ref, t_stop) + [
         "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
         # the other bias outputs each feed a PMOS diode, as their blocks do
         "xdv ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -473,11 +641,15 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_p
         "xdi ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xpfd vdd vss ref fb up upb dn dnb late pfd",
         "xcp vdd vss cp_en ib_cp up upb dn dnb vctrl cp",
-        "xlpf vdd vss preset vctrl lpf",
+        "xlpf vdd vss preset vss vss vctrl lpf",
         "cw_vctrl vctrl vss 5f", "cw_fb fb vss 5f",
         "cw_up up vss 5f", "cw_upb upb vss 5f", "cw_dn dn vss 5f", "cw_dnb dnb vss 5f",
         # behavioural oscillator and divider: w = 2 pi f(vctrl)/N (in 1/ns), amplitude held at 1
-        f"bw w 0 v = '6.283185307e-9*pwl(v(vctrl), {pts.replace(' ', ', ')})'",
+        # the v2i's gates on vctrl, and the tuning path's lag (1 F, so dv/dt = current)
+        f"cv2i vctrl vss {c_v2i:.4g}",
+        f"glag 0 vlag cur = '{1 / lag:.6g}*(v(vctrl) - v(vlag))'",
+        "clag vlag 0 1", "rlag vlag 0 1e12",
+        f"bw w 0 v = '6.283185307e-9*pwl(v(vlag), {pts.replace(' ', ', ')})'",
         "gx 0 x cur = '1e9*(-v(w)*v(y) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(x))'",
         "gy 0 y cur = '1e9*( v(w)*v(x) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(y))'",
         "cx x 0 1", "cy y 0 1", "rx x 0 1e12", "ry y 0 1e12",
@@ -485,7 +657,8 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lead=1e-9, t_p
         f" + v(x)*{math.sin(phi):.6f}))'",
         "xfo1 fbs vss vss vdd vdd fbi sky130_fd_sc_hd__inv_1",
         "xfo2 fbi vss vss vdd vdd fb sky130_fd_sc_hd__inv_2",
-        f".ic v(x)=1 v(y)=0 v(vctrl)={vctrl0:.5f} v(xlpf.vc1)={vctrl0:.5f}",
+        f".ic v(x)=1 v(y)=0 v(vctrl)={vctrl0:.5f} v(xlpf.vc1)={vctrl0:.5f}"
+        f" v(vlag)={vctrl0:.5f}",
         ".options method=trap",
         ".save v(ref) v(fb) v(vctrl) v(up) v(dn)",
         f".tran 25p {t_stop:.4g} 0 25p",
@@ -507,4 +680,5 @@ def settle_figures(folder, meas, vdd, t_stop, n_lock=20, name="settle"):
     errs = meas.edge_errors(last, fb_e)
     first = meas.edge_errors(ref_e[1:40], fb_e)  # the clearing pulse left out
     return {"lock_err_ps": 1e12 * max(abs(x) for x in errs),
+            "offset_s": float(np.mean(errs)),
             "errs_all": first}

@@ -1,4 +1,5 @@
 """Short tests of the loop bench's own measurement steps (benches/loopdeck.py)."""
+import math
 import os
 import sys
 
@@ -29,9 +30,31 @@ def test_steps_hold_and_switch():
     assert s == "pwl(0 0.4 1e-08 0.4 1.005e-08 0.9)"
 
 
+def _rises(line):
+    """Start times of the rising edges of a PWL reference line."""
+    values = [float(x) for x in line[line.index("pwl(") + 4:-1].split()]
+    pts = list(zip(values[::2], values[1::2]))
+    return [a[0] for a, b in zip(pts, pts[1:]) if a[1] == 0 and b[1] > 0]
+
+
 def test_reference_clearing_pulse_before_first_edge():
-    lines = ld.reference(1.8, 30e-9)
-    assert "2.5e-08" in lines[0] and "3e-08" in lines[1]
+    lines = ld.reference(1.8, 30e-9, 60e-9)
+    assert "2.5e-08" in lines[0]
+    assert _rises(lines[1]) == pytest.approx([30e-9, 40e-9, 50e-9, 60e-9])
+
+
+def test_reference_phase_step_moves_later_edges_earlier():
+    print("reference: a 100 ps step from the third edge on")
+    rises = _rises(ld.reference(1.8, 30e-9, 70e-9, step=(2, 100e-12))[1])
+    assert rises == pytest.approx([30e-9, 40e-9, 49.9e-9, 59.9e-9, 69.9e-9], abs=1e-15)
+    # each edge keeps its 4.9 ns high time after its 100 ps rise
+    line = ld.reference(1.8, 30e-9, 40e-9, step=(1, 100e-12))[1]
+    assert "3.5e-08 1.8" in line and "4.49e-08 1.8" in line
+
+
+def test_reference_needs_stop_with_start():
+    with pytest.raises(ValueError):
+        ld.reference(1.8, 30e-9)
 
 
 
@@ -39,8 +62,14 @@ def test_prerun_deck_has_the_transistor_runs_elements():
     # a pre-run differs from the transistor run only in its sources' timing, never in an element,
     # so both reach the same operating point (the divider's count state included)
     pre = ld.top_bench(1.8, 5)
-    run = ld.top_bench(1.8, 5, t_ref=30e-9, cp_en_at=28e-9)
+    run = ld.top_bench(1.8, 5, t_ref=30e-9, cp_en_at=28e-9, t_stop=100e-9, step=(3, 1e-10))
     assert [ln.split()[:3] for ln in pre] == [ln.split()[:3] for ln in run]
+    # the tracking form: the pump on from the operating point in both
+    pre = ld.top_bench(1.8, 5, cp_en_at=0.0, quad_en_at=3e-9, track=True)
+    run = ld.top_bench(1.8, 5, t_ref=30e-9, cp_en_at=0.0, quad_en_at=3e-9, t_stop=100e-9,
+                       step=(3, 1e-10), track=True)
+    assert [ln.split()[:3] for ln in pre] == [ln.split()[:3] for ln in run]
+    assert "vcp_en cp_en 0 1.8" in pre and "vcp_en cp_en 0 1.8" in run
     idle = ld.reference(1.8, None)
     assert len(idle) == 3 and f"{ld.T_IDLE:.6g}" in idle[1]
     assert pre != run
@@ -211,3 +240,131 @@ def test_choose_band_ends_and_empty():
     assert ld.choose_band({0: 1500e6, 15: 900e6}, 800e6) == 15
     with pytest.raises(ValueError):
         ld.choose_band({}, 800e6)
+
+
+def test_pump_charge_known_answer():
+    t = np.linspace(0, 20e-9, 20001)
+    # 20 mV up on vctrl at 10.1 ns, 0.4 uV on vc1: 12.6 fC + 10 fC
+    vctrl = 0.75 + 0.02 * (t > 10.1e-9)
+    vc1 = 0.75 + 0.4e-6 * (t > 10.5e-9)
+    q = ld.pump_charge(t, vctrl, vc1, 10e-9, 50e-12, 25e-12, 0.63e-12)
+    assert q == pytest.approx(12.6e-15 + 10e-15, rel=1e-6)
+    # outside the run: fails
+    with pytest.raises(RuntimeError):
+        ld.pump_charge(t, vctrl, vc1, 19.5e-9, 50e-12, 25e-12, 0.63e-12)
+
+
+def test_sign_check_counts_wrong_signs_and_skips_small_errors():
+    errs = [50e-12, -40e-12, 10e-12, 30e-12, -25e-12]
+    charges = [5e-15, -4e-15, -1e-15, -3e-15, 2e-15]   # the last two wrong; 10 ps not judged
+    assert ld.sign_check(errs, charges) == (2, 4)
+    assert ld.sign_check(errs[::-1], charges[::-1]) == (2, 4)
+    assert ld.sign_check(errs, [-q for q in charges]) == (2, 4)
+    assert ld.sign_check([e * 10 for e in errs], charges) == (3, 5)   # 100 ps now judged
+    with pytest.raises(ValueError):
+        ld.sign_check(errs, charges[:-1])
+    with pytest.raises(ValueError):
+        ld.sign_check(errs, charges[:-1] + [float("nan")])
+
+
+def test_drift_known_answer_and_sign():
+    assert ld.drift([0, 2e-12, 4e-12, 6e-12]) == pytest.approx(6e-12)
+    assert ld.drift([6e-12, 4e-12, 2e-12, 0]) == pytest.approx(-6e-12)
+    assert ld.drift([5e-12, -5e-12, 5e-12, -5e-12, 5e-12]) == pytest.approx(0, abs=1e-18)
+    with pytest.raises(ValueError):
+        ld.drift([1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        ld.drift([1e-12, float("nan"), 2e-12])
+
+
+def test_divider_delay_known_answer(tmp_path):
+    t = np.linspace(0, 40e-9, 80001)
+    o45 = np.sin(2 * np.pi * 800e6 * t)               # rises at k * 1.25 ns
+    fb = np.zeros_like(t)
+    for k in range(1, 4):                              # fb 400 ps after every eighth rise
+        e = k * 10e-9 + 0.4e-9
+        fb[(t >= e) & (t < e + 2e-9)] = 1.8
+    with open(tmp_path / "prerun.txt", "w") as f:
+        f.write(" time v(fb) v(xt.o45p) v(xt.o45n)\n")
+        for a, b, c in zip(t, fb, o45):
+            f.write(f" {a:.9e} {b:.6e} {c / 2:.6e} {-c / 2:.6e}\n")
+    assert ld.divider_delay(str(tmp_path), meas, 1.8, 5e-9) == pytest.approx(0.4e-9, abs=2e-12)
+    with pytest.raises(ValueError):
+        ld.divider_delay(str(tmp_path / "missing"), meas, 1.8, 5e-9)
+
+
+def test_parse_model_errors():
+    text = "params read\nedge_errors_s 1e-10 8e-11 -2e-11\n"
+    assert ld.parse_model_errors(text, 3) == pytest.approx([1e-10, 8e-11, -2e-11])
+    for bad in ("", "edge_errors_s 1e-10 x 2e-11\n", "edge_errors_s 1e-10\n",
+                "edge_errors_s 1 2 3\nedge_errors_s 1 2 3\n", "edge_errors_s 1 nan 3\n"):
+        with pytest.raises(ValueError):
+            ld.parse_model_errors(bad, 3)
+
+
+def test_read_params_known_and_garbled(tmp_path):
+    p = tmp_path / "params.txt"
+    p.write_text("# title\ncorner tt\nvctrl_points 0.4 0.9 1.4\nlag_s 5.5e-09\nc1_f 2.5e-11\n")
+    got = ld.read_params(p, ("vctrl_points", "lag_s"))
+    assert got == {"vctrl_points": [0.4, 0.9, 1.4], "lag_s": [5.5e-9]}
+    with pytest.raises(ValueError, match="no c2_f"):
+        ld.read_params(p, ("lag_s", "c2_f"))
+    p.write_text("lag_s 5.5e-09\nlag_s 6e-09\n")
+    with pytest.raises(ValueError, match="twice"):
+        ld.read_params(p, ("lag_s",))
+    p.write_text("lag_s five\n")
+    with pytest.raises(ValueError):
+        ld.read_params(p, ("lag_s",))
+    p.write_text("lag_s nan\n")
+    with pytest.raises(ValueError):
+        ld.read_params(p, ("lag_s",))
+    with pytest.raises(OSError):
+        ld.read_params(tmp_path / "missing.txt", ("lag_s",))
+
+
+def test_tracking_reference_follows_fb_until_the_switch():
+    print("reference: tracking fb until 3 ns before the first periodic edge")
+    lines = ld.reference(1.8, 30e-9, 50e-9, track=True)
+    assert len(lines) == 3 and not any(ln.startswith("vrefc") for ln in lines)
+    assert "bref refs 0 v = 'time < 2.7e-08 ? v(fb) : v(refp)'" in lines
+    assert _rises(lines[0]) == pytest.approx([30e-9, 40e-9, 50e-9])
+    idle = ld.reference(1.8, None, track=True)
+    assert f"time < {ld.T_IDLE - ld.T_SWITCH:.7g}" in idle[1]
+
+
+def _track_file(tmp_path, up0=0.0, fb_edges=(7.5e-9, 17.5e-9, 27.5e-9)):
+    t = np.linspace(0, 34e-9, 34001)
+    fb = np.zeros_like(t)
+    for e in fb_edges:                    # 1.3 ns high pulses
+        fb[(t >= e) & (t < e + 1.3e-9)] = 1.8
+    up = np.where(t < 0.1e-9, up0, 0.0)
+    with open(tmp_path / "prerun.txt", "w") as f:
+        f.write(" time v(fb) v(xt.up) v(xt.dn)\n")
+        for a, b, c in zip(t, fb, up):
+            f.write(f" {a:.9e} {b:.6e} {c:.6e} 0\n")
+    return str(tmp_path)
+
+
+def test_check_tracking_passes_and_fails(tmp_path):
+    ld.check_tracking(_track_file(tmp_path), meas, 1.8, 27.4e-9)
+    with pytest.raises(RuntimeError, match="operating point"):
+        ld.check_tracking(_track_file(tmp_path, up0=1.8), meas, 1.8, 27.4e-9)
+    with pytest.raises(RuntimeError, match="not low"):
+        ld.check_tracking(_track_file(tmp_path), meas, 1.8, 21.0e-9)   # switch at 18 ns: high
+    with pytest.raises(ValueError):
+        ld.check_tracking(str(tmp_path / "missing"), meas, 1.8, 27.4e-9)
+
+
+def test_check_drift_limit_both_signs():
+    assert ld.check_drift([0, 5e-12, 10e-12, 15e-12], 20e-12) == pytest.approx(15e-12)
+    with pytest.raises(RuntimeError, match="drift"):
+        ld.check_drift([0, 10e-12, 20e-12, 30e-12], 20e-12)
+    with pytest.raises(RuntimeError, match="drift"):
+        ld.check_drift([30e-12, 20e-12, 10e-12, 0], 20e-12)
+
+
+def test_tracking_deck_holds_the_pfd_reset_through_operating_point():
+    deck = ld.tr_deck([], 1.8, 5, 0.9, 60e-9, cp_en_at=0.0, quad_en_at=ld.T_IDLE, track=True)
+    assert ".ic v(xt.xpfd.rstb)=0" in deck.splitlines()
+    assert "vcp_en cp_en 0 1.8" in deck.splitlines()
+    assert ".ic v(xt.xpfd.rstb)=0" not in ld.tr_deck([], 1.8, 5, 0.9, 60e-9).splitlines()

@@ -333,15 +333,22 @@ def test_spur_of_known_pm_clock(level):
     fc, fm = 800e6, 100e6
     beta = 2 * 10 ** (level / 20)
     edges = pm_clock_edges(fc, fm, beta, 241, t_start=0.3e-9)  # 30 periods
-    assert meas.spur_dbc(edges, fm) == pytest.approx(level, abs=0.5)
+    assert meas.spur_dbc(edges, fm, fc) == pytest.approx(level, abs=0.5)
+
+
+def test_spur_known_tone_within_1db_on_8_periods():
+    # the loop bench's locked window: 8 reference periods, 65 edges
+    fc, fm = 800e6, 100e6
+    edges = pm_clock_edges(fc, fm, 2 * 10 ** (-45 / 20), 65, t_start=0.2e-9)
+    assert meas.spur_dbc(edges, fm, fc) == pytest.approx(-45.0, abs=1.0)
 
 
 def test_spur_short_record_and_non_integer_periods():
-    # 4.4 periods of the offset frequency, starting mid-cycle.
+    # 4.4 periods of the offset frequency, starting mid-cycle: cut to 4.
     fc, fm = 800e6, 100e6
     beta = 2 * 10 ** (-40 / 20)
     edges = pm_clock_edges(fc, fm, beta, 37, t_start=0.1e-9)
-    assert meas.spur_dbc(edges, fm) == pytest.approx(-40.0, abs=0.5)
+    assert meas.spur_dbc(edges, fm, fc) == pytest.approx(-40.0, abs=0.5)
 
 
 def test_spur_from_waveform_crossings():
@@ -353,32 +360,144 @@ def test_spur_from_waveform_crossings():
     v = np.cos(2 * np.pi * fc * t + beta * np.sin(2 * np.pi * fm * t)
                - np.pi / 2)
     edges = meas.crossings(t, v, 0.0, "rise")
-    assert meas.spur_dbc(edges, fm) == pytest.approx(level, abs=0.5)
+    assert meas.spur_dbc(edges, fm, fc) == pytest.approx(level, abs=0.5)
+
+
+def test_spur_quadratic_pull_in_reads_far_below():
+    # review L3: a pull-in of 131 ps over 8 periods with no 100 MHz content
+    # read -46 dBc with a line fit; the mean frequency stays at 800 MHz
+    fc, fm = 800e6, 100e6
+    k = np.arange(65, dtype=float)
+    x = k / k[-1]
+    edges = k / fc + 131e-12 * (x * x - x)
+    assert meas.spur_dbc(edges, fm, fc) < -80.0
+
+
+def test_spur_tone_on_a_pull_in_still_reads():
+    fc, fm = 800e6, 100e6
+    edges = pm_clock_edges(fc, fm, 2 * 10 ** (-40 / 20), 65)
+    x = np.arange(65) / 64.0
+    edges = edges + 100e-12 * (x * x - x)
+    assert meas.spur_dbc(edges, fm, fc) == pytest.approx(-40.0, abs=1.0)
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02, 1e-3, -1e-3])
+def test_spur_frequency_offset_fails(offset):
+    # a clean clock 2 % off read -133 dBc with a line fit (review L3)
+    fm = 100e6
+    edges = np.arange(65) / (800e6 * (1 + offset))
+    with pytest.raises(ValueError, match="off"):
+        meas.spur_dbc(edges, fm, 800e6)
+
+
+def test_spur_offset_inside_tolerance_reads():
+    edges = pm_clock_edges(800.2e6, 100e6, 2 * 10 ** (-40 / 20), 65)
+    assert meas.spur_dbc(edges, 100e6, 800e6) == pytest.approx(-40.0, abs=0.5)
+    with pytest.raises(ValueError):
+        meas.spur_dbc(edges, 100e6, 800e6, tol=1e-4)
 
 
 def test_spur_wrong_offset_reads_low():
     fc, fm = 800e6, 100e6
     edges = pm_clock_edges(fc, fm, 2 * 10 ** (-40 / 20), 241)
-    assert meas.spur_dbc(edges, 50e6) < -70.0
+    assert meas.spur_dbc(edges, 50e6, fc) < -70.0
 
 
 def test_spur_raises():
     fc, fm = 800e6, 100e6
     edges = pm_clock_edges(fc, fm, 0.02, 241)
     with pytest.raises(ValueError):  # 3.75 periods of fm
-        meas.spur_dbc(edges[:31], fm)
+        meas.spur_dbc(edges[:31], fm, fc)
     with pytest.raises(ValueError):
-        meas.spur_dbc(edges, 0.0)
+        meas.spur_dbc(edges, 0.0, fc)
     with pytest.raises(ValueError):
-        meas.spur_dbc(edges, 500e6)  # above half the carrier
+        meas.spur_dbc(edges, 500e6, fc)  # above half the carrier
     with pytest.raises(ValueError):
-        meas.spur_dbc(edges[::-1], fm)
+        meas.spur_dbc(edges[::-1], fm, fc)
     with pytest.raises(ValueError):
-        meas.spur_dbc(edges, float("nan"))
+        meas.spur_dbc(edges, float("nan"), fc)
+    with pytest.raises(ValueError):
+        meas.spur_dbc(edges, fm, None)
+    with pytest.raises(ValueError):
+        meas.spur_dbc(edges, fm, fc, order=0)
 
 
 def test_spur_clean_clock_reads_far_below():
-    assert meas.spur_dbc(np.arange(100) / 800e6, 100e6) < -150.0
+    assert meas.spur_dbc(np.arange(100) / 800e6, 100e6, 800e6) < -150.0
+
+
+# ------------------------------------------------------------ step response
+
+PS = 1e-12
+# a step of 100 ps, in within 20 ps between cycles 3 and 4, overshoot to -36 ps
+STEP = [100 * PS, 80 * PS, 40 * PS, 30 * PS, -10 * PS, -36 * PS, -30 * PS, -15 * PS, 2 * PS]
+
+
+def test_step_peak_is_overshoot_after_first_zero_crossing():
+    assert meas.step_peak(STEP) == pytest.approx(36 * PS)
+    # a step with the reference behind: the same shape, signs swapped
+    assert meas.step_peak([-x for x in STEP]) == pytest.approx(36 * PS)
+
+
+def test_step_peak_no_overshoot_is_zero():
+    assert meas.step_peak([100 * PS, 50 * PS, 20 * PS, 5 * PS]) == 0.0
+
+
+def test_step_peak_still_growing_at_the_end_raises():
+    with pytest.raises(ValueError, match="grows"):
+        meas.step_peak(STEP[:6])                      # ends on -36 ps
+
+
+def test_step_peak_garbled_raises():
+    for bad in ([], [100 * PS], [0.0, 5 * PS], [100 * PS, float("nan")], "abc"):
+        with pytest.raises(ValueError):
+            meas.step_peak(bad)
+
+
+def test_settling_cycles_interpolates_first_entry():
+    # first within 20 ps at cycle 4 (-10 ps); cycle 3 at 30 ps
+    assert meas.settling_cycles(STEP, 20 * PS) == pytest.approx(3 + 10 / 20)
+    assert meas.settling_cycles([-x for x in STEP], 20 * PS) == pytest.approx(3 + 10 / 20)
+    # a wider band is entered earlier
+    assert meas.settling_cycles(STEP, 60 * PS) == pytest.approx(1 + 20 / 40)
+
+
+def test_settling_cycles_never_inside_or_too_small_raises():
+    with pytest.raises(ValueError, match="not within"):
+        meas.settling_cycles(STEP[:4], 20 * PS)
+    with pytest.raises(ValueError, match="too small"):
+        meas.settling_cycles(STEP, 200 * PS)
+    for bad in ([], [100 * PS, float("inf"), 0.0], None):
+        with pytest.raises(ValueError):
+            meas.settling_cycles(bad, 20 * PS)
+    with pytest.raises(ValueError):
+        meas.settling_cycles(STEP, -20 * PS)
+
+
+def test_model_error_picks_the_larger_in_both_orders():
+    settle = meas.settling_cycles(STEP, 20 * PS)            # 3.5 cycles
+    # the model's peak 10 % high, settling the same: 10 %
+    model = list(STEP)
+    model[5] = -39.6 * PS
+    assert meas.step_model_error_pct(STEP, model, 20 * PS) == pytest.approx(10.0)
+    # the model comes in a cycle later (+29 %), peak the same: 29 % (not 10, not 0)
+    late = STEP[:4] + [30 * PS] + STEP[4:]
+    assert meas.step_model_error_pct(STEP, late, 20 * PS) == pytest.approx(100 / settle)
+    # both: the larger wins whichever it is
+    both = list(late)
+    both[6] = -39.6 * PS
+    assert meas.step_model_error_pct(STEP, both, 20 * PS) == pytest.approx(100 / settle)
+    big_peak = list(STEP)
+    big_peak[5] = -54 * PS                                # +50 %
+    assert meas.step_model_error_pct(STEP, big_peak, 20 * PS) == pytest.approx(50.0)
+
+
+def test_model_error_no_measured_overshoot_or_unsettled_model_raises():
+    with pytest.raises(ValueError, match="overshoot"):
+        meas.step_model_error_pct([100 * PS, 50 * PS, 10 * PS, 5 * PS], STEP, 20 * PS)
+    with pytest.raises(ValueError, match="not within"):
+        meas.step_model_error_pct(STEP, [100 * PS, 90 * PS, 80 * PS, -50 * PS, -40 * PS],
+                                  20 * PS)
 
 
 # ------------------------------------------------------------ power

@@ -27,6 +27,7 @@ import numpy as np
 __all__ = [
     "read_wrdata", "crossings", "differential", "frequency", "duty_pct",
     "phase_lag_deg", "edge_errors", "tie", "pk_pk", "spur_dbc",
+    "step_peak", "settling_cycles", "step_model_error_pct",
     "average_power_w", "worst",
 ]
 
@@ -306,43 +307,118 @@ def pk_pk(x):
     return float(a.max() - a.min())
 
 
-def spur_dbc(edges, f_offset):
+def spur_dbc(edges, f_offset, f_carrier, tol=5e-4, order=3):
     """Spur level in dBc at f_offset of a clock given by its rising-edge times.
 
-    The carrier frequency is the slope of the straight-line fit of edge time
-    against index; the phase is phase_k = 2*pi*TIE_k*f_carrier.  beta is the
-    peak phase deviation at f_offset, the magnitude of the single-frequency
-    DFT of the phase, taken as a least-squares fit of a line plus the
-    sinusoid at f_offset (so the detrending does not eat into the tone); the
-    spur is 20*log10(beta/2) (narrow-band PM, one sideband).  The record
-    must span at least 4 periods of f_offset and f_offset must lie below half
-    the carrier frequency.
+    The record is cut to whole periods of f_offset (from the first edge to the
+    last edge inside the largest whole number of periods).  Edge time against
+    index is fitted jointly by a polynomial of the given order and the
+    sinusoid at f_offset; the polynomial takes a frequency offset and a
+    pull-in (a ramp of frequency) without leaking into the tone.  beta is the
+    tone's peak phase deviation, 2*pi*f_carrier times its amplitude in
+    seconds; the spur is 20*log10(beta/2) (narrow-band PM, one sideband).
+
+    The clock must run at f_carrier: its mean frequency over the record
+    (edges less one over the span) off f_carrier by more than tol (a
+    fraction) raises, since the spur of a clock that is not locked is not
+    the spur.  The record must span at least 4 periods of f_offset and
+    f_offset must lie below half the carrier frequency.
     """
     e = _increasing(_vector(edges, "edges", 3), "edges")
     fo = _scalar(f_offset, "f_offset")
-    if fo <= 0:
-        raise ValueError(f"f_offset must be positive, got {fo:g}")
-    span = e[-1] - e[0]
-    if span * fo < 4.0:
-        raise ValueError(f"spur_dbc: record of {span:g} s holds "
-                         f"{span * fo:.2f} periods of {fo:g} Hz, need 4")
-    _, period = _line_fit_residual(e)
-    fc = 1.0 / period
+    fc = _scalar(f_carrier, "f_carrier")
+    tol = _scalar(tol, "tol")
+    if fo <= 0 or fc <= 0 or tol <= 0:
+        raise ValueError(f"spur_dbc: f_offset {fo:g}, f_carrier {fc:g} and tol {tol:g} "
+                         "must be positive")
+    if int(order) != order or order < 1:
+        raise ValueError(f"spur_dbc: order must be a whole number >= 1, got {order!r}")
     if fo >= fc / 2:
         raise ValueError(f"spur_dbc: f_offset {fo:g} Hz not below half the "
                          f"carrier ({fc:g} Hz)")
-    # Joint fit: edge time = c0 + c1*k + (c*cos + s*sin)(2*pi*fo*t_k).
-    k = np.arange(e.size, dtype=float)
-    k -= k.mean()
-    tk = e - e[0]
-    w = 2 * np.pi * fo * tk
-    basis = np.column_stack([np.ones_like(k), k, np.cos(w), np.sin(w)])
+
+    # Cut to whole periods of the offset
+    periods = math.floor((e[-1] - e[0]) * fo + 1e-6)
+    if periods < 4:
+        raise ValueError(f"spur_dbc: record of {e[-1] - e[0]:g} s holds "
+                         f"{(e[-1] - e[0]) * fo:.2f} periods of {fo:g} Hz, need 4")
+    half_edge = 0.5 / fc
+    e = e[e <= e[0] + periods / fo + half_edge]
+
+    # Check the carrier
+    f_mean = (e.size - 1) / (e[-1] - e[0])
+    if abs(f_mean / fc - 1) > tol:
+        raise ValueError(f"spur_dbc: clock at {f_mean:.6g} Hz, "
+                         f"{(f_mean / fc - 1) * 100:+.3f} % off {fc:g} Hz "
+                         f"(at most {tol * 100:.3f} %)")
+
+    # Fit the polynomial and the tone together
+    x = np.linspace(-1.0, 1.0, e.size)
+    w = 2 * np.pi * fo * (e - e[0])
+    basis = np.column_stack([x ** p for p in range(int(order) + 1)]
+                            + [np.cos(w), np.sin(w)])
     coef, *_ = np.linalg.lstsq(basis, e - e.mean(), rcond=None)
-    fc = 1.0 / coef[1]
-    beta = 2 * np.pi * fc * math.hypot(coef[2], coef[3])
+    beta = 2 * np.pi * fc * math.hypot(coef[-2], coef[-1])
     if not beta > 0:
         raise ValueError("spur_dbc: no phase modulation at f_offset")
     return 20.0 * math.log10(beta / 2.0)
+
+
+# ---------------------------------------------------------------- step response
+
+def step_peak(errors):
+    """Overshoot of a phase-step response: the largest |error| after the
+    first sign change of errors (one edge error a reference cycle, from the
+    first cycle after the step, measured from the loop's locked offset).
+    0.0 when the sign never changes (no overshoot).  Raises when that
+    largest |error| is the record's last value (the peak may lie beyond)."""
+    e = _vector(errors, "errors", 2)
+    if e[0] == 0:
+        raise ValueError("step_peak: the first error after the step is zero")
+    flipped = np.nonzero(np.sign(e) == -np.sign(e[0]))[0]
+    if flipped.size == 0:
+        return 0.0
+    after = np.abs(e[flipped[0]:])
+    if int(np.argmax(after)) == after.size - 1:
+        raise ValueError(f"step_peak: the overshoot still grows at the record's end "
+                         f"({after[-1]:g})")
+    return float(after.max())
+
+
+def settling_cycles(errors, threshold):
+    """Settling time of a phase-step response, in reference periods after
+    the step: where |error| first falls within threshold, linearly
+    interpolated in |error| between the cycle before and the cycle after.
+    errors as for step_peak (index 0 at the step, time 0).  Raises when
+    the first error is already inside the threshold, or when no error of
+    the record comes inside it."""
+    e = np.abs(_vector(errors, "errors", 2))
+    thr = _scalar(threshold, "threshold")
+    if thr <= 0:
+        raise ValueError(f"settling_cycles: threshold must be positive, got {thr:g}")
+    if e[0] <= thr:
+        raise ValueError(f"settling_cycles: the first error ({e[0]:g}) is inside the "
+                         f"threshold ({thr:g}); the step is too small to judge")
+    inside = np.nonzero(e <= thr)[0]
+    if inside.size == 0:
+        raise ValueError(f"settling_cycles: not within {thr:g} in {e.size} cycles")
+    k = int(inside[0]) - 1
+    return k + (e[k] - thr) / (e[k] - e[k + 1])
+
+
+def step_model_error_pct(measured, model, threshold):
+    """Larger relative error (%) of the model's peak (step_peak) and
+    settling time (settling_cycles) against the measured response.  Raises
+    when the measured response has no overshoot to compare with."""
+    peak_m = step_peak(measured)
+    if peak_m == 0:
+        raise ValueError("step_model_error_pct: the measured response has no "
+                         "overshoot to compare the model's with")
+    peak_x = step_peak(model)
+    settle_m = settling_cycles(measured, threshold)
+    settle_x = settling_cycles(model, threshold)
+    return 100.0 * max(abs(peak_x - peak_m) / peak_m,
+                       abs(settle_x - settle_m) / settle_m)
 
 
 # ---------------------------------------------------------------- power

@@ -41,3 +41,9 @@ slow swing, near 100 ns long, because the lock points sit where the tuning gain 
 L1, L2). With the earlier PFD, a start at 0 ps instead of 50 ps moved the failing corner (tt
 -0.095 %, ss +0.022 %) but did not remove it. The run's last 8 cycles are therefore not yet a
 steady lock, and the bench does not gate on them. It prints their frequency.
+
+**Later (review L3).** The swing came from the pump's enable and the quadrature integrator's
+release (doc/notes/loop-pump-enable-transient.md) and from the ring's own start
+(doc/notes/loop-start-drift.md). The bench now takes the model bench's tuning curves in place of
+this sweep, starts the transistor run in lock with no phase step, and fails when I is more than
+0.05 % off 800 MHz over the locked stretch or its edge errors drift by more than 20 ps.

@@ -18,3 +18,10 @@ transistor run 3.4 to 3.5 and the settling run 1.7 to 2.2. The transistor run's 
 about 10 ms each, not the 35 ms above. The bench's time limit is now 20 minutes. The pre-runs
 repeat the transistor run's first 27 to 31 ns, about a fifth of its cost, and are kept because the
 reference is placed on the trajectory that they share with it.
+
+**Later (review L3, L8).** The bench now takes the model bench's block parameters (2.5 to
+3.4 CPU-min) in place of its own sweep, its pre-runs last 65.5 ns so that the ring's start has
+settled (1.7 to 1.9 CPU-min each, usually three), and its transistor run holds six locked
+cycles and fourteen after the phase step (258 ns, about 5.7 CPU-min). At tt that is about
+16 CPU-min; on the shared machine one corner took 18.5 minutes of wall time against the bench's
+20, so a loaded machine can time it out.
