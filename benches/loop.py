@@ -24,9 +24,10 @@ The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a 
  5. the model (build/model/avequad_model --step) on the same step from the same band and
     vctrl, against the transistor run.
 Figures: lock_err_ps (3), spur_dbc, dj_pp_ps, power_mw, count_errors, sign_errors (4),
-model_error_pct (5). Exits non-zero when a simulation or a measurement fails, when I runs more
-than 0.05 % off 800 MHz over the locked stretch or its edge errors drift, and when the step
-response does not settle within its window.
+model_error_pct (5). Exits non-zero when a simulation or a measurement fails, and when the step
+response does not settle within its window. When I runs more than 0.05 % off 800 MHz over the
+locked stretch or its edge errors drift, spur_dbc, dj_pp_ps and model_error_pct are not given,
+so their rows fail as unmeasured.
 """
 import math
 import os
@@ -164,6 +165,7 @@ def main():
           + " ".join(f"{e*1e12:.0f}" for e in st["errs_all"][:12])
           + f" ps; static offset {st['offset_s']*1e12:+.1f} ps over the last 20 cycles; "
           f"{stage(t3, c3)}", flush=True)
+    print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
 
     # Transistor run: in lock at the static offset, then the phase step
     t2, c2_cpu = time.time(), cpu_minutes()
@@ -186,38 +188,45 @@ def main():
           f"offset {tr['lock_offset']*1e12:+.1f} ps, drift {tr['drift']*1e12:+.1f} ps; "
           f"sign checked on {tr['sign_checked']} cycles; {stage(t2, c2_cpu)}", flush=True)
 
-    # Judge the locked stretch, then measure it
-    ld.check_frequency(tr["f_i"], F_TARGET, F_TOL, "transistor run, locked stretch")
-    ld.check_drift(tr["errs"][:K_LOCK], DRIFT_MAX)
+    # Judge the locked stretch
     if tr["sign_checked"] == 0:
         raise RuntimeError("transistor run: no cycle with an edge error to check the sign on")
+    print(f"power_mw = {tr['power_mw']:.4g}")
+    print(f"count_errors = {tr['count_errors']}")
+    print(f"sign_errors = {tr['sign_errors']}")
+    try:
+        ld.check_frequency(tr["f_i"], F_TARGET, F_TOL, "transistor run, locked stretch")
+        ld.check_drift(tr["errs"][:K_LOCK], DRIFT_MAX)
+    except RuntimeError as exc:
+        # A stretch that is not locked gives no spur, jitter or step response: those rows
+        # stay unmeasured (and so fail) rather than take the figures of a moving clock.
+        print(f"[transistor run, {corner}] not locked: {exc}; spur_dbc, dj_pp_ps and "
+              "model_error_pct are not given", flush=True)
+        print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
+        return
+
+    # Measure the locked stretch and the step
     spur = meas.spur_dbc(tr["i_edges"], ld.F_REF, F_TARGET, tol=F_TOL)
     dj_pp = meas.pk_pk(meas.tie(tr["i_edges"]))
     peak = meas.step_peak(step)
     settle = meas.settling_cycles(step, threshold)
     print(f"[step response, {corner}] peak {peak*1e12:.1f} ps after the first zero crossing, "
           f"first within {threshold*1e12:.0f} ps after {settle:.2f} reference cycles", flush=True)
-
-    print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
     print(f"spur_dbc = {spur:.4g}")
     print(f"dj_pp_ps = {dj_pp*1e12:.4g}")
-    print(f"power_mw = {tr['power_mw']:.4g}")
-    print(f"count_errors = {tr['count_errors']}")
-    print(f"sign_errors = {tr['sign_errors']}")
 
     # Model against the transistor run on the same step
     model_errs = model_step(params, code, vset, STEP_LEAD, 3 * M_STEP)
     if model_errs is None:
-        print(f"[model, {corner}] no {MODEL_BINARY} (make model): model_error_pct is not given")
-    else:
-        print(f"[model, {corner}] edge errors after the same step "
-              + " ".join(f"{e*1e12:.0f}" for e in model_errs) + " ps", flush=True)
-        peak_x = meas.step_peak(model_errs)
-        settle_x = meas.settling_cycles(model_errs, threshold)
-        error = meas.step_model_error_pct(step, model_errs, threshold)
-        print(f"[model, {corner}] peak {peak_x*1e12:.1f} ps, first within "
-              f"{threshold*1e12:.0f} ps after {settle_x:.2f} reference cycles", flush=True)
-        print(f"model_error_pct = {error:.4g}")
+        raise RuntimeError(f"no {MODEL_BINARY} (make model): model_error_pct can't be given")
+    print(f"[model, {corner}] edge errors after the same step "
+          + " ".join(f"{e*1e12:.0f}" for e in model_errs) + " ps", flush=True)
+    peak_x = meas.step_peak(model_errs)
+    settle_x = meas.settling_cycles(model_errs, threshold)
+    error = meas.step_model_error_pct(step, model_errs, threshold)
+    print(f"[model, {corner}] peak {peak_x*1e12:.1f} ps, first within "
+          f"{threshold*1e12:.0f} ps after {settle_x:.2f} reference cycles", flush=True)
+    print(f"model_error_pct = {error:.4g}")
     print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
 
 
