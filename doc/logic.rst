@@ -360,8 +360,9 @@ synthesis through ``read_slang``. ``make logic`` runs two checks and prints thei
 * The Icarus reset test (``tb/reset_tb.sv``) holds reset with both clocks running, releases it
   and reads every output port and ``reg_rdata`` at all 16 addresses. It prints
   ``unknown_outputs``, the number of those holding an X or Z (row ``reset_known``). Before it
-  runs, the same testbench is run on ``tests/cases/reset_undriven.sv``, a stand-in with one
-  undriven output, and must count exactly 1.
+  runs, the same testbench is run on a copy of the logic patched by
+  ``tests/cases/reset_undriven.patch``, which leaves the sequencer's ``cal_fail`` unconnected,
+  and must count exactly 2 (the port and the STATUS register).
 * The logic bench (``tb/logic_bench.cpp``) runs the Verilated logic inside the loop model on the
   ring tables ``tests/cases/params_{tt,ss,ff}.txt`` and prints ``case NAME: pass`` or
   ``case NAME: FAIL (what was seen)`` for each case, then ``failures`` (row ``logic_bench``).

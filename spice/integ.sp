@@ -11,8 +11,8 @@ xmrn outp enb outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmrp outp en outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrating capacitors, outp and outn to vss: 6 x 6 um MIM ~ 0.08 pF each, ~0.45 pF a node
-* with the devices' own capacitance; with gilbert's 0.44 uA/degree, the steering's ~30 uS and
-* the ring's ~0.16 degree/uA this puts the quad loop's time constant near 0.15 us (estimate)
+* with the devices' own capacitance (~0.67 pF with xcc1/xcc2 below); with gilbert's 0.44 uA/degree,
+* the steering's ~30 uS and the ring's ~0.16 degree/uA the quad loop's time constant is near 0.2 us
 xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
@@ -44,8 +44,8 @@ xmc3 vdd outn sc3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xmc4 na vref sc4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * degeneration, ~200 kohm (xhigh_po 0.35 x 27 um) between each pair's sources: G ~ 4 uS, about
 * 10 uS of load current a volt on each output, so a 1 uA gilbert/load imbalance moves the common
-* mode by ~0.1 V. CM loop: ~20 uS into ~1.1 pF (both outputs) crosses near 3 MHz, the cmg node
-* (gm ~ 0.25 mS of md, ~3.7 pF of load gates) sits near 11 MHz
+* mode by ~0.1 V. Through this path alone the CM loop (~6 MHz) crosses above the cmg node's pole
+* (md's 55 uS into ~2.4 pF of load gates, ~3.6 MHz, tt), so xcc1/xcc2 below carry it
 xrc1 sc1 sc2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrc2 sc3 sc4 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 * split tails: half a unit each (5 uA); W = 2.2 rather than 2 um makes up their narrow-width
@@ -75,6 +75,13 @@ xmd1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 xmd2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo1 itr12 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmo2 itr34 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* common-mode feed-forward: 10 x 10 um MIM (~0.22 pF) from each output to cmg. Above ~3 MHz the
+* loads' gates follow the output common mode directly (loads' gm ~ 0.11 mS each), so the CM loop
+* crosses on one pole and settles in ~30 ns; without them it rang at ~8 MHz for ~0.5 us after the
+* ring started. cmg is a common-mode node, so each adds ~0.22 pF to its output's integrating C
+xcc1 outp cmg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc2 outn cmg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wire loads: local nets 1 fF + 0.5 fF a fan-out
 cwenb enb vss 2.5f

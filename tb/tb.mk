@@ -16,13 +16,15 @@ INCLUDES := -Imodel -isystem build/model/vl -isystem $(VERILATOR_ROOT)/include \
 
 run: reset bench
 
-# Check that the reset test counts a real unknown: one undriven output must read as 1
+# Check that the reset test counts a real unknown: the logic with its cal_fail output left
+# unconnected (a patch on a copy) must read as two unknowns, the port and the STATUS register
+UNDRIVEN := $(BUILD)/undriven
 reset-check: $(BUILD)/reset_undriven.vvp
-	@echo "reset test check: avequad_ctrl stand-in with cal_fail undriven"
+	@echo "reset test check: avequad_ctrl with the sequencer's cal_fail unconnected"
 	@$(VVP) -n $< > $(BUILD)/reset_undriven.log
-	@grep -qx 'unknown_outputs = 1' $(BUILD)/reset_undriven.log \
-	  || { echo "reset test check: the undriven output was not counted"; cat $(BUILD)/reset_undriven.log; exit 1; }
-	@echo "reset test check: the undriven output counts as 1"
+	@grep -qx 'unknown_outputs = 2' $(BUILD)/reset_undriven.log \
+	  || { echo "reset test check: the floating port and register were not counted"; cat $(BUILD)/reset_undriven.log; exit 1; }
+	@echo "reset test check: the floating port and register count as 2"
 
 reset: reset-check $(BUILD)/reset.vvp
 	@$(VVP) -n $(BUILD)/reset.vvp > $(BUILD)/reset.log
@@ -33,9 +35,11 @@ $(BUILD)/reset.vvp: tb/reset_tb.sv $(RTL) rtl/files.f
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ -s reset_tb tb/reset_tb.sv $(RTL)
 
-$(BUILD)/reset_undriven.vvp: tb/reset_tb.sv tests/cases/reset_undriven.sv
-	@mkdir -p $(BUILD)
-	$(IVERILOG) -g2012 -o $@ -s reset_tb tb/reset_tb.sv tests/cases/reset_undriven.sv
+$(BUILD)/reset_undriven.vvp: tb/reset_tb.sv $(RTL) rtl/files.f $(CASES)/reset_undriven.patch
+	@rm -rf $(UNDRIVEN) && mkdir -p $(UNDRIVEN)
+	cp $(RTL) $(UNDRIVEN)/
+	patch -s -p2 -d $(UNDRIVEN) < $(CASES)/reset_undriven.patch
+	$(IVERILOG) -g2012 -o $@ -s reset_tb tb/reset_tb.sv $(patsubst rtl/%,$(UNDRIVEN)/%,$(RTL))
 
 bench: $(BENCH)
 	@echo "logic bench: cases at tt, ss and ff from $(CASES)/params_*.txt"
