@@ -1,77 +1,413 @@
-# Avequad datasheet table
+# Avequad quadrature clock generator
 
-Generated: the table that `signoff run signoff/avequad.toml` wrote (build/signoff/avequad/spec/table.md) in the CI run (.ci/run, clean clone) of commit 5a208bb, copied here unchanged. Every figure is from the schematic with wire-load estimates; nothing is drawn or extracted yet. The loop rows name their run in README.md (lock error: settling run; spur, jitter, power: transistor run). Rows not met are in signoff/pending.
+## Design
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Lowest frequency reached: slowest band, control at the low end of its window | at most 500 | 482.12 | MHz | ff | 319.57 | 482.12 | met on the schematic |
-| Highest frequency reached: fastest band, control at the high end of its window | at least 800 | 964.13 | MHz | ss | 964.13 | 1529.5 | met on the schematic |
-| Overlap of each pair of adjacent bands, as a share of the narrower band's span | at least 10 | 38.341 | % | ss | 38.341 | 84.229 | met on the schematic |
-| Transistor loop reaches and holds lock: largest reference-to-feedback edge error over the last 20 reference cycles | at most 50 | 3.741 | ps | tt | 3.741 | 3.741 | met on the schematic |
-| Transistor loop reaches and holds lock at every corner | at most 50 | 11.02 | ps | ff | 2.764 | 11.02 | met on the schematic |
-| Reference spur of I at 800 MHz, locked (transistor loop) | at most -35 | -54.41 | dBc | ss | -62.11 | -54.41 | met on the schematic |
-| Deterministic jitter of I, peak to peak, at 800 MHz, locked (transistor loop) | at most 15 | 88.92 | ps | ff | 42.3 | 88.92 | missed on the schematic |
-| Supply power locked at 800 MHz, buffers and quadrature correction included (transistor loop) | at most 12 | 8.77 | mW | tt | 8.77 | 8.77 | met on the schematic |
-| Model against transistors on the response to a phase step: larger error of peak and of settling time | at most 20 |  | % |  |  |  | not measured |
-| I-to-Q phase minus 90 degrees at the ring taps after correction, no trim code | at least -4, at most 4 | 0.2986 | deg | ff | -0.0242 | 0.2986 | met on the schematic |
-| The same under mismatch, every sample | at least -4, at most 4 | -1.265 | deg | tt sample 7 | -1.265 | 0.625 | met on the schematic |
-| Duty cycle of I at its 50 fF load, no trim | at least 47, at most 53 | 49.643 | % | ff | 49.643 | 50.037 | met on the schematic |
-| Duty cycle of Q at its 50 fF load, no trim | at least 47, at most 53 | 49.65 | % | tt | 49.65 | 50.021 | met on the schematic |
-| Duty cycle of I under mismatch, every sample | at least 47, at most 53 | 48.79 | % | tt sample 10 | 48.79 | 50.232 | met on the schematic |
-| Duty cycle of Q under mismatch, every sample | at least 47, at most 53 | 48.983 | % | tt sample 8 | 48.983 | 50.78 | met on the schematic |
-| Random jitter of I, rms, 10 kHz to 40 MHz at 800 MHz: an estimate from the impulse sensitivity function and .noise (model) | at most 10 |  | ps |  |  |  | not measured |
-| Cold lock from reset, band search included, worst over N = 5 to 8 (model around the logic) | at most 20 |  | us |  |  |  | not measured |
-| Phase margin of the main loop, reference sampling delay included, each N = 5 to 8 (model) | at least 55 |  | deg |  |  |  | not measured |
-| Unity-gain bandwidth of the main loop, each N = 5 to 8 (model) | at least 3.6, at most 4.4 |  | MHz |  |  |  | not measured |
-| Failed checks of the self-checking logic bench, calibration failure case included | at most 0 |  | checks |  |  |  | not measured |
-| Outputs that are unknown after reset (Icarus) | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| Quadrature error at the output pins, after the buffers | at least -4, at most 4 | -0.049 | deg | ff | -0.049 | 0.0433 | met on the schematic (stretch) |
-| Quadrature error within 1 degree | at least -1, at most 1 | 0.2986 | deg | ff | -0.0242 | 0.2986 | met on the schematic (stretch) |
-| Deterministic jitter within 5 ps | at most 5 | 88.92 | ps | ff | 42.3 | 88.92 | missed on the schematic (stretch) |
-| Random jitter within 3 ps rms | at most 3 |  | ps |  |  |  | not measured (stretch) |
-| Power within 8 mW | at most 8 | 8.77 | mW | tt | 8.77 | 8.77 | missed on the schematic (stretch) |
-| Cold lock within 5 us | at most 5 |  | us |  |  |  | not measured (stretch) |
-| Bandwidth within 10% of 4 MHz at every corner | at least 3.6, at most 4.4 |  | MHz |  |  |  | not measured (stretch) |
-| Schematic with wire loads: code 0 at vdd - 0.4 V reaches 880 MHz at ss (margin for the extracted ring) | at least 880 | 964.13 | MHz | ss | 964.13 | 964.13 | met on the schematic |
-| Schematic with wire loads: code 15 at 0.4 V reaches down to 455 MHz at ff (margin for the extracted ring) | at most 455 | 482.12 | MHz | ff | 482.12 | 482.12 | missed on the schematic |
-| 800 MHz lock point (the slowest band reaching 800 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 17.072 | % | ss | 17.072 | 46.098 | met on the schematic |
-| 500 MHz lock point (the slowest band reaching 500 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 4.6664 | % | ff | 4.6664 | 48.286 | missed on the schematic |
-| Tuning gain at the 800 MHz lock point: near the 250 MHz/V the loop filter is designed for, never above 450 | at least 125, at most 450 | 424.74 | MHz/V | ff | 232.56 | 424.74 | met on the schematic |
-| Tuning gain over each outer half of the window, every band: positive (review D5) | at least 1 | 13.635 | MHz/V | ss | 13.635 | 81.105 | met on the schematic |
-| Ring started from its common-mode latch state with no kick oscillates: differential swing 15-20 ns after the start, worse of two runs (review D4) | at least 1 | 1.7205 | V | ss | 1.7205 | 1.9053 | met on the schematic |
-| Tuning current rises at both window ends at -40, 27 and 125 C, both bias outputs (review D5) | at least 1 | 11.75 | uA/V | ff | 11.75 | 79.343 | met on the schematic |
-| Band chosen at -40 C / 1.89 V still reaches 800 and 500 MHz inside the window at 125 C / 1.71 V, and the reverse | at least 0 | -2.711 | V | tt | -2.711 | -1.929 | missed on the schematic |
-| Charge pump: largest \|Iup - Idn\| / mean over vctrl 0.4 ... vdd - 0.4 V, at the corner's temperature and at -40 and 125 C (real bias) | at most 2 | 1.9133 | % | ff | 1.0911 | 1.9133 | met on the schematic |
-| Charge pump: largest deviation of Iup or Idn from 100 uA over the window at the corner (real bias current included) | at most 10 | 7.0507 | % | ss | 2.756 | 7.0507 | met on the schematic |
-| Charge pump: largest deviation of Iup or Idn from 10 x its reference current over the window, corner and -40 / 125 C (the pump's own accuracy) | at most 3 | 2.0681 | % | ff | 0.85742 | 2.0681 | met on the schematic |
-| Charge pump with en low (up and dn on): largest current into vctrl over the window, corner and -40 / 125 C | at most 20 | 1.6048 | nA | ff | 1.3317 | 1.6048 | met on the schematic |
-| Preset (D2): worst time from preset high to within 5 mV of vdd/2, vctrl and C1 from 0 V and from vdd, in reference cycles | at most 150 | 111.84 | cycles | ss | 60.766 | 111.84 | met on the schematic |
-| Preset divider power while preset is high | at most 0.2 | 0.19219 | mW | ff | 0.11172 | 0.19219 | met on the schematic |
-| lpf supply current with preset low: leakage only (a divider left on would draw ~80 uA) | at most 100 | 7.4158 | nA | ss | 0.014395 | 7.4158 | met on the schematic |
-| Review case: cp_en low, preset high, fb at 80 MHz against ref 100 MHz through the pfd: largest \|vctrl - vdd/2\| from 0.3 to 0.4 us | at most 5 | 4.4806 | mV | ff | 3.0997 | 4.4806 | met on the schematic |
-| PFD minimum reset pulse (narrower of up and dn at zero phase error): long enough for the pump to switch fully (no dead zone), short for noise | at least 0.15, at most 1 | 0.32659 | ns | ff | 0.32659 | 0.63668 | met on the schematic |
-| PFD: largest \|(up width - dn width) - phase error\| at 0, +-0.1, +-0.5 ns | at most 30 | 22.19 | ps | tt | 21.294 | 22.19 | met on the schematic |
-| PFD: up is the wider pulse when ref leads, dn when fb leads (+-0.1, +-0.5 ns) | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| PFD: late is low at a 0.1 ns edge error (either sign) | at most 0 | 0 | flag | tt | 0 | 0 | met on the schematic |
-| PFD: late is high at a 0.5 ns edge error (either sign) | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| PFD: each steering pair of the cp turns its out switch on before its dummy turns off and off before its dummy turns on (upb leads up, dn leads dnb, both edges), so the pair's common-node charge never reaches vctrl | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Pump driven by the pfd at zero edge error: largest net charge a reference cycle into vctrl over the window (0.4 V to vdd - 0.4 V); 5 fC at 100 uA is a 50 ps static phase offset | at most 5 | 3.98 | fC | ff | 2.0739 | 3.98 | met on the schematic |
-| pfd + cp supply power at 100 MHz, zero phase error | at most 0.5 | 0.31257 | mW | tt | 0.31257 | 0.31257 | met on the schematic |
-| Divider: cases (N = 5...8 at N x 100 MHz and N x 115 MHz) whose input cycles per fb cycle differ from N in any of 5 fb cycles, or with too few fb edges | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
-| Divider: highest input frequency (grid 900...1300 MHz) at which every N = 5...8 counts right, and every lower grid point too; the ring's top is about 1.1 GHz at ff | at least 1000 | 1300 | MHz | tt | 1300 | 1300 | met on the schematic |
-| Divider supply power at N = 8, 800 MHz (div alone; div_dummy printed as dummy_power_mw) | at most 2.1 | 1.9014 | mW | tt | 1.9014 | 1.9014 | met on the schematic |
-| Share of a known tap load's quadrature shift (stages 1-2, then 3-4) that the correction removes, the worse of the two; a dead loop gives ~0, a reversed one < 0 | at least 75 |  | % |  |  |  | not measured |
-| The known load on stages 1-2 delays Q (error rises) with the correction off: the case bites, with its sign | at least 0.5 | 0.4196 | deg | ff | 0.4196 | 0.7601 | missed on the schematic |
-| The known load on stages 3-4 advances Q (error falls; printed negated) with the correction off: the case bites, with its sign | at least 0.5 | 0.3985 | deg | ff | 0.3985 | 0.7863 | missed on the schematic |
-| Detector null (Ioutn = Ioutp) minus 90 degrees, I and Q at 800 MHz from bench sources through kit inverters | at least -1, at most 1 | -0.040854 | deg | ss | -0.040854 | -0.015327 | met on the schematic |
-| Detector gain d(Ioutn - Ioutp)/dphi: positive (outn sinks more as Q lags more), at least ~0.35 of the ideal 0.22 uA/deg | at least 0.08 | 0.30845 | uA/deg | tt | 0.30845 | 0.32396 | met on the schematic |
-| The detector's null under mismatch, every sample, within the plan's 2-degree detector-offset budget (architecture section 9); the integrator's load match is judged by the quad bench | at least -2, at most 2 | -1.1183 | deg | tt sample 8 | -1.1183 | 0.92799 | met on the schematic |
-| Supply power of the I buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.5026 | mW | tt | 0.5026 | 0.5026 | met on the schematic |
-| Supply power of the Q buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.5028 | mW | tt | 0.5028 | 0.5028 | met on the schematic |
-| Delay of the Q buffer minus the I buffer's, tap crossing to pin, both bands (3.5 ps = 1 degree at 800 MHz): the instances, their loads and the edges of the taps o0 and o90 must match | at least -3.5, at most 3.5 | 0.3702 | ps | ff | -0.0523 | 0.3702 | met on the schematic |
-| The same under mismatch, every sample (3.5 ps = 1 degree at 800 MHz) | at least -3.5, at most 3.5 | -15.604 | ps | tt sample 5 | -15.604 | 1.2564 | missed on the schematic (stretch) |
-| Transistor run started in lock (every block on transistors, N = 8): fb cycles whose count of ring cycles differs from 8 | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
-| Transistor run started in lock: cycles whose charge on C1 has the wrong sign for the edge error (errors under 20 ps not judged) | at most 0 | 3 | cycles | ss | 2 | 3 | missed on the schematic |
+Avequad gives the clock and strobe timing of a DRAM PHY from a 100 MHz reference. An integer-N
+charge-pump PLL multiplies the reference by N = 5 to 8, so both outputs run at 500 to 800 MHz.
+I (`clk_i`) clocks the data, and Q (`clk_q`) runs 90° behind I to place the strobe at the eye
+centre. Avequad is specified on SKY130 at 1.8 V ±5 % from −40 to 125 °C, with 50 fF on each
+output. The IP has two parts, which you connect pin to pin. The analog macro `avequad`
+(`spice/avequad.sp`) holds the loop, the quadrature correction and the output buffers. The
+control logic `avequad_ctrl` (`rtl/`) runs on the reference, starts the loop, picks the ring's
+band, watches lock and gives you a small register port.
+
+In the main loop a phase-frequency detector compares the reference with the divided clock `fb`
+and drives a cascoded charge pump into a passive second-order filter of kit resistors and
+capacitors. The filter voltage vctrl sets, through a V-to-I converter, the current of the
+starved inverters in a four-stage differential ring. Each ring stage is a fast inverter in
+parallel with a current-starved inverter, and every ring node carries switched MIM capacitors
+that select one of 16 bands. The ring's four taps (o0, o45, o90, o135) lie 45° apart, and a CML
+divider clocked from o45 closes the loop. The specification asks for a 4 MHz loop bandwidth with
+at least 55° of phase margin.
+
+I is taken at o0 and Q at o90, ahead of the output buffers. A Gilbert multiplying phase detector
+on these two taps gives a mean output current of zero when Q lags I by exactly 90°. A transistor
+integrator turns that current into two trim currents, which raise the starved current of stages
+1 and 2 and lower that of stages 3 and 4 by the same amount, or the reverse. Q is two stages
+after I, so faster stages 1 and 2 bring Q earlier. The trim moves the ring's frequency only
+slightly, and the main loop absorbs the change. The correction runs whenever the loop acquires
+or holds lock, and there is no trim code to set.
+
+Each band covers only part of the range, so the logic calibrates the band at every start. With
+the pump off and vctrl preset to the middle of its window (vmid), it searches the 16 band codes
+by counting `fb` edges over 64 reference cycles, and keeps the slowest band that still runs
+fast enough at vmid. The lock point then lies in the lower half of the control window, where the
+tuning curve is steeper. The logic then releases the preset, turns on the pump and the
+quadrature loop and waits for lock. Calibration fails (`cal_fail`) only when the target is
+beyond the end bands, when the ring does not start, or when lock does not come in time.
+
+## Pins
+
+The analog macro `avequad` has these pins:
+
+| Pin | Dir | Domain | Function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | | 1.8 V supply and ground |
+| `ref` | in | reference | 100 MHz CMOS reference, the same clock as the logic's `clk_ref` |
+| `b0` to `b3` | in | `clk_ref` | Band code from `band[3:0]`, 0 the fastest band, 15 the slowest |
+| `ld0` to `ld2` | in | `clk_ref` | Divider load value N − 1 from `ld[2:0]` |
+| `bias_en` | in | static | Enables bias, v2i, divider and its dummy, and the detector |
+| `ring_en` | in | `clk_ref` | Ring enable. Low holds the ring in its start state |
+| `cp_en` | in | `clk_ref` | Charge pump enable. Low holds the out switches off |
+| `quad_en` | in | `clk_ref` | Releases the quadrature integrator. Low shorts it |
+| `preset` | in | `clk_ref` | Drives vctrl and the filter's C1 to vmid |
+| `preset_top` | in | `clk_ref` | With `preset`, moves the preset level to the window top |
+| `preset_bottom` | in | `clk_ref` | With `preset`, moves the preset level to the window bottom |
+| `clk_i` | out | N × `ref` | I clock, CMOS, into a 50 fF load |
+| `clk_q` | out | N × `ref` | Q clock, CMOS, 90° after I, into a 50 fF load |
+| `fb` | out | ring / N | Divided ring clock, CMOS, to the logic's `fb` |
+| `late` | out | async | High for a reference cycle with a large edge error, to the logic |
+| `vctrl` | analog | | Loop control voltage, for observation only |
+
+Leave `vctrl` unconnected in use, because any capacitance on it adds to the filter.
+
+The control logic `avequad_ctrl` has these ports towards your system:
+
+| Port | Dir | Width | Domain | Function |
+|---|---|---|---|---|
+| `clk_ref` | in | 1 | | 100 MHz reference, the clock of the logic |
+| `rst_n` | in | 1 | async | Reset, active low, released through a synchroniser |
+| `reg_addr` | in | 4 | `clk_ref` | Register address |
+| `reg_wdata` | in | 8 | `clk_ref` | Write data |
+| `reg_we` | in | 1 | `clk_ref` | Write enable, sampled on the rising edge of `clk_ref` |
+| `reg_rdata` | out | 8 | comb. | Register at `reg_addr`, combinational |
+| `lock` | out | 1 | `clk_ref` | Loop locked. Falls without a reference edge if `clk_ref` stops |
+| `lol` | out | 1 | `clk_ref` | Loss of lock, sticky until a restart |
+| `cal_fail` | out | 1 | `clk_ref` | Calibration failure, the target cannot be reached |
+
+Every other port of the logic connects to the macro pin of the same name (`band[3:0]` to `b0`
+to `b3`, `ld[2:0]` to `ld0` to `ld2`). The logic holds `bias_en` high. Every control output
+except `ld` and `bias_en` comes straight from a flip-flop, so the analog controls never glitch.
+
+## Operation
+
+### Power-up and calibration
+
+Apply the supply and the reference, hold `rst_n` low, then release it. The logic comes out of
+reset at N = 8 with every feature on (CTRL reads 0x87) and starts by itself. You need the
+register port only to choose another N or to change the defaults. To start at another N, write
+CTRL as early as the first `clk_ref` edge after the release (0x57, 0x67 or 0x77 for N = 5, 6
+or 7). Such a write is kept. The sequencer starts on the third `clk_ref` edge after the release
+and counts in reference cycles of 10 ns:
+
+1. Reset. While `rst_n` is low, or while CTRL.enable is 0, `ring_en` is low and the ring is held
+   in its start state, the pump is off, the preset is on and the integrator is shorted. The band
+   is 8 after reset. The bias runs and starts by its own start-up circuit.
+2. Wait. `ring_en` rises and the logic waits 150 cycles (1.5 µs) with the preset on, so that
+   vctrl settles at vmid from any start. Every entry to the search begins with this wait.
+3. Band search. Each step applies a trial code, waits 8 cycles and counts `fb` edges over a
+   64-cycle window. A count of 65 or more means the ring is fast at vmid, and the code's bit is
+   kept. Four binary steps run from code 8, and then the code one slower than the result is
+   counted if it has no count yet. The slowest code that counted 65 or more is chosen, and
+   code 0 if none did. The threshold is 65 rather than 64 because a 64-cycle window can read a
+   true 63.2 as 64.
+4. Reach count. When the search ends at code 0 or 15, the logic waits 150 cycles with the preset
+   at the window top (code 0) or bottom (code 15) and counts once more. A count below 64 at code
+   0, or above 64 at code 15, raises `cal_fail`.
+5. Acquisition. The preset is released, the pump is enabled and, when CTRL.quad_allow is set,
+   the quadrature integrator is released. The detector pulls the loop in within the band.
+6. Lock. `lock` rises after 64 consecutive cycles with `late` low. If it has not risen 800
+   cycles (8 µs) after acquisition starts, `cal_fail` rises.
+
+A count of 0 means the ring is not oscillating. The logic then pulls `ring_en` low for 4 cycles
+to kick the ring and repeats the step, at most twice for a step. A third count of 0 raises
+`cal_fail`. After `cal_fail` the logic turns the pump and the quadrature loop off, holds vctrl
+at vmid with the preset and keeps the ring running until you restart it. Every interval of the
+sequence is listed in the document "Avequad control logic", section Timing.
+
+### Lock and loss of lock
+
+In lock the logic keeps counting 64-cycle windows. Lock is lost when `late` is high in 8 of the
+last 16 cycles, or when a window count falls outside 62 to 66. `lock` then falls, and `lol`
+rises and stays high. With CTRL.auto_relock set, the logic returns to the wait of step 2 and
+searches again. With it clear, the loop keeps running in its band with `lock` low until you
+restart it. To restart, write CTRL with enable 0 and then with enable 1 (0x86, then 0x87 at the
+reset settings). The restart clears `lol`, `cal_fail` and `ref_lost`.
+
+If `clk_ref` stops, a watchdog clocked by `fb` sees it after 8 `fb` cycles and pulls `lock` low
+and `lol` high without any reference edge. When the reference returns, `lol` and STATUS.ref_lost
+are set (both sticky), and the logic searches again when auto-relock is set.
+
+### Changing N and forcing a band
+
+A CTRL write that changes N clears `lock`, `cal_fail` and every stored count and restarts at the
+wait, whatever auto-relock says. `ld` follows N at once, and the divider loads it at its next
+terminal count. A write that changes force_band restarts in the same way. With force_band set,
+the logic skips the search, waits 150 cycles and acquires in the band written to BAND. The
+800-cycle lock limit still applies. A write to BAND while force_band is set changes the band at
+once.
+
+### Registers
+
+Registers are 8 bits wide. A write takes effect on the rising edge of `clk_ref` with `reg_we`
+high, and `reg_rdata` shows the register at `reg_addr` at once.
+
+| Address | Name | Access | Contents |
+|---|---|---|---|
+| 0x0 | CTRL | RW | Enable, auto-relock, quadrature, forced band, N |
+| 0x1 | BAND | RW | Write the forced band [3:0], read the band in use [3:0] |
+| 0x2 | STATUS | RO | Lock and failure flags |
+| 0x3 | FCOUNT | RO | `fb` edges in the last 64-cycle window |
+| 0x4 | BADWRITE | W1C | [0] set by a refused write, cleared by writing 1 to bit 0 |
+
+CTRL resets to 0x87:
+
+| Bits | Field | Reset | Function |
+|---|---|---|---|
+| [0] | enable | 1 | 0 holds the reset state. Setting it from 0 restarts and clears sticky flags |
+| [1] | auto_relock | 1 | Search again after a loss of lock |
+| [2] | quad_allow | 1 | `quad_en` follows the sequence only when set |
+| [3] | force_band | 0 | Use BAND's written value and skip the search |
+| [7:4] | N | 8 | Multiplication factor, 5 to 8 (`ld` = N − 1) |
+
+STATUS:
+
+| Bit | Field | Meaning |
+|---|---|---|
+| [0] | lock | Same as the `lock` port |
+| [1] | lol | Lock was lost (sticky) |
+| [2] | cal_fail | Same as the `cal_fail` port |
+| [3] | ref_lost | The reference stopped (sticky) |
+| [4] | searching | Wait, search or reach count in progress |
+
+A write is refused whole, and sets BADWRITE, when it writes CTRL with N outside 5 to 8, or
+writes STATUS, FCOUNT or an address from 0x5 to 0xF. The register keeps its old value. Reads of
+0x5 to 0xF return 0. In lock FCOUNT reads 64, and in general the ring runs at about
+FCOUNT × N × 100 MHz / 64.
+
+## Blocks
+
+Each block is one SPICE subcircuit in `spice/`. Figures in this section are design estimates
+written beside the devices in each netlist, at tt unless stated. They are not simulation
+results, which are given under Performance.
+
+### Bias
+
+`bias` gives five sink currents of 10 µA (`ib_cp`, `ib_v2i`, `ib_div`, `ib_gil`, `ib_int`), one
+for each block that needs one. Each receiver takes its current through its own PMOS diode from
+vdd. A weak-inversion beta multiplier sets a core current n·UT·ln 8 / R1 of about 1.5 µA. That
+current across a second resistor R2 sets a gate offset V0 = n·UT·ln 8 · R2/R1 of about 0.18 V
+on a strong-inversion 1:4 pair. The pair's current 2β·V0² then depends on a resistor ratio and
+not on the threshold or the resistor corner. R1 is three quarters n-diffusion and one quarter
+high-resistance poly, so R2/R1 falls with temperature and offsets the drift of the mobility. Six
+copies of the pair's current feed the output diode, which the five outputs mirror 1:1. A
+start-up device senses the output diode, which conducts only once both cores run, and pulls the
+cores' PMOS gates down until it does. `bias_en` low turns the block off.
+
+### V-to-I converter (v2i)
+
+`v2i` turns vctrl into the tuning current of the ring's starved inverters and adds the
+quadrature trim. Three transconductors share the control window from 0.4 V to vdd − 0.4 V. A
+PMOS device degenerated by a kit resistor sets the slope over the lower half of the window and
+fades out as vctrl rises. An NMOS device with its own source resistor takes over from about
+0.6 V. A second NMOS device, whose source is lifted about 0.4 V by a copy of `ib`, adds slope
+from about 1.0 V, where the ring's gain per microampere falls. Their currents are summed against
+fixed copies of `ib`, so the tuning current rises with vctrl over the whole window, and its
+fixed floor sets the bottom of each band. Each half of the ring receives the tuning current plus
+its trim current (`itr12` or `itr34`) as a pair of gate voltages, `vbp12` and `vbn12` for stages
+1 and 2, `vbp34` and `vbn34` for stages 3 and 4. The ring's starved sources carry 24 times that
+half current. With `bias_en` low every mirror is off and the ring's starved path is cut.
+
+### Ring oscillator (ring)
+
+`ring` has four differential stages, after the ring of inverters in parallel with
+current-controlled inverters in "A 200-MHz CMOS Phase-Locked Loop with Dual Phase Detectors",
+section III-A. Each side of a stage drives its output through a fast inverter, which sets the
+floor of a band, and a current-starved inverter biased by the v2i. A cross-coupled inverter pair
+on the stage's outputs makes the common-mode latch state unstable, so the ring cannot stay in it.
+The last stage is twisted, so each tap lags the one before by 45°. Stages 1 and 2 run on `vbp12`
+and `vbn12`, stages 3 and 4 on `vbp34` and `vbn34`.
+
+Each of the eight nodes carries a bank of 15 MIM units of 2.3 × 2.3 µm (about 12 fF in all),
+switched to vss by NMOS devices in groups of 1, 2, 4 and 8 under `b0` to `b3`. A bit at 1 adds
+its capacitance, so code 0 is the fastest band and code 15 the slowest. While `ring_en` is low a
+kick pair holds o0p low and o0n high, and the ring starts from that state when `ring_en` rises.
+A matching dummy pair on o90 keeps the I and Q taps equally loaded. The taps' loads are also
+balanced between the two halves of the ring. I (o0) and Q (o90) each carry an output buffer and
+the detector (about 15 fF), and o45 and o135 carry the divider and its dummy (about 3 fF), so
+each half holds one heavy and one light tap.
+
+### Phase-frequency detector (pfd)
+
+`pfd` is built from kit standard cells. Inverters square `ref` and `fb`, and each clocks a reset
+flip-flop with its D input high. When both are set, their NAND, delayed by about 150 ps, resets
+them. Both outputs therefore reach full swing at zero phase error, and the detector has no dead
+zone (the delayed reset of "A Simple Precharged CMOS Phase Frequency Detector", section III).
+The pump's out-switch gates come from the flip-flops through inverters that load both equally.
+Each dummy-switch gate is its out-switch gate, inverted and delayed through three inverters
+(about 100 ps). Each steering pair in the pump therefore turns its out switch on before its
+dummy turns off, and off before its dummy turns on, so the charge of the pair's common node goes
+to the dummy branch and never to vctrl.
+
+The `late` output flags a cycle with a large edge error. The XOR of the two flip-flop states is
+caught by its own copy delayed by about 0.25 ns, so a wider pulse sets a catch flop. An output
+flop samples the catch flop about 0.3 ns after both states are set and then clears it, so `late`
+holds one value for each reference cycle. The logic uses it to detect lock.
+
+### Charge pump (cp)
+
+`cp` is a cascoded current-steering pump of about 100 µA each way, ten times its `ib` current.
+Self-biased cascoded diodes, each with a kit resistor that sets the drain voltage of its source
+device, give the PMOS and NMOS references. The up and down sources are ten unit copies of these with
+their cascodes. Each source feeds a steering pair of an out switch into vctrl and an equal dummy
+switch into a node `dum`. A unity-gain amplifier holds `dum` at vctrl, so the cascode's drain sees
+the same voltage whichever switch conducts. The amplifier is an NMOS-pair and a PMOS-pair amplifier
+with their outputs tied, so one of them works at each end of the control window. A stacked MIM
+capacitor of about 1.6 pF keeps `dum` within about 0.1 V during a one-sided pulse of 1 ns.
+
+With `cp_en` low the sources' gate lines are cut and pulled off, and kit gates hold both out
+switches off. The references and the amplifier stay on and the dummy gates keep switching, so `dum`
+keeps following vctrl and no charge is shared onto vctrl when the pump is enabled. The out gate and
+the dummy gate of each pair pass the same kit cell, which keeps the detector's lead of the out gate
+over the dummy gate.
+
+### Loop filter and preset (lpf)
+
+`lpf` holds the loop filter and the preset. The filter is a resistor R in series with C1,
+together in parallel with C2, from vctrl to vss, all kit devices. R is 5.22 kΩ of
+high-resistance poly. C1 is 32.8 pF of ten stacked MIM pairs (cap_mim_m3_1 under cap_mim_m3_2),
+and C2 is one stacked pair of 0.63 pF, or 0.78 pF with the pump, the transmission gates, the v2i
+and the wires. The zero is at 0.93 MHz and the extra pole at 40 MHz. R is sized from the ring's
+gain at each N's lock point. That gain grows with the lock frequency, so Kv/N is nearly the same
+for N = 5 to 8, and one R holds the crossover at 3.92 to 4.08 MHz at tt for every N. The phase
+margin is lowest at ff (57.9°), with the reference sampling delay and the tuning path's lag of
+2.2 ns counted. The bandwidth and phase-margin rows themselves come from the loop model.
+
+The preset drives vctrl and, through its own gate, C1 directly rather than through R. It is a
+string of nine identical units of high-resistance poly (about 22 kΩ in all, 0.15 mW while on)
+with taps at 2/9, 1/2 and 7/9 of vdd. Switches at both ends cut the string off while `preset` is
+low, so it then draws only leakage. Transmission gates of about 300 Ω connect the selected tap.
+`preset` alone selects vmid, and with `preset_top` or `preset_bottom` it selects the top or the
+bottom tap. Never raise `preset_top` and `preset_bottom` together (the logic never does). The
+taps are ratios of vdd, so the top and bottom levels are 0.4 V from the rails only at 1.8 V.
+
+### Divider (div, div_dummy)
+
+`div` is a synchronous 3-bit loadable down-counter of differential CML latches with lvt switching
+pairs, clocked from tap o45 through an input pair and a CML clock buffer. It divides by N = 5 to
+8 and loads N − 1 from `ld0` to `ld2` (static CMOS levels) at its terminal count. The top bit
+toggles, and the two low bits are kept Johnson-coded, so each low bit's next state is a single
+wire and every start state reaches the terminal count within eight input cycles. The terminal
+count is registered and then retimed by one more flop on the same clock. A CML-to-CMOS stage with
+mirrored pull-up and pull-down swings rail to rail, and two kit inverters drive `fb`. Kit poly
+shift resistors stack the CML levels, so the data, select and clock inputs of each latch sit at
+their own levels. With `bias_en` low every tail is off and `fb` is held high.
+
+`div_dummy` is the divider's clock-input pair, biased like the divider's and loaded with the gate
+load of its clock buffer. It sits on tap o135, so o45 and o135 see the same load.
+
+### Quadrature detector (gilbert)
+
+`gilbert` holds two double-balanced NMOS multiplier cells with shared outputs. One cell has I on
+its lower pair and Q on its switching quad, and the other the reverse, so I and Q see the same
+load and the asymmetry between the two inputs of a cell cancels. The taps swing nearly rail to
+rail, so every pair switches at the crossing of its input, and the mean output current is zero
+when Q lags I by exactly 90°. This is the multiplying phase detector of "A 200-MHz CMOS
+Phase-Locked Loop with Dual Phase Detectors", section III-B. Each cell's tail carries twice the
+`ib` current, and the switches are short lvt devices. Output cascodes hold the switching nodes
+at a fixed level, so the charge that recharges them at each crossing is not drawn from the
+integrator. With `bias_en` low the tails and the cascodes are off.
+
+### Integrator and trim steering (integ)
+
+`integ` turns the detector's current into the trim. A matched pair of long PMOS loads sources
+the detector's two output currents, and their difference integrates on a MIM capacitor from each
+output (`outp`, `outn`) to vss. A common-mode loop sets the loads' gate node `cmg` so that the
+outputs sit near 0.6 vdd. It compares each output with a kit-resistor reference in a degenerated
+lvt NMOS pair and folds the sum back onto the loads' diode. Two 10 × 10 µm MIM capacitors from
+the outputs to `cmg` carry that loop at high frequency. Above a few megahertz the loads' gates
+then follow the output common mode directly, so the loop crosses over on one pole and settles in
+about 30 ns rather than ringing after the ring starts. For the differential signal `cmg` is a
+quiet node, so each of these capacitors adds about 0.22 pF to its output's integrating
+capacitance.
+
+An lvt NMOS pair with its gates on the two outputs steers a 20 µA tail, and 10:3 PMOS mirrors
+source the two sides into the v2i as `itr12` and `itr34`. Each is 3 µA at the centre and 0 or
+6 µA at full steering, which is ±15 % of the v2i's half current at vmid. When Q lags I by more
+than 90°, `itr12` rises and `itr34` falls, so stages 1 and 2 speed up. The quadrature loop's
+time constant is near 0.2 µs. With `quad_en` low a transmission gate shorts the two outputs and
+the trim sits at its centre. No resistor is placed across the integrator. Its DC gain is limited
+by the output conductance of the loads and of the detector's cascodes.
+
+### Output buffer (outbuf)
+
+`outbuf` converts a differential tap into a CMOS clock on a 50 fF pin. One instance drives
+`clk_i` from o0 and one drives `clk_q` from o90. Two complementary self-biased differential
+stages (after "Two Novel Fully Complementary Self-Biased CMOS Differential Amplifiers") switch
+at the tap's differential crossing, so the tap's single-ended duty cycle does not reach the pin.
+The two stages have their output branches on opposite inputs, so both inputs carry the same
+load, about 5.5 fF. Two inverter pairs follow, each with a cross-coupled pair between its two
+sides that aligns their crossings, and the second pair's dummy side loads the first as the
+driver does. The driver gives an edge of about 50 ps into 50 fF, and its PMOS is twice the NMOS
+width so that rise and fall stay within 5 ps of each other over the corners. The buffer has no
+enable and no bias current. The quadrature correction acts at the taps, so any delay difference
+between the two buffers reaches the pins uncorrected. The two instances and their loads are
+therefore kept identical.
+
+## Control logic
+
+`avequad_ctrl` is synthesisable SystemVerilog in `rtl/` (`rtl/files.f` lists the files, top
+last). It runs on `clk_ref`, except for the Gray counter of the frequency counter and the
+reference watchdog, which run on `fb`.
+
+| Module | Function |
+|---|---|
+| `seq` | Sequencer: wait, search steps, kicks, acquisition, lock, loss of lock, failure |
+| `band_search` | Binary search over the 16 band codes and the final choice |
+| `freq_count` | Gray counter on `fb`, synchronised into `clk_ref`, 64-cycle window count |
+| `lock_detect` | `late` through a two-flop synchroniser, lock and loss-of-lock rules |
+| `ref_watch` | Watchdog in the `fb` domain that sees a stopped reference |
+| `regs` | Register file |
+| `reset_sync` | Reset release synchroniser, one for each clock domain |
+
+The frequency counter adds the synchronised step of the Gray count (0 to 3) in each reference
+cycle into an 8-bit window count, so counts far from 64 read correctly. Three signals enter the
+`clk_ref` domain through two flip-flops each (the Gray count, the watchdog flag and `late`), and
+the watchdog samples a 2-bit Gray counter of the reference. The release of `rst_n` passes a
+two-flop synchroniser in each clock domain. The register file is reset straight from `rst_n`,
+and its flip-flops change only on a write.
+
+`make rtl` lints the logic with Verilator (`-Wall`, no warning allowed) and runs a generic Yosys
+synthesis. `make logic` runs the Icarus reset test, which reads every output after reset and
+counts those that are unknown, and the self-checking logic bench, which closes the logic's loops
+around the loop model at tt, ss and ff and prints a line for each case. The cases are listed in
+the document "Avequad control logic", section Verification.
+
+## Loop model
+
+The loop model (`model/`, C++17) runs the main loop event by event around the Verilated control
+logic, so the logic it runs is the RTL you synthesise. Events are reference edges, feedback
+edges, the detector's reset and its `late` check. Between events the filter, with the v2i's
+capacitance on C2 and the lag of the tuning path, is solved exactly, and the ring's phase is
+integrated from its tuning table, a monotone curve through five control levels in each band. Its
+parameters come from block simulations made by the model bench (`benches/model.py`) at the same
+corner: the tuning table, lag and v2i capacitance, the pump's up and down currents over the
+window and its leakage, R, C1 and C2, the detector's reset delay and `late` threshold, the
+pump's net charge a cycle at zero error, the divider delay, the preset levels and time constant,
+the ring's start time, and the noise terms. The quadrature loop is not modelled.
+
+From one parameter file the model computes:
+
+- Cold starts from reset at each N, from six starting states (vctrl at 0 or at vdd, the divider
+  at three points of its count), with the lock time of the slowest.
+- The loop linearised at each lock point, with its unity-gain bandwidth and phase margin. The
+  reference sampling delay and the tuning lag are included.
+- The output phase noise by source (ring, reference, divider, pump, filter resistor) at 800 MHz
+  and its integral from 10 kHz to 40 MHz. This is an estimate of random jitter from the ring's
+  impulse sensitivity function and the devices' .noise.
+- The response to a phase step, for the comparison with the transistor loop.
+
+`make model` builds `build/model/avequad_model`. Run it as `avequad_model PARAMS` for the cold
+starts, margins and jitter, or add `--step N BAND VCTRL0 LEAD_S CYCLES`, `--noise FILE` or
+`--cold N FILE` for a phase step, the noise table or the slowest cold start's record.
+
+## Performance
+
+<!-- table: signoff run -->
+
+## Limitations
+
+Every figure is from the schematic, with estimated wire loads, until the ring and its band
+switches are drawn and the extracted ring is put back into the loop. The logic's stock OpenROAD
+flow is not built yet, so the logic has no routed netlist and no slack figures. Every row not
+met, and every part not yet built, is listed in `signoff/pending`.
