@@ -30,6 +30,16 @@ LockPoint lock_point(const Params& p, int n, int band, double t_ref) {
     return at;
 }
 
+LockPoint at_control(const Params& p, const LockPoint& lock, double vctrl) {
+    MonotoneCurve curve(p.vctrl_points, p.f_band[lock.band]);
+    LockPoint at = lock;
+    at.vctrl = vctrl;
+    at.kv_hz_v = curve.slope(vctrl);
+    at.icp_a = 0.5 * (interpolate_linear(p.icp_points, p.icp_up_a, vctrl) +
+                      interpolate_linear(p.icp_points, p.icp_dn_a, vctrl));
+    return at;
+}
+
 LinearLoop::LinearLoop(const Params& p, const LockPoint& at) : p_(p), at_(at) {
     c2_ = p.c2_f + p.c_v2i_f;
     tau_p_ = p.r_ohm * p.c1_f * c2_ / (p.c1_f + c2_);

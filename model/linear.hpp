@@ -18,6 +18,9 @@ struct LockPoint {
 // Band and vctrl where band's curve reaches n / t_ref; throws when the band cannot reach it
 LockPoint lock_point(const Params& p, int n, int band, double t_ref);
 
+// The lock point's band moved to another control voltage, where drift after lock can take it
+LockPoint at_control(const Params& p, const LockPoint& lock, double vctrl);
+
 class LinearLoop {
 public:
     LinearLoop(const Params& p, const LockPoint& at);

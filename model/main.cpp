@@ -225,8 +225,27 @@ int run(int argc, char** argv) {
     }
     Jitter j = noise(p, per_n.back().at, nullptr);
 
+    // Same bands at the table's ends (the control window's ends): the gain after drift
+    double pm_ends = 1e9, bw_ends_lo = 1e30, bw_ends_hi = 0;
+    for (const Margins& m : per_n) {
+        for (double v : {p.vctrl_points.front(), p.vctrl_points.back()}) {
+            LockPoint at = at_control(p, m.at, v);
+            LinearLoop loop(p, at);
+            double pm_v = loop.phase_margin_deg(), bw_v = loop.crossover_hz();
+            std::printf("[model, %s] N=%d band %d at %.3f V Kv %.0f MHz/V Icp %.1f uA: bw %.3f "
+                        "MHz, pm %.2f deg\n", p.corner.c_str(), at.n, at.band, v, at.kv_hz_v / 1e6,
+                        at.icp_a * 1e6, bw_v / 1e6, pm_v);
+            pm_ends = std::min(pm_ends, pm_v);
+            bw_ends_lo = std::min(bw_ends_lo, bw_v);
+            bw_ends_hi = std::max(bw_ends_hi, bw_v);
+        }
+    }
+
     for (const Margins& m : per_n) std::printf("pm_deg = %.4g\n", m.pm_deg);
     for (const Margins& m : per_n) std::printf("bw_mhz = %.4g\n", m.bw_hz / 1e6);
+    std::printf("pm_ends_deg = %.4g\n", pm_ends);
+    std::printf("bw_ends_mhz = %.4g\n", bw_ends_lo / 1e6);
+    std::printf("bw_ends_mhz = %.4g\n", bw_ends_hi / 1e6);
     std::printf("lock_us = %.4g\n", lock_worst * 1e6);
     std::printf("rj_ps = %.4g\n", j.rms_s * 1e12);
     std::printf("[model, %s] run time %.2f s\n", p.corner.c_str(), clock.seconds());

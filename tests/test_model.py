@@ -57,26 +57,26 @@ def edited(tmp_path, key, new_line):
     return str(path)
 
 
-def loop_gain(p, n, f):
+def loop_gain(p, n, f, icp=ICP):
     """L(j 2 pi f), written from the filter's parallel form."""
     s = 2j * np.pi * f
     c2 = p["c2_f"] + p["c_v2i_f"]
     z = 1 / (s * c2 + 1 / (p["r_ohm"] + 1 / (s * p["c1_f"])))
-    return (ICP / (2 * np.pi) * z * 2 * np.pi * KV / s / n
+    return (icp / (2 * np.pi) * z * 2 * np.pi * KV / s / n
             * np.exp(-s * T_REF / 2) / (1 + s * p["lag_s"]))
 
 
-def crossover(p, n):
+def crossover(p, n, icp=ICP):
     lo, hi = 1e5, 1e9
     for _ in range(200):
         mid = np.sqrt(lo * hi)
-        lo, hi = (mid, hi) if abs(loop_gain(p, n, mid)) > 1 else (lo, mid)
+        lo, hi = (mid, hi) if abs(loop_gain(p, n, mid, icp)) > 1 else (lo, mid)
     return lo
 
 
-def margin(p, n):
-    fc = crossover(p, n)
-    return 180 + np.degrees(np.angle(loop_gain(p, n, fc))), fc
+def margin(p, n, icp=ICP):
+    fc = crossover(p, n, icp)
+    return 180 + np.degrees(np.angle(loop_gain(p, n, fc, icp))), fc
 
 
 def test_library_selftest():
@@ -105,6 +105,32 @@ def test_margins_and_bandwidth_match_the_closed_form():
 
     # Above the zero, |L| ~ Icp R Kv / (N w): 3.98 MHz at N = 8, less the C2 pole and lag
     assert 3.6 < bw[3] < 3.98
+
+
+def test_window_ends_take_the_gain_there(tmp_path):
+    # Straight tuning lines and a flat pump: the ends give the lock points' own margins
+    out = run(LINEAR).stdout
+    pm, bw = figures(out, "pm_deg"), figures(out, "bw_mhz")
+    assert figures(out, "pm_ends_deg") == [pytest.approx(min(pm), abs=0.01)]
+    assert figures(out, "bw_ends_mhz") == [pytest.approx(min(bw), abs=0.002),
+                                           pytest.approx(max(bw), abs=0.002)]
+
+    # Pump doubled at both ends of the table only: the ends follow the closed form at 2 Icp
+    path = tmp_path / "pump_ends.txt"
+    text = open(LINEAR).read()
+    text = text.replace("icp_points 0.4 0.9 1.4", "icp_points 0 0.9 1.8")
+    text = text.replace("icp_up_a 100e-6 100e-6 100e-6", "icp_up_a 200e-6 100e-6 200e-6")
+    text = text.replace("icp_dn_a 100e-6 100e-6 100e-6", "icp_dn_a 200e-6 100e-6 200e-6")
+    path.write_text(text)
+    out = run(str(path)).stdout
+    p = params(LINEAR)
+    want = [margin(p, n, 2 * ICP) for n in (5, 6, 7, 8)]
+    print("closed form at 2 Icp:", [(round(m, 2), round(f / 1e6, 3)) for m, f in want])
+    assert figures(out, "pm_ends_deg")[0] == pytest.approx(min(m for m, _ in want), rel=0.02)
+    lo, hi = figures(out, "bw_ends_mhz")
+    assert lo * 1e6 == pytest.approx(min(f for _, f in want), rel=0.02)
+    assert hi * 1e6 == pytest.approx(max(f for _, f in want), rel=0.02)
+    assert hi > 1.5 * max(figures(out, "bw_mhz"))
 
 
 def test_resistor_doubled_moves_the_bandwidth(tmp_path):
