@@ -27,7 +27,7 @@ First review (D1–D9)
        and ends in cal_fail.
      - high
      - Each cycle's synchronised Gray difference (0…3) is added into an 8-bit window count.
-     - Logic bench, counts far above and below 64 — not built yet: pending ``logic``.
+     - Logic bench (row ``logic_bench``), cases with counts far above and below 64.
    * - D2
      - The preset divider within an 11 µA budget is ≥ 40 kΩ Thevenin: τ ≈ 1.2 µs on C1; the first
        counts read 7–15 % slow and the search ends two codes off; relock starts from a railed vctrl.
@@ -35,15 +35,15 @@ First review (D1–D9)
      - Stiff preset in lpf, on only while ``preset`` is high; a wait of 150 reference cycles on
        every entry to the search.
      - Bench ``preset`` (row ``preset_time``): vctrl from 0 V and from vdd to within 5 mV of vmid
-       inside 150 cycles at every corner. The relock case of the logic bench: pending ``logic``.
+       inside 150 cycles at every corner. The relock cases of the logic bench (``logic_bench``).
    * - D3
      - ss, N = 8: band 0 reads 55.8 at vmid but reaches 802 MHz at the window top; the 64 ± 2 test
        raises cal_fail on reachable targets.
      - high
      - The nearest band wins (neighbour counted); cal_fail only at code 0 below 64 × 0.88, code 15
        above 64 × 1.12, or no lock 8 µs after acquisition.
-     - Logic bench cases and the model's cold lock at every corner — not built yet: pending
-       ``logic`` and ``model``.
+     - Logic bench cases between bands and at the end bands (``logic_bench``); the model's cold
+       lock at every corner (``cold_lock``).
    * - D4
      - Four pseudo-differential stages and a twist: the common-mode latch state (p = n,
        alternating) is stable under a weak cross-coupled pair; a symmetric start never oscillates.
@@ -51,7 +51,7 @@ First review (D1–D9)
      - Cross-coupled pair sized so that the latch state is unstable; the ring's ``en`` start
        kick; a zero count means "kick and repeat".
      - Bench ``ringstart`` (row ``ring_starts``): started from the latch state with no kick, at
-       every corner. The logic's "ring not starting" case: pending ``logic``.
+       every corner. The logic bench's "ring does not start" case (``logic_bench``).
    * - D5
      - A degenerated NMOS pair conducts only above ≈ 0.75 V: a third of the window has Kv = 0 and
        at ff, N = 5 band 15 bottoms out at ≈ 547 MHz.
@@ -65,27 +65,25 @@ First review (D1–D9)
      - high
      - Unit ≈ 2 × 2 µm against the fixed node capacitance with 10 fF ``cw*`` loads; schematic
        ≥ 880 MHz at ss and ≤ 455 MHz at ff; lock points inside 75 % of the window.
-     - Ring bench: rows ``range_low``, ``range_high``, ``band_overlap``; vctrl at the 500/800 MHz
-       points printed. The extracted ring: pending ``ring-layout``.
+     - Ring bench: rows ``range_low``, ``range_high``, ``band_overlap``, ``lock_500_inside``,
+       ``lock_800_inside``. The extracted ring: pending ``ring-layout``.
    * - D7
      - The reference stops while locked: dn stays set, vctrl falls 3.8 V/µs and STATUS still shows
        lock.
      - medium
      - A watchdog in the ``fb`` domain clears lock and sets lol and ref_lost.
-     - Logic bench "reference stops and returns": pending ``logic``.
+     - Logic bench case "reference stops and returns" (``logic_bench``).
    * - D8
      - CI at the plan's minutes: ≈ 355 CPU-min with faults, ≈ 178 min on 2 cores (limit 120).
      - high
      - Budget ≤ 180 CPU-min: loop 1.0 µs, quad 0.6 µs a band, buffer 100 cycles, faults on short
        benches.
-     - The CPU record ``doc/cpu.rst`` from the CI run of 5a208bb: 153 run-minutes in all (wall
-       spans, an upper bound on CPU), 27 min wall on 8 cores, the longest run the loop bench at
-       13.4 minutes a corner, no time-out.
+     - The CPU record ``doc/cpu.rst`` from the last CI run (budget of L6).
    * - D9
      - ss: Icp·R × 1.30 and Kv × 1.1 give fc 5.2 MHz and 53.9° of phase margin.
      - medium
      - C2 ≈ 0.6 pF (pole near 8 fc).
-     - The model's phase-margin row at every corner and N: pending ``model``.
+     - The model's ``phase_margin`` row at every corner and N.
 
 Second review (R1–R5)
 ---------------------
@@ -136,8 +134,8 @@ Second review (R1–R5)
      - medium
      - An accepted write that changes N clears lock and all stored counts and restarts at the
        wait before the search, whatever auto-relock says (written into the logic's rules, ``doc/logic.rst``).
-     - Logic bench cases "N changed in lock" and "N changed during the search": pending
-       ``logic``.
+     - Logic bench cases "N changed in lock" and "N changed during the search"
+       (``logic_bench``).
 
 Review of the first loop (L1–L10)
 ---------------------------------
@@ -158,25 +156,37 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - The filter was sized for Kv = 250 MHz/V; the ring bench measured 364 (tt) and 422 (ff) at
        the 800 MHz point, so the bandwidth is ≈ 5.7 MHz at tt and the phase margin ≈ 54° at ss.
      - high
-     - Re-derive R, C1, C2 (or Icp) from the measured gain at each N's lock point. Not done yet.
-     - The model's ``bandwidth`` and ``phase_margin`` rows: pending ``model``.
+     - R, C1 and C2 re-derived from the local gain at each N's lock point on the flattened ring
+       (R 5.22 kΩ, C1 32.8 pF, C2 0.63 pF, ``doc/notes/lpf-lock-point-gain.md``); the project
+       rows ``kv_800_design`` (tt) and ``kv_800_fast`` (ff) hold the gain the filter is designed
+       for.
+     - The model's ``bandwidth`` and ``phase_margin`` rows at every N and corner; ring bench
+       rows ``kv_800_design``, ``kv_800_fast``.
    * - L2
      - The tuning curve is concave: the upper half of the window gains 0.2–0.4 of the lower half,
        so the loop gain moves 3–15 times with the lock point. With the nearest band, the ss
        800 MHz point sat in band 2's flat top (≈ 44 MHz/V) and the settling run was still
        321 ps off after 1.0 µs; at tt band 6 put it at 1.35 V (≈ 30 MHz/V), 533 ps off.
      - high
-     - For now the band search takes the slowest band reaching the target at vmid, which puts
-       the lock point in the steep half (review B1–B5 below): lock 3.7, 2.8 and 11.0 ps at tt,
-       ss and ff. Flattening the gain over the window (v2i shaping, starved-stack headroom) or
-       setting Icp by band is not done yet.
-     - Ring bench ``kv_800`` and the lock point rows; loop bench ``lock`` at ss (pending).
+     - The ring's starved switches widened for headroom at the top of the window, and the v2i
+       shaped (a second NMOS transconductor that steepens only the top,
+       ``doc/notes/v2i-shaping.md``). The model evaluates each N at its lock point and, for the
+       same band, at the control window's two ends (``pm_ends_deg``, ``bw_ends_mhz``), which
+       bound the drift case. Icp set by band is not needed with the flattened curve and is not
+       built.
+     - Ring bench row ``kv_half_ratio`` (upper to lower half gain, at least 0.5, at every
+       corner); the model's ``phase_margin`` and ``bandwidth``; model test
+       ``test_window_ends_take_the_gain_there``.
    * - L3
      - The transistor run starts 1–2.6 % off frequency, so its spur and deterministic jitter are
        the pull-in's, and ``spur_dbc`` fits a line plus the tone.
      - high
-     - Start in lock from a preset corrected by a pre-run's measured frequency; fail on drift.
-     - Loop bench ``ref_spur`` and ``det_jitter`` rows (pending with their figures).
+     - The run starts in lock from a preset corrected by pre-runs (I within 0.05 % of 800 MHz,
+       printed), holds six locked cycles, then takes a 100 ps step. The spur is taken over whole
+       reference periods with a cubic trend removed. When the locked stretch is off frequency or
+       its edge errors drift, the bench prints no spur, jitter or model comparison.
+     - ``tests/test_meas.py``: a quadratic pull-in reads far below −80 dBc, a frequency offset
+       fails, a known tone reads within 1 dB. Loop bench rows ``ref_spur``, ``det_jitter``.
    * - L4
      - The 107 ps static phase offset: the pump nets −12 fC a cycle at zero error from the PFD's
        output edges, which also sets the ripple once locked.
@@ -200,21 +210,24 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - high
      - Whole ``.ci/run`` ≤ 200 CPU-min, no run over 20 minutes, loop ≤ 20 CPU-min a corner, a
        mismatch sample ≤ 3 CPU-min.
-     - ``doc/cpu.rst`` from the CI run of 5a208bb: met (153 run-minutes, longest run 13.4 min,
-       each mismatch sample of quad about 3 minutes, of buffer about 1.5).
+     - ``doc/cpu.rst``, from the last CI run on a clean clone.
    * - L7
      - The drawn ring will likely miss 800 MHz at ss: the schematic's ss top (964 MHz) leaves
        17 % for extraction, against an expected 5–45 %.
      - high
-     - Schematic top at ss ≥ 1000 MHz before drawing; one series-gated kick on o0. Not done yet.
-     - Ring bench at ss (``range_high_schematic``); the drawn ring's row: pending ``ring-layout``.
+     - The schematic's ss top raised above 1000 MHz (``doc/notes/ring-top-at-ss.md``) with the
+       project row ``range_high_schematic`` tightened to 1000 MHz, while the ff bottom stays
+       below 500 MHz.
+     - Ring bench rows ``range_high_schematic`` (ss) and ``range_low_schematic`` (ff); the drawn
+       ring's row: pending ``ring-layout``.
    * - L8
      - The settling run's behavioural oscillator follows vctrl at once and leaves the v2i's gate
        capacitance off vctrl: 4.5–6° of phase margin unaccounted.
      - medium
-     - A first-order lag fitted from a vctrl step, and the v2i's capacitance on vctrl, in the
-       settling run and the model. Not done yet.
-     - The model's ``phase_margin`` and ``model_agreement`` rows: pending ``model``.
+     - The model bench fits a first-order lag from a vctrl step and measures the v2i's input
+       capacitance at the corner. Both go into the settling run and the model.
+     - The model's ``phase_margin`` (lag and capacitance counted); loop bench ``lock`` at every
+       corner from the settling run.
    * - L9
      - ``ring.sp`` and ``drift.sp`` wrote the previous slot's frequency when a ``meas`` failed.
      - medium
@@ -225,9 +238,10 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - Block files began with long descriptions; the top netlist said the four taps see equal
        loads; an empty file at the root.
      - low
-     - The top netlist and ``spice/pfd.sp`` have title heads and state the taps' loads as they
-       are; the empty file is gone. The other block files' heads are still long.
-     - Read when the files change.
+     - Every block file begins with a title a few words long, with the reasons for sizes beside
+       the devices. The design descriptions moved to the datasheet's block sections, the top
+       netlist states the taps' loads as they are, and the empty file is gone.
+     - Read in the block files and ``doc/datasheet.md``.
 
 Review of the band choice (B1–B5)
 ---------------------------------
@@ -252,7 +266,7 @@ tuning curve is flattened.
        1.6 % slow at vmid, whose lock point is back in the flat top.
      - high
      - The logic accepts a band at a count of 65 or more (``doc/logic.rst``).
-     - Logic bench: a band whose true count is 63.5, at both start phases: pending ``logic``.
+     - Logic bench: a band whose true count is 63.5, at both start phases (``logic_bench``).
    * - B2
      - The ``cal_fail`` limits (× 0.88, × 1.12) assume a symmetric reach; the measured reach is
        +1.6…6.6 % above vmid and −12…−28 % below. At ff, N = 5, band 15 counts ≈ 81 and raises
@@ -261,22 +275,26 @@ tuning curve is flattened.
      - At code 0 or 15 the logic counts again with the preset at the window's top or bottom
        (``doc/logic.rst``).
      - Logic bench: N = 5 at ff locks; band 15 counting 90 and code 0 counting 60 give
-       ``cal_fail``; the model's cold lock: pending ``logic``, ``model``.
+       ``cal_fail`` (``logic_bench``); the model's ``cold_lock`` at every corner.
    * - B3
      - At ss the step from band 1 to band 2 is 9.3 %; a lock point one step below vmid sits 11 %
        into the window, 4 % from its bottom, and cooling after lock can take it out.
      - medium
-     - Narrow the ss band step to 7 % or less; a row on the room from the worst lock point to each
-       window end against the drift. Not done yet.
-     - Drift bench at the worst lock point (``drift_margin``, pending).
+     - The ss band step was not narrowed. The drift bench takes the band chosen at each
+       temperature and supply extreme and holds it at the other, and its row covers the room
+       left to the window's ends.
+     - Drift bench (row ``drift_margin``) and ring bench (``lock_800_inside``,
+       ``lock_500_inside``) at every corner.
    * - B4
      - The loop gain still moves ×0.35…×2.5 over the chosen points (ff, N = 5, ≈ 388 MHz/V).
      - medium
-     - Set Icp by band and N from the logic, with L1 and L2. Not done yet.
-     - The model's ``bandwidth`` and ``phase_margin`` at each N's lock point: pending ``model``.
+     - Icp by band is not built. The flattened curve (L2) and the re-derived filter (L1) bring
+       Kv/N within a few percent over N at each corner, and the model checks each N.
+     - The model's ``bandwidth`` and ``phase_margin`` at each N's lock point and at the window's
+       ends (``pm_ends_deg``).
    * - B5
      - The search steps on "count above 64" while the choice takes "65 or more": a code reading
        exactly 64 sends the search the wrong way.
      - low
      - One test (65 or more) for the step, the neighbour and the choice (``doc/logic.rst``).
-     - Logic bench: codes reading exactly 64 and 65: pending ``logic``.
+     - Logic bench cases with codes reading exactly 64 and 65 (``logic_bench``).
