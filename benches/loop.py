@@ -174,6 +174,7 @@ def main():
     ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, t_stop, t_ref, cp_en_at=0.0,
                               quad_en_at=ld.T_IDLE, track=True, step=(K_LOCK, STEP_LEAD),
                               name="tr"), folder, "tr")
+    tr_cpu_s, tr_span_s = 60 * (cpu_minutes() - c2_cpu), t_stop
     tr = ld.tr_figures(folder, meas, vdd, t_ref, K_LOCK, M_STEP, (c1, c2 + c_v2i))
     step = tr["step_errs"]
     threshold = SETTLE_BAND * STEP_LEAD
@@ -216,9 +217,15 @@ def main():
     print(f"dj_pp_ps = {dj_pp*1e12:.4g}")
 
     # Model against the transistor run on the same step
+    c4 = cpu_minutes()
     model_errs = model_step(params, code, vset, STEP_LEAD, 3 * M_STEP)
     if model_errs is None:
         raise RuntimeError(f"no {MODEL_BINARY} (make model): model_error_pct can't be given")
+    model_cpu_s, model_span_s = 60 * (cpu_minutes() - c4), 3 * M_STEP * ld.T_REF
+    print(f"[model, {corner}] run time {model_cpu_s:.2f} CPU-s for {model_span_s*1e9:.0f} ns "
+          f"against the transistor run's {tr_cpu_s:.0f} CPU-s for {tr_span_s*1e9:.0f} ns: "
+          f"{(tr_cpu_s / tr_span_s) / max(model_cpu_s / model_span_s, 1e-9):.0f} times faster "
+          "a simulated second", flush=True)
     print(f"[model, {corner}] edge errors after the same step "
           + " ".join(f"{e*1e12:.0f}" for e in model_errs) + " ps", flush=True)
     peak_x = meas.step_peak(model_errs)

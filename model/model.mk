@@ -3,7 +3,7 @@ BUILD := build/model
 VDIR := $(BUILD)/vl
 VERILATOR ?= verilator
 CXX ?= g++
-# -O2 only: no -march=native (gcc 12 miscompiles under it on some hosts)
+# Portable code generation only: gcc 12 miscompiles under host-specific tuning on some hosts
 OPT := -O2
 CXXFLAGS := -std=c++17 $(OPT) -Wall -Wextra
 VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)

@@ -114,7 +114,7 @@ module seq (
         state_next   = WAIT;
         timer_clear  = 1'b1;
         reach_next   = 1'b0;
-          kicks_clear  = 1'b1;
+        kicks_clear  = 1'b1;
         search_clear = 1'b1;
       end else begin
         state_next = LOST;
