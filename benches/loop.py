@@ -48,7 +48,7 @@ F_TOL = 5e-4        # I's frequency off 800 MHz over the locked stretch
 F_AIM = 2e-4        # the pre-runs' aim, inside F_TOL
 DRIFT_MAX = 20e-12  # edge errors' straight-line movement over the locked stretch
 K_LOCK = 6          # locked reference cycles: spur over 5 whole periods, jitter, power
-M_STEP = 14         # reference cycles after the phase step, past the overshoot's peak
+M_STEP = 22         # reference cycles after the phase step, past the overshoot's peak
 STEP_LEAD = 100e-12
 SETTLE_BAND = 0.2   # settling threshold, a share of the step
 T_PLACE = 55e-9     # the ring's start has settled (doc/notes/loop-start-drift.md)
@@ -206,15 +206,17 @@ def main():
         print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
         return
 
-    # Measure the locked stretch and the step
+    # Measure the locked stretch
     spur = meas.spur_dbc(tr["i_edges"], ld.F_REF, F_TARGET, tol=F_TOL)
     dj_pp = meas.pk_pk(meas.tie(tr["i_edges"]))
+    print(f"spur_dbc = {spur:.4g}")
+    print(f"dj_pp_ps = {dj_pp*1e12:.4g}", flush=True)
+
+    # Measure the step
     peak = meas.step_peak(step)
     settle = meas.settling_cycles(step, threshold)
     print(f"[step response, {corner}] peak {peak*1e12:.1f} ps after the first zero crossing, "
           f"first within {threshold*1e12:.0f} ps after {settle:.2f} reference cycles", flush=True)
-    print(f"spur_dbc = {spur:.4g}")
-    print(f"dj_pp_ps = {dj_pp*1e12:.4g}")
 
     # Model against the transistor run on the same step
     c4 = cpu_minutes()

@@ -2,7 +2,7 @@ quadtrim bench: the quadrature loop removes a known load's shift, and with the r
 * Avequad. The quad bench's circuit (cells bias, v2i, ring, gilbert, integ, outbuf, div_dummy on
 * o45 and o135; see benches/quad.sp), at the band nearest 800 MHz at vmid, plus kit MIM
 * capacitors on the eight ring taps: 1 x 1 um (~2.6 fF) on each in the base run; in run l12 the
-* four nodes of stages 1-2 (o45, o90) get 1.5 x 1.5 um (~5.4 fF, +2.8 fF), in run l34 those of
+* four nodes of stages 1-2 (o45, o90) get 1.6 x 1.6 um (~6.1 fF, +3.5 fF), in run l34 those of
 * stages 3-4 (o135, o0). A load on stages 1-2 delays Q: the error rises; on 3-4 it falls.
 * The load is small because the trim reaches only ~+/-0.9 degree (+/-15 % of the half current;
 * +11 fF shifts Q by ~2.5 degrees, see doc/notes/quad-trim-authority.md).
@@ -10,8 +10,8 @@ quadtrim bench: the quadrature loop removes a known load's shift, and with the r
 * Base run: 20 ns for the bias to settle, the band search in the same run (as in
 * benches/quad.sp), then the band with quad_en low for 20 ns and 0.6 us with the correction on.
 * Runs l12 and l34: started at that band, quad_en low until the base run's quad_en rose, then
-* 0.6 us. The same times matter: the integrator's output common mode rings for a few hundred ns
-* after the ring starts, and moves both trim currents alike.
+* 0.6 us. The same times keep the three runs alike while the bias and the integrator's common
+* mode settle after the ring starts.
 * benches/quad_post.py reads trim_base.txt, trim_l12.txt and trim_l34.txt and prints the share
 * of each load's shift that the loop removes (trim_removed_pct, the worse of the two) and the
 * shifts themselves: a dead loop leaves ~0 %, a reversed one a negative share.
@@ -295,11 +295,11 @@ destroy all
 let kr = 1
 while kr < 3
   if kr = 1
-    alterparam c12 = 1.5
+    alterparam c12 = 1.6
     alterparam c34 = 1
   else
     alterparam c12 = 1
-    alterparam c34 = 1.5
+    alterparam c34 = 1.6
   end
   reset
   let bit0 = cc - 2*floor(cc/2)
