@@ -24,10 +24,10 @@ The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a 
  5. the model (build/model/avequad_model --step) on the same step from the same band and
     vctrl, against the transistor run.
 Figures: lock_err_ps (3), spur_dbc, dj_pp_ps, power_mw, count_errors, sign_errors (4),
-model_error_pct (5). Exits non-zero when a simulation or a measurement fails, and when the step
-response does not settle within its window. When I runs more than 0.05 % off 800 MHz over the
-locked stretch or its edge errors drift, spur_dbc, dj_pp_ps and model_error_pct are not given,
-so their rows fail as unmeasured.
+model_error_pct (5). Exits non-zero when a simulation or a measurement fails. When I runs more
+than 0.05 % off 800 MHz over the locked stretch or its edge errors drift, spur_dbc, dj_pp_ps and
+model_error_pct are not given, and when the step response has no peak or does not settle inside
+its window, model_error_pct is not given, so those rows fail as unmeasured.
 """
 import math
 import os
@@ -213,8 +213,15 @@ def main():
     print(f"dj_pp_ps = {dj_pp*1e12:.4g}", flush=True)
 
     # Measure the step
-    peak = meas.step_peak(step)
-    settle = meas.settling_cycles(step, threshold)
+    try:
+        peak = meas.step_peak(step)
+        settle = meas.settling_cycles(step, threshold)
+    except ValueError as exc:
+        # The other rows stand; only the model comparison stays unmeasured (and so fails).
+        print(f"[step response, {corner}] not measured: {exc}; model_error_pct is not given",
+              flush=True)
+        print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
+        return
     print(f"[step response, {corner}] peak {peak*1e12:.1f} ps after the first zero crossing, "
           f"first within {threshold*1e12:.0f} ps after {settle:.2f} reference cycles", flush=True)
 
