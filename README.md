@@ -72,24 +72,29 @@ minutes on the 8-core machine (`doc/cpu.rst`). Nothing is signed off.
 ## How the loop bench runs
 
 The whole loop on transistors costs about 10 ms of CPU a time step here (most of its MOSFETs are
-in the PFD's kit flip-flops and the CML divider), so 1.0 µs at 200 steps an 800 MHz cycle would
-take about 27 CPU-min of ngspice alone, over 30 minutes a corner with the bench's sweep and
-preset, and above the project's limit of 20 minutes a run. The loop bench (`benches/loop.py`)
-therefore takes the specification's two-run form, and each figure names its run. First its own
-ring sweep picks the band and the preset vctrl, and pre-runs of the whole top correct the preset
-until I runs within 0.02 % of 800 MHz. Then ten reference cycles run on transistors alone, every
-block, started in lock (count, sign of the correction, spur, deterministic jitter, power). Last, a
-1.0 µs settling run from a 1 ns phase error runs with the PFD, pump, filter and bias on
-transistors and the oscillator and divider behavioural, fitted to the bench's own sweep and
-divider delay at that corner (lock error). The bench takes 11 to 13 CPU-min a corner.
+in the PFD's kit flip-flops and the CML divider), so a microsecond of it would take most of the
+bench's 20 minutes. The loop bench (`benches/loop.py`) therefore takes the specification's
+two-run form, and each figure names its run. First it simulates the blocks at the corner as the
+model bench does (tuning curves, the tuning path's lag, pump, filter), and pre-runs of the whole
+top correct the preset until I runs within 0.02 % of 800 MHz. The settling run (PFD, pump,
+filter and bias on transistors, oscillator and divider behavioural behind the measured lag)
+starts from a 1 ns phase error and gives the lock error. The transistor run (every block on
+transistors) starts in lock, holds six reference cycles (spur, deterministic jitter, power),
+then steps the reference 100 ps ahead for 22 cycles, and the loop model runs the same step
+(model agreement). The count of every feedback cycle and the sign of the pump's charge are
+checked over the whole transistor run.
 
 ## Commands
 
-    make          # the main job: the whole transistor loop at tt, with its figures
-    make test     # everything: unit tests, then the whole sign-off run (signoff run signoff/avequad.toml)
+    make          # the main job: the loop bench at tt, with its figures
+    make test     # everything: logic and model built, unit tests, then the whole sign-off run
+    make logic    # the logic bench around the model and the Icarus reset test
+    make cases    # the model bench's ring tables for the logic bench (tests/cases/params_*.txt)
+    make crossings  # each block's shortest bench at the corner crossings (doc/crossings.md)
 
-Both install the Python packages they use. `make bringup REAL="bias osc div"` closes the loop with
-behavioural stand-ins for the blocks not named (bring-up only; no sign-off row uses it).
+They install the Python packages they use; `.ci/run` also installs Icarus, Verilator, Yosys and
+g++ where they are missing. `make bringup REAL="bias osc div"` closes the loop with behavioural
+stand-ins for the blocks not named (bring-up only; no sign-off row uses it).
 
 ## Sign-off
 
@@ -102,7 +107,9 @@ of the specification not yet built, stands in `signoff/pending` with its figure 
 
 ## Layout of the repository
 
-`spice/` blocks and top · `benches/` ngspice decks and bench scripts (`benches/behavioural/`
-bring-up stand-ins) · `tools/` measurements with their tests in `tests/` · `signoff/`
-configuration, locked limits, pending list · `doc/` datasheet, design review, notes of design failures
-(`doc/notes/`), the logic's rules, CPU record, plots (`doc/plots/`, made by `tools/plots.py`).
+`spice/` blocks and top · `rtl/` the control logic · `tb/` its reset test and logic bench ·
+`model/` the loop model around the Verilated logic · `benches/` ngspice decks and bench scripts
+(`benches/behavioural/` bring-up stand-ins) · `tools/` measurements, with their tests in `tests/`
+· `signoff/` configuration, locked limits, pending list · `doc/` datasheet, logic guide, design
+review, notes of design failures (`doc/notes/`), corner crossings, CPU record, plots
+(`doc/plots/`, made by `tools/plots.py` and `tools/model_plots.py`).
