@@ -333,22 +333,12 @@ void reach_reads_64(const Params& p, int band) {
     expect(b.out().band == band, format("acquisition in band %d, %d expected", b.out().band, band));
 }
 
-// Band 0 at the window top 8 % short of the target
-void unreachable_slow(const Params& p) {
-    int n = 8;
+// An end band that cannot reach the target at its window end: cal_fail in that band
+void unreachable(const Params& p, int n, int band, double v_end, double scale) {
     Bench b(p, n);
-    b.loop().set_ring_scale(scale_for(p, n, 0, p.preset_top_v, 0.92));
+    b.loop().set_ring_scale(scale_for(p, n, band, v_end, scale));
     expect_cal_fail(b, 15e-6);
-    expect(b.out().band == 0, format("cal_fail in band %d, not 0", b.out().band));
-}
-
-// Band 15 at the window bottom 8 % above the target
-void unreachable_fast(const Params& p) {
-    int n = 5;
-    Bench b(p, n);
-    b.loop().set_ring_scale(scale_for(p, n, 15, p.preset_bottom_v, 1.08));
-    expect_cal_fail(b, 15e-6);
-    expect(b.out().band == 15, format("cal_fail in band %d, not 15", b.out().band));
+    expect(b.out().band == band, format("cal_fail in band %d, not %d", b.out().band, band));
 }
 
 // The ring never starts: two kicks, then cal_fail
@@ -539,8 +529,10 @@ int main(int argc, char** argv) {
     }
     cases.push_back({"reach_top_reads_64", [&] { reach_reads_64(tt, 0); }});
     cases.push_back({"reach_bottom_reads_64", [&] { reach_reads_64(tt, 15); }});
-    cases.push_back({"unreachable_slow", [&] { unreachable_slow(tt); }});
-    cases.push_back({"unreachable_fast", [&] { unreachable_fast(tt); }});
+    // Band 0 at the window top 8 % short of the target, band 15 at the bottom 8 % above it
+    cases.push_back({"unreachable_slow", [&] { unreachable(tt, 8, 0, tt.preset_top_v, 0.92); }});
+    cases.push_back({"unreachable_fast",
+                     [&] { unreachable(tt, 5, 15, tt.preset_bottom_v, 1.08); }});
     cases.push_back({"ring_dead", [&] { ring_dead(tt); }});
     cases.push_back({"acquire_timeout", [&] { acquire_timeout(tt); }});
     cases.push_back({"ring_one_kick", [&] { ring_one_kick(tt); }});
