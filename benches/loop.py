@@ -22,7 +22,8 @@ The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a 
     ahead and M_STEP cycles give the step response; the count and the pump charge's sign over
     the whole run;
  5. the model (build/model/avequad_model --step) on the same step from the same band and
-    vctrl, against the transistor run.
+    vctrl, its ring as far off 800 MHz as I ran over the locked stretch, against the
+    transistor run.
 Figures: lock_err_ps (3), spur_dbc, dj_pp_ps, power_mw, count_errors, sign_errors (4),
 model_error_pct (5). Exits non-zero when a simulation or a measurement fails. When I runs more
 than 0.05 % off 800 MHz over the locked stretch or its edge errors drift, spur_dbc, dj_pp_ps and
@@ -85,8 +86,9 @@ def lag_cost_deg(vs, fs, v, lag, c_v2i, r, c1, c2, icp):
     return fc, cost
 
 
-def model_step(params, code, vctrl0, lead, cycles):
-    """The model's edge errors after the phase step, from lock at vctrl0 in band code.
+def model_step(params, code, vctrl0, lead, cycles, offset):
+    """The model's edge errors after the phase step, from lock at vctrl0 in band code, the ring
+    running offset (a share) off N x f_ref as the transistor run's locked stretch did.
 
     The model takes its noise keys all or none, and block_params without the noise parts still
     writes the pump's two, so the step run gets a copy of the file without them."""
@@ -96,7 +98,7 @@ def model_step(params, code, vctrl0, lead, cycles):
     with open(params) as f, open(step_params, "w") as g:
         g.writelines(ln for ln in f if not ln.split()[:1] or ln.split()[0] not in NOISE_KEYS)
     cmd = [MODEL_BINARY, step_params, "--step", str(ld.N_DIV), str(code), f"{vctrl0:.5f}",
-           f"{lead:.4g}", str(cycles)]
+           f"{lead:.4g}", str(cycles), f"{offset:.6g}"]
     done = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
         raise RuntimeError(f"{' '.join(cmd)} exited with {done.returncode}: "
@@ -227,15 +229,16 @@ def main():
 
     # Model against the transistor run on the same step
     c4 = cpu_minutes()
-    model_errs = model_step(params, code, vset, STEP_LEAD, 3 * M_STEP)
+    offset = tr["f_i"] / F_TARGET - 1
+    model_errs = model_step(params, code, vset, STEP_LEAD, 3 * M_STEP, offset)
     if model_errs is None:
         raise RuntimeError(f"no {MODEL_BINARY} (make model): model_error_pct can't be given")
     model_cpu_s, model_span_s = 60 * (cpu_minutes() - c4), 3 * M_STEP * ld.T_REF
-    print(f"[model, {corner}] run time {model_cpu_s:.2f} CPU-s for {model_span_s*1e9:.0f} ns "
+    print(f"[model, {corner}] run time {model_cpu_s*1e3:.1f} CPU-ms for {model_span_s*1e9:.0f} ns "
           f"against the transistor run's {tr_cpu_s:.0f} CPU-s for {tr_span_s*1e9:.0f} ns: "
           f"{(tr_cpu_s / tr_span_s) / max(model_cpu_s / model_span_s, 1e-9):.0f} times faster "
           "a simulated second", flush=True)
-    print(f"[model, {corner}] edge errors after the same step "
+    print(f"[model, {corner}] edge errors after the same step, the ring {offset*100:+.3f} % off "
           + " ".join(f"{e*1e12:.0f}" for e in model_errs) + " ps", flush=True)
     peak_x = meas.step_peak(model_errs)
     settle_x = meas.settling_cycles(model_errs, threshold)

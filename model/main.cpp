@@ -159,7 +159,7 @@ double parse_double(const char* text, const char* what) {
 int usage() {
     std::fprintf(stderr,
                  "usage: avequad_model PARAMS\n"
-                 "       avequad_model PARAMS --step N BAND VCTRL0 LEAD_S CYCLES\n"
+                 "       avequad_model PARAMS --step N BAND VCTRL0 LEAD_S CYCLES [OFFSET]\n"
                  "       avequad_model PARAMS --noise FILE\n"
                  "       avequad_model PARAMS --cold N FILE\n");
     return 2;
@@ -173,12 +173,13 @@ int run(int argc, char** argv) {
 
     // Phase step from lock, band fixed
     if (mode == "--step") {
-        if (argc != 8) return usage();
+        if (argc != 8 && argc != 9) return usage();
         std::vector<double> e = step_response(p, parse_int(argv[3], "N"),
                                               parse_int(argv[4], "BAND"),
                                               parse_double(argv[5], "VCTRL0"),
                                               parse_double(argv[6], "LEAD_S"),
-                                              parse_int(argv[7], "CYCLES"));
+                                              parse_int(argv[7], "CYCLES"),
+                                              argc == 9 ? parse_double(argv[8], "OFFSET") : 0);
         std::printf("edge_errors_s");
         for (double x : e) std::printf(" %.6e", x);
         std::printf("\n");

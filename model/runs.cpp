@@ -62,15 +62,16 @@ std::vector<double> edge_errors(const std::vector<double>& ref, const std::vecto
 }
 
 std::vector<double> step_response(const Params& p, int n, int band, double v0, double lead,
-                                  int cycles) {
+                                  int cycles, double offset) {
     if (n < 5 || n > 8) throw std::runtime_error("N must be 5 to 8");
     if (band < 0 || band >= kBands) throw std::runtime_error("band must be 0 to 15");
     if (cycles < 1) throw std::runtime_error("cycles must be at least 1");
     double f0 = MonotoneCurve(p.vctrl_points, p.f_band[band])(v0);
 
-    // Start in lock: scale the band so that it runs at exactly N x f_ref at v0, which keeps a
-    // few tenths of a percent of curve interpolation from showing as a frequency step
-    double scale = n / kRefPeriod / f0;
+    // Start in lock: scale the band so that it runs at exactly N x f_ref at v0 (with the given
+    // offset), which keeps a few tenths of a percent of curve interpolation from showing as a
+    // frequency step
+    double scale = (1 + offset) * n / kRefPeriod / f0;
     if (std::abs(scale - 1) > 0.05)
         throw std::runtime_error("step run: band " + std::to_string(band) + " at " +
                                  std::to_string(v0) + " V is more than 5 % off N x f_ref");

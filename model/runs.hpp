@@ -30,9 +30,10 @@ ColdResult cold_start(const Params& p, Controller& ctrl, const ColdStart& start,
 
 // Edge errors (fb - ref) of the first `cycles` reference edges after a phase step of `lead`
 // (reference ahead) from lock at v0 in band, the pump on and the band fixed; the band's
-// frequencies are scaled so that it runs at exactly N x f_ref at v0 (within 5 %, else throws)
+// frequencies are scaled so that it runs at (1 + offset) N x f_ref at v0 (within 5 %, else
+// throws), offset being a frequency error the run starts with
 std::vector<double> step_response(const Params& p, int n, int band, double v0, double lead,
-                                  int cycles);
+                                  int cycles, double offset = 0);
 
 // The case whose lock came last (one that never locked counts as last); throws when empty
 size_t index_of_slowest(const std::vector<ColdResult>& runs);

@@ -214,6 +214,20 @@ def test_step_starts_in_lock_near_the_lock_point():
     assert result.returncode != 0 and "off N x f_ref" in result.stderr
 
 
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_step_with_a_frequency_offset_ramps_from_the_start(offset):
+    # A ring 0.1 % fast gains 10 ps on the reference each 10 ns cycle before the loop answers
+    lead = 200e-12
+    clean = run(UNDERDAMPED, "--step", "8", "4", "0.74", str(lead), "6").stdout.split()[1:]
+    moved = run(UNDERDAMPED, "--step", "8", "4", "0.74", str(lead), "6",
+                str(offset)).stdout.split()[1:]
+    d = np.array([float(x) for x in moved]) - np.array([float(x) for x in clean])
+    print("difference (ps):", np.round(d * 1e12, 2))
+    assert d[0] == pytest.approx(0, abs=1e-15)
+    assert d[1] == pytest.approx(-offset * T_REF, rel=0.05)
+    assert d[2] == pytest.approx(-2 * offset * T_REF, rel=0.1)
+
+
 def second_order(p, lead, t):
     c = p["c1_f"] + p["c2_f"] + p["c_v2i_f"]
     wn = np.sqrt(ICP * KV / (8 * c))
