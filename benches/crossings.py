@@ -52,12 +52,13 @@ NOT_RUN = {
     "pumpq": "cp driven by the pfd, 3.4 min a run at tt; cp and pfd run their own benches",
     "quadtrim": "integ's longer bench (4.8 min a run at tt against quad's 3.4)",
     "drift": "sweeps the temperature and supply extremes itself; the ring runs ring and ringstart",
-    "loop": "the whole transistor loop (11 to 13 CPU-min a run), not a block bench",
+    "loop": "the whole transistor loop (about 17 CPU-min a run), not a block bench",
     "model": "the loop model on the block benches' figures, not a block bench",
     "logic": "the RTL bench, which has no transistor corner",
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LOG_LINE = re.compile(rf"(\w+) = ({NUMBER})")
 ENTRY = re.compile(rf"(\w+)=(?:({NUMBER})(?:\.\.({NUMBER})(?:\(sigma [^)]*\))?)?|(none))")
 BENCH_KEYS = ("deck", "command", "post", "cell", "minutes", "may_fail", "as_printed", "no_corners")
 
@@ -88,12 +89,40 @@ def parse_summary(text):
     return figures
 
 
-def read_sim_output(output, bench, corner):
-    """Figures of one signoff sim run, or raise ParseError with the run's own fault."""
+def read_log_figures(run_dir):
+    """{figure: (least, greatest)} from the 'name = number' lines of a run folder's logs (the
+    lines signoff reads its figures from); raises ParseError when there are none."""
+    values = {}
+    for name in ("run.log", "post.log", "command.log"):
+        path = os.path.join(run_dir, name)
+        if not os.path.exists(path):
+            continue
+        for line in open(path, errors="replace"):
+            match = LOG_LINE.fullmatch(line.strip())
+            if match:
+                values.setdefault(match.group(1), []).append(float(match.group(2)))
+    figures = {k: (min(v), max(v)) for k, v in values.items() if all(map(math.isfinite, v))}
+    if not figures:
+        raise ParseError(f"{run_dir}: no 'name = number' line in its logs")
+    return figures
+
+
+def read_sim_output(output, bench, corner, run_dir=None):
+    """Figures of one signoff sim run, or raise ParseError with the run's own fault. When
+    signoff cuts the summary short, the figures come from the run folder's logs, which must
+    hold every figure the summary names."""
     prefix = f"{bench} {corner}: "
     lines = [line[len(prefix):] for line in output.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
         raise ParseError(f"{len(lines)} summary lines for {bench} at {corner}")
+    cut = re.search(r" and \d+ more$", lines[0])
+    if cut and run_dir is not None:
+        shown = parse_summary(lines[0][:cut.start()])
+        figures = read_log_figures(run_dir)
+        missing = sorted(set(shown) - set(figures))
+        if missing:
+            raise ParseError(f"{run_dir}: the logs lack {', '.join(missing)}")
+        return figures
     try:
         return parse_summary(lines[0])
     except ParseError:
@@ -211,7 +240,8 @@ def run_one(root, bench, corner, minutes):
     if process.returncode < 0:
         return None, f"stopped after {limit_s / 60:.0f} min", cpu_s, out
     try:
-        figures = read_sim_output(output, bench, corner)
+        figures = read_sim_output(output, bench, corner,
+                                  os.path.join(root, out, "spec", bench, corner))
     except ParseError as error:
         return None, str(error), cpu_s, out
     if process.returncode != 0:

@@ -54,6 +54,27 @@ def test_fault_line_fails():
         crossings.read_sim_output(output, "cp", "ss_cold")
 
 
+def test_cut_summary_reads_the_logs(tmp_path):
+    (tmp_path / "run.log").write_text("ngspice 45\na = 5\nsome text = x\na = -1\n")
+    (tmp_path / "post.log").write_text("b = 2.5e-3\n")
+    output = "ring ss_cold: a=-1..5 and 1 more\n"
+    figures = crossings.read_sim_output(output, "ring", "ss_cold", str(tmp_path))
+    assert figures == {"a": (-1.0, 5.0), "b": (2.5e-3, 2.5e-3)}
+    # without a run folder the cut summary is refused
+    with pytest.raises(crossings.ParseError):
+        crossings.read_sim_output(output, "ring", "ss_cold")
+
+
+def test_cut_summary_with_logs_lacking_a_figure_fails(tmp_path):
+    (tmp_path / "run.log").write_text("b = 1\n")
+    with pytest.raises(crossings.ParseError, match="lack a"):
+        crossings.read_sim_output("ring ss_cold: a=1 and 1 more\n", "ring", "ss_cold",
+                                  str(tmp_path))
+    with pytest.raises(crossings.ParseError):
+        crossings.read_sim_output("ring ss_cold: a=1 and 1 more\n", "ring", "ss_cold",
+                                  str(tmp_path / "missing"))
+
+
 # Judge rows
 @pytest.mark.parametrize("values", [(3.0, 25.0), (25.0, 3.0)])
 def test_over_max_missed_in_both_orders(values):
