@@ -56,6 +56,7 @@ T_PLACE = 55e-9     # the ring's start has settled (doc/notes/loop-start-drift.m
 T_PRERUN = 65.5e-9  # one fb period past T_PLACE
 PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
+TR_STEPS = 100      # time steps an 800 MHz cycle in the runs of the whole top (12.5 ps)
 T_SETTLE = 1.0e-6   # settling run
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a")
 
@@ -138,7 +139,8 @@ def main():
     vset, tried = v0, []
     for attempt in range(1, PRESET_TRIES + 1):
         ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, T_PRERUN, cp_en_at=0.0,
-                                  quad_en_at=ld.T_IDLE, track=True, name="prerun"),
+                                  quad_en_at=ld.T_IDLE, track=True, name="prerun",
+                                  steps_per_cycle=TR_STEPS),
                        folder, "prerun")
         t_ref, _ = ld.place_reference(folder, meas, vdd, 0.0, T_PLACE)
         f_i, gate = ld.start_state(folder, meas, vdd, t_ref, BIAS_STARTED)
@@ -175,7 +177,7 @@ def main():
     t_stop = t_ref + (K_LOCK + M_STEP - 1) * ld.T_REF + 3e-9
     ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, t_stop, t_ref, cp_en_at=0.0,
                               quad_en_at=ld.T_IDLE, track=True, step=(K_LOCK, STEP_LEAD),
-                              name="tr"), folder, "tr")
+                              name="tr", steps_per_cycle=TR_STEPS), folder, "tr")
     tr_cpu_s, tr_span_s = 60 * (cpu_minutes() - c2_cpu), t_stop
     tr = ld.tr_figures(folder, meas, vdd, t_ref, K_LOCK, M_STEP, (c1, c2 + c_v2i))
     step = tr["step_errs"]

@@ -25,3 +25,10 @@ settled (1.7 to 1.9 CPU-min each, usually three), and its transistor run holds s
 cycles and fourteen after the phase step (258 ns, about 5.7 CPU-min). At tt that is about
 16 CPU-min; on the shared machine one corner took 18.5 minutes of wall time against the bench's
 20, so a loaded machine can time it out.
+
+**Later (this fault seen).** With 22 cycles after the step (the transistor loop's undershoot peaks
+near cycle 17), the CI run of 2b3ff0a timed the bench out at tt and ff after 20 minutes; at ss it
+took 18.9 CPU-min. With eight runs sharing the machine each ngspice run took about 1.5 times its
+CPU time alone (pre-runs 2.0 to 2.5 CPU-min each against 1.6). The runs of the whole top now take
+100 steps an 800 MHz cycle (12.5 ps) instead of 200, which about halves the pre-runs and the
+transistor run.
