@@ -58,7 +58,7 @@ NOT_RUN = {
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LOG_LINE = re.compile(rf"(\w+) = ({NUMBER})")
+LOG_LINE = re.compile(rf"(\w+)\s*=\s*({NUMBER})")
 ENTRY = re.compile(rf"(\w+)=(?:({NUMBER})(?:\.\.({NUMBER})(?:\(sigma [^)]*\))?)?|(none))")
 BENCH_KEYS = ("deck", "command", "post", "cell", "minutes", "may_fail", "as_printed", "no_corners")
 

@@ -55,7 +55,7 @@ def test_fault_line_fails():
 
 
 def test_cut_summary_reads_the_logs(tmp_path):
-    (tmp_path / "run.log").write_text("ngspice 45\na = 5\nsome text = x\na = -1\n")
+    (tmp_path / "run.log").write_text("ngspice 45\na = 5\nsome text = x\na             =  -1.0e+00\n")
     (tmp_path / "post.log").write_text("b = 2.5e-3\n")
     output = "ring ss_cold: a=-1..5 and 1 more\n"
     figures = crossings.read_sim_output(output, "ring", "ss_cold", str(tmp_path))
