@@ -354,7 +354,8 @@ def document(results, rows, record, chosen, benches_left):
         "every corner against the printed figures. A figure printed more than once is shown as "
         "its least and greatest value. Rows held at named corners only are shown and not judged, "
         "mismatch rows are left out, and stretch rows gate nothing. "
-        f"{len(results)} runs took {total_cpu / 60:.1f} CPU-min in all, at most two at a time.", "",
+        f"{len(results)} runs took {total_cpu / 60:.1f} CPU-min in all, at most "
+        f"{record['jobs']} at a time.", "",
         "| Crossing | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |",
         "|---|---|---|---|---|"]
     lines += [f"| {corner['name']} ({corner['about']}) | {corner['process']} | {corner['vdd']:g} | "
@@ -411,9 +412,10 @@ def main():
         "commit": git(ROOT, "rev-parse", "--short", "HEAD").strip(),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "changed": changed_files(ROOT, config, benches, chosen),
+        "jobs": args.j,
     }
 
-    # Run every bench at every crossing, two at a time
+    # Run every bench at every crossing, args.j at a time
     jobs = [(bench, corner["name"]) for bench in chosen for corner in CROSSINGS]
     results = {}
     started = time.monotonic()
