@@ -12,7 +12,9 @@ the fold, about 32 uS of load current a volt reaches 0.9 pF of output capacitanc
 6 MHz), while the cmg node (md's 55 uS into about 2.4 pF of load gates, 30 x 6 um) sits near
 3.6 MHz at tt. The gilbert's common-mode current changes when I and Q start switching, and the
 trim steering's common current follows the outputs' common mode, so I moves with the ringing.
-Doubling md (a 1:1 load mirror, 20 uA) still rang (65 to 130 mV).
+Doubling md (a 1:1 load mirror, 20 uA) still rang (65 to 130 mV). The buffer bench caught it too:
+its 500 MHz window at ff, and at tt in one mismatch sample, held a clk_i period that stepped by
+1.1 to 1.2 %, so the duty rows had no figure there.
 
 **Fix.** A 10 x 10 um MIM (about 0.22 pF) from each output to cmg. Above a few MHz the loads'
 gates follow the output common mode directly, so the loop crosses on one pole: 2 to 8 mV left
