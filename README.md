@@ -34,40 +34,41 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 ## Results
 
 Schematic figures (with `cw*` wire-load estimates; nothing is drawn or extracted yet), from the
-CI run (`.ci/run` on a clean clone) of commit 5a208bb. The full table of every row is
-`doc/datasheet.md`; every row not met is in `signoff/pending` with its figure and reason.
+CI run (`.ci/run` on a clean clone) of commit babdbf0. The model rows are from the loop model
+(model bench), the loop rows from the loop bench's two runs (lock error: settling run; spur,
+jitter, power, model agreement: transistor run). Random jitter is an estimate from the ring's
+impulse sensitivity function and `.noise`. The full table of every row is in
+`doc/datasheet.md`, and every row not met is in `signoff/pending` with its figure and reason.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 389 | 320 | 482 | ring bench | met |
-| range_high (MHz) | ≥ 800 | 1220 | 964 | 1530 | ring bench | met |
-| band_overlap (%) | ≥ 10 | 73 | 38 | 84 | ring bench | met |
-| lock_typical, lock (ps) | ≤ 50 | 3.7 | 2.8 | 11.0 | loop bench, settling run | met |
-| ref_spur (dBc) | ≤ −35 | −62.1 | −54.4 | −56.0 | loop bench, transistor run | met |
-| det_jitter (ps pk-pk) | ≤ 15 | 42.3 | 78.9 | 88.9 | loop bench, transistor run | missed: the response to the run's starting step, not locked jitter |
-| power (mW) | ≤ 12 | 8.77 | | | loop bench, transistor run, every block | met |
-| quadrature (deg), 800 / 500 MHz bands | ±4 | −0.02 / 0.00 | −0.02 / 0.00 | 0.30 / −0.02 | quad bench | met |
-| quadrature_mismatch (deg) | ±4 | −1.27 … +0.63 | | | quad bench, 10 samples at tt | met |
+| range_low (MHz) | ≤ 500 | 341 | 307 | 399 | ring bench | met |
+| range_high (MHz) | ≥ 800 | 1282 | 1043 | 1620 | ring bench | met |
+| band_overlap (%) | ≥ 10 | 80 | 55 | 90 | ring bench | met |
+| lock_typical, lock (ps) | ≤ 50 | 3.7 | 12.7 | 5.5 | loop bench, settling run | met |
+| ref_spur (dBc) | ≤ −35 | −82.2 | −73.3 | −76.6 | loop bench, transistor run | met |
+| det_jitter (ps pk-pk) | ≤ 15 | 1.18 | 1.12 | 1.07 | loop bench, transistor run | met |
+| power (mW) | ≤ 12 at tt | 8.75 | 7.42 | 10.56 | loop bench, transistor run, every block | met |
+| model_agreement (%) | ≤ 20 | 39.3 | 44.4 | 11.4 | loop bench against the model | missed at tt and ss |
+| phase_margin (deg) | ≥ 55 | 57.5 | 59.6 | 55.7 | model | met |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.96 … 4.11 | 3.04 … 3.22 | 3.83 … 3.89 | model | met |
+| cold_lock (µs) | ≤ 20 | 5.6 | 5.7 | 7.8 | model with the logic | met |
+| random_jitter (ps rms) | ≤ 10 | 30.1 | 37.6 | 29.7 | model, estimate | missed |
+| quadrature (deg), all bands | ±4 | −0.06 … 0.00 | −0.03 … 0.00 | −0.03 … 0.31 | quad bench | met |
+| quad_trim_removed (%) | ≥ 75 | 102 | 76 | 29 | quadtrim bench | missed at ff |
 | duty_i, duty_q (%) | 47 … 53 | 49.6 … 49.8 | 50.0 | 49.6 … 49.7 | buffer bench | met |
-| duty mismatch (%) | 47 … 53 | 48.8 … 50.8 | | | buffer bench, 10 samples at tt | met |
-| random_jitter, cold_lock, phase_margin, bandwidth, model_agreement | | | | | model | not built yet |
-| logic and flow rows | | | | | logic bench, flow | not built yet |
+| preset_top_level (mV) | ≤ 5 | 0.03 | 20.2 | 20.3 | preset bench | missed at ss and ff |
+| logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
 
-The settling run takes the lock error; the transistor run (every block on transistors, ten
-reference cycles started in lock) takes the spur, the deterministic jitter and the power. Its
-jitter figure is of a noiseless run that starts with the reference 50 ps ahead of fb, so its last
-eight cycles still hold the loop's response to that step: it is not yet locked jitter (pending).
-Random jitter is not given: ngspice's devices are silent in transient, and the estimate from the
-ring's impulse sensitivity function and .noise comes with the model.
+The transistor run starts in lock, holds six reference cycles and then takes a 100 ps step of
+the reference. After the step the transistor loop answers faster than the model in its first
+cycles, so the model agreement row is missed at tt and ss (`signoff/pending`). The random jitter
+is set by the tuning path's noise (bias, v2i mirrors and the integrator's centre current), which
+reaches all sixteen starved sources through the tuning gain; the attempts so far are in
+`doc/notes/v2i-noise.md`.
 
-The band search takes the slowest band that reaches the target at vmid. The tuning curves are
-concave (the upper half of each band's window gains a fifth to a half of its lower half), so this
-places the lock point in the steeper, lower half; the nearest band put the tt and ss lock points
-in the flat top, where the loop settled too slowly to lock within 1 µs. Flattening the curve is
-open (`signoff/pending`, design review L2).
-
-The CI run of 5a208bb ended in SIGNOFF OPEN (every failing item is in `signoff/pending`), in 27
-minutes on the 8-core machine (`doc/cpu.rst`). Nothing is signed off.
+The CI run of babdbf0 ended in SIGNOFF OPEN (every failing item is in `signoff/pending`), in
+29 minutes on the 8-core machine (`doc/cpu.rst`). Nothing is signed off.
 
 ## How the loop bench runs
 
@@ -82,7 +83,8 @@ starts from a 1 ns phase error and gives the lock error. The transistor run (eve
 transistors) starts in lock, holds six reference cycles (spur, deterministic jitter, power),
 then steps the reference 100 ps ahead for 22 cycles, and the loop model runs the same step
 (model agreement). The count of every feedback cycle and the sign of the pump's charge are
-checked over the whole transistor run.
+checked over the whole transistor run. The runs of the whole top take 100 time steps an 800 MHz
+cycle (12.5 ps), and the bench takes about 12 CPU-min a corner (`doc/cpu.rst`).
 
 ## Commands
 
