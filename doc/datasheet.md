@@ -391,15 +391,18 @@ From one parameter file the model computes:
 - Cold starts from reset at each N, from six starting states (vctrl at 0 or at vdd, the divider
   at three points of its count), with the lock time of the slowest.
 - The loop linearised at each lock point, with its unity-gain bandwidth and phase margin. The
-  reference sampling delay and the tuning lag are included.
+  reference sampling delay and the tuning lag are included. The same band is also evaluated at
+  the two ends of the control window (`pm_ends_deg`, `bw_ends_mhz`), where drift after lock can
+  take the loop.
 - The output phase noise by source (ring, reference, divider, pump, filter resistor) at 800 MHz
   and its integral from 10 kHz to 40 MHz. This is an estimate of random jitter from the ring's
   impulse sensitivity function and the devices' .noise.
 - The response to a phase step, for the comparison with the transistor loop.
 
 `make model` builds `build/model/avequad_model`. Run it as `avequad_model PARAMS` for the cold
-starts, margins and jitter, or add `--step N BAND VCTRL0 LEAD_S CYCLES`, `--noise FILE` or
-`--cold N FILE` for a phase step, the noise table or the slowest cold start's record.
+starts, margins and jitter, or add `--step N BAND VCTRL0 LEAD_S CYCLES [OFFSET]`, `--noise
+FILE` or `--cold N FILE` for a phase step (from lock, or with the ring OFFSET off frequency), the
+noise table or the slowest cold start's record.
 
 ## Performance
 
