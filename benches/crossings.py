@@ -52,7 +52,7 @@ NOT_RUN = {
     "pumpq": "cp driven by the pfd, 3.4 min a run at tt; cp and pfd run their own benches",
     "quadtrim": "integ's longer bench (4.8 min a run at tt against quad's 3.4)",
     "drift": "sweeps the temperature and supply extremes itself; the ring runs ring and ringstart",
-    "loop": "the whole transistor loop (about 17 CPU-min a run), not a block bench",
+    "loop": "the whole transistor loop (12 to 15 CPU-min a run), not a block bench",
     "model": "the loop model on the block benches' figures, not a block bench",
     "logic": "the RTL bench, which has no transistor corner",
 }

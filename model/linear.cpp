@@ -23,11 +23,7 @@ LockPoint lock_point(const Params& p, int n, int band, double t_ref) {
     at.n = n;
     at.band = band;
     at.t_ref = t_ref;
-    at.vctrl = curve.inverse(target);
-    at.kv_hz_v = curve.slope(at.vctrl);
-    at.icp_a = 0.5 * (interpolate_linear(p.icp_points, p.icp_up_a, at.vctrl) +
-                      interpolate_linear(p.icp_points, p.icp_dn_a, at.vctrl));
-    return at;
+    return at_control(p, at, curve.inverse(target));
 }
 
 LockPoint at_control(const Params& p, const LockPoint& lock, double vctrl) {

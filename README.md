@@ -72,7 +72,8 @@ The CI run of babdbf0 ended in SIGNOFF OPEN (every failing item is in `signoff/p
 
 ## How the loop bench runs
 
-The whole loop on transistors costs about 10 ms of CPU a time step here (most of its MOSFETs are
+The whole loop on transistors costs about 10 ms of CPU a time step here
+(`doc/notes/loop-transistor-cpu.md`) (most of its MOSFETs are
 in the PFD's kit flip-flops and the CML divider), so a microsecond of it would take most of the
 bench's 20 minutes. The loop bench (`benches/loop.py`) therefore takes the specification's
 two-run form, and each figure names its run. First it simulates the blocks at the corner as the
@@ -84,7 +85,8 @@ transistors) starts in lock, holds six reference cycles (spur, deterministic jit
 then steps the reference 100 ps ahead for 22 cycles, and the loop model runs the same step
 (model agreement). The count of every feedback cycle and the sign of the pump's charge are
 checked over the whole transistor run. The runs of the whole top take 100 time steps an 800 MHz
-cycle (12.5 ps), and the bench takes about 12 CPU-min a corner (`doc/cpu.rst`).
+cycle (12.5 ps), and the bench took 14.4 to 14.7 CPU-min a corner in the CI run of babdbf0
+(`doc/cpu.rst`).
 
 ## Commands
 

@@ -271,7 +271,8 @@ and the wires. The zero is at 0.93 MHz and the extra pole at 40 MHz. R is sized 
 gain at each N's lock point. That gain grows with the lock frequency, so Kv/N is nearly the same
 for N = 5 to 8, and one R holds the crossover at 3.92 to 4.08 MHz at tt for every N. The phase
 margin is lowest at ff (57.9°), with the reference sampling delay and the tuning path's lag of
-2.2 ns counted. The bandwidth and phase-margin rows themselves come from the loop model.
+2.2 ns counted. The bandwidth and phase-margin rows themselves come from the loop model, which
+uses the lag the model bench measures (3.9 to 5.6 ns in the CI run of babdbf0, schematic).
 
 The preset drives vctrl and, through its own gate, C1 directly rather than through R. It is a
 string of nine identical units of high-resistance poly (about 22 kΩ in all, 0.15 mW while on)
@@ -317,7 +318,8 @@ outputs sit near 0.6 vdd. It compares each output with a kit-resistor reference 
 lvt NMOS pair and folds the sum back onto the loads' diode. Two 10 × 10 µm MIM capacitors from
 the outputs to `cmg` carry that loop at high frequency. Above a few megahertz the loads' gates
 then follow the output common mode directly, so the loop crosses over on one pole and settles in
-about 30 ns rather than ringing after the ring starts. For the differential signal `cmg` is a
+about 30 ns rather than ringing after the ring starts (a schematic scratch run of bias, detector
+and integrator, `doc/notes/integ-cm-ringing.md`). For the differential signal `cmg` is a
 quiet node, so each of these capacitors adds about 0.22 pF to its output's integrating
 capacitance.
 
