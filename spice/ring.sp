@@ -29,11 +29,6 @@ xmxpa on op vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 xmxna on op vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmxpb op on vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmxnb op on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* internal source nodes: 1 fF + 0.5 fF a fan-out
-cwspa spa vss 1.5f
-cwsna sna vss 1.5f
-cwspb spb vss 1.5f
-cwsnb snb vss 1.5f
 .ends ring_stage
 
 * one node's band capacitor: 15 units of 2.3 x 2.3 um (about 12 fF at tt), 1:2:4:8.
@@ -61,13 +56,6 @@ xc3f x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc3g x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc3h x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xs3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ring node wire load incl. the bank routing (10 fF by the project's rule)
-cwx x vss 10f
-* bottom-plate nets: 1 fF + 0.5 fF a unit
-cwn0 n0 vss 1.5f
-cwn1 n1 vss 2f
-cwn2 n2 vss 3f
-cwn3 n3 vss 5f
 .ends ring_bank
 
 .subckt ring vdd vss en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3 o0p o0n o45p o45n o90p o90n o135p o135n
@@ -88,13 +76,13 @@ xbk135n vdd vss o135n b0 b1 b2 b3 ring_bank
 * en inverter (minimum size: switches once)
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cwenb enb vss 2f
 * start kick on o0 only: o0p pulled low by enb, o0n pulled high by en. NMOS 4 um outpulls stage
 * 4's PMOS side while en is low; PMOS 8 um is as strong on o0n
 xmk0p o0p enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmk0n o0n en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* kick dummy on o90: loads the Q tap as the kick loads the I tap, so both halves stay balanced;
+* kick dummy on o90: loads the Q tap as the kick loads the I tap, so both halves stay balanced.
+* Drawn as the kick's mirror image, where o90n is the inner wire, so the NMOS sits on o90n;
 * no pull devices on o45 and o135 (drain area kept off the nodes for speed)
-xmk90p o90p vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmk90n o90n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmk90n o90n vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmk90p o90p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends ring
