@@ -4,24 +4,32 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/avequad.toml
 
-.PHONY: all loop deps test unit signoff bringup clean rtl model logic cases crossings
+.PHONY: all loop deps test unit signoff bringup clean rtl model logic cases crossings layout layout-plot
 
 all: loop
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
 
 # The main job: the loop bench at the typical corner (its two runs: every block on transistors
 # started in lock, and the settling run), with its figures.
-loop: deps
+loop: deps layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# Everything: logic and model built, unit tests, then the whole sign-off run (its last line is
-# the verdict).
-test: rtl model unit signoff
+# Everything: logic, model and layout built, unit tests, then the whole sign-off run of both
+# configurations (each ends in its verdict line).
+test: rtl model unit layout signoff
+
+# The drawn ring: build/layout/ring.gds (never committed)
+layout: deps
+	$(PYTHON) layout/ring.py build/layout/ring.gds
+
+# The layout plot in doc/plots (needs the klayout module of $$PYTHON_EXE)
+layout-plot: layout
+	$${PYTHON_EXE:-python3} tools/layout_plot.py build/layout/ring.gds doc/plots/ring_layout.png
 
 # Logic: Verilator lint (-Wall) and a Yosys read of rtl/
 rtl:
@@ -45,8 +53,9 @@ cases: deps
 crossings: deps
 	$(PYTHON) benches/crossings.py doc/crossings.md
 
-signoff: deps
-	$(SIGNOFF) run $(CONFIG)
+# The drawn ring's own configuration first, then the IP's; both run even if the first fails.
+signoff: deps layout
+	status=0; $(SIGNOFF) run signoff/ring.toml || status=1; $(SIGNOFF) run $(CONFIG) || status=1; exit $$status
 
 # Bring-up outside sign-off: the loop with behavioural stand-ins for the blocks not named in
 # REAL (groups: bias osc div pfd cp lpf quad outbuf), at tt.

@@ -23,7 +23,13 @@ xbb1 b1s vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xbb2 b2s vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xbb3 b3s vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
 
-* ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
+* ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf); all but the ring schematic ----
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/v2i.sp
+.include $ROOT/spice/div.sp
+.include $ROOT/spice/gilbert.sp
+.include $ROOT/spice/integ.sp
+.include $ROOT/spice/outbuf.sp
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
 xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
 xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3

@@ -128,7 +128,7 @@ def main():
     r, c1, c2 = p["r_ohm"][0], p["c1_f"][0], p["c2_f"][0]
     icp = (sum(p["icp_up_a"]) + sum(p["icp_dn_a"])) / (len(p["icp_up_a"]) + len(p["icp_dn_a"]))
     fc, cost = lag_cost_deg(vs, fs, v0, lag, c_v2i, r, c1, c2, icp)
-    print(f"[block parameters, {corner}, schematic] band {code}: "
+    print(f"[block parameters, {corner}, schematic blocks, extracted ring] band {code}: "
           + ", ".join(f"{f/1e6:.1f} MHz at {v:.3f} V" for v, f in zip(vs, fs))
           + f"; preset vctrl {v0:.4f} V; tuning lag {lag*1e9:.2f} ns and the v2i's "
           f"{c_v2i*1e15:.0f} fF on C2 ({c2*1e15:.0f} fF) take {cost:.1f} deg of phase margin at "
@@ -182,7 +182,7 @@ def main():
     tr = ld.tr_figures(folder, meas, vdd, t_ref, K_LOCK, M_STEP, (c1, c2 + c_v2i))
     step = tr["step_errs"]
     threshold = SETTLE_BAND * STEP_LEAD
-    print(f"[transistor run, {corner}, schematic] reference periodic from {t_ref*1e9:.2f} ns, "
+    print(f"[transistor run, {corner}, schematic blocks, extracted ring] reference periodic from {t_ref*1e9:.2f} ns, "
           f"I at {tr['f_i_start_mhz']:.3f} MHz before it: edge errors (fb - ref) "
           + " ".join(f"{e*1e12:.0f}" for e in tr["errs"][:K_LOCK]) + " ps locked, then "
           + " ".join(f"{e*1e12:.0f}" for e in tr["errs"][K_LOCK:])

@@ -157,28 +157,30 @@ def sweep_deck(includes, vdd, plan, t_stop, step):
 
 
 def slowest(code, level):
-    """The longest period expected of a code at a level (ss: 0.88 of 1.35 ns x (1 + 0.12 code)
-    at the window bottom, 0.78 above it), with a margin."""
-    return 1.35e-9 * (1 + 0.12 * code) * (0.92 if level == 0 else 0.82)
+    """The longest period expected of a code at a level (extracted ring at ss: 0.88 of
+    1.45 ns x (1 + 0.12 code) at the window bottom, 0.78 above it), with a margin."""
+    return 1.5e-9 * (1 + 0.12 * code) * (0.92 if level == 0 else 0.82)
 
 
 def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
     """f(code, vctrl) of the loaded ring: two transients (codes 0-7 and 8-15), each through the
     five control points with every code of its half in a slot at each.
 
-    A slot lasts 2.1 of its code's slowest expected period at its level; the ring settles for
-    half a period after the band switch, then the slot's differential o0 crossings give its
+    A slot lasts 3.6 of its code's slowest expected period at its level; the ring settles for
+    two periods after the band switch (a unit switched on discharges its floating bottom plate
+    into the node over about two cycles), then the slot's differential o0 crossings give its
     frequency over whole cycles (1.6 periods hold three crossings, one whole cycle)."""
     vs = levels(vdd) if levels_v is None else list(levels_v)
     curves = {}
-    # 50 time steps a cycle up to 1.8 GHz (code 0 reaches 1.62 GHz at ff) and 1.17 GHz
-    for half, step in ((range(0, 8), 11e-12), (range(8, 16), 17e-12)):
+    # 50 time steps a cycle up to 1.43 GHz (code 0 of the extracted ring reaches 1.32 GHz at ff)
+    # and 0.91 GHz (code 8: 0.80 GHz)
+    for half, step in ((range(0, 8), 14e-12), (range(8, 16), 22e-12)):
         part = [c for c in codes if c in half]
         if not part:
             continue
 
         def slot_of(c, k):
-            return 2.1 * slowest(c, k)
+            return 3.6 * slowest(c, k)
 
         plan, t_stop = sweep_plan(part, vs, slot_of)
         name = f"sweep_{part[0]}"
@@ -186,7 +188,7 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
         w = meas.read_wrdata(os.path.join(folder, "sweep.txt"))
         d = meas.differential(w, "v(o0p)", "v(o0n)")
         for c, v, t0, length in plan:
-            settle = 0.5 * slowest(c, vs.index(v))
+            settle = 2.0 * slowest(c, vs.index(v))
             f = bf.whole_cycle_frequency(w["time"], d, t0 + settle, t0 + length)
             if f * step * 50 > 1:
                 raise RuntimeError(f"code {c} at {f/1e6:.0f} MHz gets fewer than 50 steps a cycle")

@@ -298,3 +298,102 @@ tuning curve is flattened.
      - low
      - One test (65 or more) for the step, the neighbour and the choice (``doc/logic.rst``).
      - Logic bench cases with codes reading exactly 64 and 65 (``logic_bench``).
+
+Review of the ring layout plan (LR1–LR12)
+-----------------------------------------
+
+The layout plan (floorplan, node routing, MIM orientation, expected node capacitance) was read
+against the specification, ``spice/ring.sp`` and signoff's drawn-layout rules before the script
+was written. One DRC probe (three MIM units, two bottom-plate islands) was run through the kit's
+KLayout deck and Magic's full rules; no simulation was run for the review. The script was then
+written to the plan as fixed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - LR1
+     - Units of different bits at the plan's 0.84 µm capm gap fail capm.2b (bottom plates
+       1.2 µm apart) and capm.11 (other met3 1.34 µm from capm).
+     - high
+     - One met3 island a bit (bit 3 in two rows of four, bit 2 in one row, bits 1 and 0 in the
+       first row), 1.48 µm between islands, 0.84 µm inside one; via2 only in island gaps or on a
+       tab.
+     - ``signoff run signoff/ring.toml``: ``drc`` (KLayout deck and Magic full rules).
+   * - LR2
+     - Stages at the corners with inputs and outputs on opposite edges cannot have straight
+       links.
+     - high
+     - The stage cell takes its inputs on one edge and gives its outputs on the adjacent edge,
+       so the four rotated stages sit at the corners and each link runs straight along a side
+       with its banks outward of it.
+     - LVS; node wiring from the extracted netlist (o45p/o135p 34.6 fF, the others within
+       13 % of it, the kick and its dummy on o0 and o90 included).
+   * - LR3
+     - The plan's node budget was wrong (a full bank is about 185 fF, the off residue 15 to
+       17 fF, wiring 8 to 14 fF), so the range margin was not shown.
+     - high
+     - Extracted early and measured: the first drawing gave 40.6 fF of wiring on o45p and
+       835 MHz at ss; the stage's tracks were cut and spaced (``doc/notes/ring-layout-parasitics.md``).
+     - Row ``drawn_ring_top`` at tt, ss and ff; the ring bench's range rows on the extracted
+       ring.
+   * - LR4
+     - With straight links and one twist, stage 2's physical op carries o90n; labels by cell
+       pin would fail LVS or flip the Q sign, and the dummy kick would not mirror the kick.
+     - medium
+     - Tap names are labelled by net from the netlist (o90n on stage 2's op); the dummy is
+       drawn as the kick's mirror image, so ``spice/ring.sp`` puts its NMOS on o90n and its PMOS
+       on o90p.
+     - LVS (222 devices, 19 ports); the quadtrim bench's correction on the extracted ring.
+   * - LR5
+     - Tap pins and control lines would cross a closed supply ring and the links.
+     - medium
+     - Band lines, vss, bias and vdd are concentric rings outside the banks (met1 band lines,
+       bias on met1 and met2, vdd on met4); stage stubs cross them on higher metal. The taps
+       are labelled on their link wires; en is labelled in the centre, reached from above.
+     - LVS; DRC.
+   * - LR6
+     - p and n wires of one tap side by side at minimum space double their coupling.
+     - medium
+     - Link wires and input lines 1.18 µm apart; op and on tracks in the stage 0.48 µm apart.
+     - Extracted p-to-n coupling: 8.4 fF on the first drawing, 4.4 fF now.
+   * - LR7
+     - Metal under the bottom plates raises the code-0 residue.
+     - medium
+     - No supply or band line under the banks; only each island's own met2 lead passes under
+       the bank.
+     - Row ``drawn_ring_top`` (code 0).
+   * - LR8
+     - Switch resistance and drain area: one wide finger doubles the drain junction.
+     - low
+     - Bits 2 and 3 drawn as two and four 2 µm fingers with shared drains.
+     - The ring bench's range rows; LVS merges the fingers.
+   * - LR9
+     - LVS details: one capm a unit, top plate on the ring node, no floating plate, the dummy
+       kick drawn, finger widths summing exactly.
+     - low
+     - Held in the script.
+     - LVS.
+   * - LR10
+     - The centre's PMOS need their own nwell and n-tap; tap distance is in no deck.
+     - low
+     - Centre nwell with an n-tap row; a p-tap row under the centre NMOS and under the switch
+       rows, and taps along every stage's supply buses.
+     - DRC: Magic's full rules hold the 15 µm tap distance (LU.2, LU.3) and report no violation.
+   * - LR11
+     - Rotated stages have two gate orientations, which no simulation shows.
+     - low
+     - Accepted: stages 1 and 3 have gates along one axis, 2 and 4 along the other, so each
+       half of the ring holds one of each.
+     - None by simulation; not verified.
+   * - LR12
+     - The starved source nodes exceed the schematic's 1.5 fF.
+     - low
+     - Measured, not changed: 14.4 fF on spa/spb and 9.5 fF on sna/snb, mostly to vdd and vss
+       through the 12-finger source combs.
+     - The ring bench's gain rows (``kv_800``, ``kv_half_ratio``) on the extracted ring.

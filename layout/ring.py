@@ -386,7 +386,6 @@ def switch_row(f, drains):
         f.via1(xg, ring)
 
     # vss: track under the sources, p-tap under the vss ring, joined at the row's ends
-    xs = sorted(drains.values())
     f.hline("m2", SW_VSS, BANK_X - 0.6, LINK / 2 + 0.16)
     for x in (BANK_X - 0.45, LINK / 2):
         f.via1(x, SW_VSS)
