@@ -56,7 +56,7 @@ T_PLACE = 55e-9     # the ring's start has settled (doc/notes/loop-start-drift.m
 T_PRERUN = 65.5e-9  # one fb period past T_PLACE
 PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
-TR_STEPS = 100      # time steps an 800 MHz cycle in the runs of the whole top (12.5 ps)
+TR_STEPS = 75       # time steps an 800 MHz cycle in the runs of the whole top (16.7 ps)
 T_SETTLE = 1.0e-6   # settling run
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a")
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block simulations at the run's corner, the parameter file, the loop model."""
+import concurrent.futures
 import os
 import resource
 import subprocess
@@ -129,7 +130,7 @@ def sweep_plan(codes, vs, slot_of):
     return plan, t
 
 
-def sweep_deck(includes, vdd, plan, t_stop, step):
+def sweep_deck(includes, vdd, plan, t_stop, step, out="sweep.txt"):
     lines = ["* Avequad model bench: loaded ring, bands and control points"] + includes
     lines += ring_lines(vdd)
     lines.append(f"vring_en ring_en 0 pwl(0 0 {RING_EN:.4g} 0 {RING_EN + EDGE:.4g} {vdd})")
@@ -152,7 +153,7 @@ def sweep_deck(includes, vdd, plan, t_stop, step):
                   f"xbb{k} b{k}s vss vss vdd vdd b{k} sky130_fd_sc_hd__buf_1"]
     lines += [".save v(o0p) v(o0n)", f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata sweep.txt v(o0p) v(o0n)", ".endc", ".end"]
+              f"wrdata {out} v(o0p) v(o0n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -163,8 +164,8 @@ def slowest(code, level):
 
 
 def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
-    """f(code, vctrl) of the loaded ring: two transients (codes 0-7 and 8-15), each through the
-    five control points with every code of its half in a slot at each.
+    """f(code, vctrl) of the loaded ring: four transients (codes 0-3, 4-7, 8-11, 12-15), each
+    through the five control points with every code of its quarter in a slot at each.
 
     A slot lasts 3.6 of its code's slowest expected period at its level; the ring settles for
     two periods after the band switch (a unit switched on discharges its floating bottom plate
@@ -172,20 +173,33 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
     frequency over whole cycles (1.6 periods hold three crossings, one whole cycle)."""
     vs = levels(vdd) if levels_v is None else list(levels_v)
     curves = {}
-    # 50 time steps a cycle up to 1.43 GHz (code 0 of the extracted ring reaches 1.32 GHz at ff)
-    # and 0.91 GHz (code 8: 0.80 GHz)
-    for half, step in ((range(0, 8), 14e-12), (range(8, 16), 22e-12)):
-        part = [c for c in codes if c in half]
-        if not part:
-            continue
 
-        def slot_of(c, k):
-            return 3.6 * slowest(c, k)
+    def slot_of(c, k):
+        return 3.6 * slowest(c, k)
 
-        plan, t_stop = sweep_plan(part, vs, slot_of)
-        name = f"sweep_{part[0]}"
-        ld.run_ngspice(sweep_deck(includes, vdd, plan, t_stop, step), folder, name)
-        w = meas.read_wrdata(os.path.join(folder, "sweep.txt"))
+    # 50 time steps a cycle up to 1.8 GHz and 1.17 GHz (the extracted ring's code 0 reaches
+    # 1.32 GHz at ff, code 8 0.80 GHz)
+    parts = []
+    for quarter, step in ((range(0, 4), 11e-12), (range(4, 8), 11e-12), (range(8, 12), 17e-12),
+                          (range(12, 16), 17e-12)):
+        part = [c for c in codes if c in quarter]
+        if part:
+            plan, t_stop = sweep_plan(part, vs, slot_of)
+            parts.append((part[0], plan, t_stop, step))
+
+    # run the four quarters side by side (one ngspice thread each), so the loop bench's wall
+    # time stays inside its limit
+    def run(half):
+        first, plan, t_stop, step = half
+        out = f"sweep_{first}.txt"
+        ld.run_ngspice(sweep_deck(includes, vdd, plan, t_stop, step, out), folder,
+                       f"sweep_{first}")
+        return out
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        outs = list(pool.map(run, parts))
+    for (first, plan, t_stop, step), out in zip(parts, outs):
+        w = meas.read_wrdata(os.path.join(folder, out))
         d = meas.differential(w, "v(o0p)", "v(o0n)")
         for c, v, t0, length in plan:
             settle = 2.0 * slowest(c, vs.index(v))
@@ -193,7 +207,7 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
             if f * step * 50 > 1:
                 raise RuntimeError(f"code {c} at {f/1e6:.0f} MHz gets fewer than 50 steps a cycle")
             curves.setdefault(c, []).append(f)
-        os.remove(os.path.join(folder, "sweep.txt"))
+        os.remove(os.path.join(folder, out))
     return vs, curves
 
 

@@ -218,7 +218,7 @@ on the stage's outputs makes the common-mode latch state unstable, so the ring c
 The last stage is twisted, so each tap lags the one before by 45°. Stages 1 and 2 run on `vbp12`
 and `vbn12`, stages 3 and 4 on `vbp34` and `vbn34`.
 
-Each of the eight nodes carries a bank of 15 MIM units of 2.3 × 2.3 µm (about 12 fF in all),
+Each of the eight nodes carries a bank of 15 MIM units of 2.3 × 2.3 µm (about 12 fF each),
 switched to vss by NMOS devices in groups of 1, 2, 4 and 8 under `b0` to `b3`. A bit at 1 adds
 its capacitance, so code 0 is the fastest band and code 15 the slowest. While `ring_en` is low a
 kick pair holds o0p low and o0n high, and the ring starts from that state when `ring_en` rises.
@@ -226,6 +226,34 @@ A matching dummy pair on o90 keeps the I and Q taps equally loaded. The taps' lo
 balanced between the two halves of the ring. I (o0) and Q (o90) each carry an output buffer and
 the detector (about 15 fF), and o45 and o135 carry the divider and its dummy (about 3 fF), so
 each half holds one heavy and one light tap.
+
+### Ring layout
+
+![Drawn ring](plots/ring_layout.png)
+
+The ring is drawn by `layout/ring.py` (`make layout` writes `build/layout/ring.gds`; the plot
+comes from `make layout-plot`). The four stages sit at the corners of a square, each turned by
+90° from the one before, and take their inputs on one edge and give their outputs on the
+adjacent edge. Each tap's two wires therefore run straight along one side to the next stage,
+and all four links have the same shape. The link into stage 1 carries the ring's twist. Each
+link's two banks sit outward of its wires, with the MIM top plates on the ring node and the
+bottom plates towards the switches. The band lines, vss, the bias lines and vdd run as rings
+around the block, and the en inverter, the kick and its dummy sit in the centre.
+
+Because stage 2's physical op output drives the o90n wire, the dummy kick is drawn as the
+kick's mirror image, with its NMOS on o90n and its PMOS on o90p.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | met4 | outer ring |
+| vss | met1 | ring over the switches' p-taps |
+| b0 to b3 | met1 | rings outside vss (b3 innermost) |
+| vbp12, vbn12 | met2, met1 | along the top and right sides |
+| vbp34, vbn34 | met2, met1 | along the bottom and left sides |
+| o0p to o135n | met2 | middle of each tap's link wire |
+| en | met2 | centre (reach it from above) |
+
+DRAWN_RING_FIGURES
 
 ### Phase-frequency detector (pfd)
 
