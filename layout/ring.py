@@ -546,4 +546,7 @@ def ring_cell(lib):
 if __name__ == "__main__":
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     ring_cell(lib)
-    lib.write_gds(sys.argv[1] if len(sys.argv) > 1 else "ring.gds")
+    out = sys.argv[1] if len(sys.argv) > 1 else "ring.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    lib.write_gds(out)
+    print("layout: wrote " + out)
