@@ -56,7 +56,7 @@ T_PLACE = 55e-9     # the ring's start has settled (doc/notes/loop-start-drift.m
 T_PRERUN = 65.5e-9  # one fb period past T_PLACE
 PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
-TR_STEPS = 75       # time steps an 800 MHz cycle in the runs of the whole top (16.7 ps)
+TR_STEPS = 60       # time steps an 800 MHz cycle in the runs of the whole top (20.8 ps)
 T_SETTLE = 1.0e-6   # settling run
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a")
 
@@ -117,7 +117,11 @@ def main():
     t0, c0 = time.time(), cpu_minutes()
 
     # Block parameters: band, preset, tuning lag, the v2i's capacitance, filter
-    params = model.block_params(folder, vdd, corner, cells, noise=False)
+    # Three control points (the window's ends and vmid): the extracted ring's sweep at five
+    # would take a third of the bench's 20 minutes
+    lo, hi = model.WINDOW_EDGE, vdd - model.WINDOW_EDGE
+    params = model.block_params(folder, vdd, corner, cells, noise=False,
+                                curve_levels=[lo, vdd / 2, hi])
     bands = ld.read_params(params, tuple(f"f_band_{c}" for c in range(16)))
     p = ld.read_params(params, PARAMS)
     vs = p["vctrl_points"]

@@ -164,8 +164,9 @@ def slowest(code, level):
 
 
 def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
-    """f(code, vctrl) of the loaded ring: four transients (codes 0-3, 4-7, 8-11, 12-15), each
-    through the five control points with every code of its quarter in a slot at each.
+    """f(code, vctrl) of the loaded ring: two transients (codes 0-7 and 8-15), each through the
+    control points (five unless levels_v gives others) with every code of its half in a slot
+    at each.
 
     A slot lasts 3.6 of its code's slowest expected period at its level; the ring settles for
     two periods after the band switch (a unit switched on discharges its floating bottom plate
@@ -180,15 +181,14 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
     # 50 time steps a cycle up to 1.8 GHz and 1.17 GHz (the extracted ring's code 0 reaches
     # 1.32 GHz at ff, code 8 0.80 GHz)
     parts = []
-    for quarter, step in ((range(0, 4), 11e-12), (range(4, 8), 11e-12), (range(8, 12), 17e-12),
-                          (range(12, 16), 17e-12)):
-        part = [c for c in codes if c in quarter]
+    for half, step in ((range(0, 8), 11e-12), (range(8, 16), 17e-12)):
+        part = [c for c in codes if c in half]
         if part:
             plan, t_stop = sweep_plan(part, vs, slot_of)
             parts.append((part[0], plan, t_stop, step))
 
-    # run the four quarters side by side (one ngspice thread each), so the loop bench's wall
-    # time stays inside its limit
+    # run the two halves side by side (one ngspice thread each), so the loop bench's wall time
+    # stays inside its limit
     def run(half):
         first, plan, t_stop, step = half
         out = f"sweep_{first}.txt"
@@ -196,7 +196,7 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
                        f"sweep_{first}")
         return out
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         outs = list(pool.map(run, parts))
     for (first, plan, t_stop, step), out in zip(parts, outs):
         w = meas.read_wrdata(os.path.join(folder, out))
@@ -766,12 +766,13 @@ def format_params(p, corner, vdd, temp_c, preset_ends_measured):
     return "\n".join(lines) + "\n"
 
 
-def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print):
+def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print, curve_levels=None):
     """Simulate the blocks at the corner and write folder/params.txt; returns its path.
 
     cells: the include lines (signoff's header and cell netlists). noise=False leaves out the
     noise decks and the six noise keys (ring_sphi_*, cp_*, ref/div jitter; the model takes them
-    all or none), which the loop bench does not need."""
+    all or none), which the loop bench does not need. curve_levels: the tuning curves' control
+    points (default: the five of levels())."""
     if temp_c is None:
         temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     c_start = cpu_minutes()
@@ -782,7 +783,7 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print)
 
     # Tuning curves of every band
     c0 = cpu_minutes()
-    p["vctrl_points"], p["curves"] = tuning_curves(cells, folder, vdd)
+    p["vctrl_points"], p["curves"] = tuning_curves(cells, folder, vdd, levels_v=curve_levels)
     code, v_lock = lock_point(vdd, p["vctrl_points"], p["curves"])
     stage("tuning curves", c0, "bands 0..15 at " + " ".join(f"{v:.3f}" for v in
           p["vctrl_points"]) + " V: band 0 " + " ".join(f"{f/1e6:.0f}" for f in p["curves"][0])

@@ -128,7 +128,7 @@ Params parse_params(const std::string& text, const std::string& name) {
 
     // Tuning curves
     p.vctrl_points = r.list("vctrl_points");
-    if (p.vctrl_points.size() < 5) throw ParamError(name + ": vctrl_points needs at least 5 points");
+    if (p.vctrl_points.size() < 3) throw ParamError(name + ": vctrl_points needs at least 3 points");
     require_increasing(p.vctrl_points, name + ": vctrl_points");
     for (int b = 0; b < kBands; ++b) {
         std::string key = "f_band_" + std::to_string(b);

@@ -253,7 +253,20 @@ kick's mirror image, with its NMOS on o90n and its PMOS on o90p.
 | o0p to o135n | met2 | middle of each tap's link wire |
 | en | met2 | centre (reach it from above) |
 
-DRAWN_RING_FIGURES
+The drawn ring covers 12 065 µm² (about 110 × 110 µm) and Magic extracts 1070 fF of wiring
+capacitance in all (capacitance only). Each ring node carries 35 to 43 fF of it, of which about
+4.5 fF is coupling to its own complement, and each starved source node 9 to 14 fF. These
+figures and the table below come from `signoff run signoff/ring.toml` in the CI run of commit
+d6ea09f, which also passed the kit's KLayout deck and Magic's full rules with no violation and
+matched all 222 devices and 19 ports in LVS.
+
+| Figure (extracted ring, code 0, vctrl at vdd − 0.4 V) | tt | ss | ff |
+|---|---|---|---|
+| Highest frequency, row `drawn_ring_top` (at least 800 MHz) | 1095 MHz | 901 MHz | 1315 MHz |
+| Bare schematic, for comparison (tt) | 1581 MHz | | |
+
+The first drawing reached only 835 MHz at ss. Its tracks were cut to the columns they serve and
+the op and on tracks were moved apart, which gained 8 % (`doc/notes/ring-layout-parasitics.md`).
 
 ### Phase-frequency detector (pfd)
 
@@ -540,7 +553,9 @@ sensitivity function and `.noise`).
 
 ## Limitations
 
-Every figure is from the schematic, with estimated wire loads, until the ring and its band
-switches are drawn and the extracted ring is put back into the loop. The logic's stock OpenROAD
-flow is not built yet, so the logic has no routed netlist and no slack figures. Every row not
+The ring is the only drawn block. Every bench that holds the ring simulates its extracted
+netlist, while the other blocks are schematics with estimated wire loads on the nets between
+them. The corner crossings in `doc/crossings.md` were run on the schematic ring before it was
+drawn. The logic's stock OpenROAD flow is not built yet, so the logic has no routed netlist and
+no slack figures. Every row not
 met, and every part not yet built, is listed in `signoff/pending`.

@@ -33,9 +33,11 @@ CPU time alone (pre-runs 2.0 to 2.5 CPU-min each against 1.6). The runs of the w
 100 steps an 800 MHz cycle (12.5 ps) instead of 200, which about halves the pre-runs and the
 transistor run.
 
-**Extracted ring (issue of the drawn ring).** With the extracted ring in the top the loop bench at
-tt ran past its 20-minute limit: block simulations 5.9 min (9.5 CPU-min, the tuning sweeps now
-settle two periods after each band switch), pre-runs 5.3, settling run 2.0, and the transistor
-run unfinished at 20 min. Fix: the tuning sweep runs as four transients side by side (one
-ngspice thread each) and the runs of the whole top take 75 steps a cycle (16.7 ps) in place of
-100. The loop bench's figures at 75 steps are those of the CI run that doc/cpu.rst names.
+**Extracted ring.** With the extracted ring in the top the loop bench at tt ran past its
+20-minute limit: block simulations 5.9 min (9.5 CPU-min, the tuning sweeps now settle two periods
+after each band switch), pre-runs 5.3, settling run 2.0, and the transistor run unfinished at
+20 min. A tuning sweep split into four transients side by side cost 16.5 CPU-min and 10.2 min in
+a loaded CI run, so it timed out again. Fix: the loop bench sweeps its tuning curves at three
+control points (the window's ends and vmid; the model bench keeps five) in two transients side
+by side, and the runs of the whole top take 60 steps a cycle (20.8 ps) in place of 100. The model reads
+tuning curves of three points or more (it had asked for five).
