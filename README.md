@@ -33,8 +33,15 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 ## Results
 
-Schematic figures (with `cw*` wire-load estimates; nothing is drawn or extracted yet), from the
-CI run (`.ci/run` on a clean clone) of commit babdbf0. The model rows are from the loop model
+The ring is now drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
+SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
+window, extracted) at 1095 / 901 / 1315 MHz at tt / ss / ff in the CI run of ee96b12. The same
+run put the extracted ring into every bench of `signoff/avequad.toml` and gave, at tt / ss / ff,
+range_low 303 / 278 / 349 MHz and range_high 1099 / 904 / 1307 MHz (ring bench, extracted ring),
+but did not end green: the loop bench at tt ran past its 20 minutes, the v2i bench timed out at ff
+on the loaded machine, and the drift bench's post stopped at ss on the extracted ring. The table
+below is therefore still the last green run: schematic figures (with `cw*` wire-load estimates)
+from the CI run (`.ci/run` on a clean clone) of commit babdbf0. The model rows are from the loop model
 (model bench), the loop rows from the loop bench's two runs (lock error: settling run; spur,
 jitter, power, model agreement: transistor run). Random jitter is an estimate from the ring's
 impulse sensitivity function and `.noise`. The full table of every row is in
@@ -84,14 +91,17 @@ starts from a 1 ns phase error and gives the lock error. The transistor run (eve
 transistors) starts in lock, holds six reference cycles (spur, deterministic jitter, power),
 then steps the reference 100 ps ahead for 22 cycles, and the loop model runs the same step
 (model agreement). The count of every feedback cycle and the sign of the pump's charge are
-checked over the whole transistor run. The runs of the whole top take 100 time steps an 800 MHz
-cycle (12.5 ps), and the bench took 14.4 to 14.7 CPU-min a corner in the CI run of babdbf0
-(`doc/cpu.rst`).
+checked over the whole transistor run. With the extracted ring in the top, the loop bench sweeps
+its tuning curves at three control points in two transients side by side, and the runs of the
+whole top take 60 time steps an 800 MHz cycle (20.8 ps), so that the bench stays inside its
+20 minutes (`doc/notes/loop-transistor-cpu.md`, `doc/cpu.rst`).
 
 ## Commands
 
     make          # the main job: the loop bench at tt, with its figures
-    make test     # everything: logic and model built, unit tests, then the whole sign-off run
+    make test     # everything: logic, model and layout built, unit tests, then both sign-off runs
+    make layout   # the drawn ring, build/layout/ring.gds (layout/ring.py)
+    make layout-plot  # its plot, doc/plots/ring_layout.png (needs $PYTHON_EXE with klayout)
     make logic    # the logic bench around the model and the Icarus reset test
     make cases    # the model bench's ring tables for the logic bench (tests/cases/params_*.txt)
     make crossings  # each block's shortest bench at the corner crossings (doc/crossings.md)
@@ -102,18 +112,20 @@ stand-ins for the blocks not named (bring-up only; no sign-off row uses it).
 
 ## Sign-off
 
-The project needs the sign-off tool `signoff` (installed on the machine; `signoff help`). It runs
-the benches in `signoff/` at the typical, slow and fast corners of the locked limits
-(`signoff/avequad.limits.toml`) and holds every figure to the specification. Its last line is the
-verdict, and only **SIGNOFF PASS** is signed off. Until then every row not yet met, and every part
+The project needs the sign-off tool `signoff` (installed on the machine; `signoff help`). `make
+test` runs it on two configurations: `signoff/ring.toml` (the drawn ring: DRC, LVS, extraction
+and its row `drawn_ring_top`) and `signoff/avequad.toml` (every bench at the typical, slow and
+fast corners of the locked limits, with the extracted ring in every bench that holds it). Each
+run holds every figure to the specification and ends in its verdict line, and only **SIGNOFF
+PASS** is signed off. Until then every row not yet met, and every part
 of the specification not yet built, stands in `signoff/pending` with its figure and reason, and
 `signoff run` ends in SIGNOFF OPEN.
 
 ## Layout of the repository
 
-`spice/` blocks and top · `rtl/` the control logic · `tb/` its reset test and logic bench ·
+`spice/` blocks and top · `layout/` the ring's gdstk script · `rtl/` the control logic · `tb/` its reset test and logic bench ·
 `model/` the loop model around the Verilated logic · `benches/` ngspice decks and bench scripts
 (`benches/behavioural/` bring-up stand-ins) · `tools/` measurements, with their tests in `tests/`
 · `signoff/` configuration, locked limits, pending list · `doc/` datasheet, logic guide, design
 review, notes of design failures (`doc/notes/`), corner crossings, CPU record, plots
-(`doc/plots/`, made by `tools/plots.py` and `tools/model_plots.py`).
+(`doc/plots/`, made by `tools/plots.py`, `tools/model_plots.py` and `tools/layout_plot.py`).

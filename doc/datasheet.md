@@ -257,7 +257,7 @@ The drawn ring covers 12 065 µm² (about 110 × 110 µm) and Magic extracts 107
 capacitance in all (capacitance only). Each ring node carries 35 to 43 fF of it, of which about
 4.5 fF is coupling to its own complement, and each starved source node 9 to 14 fF. These
 figures and the table below come from `signoff run signoff/ring.toml` in the CI run of commit
-d6ea09f, which also passed the kit's KLayout deck and Magic's full rules with no violation and
+ee96b12, which also passed the kit's KLayout deck and Magic's full rules with no violation and
 matched all 222 devices and 19 ports in LVS.
 
 | Figure (extracted ring, code 0, vctrl at vdd − 0.4 V) | tt | ss | ff |
