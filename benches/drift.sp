@@ -120,7 +120,7 @@ while phase < 3
       while k < 16
         let scode[k] = k
         let svc[k] = xv[kx]/2
-        let tw[k] = 1.8*1.35e-9*(1 + 0.12*(8*floor(k/8) + 7))*0.85
+        let tw[k] = 2.6*1.5e-9*(1 + 0.12*(8*floor(k/8) + 7))*0.85
         let k = k + 1
       end
     else
@@ -130,7 +130,7 @@ while phase < 3
       while k < 4
         let scode[k] = pick[2*ke + k - 2*floor(k/2)]
         let svc[k] = 0.4 + floor(k/2)*(xv[kx] - 0.8)
-        let tw[k] = 1.8*1.35e-9*(1 + 0.12*scode[k])
+        let tw[k] = 2.6*1.5e-9*(1 + 0.12*scode[k])
         let k = k + 1
       end
     end
@@ -194,11 +194,11 @@ while phase < 3
     save v(o0p) v(o0n) v(vctrl)
     tran $&tmaxv $&tstop 0 $&tmaxv
 
-    * time every slot: vctrl, then two differential o0 crossings after 0.35 slot
+    * time every slot: vctrl, then two differential o0 crossings after 0.6 slot (about two periods: band-switch-settling.md)
     let k = 0
     while k < nk
       let code = scode[k]
-      let tm = ts[k] + 0.35*tw[k]
+      let tm = ts[k] + 0.6*tw[k]
       let tend = ts[k] + tw[k]
 
       * preset every result: a failed meas keeps the value it had

@@ -11,5 +11,8 @@ was 1.12 ns, the next 1.33 ns, and from the third on 1.49 ns. Both sweeps measur
 period of the band switch.
 
 **Fix.** Both sweeps settle two periods after each band switch before they measure (ring bench:
-slots of 3.6 periods, measured from 0.55 slot; model bench: slots of 3.6 periods, measured
-after two), and the model bench's expected periods allow for the extracted ring.
+slots of 2.6 periods, measured from 0.7 slot; model bench: slots of 3.6 periods, measured
+after two), and the model bench's expected periods allow for the extracted ring. The drift
+bench, whose choice of band read code 8 at 834 MHz at ss in the CI run of ee96b12, takes slots
+of 2.6 periods measured from 0.6 slot (at 0.7 its slowest code at 125 °C had no room left for
+its two crossings).
