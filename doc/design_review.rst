@@ -218,8 +218,9 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - The schematic's ss top raised above 1000 MHz (``doc/notes/ring-top-at-ss.md``) with the
        project row ``range_high_schematic`` tightened to 1000 MHz, while the ff bottom stays
        below 500 MHz.
-     - Ring bench rows ``range_high_schematic`` (ss) and ``range_low_schematic`` (ff); the drawn
-       ring's row: pending ``ring-layout``.
+     - The drawn ring's row ``drawn_ring_top`` (901 MHz at ss, extracted) and the ring bench's
+       range rows on the extracted ring; the schematic-margin rows were retired once the ring
+       was drawn.
    * - L8
      - The settling run's behavioural oscillator follows vctrl at once and leaves the v2i's gate
        capacitance off vctrl: 4.5–6° of phase margin unaccounted.
