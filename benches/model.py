@@ -189,8 +189,8 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
 
     # run the two halves side by side (one ngspice thread each), so the loop bench's wall time
     # stays inside its limit
-    def run(half):
-        first, plan, t_stop, step = half
+    def run(part):
+        first, plan, t_stop, step = part
         out = f"sweep_{first}.txt"
         ld.run_ngspice(sweep_deck(includes, vdd, plan, t_stop, step, out), folder,
                        f"sweep_{first}")

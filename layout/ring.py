@@ -474,7 +474,7 @@ def centre(f):
         for k, x in enumerate(kn["cols"]):
             g.strip(x, -8.0 if k % 2 == 0 else -7.16, kn["bottom"] + 0.1)
         g.via1(kn["cols"][1], -7.0)
-        g.hline("m2", -7.0, kn["cols"][1] - 0.16, YA + 0.16 - TY + TY)
+        g.hline("m2", -7.0, kn["cols"][1] - 0.16, YA + 0.16)
         for k, x in enumerate(kp["cols"]):
             g.strip(x, kp["top"] - 0.1, 8.5 if k % 2 == 0 else 7.66)
         for x in kp["cols"][1::2]:
@@ -533,7 +533,6 @@ def ring_cell(lib):
         f.label("m1", "b%d" % bit, 0, -R_BIT[bit])
     f.label("m2", "en", -5.0, -1.0)
     for k, names in TAPS.items():
-        g = Frame(top)
         for name, y in zip(names, (YA, YA + WIRE_B)):
             x, yy = LINK / 2 - TY, y
             for _ in range(k):

@@ -255,15 +255,16 @@ kick's mirror image, with its NMOS on o90n and its PMOS on o90p.
 
 The drawn ring covers 12 065 µm² (about 110 × 110 µm) and Magic extracts 1070 fF of wiring
 capacitance in all (capacitance only). Each ring node carries 35 to 43 fF of it, of which about
-4.5 fF is coupling to its own complement, and each starved source node 9 to 14 fF. These
-figures and the table below come from `signoff run signoff/ring.toml` in the CI run of commit
+4.5 fF is coupling to its own complement, and each starved source node 9 to 14 fF (per-net sums
+of `signoff extract signoff/ring.toml ring` on the same layout). The area, the total wiring and
+the extracted rows of the table below come from `signoff run signoff/ring.toml` in the CI run of commit
 ee96b12, which also passed the kit's KLayout deck and Magic's full rules with no violation and
 matched all 222 devices and 19 ports in LVS.
 
 | Figure (extracted ring, code 0, vctrl at vdd − 0.4 V) | tt | ss | ff |
 |---|---|---|---|
 | Highest frequency, row `drawn_ring_top` (at least 800 MHz) | 1095 MHz | 901 MHz | 1315 MHz |
-| Bare schematic, for comparison (tt) | 1581 MHz | | |
+| Bare schematic, for comparison (`signoff sim` of the same bench with `--schematic`, not a CI run) | 1581 MHz | | |
 
 The first drawing reached only 835 MHz at ss. Its tracks were cut to the columns they serve and
 the op and on tracks were moved apart, which gained 8 % (`doc/notes/ring-layout-parasitics.md`).
