@@ -23,9 +23,13 @@ unit: deps
 # configurations (each ends in its verdict line).
 test: rtl model unit layout signoff
 
-# The drawn ring: build/layout/ring.gds (never committed)
+# The drawn ring: build/layout/ring.gds, and the netlist the top's benches simulate: Magic's
+# extraction (signoff extract) with parallel fingers merged, build/extracted/ring_merged.spice
+# (none of them committed)
 layout: deps
 	$(PYTHON) layout/ring.py build/layout/ring.gds
+	$(SIGNOFF) extract signoff/ring.toml ring
+	$(PYTHON) layout/merge_parallel.py build/extracted/ring.spice build/extracted/ring_merged.spice
 
 # The layout plot in doc/plots (needs the klayout module of $$PYTHON_EXE)
 layout-plot: layout

@@ -100,7 +100,8 @@ whole top take 60 time steps an 800 MHz cycle (20.8 ps), so that the bench stays
 
     make          # the main job: the loop bench at tt, with its figures
     make test     # everything: logic, model and layout built, unit tests, then both sign-off runs
-    make layout   # the drawn ring, build/layout/ring.gds (layout/ring.py)
+    make layout   # the drawn ring, build/layout/ring.gds (layout/ring.py), and its extracted
+                  # netlist with parallel fingers merged (layout/merge_parallel.py)
     make layout-plot  # its plot, doc/plots/ring_layout.png (needs $PYTHON_EXE with klayout)
     make logic    # the logic bench around the model and the Icarus reset test
     make cases    # the model bench's ring tables for the logic bench (tests/cases/params_*.txt)
@@ -115,7 +116,9 @@ stand-ins for the blocks not named (bring-up only; no sign-off row uses it).
 The project needs the sign-off tool `signoff` (installed on the machine; `signoff help`). `make
 test` runs it on two configurations: `signoff/ring.toml` (the drawn ring: DRC, LVS, extraction
 and its row `drawn_ring_top`) and `signoff/avequad.toml` (every bench at the typical, slow and
-fast corners of the locked limits, with the extracted ring in every bench that holds it). Each
+fast corners of the locked limits, with the extracted ring in every bench that holds it: Magic's
+extraction with each device's parallel fingers written as one kit device of m = N, which halves
+the CPU time of those benches and keeps Magic's nets and wire capacitors). Each
 run holds every figure to the specification and ends in its verdict line, and only **SIGNOFF
 PASS** is signed off. Until then every row not yet met, and every part
 of the specification not yet built, stands in `signoff/pending` with its figure and reason, and
@@ -123,7 +126,7 @@ of the specification not yet built, stands in `signoff/pending` with its figure 
 
 ## Layout of the repository
 
-`spice/` blocks and top · `layout/` the ring's gdstk script · `rtl/` the control logic · `tb/` its reset test and logic bench ·
+`spice/` blocks and top · `layout/` the ring's gdstk script and the finger merge of its extraction · `rtl/` the control logic · `tb/` its reset test and logic bench ·
 `model/` the loop model around the Verilated logic · `benches/` ngspice decks and bench scripts
 (`benches/behavioural/` bring-up stand-ins) · `tools/` measurements, with their tests in `tests/`
 · `signoff/` configuration, locked limits, pending list · `doc/` datasheet, logic guide, design

@@ -266,6 +266,12 @@ matched all 222 devices and 19 ports in LVS.
 | Highest frequency, row `drawn_ring_top` (at least 800 MHz) | 1095 MHz | 901 MHz | 1315 MHz |
 | Bare schematic, for comparison (`signoff sim` of the same bench with `--schematic`, not a CI run) | 1581 MHz | | |
 
+The benches of `signoff/avequad.toml` simulate this extraction with each device's parallel
+fingers written as one kit device of m = N (`layout/merge_parallel.py`, run by `make layout`):
+134 devices where Magic writes 494, with Magic's nets and wire capacitors unchanged. On the ring
+bench at tt it gave the same range figures to four digits as Magic's netlist, in under half the
+CPU time (`doc/notes/loop-transistor-cpu.md`).
+
 The first drawing reached only 835 MHz at ss. Its tracks were cut to the columns they serve and
 the op and on tracks were moved apart, which gained 8 % (`doc/notes/ring-layout-parasitics.md`).
 

@@ -41,3 +41,15 @@ a loaded CI run, so it timed out again. Fix: the loop bench sweeps its tuning cu
 control points (the window's ends and vmid; the model bench keeps five) in two transients side
 by side, and the runs of the whole top take 60 steps a cycle (20.8 ps) in place of 100. The model reads
 tuning curves of three points or more (it had asked for five).
+
+**Extracted ring, fingers merged.** The CI run of ee96b12 summed about 320 minutes of run spans
+(quad 7.4 min a run, 13 runs; buffer 3.3; model 10; quadtrim 11; ring 8), well past the
+200 CPU-min budget, and timed the loop bench out again. Cause: Magic writes every finger of the
+drawn ring as a device of its own, 374 transistors and 120 MIM units where the schematic has
+102 and 120, and each is one more model evaluation a time step. Fix: `layout/merge_parallel.py`
+writes each group of parallel fingers (same nets, W and L) as one kit device of m = N (mult or mf
+= N for the kit's mismatch), 134 devices in all; the wire capacitors and nets stay Magic's, and
+`signoff/avequad.toml` gives it as the ring's `extracted` netlist. The ring bench at tt gave the
+same figures to four digits as on Magic's netlist (range_low 303.25 MHz, range_high 1098.9,
+overlap 78.76 %, kv_800 339.31 MHz/V), in 3.2 min against about 7 alone; the quad bench at tt
+took 3.1 CPU-min.
