@@ -10,13 +10,16 @@ buffer bench: duty cycle of I and Q at the outbuf pins, ring open loop, bands ne
 *    then the band search, one code after another in the same run (codes 0 and 15, then
 *    neighbours of the period-linear guess until each target lies between two timed codes; the
 *    nearer is used); then the 800 MHz band, 4 ns to settle (a code settles within a cycle) and
-*    104 cycles.
-* 2. 500 MHz run (25 ps steps as well): started at its band, 25 ns and 104 cycles. The delay
+*    44 cycles.
+* 2. 500 MHz run (25 ps steps as well): started at its band, 25 ns and 44 cycles. The delay
 *    skew needs the fixed step: at 1/50 of the 500 MHz cycle (40 ps) it read 2.2 ps against
 *    0.0 ps at 12.5 ps.
 * The taps o0, o90 (both ends), the pins and the two buffers' supply currents go to
-* buffer_800.txt and buffer_500.txt; benches/buffer_post.py measures the last 100 whole cycles
-* of each and prints duty_i_pct and duty_q_pct (and the figures listed in it).
+* buffer_800.txt and buffer_500.txt; benches/buffer_post.py measures the last 40 whole cycles
+* of each (five divider cycles at N = 8, eight at N = 5) and prints duty_i_pct and duty_q_pct
+* (and the figures listed in it). Against the last 100 of 104 cycles, the first 40 moved the
+* duty cycles by 0.09 % at most and the delay skew by 0.9 ps at most, in the buffer runs of the
+* CI run of ddb7dc7 (tt, ss, ff and three mismatch samples, both bands).
 * Prints here: band_800, f_800_mhz, band_500, f_500_mhz (band and its frequency at vmid).
 
 .csparam vddc = {vdd}
@@ -266,7 +269,7 @@ echo "f_800_mhz = $&f_800_mhz"
 echo "band_500 = $&band_500"
 echo "f_500_mhz = $&f_500_mhz"
 
-* ---------------- 2. 800 MHz band, N = 8: 4 ns to settle, then 104 cycles ----------------
+* ---------------- 2. 800 MHz band, N = 8: 4 ns to settle, then 44 cycles ----------------
 let cc = chosen[0]
 let bit0 = cc - 2*floor(cc/2)
 let bit1 = floor(cc/2) - 2*floor(cc/4)
@@ -281,14 +284,14 @@ alter vb2 dc = $&vbit
 let vbit = vddc*bit3
 alter vb3 dc = $&vbit
 let per = 1e-6/fband[cc]
-let tend = tnow + 4e-9 + 104*per
+let tend = tnow + 4e-9 + 44*per
 delete all
 stop when time > $&tend
 resume
 wrdata buffer_800.txt v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
 destroy all
 
-* ---------------- 3. 500 MHz run at its band, N = 5: 25 ns, then 104 cycles ----------------
+* ---------------- 3. 500 MHz run at its band, N = 5: 25 ns, then 44 cycles ----------------
 reset
 let cc = chosen[1]
 let bit0 = cc - 2*floor(cc/2)
@@ -306,7 +309,7 @@ alter vb3 dc = $&vbit
 alter vld0 dc = 0
 alter vld1 dc = 0
 let per = 1e-6/fband[cc]
-let tend = 25e-9 + 104*per
+let tend = 25e-9 + 44*per
 delete all
 save v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) i(vddi) i(vddq)
 stop when time > $&tend

@@ -32,7 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from tools import meas  # noqa: E402
 
-CYCLES = 100
+CYCLES = 40
 STEP = 0.01   # largest change from one clk_i period to the next inside the window
 BANDS = ("800", "500")
 VECTORS = ("v(o0p)", "v(o0n)", "v(o90p)", "v(o90n)", "v(clk_i)", "v(clk_q)",

@@ -9,10 +9,12 @@ quad bench: quadrature error after correction, open loop, bands nearest 800 and 
 * ring unpowered (see vddr): 20 ns for the bias to settle after the ring supply comes up, then
 * the band search, one code after another in the same run (codes 0 and 15, then neighbours of
 * the period-linear guess until each target lies between two timed codes; the nearer is used).
-* Then the 800 MHz band with quad_en low for 20 ns and 0.6 us with the correction on, and the
-* 500 MHz band with quad_en low for 20 ns (the integrator shorted) and 0.45 us on. The 500 MHz
-* band needs less: the integrator's output common mode, which rings for about 0.25 us after the
-* ring starts and holds the steering off meanwhile, has settled by then. It keeps the 25 ps step:
+* Then the 800 MHz band with quad_en low for 20 ns and 0.45 us with the correction on, and the
+* 500 MHz band with quad_en low for 20 ns (the integrator shorted) and 0.45 us on. In the CI run
+* of ddb7dc7 (extracted ring, tt, ss, ff and the ten mismatch samples) the tap error moved less
+* than 0.02 degree after 0.40 us on in either band, so the 800 MHz band's 0.6 us was cut to this;
+* the integrator's output common mode rings for about 0.25 us after the ring starts and holds
+* the steering off meanwhile. The 500 MHz band keeps the 25 ps step:
 * at 1/50 of its own cycle (40 ps) the taps read 0.12 degree and the pins 0.53 degree at tt,
 * against 0.00 and 0.02 at 25 ps.
 * The waveforms (differential taps o0, o90, the pins clk_i, clk_q and quad_en) go to
@@ -256,7 +258,7 @@ echo "f_800_mhz = $&f_800_mhz"
 echo "band_500 = $&band_500"
 echo "f_500_mhz = $&f_500_mhz"
 
-* ---------------- 2. 800 MHz band: 20 ns with the correction off, then 0.6 us on ----------------
+* ---------------- 2. 800 MHz band: 20 ns with the correction off, then 0.45 us on ----------------
 let cc = chosen[0]
 let bit0 = cc - 2*floor(cc/2)
 let bit1 = floor(cc/2) - 2*floor(cc/4)
@@ -275,7 +277,7 @@ delete all
 stop when time > $&tq
 resume
 alter vquad_en dc = $&vddc
-let tend = tq + 600e-9
+let tend = tq + 450e-9
 delete all
 stop when time > $&tend
 resume

@@ -127,15 +127,15 @@ def test_current_not_drawn_fails(tmp_path):
 
 def test_too_few_cycles_fails(tmp_path):
     with pytest.raises(ValueError):
-        buffer_post.measure_band(str(write_case(tmp_path / "e.txt", n_per=90)), VDD)
+        buffer_post.measure_band(str(write_case(tmp_path / "e.txt", n_per=36)), VDD)
 
 
 def test_band_switch_in_window_fails(tmp_path):
-    """A record whose last 100 cycles still hold the search's faster band is refused."""
+    """A record whose last 40 cycles still hold the search's faster band is refused."""
     p = write_case(tmp_path / "h.txt")
     data = np.loadtxt(p, skiprows=1)
     t = data[:, 0]
-    fast = t < 20 * PER
+    fast = t < 70 * PER
     data[fast, 5] = clock(t[fast], 0.9 * PER, 0.47, X_TAP + 300e-12 - T_PIN / 2, T_PIN, T_PIN)
     with open(p, "w") as f:
         f.write(" ".join(HEADER) + "\n")

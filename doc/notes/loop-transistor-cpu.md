@@ -53,3 +53,13 @@ writes each group of parallel fingers (same nets, W and L) as one kit device of 
 same figures to four digits as on Magic's netlist (range_low 303.25 MHz, range_high 1098.9,
 overlap 78.76 %, kv_800 339.31 MHz/V), in 3.2 min against about 7 alone; the quad bench at tt
 took 3.1 CPU-min.
+
+**Still over the budget.** With the merged netlist the CI run of ddb7dc7 was green but took
+205 CPU-min in all (`/usr/bin/time` around `.ci/run`: 12 210 s user and 90 s sys, 32.7 min on
+8 cores). Its largest parts were the quad bench's 13 runs (46 min) and the loop bench (44). The
+quad bench's 800 MHz band had 0.6 us with the correction on; in that run the tap error moved
+less than 0.02 degree after 0.40 us in every run (corners and samples, both bands), so it now
+has 0.45 us, as the 500 MHz band has (2.5 min at tt against 3.1). The buffer bench measured 100
+cycles of each band; the first 40 (five divider cycles at N = 8, eight at N = 5) gave the duty
+cycles within 0.09 % and the delay skew within 0.9 ps of them on that run's records, so each
+band now runs 44 cycles (0.85 min at tt against about 1.5).
