@@ -159,7 +159,8 @@ its figures were checked against the sign-off run's own waveforms at tt and ff.
      - R, C1 and C2 re-derived from the local gain at each N's lock point on the flattened ring
        (R 5.22 kΩ, C1 32.8 pF, C2 0.63 pF, ``doc/notes/lpf-lock-point-gain.md``); the project
        rows ``kv_800_design`` (tt) and ``kv_800_fast`` (ff) hold the gain the filter is designed
-       for.
+       for. On the drawn ring (339 MHz/V at tt) R was re-derived to 5.42 kΩ, and the window of
+       ``kv_800_design`` moved with it to 310–362 MHz/V.
      - The model's ``bandwidth`` and ``phase_margin`` rows at every N and corner; ring bench
        rows ``kv_800_design``, ``kv_800_fast``.
    * - L2

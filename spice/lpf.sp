@@ -3,13 +3,14 @@
 .subckt lpf vdd vss preset preset_top preset_bottom vctrl
 
 * ---- loop filter
-* Sized from the ring bench's gain at each N's lock point (the flattened ring, five levels a band):
-* Kv/N is 48.5 to 50.6 MHz/V at tt, 29.8 to 31.3 at ss and 55.8 to 56.9 at ff, so one R holds the
-* tt crossover at 3.92 to 4.08 MHz for N = 5 to 8. The phase margin is lowest at ff (57.9 deg, 57.5
-* with 0.15 pF of v2i gate), where R and C1 run low and the zero moves up to 1.25 MHz; the sampling
-* delay (7 deg at 4 MHz) and the 2.2 ns tuning lag (3 deg) are counted.
-xr    vctrl vc1 vss sky130_fd_pr__res_high_po_0p69 l=9.96                $ 5.22 kOhm (tt): Icp R = 0.51 V puts fc = Icp R Kv / (2 pi N) at 4 MHz
-xc1a0 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5                   $ C1: 10 stacked pairs, 32.8 pF: zero at 0.93 MHz; larger slows the preset past 150 cycles at ss
+* Sized from the loop model on the extracted ring's tuning curves (model bench, CI run of
+* ddb7dc7): with R at 5.22 kOhm (sized on the flattened schematic ring, Kv/N 48.5 to 50.6 MHz/V at
+* tt) the drawn ring's lower gain left the tt crossover at 3.82 to 3.98 MHz for N = 5 to 8 and the
+* ff phase margin at 55.15 deg. R up 4 % puts the tt crossover at 3.95 to 4.12 MHz and the ff
+* phase margin at 55.7 deg (the zero moves down to 0.89 MHz); the sampling delay and the 4.3 to
+* 5.6 ns tuning lag are counted.
+xr    vctrl vc1 vss sky130_fd_pr__res_high_po_0p69 l=10.40               $ 5.42 kOhm (tt, 526 + 471 l): Icp R = 0.54 V puts fc = Icp R Kv / (2 pi N) at 4 MHz on the extracted ring
+xc1a0 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5                   $ C1: 10 stacked pairs, 32.8 pF: zero at 0.89 MHz; larger slows the preset past 150 cycles at ss
 xc1b0 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
 xc1a1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b1 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5

@@ -312,15 +312,16 @@ over the dummy gate.
 ### Loop filter and preset (lpf)
 
 `lpf` holds the loop filter and the preset. The filter is a resistor R in series with C1,
-together in parallel with C2, from vctrl to vss, all kit devices. R is 5.22 kΩ of
+together in parallel with C2, from vctrl to vss, all kit devices. R is 5.42 kΩ of
 high-resistance poly. C1 is 32.8 pF of ten stacked MIM pairs (cap_mim_m3_1 under cap_mim_m3_2),
 and C2 is one stacked pair of 0.63 pF, or 0.78 pF with the pump, the transmission gates, the v2i
-and the wires. The zero is at 0.93 MHz and the extra pole at 40 MHz. R is sized from the ring's
-gain at each N's lock point. That gain grows with the lock frequency, so Kv/N is nearly the same
-for N = 5 to 8, and one R holds the crossover at 3.92 to 4.08 MHz at tt for every N. The phase
-margin is lowest at ff (57.9°), with the reference sampling delay and the tuning path's lag of
-2.2 ns counted. The bandwidth and phase-margin rows themselves come from the loop model, which
-uses the lag the model bench measures (3.9 to 5.6 ns in the CI run of babdbf0, schematic).
+and the wires. The zero is at 0.89 MHz and the extra pole at 40 MHz. R is sized from the drawn
+ring's gain at each N's lock point. That gain grows with the lock frequency, so Kv/N is nearly
+the same for N = 5 to 8, and one R holds the crossover near 4 MHz at tt for every N. It was first
+sized on the schematic ring (5.22 kΩ); the drawn ring's lower gain took it up by 4 %
+(`doc/notes/lpf-lock-point-gain.md`). The phase margin is lowest at ff, with the reference
+sampling delay and the tuning path's lag counted. The bandwidth and phase-margin rows themselves
+come from the loop model, which uses the lag the model bench measures at the lock point.
 
 The preset drives vctrl and, through its own gate, C1 directly rather than through R. It is a
 string of nine identical units of high-resistance poly (about 22 kΩ in all, 0.15 mW while on)
