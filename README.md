@@ -33,37 +33,36 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 ## Results
 
-The ring is now drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
+The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
-window, extracted) at 1095 / 901 / 1315 MHz at tt / ss / ff in the CI run of ee96b12. The same
-run put the extracted ring into every bench of `signoff/avequad.toml` and gave, at tt / ss / ff,
-range_low 303 / 278 / 349 MHz and range_high 1099 / 904 / 1307 MHz (ring bench, extracted ring),
-but did not end green: the loop bench at tt ran past its 20 minutes, the v2i bench timed out at ff
-on the loaded machine, and the drift bench's post stopped at ss on the extracted ring. The table
-below is therefore still the last green run: schematic figures (with `cw*` wire-load estimates)
-from the CI run (`.ci/run` on a clean clone) of commit babdbf0. The model rows are from the loop model
-(model bench), the loop rows from the loop bench's two runs (lock error: settling run; spur,
-jitter, power, model agreement: transistor run). Random jitter is an estimate from the ring's
-impulse sensitivity function and `.noise`. The full table of every row is in
-`doc/datasheet.md`, and every row not met is in `signoff/pending` with its figure and reason.
+window, extracted) at 1095 / 901 / 1315 MHz at tt / ss / ff. The table below is from the CI run
+(`.ci/run` on a clean clone) of commit 85a5365, where `signoff/avequad.toml` ended in SIGNOFF OPEN.
+Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
+fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
+are therefore extracted figures, the model rows come from the loop model (model bench) on the
+extracted ring's measured curves, and the loop rows from the loop bench's two runs (lock error:
+settling run; spur, jitter, power, model agreement: transistor run). Random jitter is an
+estimate from the ring's impulse sensitivity function and `.noise`. The full table of every row
+is in `doc/datasheet.md`, and every row not met is in `signoff/pending` with its figure and reason.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 341 | 307 | 399 | ring bench | met |
-| range_high (MHz) | ≥ 800 | 1282 | 1043 | 1620 | ring bench | met |
-| band_overlap (%) | ≥ 10 | 80 | 55 | 90 | ring bench | met |
-| lock_typical, lock (ps) | ≤ 50 | 3.7 | 12.7 | 5.5 | loop bench, settling run | met |
-| ref_spur (dBc) | ≤ −35 | −82.2 | −73.3 | −76.6 | loop bench, transistor run | met |
-| det_jitter (ps pk-pk) | ≤ 15 | 1.18 | 1.12 | 1.07 | loop bench, transistor run | met |
-| power (mW) | ≤ 12 at tt | 8.75 | 7.42 | 10.56 | loop bench, transistor run, every block | met |
-| model_agreement (%) | ≤ 20 | 39.3 | 44.4 | 11.4 | loop bench against the model | missed at tt and ss |
-| phase_margin (deg) | ≥ 55 | 57.5 | 59.6 | 55.7 | model | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.96 … 4.11 | 3.04 … 3.22 | 3.83 … 3.89 | model | met |
-| cold_lock (µs) | ≤ 20 | 5.6 | 5.7 | 7.8 | model with the logic | met |
-| random_jitter (ps rms) | ≤ 10 | 30.1 | 37.6 | 29.7 | model, estimate | missed |
-| quadrature (deg), all bands | ±4 | −0.06 … 0.00 | −0.03 … 0.00 | −0.03 … 0.31 | quad bench | met |
-| quad_trim_removed (%) | ≥ 75 | 102 | 76 | 29 | quadtrim bench | missed at ff |
-| duty_i, duty_q (%) | 47 … 53 | 49.6 … 49.8 | 50.0 | 49.6 … 49.7 | buffer bench | met |
+| range_low (MHz) | ≤ 500 | 303 | 278 | 349 | ring bench, extracted | met |
+| range_high (MHz) | ≥ 800 | 1099 | 904 | 1307 | ring bench, extracted | met |
+| band_overlap (%) | ≥ 10 | 79 | 48 | 86 | ring bench, extracted | met |
+| lock_typical, lock (ps) | ≤ 50 | 5.7 | 13.9 | 7.2 | loop bench, settling run | met |
+| ref_spur (dBc) | ≤ −35 | −83.8 | −76.3 | −59.5 | loop bench, transistor run | met |
+| det_jitter (ps pk-pk) | ≤ 15 | 2.32 | 1.08 | 3.19 | loop bench, transistor run | met |
+| power (mW) | ≤ 12 at tt | 8.58 | 7.44 | 10.22 | loop bench, transistor run, every block | met |
+| model_agreement (%) | ≤ 20 | 28.8 | 36.8 | 7.6 | loop bench against the model | missed at tt and ss |
+| phase_margin (deg) | ≥ 55 | 57.3 | 59.8 | 55.7 | model | met |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.95 … 4.12 | 3.02 … 3.23 | 3.70 … 3.84 | model | met |
+| cold_lock (µs) | ≤ 20 | 5.6 | 8.1 | 5.5 | model with the logic | met |
+| random_jitter (ps rms) | ≤ 10 | 31.4 | 27.9 | 29.4 | model, estimate | missed |
+| quadrature (deg), both bands | ±4 | −0.05 … 0.00 | −0.06 … −0.04 | −0.04 … 0.06 | quad bench | met |
+| quad_trim_removed (%) | ≥ 75 | 115 | 74 | 121 | quadtrim bench | missed at ss |
+| duty_i, duty_q (%) | 47 … 53 | 49.7 … 49.8 | 50.0 | 49.5 … 49.8 | buffer bench | met |
+| drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.24 | 0.17 | 0.33 | drift bench, extracted | met |
 | preset_top_level (mV) | ≤ 5 | 0.03 | 20.2 | 20.3 | preset bench | missed at ss and ff |
 | logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
 
@@ -72,10 +71,13 @@ the reference. After the step the transistor loop answers faster than the model 
 cycles, so the model agreement row is missed at tt and ss (`signoff/pending`). The random jitter
 is set by the tuning path's noise (bias, v2i mirrors and the integrator's centre current), which
 reaches all sixteen starved sources through the tuning gain; the attempts so far are in
-`doc/notes/v2i-noise.md`.
+`doc/notes/v2i-noise.md`. The loop filter was re-derived on the drawn ring's gain (R 5.42 kΩ,
+`doc/notes/lpf-lock-point-gain.md`).
 
-The CI run of babdbf0 ended in SIGNOFF OPEN (every failing item is in `signoff/pending`), in
-29 minutes on the 8-core machine (`doc/cpu.rst`). Nothing is signed off.
+The CI run of 85a5365 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/avequad.toml` (every failing item is in `signoff/pending`), in 28 minutes and 171 CPU-min
+on the 8-core machine (`doc/cpu.rst`). Only SIGNOFF PASS is signed off: the drawn ring is; the
+whole IP is not.
 
 ## How the loop bench runs
 

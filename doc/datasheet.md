@@ -258,7 +258,7 @@ capacitance in all (capacitance only). Each ring node carries 35 to 43 fF of it,
 4.5 fF is coupling to its own complement, and each starved source node 9 to 14 fF (per-net sums
 of `signoff extract signoff/ring.toml ring` on the same layout). The area, the total wiring and
 the extracted rows of the table below come from `signoff run signoff/ring.toml` in the CI run of commit
-ee96b12, which also passed the kit's KLayout deck and Magic's full rules with no violation and
+85a5365, which also passed the kit's KLayout deck and Magic's full rules with no violation and
 matched all 222 devices and 19 ports in LVS.
 
 | Figure (extracted ring, code 0, vctrl at vdd − 0.4 V) | tt | ss | ff |
@@ -269,8 +269,9 @@ matched all 222 devices and 19 ports in LVS.
 The benches of `signoff/avequad.toml` simulate this extraction with each device's parallel
 fingers written as one kit device of m = N (`layout/merge_parallel.py`, run by `make layout`):
 134 devices where Magic writes 494, with Magic's nets and wire capacitors unchanged. On the ring
-bench at tt it gave the same range figures to four digits as Magic's netlist, in under half the
-CPU time (`doc/notes/loop-transistor-cpu.md`).
+bench at tt (a `signoff sim` run, extracted) it gave the same range figures to four digits as
+Magic's netlist had in the CI run of ee96b12, in under half the CPU time
+(`doc/notes/loop-transistor-cpu.md`).
 
 The first drawing reached only 835 MHz at ss. Its tracks were cut to the columns they serve and
 the op and on tracks were moved apart, which gained 8 % (`doc/notes/ring-layout-parasitics.md`).
@@ -458,68 +459,68 @@ noise table or the slowest cold start's record.
 ## Performance
 
 Every row of the specification and of the project, as `signoff run signoff/avequad.toml`
-judged it in the CI run (`.ci/run` on a clean clone) of commit babdbf0. The table below is the
-one that run wrote (`build/signoff/avequad/spec/table.md`), copied unchanged. Every figure is
-from the schematic with estimated wire loads. Rows not met are listed in `signoff/pending` with
-their reasons.
+judged it in the CI run (`.ci/run` on a clean clone) of commit 85a5365. The table below is the
+one that run wrote (`build/signoff/avequad/spec/table.md`), copied unchanged. The ring in every
+bench that holds it is the extracted ring (Magic's extraction of `layout/ring.py`, parallel
+fingers merged); the other blocks are schematics with estimated wire loads. The status column is
+signoff's own wording, which says "on the schematic" for any bench that holds a schematic block.
+Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached: slowest band, control at the low end of its window | at most 500 | 398.63 | MHz | ff | 307.14 | 398.63 | met on the schematic |
-| Highest frequency reached: fastest band, control at the high end of its window | at least 800 | 1042.8 | MHz | ss | 1042.8 | 1619.7 | met on the schematic |
-| Overlap of each pair of adjacent bands, as a share of the narrower band's span | at least 10 | 54.661 | % | ss | 54.661 | 89.578 | met on the schematic |
-| Transistor loop reaches and holds lock: largest reference-to-feedback edge error over the last 20 reference cycles | at most 50 | 3.732 | ps | tt | 3.732 | 3.732 | met on the schematic |
-| Transistor loop reaches and holds lock at every corner | at most 50 | 12.73 | ps | ss | 3.732 | 12.73 | met on the schematic |
-| Reference spur of I at 800 MHz, locked (transistor loop) | at most -35 | -73.31 | dBc | ss | -82.22 | -73.31 | met on the schematic |
-| Deterministic jitter of I, peak to peak, at 800 MHz, locked (transistor loop) | at most 15 | 1.18 | ps | tt | 1.07 | 1.18 | met on the schematic |
-| Supply power locked at 800 MHz, buffers and quadrature correction included (transistor loop) | at most 12 | 8.751 | mW | tt | 8.751 | 8.751 | met on the schematic |
-| Model against transistors on the response to a phase step: larger error of peak and of settling time | at most 20 | 44.38 | % | ss | 11.38 | 44.38 | missed on the schematic |
-| I-to-Q phase minus 90 degrees at the ring taps after correction, no trim code | at least -4, at most 4 | 0.3057 | deg | ff | -0.064 | 0.3057 | met on the schematic |
-| The same under mismatch, every sample | at least -4, at most 4 | -1.5342 | deg | tt sample 5 | -1.5342 | 0.6631 | met on the schematic |
-| Duty cycle of I at its 50 fF load, no trim | at least 47, at most 53 | 49.645 | % | ff | 49.645 | 50.019 | met on the schematic |
-| Duty cycle of Q at its 50 fF load, no trim | at least 47, at most 53 | 49.627 | % | ff | 49.627 | 49.999 | met on the schematic |
-| Duty cycle of I under mismatch, every sample | at least 47, at most 53 | 48.799 | % | tt sample 8 | 48.799 | 50.47 | met on the schematic |
-| Duty cycle of Q under mismatch, every sample | at least 47, at most 53 | 48.881 | % | tt sample 4 | 48.881 | 50.559 | met on the schematic |
-| Random jitter of I, rms, 10 kHz to 40 MHz at 800 MHz: an estimate from the impulse sensitivity function and .noise (model) | at most 10 | 37.58 | ps | ss | 29.66 | 37.58 | missed on the schematic |
-| Cold lock from reset, band search included, worst over N = 5 to 8 (model around the logic) | at most 20 | 7.777 | us | ff | 5.558 | 7.777 | met on the schematic |
-| Phase margin of the main loop, reference sampling delay included, each N = 5 to 8 (model) | at least 55 | 55.66 | deg | ff | 55.66 | 59.94 | met on the schematic |
-| Unity-gain bandwidth of the main loop, each N = 5 to 8 (model) | at least 3.6, at most 4.4 | 4.109 | MHz | tt | 3.96 | 4.109 | met on the schematic |
+| Lowest frequency reached: slowest band, control at the low end of its window | at most 500 | 349.41 | MHz | ff | 277.81 | 349.41 | met on the schematic |
+| Highest frequency reached: fastest band, control at the high end of its window | at least 800 | 904 | MHz | ss | 904 | 1307.2 | met on the schematic |
+| Overlap of each pair of adjacent bands, as a share of the narrower band's span | at least 10 | 47.657 | % | ss | 47.657 | 86.224 | met on the schematic |
+| Transistor loop reaches and holds lock: largest reference-to-feedback edge error over the last 20 reference cycles | at most 50 | 5.661 | ps | tt | 5.661 | 5.661 | met on the schematic |
+| Transistor loop reaches and holds lock at every corner | at most 50 | 13.93 | ps | ss | 5.661 | 13.93 | met on the schematic |
+| Reference spur of I at 800 MHz, locked (transistor loop) | at most -35 | -59.47 | dBc | ff | -83.81 | -59.47 | met on the schematic |
+| Deterministic jitter of I, peak to peak, at 800 MHz, locked (transistor loop) | at most 15 | 3.193 | ps | ff | 1.076 | 3.193 | met on the schematic |
+| Supply power locked at 800 MHz, buffers and quadrature correction included (transistor loop) | at most 12 | 8.575 | mW | tt | 8.575 | 8.575 | met on the schematic |
+| Model against transistors on the response to a phase step: larger error of peak and of settling time | at most 20 | 36.84 | % | ss | 7.631 | 36.84 | missed on the schematic |
+| I-to-Q phase minus 90 degrees at the ring taps after correction, no trim code | at least -4, at most 4 | 0.0647 | deg | ff | -0.0591 | 0.0647 | met on the schematic |
+| The same under mismatch, every sample | at least -4, at most 4 | -1.338 | deg | tt sample 9 | -1.338 | 1.2294 | met on the schematic |
+| Duty cycle of I at its 50 fF load, no trim | at least 47, at most 53 | 49.54 | % | ff | 49.54 | 49.999 | met on the schematic |
+| Duty cycle of Q at its 50 fF load, no trim | at least 47, at most 53 | 49.672 | % | ff | 49.672 | 50.024 | met on the schematic |
+| Duty cycle of I under mismatch, every sample | at least 47, at most 53 | 51.119 | % | tt sample 1 | 49.305 | 51.119 | met on the schematic |
+| Duty cycle of Q under mismatch, every sample | at least 47, at most 53 | 48.33 | % | tt sample 1 | 48.33 | 50.397 | met on the schematic |
+| Random jitter of I, rms, 10 kHz to 40 MHz at 800 MHz: an estimate from the impulse sensitivity function and .noise (model) | at most 10 | 31.37 | ps | tt | 27.88 | 31.37 | missed on the schematic |
+| Cold lock from reset, band search included, worst over N = 5 to 8 (model around the logic) | at most 20 | 8.127 | us | ss | 5.537 | 8.127 | met on the schematic |
+| Phase margin of the main loop, reference sampling delay included, each N = 5 to 8 (model) | at least 55 | 55.7 | deg | ff | 55.7 | 60.17 | met on the schematic |
+| Unity-gain bandwidth of the main loop, each N = 5 to 8 (model) | at least 3.6, at most 4.4 | 4.116 | MHz | tt | 3.949 | 4.116 | met on the schematic |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs that are unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| Quadrature error at the output pins, after the buffers | at least -4, at most 4 | 0.3962 | deg | ff | -0.1466 | 0.3962 | met on the schematic (stretch) |
-| Quadrature error within 1 degree | at least -1, at most 1 | 0.3057 | deg | ff | -0.064 | 0.3057 | met on the schematic (stretch) |
-| Deterministic jitter within 5 ps | at most 5 | 1.18 | ps | tt | 1.07 | 1.18 | met on the schematic (stretch) |
-| Random jitter within 3 ps rms | at most 3 | 37.58 | ps | ss | 29.66 | 37.58 | missed on the schematic (stretch) |
-| Power within 8 mW | at most 8 | 8.751 | mW | tt | 8.751 | 8.751 | missed on the schematic (stretch) |
-| Cold lock within 5 us | at most 5 | 7.777 | us | ff | 5.558 | 7.777 | missed on the schematic (stretch) |
-| Bandwidth within 10% of 4 MHz at every corner | at least 3.6, at most 4.4 | 3.038 | MHz | ss | 3.038 | 4.109 | missed on the schematic (stretch) |
-| Schematic with wire loads: code 0 at vdd - 0.4 V reaches 1000 MHz at ss (margin for the extracted ring) | at least 1000 | 1042.8 | MHz | ss | 1042.8 | 1042.8 | met on the schematic |
-| Schematic with wire loads: code 15 at 0.4 V reaches down to 455 MHz at ff (margin for the extracted ring) | at most 455 | 398.63 | MHz | ff | 398.63 | 398.63 | met on the schematic |
-| 800 MHz lock point (the slowest band reaching 800 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 13.742 | % | ss | 13.742 | 47.033 | met on the schematic |
-| 500 MHz lock point (the slowest band reaching 500 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 38.104 | % | ff | 38.104 | 48.37 | met on the schematic |
-| Tuning gain at the 800 MHz lock point: near the 250 MHz/V the loop filter is designed for, never above 450 | at least 125, at most 450 | 418.61 | MHz/V | ff | 227.73 | 418.61 | met on the schematic |
-| Tuning gain over the upper half of the window at least half that over the lower half, every band | at least 0.5 | 0.6531 |  | ss | 0.6531 | 1.2913 | met on the schematic |
-| Tuning gain at the 800 MHz lock point within the range the loop filter is designed for at tt | at least 355, at most 438 | 377.69 | MHz/V | tt | 377.69 | 377.69 | met on the schematic |
-| Tuning gain at the 800 MHz lock point at ff no lower than the filter's phase-margin floor | at least 305 | 418.61 | MHz/V | ff | 418.61 | 418.61 | met on the schematic |
-| Tuning gain over each outer half of the window, every band: positive (review D5) | at least 1 | 68.84 | MHz/V | ss | 68.84 | 252.31 | met on the schematic |
-| Ring started from its common-mode latch state with no kick oscillates: differential swing 15-20 ns after the start, worse of two runs (review D4) | at least 1 | 1.722 | V | ss | 1.722 | 1.9061 | met on the schematic |
+| Quadrature error at the output pins, after the buffers | at least -4, at most 4 | 0.1735 | deg | ff | -0.1527 | 0.1735 | met on the schematic (stretch) |
+| Quadrature error within 1 degree | at least -1, at most 1 | 0.0647 | deg | ff | -0.0591 | 0.0647 | met on the schematic (stretch) |
+| Deterministic jitter within 5 ps | at most 5 | 3.193 | ps | ff | 1.076 | 3.193 | met on the schematic (stretch) |
+| Random jitter within 3 ps rms | at most 3 | 31.37 | ps | tt | 27.88 | 31.37 | missed on the schematic (stretch) |
+| Power within 8 mW | at most 8 | 8.575 | mW | tt | 8.575 | 8.575 | missed on the schematic (stretch) |
+| Cold lock within 5 us | at most 5 | 8.127 | us | ss | 5.537 | 8.127 | missed on the schematic (stretch) |
+| Bandwidth within 10% of 4 MHz at every corner | at least 3.6, at most 4.4 | 3.024 | MHz | ss | 3.024 | 4.116 | missed on the schematic (stretch) |
+| 800 MHz lock point (the slowest band reaching 800 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 31.581 | % | ss | 31.581 | 42.757 | met on the schematic |
+| 500 MHz lock point (the slowest band reaching 500 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 44.958 | % | ss | 44.958 | 49.776 | met on the schematic |
+| Tuning gain at the 800 MHz lock point: near the 250 MHz/V the loop filter is designed for, never above 450 | at least 125, at most 450 | 409.88 | MHz/V | ff | 234.76 | 409.88 | met on the schematic |
+| Tuning gain over the upper half of the window at least half that over the lower half, every band | at least 0.5 | 0.63544 |  | ss | 0.63544 | 1.0661 | met on the schematic |
+| Tuning gain at the 800 MHz lock point within the range the loop filter is designed for at tt | at least 310, at most 362 | 339.31 | MHz/V | tt | 339.31 | 339.31 | met on the schematic |
+| Tuning gain at the 800 MHz lock point at ff no lower than the filter's phase-margin floor | at least 305 | 409.88 | MHz/V | ff | 409.88 | 409.88 | met on the schematic |
+| Tuning gain over each outer half of the window, every band: positive (review D5) | at least 1 | 59.578 | MHz/V | ss | 59.578 | 208.9 | met on the schematic |
+| Ring started from its common-mode latch state with no kick oscillates: differential swing 15-20 ns after the start, worse of two runs (review D4) | at least 1 | 1.7209 | V | ss | 1.7209 | 1.9056 | met on the schematic |
 | Tuning current rises at both window ends at -40, 27 and 125 C, both bias outputs (review D5) | at least 1 | 282.68 | uA/V | ss | 282.68 | 402.5 | met on the schematic |
-| Band chosen at -40 C / 1.89 V still reaches 800 and 500 MHz inside the window at 125 C / 1.71 V, and the reverse | at least 0 | 0.07827 | V | ss | 0.07827 | 0.3424 | met on the schematic |
+| Band chosen at -40 C / 1.89 V still reaches 800 and 500 MHz inside the window at 125 C / 1.71 V, and the reverse | at least 0 | 0.1736 | V | ss | 0.1736 | 0.3257 | met on the schematic |
 | Charge pump: largest \|Iup - Idn\| / mean over vctrl 0.4 ... vdd - 0.4 V, at the corner's temperature and at -40 and 125 C (real bias) | at most 2 | 1.5328 | % | ff | 0.86916 | 1.5328 | met on the schematic |
 | Charge pump: largest deviation of Iup or Idn from 100 uA over the window at the corner (real bias current included) | at most 10 | 7.9777 | % | ss | 1.1266 | 7.9777 | met on the schematic |
 | Charge pump: largest deviation of Iup or Idn from 10 x its reference current over the window, corner and -40 / 125 C (the pump's own accuracy) | at most 3 | 1.5266 | % | ff | 0.87708 | 1.5266 | met on the schematic |
 | Charge pump with en low (up and dn on): largest current into vctrl over the window, corner and -40 / 125 C | at most 20 | 0.21519 | nA | ss | 0.14672 | 0.21519 | met on the schematic |
-| Preset (D2): worst time from preset high to within 5 mV of vdd/2, vctrl and C1 from 0 V and from vdd, in reference cycles | at most 150 | 142.37 | cycles | ss | 78.777 | 142.37 | met on the schematic |
-| Preset to the window's top (preset_top high): worst time to within 5 mV of the level reached, vctrl and C1 from 0 V and from vdd, in reference cycles | at most 150 | 103.28 | cycles | ss | 59.829 | 103.28 | met on the schematic |
-| Preset to the window's bottom (preset_bottom high): worst time to within 5 mV of the level reached, vctrl and C1 from 0 V and from vdd, in reference cycles | at most 150 | 100.75 | cycles | ss | 56.93 | 100.75 | met on the schematic |
+| Preset (D2): worst time from preset high to within 5 mV of vdd/2, vctrl and C1 from 0 V and from vdd, in reference cycles | at most 150 | 142.42 | cycles | ss | 78.784 | 142.42 | met on the schematic |
+| Preset to the window's top (preset_top high): worst time to within 5 mV of the level reached, vctrl and C1 from 0 V and from vdd, in reference cycles | at most 150 | 103.3 | cycles | ss | 59.842 | 103.3 | met on the schematic |
+| Preset to the window's bottom (preset_bottom high): worst time to within 5 mV of the level reached, vctrl and C1 from 0 V and from vdd, in reference cycles | at most 150 | 100.76 | cycles | ss | 56.935 | 100.76 | met on the schematic |
 | Preset top level: largest \|level - (vdd - 0.4 V)\| on vctrl and C1, settled, from either start | at most 5 | 20.328 | mV | ff | 0.029 | 20.328 | missed on the schematic |
 | Preset bottom level: largest \|level - 0.4 V\| on vctrl and C1, settled, from either start | at most 5 | 19.613 | mV | ss | 0.2729 | 19.613 | missed on the schematic |
-| Preset mid level: largest \|level - vdd/2\| on vctrl and C1, settled, from either start | at most 5 | 1.6449 | mV | ss | 0.2935 | 1.6449 | met on the schematic |
+| Preset mid level: largest \|level - vdd/2\| on vctrl and C1, settled, from either start | at most 5 | 1.6484 | mV | ss | 0.2939 | 1.6484 | met on the schematic |
 | Preset divider power while preset is high | at most 0.2 | 0.19158 | mW | ff | 0.11335 | 0.19158 | met on the schematic |
-| lpf supply current with preset low: leakage only (a divider left on would draw ~80 uA) | at most 100 | 26.677 | nA | ss | 0.18469 | 26.677 | met on the schematic |
+| lpf supply current with preset low: leakage only (a divider left on would draw ~80 uA) | at most 100 | 26.676 | nA | ss | 0.18469 | 26.676 | met on the schematic |
 | Review case: cp_en low, preset high, fb at 80 MHz against ref 100 MHz through the pfd: largest \|vctrl - vdd/2\| from 0.3 to 0.4 us | at most 5 | 0.7802 | mV | ff | 0.1236 | 0.7802 | met on the schematic |
 | PFD minimum reset pulse (narrower of up and dn at zero phase error): long enough for the pump to switch fully (no dead zone), short for noise | at least 0.15, at most 1 | 0.33002 | ns | ff | 0.33002 | 0.63904 | met on the schematic |
 | PFD: largest \|(up width - dn width) - phase error\| at 0, +-0.1, +-0.5 ns | at most 30 | 23.697 | ps | tt | 23.326 | 23.697 | met on the schematic |
@@ -532,16 +533,16 @@ their reasons.
 | Divider: cases (N = 5...8 at N x 100 MHz and N x 115 MHz) whose input cycles per fb cycle differ from N in any of 5 fb cycles, or with too few fb edges | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
 | Divider: highest input frequency (grid 900...1300 MHz) at which every N = 5...8 counts right, and every lower grid point too; the ring's top is about 1.1 GHz at ff | at least 1000 | 1300 | MHz | tt | 1300 | 1300 | met on the schematic |
 | Divider supply power at N = 8, 800 MHz (div alone; div_dummy printed as dummy_power_mw) | at most 2.1 | 1.9308 | mW | tt | 1.9308 | 1.9308 | met on the schematic |
-| Share of a known tap load's quadrature shift (stages 1-2, then 3-4) that the correction removes, the worse of the two; a dead loop gives ~0, a reversed one < 0 | at least 75 | 28.83 | % | ff | 28.83 | 102.48 | missed on the schematic |
-| The known load on stages 1-2 delays Q (error rises) with the correction off: the case bites, with its sign | at least 0.5 | 0.6896 | deg | ff | 0.6896 | 1.0047 | met on the schematic |
-| The known load on stages 3-4 advances Q (error falls; printed negated) with the correction off: the case bites, with its sign | at least 0.5 | 0.5686 | deg | ff | 0.5686 | 0.9581 | met on the schematic |
+| Share of a known tap load's quadrature shift (stages 1-2, then 3-4) that the correction removes, the worse of the two; a dead loop gives ~0, a reversed one < 0 | at least 75 | 73.65 | % | ss | 73.65 | 120.67 | missed on the schematic |
+| The known load on stages 1-2 delays Q (error rises) with the correction off: the case bites, with its sign | at least 0.5 | 0.7175 | deg | ff | 0.7175 | 0.9666 | met on the schematic |
+| The known load on stages 3-4 advances Q (error falls; printed negated) with the correction off: the case bites, with its sign | at least 0.5 | 0.6318 | deg | ff | 0.6318 | 1.085 | met on the schematic |
 | Detector null (Ioutn = Ioutp) minus 90 degrees, I and Q at 800 MHz from bench sources through kit inverters | at least -1, at most 1 | -0.039802 | deg | ss | -0.039802 | -0.0070097 | met on the schematic |
 | Detector gain d(Ioutn - Ioutp)/dphi: positive (outn sinks more as Q lags more), at least ~0.35 of the ideal 0.22 uA/deg | at least 0.08 | 0.31381 | uA/deg | tt | 0.31381 | 0.32479 | met on the schematic |
 | The detector's null under mismatch, every sample, within the plan's 2-degree detector-offset budget (architecture section 9); the integrator's load match is judged by the quad bench | at least -2, at most 2 | 0.7603 | deg | tt sample 4 | -0.58663 | 0.7603 | met on the schematic |
-| Supply power of the I buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4785 | mW | tt | 0.4785 | 0.4785 | met on the schematic |
-| Supply power of the Q buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4782 | mW | tt | 0.4782 | 0.4782 | met on the schematic |
-| Delay of the Q buffer minus the I buffer's, tap crossing to pin, both bands (3.5 ps = 1 degree at 800 MHz): the instances, their loads and the edges of the taps o0 and o90 must match | at least -3.5, at most 3.5 | 0.5645 | ps | ff | -0.1478 | 0.5645 | met on the schematic |
-| The same under mismatch, every sample (3.5 ps = 1 degree at 800 MHz) | at least -3.5, at most 3.5 | -12.851 | ps | tt sample 9 | -12.851 | 9.0364 | missed on the schematic (stretch) |
+| Supply power of the I buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4823 | mW | tt | 0.4823 | 0.4823 | met on the schematic |
+| Supply power of the Q buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4826 | mW | tt | 0.4826 | 0.4826 | met on the schematic |
+| Delay of the Q buffer minus the I buffer's, tap crossing to pin, both bands (3.5 ps = 1 degree at 800 MHz): the instances, their loads and the edges of the taps o0 and o90 must match | at least -3.5, at most 3.5 | -0.4864 | ps | ff | -0.4864 | 0.4656 | met on the schematic |
+| The same under mismatch, every sample (3.5 ps = 1 degree at 800 MHz) | at least -3.5, at most 3.5 | -10.527 | ps | tt sample 6 | -10.527 | 1.9816 | missed on the schematic (stretch) |
 | Transistor run started in lock (every block on transistors, N = 8): fb cycles whose count of ring cycles differs from 8 | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | Transistor run, locked and after a 100 ps phase step: cycles whose pump charge over the pulse, C1 dv(vc1) + (C2 + the v2i's capacitance) dv(vctrl), has the wrong sign for the edge error (errors under 20 ps not judged) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 
@@ -564,6 +565,6 @@ sensitivity function and `.noise`).
 The ring is the only drawn block. Every bench that holds the ring simulates its extracted
 netlist, while the other blocks are schematics with estimated wire loads on the nets between
 them. The corner crossings in `doc/crossings.md` were run on the schematic ring before it was
-drawn. The logic's stock OpenROAD flow is not built yet, so the logic has no routed netlist and
+drawn, and before the loop filter's R was re-derived on the drawn ring. The logic's stock OpenROAD flow is not built yet, so the logic has no routed netlist and
 no slack figures. Every row not
 met, and every part not yet built, is listed in `signoff/pending`.
