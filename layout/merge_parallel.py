@@ -42,7 +42,7 @@ def join_continuations(text):
 
 def merge(text):
     """The netlist text with parallel kit devices merged; raises on a line it can't read."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in join_continuations(text):
         tok = line.split()
         if not tok or tok[0][0] not in "Xx":
@@ -53,6 +53,8 @@ def merge(text):
             raise ValueError(f"device of unknown model: {line}")
         i = tok.index(model)
         nets, params = tok[1:i], parse_params(tok[i + 1:])
+        if {"m", "mult", "mf"} & set(params):
+            raise ValueError(f"device already multiplied: {line}")
         if model in FET:
             if len(nets) != 4:
                 raise ValueError(f"transistor without four nets: {line}")
@@ -68,7 +70,6 @@ def merge(text):
             key = (model, nets[0], nets[1], params["w"], params["l"])
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append((key, None))
         groups[key].append(params)
     lines, n = [], 0

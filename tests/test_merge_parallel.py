@@ -60,3 +60,9 @@ def test_missing_input_fails(tmp_path):
     with pytest.raises(SystemExit):
         merge_parallel.main(["merge_parallel.py", str(tmp_path / "none.spice"),
                              str(tmp_path / "out.spice")])
+
+
+def test_already_multiplied_device_fails():
+    with pytest.raises(ValueError):
+        merge_parallel.merge(".subckt c a b\nX0 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n"
+                             ".ends c\n")
