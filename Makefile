@@ -1,19 +1,26 @@
-# Avequad: make runs the main job (the loop bench at tt); make test builds everything, runs
-# the unit tests and the whole sign-off. Both install what they use on a fresh machine.
+# Avequad
+# make runs the main job (the model bench at tt); make test builds everything, runs the unit
+# tests and the whole sign-off. Both install what they use on a fresh machine.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/avequad.toml
 
-.PHONY: all loop deps test unit signoff bringup clean rtl model logic cases crossings layout layout-plot
+.PHONY: all main loop deps test unit signoff bringup clean rtl model logic cases crossings mc flow \
+  layout layout-plot
 
-all: loop
+all: main
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
 
-# The main job: the loop bench at the typical corner (its two runs: every block on transistors
-# started in lock, and the settling run), with its figures.
-loop: deps layout
+# The main job: the model bench at the typical corner (every block simulated, then the loop
+# model on their figures), with the loop's figures: bandwidth, phase margin, cold lock, jitter
+main: deps layout model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
+
+# The transistor loop at the typical corner (the settling run and the run with every block on
+# transistors, started in lock), about 13 CPU-min
+loop: deps layout model
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
 unit: deps
@@ -58,8 +65,16 @@ crossings: deps
 	$(PYTHON) benches/crossings.py doc/crossings.md
 
 # The drawn ring's own configuration first, then the IP's; both run even if the first fails.
-signoff: deps layout
+signoff: deps layout model
 	status=0; $(SIGNOFF) run signoff/ring.toml || status=1; $(SIGNOFF) run $(CONFIG) || status=1; exit $$status
+
+# Mismatch beyond CI: 100 samples of the quad and buffer benches at tt, doc/mc.md
+mc: deps layout
+	$(PYTHON) benches/mc.py doc/mc.md
+
+# The logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners)
+flow:
+	$(MAKE) -f flow/flow.mk
 
 # Bring-up outside sign-off: the loop with behavioural stand-ins for the blocks not named in
 # REAL (groups: bias osc div pfd cp lpf quad outbuf), at tt.

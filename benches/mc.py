@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Mismatch spread of the quadrature and duty benches."""
+
+import argparse
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/avequad.toml"
+BUILD = "build/mc"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Figures of each bench's post script, printed once a band (800 MHz band first), with the
+# value each is centred on and the bound its row holds every sample to.
+FIGURES = {
+    "quad": [
+        ("error_deg", "I-to-Q phase minus 90° at the taps, correction on", "deg", 0.0, 4.0),
+        ("pin_error_deg", "The same at the output pins", "deg", 0.0, 4.0),
+    ],
+    "buffer": [
+        ("duty_i_pct", "Duty cycle of I at its 50 fF load", "%", 50.0, 3.0),
+        ("duty_q_pct", "Duty cycle of Q at its 50 fF load", "%", 50.0, 3.0),
+        ("delay_skew_ps", "Q buffer delay minus I buffer delay", "ps", 0.0, 3.5),
+    ],
+}
+BANDS = ("800", "500")
+
+
+class ReadError(Exception):
+    """A sample's figures are missing or can't be read."""
+
+
+def read_figures(text, names):
+    """Values of each name in a post log, in the order printed: {name: [value, ...]}."""
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([a-z_0-9]+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in found:
+            continue
+        if not re.fullmatch(NUMBER, match.group(2)):
+            raise ReadError(f"{match.group(1)}: not a number: {match.group(2)!r}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise ReadError(f"{match.group(1)}: not finite")
+        found[match.group(1)].append(value)
+    for name, values in found.items():
+        if len(values) != len(BANDS):
+            raise ReadError(f"{name}: {len(values)} values, one for each of {len(BANDS)} bands "
+                            f"expected")
+    return found
+
+
+def spread(values, centre):
+    """Mean, sample sigma and the value farthest from centre (the first of equals)."""
+    if len(values) < 2:
+        raise ReadError(f"{len(values)} samples: a spread needs two or more")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    worst = max(values, key=lambda v: abs(v - centre))
+    return mean, sigma, worst
+
+
+def sample_folders(run_folder, bench, samples):
+    """Each sample's run folder, in sample order; every one must exist."""
+    base = os.path.join(run_folder, "spec", bench)
+    folders = [os.path.join(base, f"tt_sample_{k}") for k in range(1, samples + 1)]
+    missing = [f for f in folders if not os.path.isdir(f)]
+    if missing:
+        raise ReadError(f"{bench}: {len(missing)} sample folders missing, first {missing[0]}")
+    return folders
+
+
+def bench_spread(run_folder, bench, samples):
+    """Rows (figure, band, mean, sigma, worst, outside) of one bench's samples."""
+    names = [f[0] for f in FIGURES[bench]]
+    per_sample = []
+    for folder in sample_folders(run_folder, bench, samples):
+        path = os.path.join(folder, "post.log")
+        if not os.path.exists(path):
+            raise ReadError(f"{path}: no post log")
+        with open(path) as stream:
+            try:
+                per_sample.append(read_figures(stream.read(), names))
+            except ReadError as error:
+                raise ReadError(f"{path}: {error}") from None
+    rows = []
+    for name, about, unit, centre, bound in FIGURES[bench]:
+        for index, band in enumerate(BANDS):
+            values = [sample[name][index] for sample in per_sample]
+            mean, sigma, worst = spread(values, centre)
+            outside = sum(abs(v - centre) > bound for v in values)
+            rows.append({"bench": bench, "figure": name, "about": about, "unit": unit,
+                         "band": band, "centre": centre, "bound": bound, "mean": mean,
+                         "sigma": sigma, "worst": worst, "outside": outside})
+    return rows
+
+
+def run_bench(bench, samples, jobs):
+    """signoff sim of one bench at tt with its samples: (run folder, CPU seconds)."""
+    out = f"{BUILD}/{bench}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(samples),
+               "-j", str(jobs), "--out", out]
+    print(f"mc: {' '.join(command)}", flush=True)
+    log_path = os.path.join(ROOT, BUILD, f"{bench}.log")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SystemExit(f"mc: signoff sim {bench} exited {code}; see {log_path}")
+    return os.path.join(ROOT, out), usage.ru_utime + usage.ru_stime
+
+
+def document(rows, record):
+    """The Markdown record of the run."""
+    lines = [
+        "# Mismatch spread", "",
+        f"Generated by `benches/mc.py` (`make mc`) from the run of commit {record['commit']} "
+        f"started {record['date']}. Do not edit it by hand.", "",
+        f"The quad and buffer benches ran {record['samples']} mismatch samples each at tt "
+        f"(`signoff sim {CONFIG} BENCH --corner tt --samples {record['samples']}`, signoff's "
+        f"fixed seeds, so the first ten are the CI run's samples), outside CI. Every bench that "
+        f"holds the ring simulates its extracted netlist, and the other blocks are schematics "
+        f"with estimated wire loads. Sigma is the sample standard deviation, and worst is the "
+        f"sample farthest from the centre value. {record['runs']} runs took "
+        f"{record['cpu_s'] / 60:.0f} CPU-min.", "",
+        "| Bench | Figure | Band (MHz) | Mean | Sigma | Worst | Bound | Samples outside |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        low, high = row["centre"] - row["bound"], row["centre"] + row["bound"]
+        lines.append(f"| {row['bench']} | {row['about']} ({row['unit']}) | {row['band']} | "
+                     f"{row['mean']:.3f} | {row['sigma']:.3f} | {row['worst']:.3f} | "
+                     f"{low:g} to {high:g} | {row['outside']} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Mismatch spread of the quad and buffer benches")
+    parser.add_argument("document", help="the Markdown file to write (doc/mc.md)")
+    parser.add_argument("--samples", type=int, default=100, help="samples a bench (default 100)")
+    parser.add_argument("-j", type=int, default=os.cpu_count() or 2, help="runs at a time")
+    parser.add_argument("--bench", action="append", choices=list(FIGURES), default=[],
+                        help="run only these benches")
+    args = parser.parse_args()
+
+    # Run each bench with its samples
+    os.makedirs(os.path.join(ROOT, BUILD), exist_ok=True)
+    record = {
+        "commit": subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                 capture_output=True, text=True).stdout.strip(),
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "samples": args.samples, "cpu_s": 0.0, "runs": 0,
+    }
+    benches = args.bench or list(FIGURES)
+    rows = []
+    started = time.monotonic()
+    for bench in benches:
+        folder, cpu_s = run_bench(bench, args.samples, args.j)
+        record["cpu_s"] += cpu_s
+        record["runs"] += args.samples + 1
+
+        # Read every sample's figures
+        try:
+            rows += bench_spread(folder, bench, args.samples)
+        except ReadError as error:
+            raise SystemExit(f"mc: {error}") from None
+        print(f"mc: {bench}: {args.samples} samples read, {cpu_s / 60:.1f} CPU-min", flush=True)
+
+    # Write the record
+    path = args.document if os.path.isabs(args.document) else os.path.join(ROOT, args.document)
+    with open(path, "w") as stream:
+        stream.write(document(rows, record))
+    for row in rows:
+        print(f"mc: {row['bench']} {row['figure']} {row['band']} MHz: mean {row['mean']:.3f}, "
+              f"sigma {row['sigma']:.3f}, worst {row['worst']:.3f}, {row['outside']} outside")
+    print(f"mc: {record['cpu_s'] / 60:.1f} CPU-min, {(time.monotonic() - started) / 60:.1f} min "
+          f"wall; wrote {args.document}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
