@@ -57,11 +57,11 @@ logic: model
 
 # Regenerate the ring tables the logic bench reads (tests/cases/params_*.txt) from the model
 # bench's block simulations at tt, ss and ff
-cases: deps
+cases: deps layout model
 	$(PYTHON) benches/model.py cases tests/cases
 
 # Each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
-crossings: deps
+crossings: deps layout
 	$(PYTHON) benches/crossings.py doc/crossings.md
 
 # The drawn ring's own configuration first, then the IP's; both run even if the first fails.
