@@ -13,8 +13,8 @@ ring bench: the 16 bands over the control window, tuning gain and range
 * before the next level's first slot. A slot lasts 2.6 periods of the slowest code of its half
 * at ss; the ring settles for 0.7 slot (two periods: a unit switched on discharges its floating
 * bottom plate into the node over about two cycles) after each switch, then two differential o0 crossings
-* give the half period. Time step: 11 ps for codes 0-7 and 22 ps for 8-15 (50 a cycle up to
-* 1.82 GHz and 0.91 GHz; a faster slot stops the run).
+* give the half period. Time step: 14 ps for codes 0-7 and 22 ps for 8-15 (50 a cycle up to
+* 1.43 GHz and 0.91 GHz; a faster slot stops the run).
 * Each point is a line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes the
 * figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band and the ratio of its two halves,
 * vctrl and Kv at the 800, 700, 600 and 500 MHz lock points). A slot whose crossings fail to
@@ -106,7 +106,7 @@ let tw = vector(nslot)
 echo "code vctrl_v f_hz" > ring_pts.txt
 let grp = 0
 while grp < 2
-  let tmaxv = 11e-12 + grp*11e-12
+  let tmaxv = 14e-12 + grp*8e-12
   let b3v = grp*vddc
   alter @vb3[pulse] = [ $&b3v $&b3v 1 $&edge $&edge 1 2 ]
 
