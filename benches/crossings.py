@@ -160,7 +160,7 @@ def load_project(root):
     """Benches, cells and rows of the project's configuration, with each row's source file."""
     with open(os.path.join(root, CONFIG), "rb") as stream:
         config = tomllib.load(stream)
-    benches, cells, rows = {}, [], []
+    benches, cells, rows = {}, list(config.get("cell", [])), []
     for path in config["include"]:
         with open(os.path.join(root, path), "rb") as stream:
             part = tomllib.load(stream)
@@ -210,6 +210,15 @@ def crossings_config(config, benches, cells):
     lines += ["", "[spice]"]
     lines += [f"{key} = {toml_value(value)}" for key, value in config.get("spice", {}).items()]
     return "\n".join(lines) + "\n"
+
+
+def extracted_text(extracted):
+    """The sentence that says which cells the runs simulated from their layout."""
+    if not extracted:
+        return "Every block ran as its schematic."
+    return (f"{', '.join(extracted)} ran as {'its' if len(extracted) == 1 else 'their'} "
+            f"extracted netlist{'s' if len(extracted) > 1 else ''} from the drawn layout, and the "
+            f"other blocks as schematics.")
 
 
 def run_one(root, bench, corner, minutes):
@@ -354,6 +363,7 @@ def document(results, rows, record, chosen, benches_left):
         "every corner against the printed figures. A figure printed more than once is shown as "
         "its least and greatest value. Rows held at named corners only are shown and not judged, "
         "mismatch rows are left out, and stretch rows gate nothing. "
+        f"{extracted_text(record['extracted'])} "
         f"{len(results)} runs took {total_cpu / 60:.1f} CPU-min in all, at most "
         f"{record['jobs']} at a time.", "",
         "| Crossing | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |",
@@ -413,6 +423,7 @@ def main():
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "changed": changed_files(ROOT, config, benches, chosen),
         "jobs": args.j,
+        "extracted": [entry["name"] for entry in cells if "extracted" in entry],
     }
 
     # Run every bench at every crossing, args.j at a time

@@ -132,3 +132,15 @@ def test_every_bench_run_or_listed():
     assert set(crossings.RUN) <= set(benches)
     assert set(benches) <= set(crossings.RUN) | set(crossings.NOT_RUN)
     assert all(row["figure"].count(".") == 1 for row in rows)
+
+
+def test_drawn_ring_runs_extracted():
+    config, benches, cells, _ = crossings.load_project(ROOT)
+    ring = [entry for entry in cells if entry["name"] == "ring"]
+    assert len(ring) == 1 and ring[0]["extracted"].endswith(".spice")
+    assert '[[cell]]\nname = "ring"' in crossings.crossings_config(config, benches, cells)
+
+
+def test_extracted_sentence():
+    assert crossings.extracted_text([]) == "Every block ran as its schematic."
+    assert crossings.extracted_text(["ring"]).startswith("ring ran as its extracted netlist")
