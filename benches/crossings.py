@@ -55,6 +55,7 @@ NOT_RUN = {
     "loop": "the whole transistor loop (12 to 15 CPU-min a run), not a block bench",
     "model": "the loop model on the block benches' figures, not a block bench",
     "logic": "the RTL bench, which has no transistor corner",
+    "flow": "the logic's OpenROAD flow, which times its own slow and fast Liberty corners",
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -216,9 +217,11 @@ def extracted_text(extracted):
     """The sentence that says which cells the runs simulated from their layout."""
     if not extracted:
         return "Every block ran as its schematic."
-    return (f"{', '.join(extracted)} ran as {'its' if len(extracted) == 1 else 'their'} "
-            f"extracted netlist{'s' if len(extracted) > 1 else ''} from the drawn layout, and the "
-            f"other blocks as schematics.")
+    names = ", ".join(f"`{name}`" for name in extracted)
+    if len(extracted) == 1:
+        return (f"The drawn cell ({names}) ran as its extracted netlist, and the other blocks as "
+                f"schematics.")
+    return f"The drawn cells ({names}) ran as their extracted netlists, and the other blocks as schematics."
 
 
 def run_one(root, bench, corner, minutes):

@@ -143,4 +143,4 @@ def test_drawn_ring_runs_extracted():
 
 def test_extracted_sentence():
     assert crossings.extracted_text([]) == "Every block ran as its schematic."
-    assert crossings.extracted_text(["ring"]).startswith("ring ran as its extracted netlist")
+    assert crossings.extracted_text(["ring"]).startswith("The drawn cell (`ring`) ran as its extracted netlist")
