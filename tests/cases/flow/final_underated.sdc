@@ -1,0 +1,3 @@
+current_design avequad_ctrl
+create_clock -name clk_ref -period 10.0000 [get_ports {clk_ref}]
+set_timing_derate -late 1.0500
