@@ -352,6 +352,14 @@ Three signals are synchronised into ``clk_ref`` through 2 flip-flops each: the 4
 and the watchdog flag from the ``fb`` domain, and ``late`` from the PFD. The reference's Gray count crosses the other
 way into the watchdog.
 
+The flow (``make flow``, ``flow/flow.py``) constrains these crossings in ``flow/constraint.sdc``.
+``fb`` is a clock of 3.8 ns there, because the band search can run the ring in its fastest band
+at N = 5. Each crossing is bounded by that period as a datapath delay with no hold check, so the
+bits of a Gray word reach their first synchroniser stage within one change of each other. The
+watchdog's gates to ``lock``, ``lol`` and ``reg_rdata`` are bounded by one reference period. The
+slack figures and the corners are in the datasheet ("Avequad quadrature clock generator",
+section Implementation).
+
 Verification
 ------------
 

@@ -100,25 +100,37 @@ whole top take 60 time steps an 800 MHz cycle (20.8 ps), so that the bench stays
 
 ## Commands
 
-    make          # the main job: the loop bench at tt, with its figures
+Two commands set the project up and check it, and each builds and installs what it uses:
+
+    make          # the main job, about 6 CPU-min: the model bench at tt (every block simulated,
+                  # then the loop model), printing bandwidth, phase margin, cold lock and jitter
     make test     # everything: logic, model and layout built, unit tests, then both sign-off runs
+
+These run single parts or longer sweeps:
+
+    make loop     # the transistor loop at tt (settling run and transistor run), about 13 CPU-min
     make layout   # the drawn ring, build/layout/ring.gds (layout/ring.py), and its extracted
                   # netlist with parallel fingers merged (layout/merge_parallel.py)
     make layout-plot  # its plot, doc/plots/ring_layout.png (needs $PYTHON_EXE with klayout)
+    make flow     # the logic through the stock OpenROAD flow on sky130hd (flow/flow.py)
     make logic    # the logic bench around the model and the Icarus reset test
     make cases    # the model bench's ring tables for the logic bench (tests/cases/params_*.txt)
     make crossings  # each block's shortest bench at the corner crossings (doc/crossings.md)
+    make mc       # 100 mismatch samples of the quad and buffer benches at tt (doc/mc.md)
 
-They install the Python packages they use; `.ci/run` also installs Icarus, Verilator, Yosys and
-g++ where they are missing. `make bringup REAL="bias osc div"` closes the loop with behavioural
-stand-ins for the blocks not named (bring-up only; no sign-off row uses it).
+They install the Python packages they use. `.ci/run` runs `make` and then `make test` on a clean
+clone, and installs Icarus, Verilator, Yosys and g++ where they are missing. OpenROAD and its
+flow scripts, Magic, netgen and ngspice come with the machine. `make bringup REAL="bias osc
+div"` closes the loop with behavioural stand-ins for the blocks not named (bring-up only, no
+sign-off row uses it).
 
 ## Sign-off
 
 The project needs the sign-off tool `signoff` (installed on the machine; `signoff help`). `make
 test` runs it on two configurations: `signoff/ring.toml` (the drawn ring: DRC, LVS, extraction
 and its row `drawn_ring_top`) and `signoff/avequad.toml` (every bench at the typical, slow and
-fast corners of the locked limits, with the extracted ring in every bench that holds it: Magic's
+fast corners of the locked limits, the logic bench and the flow bench, with the extracted ring
+in every bench that holds it: Magic's
 extraction with each device's parallel fingers written as one kit device of m = N, which halves
 the CPU time of those benches and keeps Magic's nets and wire capacitors). Each
 run holds every figure to the specification and ends in its verdict line, and only **SIGNOFF
@@ -128,9 +140,10 @@ of the specification not yet built, stands in `signoff/pending` with its figure 
 
 ## Layout of the repository
 
-`spice/` blocks and top · `layout/` the ring's gdstk script and the finger merge of its extraction · `rtl/` the control logic · `tb/` its reset test and logic bench ·
-`model/` the loop model around the Verilated logic · `benches/` ngspice decks and bench scripts
+`spice/` blocks and top · `layout/` the ring's gdstk script and the finger merge of its
+extraction · `rtl/` the control logic · `flow/` its OpenROAD flow script, configuration and
+constraints · `tb/` its reset test and logic bench · `model/` the loop model around the Verilated logic · `benches/` ngspice decks and bench scripts
 (`benches/behavioural/` bring-up stand-ins) · `tools/` measurements, with their tests in `tests/`
 · `signoff/` configuration, locked limits, pending list · `doc/` datasheet, logic guide, design
-review, notes of design failures (`doc/notes/`), corner crossings, CPU record, plots
+review, notes of design failures (`doc/notes/`), corner crossings, mismatch spread, CPU record, plots
 (`doc/plots/`, made by `tools/plots.py`, `tools/model_plots.py` and `tools/layout_plot.py`).
