@@ -40,13 +40,22 @@ def test_table_lines(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES)
     values = results_table.read_values(str(path))
-    lines = results_table.table(ROWS, values, {"range_high": "pass", "lock": "fail"}).splitlines()
+    status = {"range_high": "met", "lock": "missed", "duty_i_mismatch": "met (stretch)"}
+    lines = results_table.table(ROWS, values, status).splitlines()
     assert lines[2] == ("| range_high | ≥ 800 | MHz | 1099 | 904 | 1307 | ring bench | "
-                        "extracted ring | pass |")
+                        "extracted ring | met |")
     assert "| 5.661 |  | 7.2 | loop bench, settling run |" in lines[3]
-    assert lines[3].endswith("| fail |")
+    assert lines[3].endswith("| missed |")
     assert "| 49.31 … 51.12 |  |  | buffer bench, 10 mismatch samples |" in lines[4]
-    assert lines[4].endswith("| not in the report |")
+    assert lines[4].endswith("| met (stretch) |")
+
+
+def test_row_missing_from_report_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    values = results_table.read_values(str(path))
+    with pytest.raises(results_table.TableError):
+        results_table.table(ROWS, values, {"range_high": "met", "lock": "met"})
 
 
 @pytest.mark.parametrize("numbers, text", [([3.0, 1.0], "1 … 3"), ([1.0, 3.0], "1 … 3"),
@@ -77,8 +86,20 @@ def test_garbled_values_fail(tmp_path, text):
 
 def test_report_status(tmp_path):
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"checks": {"spec": {"items": [{"name": "lock", "status": "pass"}]}}}))
-    assert results_table.read_status(str(path)) == {"lock": "pass"}
+    items = [{"name": "lock", "status": "pass"}, {"name": "power", "status": "fail"}]
+    notes = ["stretch row power_tight, missed on the schematic: 8.575 mW (at most 8) at tt",
+             "stretch row det_jitter_tight, met on the schematic: 3.193 ps (at most 5) at ff",
+             "lock_typical: the first closed loop is held at the typical corner"]
+    path.write_text(json.dumps({"checks": {"spec": {"items": items, "notes": notes}}}))
+    assert results_table.read_status(str(path)) == {
+        "lock": "met", "power": "missed", "power_tight": "missed (stretch)",
+        "det_jitter_tight": "met (stretch)"}
+    path.write_text(json.dumps({"checks": {"spec": {"items": [{"name": "lock", "status": "odd"}]}}}))
+    with pytest.raises(results_table.TableError):
+        results_table.read_status(str(path))
+    path.write_text("{not json")
+    with pytest.raises(results_table.TableError):
+        results_table.read_status(str(path))
     path.write_text(json.dumps({"checks": {}}))
     with pytest.raises(results_table.TableError):
         results_table.read_status(str(path))
@@ -99,4 +120,4 @@ def test_block_replaced_between_markers():
 def test_every_locked_row_has_a_run():
     rows = results_table.read_rows(os.path.join(ROOT, results_table.LIMITS))
     assert len(rows) > 20
-    results_table.table(rows, {}, {})
+    results_table.table(rows, {}, {row["name"]: "met" for row in rows})

@@ -36,14 +36,16 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
 window, extracted) at 1095 / 901 / 1315 MHz at tt / ss / ff. The table below is from the CI run
-(`.ci/run` on a clean clone) of commit 85a5365, where `signoff/avequad.toml` ended in SIGNOFF OPEN.
+(`.ci/run` on a clean clone) of commit 67fd34f, where `signoff/avequad.toml` ended in SIGNOFF OPEN.
 Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
 fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
 are therefore extracted figures, the model rows come from the loop model (model bench) on the
 extracted ring's measured curves, and the loop rows from the loop bench's two runs (lock error:
 settling run; spur, jitter, power, model agreement: transistor run). Random jitter is an
-estimate from the ring's impulse sensitivity function and `.noise`. The full table of every row
-is in `doc/datasheet.md`, and every row not met is in `signoff/pending` with its figure and reason.
+estimate from the ring's impulse sensitivity function and `.noise`. The flow rows come from the
+logic's routed netlist (flow bench). The datasheet ("Avequad quadrature clock generator",
+section Performance) gives every row by corner, and every row not met is in `signoff/pending`
+with its figure and reason.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -65,25 +67,30 @@ is in `doc/datasheet.md`, and every row not met is in `signoff/pending` with its
 | drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.24 | 0.17 | 0.33 | drift bench, extracted | met |
 | preset_top_level (mV) | ≤ 5 | 0.03 | 20.2 | 20.3 | preset bench | missed at ss and ff |
 | logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
+| flow_setup, flow_hold (ns) | ≥ 0 | | 0.106, 0.215 | 2.09, 0.121 | flow bench, routed netlist, at the flow's ss and ff Liberty corners | met |
+| flow_routed (violations) | 0 | 0 | | | flow bench, routed netlist | met |
 
 The transistor run starts in lock, holds six reference cycles and then takes a 100 ps step of
 the reference. After the step the transistor loop answers faster than the model in its first
 cycles, so the model agreement row is missed at tt and ss (`signoff/pending`). The random jitter
 is set by the tuning path's noise (bias, v2i mirrors and the integrator's centre current), which
-reaches all sixteen starved sources through the tuning gain; the attempts so far are in
-`doc/notes/v2i-noise.md`. The loop filter was re-derived on the drawn ring's gain (R 5.42 kΩ,
-`doc/notes/lpf-lock-point-gain.md`).
+reaches all sixteen starved sources through the tuning gain. The attempts so far are in the
+design note "v2i: tuning-path noise". The loop filter was re-derived on the drawn ring's gain
+(R 5.42 kΩ, design note "lpf: filter sized for 250 MHz/V; the lock points' gain spread 3x over
+N and corner"). The logic's routed netlist meets timing at the flow's slow and fast corners,
+with 0.106 ns of setup slack at ss on the reference watchdog's count of quiet fb cycles.
 
-The CI run of 85a5365 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml` (every failing item is in `signoff/pending`), in 28 minutes and 171 CPU-min
-on the 8-core machine (`doc/cpu.rst`). Only SIGNOFF PASS is signed off: the drawn ring is; the
-whole IP is not.
+The CI run of 67fd34f ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/avequad.toml` (every failing item is in `signoff/pending`), in 31 minutes and 169 CPU-min
+on the 8-core machine (the document "CPU record"). `signoff run --release` refuses the IP while
+those items are open (datasheet, section Release). Only SIGNOFF PASS is signed off: the drawn
+ring is, and the whole IP is not.
 
 ## How the loop bench runs
 
-The whole loop on transistors costs about 10 ms of CPU a time step here
-(`doc/notes/loop-transistor-cpu.md`) (most of its MOSFETs are
-in the PFD's kit flip-flops and the CML divider), so a microsecond of it would take most of the
+The whole loop on transistors costs about 10 ms of CPU a time step here (design note "Loop
+bench: the whole transistor loop is too slow for 1.0 µs"). Most of its MOSFETs are in the PFD's
+kit flip-flops and the CML divider, so a microsecond of it would take most of the
 bench's 20 minutes. The loop bench (`benches/loop.py`) therefore takes the specification's
 two-run form, and each figure names its run. First it simulates the blocks at the corner as the
 model bench does (tuning curves, the tuning path's lag, pump, filter), and pre-runs of the whole
@@ -96,7 +103,7 @@ then steps the reference 100 ps ahead for 22 cycles, and the loop model runs the
 checked over the whole transistor run. With the extracted ring in the top, the loop bench sweeps
 its tuning curves at three control points in two transients side by side, and the runs of the
 whole top take 60 time steps an 800 MHz cycle (20.8 ps), so that the bench stays inside its
-20 minutes (`doc/notes/loop-transistor-cpu.md`, `doc/cpu.rst`).
+20 minutes (the same design note, and the document "CPU record").
 
 ## Commands
 

@@ -115,6 +115,23 @@ to kick the ring and repeats the step, at most twice for a step. A third count o
 at vmid with the preset and keeps the ring running until you restart it. Every interval of the
 sequence is listed in the document "Avequad control logic", section Timing.
 
+A cold start passes these points, counted in reference cycles from the rise of `ring_en`:
+
+| Point | Cycles | Time |
+|---|---|---|
+| Wait at vmid ends, first trial code applied | 150 | 1.5 µs |
+| Four search steps done | 446 | 4.46 µs |
+| Neighbour count done, when the search needs it | 520 | 5.2 µs |
+| Reach count done, at code 0 or 15 only | about 220 more | about 2.2 µs more |
+| `lock` rises | pull-in, then 64 cycles with `late` low | see below |
+| `cal_fail` rises if `lock` has not | 800 after acquisition starts | 8 µs |
+
+The loop model runs this sequence around the RTL from reset at each N = 5 to 8 and from six
+starting states (vctrl at either rail, the divider at three points of its count). The slowest
+of these locks in 5.61 µs at tt, 8.13 µs at ss and 5.54 µs at ff, against the specification's
+20 µs (model bench in the CI run of 67fd34f, on the block simulations at each corner). At ss the
+ring needs its fastest band for N = 8, so that start includes the reach count.
+
 ### Lock and loss of lock
 
 In lock the logic keeps counting 64-cycle windows. Lock is lost when `late` is high in 8 of the
@@ -257,8 +274,8 @@ The drawn ring covers 12 065 µm² (about 110 × 110 µm) and Magic extracts 107
 capacitance in all (capacitance only). Each ring node carries 35 to 43 fF of it, of which about
 4.5 fF is coupling to its own complement, and each starved source node 9 to 14 fF (per-net sums
 of `signoff extract signoff/ring.toml ring` on the same layout). The area, the total wiring and
-the extracted rows of the table below come from `signoff run signoff/ring.toml` in the CI run of commit
-85a5365, which also passed the kit's KLayout deck and Magic's full rules with no violation and
+the extracted rows of the table below come from `signoff run signoff/ring.toml` in the CI run of
+commit 67fd34f, which also passed the kit's KLayout deck and Magic's full rules with no violation and
 matched all 222 devices and 19 ports in LVS.
 
 | Figure (extracted ring, code 0, vctrl at vdd − 0.4 V) | tt | ss | ff |
@@ -271,10 +288,10 @@ fingers written as one kit device of m = N (`layout/merge_parallel.py`, run by `
 134 devices where Magic writes 494, with Magic's nets and wire capacitors unchanged. On the ring
 bench at tt (a `signoff sim` run, extracted) it gave the same range figures to four digits as
 Magic's netlist had in the CI run of ee96b12, in under half the CPU time
-(`doc/notes/loop-transistor-cpu.md`).
+(design note "Loop bench: the whole transistor loop is too slow for 1.0 µs").
 
 The first drawing reached only 835 MHz at ss. Its tracks were cut to the columns they serve and
-the op and on tracks were moved apart, which gained 8 % (`doc/notes/ring-layout-parasitics.md`).
+the op and on tracks were moved apart, which gained 8 % (design note "ring: the first drawn ring ran 36 % below its bare schematic").
 
 ### Phase-frequency detector (pfd)
 
@@ -320,7 +337,7 @@ and the wires. The zero is at 0.89 MHz and the extra pole at 40 MHz. R is sized 
 ring's gain at each N's lock point. That gain grows with the lock frequency, so Kv/N is nearly
 the same for N = 5 to 8, and one R holds the crossover near 4 MHz at tt for every N. It was first
 sized on the schematic ring (5.22 kΩ); the drawn ring's lower gain took it up by 4 %
-(`doc/notes/lpf-lock-point-gain.md`). The phase margin is lowest at ff, with the reference
+(design note "lpf: filter sized for 250 MHz/V; the lock points' gain spread 3x over N and corner"). The phase margin is lowest at ff, with the reference
 sampling delay and the tuning path's lag counted. The bandwidth and phase-margin rows themselves
 come from the loop model, which uses the lag the model bench measures at the lock point.
 
@@ -369,7 +386,7 @@ lvt NMOS pair and folds the sum back onto the loads' diode. Two 10 × 10 µm MIM
 the outputs to `cmg` carry that loop at high frequency. Above a few megahertz the loads' gates
 then follow the output common mode directly, so the loop crosses over on one pole and settles in
 about 30 ns rather than ringing after the ring starts (a schematic scratch run of bias, detector
-and integrator, `doc/notes/integ-cm-ringing.md`). For the differential signal `cmg` is a
+and integrator, design note "integ: the common-mode loop rang for half a microsecond after the ring started"). For the differential signal `cmg` is a
 quiet node, so each of these capacitors adds about 0.22 pF to its output's integrating
 capacitance.
 
@@ -425,6 +442,33 @@ counts those that are unknown, and the self-checking logic bench, which closes t
 around the loop model at tt, ss and ff and prints a line for each case. The cases are listed in
 the document "Avequad control logic", section Verification.
 
+### Implementation
+
+`make flow` takes the logic through the stock OpenROAD flow for sky130hd (`flow/flow.py`, with
+`flow/config.mk` and `flow/constraint.sdc`), from the committed SystemVerilog. The flow repairs
+and times two Liberty corners, ss at 1.60 V and −40 °C and ff at 1.95 V and −40 °C, with a 5 %
+early and late derate. `clk_ref` is constrained at 10 ns. `fb` is constrained at 3.8 ns, the
+ring's fastest band at ff (1315 MHz) divided by N = 5, because the band search can run the ring
+in any band. The Gray counts, the watchdog flag and `late` reach their synchronisers within a
+3.8 ns datapath bound with no hold check, `rst_n` has a 5 ns bound, and the watchdog's path to
+`lock`, `lol` and `reg_rdata` is bounded by one reference period. The register inputs arrive
+4 ns after `clk_ref` and `reg_rdata` must be valid 3 ns before the next edge, and the outputs
+to the analog macro are given 1 ns.
+
+In the CI run of 67fd34f (flow bench, `signoff/benches/flow.toml`) the routed logic holds 1380
+cells on 11 447 µm² at 50.1 % utilisation, with no routing violations. The timing of the routed
+netlist at each corner is:
+
+| Corner | Worst setup slack (ns) | Worst hold slack (ns) |
+|---|---|---|
+| ss, 1.60 V, −40 °C | 0.106 | 0.215 |
+| ff, 1.95 V, −40 °C | 2.093 | 0.121 |
+
+The least setup slack lies on the reference watchdog, from its count of quiet fb cycles to
+`ref_stopped` within one `fb` period at ss. The register read path from `reg_addr` to `reg_rdata`
+has 0.30 ns. The rows `flow_setup`, `flow_hold` and `flow_routed` are met. The flow took 302.7
+CPU-s on two cores.
+
 ## Loop model
 
 The loop model (`model/`, C++17) runs the main loop event by event around the Verilated control
@@ -458,13 +502,66 @@ noise table or the slowest cold start's record.
 
 ## Performance
 
-Every row of the specification and of the project, as `signoff run signoff/avequad.toml`
-judged it in the CI run (`.ci/run` on a clean clone) of commit 85a5365. The table below is the
-one that run wrote (`build/signoff/avequad/spec/table.md`), copied unchanged. The ring in every
-bench that holds it is the extracted ring (Magic's extraction of `layout/ring.py`, parallel
-fingers merged); the other blocks are schematics with estimated wire loads. The status column is
-signoff's own wording, which says "on the schematic" for any bench that holds a schematic block.
-Rows not met are listed in `signoff/pending` with their reasons.
+The figures below come from the CI run (`.ci/run` on a clean clone) of commit 67fd34f, in
+which `signoff run signoff/avequad.toml` ended in SIGNOFF OPEN and `signoff run
+signoff/ring.toml` in SIGNOFF PASS. The ring in every bench that holds it is the extracted ring
+(Magic's extraction of `layout/ring.py`, parallel fingers merged), and the other blocks are
+schematics with estimated wire loads. The loop bench gives its figures from two runs. The
+settling run has the PFD, pump, filter and bias on transistors, with the oscillator and divider
+behavioural and fitted to their benches at the same corner. The transistor run has every block on
+transistors. The model rows come from the loop model on the block simulations of the model bench
+at the same corner. Rows not met are listed in `signoff/pending` with their reasons.
+
+### Results by corner
+
+The locked rows, each at tt, ss and ff, with the run and the netlist that gave it: first the
+specification's rows, then the product's stretch rows, which gate nothing. The project's own rows
+(presets, pump, divider, drift and the other block rows) are in the table of every row below.
+
+<!-- results by corner: generated by tools/results_table.py; do not edit by hand -->
+Figures of the CI run of 67fd34f, least … greatest where a row has several values at a corner (each N, band or sample). Status is signoff's, and a stretch row gates nothing.
+
+| Row | Limit | Unit | tt | ss | ff | Run | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| range_low | ≤ 500 | MHz | 303.3 | 277.8 | 349.4 | ring bench | extracted ring | met |
+| range_high | ≥ 800 | MHz | 1099 | 904 | 1307 | ring bench | extracted ring | met |
+| band_overlap | ≥ 10 | % | 78.76 | 47.66 | 86.22 | ring bench | extracted ring | met |
+| lock_typical | ≤ 50 | ps | 5.661 |  |  | loop bench, settling run | schematic, oscillator fitted to the extracted ring | met |
+| lock | ≤ 50 | ps | 5.661 | 13.93 | 7.244 | loop bench, settling run | schematic, oscillator fitted to the extracted ring | met |
+| ref_spur | ≤ -35 | dBc | -83.81 | -76.29 | -59.47 | loop bench, transistor run | extracted ring, other blocks schematic | met |
+| det_jitter | ≤ 15 | ps | 2.315 | 1.076 | 3.193 | loop bench, transistor run | extracted ring, other blocks schematic | met |
+| power | ≤ 12 | mW | 8.575 |  |  | loop bench, transistor run | extracted ring, other blocks schematic | met |
+| model_agreement | ≤ 20 | % | 28.81 | 36.84 | 7.631 | loop bench, transistor run against the model | model against extracted ring, other blocks schematic | missed |
+| quadrature | -4 … 4 | deg | -0.0483 … -0.0025 | -0.0591 … -0.0377 | -0.0423 … 0.0647 | quad bench | extracted ring, other blocks schematic | met |
+| quadrature_mismatch | -4 … 4 | deg | -1.338 … 1.229 |  |  | quad bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
+| duty_i | 47 … 53 | % | 49.69 … 49.75 | 49.97 … 50 | 49.54 … 49.72 | buffer bench | extracted ring, other blocks schematic | met |
+| duty_q | 47 … 53 | % | 49.71 … 49.83 | 50.02 | 49.67 … 49.78 | buffer bench | extracted ring, other blocks schematic | met |
+| duty_i_mismatch | 47 … 53 | % | 49.3 … 51.12 |  |  | buffer bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
+| duty_q_mismatch | 47 … 53 | % | 48.33 … 50.4 |  |  | buffer bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
+| random_jitter | ≤ 10 | ps | 31.37 | 27.88 | 29.4 | model bench | model, an estimate from the ISF and .noise | missed |
+| cold_lock | ≤ 20 | us | 5.607 | 8.127 | 5.537 | model bench | model on block simulations | met |
+| phase_margin | ≥ 55 | deg | 57.33 … 57.66 | 59.78 … 60.17 | 55.7 | model bench | model on block simulations | met |
+| bandwidth | 3.6 … 4.4 | MHz | 3.949 … 4.116 |  |  | model bench | model on block simulations | met |
+| logic_bench | ≤ 0 | checks | 0 |  |  | logic bench, Icarus reset test | RTL | met |
+| reset_known | ≤ 0 | outputs | 0 |  |  | logic bench, Icarus reset test | RTL | met |
+| flow_setup | ≥ 0 | ns | 0.1056 |  |  | flow bench | routed netlist | met |
+| flow_hold | ≥ 0 | ns | 0.1212 |  |  | flow bench | routed netlist | met |
+| flow_routed | ≤ 0 | violations | 0 |  |  | flow bench | routed netlist | met |
+| quadrature_pins | -4 … 4 | deg | -0.046 … -0.0434 | -0.1139 … -0.0765 | -0.1527 … 0.1735 | quad bench | extracted ring, other blocks schematic | met (stretch) |
+| quadrature_tight | -1 … 1 | deg | -0.0483 … -0.0025 | -0.0591 … -0.0377 | -0.0423 … 0.0647 | quad bench | extracted ring, other blocks schematic | met (stretch) |
+| det_jitter_tight | ≤ 5 | ps | 2.315 | 1.076 | 3.193 | loop bench, transistor run | extracted ring, other blocks schematic | met (stretch) |
+| random_jitter_tight | ≤ 3 | ps | 31.37 | 27.88 | 29.4 | model bench | model, an estimate from the ISF and .noise | missed (stretch) |
+| power_tight | ≤ 8 | mW | 8.575 |  |  | loop bench, transistor run | extracted ring, other blocks schematic | missed (stretch) |
+| cold_lock_fast | ≤ 5 | us | 5.607 | 8.127 | 5.537 | model bench | model on block simulations | missed (stretch) |
+| bandwidth_corners | 3.6 … 4.4 | MHz | 3.949 … 4.116 | 3.024 … 3.225 | 3.696 … 3.836 | model bench | model on block simulations | missed (stretch) |
+<!-- end of results by corner -->
+
+### Every row
+
+Every row of the specification and of the project, as signoff judged it in the same run. The
+table is the one that run wrote (`build/signoff/avequad/spec/table.md`), copied unchanged. Its
+status column is signoff's own wording, which says "on the schematic" for any bench that holds a
+schematic block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -489,9 +586,9 @@ Rows not met are listed in `signoff/pending` with their reasons.
 | Unity-gain bandwidth of the main loop, each N = 5 to 8 (model) | at least 3.6, at most 4.4 | 4.116 | MHz | tt | 3.949 | 4.116 | met on the schematic |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs that are unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1056 | ns | tt | 0.1056 | 0.1056 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1212 | ns | tt | 0.1212 | 0.1212 | met |
+| Routing violations of the logic after the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Quadrature error at the output pins, after the buffers | at least -4, at most 4 | 0.1735 | deg | ff | -0.1527 | 0.1735 | met on the schematic (stretch) |
 | Quadrature error within 1 degree | at least -1, at most 1 | 0.0647 | deg | ff | -0.0591 | 0.0647 | met on the schematic (stretch) |
 | Deterministic jitter within 5 ps | at most 5 | 3.193 | ps | ff | 1.076 | 3.193 | met on the schematic (stretch) |
@@ -546,6 +643,8 @@ Rows not met are listed in `signoff/pending` with their reasons.
 | Transistor run started in lock (every block on transistors, N = 8): fb cycles whose count of ring cycles differs from 8 | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | Transistor run, locked and after a 100 ps phase step: cycles whose pump charge over the pulse, C1 dv(vc1) + (C2 + the v2i's capacitance) dv(vctrl), has the wrong sign for the edge error (errors under 20 ps not judged) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 
+### Plots
+
 The plots below are from the same run. The tuning curves are the ring bench's, every band at
 the window's ends and middle. The lock transient is the loop bench's at tt (settling run and
 transistor run). Phase noise by source and the cold lock are the loop model's at tt, on the
@@ -560,11 +659,53 @@ sensitivity function and `.noise`).
 
 ![Cold lock](plots/model_cold_lock.png)
 
+### Mismatch
+
+`make mc` runs the quad and buffer benches at tt with 100 mismatch samples each, outside CI. The
+table is copied from the document "Mismatch spread", which that run of commit 3d5d3a9 wrote,
+with the extracted ring and the other blocks as schematics. Signoff's seeds are fixed, so the first ten samples are the ones CI runs. Worst is the sample farthest from the
+centre value, and the last column counts the samples outside the bound.
+
+| Bench | Figure | Band (MHz) | Mean | Sigma | Worst | Bound | Samples outside |
+|---|---|---|---|---|---|---|---|
+| quad | I-to-Q phase minus 90° at the taps, correction on (deg) | 800 | 0.067 | 1.025 | 2.643 | -4 to 4 | 0 |
+| quad | I-to-Q phase minus 90° at the taps, correction on (deg) | 500 | 0.097 | 0.752 | 2.361 | -4 to 4 | 0 |
+| quad | The same at the output pins (deg) | 800 | -0.155 | 1.787 | 4.096 | -4 to 4 | 1 |
+| quad | The same at the output pins (deg) | 500 | -0.059 | 1.347 | -3.391 | -4 to 4 | 0 |
+| buffer | Duty cycle of I at its 50 fF load (%) | 800 | 49.668 | 0.455 | 48.639 | 47 to 53 | 0 |
+| buffer | Duty cycle of I at its 50 fF load (%) | 500 | 49.790 | 0.366 | 48.819 | 47 to 53 | 0 |
+| buffer | Duty cycle of Q at its 50 fF load (%) | 800 | 49.733 | 0.510 | 48.330 | 47 to 53 | 0 |
+| buffer | Duty cycle of Q at its 50 fF load (%) | 500 | 49.871 | 0.408 | 48.733 | 47 to 53 | 0 |
+| buffer | Q buffer delay minus I buffer delay (ps) | 800 | -0.957 | 4.371 | 10.182 | -3.5 to 3.5 | 50 |
+| buffer | Q buffer delay minus I buffer delay (ps) | 500 | -1.151 | 5.645 | 12.517 | -3.5 to 3.5 | 54 |
+
+The quadrature error at the ring taps, which the specification bounds, stays within 2.7° in
+every sample. The pins add the buffers' own mismatch, and one sample reads 4.10° there (the
+stretch row `quadrature_pins`). The Q-to-I buffer skew has a sigma of 4.4 to 5.6 ps and is the
+project's stretch row `buffer_delay_match_mismatch`, which gates nothing and is listed in
+`signoff/pending` as missed.
+
+### Release
+
+`signoff run --release` applies the release bars, under which an open item fails. It was run on
+a clean clone of commit 312f57e, with four cores. The commits after it up to 67fd34f change only
+the README and documents, so the circuits, benches, logic and limits are those of the CI run
+above. It gave:
+
+| Configuration | Last line | What it refused |
+|---|---|---|
+| `signoff/ring.toml` | SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals | nothing |
+| `signoff/avequad.toml` | SIGNOFF FAIL avequad (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals | spec, 64 of 69 items passed: `model_agreement`, `random_jitter`, `preset_top_level`, `preset_bottom_level` and `quad_trim_removed`, each still open in `signoff/pending` |
+
+The IP is therefore not released. The drawn ring is.
+
 ## Limitations
 
 The ring is the only drawn block. Every bench that holds the ring simulates its extracted
 netlist, while the other blocks are schematics with estimated wire loads on the nets between
-them. The corner crossings in `doc/crossings.md` were run on the schematic ring before it was
-drawn, and before the loop filter's R was re-derived on the drawn ring. The logic's stock OpenROAD flow is not built yet, so the logic has no routed netlist and
-no slack figures. Every row not
-met, and every part not yet built, is listed in `signoff/pending`.
+them. The corner crossings in the document "Corner crossings" (run of 73deb60) simulated the extracted ring
+and the final loop filter. Five of their cases miss a row or give no figure. The PFD's width
+error misses at ss, 1.71 V, −40 °C, where the ring and preset benches also stop before giving
+their figures. The preset's levels miss at three crossings, and its switches leak 654 nA at ff,
+1.71 V, 125 °C. Every row not met is
+listed in `signoff/pending`.
