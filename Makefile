@@ -77,7 +77,7 @@ mc: deps layout
 
 # The logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners)
 flow:
-	$(MAKE) -f flow/flow.mk
+	$(PYTHON) flow/flow.py
 
 # Bring-up outside sign-off: the loop with behavioural stand-ins for the blocks not named in
 # REAL (groups: bias osc div pfd cp lpf quad outbuf), at tt.

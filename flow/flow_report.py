@@ -40,6 +40,17 @@ def parse_number(text, what):
     return value
 
 
+def parse_json(text, what):
+    """A JSON object of the flow's metrics."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowReportError(f"{what} are not JSON: {error}") from None
+    if not isinstance(metrics, dict):
+        raise FlowReportError(f"{what} are not a JSON object")
+    return metrics
+
+
 def parse_timing(text):
     """Worst slack in ns for each corner and check, from final_timing.tcl's lines."""
     slacks = {}
@@ -90,11 +101,7 @@ def count_drc(text):
 
 def route_errors(text):
     """The detailed router's own count of violations after its last iteration."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise FlowReportError(f"route metrics are not JSON: {error}") from None
-    value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+    value = parse_json(text, "route metrics").get("detailedroute__route__drc_errors")
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
         raise FlowReportError(f"route metrics have no DRC count: {value!r}")
     return value
@@ -118,10 +125,7 @@ def check_derate(sdc_text):
 
 def design_figures(text):
     """Cell count, cell area in um^2 and utilisation in percent from the final metrics."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise FlowReportError(f"final metrics are not JSON: {error}") from None
+    metrics = parse_json(text, "final metrics")
     keys = {
         "cells": "finish__design__instance__count__stdcell",
         "area_um2": "finish__design__instance__area__stdcell",
@@ -129,7 +133,7 @@ def design_figures(text):
     }
     figures = {}
     for name, key in keys.items():
-        value = metrics.get(key) if isinstance(metrics, dict) else None
+        value = metrics.get(key)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise FlowReportError(f"final metrics have no {key}")
         figures[name] = float(value)

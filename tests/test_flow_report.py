@@ -96,24 +96,21 @@ def test_drc_disagreement_fails():
         fr.violations(case("route_drc_three.rpt"), case("route_zero.json"))
 
 
-def test_drc_garbled_report_fails():
-    with pytest.raises(fr.FlowReportError, match="no violation entries"):
-        fr.violations(case("route_drc_garbled.rpt"), case("route_zero.json"))
-
-
-def test_drc_missing_report_fails():
-    with pytest.raises(fr.FlowReportError, match="missing file"):
-        fr.violations(case("no_such_drc.rpt"), case("route_zero.json"))
-
-
-def test_route_metrics_without_count_fails():
-    with pytest.raises(fr.FlowReportError, match="no DRC count"):
-        fr.violations(case("route_drc_empty.rpt"), case("route_no_count.json"))
+@pytest.mark.parametrize("report, metrics, message", [
+    ("route_drc_garbled.rpt", "route_zero.json", "no violation entries"),
+    ("no_such_drc.rpt", "route_zero.json", "missing file"),
+    ("route_drc_empty.rpt", "route_no_count.json", "no DRC count"),
+])
+def test_drc_bad_input_fails(report, metrics, message):
+    with pytest.raises(fr.FlowReportError, match=message):
+        fr.violations(case(report), case(metrics))
 
 
 def test_route_metrics_garbled_fails():
     with pytest.raises(fr.FlowReportError, match="not JSON"):
         fr.route_errors("{detailedroute__route__drc_errors: 0")
+    with pytest.raises(fr.FlowReportError, match="not a JSON object"):
+        fr.route_errors("[0]")
 
 
 # Derate and design figures

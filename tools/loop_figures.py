@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Loop figures of the main job."""
 
-import csv
-import math
 import sys
+
+import values_table
 
 # Rows of the model bench that the main job prints, in the datasheet's order
 ROWS = ("bandwidth", "phase_margin", "cold_lock", "random_jitter")
@@ -16,22 +16,12 @@ class FigureError(Exception):
 def read_values(path):
     """{row: [(value, unit, where), ...]} from a values.csv that signoff sim leaves."""
     try:
-        stream = open(path, newline="")
-    except OSError as error:
-        raise FigureError(f"{path}: {error.strerror}") from None
-    with stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise FigureError(f"{path}: no header with row, where, value and unit")
-        values = {}
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise FigureError(f"{path}: row {line['row']}: value {line['value']!r}") from None
-            if not math.isfinite(value):
-                raise FigureError(f"{path}: row {line['row']}: value not finite")
-            values.setdefault(line["row"], []).append((value, line["unit"], line["where"]))
+        lines = values_table.read_values(path)
+    except values_table.ValuesError as error:
+        raise FigureError(str(error)) from None
+    values = {}
+    for line in lines:
+        values.setdefault(line["row"], []).append((line["value"], line["unit"], line["where"]))
     return values
 
 

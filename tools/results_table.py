@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Results table by corner."""
 
-import csv
 import json
-import math
 import os
 import re
 import sys
 import tomllib
+
+import values_table
 
 LIMITS = "signoff/avequad.limits.toml"
 CORNERS = ("tt", "ss", "ff")
@@ -53,23 +53,15 @@ def read_rows(path):
 def read_values(path):
     """{row: {corner: [values]}} from signoff's values.csv; samples count at their corner."""
     try:
-        stream = open(path, newline="")
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
+        lines = values_table.read_values(path)
+    except values_table.ValuesError as error:
+        raise TableError(str(error)) from None
     values = {}
-    with stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise TableError(f"{path}: no header with row, where and value")
-        for line in reader:
-            corner = re.match(r"(\w+)", line["where"] or "")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{path}: row {line['row']}: value {line['value']!r}") from None
-            if corner is None or not math.isfinite(value):
-                raise TableError(f"{path}: row {line['row']}: {line['where']!r}, {line['value']!r}")
-            values.setdefault(line["row"], {}).setdefault(corner.group(1), []).append(value)
+    for line in lines:
+        corner = re.match(r"(\w+)", line["where"])
+        if corner is None:
+            raise TableError(f"{path}: row {line['row']}: no corner in {line['where']!r}")
+        values.setdefault(line["row"], {}).setdefault(corner.group(1), []).append(line["value"])
     return values
 
 
