@@ -118,8 +118,9 @@ def sweep_deck(includes, vdd, points, t_win=12e-9, step=1.0 / 1.2e9 / 50):
         lines.append(f"vb{k} b{k} 0 {_steps(bits, t_win, t_start=SWEEP_START)}")
     lines += [
         "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
-        "xv2i vdd vss en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i",
-        "xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
+        # v2i's slow filter bypassed (preset high), as in the band search
+        "xv2i vdd vss en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vdd vss v2i",
+        "xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3"
         " o0p o0n o45p o45n o90p o90n o135p o135n ring",
         # tap loads as in the top: outbuf and gilbert on o0/o90, div on o45, div_dummy on
         # o135; the integrator held centred (quad_en low)
@@ -134,7 +135,7 @@ def sweep_deck(includes, vdd, points, t_win=12e-9, step=1.0 / 1.2e9 / 50):
     ]
     lines += [f"cw_{n} {n} vss 5f" for n in (
         "o0p", "o0n", "o45p", "o45n", "o90p", "o90n", "o135p", "o135n",
-        "vbp12", "vbn12", "vbp34", "vbn34", "itr12", "itr34", "gp", "gn")]
+        "vbp12", "vbn12", "vbp34", "vbn34", "vbps", "vbns", "itr12", "itr34", "gp", "gn")]
     t_stop = SWEEP_START + len(points) * t_win
     lines += [".options method=trap", ".save v(o0p) v(o0n)",
               f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
@@ -287,6 +288,8 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad", t_stop=None, 
         # the ring's start kick: en low holds o0p low and o0n high until released
         f"vring_en ring_en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
         "vpreset preset 0 0",
+        # locked: the slow line filtered, at its operating point for the preset vctrl
+        f"vlock lock 0 {vdd}",
     ]
     # acquisition (the logic's step 4): pump on and quadrature integrator released together
     # unless quad_en_at says otherwise; until then the integrator is shorted, its trim centred
@@ -301,7 +304,7 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad", t_stop=None, 
     lines += [
         "cli clk_i 0 50f",
         "clq clk_q 0 50f",
-        f"xt vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset vss vss cp_en quad_en"
+        f"xt vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset vss vss cp_en quad_en lock"
         f" clk_i clk_q fb late vctrl {top}",
     ]
     return lines

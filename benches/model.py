@@ -66,8 +66,11 @@ def lpf_line(includes, inst, nets):
 
 # ---------------------------------------------------------------- the loaded ring
 
-def ring_lines(vdd, real_div=False, n_div=N_LOCK):
+def ring_lines(vdd, real_div=False, n_div=N_LOCK, locked=False):
     """bias, v2i and ring with the taps' next stages as in spice/avequad.sp.
+
+    locked: v2i's slow filter as in lock (preset low, lock high), else bypassed as in the band
+    search (preset high), so that the slow line follows a vctrl step within a few ns.
 
     o45 carries div (real_div) or div_dummy, its clock-input pair: the tap sees the same load
     and nothing of the counter, which costs a quarter of the run time. integ runs with quad_en
@@ -75,8 +78,10 @@ def ring_lines(vdd, real_div=False, n_div=N_LOCK):
     lines = [
         f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vbias_en bias_en 0 {vdd}", "vquad_en quad_en 0 0",
         "xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias",
-        "xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i",
-        "xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
+        f"vv2i_preset v2i_preset 0 {0 if locked else vdd}", f"vv2i_lock v2i_lock 0 {vdd if locked else 0}",
+        "xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns v2i_preset"
+        " v2i_lock v2i",
+        "xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3"
         " o0p o0n o45p o45n o90p o90n o135p o135n ring",
         "xdum vdd vss bias_en ib_div o135p o135n div_dummy",
         "xgil vdd vss bias_en ib_gil o0p o0n o90p o90n gp gn gilbert",
@@ -99,6 +104,7 @@ def ring_lines(vdd, real_div=False, n_div=N_LOCK):
                   "xdivd ib_div ib_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58"
                   " pd=4.58 ps=4.58"]
     nets = ["ib_cp", "ib_v2i", "ib_div", "ib_gil", "ib_int", "vbp12", "vbn12", "vbp34", "vbn34",
+            "vbps", "vbns",
             "itr12", "itr34", "vctrl", "gp", "gn"] + TAPS
     lines += [f"cw_{n} {n} vss 5f" for n in nets]
     # Hold the p taps low (the kicked state) through the operating point: this cuts the ring's
@@ -243,7 +249,7 @@ def isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop):
     RING_EN, charge kicks on o0p, then a vctrl step through 100 ohm."""
     b = bits(code, 4)
     lines = ["* Avequad model bench: ring ISF kicks, tuning-path lag, start, divider delay"]
-    lines += includes + ring_lines(vdd, real_div=True)
+    lines += includes + ring_lines(vdd, real_div=True, locked=True)
     lines += [f"vring_en ring_en 0 pwl(0 0 {RING_EN:.4g} 0 {RING_EN + EDGE:.4g} {vdd})"]
     lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
     lines += [f"vstep vs 0 pwl(0 {vctrl:.5f} {t_step:.6g} {vctrl:.5f} {t_step + EDGE:.6g}"
@@ -448,7 +454,8 @@ def preset_deck(includes, vdd, selects):
             lpf_line(includes, f"xlp{n}", {"vdd": "vdd", "vss": "0", "preset": "pre",
                                           "preset_top": top, "preset_bottom": bottom,
                                           "vctrl": f"vc{n}"}),
-            f"xv2i{n} vdd 0 hi ibv2i{n} vc{n} it{n}1 it{n}2 bp{n}1 bn{n}1 bp{n}2 bn{n}2 v2i",
+            f"xv2i{n} vdd 0 hi ibv2i{n} vc{n} it{n}1 it{n}2 bp{n}1 bn{n}1 bp{n}2 bn{n}2 bp{n}s"
+            f" bn{n}s pre lo v2i",
             f"cwvc{n} vc{n} 0 5f"]
         ics += [f"v(vc{n})={vdd * start}", f"v(xlp{n}.vc1)={vdd * start}"]
         probes += [f"v(vc{n})", f"v(xlp{n}.vc1)"]
@@ -516,10 +523,10 @@ def tuning_noise_deck(includes, vdd, code, vctrl):
     the v2i loaded by the ring and the taps' next stages as in the top. The ring sits on a bench
     supply at 0 V (the v2i bench's method): v2i sees only its starved sources' gates, and a
     running ring has no operating point for .noise."""
-    lines = [line for line in ring_lines(vdd) if not line.startswith((".ic", "xring"))]
+    lines = [line for line in ring_lines(vdd, locked=True) if not line.startswith((".ic", "xring"))]
     b = bits(code, 4)
     lines += [
-        "xring vss vss vss vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
+        "xring vss vss vss vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3"
         " o0p o0n o45p o45n o90p o90n o135p o135n ring",
         f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1"]
     lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]

@@ -42,8 +42,10 @@ vb3 b3 0 0
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
-xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
-xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
+* v2i's preset input high bypasses the slow line's filter: a static bench's vctrl steps reach
+* the slow line within a few ns
+xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vdd vss v2i
+xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * div's place on o45 (see above); div's ib diode (2/1 um) stays, and both dummies tap it
 xdv45 vdd vss bias_en ib_div o45p o45n div_dummy
@@ -69,6 +71,8 @@ cw_vbp12 vbp12 vss 5f
 cw_vbn12 vbn12 vss 5f
 cw_vbp34 vbp34 vss 5f
 cw_vbn34 vbn34 vss 5f
+cw_vbps vbps vss 5f
+cw_vbns vbns vss 5f
 cw_itr12 itr12 vss 5f
 cw_itr34 itr34 vss 5f
 cw_o0p o0p vss 5f

@@ -3,14 +3,14 @@
 * o135 div_dummy (~3 fF). Each half of the ring holds one heavy and one light tap, so the
 * quadrature stays balanced although the four taps' loads differ.
 .subckt avequad vdd vss ref b0 b1 b2 b3 ld0 ld1 ld2 bias_en ring_en preset preset_top preset_bottom
-+ cp_en quad_en clk_i clk_q fb late vctrl
++ cp_en quad_en lock clk_i clk_q fb late vctrl
 
 * ---- bias and tuning (bias_en enables every block but the ring, pump and integrator) ----
 xbias  vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
-xv2i   vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 v2i
+xv2i   vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns preset lock v2i
 
 * ---- oscillator: four differential stages, 16 bands ----
-xring  vdd vss ring_en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3
+xring  vdd vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3
 +      o0p o0n o45p o45n o90p o90n o135p o135n ring
 
 * ---- main loop: divider, detector, pump, filter ----
@@ -38,6 +38,8 @@ cw_vbp12  vbp12   vss 5f
 cw_vbn12  vbn12   vss 5f
 cw_vbp34  vbp34   vss 5f
 cw_vbn34  vbn34   vss 5f
+cw_vbps   vbps    vss 5f
+cw_vbns   vbns    vss 5f
 cw_itr12  itr12   vss 5f
 cw_itr34  itr34   vss 5f
 cw_o0p    o0p     vss 5f

@@ -62,19 +62,24 @@ xmnb nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmnc cmg nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- trim steering ----
-* lvt pair, no degeneration: gates at the output common mode (~0.6 vdd), W/L = 8/0.5 at 10 uA a
-* side (weak inversion, gm ~ 0.2 mS): +/-10 uA at ~ +/-0.1 V of integrator state
-xms1 ds1 outp ss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms2 ds2 outn ss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tail: two units (20 uA)
-xmts ss nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PMOS diodes (W = 8, L = 0.5: VSG ~ 1.0 V keeps the pair's drains near 0.8 V) and 10:3 output
-* mirrors sourcing into v2i's itr diodes (added 1:1 to its 20 uA half current at vmid, tt):
-* itr = 3 uA each at centre, 0 ... 6 uA at full steering, i.e. +/-15 % of the half current
-xmd1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo1 itr12 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xmo2 itr34 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* lvt pair, no degeneration: gates at the output common mode (~0.6 vdd), W/L = 24/0.5 at 30 uA a
+* side (weak inversion, gm ~ 0.6 mS): +/-30 uA at ~ +/-0.1 V of integrator state
+xms1 ds1 outp ss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xms2 ds2 outn ss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* tail: six units (60 uA) on a filtered copy of nbias. Its noise is common to both outputs, so
+* it would reach every ring source: 2 Mohm and 0.8 pF of MIM (pole near 20 kHz with the tail's
+* gate) keep the bias's noise out. The line settles within the band search (tau ~ 2 us from
+* bias_en), so it needs no bypass
+xmts ss nbf vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrnbf nbias nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=350
+xcnbf nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* PMOS diodes (W = 24, L = 0.5: VSG ~ 1.0 V keeps the pair's drains near 0.8 V) and 10:3 output
+* mirrors sourcing into v2i's itr diodes: itr = 9 uA each at centre, 0 ... 18 uA at full
+* steering, which moves a ring source by +/-72 uA through v2i's fast lines
+xmd1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmd2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmo1 itr12 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xmo2 itr34 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * common-mode feed-forward: 10 x 10 um MIM (~0.22 pF) from each output to cmg. Above ~3 MHz the
 * loads' gates follow the output common mode directly (loads' gm ~ 0.11 mS each), so the CM loop
@@ -95,6 +100,7 @@ cwsc4 sc4 vss 2f
 cwna na vss 2f
 cwnd nd vss 2f
 cwss ss vss 2f
+cwnbf nbf vss 2f
 cwds1 ds1 vss 2f
 cwds2 ds2 vss 2f
 .ends integ

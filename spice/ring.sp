@@ -1,7 +1,7 @@
 * Four-stage differential ring oscillator
 
 * one stage: op = NOT ip, on = NOT in, outputs cross-coupled
-.subckt ring_stage vdd vss vbp vbn ip in op on
+.subckt ring_stage vdd vss vbp vbn vbps vbns ip in op on
 * fast inverter: 4/2 um sets the band floor; smaller than the starved switches, so the tuning
 * current carries most of the drive and the gain stays even over the window
 xmpfa op ip vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,14 +14,19 @@ xmpsa op ip spa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 xmnsa op ip sna vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmpsb on in spb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnsb on in snb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* starved sources: 24 x the v2i half current (PMOS 12 x a 4/0.3 diode that carries twice it,
-* NMOS 24 x a 1/0.3 diode). W/L of 160 and 80 keep VSG near 1.2 V and VGS near 1.0 V at the
-* window top at ss, which leaves the switches headroom; L = 0.3 um is twice minimum against
-* flicker (gate area on vbp*: about 0.5 pF a half)
-xmpca spa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmnca sna vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmpcb spb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmncb snb vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* starved sources, each split into a fast device on the half's line and a slow device on the
+* common slow line, drains together: 16 + 32 um PMOS (4 and 8 x v2i's 4/0.3 diodes) and 8 + 16
+* um NMOS (8 and 16 x its 1/0.3 diodes). The split keeps the old 48/0.3 and 24/0.3 in total, so the
+* current density and the switches' headroom at the window top at ss stay; L = 0.3 um is twice
+* minimum against flicker
+xmpca spa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpda spa vbps vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmnca sna vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnda sna vbns vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpcb spb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpdb spb vbps vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmncb snb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmndb snb vbns vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cross-coupled pair: 5/5 um; NMOS-heavy so the all-high common-mode stage (PMOS in triode
 * against it) regenerates; smaller and the latch state holds, larger and the stage stops
 * flipping at the bottom of the tuning range (doc/notes/ring-common-mode-latch.md)
@@ -58,12 +63,12 @@ xc3h x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xs3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends ring_bank
 
-.subckt ring vdd vss en vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3 o0p o0n o45p o45n o90p o90n o135p o135n
+.subckt ring vdd vss en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3 o0p o0n o45p o45n o90p o90n o135p o135n
 * stages (stage 4 twisted: its straight outputs close the loop on o0)
-xs1 vdd vss vbp12 vbn12 o0n o0p o45p o45n ring_stage
-xs2 vdd vss vbp12 vbn12 o45n o45p o90p o90n ring_stage
-xs3 vdd vss vbp34 vbn34 o90n o90p o135p o135n ring_stage
-xs4 vdd vss vbp34 vbn34 o135p o135n o0p o0n ring_stage
+xs1 vdd vss vbp12 vbn12 vbps vbns o0n o0p o45p o45n ring_stage
+xs2 vdd vss vbp12 vbn12 vbps vbns o45n o45p o90p o90n ring_stage
+xs3 vdd vss vbp34 vbn34 vbps vbns o90n o90p o135p o135n ring_stage
+xs4 vdd vss vbp34 vbn34 vbps vbns o135p o135n o0p o0n ring_stage
 * band capacitors, one bank a node
 xbk0p vdd vss o0p b0 b1 b2 b3 ring_bank
 xbk0n vdd vss o0n b0 b1 b2 b3 ring_bank

@@ -1,82 +1,161 @@
 * Voltage-to-current converter and ring bias
 
-.subckt v2i vdd vss en ib vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34
+.subckt v2i vdd vss en ib vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns preset lock
 
-* en inverter (minimum size)
+* ---- enable, preset and lock inverters (minimum size)
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpri presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmprp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlki lockb lock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlkp lockb lock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwenb enb vss 3.5f
+cwpresetb presetb vss 2.5f
+cwlockb lockb vss 2f
 
-* bias input: diode for the 10 uA that bias sinks; 8/1 um keeps VSG near 1.1 V at ss, where a
-* 2/2 um diode took 1.5 V and left the bias output 0.2 V
+* ---- bias input: diode for the 10 uA that bias sinks; 8/1 um keeps VSG near 1.1 V at ss
 xmpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* I0 = 9.65 x ib into x: IF plus the largest IP plus the floor of the tuning current, which sets
-* the bottom of each band
-xmi0 x ib vdd vdd sky130_fd_pr__pfet_01v8 w=77.2 l=1 ad=22.388 as=22.388 pd=154.98 ps=154.98
-* IF = 8 x ib = 80 uA: twice IN + IN2 at the window top at ff (37 uA), so the cascode stays on
-xmif f ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 cwib ib vss 3f
+* filtered copy for the fast core's standing currents: 2 Mohm into its gates and 3.2 pF of MIM to
+* vdd, a pole near 20 kHz, so the bias block's noise stays out of the fast path. Bypassed while
+* preset is high, so start-up and the band search see the bias at once
+xrib ib ibf vss sky130_fd_pr__res_xhigh_po_0p35 l=350
+xcib ibf vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xmbpn ib preset ibf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpp ib presetb ibf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwibf ibf vss 3f
 
+* ==== slow core: the tuning current it(vctrl) for the slow line (the former single core)
+* I0 = 9.65 x ib into xs: IF plus the largest IP plus the floor of the tuning current, which sets
+* the bottom of each band
+xmi0s xs ib vdd vdd sky130_fd_pr__pfet_01v8 w=77.2 l=1 ad=22.388 as=22.388 pd=154.98 ps=154.98
+* IF = 8 x ib = 80 uA: twice IN + IN2 at the window top at ff (37 uA), so the cascode stays on
+xmifs fs ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * NMOS transconductor: standard Vt, so IN starts near vctrl = 0.6 V and the lower half of the
 * window is tuned mostly by IP; W/L = 8 keeps VGS change small against the 1/RN slope
-xmn1 f vctrl rn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1s fs vctrl rns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * RN ~ 26 kohm: with IP faded out above vdd/2, 1/RN sets the slope there
-xrn rn vss vss sky130_fd_pr__res_high_po_0p35 l=28
-* folding cascode, gate on vss: f sits ~ 1.2 V, so mn1 stays saturated to the window top
-xmc d1 vss f vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-cwf f vss 2.5f
-
+xrns rns vss vss sky130_fd_pr__res_high_po_0p35 l=28
+* folding cascode, gate on vss: fs sits ~ 1.2 V, so mn1s stays saturated to the window top
+xmcs d1s vss fs vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cwfs fs vss 2.5f
 * second NMOS transconductor for the top of the window: 1.4 x ib into RN2 (~28 kohm) lifts its
-* source about 0.4 V, so IN2 starts near vctrl = 1.0 V and steepens the upper half, where the
-* ring's own gain per uA falls (at ss most)
-xmn2 f vctrl rn2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrn2 rn2 vss vss sky130_fd_pr__res_high_po_0p35 l=30
-xmio2 rn2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
-cwrn2 rn2 vss 1.5f
-
+* source about 0.4 V, so IN2 starts near vctrl = 1.0 V and steepens the upper half
+xmn2s fs vctrl rn2s vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrn2s rn2s vss vss sky130_fd_pr__res_high_po_0p35 l=30
+xmio2s rn2s ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=1 ad=3.248 as=3.248 pd=22.98 ps=22.98
+cwrn2s rn2s vss 1.5f
 * PMOS transconductor: W/L = 16 for a low VSG; RP ~ 37 kohm sets the slope of the lower half
-xmp1 d1 vctrl rp vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrp rt rp vss sky130_fd_pr__res_high_po_0p35 l=40
-* en switch on top of rp: 8/0.15 um, a few mV at 10 uA
-xmen rt enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cwrp rp vss 1.5f
+xmp1s d1s vctrl rps vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrps rts rps vss sky130_fd_pr__res_high_po_0p35 l=40
+* en switch on top of rps: 8/0.15 um, a few mV at 10 uA
+xmens rts enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwrps rps vss 1.5f
+* d1s = IF - IN + IP, copied 1:1 into xs; L = 2 um for the subtraction's accuracy
+xmd1s d1s d1s vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd1ms xs d1s vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwd1s d1s vss 3f
+* md2s carries it (4/1); mts draws twice it (8/1) through the slow PMOS diode
+xmd2s xs xs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmts vbpsd xs vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwxs xs vss 3f
 
-* d1 = IF - IN + IP, copied 1:1 into x; L = 2 um for the subtraction's accuracy
-xmd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd1m x d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwd1 d1 vss 3f
-* md2 carries it (4/1); each half draws twice it (8/1) through its PMOS diode
-xmd2 x x vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt12 vbp12 x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt34 vbp34 x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cwx x vss 3f
+* ---- slow diodes: PMOS 4/0.3 at 2 it (the ring's 32/0.3 slow sources are 16 x it, two thirds
+* of the tuning current); its 1/2 copy (2/0.3) feeds the NMOS diode 1/0.3 (16/0.3 in the ring).
+* The diodes keep the former half diodes' geometry, so the copies' narrow-width and drain-voltage
+* errors stay as the static curve had them
+xmps vbpsd vbpsd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcsl vbnsd vbpsd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmns vbnsd vbnsd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwpsd vbpsd vss 2f
+cwnsd vbnsd vss 2f
 
-* trim inputs: NMOS diodes (2/1), copied x 2 (4/1) into the halves' PMOS diodes
-xma12 itr12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb12 vbp12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma34 itr34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb34 vbp34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- slow filter: each diode reaches its line through ra + rb (kit xhigh_po), the ring's gates
+* on the line as the capacitor. Locked, tau = (ra + rb) C ~ 7 us (pole near 20 kHz); lock low, rb
+* is bypassed (tau ~ 0.5 us), so the slow path follows through the acquisition; preset high, both
+* are bypassed and the line follows the diode within a few ns, as the fast lines do. No MIM on
+* the PMOS line: 10 Mohm into its 0.7 pF of gates gives the pole, and the line stays as fast
+* as the others while bypassed
+xrap vbpsd vbpa vss sky130_fd_pr__res_xhigh_po_0p35 l=122
+xrbp vbpa vbps vss sky130_fd_pr__res_xhigh_po_0p35 l=1630
+xran vbnsd vbna vss sky130_fd_pr__res_xhigh_po_0p35 l=122
+xrbn vbna vbns vss sky130_fd_pr__res_xhigh_po_0p35 l=1630
+* NMOS line: its ring gates are half as wide, so 0.35 pF of MIM gives it the PMOS line's tau
+xcns vbns vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* bypass switches: transmission gates, minimum length; no dc current through them in operation
+xmspn vbpsd preset vbps vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmspp vbpsd presetb vbps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsnn vbnsd preset vbns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsnp vbnsd presetb vbns vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpan vbpa lockb vbps vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpap vbpa lock vbps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbnan vbna lockb vbns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbnap vbna lock vbns vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwvbpa vbpa vss 2f
+cwvbna vbna vss 2f
+
+* ==== fast core: the slow core at twice its currents (devices twice as wide, resistors two in
+* parallel), standing currents from the filtered ibf; its x node carries 2 it
+xmi0f xf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=154.4 l=1 ad=44.776 as=44.776 pd=309.98 ps=309.98
+xmiff ff ibf vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=257.58 ps=257.58
+xmn1f ff vctrl rnf vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrnfa rnf vss vss sky130_fd_pr__res_high_po_0p35 l=28
+xrnfb rnf vss vss sky130_fd_pr__res_high_po_0p35 l=28
+xmcf d1f vss ff vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+cwff ff vss 2.5f
+xmn2f ff vctrl rn2f vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrn2fa rn2f vss vss sky130_fd_pr__res_high_po_0p35 l=30
+xrn2fb rn2f vss vss sky130_fd_pr__res_high_po_0p35 l=30
+xmio2f rn2f ibf vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=1 ad=6.496 as=6.496 pd=45.78 ps=45.78
+cwrn2f rn2f vss 1.5f
+xmp1f d1f vctrl rpf vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrpfa rtf rpf vss sky130_fd_pr__res_high_po_0p35 l=40
+xrpfb rtf rpf vss sky130_fd_pr__res_high_po_0p35 l=40
+xmenf rtf enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cwrpf rpf vss 1.5f
+xmd1f d1f d1f vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmd1mf xf d1f vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cwd1f d1f vss 3f
+* md2f carries 2 it; each half draws it 1:1 through its fast PMOS diode. The fast core's NMOS
+* mirrors have four times the slow core's gate area, since their flicker reaches the ring
+xmd2f xf xf vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt12 vbp12 xf vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt34 vbp34 xf vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cwxf xf vss 3f
+
+* ---- trim inputs: NMOS diodes (12/2, area against flicker), copied x 2.4 (28.8/2) into the halves' fast PMOS diodes:
+* the integrator's 9 +/- 9 uA moves the ring's sources as far as the former 3 +/- 3 uA did through
+* the 24:1 sources
+xma12 itr12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmb12 vbp12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=2 ad=8.352 as=8.352 pd=58.18 ps=58.18
+xma34 itr34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmb34 vbp34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=2 ad=8.352 as=8.352 pd=58.18 ps=58.18
 cwi12 itr12 vss 2f
 cwi34 itr34 vss 2f
 
-* half bias diodes: the PMOS diode (4/0.3) carries 2 x (it + itr), 1/12 of a ring PMOS source
-* (48/0.3); its 1/2 copy (2/0.3) feeds the NMOS diode (1/0.3), 1/24 of a ring NMOS source.
-* Twice the current on the PMOS side makes vbp* settle as fast as vbn*
+* ---- fast half diodes: PMOS 4/0.3 at 2 (it + itr), a quarter of the ring's 16/0.3 fast sources;
+* its copy feeds the NMOS diode (2/0.3), a quarter of the ring's 8/0.3. Copy ratios of 4 rather
+* than 12 and 24 keep each device's noise small at the ring; the NMOS diode's flicker, the largest
+* source, falls with its area. The copy is 4.45 rather than 4 um: the 2 um diode copies into the
+* ring 10 % weaker than the former 1 um one, whose ratio the static curve keeps
 xmp12 vbp12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc12 vbn12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn12 vbn12 vbn12 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc12 vbn12 vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=4.45 l=0.3 ad=1.2905 as=1.2905 pd=9.48 ps=9.48
+xmn12 vbn12 vbn12 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp34 vbp34 vbp34 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc34 vbn34 vbp34 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn34 vbn34 vbn34 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc34 vbn34 vbp34 vdd vdd sky130_fd_pr__pfet_01v8 w=4.45 l=0.3 ad=1.2905 as=1.2905 pd=9.48 ps=9.48
+xmn34 vbn34 vbn34 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwp12 vbp12 vss 3f
 cwn12 vbn12 vss 2f
 cwp34 vbp34 vss 3f
 cwn34 vbn34 vss 2f
 
-* disable: minimum switches
+* ---- disable: minimum switches
 xmoffb ib en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffbf ibf en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffp12 vbp12 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffp34 vbp34 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffps vbpsd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffn12 vbn12 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffn34 vbn34 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffns vbnsd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends v2i
