@@ -48,9 +48,9 @@ vld2 ld2 0 {vdd}
 
 * ---- the blocks, wired as in spice/avequad.sp ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
-* v2i's preset input high bypasses the slow line's filter: a static bench's vctrl steps reach
-* the slow line within a few ns
-xv2i  vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vdd vss v2i
+* v2i's lock input low bypasses the slow line's filter: a static bench's vctrl steps reach the
+* slow line within a few ns
+xv2i  vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vss v2i
 xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3
 +     o0p o0n o45p o45n o90p o90n o135p o135n ring
 xdiv  vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div

@@ -118,8 +118,8 @@ def sweep_deck(includes, vdd, points, t_win=12e-9, step=1.0 / 1.2e9 / 50):
         lines.append(f"vb{k} b{k} 0 {_steps(bits, t_win, t_start=SWEEP_START)}")
     lines += [
         "xbias vdd vss en ib_cp ib_v2i ib_div ib_gil ib_int bias",
-        # v2i's slow filter bypassed (preset high), as in the band search
-        "xv2i vdd vss en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vdd vss v2i",
+        # v2i's slow filter bypassed (lock low), as in the band search
+        "xv2i vdd vss en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vss v2i",
         "xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3"
         " o0p o0n o45p o45n o90p o90n o135p o135n ring",
         # tap loads as in the top: outbuf and gilbert on o0/o90, div on o45, div_dummy on

@@ -69,8 +69,8 @@ def lpf_line(includes, inst, nets):
 def ring_lines(vdd, real_div=False, n_div=N_LOCK, locked=False):
     """bias, v2i and ring with the taps' next stages as in spice/avequad.sp.
 
-    locked: v2i's slow filter as in lock (preset low, lock high), else bypassed as in the band
-    search (preset high), so that the slow line follows a vctrl step within a few ns.
+    locked: v2i's slow filter as in lock (lock high), else bypassed as in the band search and the
+    acquisition (lock low), so that the slow line follows a vctrl step within a few ns.
 
     o45 carries div (real_div) or div_dummy, its clock-input pair: the tap sees the same load
     and nothing of the counter, which costs a quarter of the run time. integ runs with quad_en
@@ -78,9 +78,9 @@ def ring_lines(vdd, real_div=False, n_div=N_LOCK, locked=False):
     lines = [
         f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vbias_en bias_en 0 {vdd}", "vquad_en quad_en 0 0",
         "xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias",
-        f"vv2i_preset v2i_preset 0 {0 if locked else vdd}", f"vv2i_lock v2i_lock 0 {vdd if locked else 0}",
-        "xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns v2i_preset"
-        " v2i_lock v2i",
+        f"vv2i_lock v2i_lock 0 {vdd if locked else 0}",
+        "xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns v2i_lock"
+        " v2i",
         "xring vdd vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3"
         " o0p o0n o45p o45n o90p o90n o135p o135n ring",
         "xdum vdd vss bias_en ib_div o135p o135n div_dummy",
@@ -455,7 +455,7 @@ def preset_deck(includes, vdd, selects):
                                           "preset_top": top, "preset_bottom": bottom,
                                           "vctrl": f"vc{n}"}),
             f"xv2i{n} vdd 0 hi ibv2i{n} vc{n} it{n}1 it{n}2 bp{n}1 bn{n}1 bp{n}2 bn{n}2 bp{n}s"
-            f" bn{n}s pre lo v2i",
+            f" bn{n}s lo v2i",
             f"cwvc{n} vc{n} 0 5f"]
         ics += [f"v(vc{n})={vdd * start}", f"v(xlp{n}.vc1)={vdd * start}"]
         probes += [f"v(vc{n})", f"v(xlp{n}.vc1)"]

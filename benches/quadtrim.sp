@@ -38,9 +38,9 @@ vb3 b3 0 0
 
 * ---- the blocks, wired as in spice/avequad.sp (no pfd, cp, lpf) ----
 xbias vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
-* v2i's preset input high bypasses the slow line's filter: a static bench's vctrl steps reach
-* the slow line within a few ns
-xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vdd vss v2i
+* v2i's lock input low bypasses the slow line's filter: a static bench's vctrl steps reach the
+* slow line within a few ns
+xv2i vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns vss v2i
 xring vddr vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3
 + o0p o0n o45p o45n o90p o90n o135p o135n ring
 * div's place on o45 (see above); div's ib diode (2/1 um) stays, and both dummies tap it

@@ -7,7 +7,7 @@
 
 * ---- bias and tuning (bias_en enables every block but the ring, pump and integrator) ----
 xbias  vdd vss bias_en ib_cp ib_v2i ib_div ib_gil ib_int bias
-xv2i   vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns preset lock v2i
+xv2i   vdd vss bias_en ib_v2i vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns lock v2i
 
 * ---- oscillator: four differential stages, 16 bands ----
 xring  vdd vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3

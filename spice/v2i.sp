@@ -1,16 +1,13 @@
 * Voltage-to-current converter and ring bias
 
-.subckt v2i vdd vss en ib vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns preset lock
+.subckt v2i vdd vss en ib vctrl itr12 itr34 vbp12 vbn12 vbp34 vbn34 vbps vbns lock
 
-* ---- enable, preset and lock inverters (minimum size)
+* ---- enable and lock inverters (minimum size)
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmpri presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmprp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmlki lockb lock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlkp lockb lock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwenb enb vss 3.5f
-cwpresetb presetb vss 2.5f
 cwlockb lockb vss 2f
 
 * ---- bias input: diode for the 10 uA that bias sinks; 8/1 um keeps VSG near 1.1 V at ss
@@ -18,11 +15,11 @@ xmpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 cwib ib vss 3f
 * filtered copy for the fast core's standing currents: 2 Mohm into its gates and 3.2 pF of MIM to
 * vdd, a pole near 20 kHz, so the bias block's noise stays out of the fast path. Bypassed while
-* preset is high, so start-up and the band search see the bias at once
+* lock is low, so start-up and the band search see the bias at once
 xrib ib ibf vss sky130_fd_pr__res_xhigh_po_0p35 l=350
 xcib ibf vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xmbpn ib preset ibf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbpp ib presetb ibf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpn ib lockb ibf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpp ib lock ibf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwibf ibf vss 3f
 
 * ==== slow core: the tuning current it(vctrl) for the slow line (the former single core)
@@ -70,29 +67,21 @@ xmns vbnsd vbnsd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.
 cwpsd vbpsd vss 2f
 cwnsd vbnsd vss 2f
 
-* ---- slow filter: each diode reaches its line through ra + rb (kit xhigh_po), the ring's gates
-* on the line as the capacitor. Locked, tau = (ra + rb) C ~ 7 us (pole near 20 kHz); lock low, rb
-* is bypassed (tau ~ 0.5 us), so the slow path follows through the acquisition; preset high, both
-* are bypassed and the line follows the diode within a few ns, as the fast lines do. No MIM on
-* the PMOS line: 10 Mohm into its 0.7 pF of gates gives the pole, and the line stays as fast
-* as the others while bypassed
-xrap vbpsd vbpa vss sky130_fd_pr__res_xhigh_po_0p35 l=122
-xrbp vbpa vbps vss sky130_fd_pr__res_xhigh_po_0p35 l=1630
-xran vbnsd vbna vss sky130_fd_pr__res_xhigh_po_0p35 l=122
-xrbn vbna vbns vss sky130_fd_pr__res_xhigh_po_0p35 l=1630
+* ---- slow filter: each diode reaches its line through 10 Mohm of xhigh_po, the ring's gates on
+* the line as the capacitor. Locked, tau ~ 7 us (pole near 20 kHz), so the slow path's noise
+* above it is filtered. lock low (preset, band search, acquisition, relock): bypassed, so the line
+* follows its diode within a few ns and the loop acquires on the whole static gain. No MIM on the
+* PMOS line: its 0.7 pF of gates gives the pole, and the line stays as fast as the others while
+* bypassed
+xrsp vbpsd vbps vss sky130_fd_pr__res_xhigh_po_0p35 l=1750
+xrsn vbnsd vbns vss sky130_fd_pr__res_xhigh_po_0p35 l=1750
 * NMOS line: its ring gates are half as wide, so 0.35 pF of MIM gives it the PMOS line's tau
 xcns vbns vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * bypass switches: transmission gates, minimum length; no dc current through them in operation
-xmspn vbpsd preset vbps vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmspp vbpsd presetb vbps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsnn vbnsd preset vbns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsnp vbnsd presetb vbns vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbpan vbpa lockb vbps vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbpap vbpa lock vbps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbnan vbna lockb vbns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbnap vbna lock vbns vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwvbpa vbpa vss 2f
-cwvbna vbna vss 2f
+xmspn vbpsd lockb vbps vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmspp vbpsd lock vbps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsnn vbnsd lockb vbns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsnp vbnsd lock vbns vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==== fast core: the slow core at twice its currents (devices twice as wide, resistors two in
 * parallel), standing currents from the filtered ibf; its x node carries 2 it
