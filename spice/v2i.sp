@@ -112,13 +112,13 @@ xmt12 vbp12 xf vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58
 xmt34 vbp34 xf vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwxf xf vss 3f
 
-* ---- trim inputs: NMOS diodes (12/2, area against flicker), copied x 2.4 (28.8/2) into the halves' fast PMOS diodes:
+* ---- trim inputs: NMOS diodes (24/4, area against flicker), copied x 2.4 (57.6/4) into the halves' fast PMOS diodes:
 * the integrator's 9 +/- 9 uA moves the ring's sources as far as the former 3 +/- 3 uA did through
 * the 24:1 sources
-xma12 itr12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb12 vbp12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=2 ad=8.352 as=8.352 pd=58.18 ps=58.18
-xma34 itr34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb34 vbp34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=2 ad=8.352 as=8.352 pd=58.18 ps=58.18
+xma12 itr12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb12 vbp12 itr12 vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=4 ad=16.704 as=16.704 pd=115.78 ps=115.78
+xma34 itr34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb34 vbp34 itr34 vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=4 ad=16.704 as=16.704 pd=115.78 ps=115.78
 cwi12 itr12 vss 2f
 cwi34 itr34 vss 2f
 
