@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Plots for the datasheet, from a sign-off run's folders (build/signoff/avequad/spec/...).
 
-    python3 tools/plots.py SPEC_DIR LOOP_TT_DIR doc/plots "RUN NAME" [tt,ss,ff]
+    python3 tools/plots.py SPEC_DIR LOOP_TT_DIR doc/plots "RUN NAME" [tt,ss,ff] [CONFIG]
 
 Writes doc/plots/tuning_curves.png (ring bench: every band at the window's three points, tt ss ff)
 and doc/plots/lock_transient.png (loop bench at tt: vctrl and the edge error of the settling run,
-and vctrl of the transistor run). The PNGs are generated files; this script is their generator.
-Raises when an input is missing.
+and vctrl of the transistor run). The tuning curves' labels say which ring netlist the run
+simulated, from the sign-off configuration (default signoff/avequad.toml): a cell with a layout key
+is extracted. The PNGs are generated files; this script is their generator. Raises when an input is
+missing.
 """
 import os
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -19,7 +22,17 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools import meas  # noqa: E402
 
 
-def tuning(spec, out, run, corners):
+def netlist_kind(config, cell):
+    """'extracted' when the configuration gives cell a layout key, else 'schematic'."""
+    with open(config, "rb") as f:
+        data = tomllib.load(f)
+    entries = [c for c in data.get("cell", []) if c.get("name") == cell]
+    if len(entries) > 1:
+        raise RuntimeError(f"{config}: {len(entries)} [[cell]] entries for {cell}")
+    return "extracted" if entries and "layout" in entries[0] else "schematic"
+
+
+def tuning(spec, out, run, corners, kind):
     fig, axes = plt.subplots(1, len(corners), figsize=(3.8 * len(corners), 3.6), sharey=True)
     for ax, corner in zip(axes, corners):
         path = os.path.join(spec, "ring", corner, "ring_pts.txt")
@@ -32,7 +45,7 @@ def tuning(spec, out, run, corners):
             ax.plot(vs, fs, marker=".", lw=1)
         ax.axhline(800, color="k", ls=":", lw=0.8)
         ax.axhline(500, color="k", ls=":", lw=0.8)
-        ax.set_title(f"{corner} (schematic)")
+        ax.set_title(f"{corner} ({kind} ring)")
         ax.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("o0 frequency (MHz), bands 0..15")
     fig.suptitle(f"Ring tuning curves, ring bench, {run}", fontsize=9)
@@ -63,8 +76,9 @@ def lock(folder, out, run):
 def main():
     ring_spec, loop_tt, out, run = sys.argv[1:5]
     corners = sys.argv[5].split(",") if len(sys.argv) > 5 else ["tt", "ss", "ff"]
+    config = sys.argv[6] if len(sys.argv) > 6 else "signoff/avequad.toml"
     os.makedirs(out, exist_ok=True)
-    tuning(ring_spec, out, run, corners)
+    tuning(ring_spec, out, run, corners, netlist_kind(config, "ring"))
     lock(loop_tt, out, run)
 
 
