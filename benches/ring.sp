@@ -10,8 +10,8 @@ ring bench: the 16 bands over the control window, tuning gain and range
 * Sweep: one transient per half of the codes (0-7, 8-15), each through five control levels
 * evenly spaced from 0.4 to vdd - 0.4 V (vdd/2 the middle one). At each level b[2:0] count up
 * through the 8 codes, one slot each (b3 held); after each vctrl step the ring settles for 15 ns
-* before the next level's first slot. A slot lasts 2.6 periods of the slowest code of its half
-* at ss; the ring settles for 0.7 slot (two periods: a unit switched on discharges its floating
+* before the next level's first slot. A slot lasts 3.0 periods of the slowest code of its half
+* at ss; the ring settles for 0.6 slot (about two periods: a unit switched on discharges its floating
 * bottom plate into the node over about two cycles) after each switch, then two differential o0 crossings
 * give the half period. Time step: 14 ps for codes 0-7 and 22 ps for 8-15 (50 a cycle up to
 * 1.43 GHz and 0.91 GHz; a faster slot stops the run).
@@ -123,7 +123,7 @@ while grp < 2
   let t = tstart
   let kl = 0
   while kl < nlev
-    let slot = 2.6*1.5e-9*(1 + 0.12*(8*grp + 7))
+    let slot = 3.0*1.5e-9*(1 + 0.12*(8*grp + 7))
     if kl > 0
       let vp = lev[kl - 1]
       let vn = lev[kl]
@@ -171,11 +171,12 @@ while grp < 2
   save v(o0p) v(o0n) v(vctrl)
   tran $&tmaxv $&tstop 0 $&tmaxv
 
-  * time every slot: vctrl, then two differential o0 crossings after 0.7 slot
+  * time every slot: vctrl, then two differential o0 crossings after 0.6 slot: the last 0.4
+  * slot holds over a period even at ss where a code runs slower than the slot's estimate
   let k = 0
   while k < nslot
     let code = 8*grp + k - 8*floor(k/8)
-    let tm = ts[k] + 0.7*tw[k]
+    let tm = ts[k] + 0.6*tw[k]
     let tend = ts[k] + tw[k]
 
     * preset every result: a failed meas keeps the value it had

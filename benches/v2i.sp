@@ -4,8 +4,8 @@ v2i bench: tuning current against vctrl over the window, at three temperatures (
 * on a bench supply (vddr) held at 0 V with ring_en low. v2i sees only the gates of the ring's
 * starved sources, so the ring need not run, and a powered ring's operating point fails gmin and
 * source stepping at some points (doc/notes/ring-bench-operating-point.md).
-* The tuning current is read as the ring sees it: two replicas of one ring starved source, an
-* NMOS 24/0.3 um on vbn12 and a PMOS 48/0.3 um on vbp12 (24 x the half current), their drains held
+* The tuning current is read as the ring sees it: replicas of one ring starved source, NMOS
+* 8/0.3 um on vbn12 with 16/0.3 on vbns and PMOS 16/0.3 on vbp12 with 32/0.3 on vbps, their drains held
 * at vdd/2 by bench sources that serve as ammeters. vctrl is swept 0.3 ... vdd - 0.3 V at 27,
 * -40 and 125 C (each corner's own temperature among them) at the corner's supply. The slope of
 * each replica's current over the first and the last 40 mV of the window (0.4 ... 0.44 V and
@@ -79,10 +79,12 @@ cw_vctrl vctrl vss 5f
 cw_gp gp vss 5f
 cw_gn gn vss 5f
 
-* replicas of a ring starved source (ammeters at vdd/2)
-xrepn dn vbn12 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* replicas of a ring starved source, its fast and slow devices together (ammeters at vdd/2)
+xrepnf dn vbn12 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepns dn vbns vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vamn dn 0 {vdd/2}
-xrepp dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xreppf dp vbp12 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrepps dp vbps vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
 vamp dp 0 {vdd/2}
 
 * rshunt: 1 Tohm from every node to ground, so the off band units' floating bottom plates
