@@ -13,6 +13,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from tools import blockfit as bf  # noqa: E402
 from tools import meas  # noqa: E402
+from tools import netcopy as nc  # noqa: E402
 import loopdeck as ld  # noqa: E402
 
 F_LOCK = 800e6
@@ -234,11 +235,10 @@ LAG_SPAN = 20e-9
 LAG_SETTLED = 15e-9      # from the step to the settled frequency
 ISF_STEPS = 100          # time steps a cycle
 BIAS_PHASES = 8         # bias points of the cycle for .noise
-ISF_SAVE = ("v(o0p) v(o0n) v(o45p) v(o45n) v(o135p) v(o135n) v(vbp34) v(vbn34) v(fb)"
-            " v(xdiv.rp) v(xdiv.rn) v(ring_en) i(vstep)")
+ISF_SAVE = ("v(o0p)", "v(o0n)", "v(o45p)", "v(o45n)", "v(fb)", "v(ring_en)", "i(vstep)")
 
 
-def isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop):
+def isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop, saves=ISF_SAVE):
     """The loaded ring (real divider, N = 8) at the lock point: released from the kicked state at
     RING_EN, charge kicks on o0p, then a vctrl step through 100 ohm."""
     b = bits(code, 4)
@@ -256,21 +256,27 @@ def isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop):
     # bench stimulus: the kick charge into o0p
     lines.append(f"ikick 0 o0p {pwl(pts)}")
     step = 1 / F_LOCK / ISF_STEPS
-    lines += [".save " + ISF_SAVE, f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+    save = " ".join(saves)
+    lines += [".save " + save, f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata isf.txt " + ISF_SAVE, ".endc", ".end"]
+              "wrdata isf.txt " + save, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_dynamics(includes, folder, vdd, code, vctrl):
-    """ISF from the kicks, tuning-path lag and v2i input charge, ring start, divider delay, and
-    the bias points of the ring's o0p devices over one cycle. The kicks also give the tuning
-    path 100 ns to settle before the step."""
+def ring_dynamics(includes, folder, vdd, code, vctrl, bias_nets=(), div_pair=None):
+    """ISF from the kicks, tuning-path lag and v2i input charge, ring start, divider delay; with
+    bias_nets, the bias points of the ring's o0p devices over one cycle (those nets' voltages),
+    and with div_pair (div's two nets that drive its output stage), that stage's input slew.
+    The kicks also give the tuning path 100 ns to settle before the step."""
     period = 1 / F_LOCK
     kicks = [T_KICK0 + k * (KICK_SPACING + 1 / ISF_KICKS) * period for k in range(ISF_KICKS)]
     t_step = kicks[-1] + LAG_CLEAR * period
     t_stop = t_step + LAG_SPAN
-    ld.run_ngspice(isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop), folder, "isf")
+    bias_names = [f"v({n})" for n in bias_nets]
+    pair_names = [f"v(xdiv.{n})" for n in div_pair] if div_pair else []
+    saves = list(ISF_SAVE) + [n for n in bias_names + pair_names if n not in ISF_SAVE]
+    ld.run_ngspice(isf_deck(includes, vdd, code, vctrl, kicks, t_step, t_stop, saves), folder,
+                   "isf")
     w = meas.read_wrdata(os.path.join(folder, "isf.txt"))
     t = w["time"]
     d0 = meas.differential(w, "v(o0p)", "v(o0n)")
@@ -284,8 +290,9 @@ def ring_dynamics(includes, folder, vdd, code, vctrl):
     o45 = meas.differential(w, "v(o45p)", "v(o45n)")
     out["div_delay_s"] = bf.edge_delay(t, o45, w["v(fb)"], vdd / 2, 10e-9, t_stop)
     # fb rises after the retiming latch's output (R) rises: its slew at the output stage
-    r_diff = meas.differential(w, "v(xdiv.rp)", "v(xdiv.rn)")
-    out["div_slew_v_s"] = bf.slew(t, r_diff, 0.0, 10e-9, t_stop, "rise")
+    if div_pair:
+        r_diff = meas.differential(w, *pair_names)
+        out["div_slew_v_s"] = bf.slew(t, r_diff, 0.0, 10e-9, t_stop, "rise")
 
     # ISF from the kicks
     out.update(bf.isf_from_kicks(t, d0, w["v(o0p)"], kicks, KICK_Q,
@@ -300,9 +307,9 @@ def ring_dynamics(includes, folder, vdd, code, vctrl):
     out["c_v2i_f"] = -q / LAG_DV - 5e-15
 
     # bias points of the o0p devices, one cycle before the first kick
-    names = ("v(o0p)", "v(o0n)", "v(o135p)", "v(vbp34)", "v(vbn34)")
-    out["bias_points"] = bf.cycle_points(t, d0, {n: w[n] for n in names}, T_KICK0 - 3 * period,
-                                         T_KICK0, BIAS_PHASES)
+    if bias_names:
+        out["bias_points"] = bf.cycle_points(t, d0, {n: w[n] for n in bias_names},
+                                             T_KICK0 - 3 * period, T_KICK0, BIAS_PHASES)
     out["f_run_hz"] = meas.frequency(t, d0, 0.0, t0=T_KICK0 - 5 * period, t1=T_KICK0)
     os.remove(os.path.join(folder, "isf.txt"))
     return out
@@ -458,46 +465,126 @@ def preset_deck(includes, vdd, selects):
     return lines
 
 
-# ---------------------------------------------------------------- noise at the bias points
+# ---------------------------------------------------------------- noise copies from the netlist
 
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
-# o0p's own devices (stage 4, side a, spice/ring.sp), a path each: drain on o0p, gates on o135p
-# (inverters) or o0n (cross-coupled pair); the starved paths with their source device
-RING_PATHS = {
-    "fast_p": [f"{PFET} w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58", "g", "vdd"],
-    "fast_n": [f"{NFET} w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58", "g", "0"],
-    "starved_p": [f"{PFET} w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58", "g", "sp"],
-    "starved_n": [f"{NFET} w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58", "g", "sn"],
-    "cross_p": [f"{PFET} w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58", "x", "vdd"],
-    "cross_n": [f"{NFET} w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58", "x", "0"],
+RING_CELL = "ring"
+COPY_TAP = "o0p"                # its devices stand for each of the ring's eight nodes
+RING_PATH_NAMES = ("fast_p", "fast_n", "starved_p", "starved_n", "cross_p", "cross_n")
+HALVES = {"12": ("vbp12", "vbn12"), "34": ("vbp34", "vbn34")}
+REPLICA_TAPS = {"12": "o45p", "34": "o0p"}
+DIV_CELL = "div"
+DIV_OUTPUT = "fb"
+# div's ib in the copy: the bias block's 10 uA output
+IB_DIV = 10e-6
+
+# The tuning deck's devices by instance path. A top-level name ending in '*' is a prefix; v2i's
+# devices go by the prefix of their own name (longest first). Counted: the tuning path's
+# blocks. Taken out: the replica sources and the ring held at 0 V (ring devices, counted in the
+# ring's own part) and the blocks that only load the taps or stand in for a bias receiver.
+V2I_PARTS = {
+    "xmei": "v2i_core", "xmep": "v2i_core", "xmpb": "v2i_core", "xmi0": "v2i_core",
+    "xmif": "v2i_core", "xmn1": "v2i_core", "xrn": "v2i_core", "xmc": "v2i_core",
+    "xmn2": "v2i_core", "xmio2": "v2i_core", "xmp1": "v2i_core", "xrp": "v2i_core",
+    "xmen": "v2i_core", "xmd1": "v2i_core", "xmd2": "v2i_core", "xmoffb": "v2i_core",
+    "xmt12": "half_bias", "xmt34": "half_bias", "xmp12": "half_bias", "xmc12": "half_bias",
+    "xmn12": "half_bias", "xmp34": "half_bias", "xmc34": "half_bias", "xmn34": "half_bias",
+    "xmoffp": "half_bias", "xmoffn": "half_bias",
+    "xma": "trim", "xmb": "trim",
 }
-STARVED_SOURCE = {
-    "sp": f"{PFET} w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58",
-    "sn": f"{NFET} w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+TUNING_GROUPS = {
+    "xbias": "bias", "xv2i": V2I_PARTS, "xint": "integrator",
+    "xrep*": "replica", "xring": "ring_off",
+    "xgil": "loads", "xdum": "loads", "xdum45": "loads", "xobi": "loads", "xobq": "loads",
+    "xcpd": "loads", "xdivd": "loads",
 }
+TUNING_COUNTED = ("bias", "v2i_core", "half_bias", "trim", "integrator")
+TUNING_FIT = (1e3, 1e7)
+# the taken-out loads' largest share of the counted noise over the fit band
+LOADS_MAX = 0.01
 
 
-def ring_noise_deck(vdd, points):
+def include_paths(includes):
+    paths = []
+    for line in includes:
+        if line.lower().startswith(".include"):
+            paths.append(line.split(None, 1)[1].strip().strip('"'))
+    return paths
+
+
+def netlist_of(includes):
+    """The subcircuits of the bench's included netlists (signoff's cells file)."""
+    texts = []
+    for path in include_paths(includes):
+        try:
+            with open(path) as f:
+                texts.append(f.read())
+        except OSError as exc:
+            raise RuntimeError(f"cannot read the included netlist {path}: {exc}") from exc
+    return nc.read_subckts("\n".join(texts))
+
+
+def ring_instance(vdd):
+    lines = [line for line in ring_lines(vdd) if line.startswith("xring ")]
+    if len(lines) != 1:
+        raise RuntimeError("ring_lines holds no single xring instance")
+    return lines[0]
+
+
+def ring_copy(netlist, vdd):
+    """o0p's devices from the ring's netlist, and the top-level net of each ring port whose
+    voltage sets them (the tap, its stage input and partner, the sources' gate lines)."""
+    copy = nc.stage_copy(netlist, RING_CELL, COPY_TAP)
+    top = nc.instance_nets(netlist, ring_instance(vdd))
+    needed = [copy.tap, copy.stage_input, nc.partner_of(copy.tap)] + copy.source_gates()
+    missing = [p for p in needed if p not in top]
+    if missing:
+        raise RuntimeError(f"o0p's devices take nets that are no ring ports: {missing}")
+    return copy, {p: top[p] for p in needed}
+
+
+def size_of(fet):
+    keep = ("w", "l", "nf", "m")
+    return " ".join(t for t in fet.params if t.split("=")[0].lower() in keep)
+
+
+def describe_copy(copy):
+    parts = [f"{name} {copy.paths[name].name} ({size_of(copy.paths[name])})"
+             for name in RING_PATH_NAMES]
+    for side in "pn":
+        parts.append(f"{side} source" + ("s " if len(copy.sources[side]) > 1 else " ")
+                     + ", ".join(f"{f.name} on {f.g} ({size_of(f)})"
+                                 for f in copy.sources[side]))
+    text = "; ".join(parts)
+    if copy.left_out:
+        text += "; left out " + ", ".join(f"{f.name} (gate {f.g})" for f in copy.left_out)
+    return text
+
+
+def ring_noise_deck(vdd, points, copy, nets):
     """Copies of o0p's devices held at each bias point of the cycle (drain, gate and source
     voltages from the transient); each path's drain current through its own ammeter."""
     lines = [f"vdd vdd 0 {vdd}", "vin nin 0 dc 0 ac 1", "rin nin 0 1k"]
+    partner = nc.partner_of(copy.tap)
     outputs = []
     for j, p in enumerate(points):
-        lines += [f"vd{j} d{j} 0 {p['v(o0p)']:.5f}", f"vg{j} g{j} 0 {p['v(o135p)']:.5f}",
-                  f"vx{j} x{j} 0 {p['v(o0n)']:.5f}", f"vbp{j} bp{j} 0 {p['v(vbp34)']:.5f}",
-                  f"vbn{j} bn{j} 0 {p['v(vbn34)']:.5f}"]
-        for name, (model, gate, source) in RING_PATHS.items():
+        lines += [f"vd{j} d{j} 0 {p[f'v({nets[copy.tap]})']:.5f}",
+                  f"vg{j} g{j} 0 {p[f'v({nets[copy.stage_input]})']:.5f}",
+                  f"vx{j} x{j} 0 {p[f'v({nets[partner]})']:.5f}"]
+        lines += [f"vb{j}_{gate} b{j}_{gate} 0 {p[f'v({nets[gate]})']:.5f}"
+                  for gate in copy.source_gates()]
+        for name in RING_PATH_NAMES:
             node = f"a{j}_{name}"
-            bulk = "vdd" if model.startswith(PFET) else "0"
-            src = source
-            if source in STARVED_SOURCE:
-                src = f"{source}{j}"
-                bias = f"bp{j}" if source == "sp" else f"bn{j}"
-                rail = "vdd" if source == "sp" else "0"
-                lines.append(f"xs{j}_{name} {src} {bias} {rail} {rail} {STARVED_SOURCE[source]}")
-            lines += [f"vam{j}_{name} d{j} {node} 0",
-                      f"xm{j}_{name} {node} {gate}{j} {src} {bulk} {model}",
+            places = {copy.tap: node, copy.stage_input: f"g{j}", partner: f"x{j}"}
+            places.update(nc.RAILS)
+            device = copy.paths[name]
+            if name.startswith("starved_"):
+                side = name[-1]
+                places[copy.nodes[side]] = f"s{j}_{name}"
+                for k, source in enumerate(copy.sources[side]):
+                    lines.append(source.line(f"xs{j}_{name}_{k}", {
+                        copy.nodes[side]: f"s{j}_{name}", source.g: f"b{j}_{source.g}",
+                        **nc.RAILS}))
+            lines += [f"vam{j}_{name} d{j} {node} 0", device.line(f"xm{j}_{name}", places),
                       f"h{j}_{name} n{j}_{name} 0 vam{j}_{name} 1"]
             outputs.append((j, name))
     lines += [".options sparse", ".control", "set num_threads=1", "set wr_singlescale",
@@ -509,64 +596,144 @@ def ring_noise_deck(vdd, points):
     return lines, outputs
 
 
-def tuning_noise_deck(includes, vdd, code, vctrl):
-    """Noise of the tuning path (bias, v2i, integ's centre current) referred to vctrl: copies of
-    one starved NMOS source and one starved PMOS source of stages 3-4 on vbn34 and vbp34 (drains
-    held at vdd/2 through ammeters), their currents summed, since a stage's delay follows both;
-    the v2i loaded by the ring and the taps' next stages as in the top. The ring sits on a bench
-    supply at 0 V (the v2i bench's method): v2i sees only its starved sources' gates, and a
-    running ring has no operating point for .noise."""
-    lines = [line for line in ring_lines(vdd) if not line.startswith((".ic", "xring"))]
-    b = bits(code, 4)
-    lines += [
-        "xring vss vss vss vbp12 vbn12 vbp34 vbn34 b0 b1 b2 b3"
-        " o0p o0n o45p o45n o90p o90n o135p o135n ring",
-        f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1"]
-    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
-    lines += [f"xrepn drn vbn34 vss vss {STARVED_SOURCE['sn']}", "vamn dmid drn 0",
-              f"xrepp drp vbp34 vdd vdd {STARVED_SOURCE['sp']}", "vamp drp dmid 0",
-              f"vdm dmid 0 {vdd / 2}", "hrepn nrepn 0 vamn 1", "hrepp nrep nrepn vamp 1",
-              ".options sparse rshunt=1e12",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"noise v(nrep) vvctrl {NOISE_SWEEP}",
-              "wrdata tuning_noise.txt noise1.inoise_spectrum", ".endc", ".end"]
+def replica_sources(netlist, top):
+    """Each half's replica: every source on one node of that half (REPLICA_TAPS), with the
+    top-level nets of their gates (top: ring port -> net). A source on a line of the other
+    half fails."""
+    halves = {}
+    for half, tap in REPLICA_TAPS.items():
+        copy = nc.stage_copy(netlist, RING_CELL, tap)
+        owners = {g: nc.half_of(g, HALVES) for g in copy.source_gates()}
+        wrong = [g for g, h in owners.items() if h not in (half, None)]
+        if wrong or half not in owners.values():
+            raise RuntimeError(f"the sources on {tap} take {sorted(owners)}: {tap} is not a "
+                               f"node of half {half}")
+        missing = [g for g in owners if g not in top]
+        if missing:
+            raise RuntimeError(f"the sources on {tap} take nets that are no ring ports: {missing}")
+        halves[half] = (copy, {g: top[g] for g in owners})
+    return halves
+
+
+def replica_lines(halves, rails=("vdd", "vss")):
+    """The replicas with drains held at dmid, each half's current through two ammeters, and
+    their mean over the halves on v(nrep) through 1/2 ohm transresistances: a source that
+    reaches one half counts with that half's share of Kv."""
+    lines, chain = [], []
+    top_rails = dict(zip(("vdd", "vss"), rails))
+    for half, (copy, gates) in halves.items():
+        for side in "pn":
+            drain = f"dr{side}{half}"
+            for k, source in enumerate(copy.sources[side]):
+                lines.append(source.line(f"xrep{half}{side}{k}", {
+                    copy.nodes[side]: drain, source.g: gates[source.g], **top_rails}))
+            # positive while the source conducts: into the NMOS drain, out of the PMOS drain
+            ends = ("dmid", drain) if side == "n" else (drain, "dmid")
+            lines.append(f"vam{side}{half} {ends[0]} {ends[1]} 0")
+            chain.append(f"vam{side}{half}")
+    nodes = [f"nrep{k}" for k in range(1, len(chain))] + ["nrep"]
+    below = "0"
+    for ammeter, node in zip(chain, nodes):
+        lines.append(f"h{ammeter} {node} {below} {ammeter} {1 / len(halves)}")
+        below = node
     return lines
 
 
-def timing_noise_deck(vdd):
+def tuning_noise_deck(netlist, vdd, code, vctrl):
+    """Noise of the tuning path (bias, v2i, integ's centre current) referred to vctrl, device
+    by device: replicas of one node's starved sources of each half (drains held at vdd/2
+    through ammeters), their mean current the output; the v2i loaded by the ring and the taps'
+    next stages as in the top. The ring sits on a bench supply at 0 V (the v2i bench's method):
+    v2i sees only its starved sources' gates, and a running ring has no operating point for
+    .noise."""
+    ports = nc.instance_nets(netlist, ring_instance(vdd))
+    held = {p: ("vss" if p in ("vdd", "vss", "en") else n) for p, n in ports.items()}
+    lines = [line for line in ring_lines(vdd) if not line.startswith((".ic", "xring "))]
+    lines.append("xring " + " ".join(held[p] for p in netlist.cell(RING_CELL).ports) + " ring")
+    b = bits(code, 4)
+    lines.append(f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1")
+    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
+    lines += replica_lines(replica_sources(netlist, ports))
+    lines += [f"vdm dmid 0 {vdd / 2}", ".options sparse rshunt=1e12",
+              ".control", "set num_threads=1",
+              # a summary point at every frequency: each device's own contribution
+              f"noise v(nrep) vvctrl {NOISE_SWEEP} 1",
+              "setplot noise1", "set filetype=ascii", "write tuning_noise.raw", ".endc", ".end"]
+    return lines
+
+
+def tuning_split(vectors, kv):
+    """The tuning path's noise referred to vctrl, by group: (S, K) of S + K/f in V^2/Hz for
+    every group, with a and b through Kv for the counted ones."""
+    groups = nc.grouped_noise(vectors, TUNING_GROUPS)
+    f = vectors["frequency"]
+    gain2 = vectors["onoise_spectrum"] ** 2 / vectors["inoise_spectrum"] ** 2
+    missing = [g for g in TUNING_COUNTED if g not in groups]
+    if missing:
+        raise RuntimeError(f"tuning path: no device of {missing}")
+    counted = sum(groups[g] for g in TUNING_COUNTED)
+    band = (f >= TUNING_FIT[0]) & (f <= TUNING_FIT[1])
+    if "loads" in groups:
+        share = float(np.max(groups["loads"][band] / counted[band]))
+        if share > LOADS_MAX:
+            raise RuntimeError(f"tuning path: the tap loads and stand-ins carry {share:.1%} of "
+                               "the counted noise; give them a group")
+    out = {}
+    for g, psd in groups.items():
+        s, k = bf.white_flicker(f, psd / gain2, *TUNING_FIT)
+        out[g] = {"white": s, "flicker": k, "a": kv ** 2 * s, "b": kv ** 2 * k}
+    return out
+
+
+# ---------------------------------------------------------------- timing noise sources
+
+def div_stage_lines(netlist, vdd):
+    """div's output stage from its netlist (the devices from fb back to the retiming latch's
+    outputs), its bias instance, a differential input at the latch's H level and fb's next
+    stage. Returns the lines, the net where the stage switches and the pair's nets in div."""
+    stage = nc.output_stage(netlist, DIV_CELL, DIV_OUTPUT)
+    places = dict(nc.RAILS)
+    places["en"] = "vdd"
+
+    def place(net):
+        if net not in places:
+            places[net] = "dv_" + net
+        return places[net]
+
+    p, n = stage.pair
+    lines = [f"vcm dv_cm 0 {vdd - 0.2}", "vdx dx 0 dc 0 ac 1",
+             f"e{p} {place(p)} dv_cm dx 0 0.5", f"e{n} {place(n)} dv_cm dx 0 -0.5"]
+    for inst in stage.bias:
+        for net in inst.nets:
+            place(net)
+        lines.append(inst.line(f"x{DIV_CELL}_{inst.name}", places))
+    if "ib" in places:
+        lines.append(f"iib {places['ib']} 0 {IB_DIV}")
+    for dev in stage.devices:
+        for net in (dev.d, dev.g, dev.s, dev.b) if isinstance(dev, nc.Fet) else dev.nets:
+            place(net)
+        lines.append(dev.line(f"{dev.name[0]}{DIV_CELL}_{dev.name}", places))
+    out = places[DIV_OUTPUT]
+    # fb's next stage: the PFD's input inverter and fb's wire
+    lines += [f"xfl {out} 0 0 vdd vdd fbl sky130_fd_sc_hd__inv_1", f"cwfb {out} 0 5f"]
+    return lines, places[stage.first_cell_output], stage.pair
+
+
+def timing_noise_deck(netlist, vdd):
     """Timing noise sources at their switching points, each a copy of the stage that sets the
     edge: the PFD's reference input (its two kit inverters and wire loads, spice/pfd.sp, the
     flip-flop's clock pin stood in for by an inv_1) driven through 100 ohm, and div's output
-    stage (CML-to-CMOS pair, mirrors, kit inverters, sizes from spice/div.sp) driven by a
-    differential input at the H level. The PFD itself has no operating point at its input's
-    switching point at ss: its flip-flops' clock sits half way and the solution falls into
-    ngspice's pseudo-transient start."""
+    stage from the netlist driven by a differential input at the H level. The PFD itself has
+    no operating point at its input's switching point at ss: its flip-flops' clock sits half
+    way and the solution falls into ngspice's pseudo-transient start."""
     half = vdd / 2
+    div_lines, switching, _ = div_stage_lines(netlist, vdd)
     return [
         f"vdd vdd 0 {vdd}",
         f"vref rs 0 dc {half} ac 1", "rr rs ref 100",
         "xir1 ref 0 0 vdd vdd refb sky130_fd_sc_hd__inv_1", "cwrefb refb 0 1.5f",
         "xir2 refb 0 0 vdd vdd refck sky130_fd_sc_hd__inv_2", "cwrefck refck 0 1.5f",
-        "xirl refck 0 0 vdd vdd refl sky130_fd_sc_hd__inv_1",
-        # div's output stage: its bias line (a 20 uA NMOS diode), the pair, mirrors, inverters
-        "ibn vdd vbn 20u",
-        f"xmnd vbn vbn 0 0 {NFET} w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        f"vcm cm 0 {vdd - 0.2}", "vdx dx 0 dc 0 ac 1",
-        "erp rp cm dx 0 0.5", "ern rn cm dx 0 -0.5",
-        f"xmot ot vbn 0 0 {NFET} w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        f"xmo1 od1 rp ot 0 {NFET}_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xmo2 od2 rn ot 0 {NFET}_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xmd1 od1 od1 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f"xmd2 od2 od2 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f"xmu oo od1 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f"xmc od3 od2 vdd vdd {PFET} w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f"xmn3 od3 od3 0 0 {NFET} w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xmdn oo od3 0 0 {NFET} w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xmoe oo vdd vdd vdd {PFET} w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
-        "cwod1 od1 0 2f", "cwod2 od2 0 2f", "cwod3 od3 0 2f", "cwoo oo 0 1.5f",
-        "xoi1 oo 0 0 vdd vdd ob sky130_fd_sc_hd__inv_1", "cwob ob 0 1.5f",
-        "xoi2 ob 0 0 vdd vdd fbo sky130_fd_sc_hd__inv_2",
-        "xfl fbo 0 0 vdd vdd fbl sky130_fd_sc_hd__inv_1", "cwfb fbo 0 5f",
+        "xirl refck 0 0 vdd vdd refl sky130_fd_sc_hd__inv_1"] + div_lines + [
         ".options sparse",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         # reference: the input level at which the PFD's first inverter sits at vdd/2
@@ -581,11 +748,11 @@ def timing_noise_deck(vdd):
         # divider: the differential input at which the stage's first inverter sits at vdd/2
         "let dtrip = -1",
         "dc vdx -0.1 0.1 0.001",
-        f"meas dc dtrip when v(ob)={half} cross=1",
+        f"meas dc dtrip when v({switching})={half} cross=1",
         "if dtrip < -0.5", "  echo \"timing noise: no switching point of the divider output\"",
         "  quit 1", "end",
         "alter vdx dc = $&dtrip",
-        f"noise v(ob) vdx {NOISE_SWEEP}", "wrdata div_noise.txt noise1.inoise_spectrum",
+        f"noise v({switching}) vdx {NOISE_SWEEP}", "wrdata div_noise.txt noise1.inoise_spectrum",
         "echo \"trip points: reference $&trip V, divider input $&dtrip V\"",
         "echo \"timing_trip_ref = $&trip\"",
         ".endc", ".end"]
@@ -681,33 +848,39 @@ def preset_figures(includes, folder, vdd):
 
 
 def noise_figures(includes, folder, vdd, dyn):
-    """S_phi of the ring (ISF x .noise at the cycle's bias points, plus its tuning path's noise
-    through Kv) and the reference and divider timing noise."""
-    lines, outputs = ring_noise_deck(vdd, dyn["bias_points"])
+    """S_phi of the ring by source (its own devices: ISF x .noise at the cycle's bias points;
+    each block of its tuning path through Kv) and the reference and divider timing noise."""
+    netlist, copy, nets = dyn["netlist"], dyn["ring_copy"], dyn["ring_nets"]
+    lines, outputs = ring_noise_deck(vdd, dyn["bias_points"], copy, nets)
     run_deck(includes, folder, "ring_noise", "* Avequad model bench: ring device noise", lines)
-    paths = list(RING_PATHS)
     m = len(dyn["bias_points"])
-    white = np.zeros((len(paths), m))
-    flicker = np.zeros((len(paths), m))
+    white = np.zeros((len(RING_PATH_NAMES), m))
+    flicker = np.zeros((len(RING_PATH_NAMES), m))
     for j, name in outputs:
         n = read_columns(os.path.join(folder, f"nz_{j}_{name}.txt"))
-        white[paths.index(name), j], flicker[paths.index(name), j] = bf.white_flicker(
-            n["frequency"], n["noise1.onoise_spectrum"] ** 2)
+        k = RING_PATH_NAMES.index(name)
+        white[k, j], flicker[k, j] = bf.white_flicker(n["frequency"],
+                                                      n["noise1.onoise_spectrum"] ** 2)
     h = bf.sensitivity_at(dyn, [p["x"] for p in dyn["bias_points"]])
     a, b = bf.phase_noise_coefficients(h, white, flicker, nodes=len(TAPS))
 
-    # The tuning path's noise moves every stage's current at once: referred to vctrl, it
-    # modulates the frequency through Kv like noise on vctrl itself.
+    # The tuning path's noise moves the stages' currents: referred to vctrl, it modulates the
+    # frequency through Kv like noise on vctrl itself. Each group is fitted on its own.
     run_deck(includes, folder, "tuning_noise", "* Avequad model bench: tuning path noise",
-             tuning_noise_deck(includes, vdd, dyn["code"], dyn["vctrl"]))
-    n = read_columns(os.path.join(folder, "tuning_noise.txt"))
-    s_v, k_v = bf.white_flicker(n["frequency"], n["noise1.inoise_spectrum"] ** 2, 1e3, 1e7)
-    kv = dyn["kv_hz_v"]
-    out = {"ring_devices_a": a, "ring_devices_b": b, "tuning_v_white": s_v,
-           "tuning_v_flicker": k_v, "ring_sphi_a": a + kv ** 2 * s_v,
-           "ring_sphi_b": b + kv ** 2 * k_v}
+             tuning_noise_deck(netlist, vdd, dyn["code"], dyn["vctrl"]))
+    raw = os.path.join(folder, "tuning_noise.raw")
+    split = tuning_split(nc.read_raw(raw), dyn["kv_hz_v"])
+    os.remove(raw)
+    groups = [("ring_devices", a, b)] + [(g, split[g]["a"], split[g]["b"])
+                                         for g in TUNING_COUNTED]
+    out = {"ring_devices_a": a, "ring_devices_b": b, "tuning_split": split,
+           "tuning_v_white": sum(split[g]["white"] for g in TUNING_COUNTED),
+           "tuning_v_flicker": sum(split[g]["flicker"] for g in TUNING_COUNTED),
+           "ring_groups": groups,
+           "ring_sphi_a": sum(g[1] for g in groups), "ring_sphi_b": sum(g[2] for g in groups)}
+
     text = run_deck(includes, folder, "timing_noise", "* Avequad model bench: timing noise sources",
-                    timing_noise_deck(vdd))
+                    timing_noise_deck(netlist, vdd))
     trip = parse_figure(text, "timing_trip_ref")
     ref_t, ref_v = dyn["ref_wave"]
     slews = {"ref": bf.slew(ref_t, ref_v, trip, 10e-9, None, "rise"),
@@ -719,6 +892,22 @@ def noise_figures(includes, folder, vdd, dyn):
         s_t = n["noise1.inoise_spectrum"] ** 2 / slews[name] ** 2
         out[key] = bf.band_average(n["frequency"], s_t, *TIMING_BAND)
     return out
+
+
+def split_lines(p, corner):
+    """The log's table of the ring's noise by source, referred to the free-running ring."""
+    rows = [f"[noise by source, {corner}] S_phi = a/f^2 + b/f^3 of the free-running ring "
+            "(a in rad^2*Hz, b in rad^2*Hz^2):"]
+    for name, a, b in p["ring_groups"]:
+        rows.append(f"[noise by source, {corner}]   {name:<13} a {a:10.4g}  b {b:10.4g}")
+    split = p["tuning_split"]
+    for name, why in (("replica", "the replica sources, ring devices"),
+                      ("ring_off", "the ring held at 0 V"),
+                      ("loads", "tap loads and bias stand-ins")):
+        if name in split:
+            rows.append(f"[noise by source, {corner}]   taken out: {why}, a "
+                        f"{split[name]['a']:.3g}, b {split[name]['b']:.3g}")
+    return rows
 
 
 # ---------------------------------------------------------------- the parameter file
@@ -763,6 +952,12 @@ def format_params(p, corner, vdd, temp_c, preset_ends_measured):
     # the noise figures go in all together or not at all
     if any(key in p for key in NOISE_KEYS):
         lines += [row(key, p[key]) for key in NOISE_KEYS]
+    # the ring's S_phi by source, which adds up to ring_sphi_a and ring_sphi_b
+    if "ring_groups" in p:
+        if "ring_sphi_a" not in p:
+            raise KeyError("ring_groups without the noise keys")
+        for name, a, b in p["ring_groups"]:
+            lines += [row(f"ring_sphi_a_{name}", a), row(f"ring_sphi_b_{name}", b)]
     return "\n".join(lines) + "\n"
 
 
@@ -790,9 +985,29 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
           + " MHz, band 15 " + " ".join(f"{f/1e6:.0f}" for f in p["curves"][15])
           + f" MHz; 800 MHz in band {code} at {v_lock:.4f} V")
 
+    # Noise copies: found in the netlists before anything long is run
+    copies = {}
+    if noise:
+        c0 = cpu_minutes()
+        netlist = netlist_of(cells)
+        copy, nets = ring_copy(netlist, vdd)
+        div_pair = nc.output_stage(netlist, DIV_CELL, DIV_OUTPUT).pair
+        copies = {"netlist": netlist, "ring_copy": copy, "ring_nets": nets}
+        stage("noise copies", c0, f"{COPY_TAP} in {RING_CELL}: {describe_copy(copy)}; "
+              + "; ".join(f"half {h} replica on {REPLICA_TAPS[h]}: " + ", ".join(
+                  f"{f.name} on {f.g}" for side in "pn" for f in c.sources[side])
+                  for h, (c, _) in replica_sources(
+                      netlist, nc.instance_nets(netlist, ring_instance(vdd))).items())
+              + f"; {DIV_CELL}'s output stage driven by {', '.join(div_pair)}")
+
     # ISF, lag, start and divider delay at the lock point
     c0 = cpu_minutes()
-    dyn = ring_dynamics(cells, folder, vdd, code, v_lock)
+    if noise:
+        dyn = ring_dynamics(cells, folder, vdd, code, v_lock, bias_nets=list(nets.values()),
+                            div_pair=div_pair)
+    else:
+        dyn = ring_dynamics(cells, folder, vdd, code, v_lock)
+    dyn.update(copies)
     p.update({k: dyn[k] for k in ("lag_s", "c_v2i_f", "ring_start_s", "div_delay_s")})
     dyn["code"], dyn["vctrl"] = code, v_lock
     text = (f"{dyn['f_run_hz']/1e6:.2f} MHz; lag {dyn['lag_s']*1e9:.2f} ns (Kv "
@@ -851,6 +1066,8 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
               f"{p['tuning_v_white']**0.5*1e9:.0f} nV/rtHz + {p['tuning_v_flicker']:.3g} V^2 / f "
               f"at vctrl through Kv {dyn['kv_hz_v']/1e6:.0f} MHz/V; reference "
               f"{p['ref_jitter_s2_hz']:.3g} s^2/Hz, divider {p['div_jitter_s2_hz']:.3g} s^2/Hz")
+        for row in split_lines(p, corner):
+            log(row, flush=True)
 
     path = os.path.join(folder, "params.txt")
     with open(path, "w") as f:

@@ -95,6 +95,7 @@ NoiseTable phase_noise(const Params& p, const LockPoint& at, double f_lo, double
     double n = at.n, f_out = n / at.t_ref;
     double duty = p.pfd_reset_s / at.t_ref;
     double kelvin = p.temp_c + 273.15;
+    t.ring_group.resize(p.ring_groups.size());
     for (int i = 0; i < points; ++i) {
         double f = f_lo * std::pow(f_hi / f_lo, double(i) / (points - 1));
         std::complex<double> l = loop.gain(f);
@@ -105,6 +106,9 @@ NoiseTable phase_noise(const Params& p, const LockPoint& at, double f_lo, double
         // Ring: free-running noise, high-passed by the loop
         t.f_hz.push_back(f);
         t.ring.push_back((p.ring_sphi_a / (f * f) + p.ring_sphi_b / (f * f * f)) * error2);
+        for (size_t g = 0; g < p.ring_groups.size(); ++g)
+            t.ring_group[g].push_back(
+                (p.ring_groups[g].a / (f * f) + p.ring_groups[g].b / (f * f * f)) * error2);
 
         // Reference and divider: timing noise as phase at f_out, low-passed
         double to_phase = std::pow(2 * kPi * f_out, 2);
@@ -142,6 +146,7 @@ Jitter integrate_jitter(const NoiseTable& t, double f_out) {
         j.share_divider = divider / total;
         j.share_pump = pump / total;
         j.share_resistor = resistor / total;
+        for (const std::vector<double>& s : t.ring_group) j.share_group.push_back(area(s) / total);
     }
     return j;
 }

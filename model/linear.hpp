@@ -46,6 +46,8 @@ struct NoiseTable {
     std::vector<double> f_hz;
     // output phase PSD of each source, single-sided, rad^2/Hz, at N x f_ref
     std::vector<double> ring, reference, divider, pump, resistor;
+    // the ring's part of each of Params::ring_groups (they add up to ring)
+    std::vector<std::vector<double>> ring_group;
     double total(size_t i) const { return ring[i] + reference[i] + divider[i] + pump[i] + resistor[i]; }
 };
 
@@ -54,6 +56,7 @@ NoiseTable phase_noise(const Params& p, const LockPoint& at, double f_lo, double
 struct Jitter {
     double rms_s = 0;
     double share_ring = 0, share_reference = 0, share_divider = 0, share_pump = 0, share_resistor = 0;
+    std::vector<double> share_group;   // of the table's ring_group, in its order
 };
 
 // rms jitter over [f_lo, f_hi] from the table's own grid (trapezoid in ln f)

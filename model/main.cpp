@@ -106,6 +106,28 @@ Jitter noise(const Params& p, const LockPoint& at, NoiseTable* table) {
                 "%.1f %%, resistor %.1f %%\n", p.corner.c_str(), at.n / at.t_ref / 1e6, at.band,
                 j.rms_s * 1e12, 100 * j.share_ring, 100 * j.share_reference,
                 100 * j.share_divider, 100 * j.share_pump, 100 * j.share_resistor);
+
+    // Each source's own jitter: its share of the total's square
+    if (!p.ring_groups.empty()) {
+        std::printf("[model, %s] jitter by source (a, b of the free-running ring; ps rms in the "
+                    "loop, 10 kHz - 40 MHz):\n", p.corner.c_str());
+        auto row = [&](const std::string& name, double share, const char* ab) {
+            std::printf("[model, %s]   %-13s %s jitter %7.3f ps, share %5.1f %%\n",
+                        p.corner.c_str(), name.c_str(), ab, j.rms_s * std::sqrt(share) * 1e12,
+                        100 * share);
+        };
+        for (size_t g = 0; g < p.ring_groups.size(); ++g) {
+            char ab[64];
+            std::snprintf(ab, sizeof ab, "a %10.4g  b %10.4g ", p.ring_groups[g].a,
+                          p.ring_groups[g].b);
+            row(p.ring_groups[g].name, j.share_group[g], ab);
+        }
+        const char* none = "                            ";
+        row("pump", j.share_pump, none);
+        row("resistor", j.share_resistor, none);
+        row("reference", j.share_reference, none);
+        row("divider", j.share_divider, none);
+    }
     if (table) *table = t;
     return j;
 }

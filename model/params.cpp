@@ -1,8 +1,10 @@
 // Avequad loop model: parameter file
 #include "params.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -50,6 +52,18 @@ public:
     double scalar(const std::string& key) { return list(key, 1)[0]; }
 
     bool has(const std::string& key) const { return entries_.count(key) > 0; }
+
+    // Keys that begin with prefix, in file order
+    std::vector<std::string> starting(const std::string& prefix) const {
+        std::vector<std::pair<int, std::string>> found;
+        for (const auto& [key, e] : entries_)
+            if (key.size() > prefix.size() && key.compare(0, prefix.size(), prefix) == 0)
+                found.push_back({e.line, key});
+        std::sort(found.begin(), found.end());
+        std::vector<std::string> keys;
+        for (const auto& [line, key] : found) keys.push_back(key);
+        return keys;
+    }
 
     double positive(const std::string& key) {
         double x = scalar(key);
@@ -180,6 +194,41 @@ Params parse_params(const std::string& text, const std::string& name) {
         p.cp_flicker_a2 = r.non_negative("cp_flicker_a2");
         p.ref_jitter_s2_hz = r.non_negative("ref_jitter_s2_hz");
         p.div_jitter_s2_hz = r.non_negative("div_jitter_s2_hz");
+    }
+
+    // Ring noise by source: a and b of each, adding up to ring_sphi_a and ring_sphi_b
+    const std::string prefix_a = "ring_sphi_a_", prefix_b = "ring_sphi_b_";
+    std::vector<std::string> keys_a = r.starting(prefix_a), keys_b = r.starting(prefix_b);
+    if (!keys_a.empty() || !keys_b.empty()) {
+        if (!p.has_noise) throw ParamError(name + ": " + (keys_a.empty() ? keys_b : keys_a)[0] +
+                                           " without the noise keys");
+        double sum_a = 0, sum_b = 0;
+        for (const std::string& key : keys_a) {
+            NoiseGroup g;
+            g.name = key.substr(prefix_a.size());
+            if (!r.has(prefix_b + g.name))
+                throw ParamError(name + ": " + key + " without " + prefix_b + g.name);
+            g.a = r.non_negative(key);
+            g.b = r.non_negative(prefix_b + g.name);
+            sum_a += g.a;
+            sum_b += g.b;
+            p.ring_groups.push_back(g);
+        }
+        for (const std::string& key : keys_b)
+            if (!r.has(prefix_a + key.substr(prefix_b.size())))
+                throw ParamError(name + ": " + key + " without " + prefix_a +
+                                 key.substr(prefix_b.size()));
+        // the file's six significant digits leave each term within 5e-7 of its value
+        auto adds_up = [](double sum, double total) {
+            return std::abs(sum - total) <= 1e-5 * total + 1e-300;
+        };
+        if (!adds_up(sum_a, p.ring_sphi_a) || !adds_up(sum_b, p.ring_sphi_b)) {
+            char text[200];
+            std::snprintf(text, sizeof text, ": the sources add up to a %.6g, b %.6g, not "
+                          "ring_sphi_a %.6g, ring_sphi_b %.6g", sum_a, sum_b, p.ring_sphi_a,
+                          p.ring_sphi_b);
+            throw ParamError(name + text);
+        }
     }
 
     r.check_all_used();

@@ -14,6 +14,12 @@ struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// One source's part of the ring's free-running S_phi = a/f^2 + b/f^3
+struct NoiseGroup {
+    std::string name;
+    double a = 0, b = 0;
+};
+
 struct Params {
     std::string corner;
     double vdd = 0, temp_c = 0;
@@ -30,6 +36,8 @@ struct Params {
     double ring_sphi_a = 0, ring_sphi_b = 0;
     double cp_noise_a2_hz = 0, cp_flicker_a2 = 0;
     double ref_jitter_s2_hz = 0, div_jitter_s2_hz = 0;
+    // ring_sphi_a_NAME and ring_sphi_b_NAME (optional, in file order): they add up to the totals
+    std::vector<NoiseGroup> ring_groups;
 };
 
 // Throws ParamError naming the file, line and key on any missing, repeated, unknown or garbled entry.

@@ -351,3 +351,71 @@ def test_static_phase_offset_from_the_pump_charge(tmp_path, up, dn):
     print(f"up {up*1e6:.0f} uA, dn {dn*1e6:.0f} uA: locked edge error {e[-1]*1e12:.3f} ps, "
           f"expected {want*1e12:.3f} ps")
     assert e[-1] == pytest.approx(want, abs=0.05e-12)
+
+
+def with_sources(tmp_path, rows, name="sources.txt"):
+    path = tmp_path / name
+    path.write_text(open(LINEAR).read() + "".join(f"{row}\n" for row in rows))
+    return str(path)
+
+
+def source_jitter(stdout):
+    """name -> (jitter ps, share %) of the model's table of jitter by source."""
+    rows = re.findall(r"^\[model, \S+\]   (\S+) .*jitter +(\S+) ps, share +(\S+) %$", stdout, re.M)
+    return {name: (float(ps), float(share)) for name, ps, share in rows}
+
+
+def test_jitter_by_source_known_answer(tmp_path):
+    # A quarter of the ring's a and b in one source, the rest in another: the first carries
+    # half the ring's jitter, the second sqrt(3)/2 of it, and every source's squares add up
+    p = params(LINEAR)
+    a, b = p["ring_sphi_a"], p["ring_sphi_b"]
+    path = with_sources(tmp_path, [f"ring_sphi_a_first {a / 4}", f"ring_sphi_b_first {b / 4}",
+                                   f"ring_sphi_a_second {3 * a / 4}",
+                                   f"ring_sphi_b_second {3 * b / 4}"])
+    out = run(path).stdout
+    rj = figures(out, "rj_ps")[0]
+    assert rj == figures(run(LINEAR).stdout, "rj_ps")[0]
+    table = source_jitter(out)
+    print(table)
+    assert list(table) == ["first", "second", "pump", "resistor", "reference", "divider"]
+    ring_share = float(re.search(r"shares ring (\S+) %", out).group(1)) / 100
+    ring = rj * np.sqrt(ring_share)
+    assert table["first"][0] == pytest.approx(ring / 2, rel=0.01)
+    assert table["second"][0] == pytest.approx(ring * np.sqrt(3) / 2, rel=0.01)
+    assert sum(ps ** 2 for ps, _ in table.values()) == pytest.approx(rj ** 2, rel=0.01)
+    assert sum(share for _, share in table.values()) == pytest.approx(100, abs=0.5)
+
+    # Without the sources' keys the table is left out
+    assert source_jitter(run(LINEAR).stdout) == {}
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["ring_sphi_a_first 1e3", "ring_sphi_b_first 6e9"], "add up"),
+    (["ring_sphi_a_first 2e3", "ring_sphi_b_first 3e9", "ring_sphi_a_second 0",
+      "ring_sphi_b_second 3e9", "ring_sphi_b_third 1"], "ring_sphi_b_third without"),
+    (["ring_sphi_a_first 2e3"], "without ring_sphi_b_first"),
+    (["ring_sphi_a_first 2e3", "ring_sphi_b_first -6e9"], "must not be negative"),
+])
+def test_bad_noise_sources_fail(tmp_path, rows, message):
+    result = run(with_sources(tmp_path, rows), ok=False)
+    print(result.stderr.strip())
+    assert result.returncode != 0 and message in result.stderr
+    assert "rj_ps" not in result.stdout
+
+
+def test_noise_sources_without_the_noise_keys_fail(tmp_path):
+    noise = ("ring_sphi", "cp_noise", "cp_flicker", "ref_jitter", "div_jitter")
+    path = tmp_path / "sources_only.txt"
+    path.write_text("".join(ln for ln in open(LINEAR) if not ln.startswith(noise))
+                    + "ring_sphi_a_first 2e3\nring_sphi_b_first 6e9\n")
+    result = run(str(path), "--step", "8", "4", "0.74", "50e-12", "3", ok=False)
+    assert result.returncode != 0 and "without the noise keys" in result.stderr
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_logic_bench_ring_tables_still_load(corner):
+    # The logic bench's copies of the model bench's files carry no sources' keys
+    out = run(os.path.join(ROOT, "tests", "cases", f"params_{corner}.txt")).stdout
+    assert len(figures(out, "rj_ps")) == 1
+    assert source_jitter(out) == {}
