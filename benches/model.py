@@ -494,8 +494,8 @@ V2I_PARTS = {name: group for group, names in {
                       "xmio2f", "xmp1f", "xrpf", "xmenf", "xmd1f", "xmd1mf", "xmd2f"),
     "v2i_slow_core": ("xmi0s", "xmifs", "xmn1s", "xrns", "xmcs", "xmn2s", "xrn2s", "xmio2s",
                       "xmp1s", "xrps", "xmens", "xmd1s", "xmd1ms", "xmd2s", "xmts"),
-    "slow_filter": ("xmps", "xmcsl", "xmns", "xrsp", "xrsn", "xmspn", "xmspp", "xmsnn", "xmsnp",
-                    "xmoffps", "xmoffns"),
+    "slow_filter": ("xmps", "xmcsl", "xmns", "xrsp", "xrsn", "xcns", "xmspn", "xmspp", "xmsnn",
+                    "xmsnp", "xmoffps", "xmoffns"),
     "half_bias": ("xmt12", "xmt34", "xmp12", "xmc12", "xmn12", "xmp34", "xmc34", "xmn34",
                   "xmoffp12", "xmoffp34", "xmoffn12", "xmoffn34"),
     "trim": ("xma12", "xmb12", "xma34", "xmb34"),
@@ -661,7 +661,8 @@ def tuning_noise_deck(netlist, vdd, code, vctrl):
     .noise."""
     ports = nc.instance_nets(netlist, ring_instance(vdd))
     held = {p: ("vss" if p in ("vdd", "vss", "en") else n) for p, n in ports.items()}
-    lines = [line for line in ring_lines(vdd, locked=True) if not line.startswith((".ic", "xring "))]
+    lines = [line for line in ring_lines(vdd, locked=True)
+             if not line.startswith((".ic", "xring "))]
     lines.append("xring " + " ".join(held[p] for p in netlist.cell(RING_CELL).ports) + " ring")
     b = bits(code, 4)
     lines.append(f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1")

@@ -97,8 +97,8 @@ def test_ring_copy_from_the_schematic_takes_its_stage_devices():
         print(f"{key}: {copy.paths[key].describe()}")
         assert copy.paths[key].name == "xs4_" + name
         assert copy.paths[key].params == lines[name]
-    assert [f.name for f in copy.sources["p"]] == ["xs4_xmpca"]
-    assert [f.name for f in copy.sources["n"]] == ["xs4_xmnca"]
+    assert [f.name for f in copy.sources["p"]] == ["xs4_xmpca", "xs4_xmpda"]
+    assert [f.name for f in copy.sources["n"]] == ["xs4_xmnca", "xs4_xmnda"]
     assert copy.sources["p"][0].params == lines["xmpca"]
     assert copy.nodes == {"p": "xs4_spa", "n": "xs4_sna"}
 
