@@ -34,7 +34,7 @@ xl3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 xl4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpfd vdd 0 ref fb up upb dn dnb late pfd
-xcp  vdd 0 cp_en ibcp up upb dn dnb vctrl cp
+xcp  vdd 0 cp_en ibcp up upb dn dnb vctrl 0 cp
 xlpf vdd 0 preset 0 0 vctrl lpf
 xv2i vdd 0 vdd ibv2i vctrl it1 it2 bp1 bn1 bp2 bn2 bps bns 0 v2i
 * nets between blocks: 5 fF each

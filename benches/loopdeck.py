@@ -643,7 +643,8 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lag, c_v2i, le
         "xdg ib_gil ib_gil vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xdi ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xpfd vdd vss ref fb up upb dn dnb late pfd",
-        "xcp vdd vss cp_en ib_cp up upb dn dnb vctrl cp",
+        # the pump in lock (lock high, ten fingers)
+        "xcp vdd vss cp_en ib_cp up upb dn dnb vctrl en cp",
         "xlpf vdd vss preset vss vss vctrl lpf",
         "cw_vctrl vctrl vss 5f", "cw_fb fb vss 5f",
         "cw_up up vss 5f", "cw_upb upb vss 5f", "cw_dn dn vss 5f", "cw_dnb dnb vss 5f",

@@ -356,9 +356,9 @@ def pump_deck(includes, vdd, vctrl_lock):
         # ammeters and their 1 ohm transresistances for .noise
         "vamu vcs vcu 0", "hu nu 0 vamu 1",
         "vamd vcd vcdd 0", "hd nd 0 vamd 1",
-        "xup  vdd 0 hi ib1 hi lo lo hi vcu cp",
-        "xdn  vdd 0 hi ib2 lo hi hi lo vcdd cp",
-        "xidle vdd 0 hi ib3 lo hi lo hi vci cp",
+        "xup  vdd 0 hi ib1 hi lo lo hi vcu hi cp",
+        "xdn  vdd 0 hi ib2 lo hi hi lo vcdd hi cp",
+        "xidle vdd 0 hi ib3 lo hi lo hi vci hi cp",
         lpf_line(includes, "xlpf", {"vdd": "vdd", "vss": "0", "preset": "lo", "preset_top": "lo",
                                     "preset_bottom": "lo", "vctrl": "vci"}),
         ".options sparse",
@@ -411,7 +411,7 @@ def pfd_deck(vdd, vctrl_lock, errors, t_stop, probes=""):
             f"vf{k} fs{k} 0 pulse(0 {vdd} {5e-9 + e:.4g} 100p 100p 4.9n 10n)",
             f"rf{k} fs{k} fb{k} 100",
             f"xp{k} vdd 0 ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} late{k} pfd",
-            f"xc{k} vdd 0 vdd ib{k} up{k} upb{k} dn{k} dnb{k} vc{k} cp",
+            f"xc{k} vdd 0 vdd ib{k} up{k} upb{k} dn{k} dnb{k} vc{k} vdd cp",
             f"vct{k} vc{k} 0 {vc}"]
         lines += [f"cw{n}{k} {n}{k} 0 5f" for n in ("up", "upb", "dn", "dnb", "ib")]
         lines.append(f".ic v(xp{k}.rstb)=0")
@@ -450,7 +450,7 @@ def preset_deck(includes, vdd, selects):
             f"xb{n} vdd 0 hi ibcp{n} ibv2i{n} i{n}3 i{n}4 i{n}5 bias",
             f"x{n}3 i{n}3 i{n}3 vdd vdd {DIODE}", f"x{n}4 i{n}4 i{n}4 vdd vdd {DIODE}",
             f"x{n}5 i{n}5 i{n}5 vdd vdd {DIODE}",
-            f"xcp{n} vdd 0 lo ibcp{n} lo hi lo hi vc{n} cp",
+            f"xcp{n} vdd 0 lo ibcp{n} lo hi lo hi vc{n} lo cp",
             lpf_line(includes, f"xlp{n}", {"vdd": "vdd", "vss": "0", "preset": "pre",
                                           "preset_top": top, "preset_bottom": bottom,
                                           "vctrl": f"vc{n}"}),

@@ -32,7 +32,7 @@ rf0 fs0 fa0 100
 xfa0 fa0 0 0 vdd vdd fbb0 sky130_fd_sc_hd__inv_2
 xfb0 fbb0 0 0 vdd vdd fb0 sky130_fd_sc_hd__inv_2
 xp0 vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 late0 pfd
-xc0 vdd 0 vdd ib0 up0 upb0 dn0 dnb0 vmid cp
+xc0 vdd 0 vdd ib0 up0 upb0 dn0 dnb0 vmid vdd cp
 cwu0 up0 0 5f
 cwub0 upb0 0 5f
 cwd0 dn0 0 5f
@@ -49,7 +49,7 @@ rf1 fs1 fa1 100
 xfa1 fa1 0 0 vdd vdd fbb1 sky130_fd_sc_hd__inv_2
 xfb1 fbb1 0 0 vdd vdd fb1 sky130_fd_sc_hd__inv_2
 xp1 vdd 0 ref1 fb1 up1 upb1 dn1 dnb1 late1 pfd
-xc1 vdd 0 vdd ib1 up1 upb1 dn1 dnb1 vmid cp
+xc1 vdd 0 vdd ib1 up1 upb1 dn1 dnb1 vmid vdd cp
 cwu1 up1 0 5f
 cwub1 upb1 0 5f
 cwd1 dn1 0 5f
@@ -66,7 +66,7 @@ rf2 fs2 fa2 100
 xfa2 fa2 0 0 vdd vdd fbb2 sky130_fd_sc_hd__inv_2
 xfb2 fbb2 0 0 vdd vdd fb2 sky130_fd_sc_hd__inv_2
 xp2 vdd2 0 ref2 fb2 up2 upb2 dn2 dnb2 late2 pfd
-xc2 vdd2 0 vdd2 ib2 up2 upb2 dn2 dnb2 vmid cp
+xc2 vdd2 0 vdd2 ib2 up2 upb2 dn2 dnb2 vmid vdd2 cp
 cwu2 up2 0 5f
 cwub2 upb2 0 5f
 cwd2 dn2 0 5f
@@ -83,7 +83,7 @@ rf3 fs3 fa3 100
 xfa3 fa3 0 0 vdd vdd fbb3 sky130_fd_sc_hd__inv_2
 xfb3 fbb3 0 0 vdd vdd fb3 sky130_fd_sc_hd__inv_2
 xp3 vdd 0 ref3 fb3 up3 upb3 dn3 dnb3 late3 pfd
-xc3 vdd 0 vdd ib3 up3 upb3 dn3 dnb3 vmid cp
+xc3 vdd 0 vdd ib3 up3 upb3 dn3 dnb3 vmid vdd cp
 cwu3 up3 0 5f
 cwub3 upb3 0 5f
 cwd3 dn3 0 5f
@@ -100,7 +100,7 @@ rf4 fs4 fa4 100
 xfa4 fa4 0 0 vdd vdd fbb4 sky130_fd_sc_hd__inv_2
 xfb4 fbb4 0 0 vdd vdd fb4 sky130_fd_sc_hd__inv_2
 xp4 vdd 0 ref4 fb4 up4 upb4 dn4 dnb4 late4 pfd
-xc4 vdd 0 vdd ib4 up4 upb4 dn4 dnb4 vmid cp
+xc4 vdd 0 vdd ib4 up4 upb4 dn4 dnb4 vmid vdd cp
 cwu4 up4 0 5f
 cwub4 upb4 0 5f
 cwd4 dn4 0 5f

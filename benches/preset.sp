@@ -49,7 +49,7 @@ xba vdd 0 hi ibcpa ibv2ia ia3 ia4 ia5 bias
 xa3 ia3 ia3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa4 ia4 ia4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa5 ia5 ia5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcpa vdd 0 lo ibcpa lo hi lo hi va cp
+xcpa vdd 0 lo ibcpa lo hi lo hi va lo cp
 xlpa vdda 0 pre ptop pbot va lpf
 xv2a vdd 0 hi ibv2ia va ita1 ita2 bpa1 bna1 bpa2 bna2 bpsa bnsa lo v2i
 cwva va 0 15f
@@ -59,7 +59,7 @@ xbb vdd 0 hi ibcpb ibv2ib ib3 ib4 ib5 bias
 xb3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xb4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xb5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcpb vdd 0 lo ibcpb lo hi lo hi vb cp
+xcpb vdd 0 lo ibcpb lo hi lo hi vb lo cp
 xlpb vddb 0 pre ptop pbot vb lpf
 xv2b vdd 0 hi ibv2ib vb itb1 itb2 bpb1 bnb1 bpb2 bnb2 bpsb bnsb lo v2i
 cwvb vb 0 15f

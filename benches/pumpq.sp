@@ -9,7 +9,7 @@ rr0 rs0 ref0 100
 vf0 fs0 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rf0 fs0 fb0 100
 xp0 vdd 0 ref0 fb0 up0 upb0 dn0 dnb0 late0 pfd
-xc0 vdd 0 vdd ib0 up0 upb0 dn0 dnb0 vc0 cp
+xc0 vdd 0 vdd ib0 up0 upb0 dn0 dnb0 vc0 vdd cp
 vct0 vc0 0 {0.4}
 cwu0 up0 0 5f
 cwub0 upb0 0 5f
@@ -23,7 +23,7 @@ rr1 rs1 ref1 100
 vf1 fs1 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rf1 fs1 fb1 100
 xp1 vdd 0 ref1 fb1 up1 upb1 dn1 dnb1 late1 pfd
-xc1 vdd 0 vdd ib1 up1 upb1 dn1 dnb1 vc1 cp
+xc1 vdd 0 vdd ib1 up1 upb1 dn1 dnb1 vc1 vdd cp
 vct1 vc1 0 {0.4 + (vdd - 0.8)*0.25}
 cwu1 up1 0 5f
 cwub1 upb1 0 5f
@@ -37,7 +37,7 @@ rr2 rs2 ref2 100
 vf2 fs2 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rf2 fs2 fb2 100
 xp2 vdd 0 ref2 fb2 up2 upb2 dn2 dnb2 late2 pfd
-xc2 vdd 0 vdd ib2 up2 upb2 dn2 dnb2 vc2 cp
+xc2 vdd 0 vdd ib2 up2 upb2 dn2 dnb2 vc2 vdd cp
 vct2 vc2 0 {vdd/2}
 cwu2 up2 0 5f
 cwub2 upb2 0 5f
@@ -51,7 +51,7 @@ rr3 rs3 ref3 100
 vf3 fs3 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rf3 fs3 fb3 100
 xp3 vdd 0 ref3 fb3 up3 upb3 dn3 dnb3 late3 pfd
-xc3 vdd 0 vdd ib3 up3 upb3 dn3 dnb3 vc3 cp
+xc3 vdd 0 vdd ib3 up3 upb3 dn3 dnb3 vc3 vdd cp
 vct3 vc3 0 {0.4 + (vdd - 0.8)*0.75}
 cwu3 up3 0 5f
 cwub3 upb3 0 5f
@@ -65,7 +65,7 @@ rr4 rs4 ref4 100
 vf4 fs4 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rf4 fs4 fb4 100
 xp4 vdd 0 ref4 fb4 up4 upb4 dn4 dnb4 late4 pfd
-xc4 vdd 0 vdd ib4 up4 upb4 dn4 dnb4 vc4 cp
+xc4 vdd 0 vdd ib4 up4 upb4 dn4 dnb4 vc4 vdd cp
 vct4 vc4 0 {vdd - 0.4}
 cwu4 up4 0 5f
 cwub4 upb4 0 5f

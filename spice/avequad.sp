@@ -17,7 +17,7 @@ xring  vdd vss ring_en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3
 xdiv   vdd vss bias_en ib_div o45p o45n ld0 ld1 ld2 fb div
 xdum   vdd vss bias_en ib_div o135p o135n div_dummy
 xpfd   vdd vss ref fb up upb dn dnb late pfd
-xcp    vdd vss cp_en ib_cp up upb dn dnb vctrl cp
+xcp    vdd vss cp_en ib_cp up upb dn dnb vctrl lock cp
 xlpf   vdd vss preset preset_top preset_bottom vctrl lpf
 
 * ---- quadrature correction: Gilbert detector on I x Q, integrator trims stages 1-2 vs 3-4 ----

@@ -3,14 +3,13 @@
 .subckt lpf vdd vss preset preset_top preset_bottom vctrl
 
 * ---- loop filter
-* Sized from the loop model on the extracted ring's tuning curves (model bench, CI run of
-* ddb7dc7): with R at 5.22 kOhm (sized on the flattened schematic ring, Kv/N 48.5 to 50.6 MHz/V at
-* tt) the drawn ring's lower gain left the tt crossover at 3.82 to 3.98 MHz for N = 5 to 8 and the
-* ff phase margin at 55.15 deg. R up 4 % puts the tt crossover at 3.95 to 4.12 MHz and the ff
-* phase margin at 55.7 deg (the zero moves down to 0.89 MHz); the sampling delay and the 4.3 to
-* 5.6 ns tuning lag are counted.
-xr    vctrl vc1 vss sky130_fd_pr__res_high_po_0p69 l=10.40               $ 5.42 kOhm (tt, 526 + 471 l): Icp R = 0.54 V puts fc = Icp R Kv / (2 pi N) at 4 MHz on the extracted ring
-xc1a0 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5                   $ C1: 10 stacked pairs, 32.8 pF: zero at 0.89 MHz; larger slows the preset past 150 cycles at ss
+* Sized on the fast gain, on which the loop runs in lock: 118, 68 and 136 MHz/V at the 800 MHz lock
+* point at tt, ss and ff (model bench, Kv over the step), 0.29 to 0.31 of the static gain. While
+* lock is low the pump runs 3 of its 10 fingers on the whole static gain, so the crossover is the
+* same in both states. vctrl carries 0.24 to 0.29 pF of v2i gates and about 0.05 pF of switches,
+* which with R already put the second pole near 8 fc, so C2 has no capacitor of its own.
+xr    vctrl vc1 vss sky130_fd_pr__res_high_po_0p69 l=35.60               $ 17.3 kOhm (tt, 526 + 471 l): Icp R = 1.73 V puts fc = Icp R Kf / (2 pi N) at 3.8 to 4.2 MHz for N = 5 to 8
+xc1a0 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5                   $ C1: 6 stacked pairs, 19.7 pF: zero at 0.47 MHz (fc / 8.5) for 60 deg at tt
 xc1b0 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
 xc1a1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b1 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
@@ -22,16 +21,6 @@ xc1a4 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b4 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
 xc1a5 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b5 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
-xc1a6 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-xc1b6 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
-xc1a7 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-xc1b7 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
-xc1a8 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-xc1b8 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
-xc1a9 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-xc1b9 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
-xc2a  vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4                 $ C2: one stacked pair, 0.63 pF; with the pump, TGs, v2i and wires 0.78 pF, pole at 40 MHz
-xc2b  vctrl vss sky130_fd_pr__cap_mim_m3_2 w=12.4 l=12.4
 
 * ---- preset selects: mid, top or bottom while preset is high (never top and bottom), none while low
 xmi1  presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter, minimum
