@@ -16,19 +16,22 @@ The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a 
     behavioural (the band's tuning curve behind the lag, the v2i's capacitance on vctrl), from
     the preset vctrl with a 1 ns phase error, 1.0 us: the lock error and the loop's static
     offset over the last 20 reference cycles;
- 4. the transistor run, every block (spice/avequad.sp), as the pre-runs until the reference
-    turns periodic on the feedback edges at the static offset: K_LOCK reference cycles in lock
-    give I's spur and deterministic jitter and the power; then the reference steps STEP_LEAD
-    ahead and M_STEP cycles give the step response; the count and the pump charge's sign over
-    the whole run;
- 5. the model (build/model/avequad_model --step) on the same step from the same band and
-    vctrl, its ring as far off 800 MHz as I ran over the locked stretch, against the
-    transistor run.
+ 4. two transistor runs of the top, every block (spice/avequad.sp), as the pre-runs until the
+    reference turns periodic on the feedback edges at the static offset, run side by side from
+    that same state: tr_stepped, whose reference steps STEP_LEAD ahead after K_LOCK reference
+    cycles, and tr_unstepped, whose reference does not. tr_unstepped's K_LOCK locked cycles
+    give I's spur and deterministic jitter and the power; the step response over M_STEP cycles
+    is tr_stepped's edge errors less tr_unstepped's, so a pull-in still under way in both
+    cancels; the count over both runs, the pump charge's sign over tr_stepped;
+ 5. the model (build/model/avequad_model --step) from the transistor runs' state at the step
+    (band, vctrl, I's frequency offset over the period before it), once with the step and
+    once without, its step response again the difference, against the transistor runs'.
 Figures: lock_err_ps (3), spur_dbc, dj_pp_ps, power_mw, count_errors, sign_errors (4),
 model_error_pct (5). Exits non-zero when a simulation or a measurement fails. When I runs more
 than 0.05 % off 800 MHz over the locked stretch or its edge errors drift, spur_dbc, dj_pp_ps and
 model_error_pct are not given, and when the step response has no peak or does not settle inside
-its window, model_error_pct is not given, so those rows fail as unmeasured.
+its window, model_error_pct is not given, so those rows fail as unmeasured. Two runs that differ
+before the step, in their reference or their edge errors, fail the bench.
 """
 import math
 import os
@@ -88,13 +91,11 @@ def lag_cost_deg(vs, fs, v, lag, c_v2i, r, c1, c2, icp):
 
 
 def model_step(params, code, vctrl0, lead, cycles, offset):
-    """The model's edge errors after the phase step, from lock at vctrl0 in band code, the ring
-    running offset (a share) off N x f_ref as the transistor run's locked stretch did.
+    """The model's edge errors after a phase step of `lead` (0 for the run without it), from
+    vctrl0 in band code, the ring running offset (a share) off N x f_ref.
 
     The model takes its noise keys all or none, and block_params without the noise parts still
     writes the pump's two, so the step run gets a copy of the file without them."""
-    if not os.access(MODEL_BINARY, os.X_OK):
-        return None
     step_params = os.path.join(os.path.dirname(params), "params_step.txt")
     with open(params) as f, open(step_params, "w") as g:
         g.writelines(ln for ln in f if not ln.split()[:1] or ln.split()[0] not in NOISE_KEYS)
@@ -105,6 +106,15 @@ def model_step(params, code, vctrl0, lead, cycles, offset):
         raise RuntimeError(f"{' '.join(cmd)} exited with {done.returncode}: "
                            f"{done.stderr.strip()[-300:]}")
     return ld.parse_model_errors(done.stdout, cycles)
+
+
+def in_folder(includes, folder):
+    """Include lines with their paths resolved from folder, for a run in a folder below it."""
+    lines = []
+    for line in includes:
+        keyword, path = line.split(None, 1)
+        lines.append(f"{keyword} {os.path.abspath(os.path.join(folder, path))}")
+    return lines
 
 
 def main():
@@ -175,48 +185,64 @@ def main():
           f"{stage(t3, c3)}", flush=True)
     print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
 
-    # Transistor run: in lock at the static offset, then the phase step
+    # Transistor runs from the same state, with and without the phase step, side by side
     t2, c2_cpu = time.time(), cpu_minutes()
     t_ref, _ = ld.place_reference(folder, meas, vdd, st["offset_s"], T_PLACE)
     t_stop = t_ref + (K_LOCK + M_STEP - 1) * ld.T_REF + 3e-9
-    ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, t_stop, t_ref, cp_en_at=0.0,
-                              quad_en_at=ld.T_IDLE, track=True, step=(K_LOCK, STEP_LEAD),
-                              name="tr", steps_per_cycle=TR_STEPS), folder, "tr")
-    tr_cpu_s, tr_span_s = 60 * (cpu_minutes() - c2_cpu), t_stop
-    tr = ld.tr_figures(folder, meas, vdd, t_ref, K_LOCK, M_STEP, (c1, c2 + c_v2i))
-    step = tr["step_errs"]
+    jobs = []
+    for name, step in (("tr_stepped", (K_LOCK, STEP_LEAD)), ("tr_unstepped", None)):
+        run_folder = os.path.join(folder, name)
+        os.makedirs(run_folder, exist_ok=True)
+        deck = ld.tr_deck(in_folder(top, folder), vdd, code, vset, t_stop, t_ref, cp_en_at=0.0,
+                          quad_en_at=ld.T_IDLE, track=True, step=step, name=name,
+                          steps_per_cycle=TR_STEPS)
+        jobs.append((deck, run_folder, name))
+    ld.run_ngspice_together(jobs)
+    tr_cpu_s, tr_span_s = 60 * (cpu_minutes() - c2_cpu) / len(jobs), t_stop
+    caps = (c1, c2 + c_v2i)
+    runs = {name: ld.tr_figures(run_folder, meas, vdd, t_ref, K_LOCK, M_STEP, caps, name=name)
+            for _, run_folder, name in jobs}
+    tr, unstepped = runs["tr_stepped"], runs["tr_unstepped"]
+    ld.check_reference_step(tr["ref_edges"], unstepped["ref_edges"], K_LOCK, STEP_LEAD)
+    step = ld.step_difference(tr["errs"], unstepped["errs"], K_LOCK)
     threshold = SETTLE_BAND * STEP_LEAD
-    print(f"[transistor run, {corner}, schematic blocks, extracted ring] reference periodic from {t_ref*1e9:.2f} ns, "
-          f"I at {tr['f_i_start_mhz']:.3f} MHz before it: edge errors (fb - ref) "
-          + " ".join(f"{e*1e12:.0f}" for e in tr["errs"][:K_LOCK]) + " ps locked, then "
-          + " ".join(f"{e*1e12:.0f}" for e in tr["errs"][K_LOCK:])
-          + f" ps after a {STEP_LEAD*1e12:.0f} ps step; pump charge "
-          + " ".join(f"{q*1e15:.1f}" for q in tr["charges"]) + " fC; counts "
-          + " ".join(str(c) for c in tr["counts"])
-          + f"; locked: I at {tr['f_i']/1e6:.3f} MHz ({(tr['f_i']/F_TARGET - 1)*100:+.3f} %), "
-          f"offset {tr['lock_offset']*1e12:+.1f} ps, drift {tr['drift']*1e12:+.1f} ps; "
-          f"sign checked on {tr['sign_checked']} cycles; {stage(t2, c2_cpu)}", flush=True)
+    for name, run in runs.items():
+        print(f"[transistor run {name}, {corner}, schematic blocks, extracted ring] reference "
+              f"periodic from {t_ref*1e9:.2f} ns, I at {run['f_i_start_mhz']:.3f} MHz before it: "
+              "edge errors (fb - ref) "
+              + " ".join(f"{e*1e12:.0f}" for e in run["errs"][:K_LOCK]) + " ps, then "
+              + " ".join(f"{e*1e12:.0f}" for e in run["errs"][K_LOCK:]) + " ps; pump charge "
+              + " ".join(f"{q*1e15:.1f}" for q in run["charges"]) + " fC; counts "
+              + " ".join(str(c) for c in run["counts"]), flush=True)
+    print(f"[transistor runs, {corner}] locked stretch of tr_unstepped: I at "
+          f"{unstepped['f_i']/1e6:.3f} MHz ({(unstepped['f_i']/F_TARGET - 1)*100:+.3f} %), offset "
+          f"{unstepped['lock_offset']*1e12:+.1f} ps, drift {unstepped['drift']*1e12:+.1f} ps; at the step "
+          f"vctrl {unstepped['vctrl_step']:.5f} V, I {(unstepped['f_i_step']/F_TARGET - 1)*100:+.4f} % off; "
+          f"step response (tr_stepped less tr_unstepped) "
+          + " ".join(f"{e*1e12:.1f}" for e in step)
+          + f" ps; sign checked on {tr['sign_checked']} cycles of tr_stepped; two runs at once, "
+          f"{stage(t2, c2_cpu)}", flush=True)
 
     # Judge the locked stretch
     if tr["sign_checked"] == 0:
-        raise RuntimeError("transistor run: no cycle with an edge error to check the sign on")
-    print(f"power_mw = {tr['power_mw']:.4g}")
-    print(f"count_errors = {tr['count_errors']}")
+        raise RuntimeError("tr_stepped: no cycle with an edge error to check the sign on")
+    print(f"power_mw = {unstepped['power_mw']:.4g}")
+    print(f"count_errors = {tr['count_errors'] + unstepped['count_errors']}")
     print(f"sign_errors = {tr['sign_errors']}")
     try:
-        ld.check_frequency(tr["f_i"], F_TARGET, F_TOL, "transistor run, locked stretch")
-        ld.check_drift(tr["errs"][:K_LOCK], DRIFT_MAX)
+        ld.check_frequency(unstepped["f_i"], F_TARGET, F_TOL, "tr_unstepped, locked stretch")
+        ld.check_drift(unstepped["errs"][:K_LOCK], DRIFT_MAX)
     except RuntimeError as exc:
         # A stretch that is not locked gives no spur, jitter or step response: those rows
         # stay unmeasured (and so fail) rather than take the figures of a moving clock.
-        print(f"[transistor run, {corner}] not locked: {exc}; spur_dbc, dj_pp_ps and "
+        print(f"[transistor runs, {corner}] not locked: {exc}; spur_dbc, dj_pp_ps and "
               "model_error_pct are not given", flush=True)
         print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
         return
 
     # Measure the locked stretch
-    spur = meas.spur_dbc(tr["i_edges"], ld.F_REF, F_TARGET, tol=F_TOL)
-    dj_pp = meas.pk_pk(meas.tie(tr["i_edges"]))
+    spur = meas.spur_dbc(unstepped["i_edges"], ld.F_REF, F_TARGET, tol=F_TOL)
+    dj_pp = meas.pk_pk(meas.tie(unstepped["i_edges"]))
     print(f"spur_dbc = {spur:.4g}")
     print(f"dj_pp_ps = {dj_pp*1e12:.4g}", flush=True)
 
@@ -230,27 +256,36 @@ def main():
               flush=True)
         print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
         return
-    print(f"[step response, {corner}] peak {peak*1e12:.1f} ps after the first zero crossing, "
-          f"first within {threshold*1e12:.0f} ps after {settle:.2f} reference cycles", flush=True)
+    print(f"[step response, {corner}] first error {step[0]*1e12:.1f} ps, peak {peak*1e12:.1f} ps "
+          f"after the first zero crossing, first within {threshold*1e12:.0f} ps after "
+          f"{settle:.2f} reference cycles", flush=True)
 
-    # Model against the transistor run on the same step
-    c4 = cpu_minutes()
-    offset = tr["f_i"] / F_TARGET - 1
-    model_errs = model_step(params, code, vset, STEP_LEAD, 3 * M_STEP, offset)
-    if model_errs is None:
+    # Model from the transistor runs' state at the step, with and without it
+    if not os.access(MODEL_BINARY, os.X_OK):
         raise RuntimeError(f"no {MODEL_BINARY} (make model): model_error_pct can't be given")
-    model_cpu_s, model_span_s = 60 * (cpu_minutes() - c4), 3 * M_STEP * ld.T_REF
+    c4 = cpu_minutes()
+    offset = unstepped["f_i_step"] / F_TARGET - 1
+    cycles = 3 * M_STEP
+    model_runs = {lead: model_step(params, code, unstepped["vctrl_step"], lead, cycles, offset)
+                  for lead in (STEP_LEAD, 0.0)}
+    model_stepped, model_unstepped = model_runs[STEP_LEAD], model_runs[0.0]
+    model_errs = ld.step_difference(model_stepped, model_unstepped, 0)
+    model_cpu_s, model_span_s = 60 * (cpu_minutes() - c4) / 2, cycles * ld.T_REF
     print(f"[model, {corner}] run time {model_cpu_s*1e3:.1f} CPU-ms for {model_span_s*1e9:.0f} ns "
-          f"against the transistor run's {tr_cpu_s:.0f} CPU-s for {tr_span_s*1e9:.0f} ns: "
+          f"against a transistor run's {tr_cpu_s:.0f} CPU-s for {tr_span_s*1e9:.0f} ns: "
           f"{(tr_cpu_s / tr_span_s) / max(model_cpu_s / model_span_s, 1e-9):.0f} times faster "
           "a simulated second", flush=True)
-    print(f"[model, {corner}] edge errors after the same step, the ring {offset*100:+.3f} % off "
-          + " ".join(f"{e*1e12:.0f}" for e in model_errs) + " ps", flush=True)
+    print(f"[model, {corner}] band {code}, vctrl {unstepped['vctrl_step']:.5f} V, the ring "
+          f"{offset*100:+.4f} % off: edge errors with the step "
+          + " ".join(f"{e*1e12:.1f}" for e in model_stepped) + " ps, without it "
+          + " ".join(f"{e*1e12:.1f}" for e in model_unstepped) + " ps, step response "
+          + " ".join(f"{e*1e12:.1f}" for e in model_errs) + " ps", flush=True)
     peak_x = meas.step_peak(model_errs)
     settle_x = meas.settling_cycles(model_errs, threshold)
     error = meas.step_model_error_pct(step, model_errs, threshold)
-    print(f"[model, {corner}] peak {peak_x*1e12:.1f} ps, first within "
-          f"{threshold*1e12:.0f} ps after {settle_x:.2f} reference cycles", flush=True)
+    print(f"[model, {corner}] first error {model_errs[0]*1e12:.1f} ps, peak {peak_x*1e12:.1f} ps, "
+          f"first within {threshold*1e12:.0f} ps after {settle_x:.2f} reference cycles",
+          flush=True)
     print(f"model_error_pct = {error:.4g}")
     print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
 

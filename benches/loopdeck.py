@@ -9,10 +9,13 @@ naming its run:
              corrects the preset until it is on target), the feedback edges the reference is
              placed on, and the divider's delay.
   tr       - transistors alone (spice/avequad.sp, every block), the pre-run's deck until the
-             reference turns periodic on a feedback edge at the loop's static offset: locked
-             reference cycles (I's spur and deterministic jitter, supply power), then a phase
-             step of the reference and the cycles after it (the step response). The count (ring
-             cycles per fb cycle) and the pump charge's sign over the whole run.
+             reference turns periodic on a feedback edge at the loop's static offset, run twice
+             side by side from that same state: once with a phase step of the reference after
+             the locked reference cycles, once without it. The run without the step gives the
+             locked stretch (I's spur and deterministic jitter, supply power); the difference of
+             the two runs' edge errors is the step response, so a pull-in still under way
+             cancels. The count (ring cycles per fb cycle) over both runs and the pump charge's
+             sign over the stepped one.
   settle   - the settling run: the PFD, pump, filter and bias on transistors, the oscillator and
              divider behavioural (a phase-domain oscillator at f/N on the band's tuning curve,
              behind the tuning path's first-order lag, the v2i's capacitance on vctrl, the
@@ -27,6 +30,7 @@ from {vdd}. The caller gives the include lines (signoff's header and cells, or t
 import math
 import os
 import subprocess
+import threading
 
 import numpy as np
 
@@ -77,6 +81,29 @@ def run_ngspice(deck_text, folder, name):
         if bad in out:
             raise RuntimeError(f"ngspice reported '{bad}' on {name}; see {log}")
     return out
+
+
+def run_ngspice_together(jobs):
+    """Run every (deck_text, folder, name) of jobs at once, one ngspice process each, and return
+    their outputs in order; after all have ended, raise the first failure."""
+    results = [None] * len(jobs)
+    failures = [None] * len(jobs)
+
+    def work(k):
+        try:
+            results[k] = run_ngspice(*jobs[k])
+        except Exception as exc:  # kept until every run has ended
+            failures[k] = exc
+
+    threads = [threading.Thread(target=work, args=(k,)) for k in range(len(jobs))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for failure in failures:
+        if failure is not None:
+            raise failure
+    return results
 
 
 # ---------------------------------------------------------------- sweep of the loaded ring
@@ -504,21 +531,22 @@ def drift(errs):
 
 
 def tr_figures(folder, meas, vdd, t_ref, k_lock, m_step, caps, name="tr"):
-    """Figures of the transistor run: k_lock reference cycles in lock from t_ref, then m_step
-    cycles after the reference's phase step.
+    """Figures of one transistor run: k_lock reference cycles from t_ref, then m_step cycles
+    (after the reference's phase step in the stepped run).
 
-    Over the locked stretch (t_ref to the first stepped reference edge): I's frequency and
-    rising edges (for its spur and jitter, once the stretch is found locked), the edge errors'
-    drift, the supply power. Over the whole run: the count (ring cycles per fb cycle) and the
-    sign of the pump's charge against the edge error (caps = (C1, C2 + the v2i's
-    capacitance)). The step response: edge errors after the step, less the locked mean."""
+    Over the locked stretch (t_ref to the k_lock-th reference edge): I's frequency and rising
+    edges, the edge errors' drift, the supply power, and the state the step starts from (vctrl
+    half a reference period before that edge, I's frequency over the period before it). Over
+    the whole run: the reference edges and edge errors, the count (ring cycles per fb cycle)
+    and the sign of the pump's charge against the edge error (caps = (C1, C2 + the v2i's
+    capacitance))."""
     w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
     t = w["time"]
     n = k_lock + m_step
     ref_e = meas.crossings(t, w["v(ref)"], vdd / 2, "rise", t0=t_ref - 1e-9)
     fb_e = meas.crossings(t, w["v(fb)"], vdd / 2, "rise", t0=t_ref - 5e-9)
     if len(ref_e) < n:
-        raise RuntimeError(f"transistor run: {len(ref_e)} reference edges, expected {n}")
+        raise RuntimeError(f"{name}: {len(ref_e)} reference edges, expected {n}")
     ref_e = ref_e[:n]
     errs = meas.edge_errors(ref_e, fb_e)          # fb minus ref: > 0 when the reference leads
 
@@ -528,13 +556,17 @@ def tr_figures(folder, meas, vdd, t_ref, k_lock, m_step, caps, name="tr"):
     f_i = meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t0, t1=t1)
     i_e = meas.crossings(t, w["v(clk_i)"], vdd / 2, "rise", t0=t0, t1=t1)
 
+    # State before the step
+    vctrl_step = float(np.interp(t1 - T_REF / 2, t, w["v(vctrl)"]))
+    f_i_step = meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=ref_e[k_lock - 1], t1=t1)
+
     # Count over the run
     o45 = meas.differential(w, "v(xt.o45p)", "v(xt.o45n)")
     ck = meas.crossings(t, o45, 0.0, "rise", t0=fb_e[0])
     fbw = fb_e[fb_e < ref_e[-1] + T_REF / 2]
     counts = [int(((ck > a) & (ck <= b)).sum()) for a, b in zip(fbw[:-1], fbw[1:])]
     if len(counts) < n - 2:
-        raise RuntimeError(f"transistor run: only {len(counts)} whole fb cycles")
+        raise RuntimeError(f"{name}: only {len(counts)} whole fb cycles")
 
     # Sign of the pump's charge
     c1, c2_total = caps
@@ -543,21 +575,71 @@ def tr_figures(folder, meas, vdd, t_ref, k_lock, m_step, caps, name="tr"):
     sign_errors, sign_checked = sign_check(errs, charges)
 
     return {
+        "ref_edges": ref_e,
         "errs": errs,
         "charges": charges,
         "lock_offset": float(np.mean(locked)),
         "drift": drift(locked),
-        "step_errs": errs[k_lock:] - float(np.mean(locked)),
         "count_errors": sum(1 for c in counts if c != N_DIV),
         "counts": counts,
         "sign_errors": sign_errors,
         "sign_checked": sign_checked,
         "f_i": f_i,
         "i_edges": i_e,
+        "vctrl_step": vctrl_step,
+        "f_i_step": f_i_step,
         "power_mw": 1e3 * meas.average_power_w(t, w["i(vdd)"], vdd, t0=t0, t1=t1),
         "f_i_start_mhz": meas.frequency(t, w["v(clk_i)"], vdd / 2, t0=t_ref - T_REF,
                                         t1=t_ref) / 1e6,
     }
+
+
+# Two runs from the same state agree to numerical noise before the step: ngspice takes the
+# same time points until the first reference corner that moves.
+SAME_TOL = 0.1e-12
+
+
+def _run_vector(x, what):
+    if x is None:
+        raise ValueError(f"{what}: no run")
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1 or a.size == 0 or not np.all(np.isfinite(a)):
+        raise ValueError(f"{what}: {a.size} values, need a finite 1-D record")
+    return a
+
+
+def same_before_step(a, b, k_step, tol=SAME_TOL, what="runs"):
+    """Check that two records of one value a reference cycle (edge times or edge errors) have
+    as many cycles and agree within tol before index k_step; return the larger difference."""
+    x, y = _run_vector(a, f"{what}, first"), _run_vector(b, f"{what}, second")
+    if x.size != y.size:
+        raise ValueError(f"{what}: {x.size} cycles against {y.size}")
+    if not 0 <= k_step < x.size:
+        raise ValueError(f"{what}: step at cycle {k_step} outside the {x.size} cycles")
+    moved = float(np.max(np.abs(x[:k_step] - y[:k_step]))) if k_step else 0.0
+    if not moved <= tol:
+        k = int(np.argmax(np.abs(x[:k_step] - y[:k_step])))
+        raise ValueError(f"{what}: cycle {k} differs by {moved*1e12:.3f} ps before the step "
+                         f"(at most {tol*1e12:.2f} ps)")
+    return moved
+
+
+def check_reference_step(ref_stepped, ref_unstepped, k_step, lead, tol=SAME_TOL):
+    """Check that the stepped run's reference edges are the unstepped run's up to k_step and
+    `lead` earlier from there on."""
+    same_before_step(ref_stepped, ref_unstepped, k_step, tol, "reference edges")
+    moved = np.asarray(ref_unstepped, dtype=float)[k_step:] - np.asarray(ref_stepped)[k_step:]
+    worst = float(np.max(np.abs(moved - lead)))
+    if not worst <= tol:
+        raise ValueError(f"reference edges: the step moves them by {moved.min()*1e12:.2f} to "
+                         f"{moved.max()*1e12:.2f} ps, not {lead*1e12:.1f} ps")
+
+
+def step_difference(stepped, unstepped, k_step, tol=SAME_TOL):
+    """The step response: edge errors of the stepped run less those of the unstepped run from
+    cycle k_step on. Both runs must have as many cycles and agree within tol before it."""
+    same_before_step(stepped, unstepped, k_step, tol, "edge errors")
+    return np.asarray(stepped, dtype=float)[k_step:] - np.asarray(unstepped, dtype=float)[k_step:]
 
 
 def parse_model_errors(text, cycles):

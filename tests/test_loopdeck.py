@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -368,3 +369,105 @@ def test_tracking_deck_holds_the_pfd_reset_through_operating_point():
     assert ".ic v(xt.xpfd.rstb)=0" in deck.splitlines()
     assert "vcp_en cp_en 0 1.8" in deck.splitlines()
     assert ".ic v(xt.xpfd.rstb)=0" not in ld.tr_deck([], 1.8, 5, 0.9, 60e-9).splitlines()
+
+
+def _second_order(lead, cycles, zeta=0.6, omega=0.5):
+    """Edge errors a reference cycle after a phase step of `lead` for an underdamped loop."""
+    k = np.arange(cycles, dtype=float)
+    wd = omega * math.sqrt(1 - zeta * zeta)
+    return lead * np.exp(-zeta * omega * k) * (np.cos(wd * k) - zeta * omega / wd * np.sin(wd * k))
+
+
+def _pull_in(cycles, offset=-6e-12):
+    """A locked stretch still pulling in: a slow exponential from `offset` plus a ramp."""
+    k = np.arange(cycles, dtype=float)
+    return offset + 17e-12 * (1 - np.exp(-k / 9.0)) + 0.4e-12 * k
+
+
+def test_step_difference_returns_the_response_on_a_drifting_baseline():
+    print("step difference: second-order response on a pull-in baseline")
+    k_lock, cycles = 6, 28
+    base = _pull_in(cycles)
+    response = _second_order(100e-12, cycles - k_lock)
+    stepped = base.copy()
+    stepped[k_lock:] += response
+    got = ld.step_difference(stepped, base, k_lock)
+    assert got == pytest.approx(response, abs=1e-16)
+    assert got[0] == pytest.approx(100e-12, abs=1e-16)
+    # the locked mean as the reference leaves the pull-in on the answer
+    old = stepped[k_lock:] - base[:k_lock].mean()
+    assert np.max(np.abs(old - response)) > 10e-12
+
+
+def test_step_difference_cancels_a_ramp_in_both_runs():
+    print("step difference: a ramp present in both runs")
+    ramp = 3e-12 * np.arange(20, dtype=float) - 20e-12
+    assert ld.step_difference(ramp, ramp, 4) == pytest.approx(np.zeros(16), abs=1e-18)
+    stepped = ramp + np.r_[np.zeros(4), np.full(16, 50e-12)]
+    assert ld.step_difference(stepped, ramp, 4) == pytest.approx(np.full(16, 50e-12), abs=1e-18)
+    # swapped runs give the response's sign reversed
+    assert ld.step_difference(ramp, stepped, 4) == pytest.approx(np.full(16, -50e-12), abs=1e-18)
+
+
+def test_step_difference_model_form_without_a_locked_stretch():
+    drift = -1.5e-12 * np.arange(10, dtype=float)
+    response = _second_order(100e-12, 10)
+    assert ld.step_difference(drift + response, drift, 0) == pytest.approx(response, abs=1e-16)
+
+
+def test_step_difference_mismatched_or_missing_runs_fail():
+    print("step difference: missing and mismatched runs")
+    base = _pull_in(28)
+    stepped = base.copy()
+    stepped[6:] += 100e-12
+    with pytest.raises(ValueError, match="cycles"):
+        ld.step_difference(stepped[:-1], base, 6)        # one cycle short
+    moved = stepped.copy()
+    moved[2] += 1e-12                                      # an edge 1 ps off before the step
+    with pytest.raises(ValueError, match="before the step"):
+        ld.step_difference(moved, base, 6)
+    with pytest.raises(ValueError, match="no run"):
+        ld.step_difference(None, base, 6)
+    with pytest.raises(ValueError):
+        ld.step_difference([], base, 6)
+    nan = base.copy()
+    nan[10] = float("nan")
+    with pytest.raises(ValueError):
+        ld.step_difference(stepped, nan, 6)
+    with pytest.raises(ValueError, match="outside"):
+        ld.step_difference(stepped, base, 28)
+
+
+def test_check_reference_step_known_and_wrong():
+    ref = 30e-9 + 10e-9 * np.arange(12)
+    stepped = ref - np.r_[np.zeros(5), np.full(7, 100e-12)]
+    ld.check_reference_step(stepped, ref, 5, 100e-12)
+    with pytest.raises(ValueError, match="the step moves them"):
+        ld.check_reference_step(stepped, ref, 5, 50e-12)   # half the step
+    with pytest.raises(ValueError, match="the step moves them"):
+        ld.check_reference_step(ref + (ref - stepped), ref, 5, 100e-12)   # the wrong way
+    early = stepped.copy()
+    early[1] -= 1e-12
+    with pytest.raises(ValueError, match="before the step"):
+        ld.check_reference_step(early, ref, 5, 100e-12)
+    with pytest.raises(ValueError, match="cycles"):
+        ld.check_reference_step(stepped[:-2], ref, 5, 100e-12)
+
+
+def test_run_ngspice_together_runs_at_once_and_fails_on_one(tmp_path, monkeypatch):
+    print("two ngspice runs at once")
+    _fake_ngspice(tmp_path, monkeypatch, "sleep 1\necho done\n")
+    jobs = []
+    for name in ("first", "second"):
+        folder = tmp_path / name
+        folder.mkdir()
+        jobs.append(("* deck\n.end\n", str(folder), name))
+    start = time.time()
+    outs = ld.run_ngspice_together(jobs)
+    assert time.time() - start < 1.8
+    assert outs == ["done\n", "done\n"]
+    assert (tmp_path / "second" / "second.log").read_text() == "done\n"
+    _fake_ngspice(tmp_path / "second", monkeypatch,
+                  "case \"$2\" in *second*) echo 'Error: singular matrix';; *) echo done;; esac\n")
+    with pytest.raises(RuntimeError, match="second"):
+        ld.run_ngspice_together(jobs)
