@@ -13,6 +13,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from tools import blockfit as bf  # noqa: E402
 from tools import meas  # noqa: E402
+from tools import netcopy as nc  # noqa: E402
 import loopdeck as ld  # noqa: E402
 
 F_LOCK = 800e6
@@ -642,6 +643,149 @@ def lpf_figures(includes, folder, vdd):
     return {"r_ohm": r, "c1_f": c1, "c2_f": c2}
 
 
+# ---------------------------------------------------------------- fast and slow tuning paths
+
+SPLIT_TAP = "o0p"           # stage 4, side a
+SPLIT_SWEEP = "dec 20 100 100meg"
+# The fit's band holds the slow pole (near 20 kHz) and both plateaus. Above 0.5 MHz the fast
+# path's own delay (about 6 ns, which the model takes from lag_s) turns the phase by more than a
+# degree and would leave a residual of a few percent.
+SPLIT_FIT = (100, 5e5)
+SPLIT_RESIDUAL = 0.01       # the largest |H - fit| over the band, a share of H0
+SPLIT_KEYS = ("kv_fast_ratio", "slow_tau_s", "icp_acq_ratio")
+
+
+def wired_instance(includes, cell, inst, nets):
+    """An instance of cell, its ports by name from nets; a port the bench does not wire fails."""
+    ports = subckt_ports(includes, cell)
+    missing = [q for q in ports if q not in nets]
+    if missing:
+        raise RuntimeError(f"{cell} port(s) {missing} not wired by the bench")
+    return f"{inst} " + " ".join(nets[q] for q in ports) + f" {cell}"
+
+
+def included_netlist(includes):
+    """The subcircuits of the bench's included files (signoff's header and cells file)."""
+    texts = []
+    for line in includes:
+        if line.lower().startswith(".include"):
+            with open(line.split(None, 1)[1].strip().strip('"')) as f:
+                texts.append(f.read())
+    return nc.read_subckts("\n".join(texts))
+
+
+def split_sources(netlist):
+    """The starved sources of o0p's stage: every device whose drain is one of its two starved
+    nodes, fast and slow alike, from the ring the bench simulates."""
+    copy = nc.stage_copy(netlist, "ring", SPLIT_TAP)
+    ports = netlist.cell("ring").ports
+    for side in "pn":
+        for fet in copy.sources[side]:
+            if fet.g not in ports:
+                raise RuntimeError(f"starved source {fet.describe()}: its gate is no ring port")
+    return copy
+
+
+def split_deck(netlist, vdd, copy, code, vctrl):
+    """AC from vctrl to the current of copies of o0p's starved sources (drains held at vdd/2
+    through an ammeter a side), lock high, the v2i loaded as in the top.
+
+    The ring sits on a bench supply at 0 V, as in the tuning noise deck: a running ring has no
+    operating point. Its gates then load the lines (and are the slow filter's capacitor) in
+    accumulation or inversion, a little above their mean in a running ring, so slow_tau_s
+    reads somewhat long."""
+    lines = ring_lines(vdd, locked=True)
+    ring = [line for line in lines if line.startswith("xring ")]
+    if len(ring) != 1:
+        raise RuntimeError("ring_lines holds no single xring instance")
+    top = nc.instance_nets(netlist, ring[0])
+    lines = [line for line in lines if not line.startswith((".ic", "xring "))]
+    lines.append("xring " + " ".join("vss" if q in ("vdd", "vss", "en") else top[q]
+                                     for q in netlist.cell("ring").ports) + " ring")
+    lines.append(f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1")
+    lines += [f"vb{k} b{k} 0 {vdd * b}" for k, b in enumerate(bits(code, 4))]
+
+    # Copy each source with its own parameters, its drain on the side's held node
+    for side, node in copy.nodes.items():
+        for k, fet in enumerate(copy.sources[side]):
+            lines.append(fet.line(f"xsplit_{side}{k}", {node: f"dsplit_{side}", fet.g: top[fet.g],
+                                                        fet.s: top[fet.s], fet.b: top[fet.b]}))
+    lines += ["vsplit_p dsplit_p dmid 0", "vsplit_n dmid dsplit_n 0", f"vmid dmid 0 {vdd / 2}",
+              ".options sparse rshunt=1e12",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "op", "let ip = i(vsplit_p)", "let in = i(vsplit_n)",
+              "echo \"split_ip_a = $&ip\"", "echo \"split_in_a = $&in\"",
+              f"ac {SPLIT_SWEEP}",
+              "let h = i(vsplit_p) + i(vsplit_n)", "let hr = real(h)", "let hi = imag(h)",
+              "wrdata split_ac.txt hr hi", ".endc", ".end"]
+    return lines
+
+
+def split_figures(includes, folder, vdd, code, vctrl):
+    """kv_fast_ratio and slow_tau_s from the fit of the sources' transconductance, and the
+    log's text."""
+    netlist = included_netlist(includes)
+    copy = split_sources(netlist)
+    text = run_deck(includes, folder, "split", "* Avequad model bench: fast and slow tuning paths",
+                    split_deck(netlist, vdd, copy, code, vctrl))
+    i_p, i_n = parse_figure(text, "split_ip_a"), parse_figure(text, "split_in_a")
+    if min(i_p, i_n) <= 0:
+        raise RuntimeError(f"split: the copied sources carry {i_p:.3g} A and {i_n:.3g} A")
+    ac = read_columns(os.path.join(folder, "split_ac.txt"))
+    fit = bf.two_path_fit(ac["frequency"], ac["hr"] + 1j * ac["hi"], *SPLIT_FIT, SPLIT_RESIDUAL)
+    os.remove(os.path.join(folder, "split_ac.txt"))
+    sources = ", ".join(f"{fet.name} on {fet.g}" for side in "pn" for fet in copy.sources[side])
+    text = (f"{sources} ({copy.nodes['p']}, {copy.nodes['n']}; {i_p*1e6:.1f} and "
+            f"{i_n*1e6:.1f} uA): {fit['h0']*1e6:.1f} uA/V from vctrl at DC, fast share "
+            f"{fit['rho']:.4f}, slow pole {1 / (2 * np.pi * fit['tau']) / 1e3:.2f} kHz (tau "
+            f"{fit['tau']*1e6:.3f} us); largest residual {fit['residual']:.2%} of H0 over "
+            f"{SPLIT_FIT[0]:.0f} Hz to {SPLIT_FIT[1]/1e3:.0f} kHz")
+    return {"kv_fast_ratio": fit["rho"], "slow_tau_s": fit["tau"]}, text
+
+
+def acquisition_pump_deck(includes, vdd):
+    """Icp up and down over the window with lock low, then with lock high (alter): one pump a
+    direction, so both states share its bias and devices."""
+    lo, hi = WINDOW_EDGE, vdd - WINDOW_EDGE
+    st = (hi - lo) / (CP_POINTS - 1)
+    pump = {"vdd": "vdd", "vss": "0", "en": "hi", "lock": "lk"}
+    sweep = f"dc vvc {lo:.5f} {hi + st / 10:.5f} {st:.6f}"
+    return [
+        f"vdd vdd 0 {vdd}", f"vh hi 0 {vdd}", "vl lo 0 0", "vlock lk 0 0",
+        "xb vdd 0 vdd ib1 ib2 ib3 ib4 ib5 bias",
+        f"xl3 ib3 ib3 vdd vdd {DIODE}", f"xl4 ib4 ib4 vdd vdd {DIODE}",
+        f"xl5 ib5 ib5 vdd vdd {DIODE}", "cwib1 ib1 0 5f", "cwib2 ib2 0 5f",
+        f"vvc vcs 0 dc {lo:.5f}", "evd vcd 0 vcs 0 1", "vamu vcs vcu 0", "vamd vcd vcdd 0",
+        wired_instance(includes, "cp", "xup", dict(pump, ib="ib1", up="hi", upb="lo", dn="lo",
+                                                   dnb="hi", vctrl="vcu")),
+        wired_instance(includes, "cp", "xdn", dict(pump, ib="ib2", up="lo", upb="hi", dn="hi",
+                                                   dnb="lo", vctrl="vcdd")),
+        ".options sparse",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        sweep, "let iup = -i(vamu)", "let idn = i(vamd)", "wrdata cp_acquire.txt iup idn",
+        f"alter vlock dc = {vdd}",
+        sweep, "let iup = -i(vamu)", "let idn = i(vamd)", "wrdata cp_locked.txt iup idn",
+        ".endc", ".end"]
+
+
+def acquisition_figures(includes, folder, vdd, vctrl):
+    """icp_acq_ratio (Icp with lock low over Icp with lock high, at vctrl) and the log's text."""
+    run_deck(includes, folder, "cp_acquire", "* Avequad model bench: pump current by lock state",
+             acquisition_pump_deck(includes, vdd))
+    acquire = read_columns(os.path.join(folder, "cp_acquire.txt"))
+    locked = read_columns(os.path.join(folder, "cp_locked.txt"))
+    v = list(acquire.values())[0]
+    if len(v) < CP_POINTS or not np.array_equal(v, list(locked.values())[0]):
+        raise RuntimeError("pump by lock state: the two sweeps stopped early or differ")
+    r = bf.pump_ratio(v, acquire["iup"], acquire["idn"], locked["iup"], locked["idn"], vctrl)
+    text = (f"Icp with lock low over lock high at {vctrl:.3f} V: up {r['up']:.4f}, dn "
+            f"{r['dn']:.4f} ({r['low']:.4f} to {r['high']:.4f} over {v[0]:.2f}..{v[-1]:.2f} V) "
+            f"-> icp_acq_ratio {r['ratio']:.4f}")
+    if "lock" not in subckt_ports(includes, "cp"):
+        text += " (cp has no lock port: one pump current in both states)"
+    return {"icp_acq_ratio": r["ratio"]}, text
+
+
 def pfd_figures(includes, folder, vdd, vctrl):
     run_deck(includes, folder, "pfd_q0", "* Avequad model bench: PFD and pump at zero error",
              pfd_deck(vdd, vctrl, [0.0], T_Q0[1] + 0.1e-9, " v(ref0)"))
@@ -757,6 +901,7 @@ def format_params(p, corner, vdd, temp_c, preset_ends_measured):
         lines.append(row(key, p[key]))
     lines += [row("icp_points", p["icp_points"]), row("icp_up_a", p["icp_up_a"]),
               row("icp_dn_a", p["icp_dn_a"])]
+    lines += [row(key, p[key]) for key in SPLIT_KEYS]
     for key in ("leak_a", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "pump_q0_c", "late_tau_s",
                 "div_delay_s", "preset_v"):
         lines.append(row(key, p[key]))
@@ -811,6 +956,12 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
              f"{dyn['q_max_c']*1e15:.0f} fC, largest shift {dyn['shift_max_s']*1e12:.2f} ps)")
     stage("ring at the lock point", c0, text)
 
+    # Fast and slow tuning paths at the lock point
+    c0 = cpu_minutes()
+    values, text = split_figures(cells, folder, vdd, code, v_lock)
+    p.update(values)
+    stage("tuning paths", c0, text)
+
     # Pump currents, leakage, noise
     c0 = cpu_minutes()
     pump = pump_figures(cells, folder, vdd, v_lock)
@@ -820,6 +971,12 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
           f"{pump['icp_points'][0]:.2f}..{pump['icp_points'][-1]:.2f} V; idle leakage "
           f"{pump['leak_a']*1e12:.1f} pA at {v_lock:.3f} V; output noise while on "
           f"{pump['cp_noise_a2_hz']:.3g} A^2/Hz + {pump['cp_flicker_a2']:.3g} A^2 / f")
+
+    # Pump current while lock is low
+    c0 = cpu_minutes()
+    values, text = acquisition_figures(cells, folder, vdd, v_lock)
+    p.update(values)
+    stage("pump by lock state", c0, text)
 
     # Filter
     c0 = cpu_minutes()
@@ -862,6 +1019,8 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
     path = os.path.join(folder, "params.txt")
     with open(path, "w") as f:
         f.write(format_params(p, corner, vdd, temp_c, measured_ends))
+    log(f"kv_fast_ratio = {p['kv_fast_ratio']:.5g}\nslow_tau_us = {p['slow_tau_s'] * 1e6:.5g}\n"
+        f"icp_acq_ratio = {p['icp_acq_ratio']:.5g}", flush=True)
     log(f"[block simulations, {corner}] {cpu_minutes() - c_start:.2f} CPU-min in all; "
         f"{path}", flush=True)
     return path

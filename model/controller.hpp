@@ -25,13 +25,13 @@ public:
     virtual CtrlOutputs eval(const CtrlInputs& in) = 0;
 };
 
-// Fixed outputs: a part preset into one band with the pump on (phase step, linear tests)
+// Fixed outputs: a part locked in one band with the pump on (phase step, linear tests)
 class FixedController : public Controller {
 public:
     FixedController(int band, int n_div) {
         out_.band = uint8_t(band);
         out_.ld = uint8_t(n_div - 1);
-        out_.bias_en = out_.ring_en = out_.cp_en = out_.quad_en = true;
+        out_.bias_en = out_.ring_en = out_.cp_en = out_.quad_en = out_.lock = true;
     }
     CtrlOutputs eval(const CtrlInputs&) override { return out_; }
 

@@ -1,6 +1,7 @@
 // Avequad loop model: loop filter and tuning-path lag, solved exactly between events
 #include "filter.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace avequad {
@@ -66,6 +67,32 @@ double FilterSegment::lagged_exponential(double c, double rate, double t) const 
     if (c == 0) return 0;
     if (std::abs(x) > 1) return c / (1 - rate * lag) * (std::exp(-rate * t) - std::exp(-t / lag));
     return c * (t / lag) * std::exp(-t / lag) * phi1(x);
+}
+
+SlowSegment::SlowSegment(const FilterSegment& seg, bool filtered, double tau_s, double vs0,
+                         double dt)
+    : seg_(seg), filtered_(filtered), tau_(tau_s) {
+    if (!filtered_) return;
+    int knots = std::max(1, int(std::ceil(dt / kSlowKnot)));
+    step_ = dt / knots;
+    vl_.push_back(seg.vl(0));
+    vs_.push_back(vs0);
+    for (int k = 1; k <= knots; ++k) {
+        vl_.push_back(seg.vl(k * step_));
+        vs_.push_back(along(vs_.back(), vl_[k - 1], (vl_[k] - vl_[k - 1]) / step_, step_));
+    }
+}
+
+double SlowSegment::along(double vs0, double vl0, double slope, double t) const {
+    // vs(t) = vl(t) - slope tau + (vs0 - vl0 + slope tau) e^(-t / tau)
+    return vl0 + slope * t - slope * tau_ + (vs0 - vl0 + slope * tau_) * std::exp(-t / tau_);
+}
+
+double SlowSegment::at(double t) const {
+    if (!filtered_) return seg_.vl(t);
+    size_t k = std::min(size_t(std::max(t, 0.0) / step_), vl_.size() - 2);
+    double slope = (vl_[k + 1] - vl_[k]) / step_;
+    return along(vs_[k], vl_[k], slope, t - k * step_);
 }
 
 }  // namespace avequad

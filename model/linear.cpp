@@ -13,7 +13,7 @@ constexpr double kPi = 3.14159265358979323846;
 constexpr double kBoltzmann = 1.380649e-23;
 }  // namespace
 
-LockPoint lock_point(const Params& p, int n, int band, double t_ref) {
+LockPoint lock_point(const Params& p, int n, int band, double t_ref, PathState state) {
     MonotoneCurve curve(p.vctrl_points, p.f_band[band]);
     double target = n / t_ref;
     if (target < curve.y_min() || target > curve.y_max())
@@ -23,6 +23,7 @@ LockPoint lock_point(const Params& p, int n, int band, double t_ref) {
     at.n = n;
     at.band = band;
     at.t_ref = t_ref;
+    at.state = state;
     return at_control(p, at, curve.inverse(target));
 }
 
@@ -33,6 +34,7 @@ LockPoint at_control(const Params& p, const LockPoint& lock, double vctrl) {
     at.kv_hz_v = curve.slope(vctrl);
     at.icp_a = 0.5 * (interpolate_linear(p.icp_points, p.icp_up_a, vctrl) +
                       interpolate_linear(p.icp_points, p.icp_dn_a, vctrl));
+    if (at.state == PathState::acquisition) at.icp_a *= p.icp_acq_ratio;
     return at;
 }
 
@@ -41,18 +43,33 @@ LinearLoop::LinearLoop(const Params& p, const LockPoint& at) : p_(p), at_(at) {
     tau_p_ = p.r_ohm * p.c1_f * c2_ / (p.c1_f + c2_);
 }
 
+std::complex<double> LinearLoop::tuning_gain(double f) const {
+    using C = std::complex<double>;
+    C s(0, 2 * kPi * f);
+    C paths = 1.0;
+    if (at_.state == PathState::lock) {
+        double rho = p_.kv_fast_ratio;
+        paths = rho + (1 - rho) / (1.0 + s * p_.slow_tau_s);
+    }
+    return 2 * kPi * at_.kv_hz_v * paths / (1.0 + s * p_.lag_s);
+}
+
 std::complex<double> LinearLoop::gain(double f) const {
     using C = std::complex<double>;
     C s(0, 2 * kPi * f);
     C z = (1.0 + s * p_.r_ohm * p_.c1_f) / (s * (p_.c1_f + c2_) * (1.0 + s * tau_p_));
-    C vco = 2 * kPi * at_.kv_hz_v / s / (1.0 + s * p_.lag_s);
-    return at_.icp_a / (2 * kPi) * z * vco / double(at_.n) * std::exp(-s * at_.t_ref / 2.0);
+    return at_.icp_a / (2 * kPi) * z * tuning_gain(f) / (s * double(at_.n)) *
+           std::exp(-s * at_.t_ref / 2.0);
 }
 
 double LinearLoop::gain_phase_deg(double f) const {
     double w = 2 * kPi * f;
     double rad = -kPi + std::atan(w * p_.r_ohm * p_.c1_f) - std::atan(w * tau_p_) -
                  w * at_.t_ref / 2 - std::atan(w * p_.lag_s);
+
+    // The slow path's doublet: a zero at 1 / (rho tau_s), a pole at 1 / tau_s
+    if (at_.state == PathState::lock)
+        rad += std::atan(w * p_.slow_tau_s * p_.kv_fast_ratio) - std::atan(w * p_.slow_tau_s);
     return rad * 180 / kPi;
 }
 
@@ -115,8 +132,8 @@ NoiseTable phase_noise(const Params& p, const LockPoint& at, double f_lo, double
         double current = duty * (p.cp_noise_a2_hz + p.cp_flicker_a2 / f);
         t.pump.push_back(current * std::pow(2 * kPi / at.icp_a, 2) * n * n * closed2);
 
-        // Resistor: 4kTR in series with R, through the filter and the lagged oscillator
-        double vco2 = std::pow(2 * kPi * at.kv_hz_v, 2) / (w * w * (1 + std::pow(w * p.lag_s, 2)));
+        // Resistor: 4kTR in series with R, through the filter and the tuning path
+        double vco2 = std::norm(loop.tuning_gain(f)) / (w * w);
         double vctrl2 = 4 * kBoltzmann * kelvin * p.r_ohm * std::norm(loop.resistor_to_vctrl(f));
         t.resistor.push_back(vctrl2 * vco2 * error2);
     }

@@ -9,14 +9,20 @@
 
 namespace avequad {
 
-// The loop linearised at one lock point
+// The tuning path's state: acquisition (lock low) on the whole static gain Kt and
+// icp_acq_ratio of the pump's current, or lock (lock high) with the slow line filtered
+enum class PathState { acquisition, lock };
+
+// The loop linearised at one lock point; kv_hz_v is the static gain Kt there
 struct LockPoint {
     int n = 8, band = 0;
     double vctrl = 0, kv_hz_v = 0, icp_a = 0, t_ref = 10e-9;
+    PathState state = PathState::lock;
 };
 
 // Band and vctrl where band's curve reaches n / t_ref; throws when the band cannot reach it
-LockPoint lock_point(const Params& p, int n, int band, double t_ref);
+LockPoint lock_point(const Params& p, int n, int band, double t_ref,
+                     PathState state = PathState::lock);
 
 // The lock point's band moved to another control voltage, where drift after lock can take it
 LockPoint at_control(const Params& p, const LockPoint& lock, double vctrl);
@@ -25,8 +31,11 @@ class LinearLoop {
 public:
     LinearLoop(const Params& p, const LockPoint& at);
 
-    // L(j 2 pi f) = (Icp / 2pi) Z (2pi Kv / s) / N e^(-s T/2) / (1 + s lag)
+    // L(j 2 pi f) = (Icp / 2pi) Z K(s) / (s N) e^(-s T/2)
     std::complex<double> gain(double f) const;
+    // K(s) = 2pi Kt (rho + (1 - rho) / (1 + s tau_s)) / (1 + s lag) in lock, rho = 1 in
+    // acquisition: rad/s per volt of vctrl
+    std::complex<double> tuning_gain(double f) const;
     double gain_phase_deg(double f) const;   // unwrapped arg L
     double crossover_hz() const;             // highest unity-gain crossing
     double phase_margin_deg() const;

@@ -35,7 +35,10 @@ Loop::Loop(const Params& params, Controller& controller, LoopConfig config)
     n_div_ = out_.ld + 1;
 }
 
-void Loop::set_filter(double vctrl, double vc1, double vl) { x_ = {vctrl, vc1, vl}; }
+void Loop::set_filter(double vctrl, double vc1, double vl) {
+    x_ = {vctrl, vc1, vl};
+    vs_ = vl;
+}
 
 void Loop::set_divider(double cycles_counted) {
     div_count_ = cycles_counted;
@@ -103,15 +106,21 @@ uint8_t Loop::read_register(uint8_t addr) {
     return out_.reg_rdata;
 }
 
+double Loop::pump_share() const { return out_.lock ? 1 : p_.icp_acq_ratio; }
+
+double Loop::control(double vl, double vs) const {
+    return out_.lock ? vs + p_.kv_fast_ratio * (vl - vs) : vl;
+}
+
 double Loop::ring_frequency() const {
-    return ring_running_ ? tuning_[out_.band](x_.vl) * ring_scale_ : 0;
+    return ring_running_ ? tuning_[out_.band](control(x_.vl, vs_)) * ring_scale_ : 0;
 }
 
 double Loop::pump_current() const {
     double v = x_.vctrl, i = p_.leak_a;
     if (out_.cp_en) {
-        if (up_) i += interpolate_linear(p_.icp_points, p_.icp_up_a, v);
-        if (dn_) i -= interpolate_linear(p_.icp_points, p_.icp_dn_a, v);
+        if (up_) i += pump_share() * interpolate_linear(p_.icp_points, p_.icp_up_a, v);
+        if (dn_) i -= pump_share() * interpolate_linear(p_.icp_points, p_.icp_dn_a, v);
     }
 
     // The pump runs out of headroom at the rails
@@ -133,11 +142,12 @@ double Loop::next_ref(bool rising) const {
 
 double Loop::next_divider_target() const { return fb_fell_ ? n_div_ : n_div_ / 2.0; }
 
-bool Loop::advance_ring(const FilterSegment& seg, double dt, double& hit) {
+bool Loop::advance_ring(const FilterSegment& seg, const SlowSegment& slow, double dt,
+                        double& hit) {
     if (!ring_running_) return false;
     const MonotoneCurve& curve = tuning_[out_.band];
     double scale = ring_scale_;
-    auto freq = [&](double s) { return curve(seg.vl(s)) * scale; };
+    auto freq = [&](double s) { return curve(control(seg.vl(s), slow.at(s))) * scale; };
     auto cycles = [&](double a, double b) {
         double half = 0.5 * (b - a), mid = 0.5 * (a + b), sum = 0;
         for (int i = 0; i < 4; ++i) sum += kWeight[i] * freq(mid + half * kNode[i]);
@@ -196,23 +206,38 @@ void Loop::advance(double t_target) {
             dt = span;
             whole = false;
         }
+        note_acquisition();
         FilterSegment seg(fv_, x_, pump_current(), out_.preset, preset_level(), p_.preset_tau_s);
+        SlowSegment slow(seg, out_.lock, p_.slow_tau_s, vs_, dt);
         double hit = 0;
-        if (advance_ring(seg, dt, hit)) {
+        if (advance_ring(seg, slow, dt, hit)) {
             x_ = seg.at(hit);
+            vs_ = slow.at(hit);
             t_ += hit;
+            note_acquisition();
             divider_target_reached();
             return;
         }
         x_ = seg.at(dt);
+        vs_ = slow.at(dt);
         t_ = whole ? t_target : t_ + dt;
+        note_acquisition();
         if (!std::isfinite(x_.vctrl) || !std::isfinite(x_.vc1) || !std::isfinite(x_.vl))
             throw std::runtime_error("filter state not finite at " + std::to_string(t_) + " s");
     }
 }
 
+void Loop::note_acquisition() {
+    if (!out_.cp_en || out_.lock) return;
+    acquisition_min_ = std::min(acquisition_min_, x_.vctrl);
+    acquisition_max_ = std::max(acquisition_max_, x_.vctrl);
+}
+
 void Loop::eval() {
     CtrlOutputs next = ctrl_.eval(in_);
+
+    // The slow line's bypass closes when lock falls
+    if (!next.lock && out_.lock) vs_ = x_.vl;
 
     // Start the ring ring_start_s after ring_en rises, from the ring_starts_after-th rise on
     if (next.ring_en && !out_.ring_en) {
@@ -256,6 +281,7 @@ Sample Loop::sample() const {
     s.vctrl = x_.vctrl;
     s.vc1 = x_.vc1;
     s.vl = x_.vl;
+    s.vs = vs_;
     s.f_ring = ring_frequency();
     s.band = out_.band;
     s.out = out_;
@@ -291,8 +317,8 @@ void Loop::on_pfd_reset() {
     // so that the cycle's net charge at zero edge error is exactly the measured q0
     if (out_.cp_en) {
         double v = x_.vctrl;
-        double mismatch = interpolate_linear(p_.icp_points, p_.icp_up_a, v) -
-                          interpolate_linear(p_.icp_points, p_.icp_dn_a, v);
+        double mismatch = pump_share() * (interpolate_linear(p_.icp_points, p_.icp_up_a, v) -
+                                          interpolate_linear(p_.icp_points, p_.icp_dn_a, v));
         x_.vctrl += (p_.pump_q0_c - mismatch * p_.pfd_reset_s) / fv_.c2;
     }
     up_ = dn_ = false;

@@ -22,7 +22,7 @@ struct LoopConfig {
 
 // One line of the record, taken at every reference rising edge
 struct Sample {
-    double t = 0, vctrl = 0, vc1 = 0, vl = 0, f_ring = 0;
+    double t = 0, vctrl = 0, vc1 = 0, vl = 0, vs = 0, f_ring = 0;
     int band = 0;
     CtrlOutputs out;
 };
@@ -31,7 +31,7 @@ class Loop {
 public:
     Loop(const Params& params, Controller& controller, LoopConfig config = {});
 
-    // Start state (before run_until)
+    // Start state (before run_until); the slow line starts at vl
     void set_filter(double vctrl, double vc1, double vl);
     void set_divider(double cycles_counted);   // ring cycles since the last terminal count
     void set_ring_running(bool running);
@@ -60,6 +60,10 @@ public:
 
     double time() const { return t_; }
     const FilterState& filter() const { return x_; }
+    double slow_line() const { return vs_; }
+    // The control voltage on the band's static curve: vl with lock low, vs + rho (vl - vs) with
+    // lock high
+    double control(double vl, double vs) const;
     const CtrlOutputs& outputs() const { return out_; }
     double ring_frequency() const;
     double tuning(int band, double v) const { return tuning_[band](v) * ring_scale_; }
@@ -68,6 +72,9 @@ public:
     const std::vector<double>& fb_edges() const { return fb_edges_; }
     const std::vector<Sample>& record() const { return record_; }
     double lock_time() const { return lock_time_; }    // first rise of lock, kNever if none
+    // Lowest and highest vctrl while the pump runs with lock low (acquisition, relock)
+    double acquisition_min() const { return acquisition_min_; }
+    double acquisition_max() const { return acquisition_max_; }
     int n_div() const { return n_div_; }
     bool keep_record = true;
 
@@ -77,12 +84,14 @@ private:
         uint8_t addr, data;
     };
 
+    double pump_share() const;     // share of the pump's current: icp_acq_ratio while lock is low
     double pump_current() const;
     double preset_level() const;
     double next_ref(bool rising) const;
     double next_divider_target() const;
     void advance(double t_target);
-    bool advance_ring(const FilterSegment& seg, double dt, double& hit);
+    bool advance_ring(const FilterSegment& seg, const SlowSegment& slow, double dt, double& hit);
+    void note_acquisition();
     void divider_target_reached();
     void eval();
     void on_ref_rise();
@@ -99,6 +108,7 @@ private:
 
     double t_ = 0;
     FilterState x_;
+    double vs_ = 0;                 // the tuning path's slow line
     CtrlInputs in_;
     CtrlOutputs out_;
 
@@ -127,6 +137,7 @@ private:
     std::vector<double> ref_edges_, fb_edges_;
     std::vector<Sample> record_;
     double lock_time_ = kNever;
+    double acquisition_min_ = kNever, acquisition_max_ = -kNever;
 };
 
 }  // namespace avequad

@@ -47,6 +47,7 @@ struct NResult {
     ColdResult worst;
     ColdStart worst_start;
     std::map<int, int> bands;   // lock band -> cases
+    double acquisition_min = kNever, acquisition_max = -kNever;   // vctrl over every case
 };
 
 // Run every starting state at N; throw after printing a case that does not lock
@@ -64,15 +65,24 @@ NResult cold_starts(const Params& p, int n, double t_after = 0) {
                         r.cal_fail ? "cal_fail raised" : "cal_fail low", r.band, r.vctrl);
             throw std::runtime_error("cold start did not lock");
         }
-        std::printf("[model, %s] cold start %s: lock at %.2f us in band %d, vctrl %.3f V "
-                    "(%.3f s)\n", p.corner.c_str(), describe(s).c_str(), r.lock_s * 1e6, r.band,
-                    r.vctrl, clock.seconds());
+        if (!(r.acquisition_min <= r.acquisition_max))
+            throw std::runtime_error("cold start locked without an acquisition");
+        std::printf("[model, %s] cold start %s: lock at %.2f us in band %d, vctrl %.3f V; "
+                    "acquisition vctrl %.3f to %.3f V (%.3f s)\n", p.corner.c_str(),
+                    describe(s).c_str(), r.lock_s * 1e6, r.band, r.vctrl, r.acquisition_min,
+                    r.acquisition_max, clock.seconds());
         result.bands[r.band] += 1;
+        result.acquisition_min = std::min(result.acquisition_min, r.acquisition_min);
+        result.acquisition_max = std::max(result.acquisition_max, r.acquisition_max);
         runs.push_back(std::move(r));
     }
     size_t slowest = index_of_slowest(runs);
     result.worst = runs[slowest];
     result.worst_start = states[slowest];
+    std::printf("[model, %s] N=%d acquisition vctrl %.3f to %.3f V over %zu cold starts (window "
+                "%.3f to %.3f V)\n", p.corner.c_str(), n, result.acquisition_min,
+                result.acquisition_max, runs.size(), p.vctrl_points.front(),
+                p.vctrl_points.back());
     return result;
 }
 
@@ -81,21 +91,31 @@ struct Margins {
     LockPoint at;
 };
 
-// The lowest phase margin over the bands the cold starts locked in
-Margins margins(const Params& p, int n, const std::map<int, int>& bands) {
-    std::vector<Margins> all;
-    std::vector<double> pm;
+// Margins in one state of the tuning path at a band's lock point, printed
+Margins state_margins(const Params& p, int n, int band, PathState state, int cases) {
+    LockPoint at = lock_point(p, n, band, kRefPeriod, state);
+    LinearLoop loop(p, at);
+    Margins m{loop.phase_margin_deg(), loop.crossover_hz(), at};
+    bool lock = state == PathState::lock;
+    std::printf("[model, %s] N=%d band %d lock point %.3f V, %s: Kt %.0f MHz/V (%s %.0f) Icp "
+                "%.1f uA: bw %.3f MHz, pm %.2f deg (%d cases)\n", p.corner.c_str(), n, band,
+                at.vctrl, lock ? "lock" : "acquisition", at.kv_hz_v / 1e6, lock ? "fast" : "all",
+                at.kv_hz_v * (lock ? p.kv_fast_ratio : 1) / 1e6, at.icp_a * 1e6, m.bw_hz / 1e6,
+                m.pm_deg, cases);
+    return m;
+}
+
+// The lowest phase margin in each state over the bands the cold starts locked in
+std::pair<Margins, Margins> margins(const Params& p, int n, const std::map<int, int>& bands) {
+    std::vector<Margins> lock, acquisition;
+    std::vector<double> pm_lock, pm_acquisition;
     for (const auto& [band, cases] : bands) {
-        LockPoint at = lock_point(p, n, band, kRefPeriod);
-        LinearLoop loop(p, at);
-        Margins m{loop.phase_margin_deg(), loop.crossover_hz(), at};
-        std::printf("[model, %s] N=%d band %d lock point %.3f V Kv %.0f MHz/V Icp %.1f uA: "
-                    "bw %.3f MHz, pm %.2f deg (%d cases)\n", p.corner.c_str(), n, band, at.vctrl,
-                    at.kv_hz_v / 1e6, at.icp_a * 1e6, m.bw_hz / 1e6, m.pm_deg, cases);
-        all.push_back(m);
-        pm.push_back(m.pm_deg);
+        lock.push_back(state_margins(p, n, band, PathState::lock, cases));
+        acquisition.push_back(state_margins(p, n, band, PathState::acquisition, cases));
+        pm_lock.push_back(lock.back().pm_deg);
+        pm_acquisition.push_back(acquisition.back().pm_deg);
     }
-    return all[index_of_lowest(pm)];
+    return {lock[index_of_lowest(pm_lock)], acquisition[index_of_lowest(pm_acquisition)]};
 }
 
 Jitter noise(const Params& p, const LockPoint& at, NoiseTable* table) {
@@ -194,7 +214,7 @@ int run(int argc, char** argv) {
         if (argc != 4) return usage();
         NResult r = cold_starts(p, 8);
         NoiseTable t;
-        Margins m = margins(p, 8, r.bands);
+        Margins m = margins(p, 8, r.bands).first;
         noise(p, m.at, &t);
         write_noise(argv[3], t, m.at);
         std::printf("[model, %s] run time %.2f s\n", p.corner.c_str(), clock.seconds());
@@ -217,12 +237,19 @@ int run(int argc, char** argv) {
     std::printf("[model, %s] vdd %.3f V, %.0f C; R %.0f Ohm, C1 %.2f pF, C2 %.3f pF + v2i %.3f pF, "
                 "lag %.2f ns\n", p.corner.c_str(), p.vdd, p.temp_c, p.r_ohm, p.c1_f * 1e12,
                 p.c2_f * 1e12, p.c_v2i_f * 1e12, p.lag_s * 1e9);
-    std::vector<Margins> per_n;
+    std::printf("[model, %s] tuning paths: fast share %.4f of Kt, slow line tau %.3f us; Icp "
+                "x %.4f while lock is low\n", p.corner.c_str(), p.kv_fast_ratio,
+                p.slow_tau_s * 1e6, p.icp_acq_ratio);
+    std::vector<Margins> per_n, per_n_acquisition;
+    std::vector<NResult> colds;
     double lock_worst = 0;
     for (int n = 5; n <= 8; ++n) {
         NResult r = cold_starts(p, n);
         lock_worst = std::max(lock_worst, r.worst.lock_s);
-        per_n.push_back(margins(p, n, r.bands));
+        auto [lock, acquisition] = margins(p, n, r.bands);
+        per_n.push_back(lock);
+        per_n_acquisition.push_back(acquisition);
+        colds.push_back(r);
     }
     Jitter j = noise(p, per_n.back().at, nullptr);
 
@@ -233,9 +260,9 @@ int run(int argc, char** argv) {
             LockPoint at = at_control(p, m.at, v);
             LinearLoop loop(p, at);
             double pm_v = loop.phase_margin_deg(), bw_v = loop.crossover_hz();
-            std::printf("[model, %s] N=%d band %d at %.3f V Kv %.0f MHz/V Icp %.1f uA: bw %.3f "
-                        "MHz, pm %.2f deg\n", p.corner.c_str(), at.n, at.band, v, at.kv_hz_v / 1e6,
-                        at.icp_a * 1e6, bw_v / 1e6, pm_v);
+            std::printf("[model, %s] N=%d band %d at %.3f V, lock: Kt %.0f MHz/V Icp %.1f uA: bw "
+                        "%.3f MHz, pm %.2f deg\n", p.corner.c_str(), at.n, at.band, v,
+                        at.kv_hz_v / 1e6, at.icp_a * 1e6, bw_v / 1e6, pm_v);
             pm_ends = std::min(pm_ends, pm_v);
             bw_ends_lo = std::min(bw_ends_lo, bw_v);
             bw_ends_hi = std::max(bw_ends_hi, bw_v);
@@ -247,6 +274,10 @@ int run(int argc, char** argv) {
     std::printf("pm_ends_deg = %.4g\n", pm_ends);
     std::printf("bw_ends_mhz = %.4g\n", bw_ends_lo / 1e6);
     std::printf("bw_ends_mhz = %.4g\n", bw_ends_hi / 1e6);
+    for (const Margins& m : per_n_acquisition) std::printf("pm_acq_deg = %.4g\n", m.pm_deg);
+    for (const Margins& m : per_n_acquisition) std::printf("bw_acq_mhz = %.4g\n", m.bw_hz / 1e6);
+    for (const NResult& r : colds) std::printf("acq_vctrl_min_v = %.4g\n", r.acquisition_min);
+    for (const NResult& r : colds) std::printf("acq_vctrl_max_v = %.4g\n", r.acquisition_max);
     std::printf("lock_us = %.4g\n", lock_worst * 1e6);
     std::printf("rj_ps = %.4g\n", j.rms_s * 1e12);
     std::printf("[model, %s] run time %.2f s\n", p.corner.c_str(), clock.seconds());

@@ -139,6 +139,9 @@ Params parse_params(const std::string& text, const std::string& name) {
     }
     p.lag_s = r.non_negative("lag_s");
     p.c_v2i_f = r.non_negative("c_v2i_f");
+    p.kv_fast_ratio = r.positive("kv_fast_ratio");
+    if (p.kv_fast_ratio > 1) throw ParamError(name + ": kv_fast_ratio must not exceed 1");
+    p.slow_tau_s = r.positive("slow_tau_s");
 
     // Pump
     p.icp_points = r.list("icp_points");
@@ -150,6 +153,7 @@ Params parse_params(const std::string& text, const std::string& name) {
         if (!(p.icp_up_a[i] > 0) || !(p.icp_dn_a[i] > 0))
             throw ParamError(name + ": pump currents are magnitudes and must be positive");
     p.leak_a = r.scalar("leak_a");
+    p.icp_acq_ratio = r.positive("icp_acq_ratio");
 
     // Filter, PFD, divider
     p.r_ohm = r.positive("r_ohm");

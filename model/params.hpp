@@ -20,8 +20,10 @@ struct Params {
     std::vector<double> vctrl_points;
     std::array<std::vector<double>, kBands> f_band;
     double lag_s = 0, c_v2i_f = 0;
+    double kv_fast_ratio = 0, slow_tau_s = 0;   // fast share of Kt, slow line's time constant
     std::vector<double> icp_points, icp_up_a, icp_dn_a;
     double leak_a = 0;
+    double icp_acq_ratio = 0;      // Icp while lock is low over Icp while it is high
     double r_ohm = 0, c1_f = 0, c2_f = 0;
     double pfd_reset_s = 0, pump_q0_c = 0, late_tau_s = 0, div_delay_s = 0;
     double preset_v = 0, preset_top_v = 0, preset_bottom_v = 0, preset_tau_s = 0;

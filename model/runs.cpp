@@ -31,6 +31,8 @@ ColdResult cold_start(const Params& p, Controller& ctrl, const ColdStart& start,
     r.locked = loop.outputs().lock;
     r.band = loop.outputs().band;
     r.vctrl = loop.filter().vctrl;
+    r.acquisition_min = loop.acquisition_min();
+    r.acquisition_max = loop.acquisition_max();
     if (r.locked) r.lock_s = loop.lock_time() - kRelease;
     if (t_after > 0) loop.run_until(loop.time() + t_after);
     r.record = loop.record();

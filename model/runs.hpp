@@ -21,6 +21,7 @@ struct ColdResult {
     double lock_s = kNever;          // from the release of rst_n to the rise of lock
     int band = 0;
     double vctrl = 0;                // at the rise of lock
+    double acquisition_min = kNever, acquisition_max = -kNever;   // vctrl, pump on, lock low
     std::vector<Sample> record;
 };
 

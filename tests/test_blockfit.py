@@ -233,6 +233,76 @@ def test_band_average_known():
         bf.band_average(f, 1e-24 / f, 1e2, 4e6)
 
 
+# ---------------------------------------------------------------- fast and slow tuning paths
+
+def two_paths(f, h0=1.3e-3, rho=0.32, tau=8e-6, delay=6e-9):
+    """The sources' transconductance: a fast share rho and a slow path behind tau, both behind
+    the fast path's own delay."""
+    s = 2j * math.pi * np.asarray(f)
+    return h0 * (rho + (1 - rho) / (1 + s * tau)) * np.exp(-s * delay)
+
+
+F_SPLIT = np.logspace(2, 8, 121)
+
+
+def test_two_path_fit_known():
+    fit = bf.two_path_fit(F_SPLIT, two_paths(F_SPLIT), 100, 5e5, 0.01)
+    print(fit)
+    assert fit["h0"] == pytest.approx(1.3e-3, rel=1e-3)
+    assert fit["rho"] == pytest.approx(0.32, rel=0.01)
+    assert fit["tau"] == pytest.approx(8e-6, rel=0.01)
+    assert fit["residual"] < 0.01
+
+    # Another split, a tenth of the time constant, no delay: exact
+    fit = bf.two_path_fit(F_SPLIT, two_paths(F_SPLIT, 2e-4, 0.6, 0.8e-6, 0), 100, 1e7)
+    assert fit["rho"] == pytest.approx(0.6, rel=1e-6)
+    assert fit["tau"] == pytest.approx(0.8e-6, rel=1e-6)
+    assert fit["residual"] < 1e-6
+
+
+@pytest.mark.parametrize("name, h, band, message", [
+    ("delay seen up to 100 MHz", two_paths(F_SPLIT), (100, 1e8), "residual"),
+    ("two slow poles", two_paths(F_SPLIT) / (1 + 2j * math.pi * F_SPLIT * 1e-6), (100, 5e5),
+     "residual"),
+    ("sign swapped", -two_paths(F_SPLIT), (100, 5e5), "not positive"),
+    ("no slow path", two_paths(F_SPLIT, rho=1.0), (100, 5e5), "pole"),
+    ("pole at the band's edge", two_paths(F_SPLIT, tau=2e-3), (100, 5e5), "pole"),
+    ("NaN", np.where(F_SPLIT > 1e4, np.nan, two_paths(F_SPLIT)), (100, 5e5), "finite"),
+    ("one value short", two_paths(F_SPLIT)[:-1], (100, 5e5), "one finite"),
+    ("band outside the sweep", two_paths(F_SPLIT), (1e9, 1e10), "fewer than 10"),
+])
+def test_two_path_fit_refuses_garbled_input(name, h, band, message):
+    with pytest.raises(ValueError) as err:
+        bf.two_path_fit(F_SPLIT, h, *band, 0.01)
+    print(f"{name}: {err.value}")
+    assert message in str(err.value)
+
+
+def test_pump_ratio_known():
+    v = np.linspace(0.4, 1.4, 7)
+    locked_up, locked_dn = 100e-6 - 2e-6 * v, 98e-6 + 2e-6 * v
+    r = bf.pump_ratio(v, 0.3 * locked_up, 0.32 * locked_dn, locked_up, locked_dn, 0.8)
+    assert r["up"] == pytest.approx(0.3, rel=1e-9)
+    assert r["dn"] == pytest.approx(0.32, rel=1e-9)
+    assert r["ratio"] == pytest.approx(0.31, rel=1e-9)
+    assert (r["low"], r["high"]) == (pytest.approx(0.3), pytest.approx(0.32))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: c.__setitem__(0, -c[0]), "not positive"),
+    (lambda c: c.__setitem__(3, np.where(c[3] > 0, np.nan, 0)), "NaN"),
+    (lambda c: c.__setitem__(1, c[1][:-1]), "one current a point"),
+])
+def test_pump_ratio_refuses_garbled_input(change, message):
+    v = np.linspace(0.4, 1.4, 7)
+    currents = [np.full(7, 30e-6), np.full(7, 30e-6), np.full(7, 100e-6), np.full(7, 100e-6)]
+    change(currents)
+    with pytest.raises(ValueError, match=message):
+        bf.pump_ratio(v, *currents, 0.8)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        bf.pump_ratio(v, *[np.full(7, 1e-5)] * 4, 1.5)
+
+
 # ---------------------------------------------------------------- the parameter file
 
 INTERFACE_KEYS = (
@@ -240,7 +310,8 @@ INTERFACE_KEYS = (
     + ["lag_s", "c_v2i_f", "icp_points", "icp_up_a", "icp_dn_a", "leak_a", "r_ohm", "c1_f", "c2_f",
        "pfd_reset_s", "pump_q0_c", "late_tau_s", "div_delay_s", "preset_v", "preset_top_v",
        "preset_bottom_v", "preset_tau_s", "ring_start_s", "ring_sphi_a", "ring_sphi_b",
-       "cp_noise_a2_hz", "cp_flicker_a2", "ref_jitter_s2_hz", "div_jitter_s2_hz"])
+       "cp_noise_a2_hz", "cp_flicker_a2", "ref_jitter_s2_hz", "div_jitter_s2_hz",
+       "kv_fast_ratio", "slow_tau_s", "icp_acq_ratio"])
 
 
 def block_figures():

@@ -57,26 +57,28 @@ def edited(tmp_path, key, new_line):
     return str(path)
 
 
-def loop_gain(p, n, f, icp=ICP):
-    """L(j 2 pi f), written from the filter's parallel form."""
+def loop_gain(p, n, f, icp=ICP, rho=1.0, tau=0.0):
+    """L(j 2 pi f), written from the filter's parallel form; a fast share rho of the gain and
+    the rest behind the slow line's tau."""
     s = 2j * np.pi * f
     c2 = p["c2_f"] + p["c_v2i_f"]
     z = 1 / (s * c2 + 1 / (p["r_ohm"] + 1 / (s * p["c1_f"])))
-    return (icp / (2 * np.pi) * z * 2 * np.pi * KV / s / n
+    paths = rho + (1 - rho) / (1 + s * tau)
+    return (icp / (2 * np.pi) * z * 2 * np.pi * KV * paths / s / n
             * np.exp(-s * T_REF / 2) / (1 + s * p["lag_s"]))
 
 
-def crossover(p, n, icp=ICP):
+def crossover(p, n, icp=ICP, rho=1.0, tau=0.0):
     lo, hi = 1e5, 1e9
     for _ in range(200):
         mid = np.sqrt(lo * hi)
-        lo, hi = (mid, hi) if abs(loop_gain(p, n, mid, icp)) > 1 else (lo, mid)
+        lo, hi = (mid, hi) if abs(loop_gain(p, n, mid, icp, rho, tau)) > 1 else (lo, mid)
     return lo
 
 
-def margin(p, n, icp=ICP):
-    fc = crossover(p, n, icp)
-    return 180 + np.degrees(np.angle(loop_gain(p, n, fc, icp))), fc
+def margin(p, n, icp=ICP, rho=1.0, tau=0.0):
+    fc = crossover(p, n, icp, rho, tau)
+    return 180 + np.degrees(np.angle(loop_gain(p, n, fc, icp, rho, tau))), fc
 
 
 def test_library_selftest():
@@ -144,6 +146,82 @@ def test_resistor_doubled_moves_the_bandwidth(tmp_path):
         print(f"N={n}: bandwidth x{got:.3f} with R doubled (closed form x{want:.3f})")
         assert got == pytest.approx(want, rel=0.02)
         assert 1.5 < got < 2.0
+
+
+RHO, TAU_S, ACQ = 0.32, 7e-6, 0.3
+
+
+def split_case(tmp_path):
+    """The synthetic part with two tuning paths: a fast share of 0.32, the slow line's 7 us, and
+    the pump at 0.3 of its current while lock is low."""
+    text = open(LINEAR).read()
+    for key, value in (("kv_fast_ratio", RHO), ("slow_tau_s", TAU_S), ("icp_acq_ratio", ACQ)):
+        text = re.sub(rf"^{key} .*$", f"{key} {value}", text, flags=re.M)
+    path = tmp_path / "split.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_two_paths_margins_in_each_state(tmp_path):
+    path = split_case(tmp_path)
+    out = run(path).stdout
+    p = params(path)
+    pm, bw = figures(out, "pm_deg"), figures(out, "bw_mhz")
+    pm_acq, bw_acq = figures(out, "pm_acq_deg"), figures(out, "bw_acq_mhz")
+    assert len(pm) == len(bw) == len(pm_acq) == len(bw_acq) == 4
+    for k, n in enumerate([5, 6, 7, 8]):
+        # Lock: the whole static gain through the doublet, the pump at its full current
+        want_pm, want_fc = margin(p, n, ICP, RHO, TAU_S)
+        # Acquisition: the whole static gain, the pump at 0.3 of its current
+        acq_pm, acq_fc = margin(p, n, ACQ * ICP)
+        print(f"N={n}: lock pm {pm[k]:.2f} (closed form {want_pm:.2f}), bw {bw[k]:.3f} MHz "
+              f"({want_fc/1e6:.3f}); acquisition pm {pm_acq[k]:.2f} ({acq_pm:.2f}), bw "
+              f"{bw_acq[k]:.3f} MHz ({acq_fc/1e6:.3f})")
+        assert pm[k] == pytest.approx(want_pm, rel=0.01)
+        assert bw[k] * 1e6 == pytest.approx(want_fc, rel=0.01)
+        assert pm_acq[k] == pytest.approx(acq_pm, rel=0.01)
+        assert bw_acq[k] * 1e6 == pytest.approx(acq_fc, rel=0.01)
+
+    # The fast share sets the lock crossover, near 0.32 of the single path's; the doublet
+    # costs a few degrees there
+    single = figures(run(LINEAR).stdout, "bw_mhz")
+    assert 0.25 < bw[3] / single[3] < 0.4
+    assert margin(p, 8, ICP, RHO, TAU_S)[0] < margin(p, 8, RHO * ICP)[0]
+
+
+def test_two_paths_cold_start_prints_the_acquisition_range(tmp_path):
+    out = run(split_case(tmp_path)).stdout
+    cases = re.findall(r"cold start N=(\d), .*: lock at (\S+) us in band (\d+), vctrl (\S+) V; "
+                       r"acquisition vctrl (\S+) to (\S+) V", out)
+    assert len(cases) == 24
+    low, high = figures(out, "acq_vctrl_min_v"), figures(out, "acq_vctrl_max_v")
+    assert len(low) == len(high) == 4
+    for k, n in enumerate([5, 6, 7, 8]):
+        mine = [c for c in cases if int(c[0]) == n]
+        assert low[k] == pytest.approx(min(float(c[4]) for c in mine), abs=1e-3)
+        assert high[k] == pytest.approx(max(float(c[5]) for c in mine), abs=1e-3)
+        # Starts at the 0.9 V preset and ends near the lock point, which lies inside the range
+        assert low[k] <= 0.9 <= high[k]
+        for c in mine:
+            assert int(c[2]) == LOCK_BANDS[n]
+            assert float(c[4]) - 0.01 <= float(c[3]) <= float(c[5]) + 0.01
+    assert 3 < figures(out, "lock_us")[0] < 40
+
+
+@pytest.mark.parametrize("key, line, message", [
+    ("kv_fast_ratio", None, "missing key 'kv_fast_ratio'"),
+    ("kv_fast_ratio", "kv_fast_ratio 1.3", "must not exceed 1"),
+    ("kv_fast_ratio", "kv_fast_ratio -0.3", "must be positive"),
+    ("slow_tau_s", "slow_tau_s 7us", "not a number"),
+    ("slow_tau_s", None, "missing key 'slow_tau_s'"),
+    ("icp_acq_ratio", "icp_acq_ratio 0", "must be positive"),
+    ("icp_acq_ratio", None, "missing key 'icp_acq_ratio'"),
+])
+def test_bad_tuning_path_keys_fail(tmp_path, key, line, message):
+    result = run(edited(tmp_path, key, line), ok=False)
+    print(result.stderr.strip())
+    assert result.returncode != 0 and message in result.stderr
+    assert "pm_deg" not in result.stdout
 
 
 @pytest.mark.parametrize("key, line, message", [

@@ -368,3 +368,87 @@ def band_average(f, s, f_lo, f_hi):
     grid = np.geomspace(f_lo, f_hi, 400)
     y = np.exp(np.interp(np.log(grid), np.log(f), np.log(s)))
     return float(np.sum(np.diff(grid) * (y[1:] + y[:-1]) / 2) / (f_hi - f_lo))
+
+
+# ---------------------------------------------------------------- fast and slow tuning paths
+
+def two_path_fit(f, h, f_lo, f_hi, residual_max=0.02):
+    """H0, rho and tau of H(f) = H0 (rho + (1 - rho) / (1 + j 2 pi f tau)), a fast path with
+    rho of the gain beside a slow one behind a pole, fitted to a complex response over
+    [f_lo, f_hi] (least squares: linear in H0 rho and H0 (1 - rho), searched in tau).
+
+    Raises when the band holds fewer than 10 points, H0 is not positive, rho is outside
+    (0, 1), the pole is less than a decade inside the band or the largest residual exceeds
+    residual_max of H0."""
+    f = _finite(f, "f", 10)
+    h = np.asarray(h, dtype=complex)
+    if h.shape != f.shape or not np.all(np.isfinite(h)):
+        raise ValueError("two-path fit: one finite response value a frequency needed")
+    keep = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(keep) < 10:
+        raise ValueError(f"two-path fit: fewer than 10 points in [{f_lo:g}, {f_hi:g}] Hz")
+    f, h = f[keep], h[keep]
+    w = 2 * math.pi * f
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(w), 1 / (1 + 1j * w * tau)])
+        a = np.vstack([basis.real, basis.imag])
+        coef = np.linalg.lstsq(a, np.concatenate([h.real, h.imag]), rcond=None)[0]
+        return coef, basis @ coef - h
+
+    def cost(log_tau):
+        return float(np.sum(np.abs(solve(10 ** log_tau)[1]) ** 2))
+
+    # Scan tau over the band's time constants, then narrow by golden section
+    grid = np.linspace(math.log10(1 / w.max()), math.log10(1 / w.min()), 121)
+    k = int(np.argmin([cost(x) for x in grid]))
+    lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, grid.size - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a, b = hi - golden * (hi - lo), lo + golden * (hi - lo)
+        if cost(a) < cost(b):
+            hi = b
+        else:
+            lo = a
+    tau = float(10 ** ((lo + hi) / 2))
+    (fast, slow), err = solve(tau)
+
+    # Check the fit
+    h0 = float(fast + slow)
+    if not h0 > 0:
+        raise ValueError(f"two-path fit: H0 {h0:.3g} is not positive (the response falls)")
+    rho = float(fast / h0)
+    if not 0 < rho < 1:
+        raise ValueError(f"two-path fit: fast share {rho:.3g} outside 0..1")
+    f_pole = 1 / (2 * math.pi * tau)
+    if not 10 * f.min() <= f_pole <= f.max() / 10:
+        raise ValueError(f"two-path fit: pole at {f_pole:.3g} Hz, less than a decade inside "
+                         f"[{f.min():g}, {f.max():g}] Hz")
+    residual = float(np.max(np.abs(err)) / h0)
+    if residual > residual_max:
+        raise ValueError(f"two-path fit: largest residual {residual:.2%} of H0, more than "
+                         f"{residual_max:.2%}")
+    return {"h0": h0, "rho": rho, "tau": tau, "residual": residual}
+
+
+def pump_ratio(v, up_acquire, dn_acquire, up_locked, dn_locked, at):
+    """Pump current with lock low over that with lock high: up and down at the control
+    voltage at (interpolated), their mean (ratio), and the lowest and highest of both over
+    the sweep. Raises on a garbled sweep or a current that is not positive."""
+    v = _finite(v, "v", 2)
+    currents = [_finite(x, name, 2) for x, name in ((up_acquire, "up, lock low"),
+                                                    (dn_acquire, "down, lock low"),
+                                                    (up_locked, "up, lock high"),
+                                                    (dn_locked, "down, lock high"))]
+    if any(x.size != v.size for x in currents) or not np.all(np.diff(v) > 0):
+        raise ValueError("pump ratio: one current a point of an increasing sweep needed")
+    if min(x.min() for x in currents) <= 0:
+        raise ValueError("pump ratio: a pump current is not positive")
+    if not v[0] <= at <= v[-1]:
+        raise ValueError(f"pump ratio: {at:.3f} V outside the sweep")
+    up = currents[0] / currents[2]
+    dn = currents[1] / currents[3]
+    r_up, r_dn = float(np.interp(at, v, up)), float(np.interp(at, v, dn))
+    both = np.concatenate([up, dn])
+    return {"up": r_up, "dn": r_dn, "ratio": (r_up + r_dn) / 2, "low": float(both.min()),
+            "high": float(both.max())}

@@ -152,9 +152,12 @@ Params flat_part(double f_ring) {
         for (double v : p.vctrl_points) p.f_band[b].push_back(f_ring + 250e6 * (v - 0.9));
     p.lag_s = 2e-9;
     p.c_v2i_f = 0.12e-12;
+    p.kv_fast_ratio = 1;
+    p.slow_tau_s = 7e-6;
     p.icp_points = {0.4, 1.4};
     p.icp_up_a = {100e-6, 100e-6};
     p.icp_dn_a = {100e-6, 100e-6};
+    p.icp_acq_ratio = 1;
     p.r_ohm = 8e3;
     p.c1_f = 25e-12;
     p.c2_f = 0.62e-12;
@@ -208,6 +211,96 @@ void divider_cases() {
     }
 }
 
+// Outputs held by the test: band 3, N = 8, the ring on; lock and the pump as set
+class HeldController : public Controller {
+public:
+    HeldController(bool lock, bool pump) {
+        out.band = 3;
+        out.ld = 7;
+        out.bias_en = out.ring_en = true;
+        out.lock = lock;
+        out.cp_en = pump;
+    }
+    CtrlOutputs eval(const CtrlInputs&) override { return out; }
+    CtrlOutputs out;
+};
+
+void slow_line_cases() {
+    // One interval: vl steps from 0.9 to 1 V behind the 2 ns lag (no pump, C1 and C2 at 1 V),
+    // vs follows behind tau_s; and the bypass
+    FilterValues f{8e3, 25e-12, 0.74e-12, 2e-9};
+    FilterSegment step(f, {1.0, 1.0, 0.9}, 0, false, 0, 1);
+    double tau = 7e-6, lag = f.lag, t = 20e-9;
+    SlowSegment slow(step, true, tau, 0.9, t);
+    double vs = 1.0 - 0.1 * (tau * std::exp(-t / tau) - lag * std::exp(-t / lag)) / (tau - lag);
+    close(slow.at(t), vs, 2e-7, "slow line: 20 ns after a lagged step");
+    close(slow.at(t / 3), 1.0 - 0.1 * (tau * std::exp(-t / 3 / tau) - lag * std::exp(-t / 3 / lag))
+                                   / (tau - lag), 2e-7, "slow line: between knots");
+    SlowSegment bypass(step, false, tau, 0.5, t);
+    close(bypass.at(3e-9), step.vl(3e-9), 0, "slow line bypassed: on vl");
+
+    // Locked loop, pump off, vctrl stepped from 0.9 to 1 V: the ring runs at
+    // f_band(vs + rho (vl - vs)) with vl behind the lag and vs behind both lag and tau_s
+    Params p = flat_part(800e6);
+    p.kv_fast_ratio = 0.32;
+    p.slow_tau_s = 7e-6;
+    HeldController ctrl(true, false);
+    Loop loop(p, ctrl);
+    loop.keep_record = false;
+    loop.set_reference_running(false);
+    loop.set_filter(0.9, 0.9, 0.9);
+    loop.set_ring_running(true);
+    loop.force_vctrl(1.0);
+    tau = p.slow_tau_s;
+    lag = p.lag_s;
+    for (double t : {5e-9, 1e-6, 7e-6, 21e-6}) {
+        loop.run_until(t);
+        double vl = 1.0 - 0.1 * std::exp(-t / lag);
+        double vs = 1.0 - 0.1 * (tau * std::exp(-t / tau) - lag * std::exp(-t / lag)) / (tau - lag);
+        double want = 800e6 + 250e6 * (vs + 0.32 * (vl - vs) - 0.9);
+        char name[96];
+        std::snprintf(name, sizeof name, "slow line in the loop: ring frequency at %.3g us",
+                      t * 1e6);
+        close(loop.ring_frequency(), want, 100, name);
+    }
+    close(loop.slow_line(), 1.0 - 0.1 * std::exp(-3.0) * tau / (tau - lag), 2e-7,
+          "slow line in the loop: 3 tau on");
+
+    // lock falls: the bypass puts the slow line on vl; lock rises again: it starts from there
+    ctrl.out.lock = false;
+    loop.reevaluate();
+    close(loop.ring_frequency(), 825e6, 1, "lock low: the ring on the whole static gain");
+    loop.run_until(22e-6);
+    ctrl.out.lock = true;
+    loop.reevaluate();
+    loop.run_until(25e-6);
+    close(loop.ring_frequency(), 825e6, 1, "lock high again: the slow line starts at vl");
+}
+
+void pump_share_cases() {
+    // Reference stopped: the first fb edge turns dn on for good. The charge on C1 and C2 then
+    // falls at Icp with lock high and at icp_acq_ratio x Icp with lock low
+    for (bool lock : {true, false}) {
+        Params p = flat_part(800e6);
+        p.icp_acq_ratio = 0.3;
+        HeldController ctrl(lock, true);
+        Loop loop(p, ctrl);
+        loop.keep_record = false;
+        loop.set_reference_running(false);
+        loop.set_filter(0.9, 0.9, 0.9);
+        loop.set_divider(7.9);
+        loop.set_ring_running(true);
+        loop.run_until(5e-9);
+        FilterState a = loop.filter();
+        loop.run_until(25e-9);
+        FilterState b = loop.filter();
+        double charge = (p.c2_f + p.c_v2i_f) * (b.vctrl - a.vctrl) + p.c1_f * (b.vc1 - a.vc1);
+        double want = -(lock ? 1 : 0.3) * 100e-6 * 20e-9;
+        close(charge, want, 1e-18, lock ? "pump with lock high: full current"
+                                        : "pump with lock low: icp_acq_ratio of its current");
+    }
+}
+
 }  // namespace
 
 int main() {
@@ -216,6 +309,8 @@ int main() {
     pairing_cases();
     worst_cases();
     divider_cases();
+    slow_line_cases();
+    pump_share_cases();
     std::printf("[selftest] %d failed\n", failures);
     return failures ? 1 : 0;
 }

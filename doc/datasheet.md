@@ -477,19 +477,34 @@ edges, the detector's reset and its `late` check. Between events the filter, wit
 capacitance on C2 and the lag of the tuning path, is solved exactly, and the ring's phase is
 integrated from its tuning table, a monotone curve through five control levels in each band. Its
 parameters come from block simulations made by the model bench (`benches/model.py`) at the same
-corner: the tuning table, lag and v2i capacitance, the pump's up and down currents over the
-window and its leakage, R, C1 and C2, the detector's reset delay and `late` threshold, the
-pump's net charge a cycle at zero error, the divider delay, the preset levels and time constant,
-the ring's start time, and the noise terms. The quadrature loop is not modelled.
+corner: the tuning table, lag and v2i capacitance, the fast share of the tuning gain and the slow
+line's time constant, the pump's up and down currents over the window, its leakage and its
+current with `lock` low relative to `lock` high, R, C1 and C2, the detector's reset delay and
+`late` threshold, the pump's net charge a cycle at zero error, the divider delay, the preset
+levels and time constant, the ring's start time, and the noise terms. The quadrature loop is not
+modelled.
+
+The tuning path follows the logic's `lock` output. While `lock` is low (preset, band search,
+acquisition and relock), the ring follows the lagged vctrl on the whole static gain Kt of its
+tuning table, and the pump runs at `icp_acq_ratio` of its current. While `lock` is high, the pump
+runs at its full current and the ring runs at f_band(v_s + ρ (v_f − v_s)). Here v_f is the lagged
+vctrl, ρ is `kv_fast_ratio`, and v_s is the slow line, which follows v_f through a first-order
+lag of `slow_tau_s` from the value v_f had when `lock` rose. The model bench fits ρ and
+`slow_tau_s` to the AC transconductance from vctrl to one stage's starved sources (stage 4, side
+a, with the fast and slow devices found in the simulated netlist) with `lock` high, and measures
+`icp_acq_ratio` on the pump with `lock` low and high.
 
 From one parameter file the model computes:
 
 - Cold starts from reset at each N, from six starting states (vctrl at 0 or at vdd, the divider
-  at three points of its count), with the lock time of the slowest.
-- The loop linearised at each lock point, with its unity-gain bandwidth and phase margin. The
-  reference sampling delay and the tuning lag are included. The same band is also evaluated at
-  the two ends of the control window (`pm_ends_deg`, `bw_ends_mhz`), where drift after lock can
-  take the loop.
+  at three points of its count), with the lock time of the slowest and the lowest and highest
+  vctrl while the pump runs with `lock` low (`acq_vctrl_min_v`, `acq_vctrl_max_v`).
+- The loop linearised at each lock point, with its unity-gain bandwidth and phase margin, in lock
+  on Kt (ρ + (1 − ρ) / (1 + s τ_s)) at the full pump current (`bw_mhz`, `pm_deg`) and in
+  acquisition on Kt at `icp_acq_ratio` of it (`bw_acq_mhz`, `pm_acq_deg`). The reference
+  sampling delay and the tuning lag are included. The same band is also evaluated in lock at the
+  two ends of the control window (`pm_ends_deg`, `bw_ends_mhz`), where drift after lock can take
+  the loop.
 - The output phase noise by source (ring, reference, divider, pump, filter resistor) at 800 MHz
   and its integral from 10 kHz to 40 MHz. This is an estimate of random jitter from the ring's
   impulse sensitivity function and the devices' .noise.

@@ -67,3 +67,11 @@ weighed against the tuning path's lag).
 reaches 1616 MHz at vdd - 0.4 V at ff, and the sweep's 12.5 ps step gave it 49.5 steps a cycle;
 the bench stopped, as it must. The steps are now 11 ps for codes 0-7 and 17 ps for codes 8-15
 (50 a cycle up to 1.8 and 1.17 GHz).
+
+**Two-path fit left 2.3 % up to 2 MHz.** Fitted from 100 Hz to 2 MHz, H0 (ρ + (1 − ρ) / (1 +
+j2πfτ)) missed the transconductance from vctrl to stage 4's starved sources by 2.3 % of H0 at tt
+(extracted ring, the block simulations of a model-bench run). The fast path's own delay, about
+6 ns (4.7° at 1.6 MHz, 13° at 6.3 MHz), is not part of that form. The model carries this delay
+as lag_s, which the bench measures on the ring. The fit now stops at 0.5 MHz, where it leaves
+0.5 % and gives ρ and τ within 0.2 % of the wider fit (ρ 0.320, τ 8.44 µs), and it fails above
+1 %.
