@@ -61,7 +61,8 @@ PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
 TR_STEPS = 60       # time steps an 800 MHz cycle in the runs of the whole top (20.8 ps)
 T_SETTLE = 1.0e-6   # settling run
-PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a")
+PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a",
+          "kv_fast_ratio", "slow_tau_s")
 
 MODEL_BINARY = os.path.join(ROOT, "build", "model", "avequad_model")
 NOISE_KEYS = ("ring_sphi_a", "ring_sphi_b", "cp_noise_a2_hz", "cp_flicker_a2", "ref_jitter_s2_hz",
@@ -175,7 +176,8 @@ def main():
 
     # Settling run: lock error and the static offset
     t3, c3 = time.time(), cpu_minutes()
-    deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, div_delay, T_SETTLE, lag, c_v2i)
+    deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, div_delay, T_SETTLE, lag, c_v2i,
+                             rho=p["kv_fast_ratio"][0], tau_slow=p["slow_tau_s"][0])
     ld.run_ngspice(deck, folder, "settle")
     st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
     print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "

@@ -687,7 +687,7 @@ def read_params(path, keys):
 # ---------------------------------------------------------------- settling run
 
 def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lag, c_v2i, lead=1e-9,
-                t_pump=25e-9):
+                t_pump=25e-9, rho=1.0, tau_slow=None):
     """PFD, pump, filter and bias on transistors; oscillator and divider behavioural.
 
     The phase-domain oscillator runs at f(vlag)/N (two integrators, x = cos, y = sin), f the
@@ -695,10 +695,14 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lag, c_v2i, le
     (tau = lag); the v2i's measured capacitance c_v2i loads vctrl. fb is its sin, advanced by
     the divider's delay, squared by two kit inverters like div's output. It starts at phase 0
     with vctrl preset, so its fb edges come at (k + phi) / f_fb; the reference leads the one
-    after t_pump by `lead`.
+    after t_pump by `lead`. In lock the tuning path has a fast share rho of the gain and a slow
+    line behind its filter (tau_slow): the curve is read at vs + rho (vlag - vs), vs vctrl
+    through the slow filter, both starting at the preset vctrl.
     """
     if not lag > 0 or not c_v2i > 0:
         raise ValueError(f"settle_deck: lag {lag!r} and c_v2i {c_v2i!r} must be positive")
+    if not 0 < rho <= 1 or (rho < 1 and not (tau_slow or 0) > 0):
+        raise ValueError(f"settle_deck: rho {rho!r} and tau_slow {tau_slow!r} out of range")
     pts = " ".join(f"{v:.5f} {f / N_DIV:.6g}" for v, f in zip(vs, fs))
     f_fb = None
     for k in range(len(vs) - 1):
@@ -735,7 +739,11 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lag, c_v2i, le
         f"cv2i vctrl vss {c_v2i:.4g}",
         f"glag 0 vlag cur = '{1 / lag:.6g}*(v(vctrl) - v(vlag))'",
         "clag vlag 0 1", "rlag vlag 0 1e12",
-        f"bw w 0 v = '6.283185307e-9*pwl(v(vlag), {pts.replace(' ', ', ')})'",
+        # the slow line and the voltage the curve is read at
+        f"gslow 0 vslow cur = '{1 / (tau_slow or 1.0):.6g}*(v(vctrl) - v(vslow))'",
+        "cslow vslow 0 1", "rslow vslow 0 1e12",
+        f"beff veff 0 v = 'v(vslow) + {rho:.6g}*(v(vlag) - v(vslow))'",
+        f"bw w 0 v = '6.283185307e-9*pwl(v(veff), {pts.replace(' ', ', ')})'",
         "gx 0 x cur = '1e9*(-v(w)*v(y) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(x))'",
         "gy 0 y cur = '1e9*( v(w)*v(x) + 0.2*(1 - v(x)*v(x) - v(y)*v(y))*v(y))'",
         "cx x 0 1", "cy y 0 1", "rx x 0 1e12", "ry y 0 1e12",
@@ -744,7 +752,7 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lag, c_v2i, le
         "xfo1 fbs vss vss vdd vdd fbi sky130_fd_sc_hd__inv_1",
         "xfo2 fbi vss vss vdd vdd fb sky130_fd_sc_hd__inv_2",
         f".ic v(x)=1 v(y)=0 v(vctrl)={vctrl0:.5f} v(xlpf.vc1)={vctrl0:.5f}"
-        f" v(vlag)={vctrl0:.5f}",
+        f" v(vlag)={vctrl0:.5f} v(vslow)={vctrl0:.5f}",
         ".options method=trap",
         ".save v(ref) v(fb) v(vctrl) v(up) v(dn)",
         f".tran 25p {t_stop:.4g} 0 25p",
