@@ -83,8 +83,11 @@ class Frame:
         self.box(layer, x - width / 2, y0, x + width / 2, y1)
 
     # MOSFET: nf fingers of width w along x, gates joined by a poly bar above the
-    # diffusion (or below it with bar="down"); source/drain columns on met1
-    def mos(self, x0, y0, w, l, nf, pmos, bar="up"):
+    # diffusion (or below it with bar="down"); source/drain columns on met1. groups splits the
+    # fingers, in order, between separate gate bars.
+    def mos(self, x0, y0, w, l, nf, pmos, bar="up", groups=None):
+        groups = groups or (nf,)
+        assert sum(groups) == nf
         f = self.sub(x0, y0) if bar == "up" else self.sub(x0, y0 + w, my=-1)
         inner, end = 0.28, 0.29
         length = 2 * end + nf * l + (nf - 1) * inner
@@ -108,33 +111,42 @@ class Frame:
             f.box("m1", x - 0.13, min(ym - 0.06, 0), x + 0.13,
                   max(ym + (nm - 1) * 0.36 + 0.23, w))
 
-        # gates and their bar
+        # gates and their bars, one a group
         yb = w + 0.2
         for g in gates:
             f.box("poly", g, -0.13, g + l, yb)
-        gx0, gx1 = gates[0], gates[-1] + l
-        if nf == 1:
-            gx0, gx1 = gx0 + l / 2 - 0.165, gx0 + l / 2 + 0.165
-        f.box("poly", gx0, yb, gx1, yb + 0.35)
-        nb = max(1, int((gx1 - gx0 + 0.07) / 0.34 + 1e-9))
-        xs = (gx0 + gx1 - (2 * nb - 1) * 0.17) / 2
-        for k in range(nb):
-            f.box("licon", xs + k * 0.34, yb + 0.09, xs + k * 0.34 + 0.17, yb + 0.26)
-        f.box("npc", gx0 - 0.1, yb - 0.01, gx1 + 0.1, yb + 0.36)
-        nmc = max(1, int((gx1 - gx0 + 0.07) / 0.36 + 1e-9))
-        xm = (gx0 + gx1 - nmc * 0.17 - (nmc - 1) * 0.19) / 2
-        f.box("li", min(xs, xm) - 0.08, yb + 0.09,
-              max(xs + (nb - 1) * 0.34, xm + (nmc - 1) * 0.36) + 0.25, yb + 0.26)
-        for k in range(nmc):
-            f.box("mcon", xm + k * 0.36, yb + 0.09, xm + k * 0.36 + 0.17, yb + 0.26)
-        px0 = min(xm - 0.06, (gx0 + gx1) / 2 - 0.2)
-        px1 = max(xm + (nmc - 1) * 0.36 + 0.23, (gx0 + gx1) / 2 + 0.2)
-        f.box("m1", px0, yb + 0.06, px1, yb + 0.29)
+        pads, spans, first = [], [], 0
+        for count in groups:
+            gx0, gx1 = gates[first], gates[first + count - 1] + l
+            if count == 1:
+                gx0, gx1 = gx0 + l / 2 - 0.165, gx0 + l / 2 + 0.165
+            f.box("poly", gx0, yb, gx1, yb + 0.35)
+            nb = max(1, int((gx1 - gx0 + 0.07) / 0.34 + 1e-9))
+            xs = (gx0 + gx1 - (2 * nb - 1) * 0.17) / 2
+            for k in range(nb):
+                f.box("licon", xs + k * 0.34, yb + 0.09, xs + k * 0.34 + 0.17, yb + 0.26)
+            f.box("npc", gx0 - 0.1, yb - 0.01, gx1 + 0.1, yb + 0.36)
+            nmc = max(1, int((gx1 - gx0 + 0.07) / 0.36 + 1e-9))
+            xm = (gx0 + gx1 - nmc * 0.17 - (nmc - 1) * 0.19) / 2
+            f.box("li", min(xs, xm) - 0.08, yb + 0.09,
+                  max(xs + (nb - 1) * 0.34, xm + (nmc - 1) * 0.36) + 0.25, yb + 0.26)
+            for k in range(nmc):
+                f.box("mcon", xm + k * 0.36, yb + 0.09, xm + k * 0.36 + 0.17, yb + 0.26)
+            px0 = min(xm - 0.06, (gx0 + gx1) / 2 - 0.2)
+            px1 = max(xm + (nmc - 1) * 0.36 + 0.23, (gx0 + gx1) / 2 + 0.2)
+            f.box("m1", px0, yb + 0.06, px1, yb + 0.29)
+            pads.append((x0 + px0, x0 + px1))
+            spans.append((gx0, gx1))
+            first += count
+
+        # npc in one piece over split bars: the gaps between bars are below its spacing
+        if len(groups) > 1:
+            f.box("npc", spans[0][0] - 0.1, yb - 0.01, spans[-1][1] + 0.1, yb + 0.36)
         sign = 1 if bar == "up" else -1
         base = y0 if bar == "up" else y0 + w
         return {"cols": [x0 + x for x in cols], "length": length,
-                "bar_y": base + sign * (yb + 0.175), "bar_x": (x0 + px0, x0 + px1),
-                "bottom": y0, "top": y0 + w}
+                "bar_y": base + sign * (yb + 0.175), "bar_x": (pads[0][0], pads[-1][1]),
+                "bars": pads, "bottom": y0, "top": y0 + w}
 
     # tap strip: ptap (psdm) or ntap (nsdm) with contacts up to a met1 bus of the same extent
     def tap(self, x0, y0, x1, y1, ntap):
@@ -154,6 +166,8 @@ X_OP = 8.25                    # op output (on at W - X_OP, so outputs match inp
 Y_JOG = 9.9                    # cross-coupled gate to its own output
 Y_FEED = 2.0                   # vdd feed to the centre
 ROW_D, ROW_C, ROW_B, ROW_A = 1.2, 8.55, 11.25, 16.8
+SPLIT = (4, 8)                 # source fingers: fast (outer, vbp/vbn), slow (inner, vbps/vbns)
+Y_VBN = 0.35                   # fast vbn line on met2, over the vss bus
 # op and on tracks 0.48 um apart: their swings are opposite, so their coupling counts twice
 TRACK_CD = {"vss_d": 3.55, "sn": 4.01, "vss_c": 4.47, "on": 4.93, "op": 5.73}
 TRACK_AB = {"op": 14.1, "on": 14.9, "vdd_b": 15.36, "sp": 15.82, "vdd_a": 16.28}
@@ -181,14 +195,14 @@ def wire_columns(f, dev, nets, tracks, upward, vias):
 
 def stage_half(f, own, other, own_in):
     # devices: starved sources (rows A, D), starved switches, fast inverter and cross pair
-    mpc = f.mos(1.0, ROW_A, 4.0, 0.3, 12, True, "up")
+    mpc = f.mos(1.0, ROW_A, 4.0, 0.3, 12, True, "up", SPLIT)
     mps = f.mos(1.0, ROW_B, 2.5, 0.15, 4, True, "down")
     mpf = f.mos(3.32, ROW_B, 2.0, 0.15, 2, True, "down")
     mxp = f.mos(5.38, ROW_B, 2.5, 0.15, 2, True, "down")
     mns = f.mos(1.0, ROW_C - 2.5, 2.5, 0.15, 2, False, "up")
     mnf = f.mos(2.46, ROW_C - 2.0, 2.0, 0.15, 1, False, "up")
     mxn = f.mos(5.38, ROW_C - 2.5, 2.5, 0.15, 2, False, "up")
-    mnc = f.mos(1.0, ROW_D, 2.0, 0.3, 12, False, "down")
+    mnc = f.mos(1.0, ROW_D, 2.0, 0.3, 12, False, "down", SPLIT)
     f.box("psdm", 0.875, ROW_B - 0.125, 6.665, ROW_B + 2.625)
     f.box("nsdm", 0.875, ROW_C - 2.625, 6.665, ROW_C + 0.125)
 
@@ -237,6 +251,14 @@ def stage_half(f, own, other, own_in):
     f.vline("m3", X_OP, 0, TRACK_AB[own] + 0.25, 0.4)
     f.via2(X_OP, TRACK_AB[own])
     f.via2(X_OP, TRACK_CD[own])
+
+    # source gate bars: slow ones on met1 to the centre, fast ones onto their lines
+    for dev in (mpc, mnc):
+        f.box("m1", dev["bars"][1][0], dev["bar_y"] - 0.115, W / 2, dev["bar_y"] + 0.115)
+    xp, xn = sum(mpc["bars"][0]) / 2, sum(mnc["bars"][0]) / 2
+    f.via12(xp, mpc["bar_y"])
+    f.via1(xn, mnc["bar_y"])
+    f.vline("m2", xn, Y_VBN - 0.16, mnc["bar_y"] + 0.16)
     return mpc, mnc
 
 
@@ -251,9 +273,20 @@ def stage_cell(lib):
     fa.hline("m2", Y_IP, 0, 2.2 + 0.16)
     fa.hline("m2", Y_IN, 0, W - 2.2 + 0.16)
 
-    # bias lines along the gate bars of rows A and D to the right edge
-    fa.box("m1", mpc_a["bar_x"][0], mpc_a["bar_y"] - 0.115, W, mpc_a["bar_y"] + 0.115)
-    fa.box("m1", mnc_a["bar_x"][0], mnc_a["bar_y"] - 0.115, W, mnc_a["bar_y"] + 0.115)
+    # fast bias lines to the right edge: vbp on met3 along the row A bars, vbn on met2 over
+    # the vss bus, clear of the vias that take the slow vbns line up
+    xp = sum(mpc_a["bars"][0]) / 2
+    xn = sum(mnc_a["bars"][0]) / 2
+    fa.hline("m3", mpc_a["bar_y"], xp - 0.25, W)
+    fa.hline("m2", Y_VBN, xn - 0.16, W)
+
+    # slow bias lines: vbps up through the top edge from the centre of row A, vbns on met3
+    # to the right edge from the b half's slow bar (right of the on output's riser)
+    fa.via1(W / 2, mpc_a["bar_y"])
+    fa.vline("m2", W / 2, mpc_a["bar_y"] - 0.16, H)
+    xs = sum(mnc_b["bars"][1]) / 2
+    fb.via12(xs, mnc_b["bar_y"])
+    fb.hline("m3", mnc_b["bar_y"], 0, xs + 0.25)
 
     # supply buses with their taps; left-edge risers from the channels' supply tracks
     fa.box("m1", 0, 0, W, 0.5)
@@ -273,7 +306,7 @@ def stage_cell(lib):
     fa.via2(0.4, TRACK_AB["vdd_b"])
     fa.vline("m3", 0.4, Y_FEED - 0.2, TRACK_AB["vdd_b"], 0.4)
     fa.hline("m3", Y_FEED, -1.5, 0.6, 0.4)
-    return cell, {"vbp": mpc_a["bar_y"], "vbn": mnc_a["bar_y"]}
+    return cell, {"vbp": mpc_a["bar_y"], "vbn": Y_VBN, "vbns": mnc_a["bar_y"], "vbps": W / 2}
 
 
 # ---- link: one tap's two wires, its two banks and their band switches ----
@@ -403,8 +436,10 @@ YA = TY + Y_IP                         # wire a of the top link
 R_VSS = YA + RING_VSS                  # periphery: vss, band lines, bias, vdd
 R_BIT = {bit: YA + RING_VSS + RING_PITCH * (4 - bit) for bit in range(4)}
 R_VBN = YA + RING_VSS + 3.2
-R_VBP = YA + RING_VSS + 3.9
-R_VDD = YA + RING_VSS + 4.8
+R_VBNS = YA + RING_VSS + 3.9
+R_VBPS = YA + RING_VSS + 4.6
+R_VBP = YA + RING_VSS + 5.3
+R_VDD = YA + RING_VSS + 6.2
 C_VSS = TY + 0.25                      # centre rings fed by the stages
 C_VDD = TY + Y_FEED
 TAPS = {0: ("o45p", "o45n"), 1: ("o0p", "o0n"), 2: ("o135p", "o135n"), 3: ("o90n", "o90p")}
@@ -419,15 +454,20 @@ def quarter_cell(lib, name, stage, link, pads):
 
     # stubs from the stage's right edge to the periphery
     f.box("m1", 0, 0, R_VSS + 0.25 - TX - W, 0.5)
-    f.via1(-0.3, pads["vbn"])
     f.hline("m2", pads["vbn"], -0.3, R_VBN + 0.16 - TX - W)
     f.via1(R_VBN - TX - W, pads["vbn"])
-    f.via12(-0.3, pads["vbp"])
+    f.hline("m3", pads["vbns"], -0.3, R_VBNS + 0.25 - TX - W)
+    f.via12(R_VBNS - TX - W, pads["vbns"])
     f.hline("m3", pads["vbp"], -0.3, R_VBP + 0.2 - TX - W, 0.4)
     f.via2(R_VBP - TX - W, pads["vbp"])
-    f.via12(-1.2, H - 0.45)
-    f.via3(-1.2, H - 0.45)
-    f.hline("m4", H - 0.45, -1.45, R_VDD + 0.4 - TX - W, 0.6)
+
+    # vdd stack 0.3 um clear of the vbp line on met3
+    f.via12(-1.2, H - 0.3)
+    f.via3(-1.2, H - 0.3)
+    f.hline("m4", H - 0.3, -1.45, R_VDD + 0.4 - TX - W, 0.6)
+
+    # vbps stub from the stage's top edge
+    f.vline("m2", pads["vbps"] - W, H, R_VBPS + 0.2 - TY)
     return cell
 
 
@@ -521,6 +561,8 @@ def ring_cell(lib):
         g.box("m2", R_VBP - 0.2, TY + pads["vbp"] - 0.2, R_VBP + 0.2, R_VBP + 0.2)
         g.label("m1", vbn, R_VBN, R_VBN)
         g.label("m2", vbp, R_VBP, R_VBP)
+    square(f, "m1", R_VBNS, 0.4)
+    square(f, "m2", R_VBPS, 0.4)
     square(f, "m4", R_VDD, 0.8)
     square(f, "m1", C_VSS, 0.5)
     square(f, "m3", C_VDD, 0.4)
@@ -531,6 +573,8 @@ def ring_cell(lib):
     f.label("m4", "vdd", 0, -R_VDD)
     for bit in range(4):
         f.label("m1", "b%d" % bit, 0, -R_BIT[bit])
+    f.label("m1", "vbns", 0, -R_VBNS)
+    f.label("m2", "vbps", 0, -R_VBPS)
     f.label("m2", "en", -5.0, -1.0)
     for k, names in TAPS.items():
         for name, y in zip(names, (YA, YA + WIRE_B)):

@@ -267,6 +267,7 @@ kick's mirror image, with its NMOS on o90n and its PMOS on o90p.
 | b0 to b3 | met1 | rings outside vss (b3 innermost) |
 | vbp12, vbn12 | met2, met1 | along the top and right sides |
 | vbp34, vbn34 | met2, met1 | along the bottom and left sides |
+| vbps, vbns | met2, met1 | closed rings between the vbn and vbp lines |
 | o0p to o135n | met2 | middle of each tap's link wire |
 | en | met2 | centre (reach it from above) |
 

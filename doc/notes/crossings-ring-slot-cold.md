@@ -10,3 +10,9 @@ crossing runs slower than this allows, and at ss the margin was already small (r
 The case is listed in `signoff/pending`. The mend is a longer slot for the slow half of the codes
 (codes 8 to 15), about 12 % more CPU time for the ring bench, or a window that starts at the
 first crossing after settling.
+
+With the split tuning path the same stop is seen at ss itself (1.71 V, 125 °C): the ring bench on
+the drawn ring with split sources stops at code 15 with vctrl at 0.63 V, where the slowest band
+runs near 290 MHz, below the roughly 305 MHz that a window of 0.3 slot holds at worst phase. An
+extraction of the same ring that differs by under 0.5 % in every slot passed by phase alone, with
+range_low 268.9 MHz. The mend is still the bench's slot.
