@@ -1247,7 +1247,8 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
     with open(path, "w") as f:
         f.write(format_params(p, corner, vdd, temp_c, measured_ends))
     log(f"kv_fast_ratio = {p['kv_fast_ratio']:.5g}\nslow_tau_us = {p['slow_tau_s'] * 1e6:.5g}\n"
-        f"icp_acq_ratio = {p['icp_acq_ratio']:.5g}", flush=True)
+        f"icp_acq_ratio = {p['icp_acq_ratio']:.5g}\n"
+        f"kv_fast_800_mhz_per_v = {dyn['kv_hz_v'] / 1e6:.5g}", flush=True)
     log(f"[block simulations, {corner}] {cpu_minutes() - c_start:.2f} CPU-min in all; "
         f"{path}", flush=True)
     return path
