@@ -399,3 +399,159 @@ written to the plan as fixed here.
      - Measured, not changed: 14.4 fF on spa/spb and 9.5 fF on sna/snb, mostly to vdd and vss
        through the 12-finger source combs.
      - The ring bench's gain rows (``kv_800``, ``kv_half_ratio``) on the extracted ring.
+
+Review of the loop on the drawn ring (K1–K6)
+--------------------------------------------
+
+The loop on the drawn ring was read against the specification, with its figures checked against
+the CI run of bb15fb5 and two independent calculations of the open loop and the quadrature. The
+design review's fourth section holds the findings in full; the table keeps each one with its fix
+and the test or run that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - Random jitter 31.4 / 27.9 / 29.4 ps at tt / ss / ff: the tuning path's noise (bias, v2i
+       mirrors, half-bias diodes, the integrator's centre current) reaches all 16 starved sources
+       through the whole static gain, 99 % of the total.
+     - high
+     - Two paths from vctrl (doc/notes/tuning-path-split.md): each starved source split into a
+       fast third on the halves' lines and a slow two thirds on a common line behind a 10 MΩ
+       filter (pole near 20 kHz, bypassed while ``lock`` is low); a fast core at twice the
+       current into copy ratios of 4 and 8; filtered bias inputs; the loop filter re-derived on
+       the fast gain.
+     - Model bench ``rj_ps`` (row ``random_jitter``) with its split by source at tt, ss and ff;
+       ring range, overlap and gain rows; ``drift_margin``; ``bandwidth`` and ``phase_margin``.
+   * - K2
+     - ``model_agreement`` misreferenced: the transistor run was still pulling in when the step
+       came.
+     - high
+     - The step response is the difference of a stepped and an unstepped transistor run from the
+       same state, side by side, and the model's likewise (doc/notes/model-step-agreement.md).
+     - Loop bench ``model_error_pct`` (row ``model_agreement``) at every corner; unit tests of the
+       differencing (tests/test_loopdeck.py).
+   * - K3
+     - The ring's own noise was estimated on typed device sizes that were not the ring's.
+     - high
+     - Every noise copy (ring devices, replica sources, the divider's output stage) is taken from
+       the netlist the bench simulates (tools/netcopy.py); a source on one half counts through
+       that half's share of Kv; the replica's own noise is counted once, as a ring device.
+     - tests/test_noise_copy.py; the model bench's split by source at every corner.
+   * - K4
+     - Γ_dc −0.152 against Γ_rms 0.306 (ring of bb15fb5).
+     - medium
+     - The drawn ring of d3c5d85 already read Γ_dc −0.008 / −0.010 / +0.014 at tt / ss / ff;
+       the split keeps each stage's pull-up and pull-down, so no rebalancing was done.
+     - Model bench: Γ_rms and Γ_dc printed at every corner.
+   * - K5
+     - The tuning-curve plot labelled the extracted ring "schematic".
+     - low
+     - The label comes from the sign-off configuration: a cell with a layout key is extracted
+       (tools/plots.py).
+     - tests/test_plots.py.
+   * - K6
+     - Phase margin 0.7° above its row at ff; bandwidth 3.0–3.2 MHz at ss.
+     - medium
+     - The filter on the fast gain (zero at fc/8) gives the phase margin its room. Holding
+       Kf·Icp·R within ±10 % over the corners is not built: the stretch row
+       ``bandwidth_corners`` stays missed and is listed in ``signoff/pending``.
+     - Model ``phase_margin`` at every N, corner and window end; stretch row
+       ``bandwidth_corners``.
+
+Review of the tuning-path split (TP1–TP13)
+------------------------------------------
+
+Before any circuit changed, one fresh reviewer read the proposal (doc/notes/tuning-path-split.md)
+against the specification, by hand calculation and short scripts on the parameter files of the
+CI run of d3c5d85; no circuit was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - TP1
+     - An acquisition time constant of 0.5 µs leaves vctrl outside the window (0.12 V at ss,
+       N = 7): the loop settles faster than the slow line follows.
+     - high
+     - Acquisition on the whole static gain: the slow filter bypassed while ``lock`` is low,
+       and the pump at 3 of its 10 fingers (``cp_acq_ratio``), so the loop's gain is the same in
+       both states.
+     - Model: ``acq_vctrl_min_v`` / ``acq_vctrl_max_v`` per N printed in the model bench's log;
+       ``cold_lock``; the logic bench's cold starts and relocks.
+   * - TP2
+     - The doublet cost 8.5–9.3° of margin in acquisition.
+     - medium
+     - Removed with TP1: no doublet while ``lock`` is low.
+     - Model ``pm_acq_deg`` and ``phase_margin``.
+   * - TP3
+     - The budget started from an old split and left out the bias block and the replica.
+     - high
+     - The budget is re-based on the model bench's split by source (K3).
+     - Model bench split at tt, ss and ff.
+   * - TP4
+     - The trim's noise estimate was 3 to 4 times its budget.
+     - medium
+     - The trim inputs' diodes and copies at 16 times their former gate area; the integrator's
+       tail on a filtered line. The output mirrors were not resized.
+     - The split's trim and integrator lines.
+   * - TP5
+     - The pump's noise is mostly its reference's, so a larger Icp does not cut it.
+     - medium
+     - Icp stays 100 µA; R carries the gain. The pump's reference is not filtered.
+     - Model: the pump's jitter share.
+   * - TP6
+     - K6 not addressed.
+     - medium
+     - As K6.
+     - As K6.
+   * - TP7
+     - A 250 µA pump would miss ``pump_power``, ``cp_current`` and ``cp_ratio``.
+     - medium
+     - Icp kept at 100 µA, R raised to 17.3 kΩ; the pump's rows stand unchanged.
+     - Pump rows at every corner.
+   * - TP8
+     - The copies' headroom at the ss window top.
+     - medium
+     - The new diodes keep the former half diodes' geometry (4/0.3 PMOS, 1/0.3 and 2/0.3 NMOS)
+       and the copies their lengths; at ss, 125 °C and vctrl 1.31 V the fast copy xmt12 keeps
+       0.12 V above its saturation voltage.
+     - v2i bench ``tuning_monotonic`` at every corner; ring range and gain rows.
+   * - TP9
+     - Mixing voltages rather than currents in the model.
+     - medium
+     - With TP1 the mix is used only in lock, for small deviations.
+     - ``model_agreement``.
+   * - TP10
+     - Leakage and injection at the slow filter's switches.
+     - low
+     - Transmission gates; the disable switches on the diodes' side of the resistors.
+     - Not covered by a bench; listed in ``signoff/pending``.
+   * - TP11
+     - Static benches must bypass the slow filter.
+     - low
+     - Every static bench ties ``lock`` low; the model bench's ISF, lag and noise decks and the
+       loop bench's transistor runs tie it high.
+     - Ring and drift rows.
+   * - TP12
+     - Three fault patches touch rewritten files.
+     - low
+     - Regenerated.
+     - The faults of ``signoff run``.
+   * - TP13
+     - C2 is mostly the v2i's gate capacitance.
+     - low
+     - The lpf has no C2 capacitor; the model takes the v2i's capacitance from the bench at
+       every corner.
+     - Model ``phase_margin``.
