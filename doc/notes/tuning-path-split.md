@@ -90,3 +90,55 @@ the record of each attempt with its split by source.
 | Slow path after its filter | ≤ 3.4e4 × (2/3)² × (20 kHz / 1 MHz)² ≈ 6 | ≤ 150 |
 | Trim | 1.3e3 / 3 ≈ 420, less with the quiet common part | ≤ 150 |
 | Pump, R, reference, divider | pump ≈ 3 ps × (100/250)^½ ≈ 1.9 ps | ≤ 1.5 ps together |
+
+## Review and changes to the proposal
+
+The review (design review, "Review of the tuning-path split", TP1 to TP13) found that an
+acquisition time constant of 0.5 µs lets vctrl leave the window, because the loop settles faster
+than the slow line follows. The design therefore acquires on the whole static gain: while `lock`
+is low the slow filter is bypassed and the pump runs at 3 of its 10 fingers (`cp_acq_ratio` 0.30),
+so the loop's gain Icp·R·K is the same in both states. The three-level filter became one 10 MΩ
+resistor a line with its bypass. Icp stays 100 µA (the pump's rows and power unchanged) and R
+rose to 17.3 kΩ; C1 is 19.7 pF and the lpf has no C2 capacitor, the v2i's 0.26 pF of gates
+taking its place.
+
+## Attempts
+
+The first two are estimates from a scratch .noise deck (bias, v2i, integ and the ring's gates,
+one split source replicated, output referred to vctrl) integrated through an idealised 4 MHz
+loop, which gave 41.8 ps for the former tuning path where the model bench gave 31.4 ps. The
+third is the model bench.
+
+| Attempt | Change | Noise at vctrl, 1 MHz / 4 MHz (nV/√Hz) | Random jitter |
+|---|---|---|---|
+| former path | one core, 24:1 copies, static gain 403 MHz/V | 936 / 462 | 31.4 ps at tt (model bench, CI run of d3c5d85) |
+| 1 | split 1/3 fast, fast core at 2×, fast NMOS diodes 1/0.3 µm, tail filter bypassed while quad_en low | 701 / 410 | about 10.5 ps on the idealised loop (about 7.9 ps scaled to the model bench) |
+| 2 | fast NMOS diodes 2/0.3 µm, fast core's NMOS mirrors and trim inputs at 4× gate area, tail filter always in | 392 / 287 | about 7.1 ps on the idealised loop (about 5.3 ps scaled) |
+| 3 | 2, with trim inputs at 16× area, the slow filter as one 10 MΩ line bypassed while lock is low, the filter on the fast gain | see the split below | 5.54 ps at tt (model bench on commit 7072063, ring proxy of the split drawn from the former extraction) |
+
+The flicker of the small NMOS diodes set most of the fast path's noise: a 1/0.3 µm diode put
+329 nV/√Hz at vctrl at 1 MHz on its own. Its flicker, referred to its gate, falls with its area,
+so the diode was doubled and the copy ratio halved.
+
+## Split by source, attempt 3 (model bench at tt, a in rad²·Hz)
+
+| Source | a | jitter (ps) | share |
+|---|---|---|---|
+| ring's own devices | 45 | 1.18 | 4.5 % |
+| bias block | 0 | 0.06 | 0.0 % |
+| v2i fast core | 432 | 3.37 | 36.9 % |
+| v2i slow core | 0 | 0.05 | 0.0 % |
+| slow filter | 0 | 0.02 | 0.0 % |
+| half-bias chain (fast diodes) | 140 | 2.18 | 15.5 % |
+| trim inputs | 113 | 1.61 | 8.4 % |
+| integrator | 26 | 1.16 | 4.4 % |
+| pump | | 3.03 | 30.0 % |
+| resistor | | 0.29 | 0.3 % |
+| reference, divider | | 0.02, 0.13 | 0.1 % |
+
+Before the split, in the same model bench on the real devices (doc/notes/noise-real-devices.md),
+the bias block gave 18.3 ps and the v2i core 20.1 ps at tt. Γ_dc read −0.097 against Γ_rms 0.567
+at tt in this run, above the review's aim of 0.05 (K4).
+
+The pump is now the largest single source; its reference's flicker (review TP5) is the next step.
+The figures at ss and ff are those of the final CI run, in the datasheet.
