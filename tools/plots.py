@@ -59,10 +59,10 @@ def lock(folder, out, run):
     ref = meas.crossings(t, st["v(ref)"], 0.9, "rise")[1:]
     fb = meas.crossings(t, st["v(fb)"], 0.9, "rise")
     err = meas.edge_errors(ref, fb)
-    tr = meas.read_wrdata(os.path.join(folder, "tr.txt"))
+    tr = meas.read_wrdata(os.path.join(folder, "tr_stepped", "tr_stepped.txt"))
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     a1.plot(t * 1e6, st["v(vctrl)"], lw=0.6, label="settling run (behavioural osc./div.)")
-    a1.plot(tr["time"] * 1e6, tr["v(vctrl)"], lw=0.6, label="transistor run (all blocks)")
+    a1.plot(tr["time"] * 1e6, tr["v(vctrl)"], lw=0.6, label="transistor run (all blocks, 100 ps step)")
     a1.set_ylabel("vctrl (V)")
     a1.legend(fontsize=7)
     a2.plot(ref * 1e6, [e * 1e12 for e in err], marker=".", lw=0.8)

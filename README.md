@@ -35,8 +35,8 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
-window, extracted) at 1095 / 901 / 1315 MHz at tt / ss / ff. The table below is from the CI run
-(`.ci/run` on a clean clone) of commit 67fd34f, where `signoff/avequad.toml` ended in SIGNOFF OPEN.
+window, extracted) at 1081 / 892 / 1295 MHz at tt / ss / ff. The table below is from the CI run
+(`.ci/run` on a clean clone) of commit 7072063, where `signoff/avequad.toml` ended in SIGNOFF OPEN.
 Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
 fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
 are therefore extracted figures, the model rows come from the loop model (model bench) on the
@@ -49,40 +49,43 @@ with its figure and reason.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 303 | 278 | 349 | ring bench, extracted | met |
-| range_high (MHz) | ≥ 800 | 1099 | 904 | 1307 | ring bench, extracted | met |
-| band_overlap (%) | ≥ 10 | 79 | 48 | 86 | ring bench, extracted | met |
-| lock_typical, lock (ps) | ≤ 50 | 5.7 | 13.9 | 7.2 | loop bench, settling run | met |
-| ref_spur (dBc) | ≤ −35 | −83.8 | −76.3 | −59.5 | loop bench, transistor run | met |
-| det_jitter (ps pk-pk) | ≤ 15 | 2.32 | 1.08 | 3.19 | loop bench, transistor run | met |
-| power (mW) | ≤ 12 at tt | 8.58 | 7.44 | 10.22 | loop bench, transistor run, every block | met |
-| model_agreement (%) | ≤ 20 | 28.8 | 36.8 | 7.6 | loop bench against the model | missed at tt and ss |
-| phase_margin (deg) | ≥ 55 | 57.3 | 59.8 | 55.7 | model | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.95 … 4.12 | 3.02 … 3.23 | 3.70 … 3.84 | model | met |
-| cold_lock (µs) | ≤ 20 | 5.6 | 8.1 | 5.5 | model with the logic | met |
-| random_jitter (ps rms) | ≤ 10 | 31.4 | 27.9 | 29.4 | model, estimate | missed |
-| quadrature (deg), both bands | ±4 | −0.05 … 0.00 | −0.06 … −0.04 | −0.04 … 0.06 | quad bench | met |
-| quad_trim_removed (%) | ≥ 75 | 115 | 74 | 121 | quadtrim bench | missed at ss |
-| duty_i, duty_q (%) | 47 … 53 | 49.7 … 49.8 | 50.0 | 49.5 … 49.8 | buffer bench | met |
-| drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.24 | 0.17 | 0.33 | drift bench, extracted | met |
-| preset_top_level (mV) | ≤ 5 | 0.03 | 20.2 | 20.3 | preset bench | missed at ss and ff |
+| range_low (MHz) | ≤ 500 | 293 | 269 | 332 | ring bench, extracted | met |
+| range_high (MHz) | ≥ 800 | 1081 | 894 | 1286 | ring bench, extracted | met |
+| band_overlap (%) | ≥ 10 | 77 | 52 | 86 | ring bench, extracted | met |
+| lock_typical, lock (ps) | ≤ 50 | 15.3 | 39.5 | 5.0 | loop bench, settling run | met |
+| ref_spur (dBc) | ≤ −35 | −65.6 | −67.0 | −68.7 | loop bench, transistor run | met |
+| det_jitter (ps pk-pk) | ≤ 15 | 0.84 | 1.50 | 4.74 | loop bench, transistor run | met |
+| power (mW) | ≤ 12 at tt | 9.64 | | | loop bench, transistor run, every block | met |
+| model_agreement (%) | ≤ 20 | 7.7 | no figure | 7.2 | loop bench against the model | not measured at ss |
+| phase_margin (deg) | ≥ 55 | 59.5 … 60.0 | 61.4 … 62.8 | 59.6 … 59.7 | model, in lock | met |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 4.18 … 4.31 | 3.34 … 3.64 | | model, in lock | met |
+| cold_lock (µs) | ≤ 20 | 5.9 | 8.9 | 5.8 | model with the logic | met |
+| random_jitter (ps rms) | ≤ 10 | 5.66 | 4.87 | 5.71 | model, estimate | met |
+| quadrature (deg), both bands | ±4 | −0.06 … −0.04 | −0.01 … 0.00 | −0.42 … −0.02 | quad bench | met |
+| quad_trim_removed (%) | ≥ 75 | 113 | 80 | 108 | quadtrim bench | met |
+| duty_i, duty_q (%) | 47 … 53 | 49.7 … 49.8 | 50.0 … 50.1 | 49.7 … 49.8 | buffer bench | met |
+| drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.34 | 0.29 | 0.37 | drift bench, extracted | met |
+| preset_top_level (mV) | ≤ 5 | 0.02 | 20.2 | 20.3 | preset bench | missed at ss and ff |
 | logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
 | flow_setup, flow_hold (ns) | ≥ 0 | | 0.106, 0.215 | 2.09, 0.121 | flow bench, routed netlist, at the flow's ss and ff Liberty corners | met |
 | flow_routed (violations) | 0 | 0 | | | flow bench, routed netlist | met |
 
-The transistor run starts in lock, holds six reference cycles and then takes a 100 ps step of
-the reference. After the step the transistor loop answers faster than the model in its first
-cycles, so the model agreement row is missed at tt and ss (`signoff/pending`). The random jitter
-is set by the tuning path's noise (bias, v2i mirrors and the integrator's centre current), which
-reaches all sixteen starved sources through the tuning gain. The attempts so far are in the
-design note "v2i: tuning-path noise". The loop filter was re-derived on the drawn ring's gain
-(R 5.42 kΩ, design note "lpf: filter sized for 250 MHz/V; the lock points' gain spread 3x over
-N and corner"). The logic's routed netlist meets timing at the flow's slow and fast corners,
+The tuning path has a fast and a slow path from vctrl (design note "Tuning path: a fast and a
+slow path from vctrl"). The slow two thirds of every starved source follow vctrl through a filter
+with a pole near 20 kHz, so the loop in lock runs on the fast third's gain and the tuning path's
+noise no longer sets the jitter; the pump (about 3 ps) is now its largest source. While the logic's
+`lock` is low the filter is bypassed and the pump runs at 3 of its 10 fingers, so the band search
+and the acquisition run on the whole static gain at the same loop gain. The loop filter is sized
+on the fast gain (R 17.3 kΩ, C1 19.7 pF). The transistor run starts in lock and takes a 100 ps
+step of the reference; its answer is the difference of a stepped and an unstepped run from the
+same state. At ss the undershoot still grew at the end of the 22-cycle record, so that run gave no
+figure; the record is now 34 cycles (`signoff/pending`). The logic's routed netlist meets timing at the flow's slow and fast corners,
 with 0.106 ns of setup slack at ss on the reference watchdog's count of quiet fb cycles.
 
-The CI run of 67fd34f ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml` (every failing item is in `signoff/pending`), in 31 minutes and 169 CPU-min
-on the 8-core machine (the document "CPU record"). `signoff run --release` refuses the IP while
+The CI run of 7072063 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF FAIL for
+`signoff/avequad.toml`, because two rows in `signoff/pending` (random_jitter, quad_trim_removed) were
+met and model_agreement gave no figure at ss, in 33.5 minutes and 185 CPU-min on the 8-core
+machine. Those pending rows were updated in the next commit. `signoff run --release` refuses the IP while
 those items are open (datasheet, section Release). Only SIGNOFF PASS is signed off: the drawn
 ring is, and the whole IP is not.
 
