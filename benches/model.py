@@ -543,6 +543,21 @@ def ring_instance(vdd):
     return lines[0]
 
 
+def held_ring_lines(netlist, vdd, code, vctrl):
+    """The tuning path as in lock with the ring on a bench supply at 0 V (the v2i bench's
+    method: v2i sees only its starved sources' gates, and a running ring has no operating point
+    for .noise or .ac), vctrl with an AC source of 1 V and the band bits. Returns the lines and
+    each ring port's top-level net."""
+    ports = nc.instance_nets(netlist, ring_instance(vdd))
+    held = {p: ("vss" if p in ("vdd", "vss", "en") else n) for p, n in ports.items()}
+    lines = [line for line in ring_lines(vdd, locked=True)
+             if not line.startswith((".ic", "xring "))]
+    lines.append("xring " + " ".join(held[p] for p in netlist.cell(RING_CELL).ports) + " ring")
+    lines.append(f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1")
+    lines += [f"vb{k} b{k} 0 {vdd * b}" for k, b in enumerate(bits(code, 4))]
+    return lines, ports
+
+
 def ring_copy(netlist, vdd):
     """o0p's devices from the ring's netlist, and the top-level net of each ring port whose
     voltage sets them (the tap, its stage input and partner, the sources' gate lines)."""
@@ -659,14 +674,7 @@ def tuning_noise_deck(netlist, vdd, code, vctrl):
     next stages as in the top. The ring sits on a bench supply at 0 V (the v2i bench's method):
     v2i sees only its starved sources' gates, and a running ring has no operating point for
     .noise."""
-    ports = nc.instance_nets(netlist, ring_instance(vdd))
-    held = {p: ("vss" if p in ("vdd", "vss", "en") else n) for p, n in ports.items()}
-    lines = [line for line in ring_lines(vdd, locked=True)
-             if not line.startswith((".ic", "xring "))]
-    lines.append("xring " + " ".join(held[p] for p in netlist.cell(RING_CELL).ports) + " ring")
-    b = bits(code, 4)
-    lines.append(f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1")
-    lines += [f"vb{k} b{k} 0 {vdd * b[k]}" for k in range(4)]
+    lines, ports = held_ring_lines(netlist, vdd, code, vctrl)
     lines += replica_lines(replica_sources(netlist, ports))
     lines += [f"vdm dmid 0 {vdd / 2}", ".options sparse rshunt=1e12",
               ".control", "set num_threads=1",
@@ -841,16 +849,6 @@ def wired_instance(includes, cell, inst, nets):
     return f"{inst} " + " ".join(nets[q] for q in ports) + f" {cell}"
 
 
-def included_netlist(includes):
-    """The subcircuits of the bench's included files (signoff's header and cells file)."""
-    texts = []
-    for line in includes:
-        if line.lower().startswith(".include"):
-            with open(line.split(None, 1)[1].strip().strip('"')) as f:
-                texts.append(f.read())
-    return nc.read_subckts("\n".join(texts))
-
-
 def split_sources(netlist):
     """The starved sources of o0p's stage: every device whose drain is one of its two starved
     nodes, fast and slow alike, from the ring the bench simulates."""
@@ -871,16 +869,7 @@ def split_deck(netlist, vdd, copy, code, vctrl):
     operating point. Its gates then load the lines (and are the slow filter's capacitor) in
     accumulation or inversion, a little above their mean in a running ring, so slow_tau_s
     reads somewhat long."""
-    lines = ring_lines(vdd, locked=True)
-    ring = [line for line in lines if line.startswith("xring ")]
-    if len(ring) != 1:
-        raise RuntimeError("ring_lines holds no single xring instance")
-    top = nc.instance_nets(netlist, ring[0])
-    lines = [line for line in lines if not line.startswith((".ic", "xring "))]
-    lines.append("xring " + " ".join("vss" if q in ("vdd", "vss", "en") else top[q]
-                                     for q in netlist.cell("ring").ports) + " ring")
-    lines.append(f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1")
-    lines += [f"vb{k} b{k} 0 {vdd * b}" for k, b in enumerate(bits(code, 4))]
+    lines, top = held_ring_lines(netlist, vdd, code, vctrl)
 
     # Copy each source with its own parameters, its drain on the side's held node
     for side, node in copy.nodes.items():
@@ -901,7 +890,7 @@ def split_deck(netlist, vdd, copy, code, vctrl):
 def split_figures(includes, folder, vdd, code, vctrl):
     """kv_fast_ratio and slow_tau_s from the fit of the sources' transconductance, and the
     log's text."""
-    netlist = included_netlist(includes)
+    netlist = netlist_of(includes)
     copy = split_sources(netlist)
     text = run_deck(includes, folder, "split", "* Avequad model bench: fast and slow tuning paths",
                     split_deck(netlist, vdd, copy, code, vctrl))

@@ -1,0 +1,11 @@
+# Loop bench: the step record too short at ss on the fast gain
+
+In the CI run of 7072063 the loop bench gave no model_error_pct at ss: "the overshoot still grows
+at the record's end". With the loop on the fast path's gain the ss crossover is near 3.3 MHz
+and the phase margin 61 to 63 degrees, so the undershoot after the 100 ps step peaks later than
+the 22 reference cycles the transistor runs recorded.
+
+Fix: the record is 34 cycles (M_STEP in benches/loop.py). In the CI run of 8d749a9 the ss figure
+is measured: 31.5 %, the transistor loop undershooting to 14.1 ps against the model's 9.7 ps, so
+the row is missed there and listed in signoff/pending. The longer record costs about 1.5 CPU-min
+a corner.
