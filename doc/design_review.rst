@@ -435,6 +435,10 @@ and the test or run that covers it here.
      - high
      - The step response is the difference of a stepped and an unstepped transistor run from the
        same state, side by side, and the model's likewise (doc/notes/model-step-agreement.md).
+       Then three attempts on the model's dynamics at ss, none adopted: the lag run's local gain,
+       a second pole on the fast path (none below 10 MHz), and steps of −100 and +50 ps that
+       show the transistor answer at ss is not linear in the step (its odd part against the
+       model: 9.7 %). The row stays pending at ss (31.5 % in the CI run of 8d749a9).
      - Loop bench ``model_error_pct`` (row ``model_agreement``) at every corner; unit tests of the
        differencing (tests/test_loopdeck.py).
    * - K3

@@ -93,3 +93,70 @@ and 11. There the stepped run's edge errors read −14, −16 and −17 ps and i
 −2.1, −2.2 and −2.3 fC, against 9.2 and 6.7 fC at 97 and 79 ps. The model's dynamics
 are not changed yet. Its gain at the lock point and its tuning lag, both fitted from the block
 simulations, remain the suspects.
+
+## The model's dynamics at ss: three attempts (the second step of review K2)
+
+After the differencing and the 34-cycle record, the CI run of 8d749a9 read 7.7, 31.5 and 7.2 %
+at tt, ss and ff. At ss the transistor loop's undershoot still grows until cycle 21 and peaks
+at 14.1 ps, against the model's 9.7 ps at cycle 20; the first ten cycles agree within 4 ps.
+The model runs below are the model binary of bed3bef on the loop bench's parameter files and
+the transistor step responses of that CI run (the loop bench's model step, run by hand with
+keys changed); the transistor runs are that run's decks, changed as said, run outside CI with
+the sign-off start-up file at ss.
+
+| Attempt | tt (%) | ss (%) | ff (%) | Adopted |
+|---|---|---|---|---|
+| None (CI run of 8d749a9) | 7.7 | 31.5 | 7.2 | |
+| 1. Fast gain at the lock point from the lag run | 3.2 | 29.1 | 3.8 | no |
+| 2. A second pole on the fast path | not built | not built | not built | no |
+| 3. The transistor answer's part odd in the step, at ss | | 9.7 | | no (analysis only) |
+
+**1. Local gain.** The lag run (a 20 mV vctrl step on the running ring at the lock point)
+reads 126, 68 and 142 MHz/V, where the model's curve slope times the fast share gives 118,
+71 and 136 MHz/V at tt, ss and ff (ratios 1.067, 0.957 and 1.044). Scaling the fast share by
+those ratios brings tt and ff closer but leaves ss missed, and at tt it makes the model's
+first cycles faster still (85.3 ps after one cycle, against the transistor's 88.2 and the
+model's 86.3 before). Not adopted: the row stays missed at ss, and the bandwidth and phase
+margin rows would follow a gain taken from a one-sided 20 mV step.
+
+**2. A second pole.** The split deck's AC sweep (the loop bench's split.sp at each corner,
+rerun to 100 MHz) puts the fast share within 0.5 % of its value from 0.3 to 5 MHz (0.335,
+0.334 and 0.338 of H0 at 1 MHz), and its phase at 5 MHz at -9.9, -11.7 and -8.9 degrees,
+within 0.5 degree of the first-order lag that the model takes from lag_s (5.4, 6.3 and 4.7 ns).
+The next pole sits above 10 MHz, where it moves the first cycle by well under a picosecond; it
+can't move cycles 10 to 30, where the miss is. Not built.
+
+**3. Linearity at ss.** Two more transistor runs from the same state, with the reference
+stepped by -100 ps (lagging) and by +50 ps, differenced against the CI run's unstepped run:
+
+| Step | Peak after the first zero crossing, per 100 ps of step (ps) | Settling (cycles) |
+|---|---|---|
+| +100 ps (CI run) | 14.1 | 6.53 |
+| +50 ps | 12.2 | 6.70 |
+| -100 ps | 7.2 | 7.30 |
+| Part odd in the step, (+100 less -100) / 2 | 10.5 | 6.91 |
+| Model | 9.7 | 6.23 |
+
+The transistor loop at ss is not linear at this step size: the part even in the step
+((+100 plus -100) / 2) reads -3.6 ps from cycle 20 to 26, and scales as the step squared:
+per 100 ps, the +50 ps run reads the odd part plus half the even part (10.5 + 1.8 against
+12.2 ps).
+The odd part against the model gives 9.7 % (peak 10.5 against 9.7 ps, settling 6.91 against
+6.23 cycles). The model's linear dynamics match; the miss is the transistor loop's
+second-order term. Where it comes from is not settled:
+- The tuning path is not it. A single vctrl spike of +36 and -36 mV (6 ns decay, the size the
+  pump puts on C2 at a 100 ps step) on the running ring at the lock point (the loop bench's ISF
+  deck at ss, without kicks) moves the phase by 19.3 ps odd 40 ns after it, and by at most
+  0.6 ps even within 140 ns.
+- The pump's charge a cycle against the edge error, over the four runs, falls from 0.100 fC/ps
+  to 0.088 fC/ps where fb leads by more than 60 ps. That makes the lagging step's answer
+  shallower, but the +100 ps run stays within -57 to +65 ps, where the slope is even.
+- Halving the time step (120 a ring cycle; both runs) moves the +100 ps answer by up to 4 ps in
+  cycles 5 to 9 and by 0.4 ps at the peak. The runs at the finer step also start about 70 ps
+  further from the locked offset, since the ring's start differs, so they are not a clean
+  check of the step alone.
+
+The loop bench is not changed: measuring the odd part alone would take a third transistor run a
+corner (about 4.5 CPU-min, past the CI budget) and would drop a behaviour of the transistor
+loop from the comparison. The row stays pending at ss with these attempts. The next one is a
+pump charge table over edge errors of both signs, taken from the PFD deck, in the model.
