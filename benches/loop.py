@@ -52,8 +52,8 @@ F_TOL = 5e-4        # I's frequency off 800 MHz over the locked stretch
 F_AIM = 2e-4        # the pre-runs' aim, inside F_TOL
 DRIFT_MAX = 20e-12  # edge errors' straight-line movement over the locked stretch
 K_LOCK = 6          # locked reference cycles: spur over 5 whole periods, jitter, power
-M_STEP = 34         # reference cycles after the phase step, past the overshoot's peak (about
-                    # cycle 25 at ss, where the loop on the fast gain crosses near 3.3 MHz)
+M_STEP = 28         # reference cycles after the phase step: at ss the undershoot peaks at
+                    # cycle 21 (-14.1 ps, CI run of 8d749a9) and is back to -13.5 ps by 26
 STEP_LEAD = 100e-12
 SETTLE_BAND = 0.2   # settling threshold, a share of the step
 T_PLACE = 55e-9     # the ring's start has settled (doc/notes/loop-start-drift.md)

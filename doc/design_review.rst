@@ -451,8 +451,12 @@ and the test or run that covers it here.
    * - K4
      - Γ_dc −0.152 against Γ_rms 0.306 (ring of bb15fb5).
      - medium
-     - The drawn ring of d3c5d85 already read Γ_dc −0.008 / −0.010 / +0.014 at tt / ss / ff;
-       the split keeps each stage's pull-up and pull-down, so no rebalancing was done.
+     - The drawn ring of d3c5d85 read Γ_dc −0.008 / −0.010 / +0.014 at tt / ss / ff, so the
+       split kept each stage's pull-up and pull-down and no rebalancing was done. On the split
+       ring the model bench reads Γ_dc −0.049 / −0.069 / −0.091 (Γ_rms 0.431 / 0.592 / 0.595;
+       CI run of 8d749a9): the aim of 0.05 is missed at ss and ff and stays open in
+       ``signoff/pending``. The ring's own flicker is a small share of the jitter there (the
+       tuning path and the pump dominate), so it was not taken up in this issue.
      - Model bench: Γ_rms and Γ_dc printed at every corner.
    * - K5
      - The tuning-curve plot labelled the extracted ring "schematic".
