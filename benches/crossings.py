@@ -33,13 +33,15 @@ CROSSINGS = [
      "about": "fast transistors, slow passives"},
 ]
 
-# Each block's shortest bench; the ring also runs its band bench, which holds the locked range rows.
+# Each block's shortest bench; the ring also runs its band bench, which holds the locked range rows,
+# and the pump its lock-edge bench (a leakage or a bias that moves with the corner moves the kick).
 RUN = {
     "v2i": "bias, v2i",
     "ringstart": "ring",
     "ring": "ring",
     "pfd": "pfd",
     "cp": "cp",
+    "cplock": "cp",
     "preset": "lpf",
     "div": "div",
     "gilbert": "gilbert",

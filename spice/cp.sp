@@ -22,17 +22,15 @@ xmtgn vpg en  vpgo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmtgp vpg enb vpgo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpu  vpgo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ off: output sources' gates to vdd
 
-* ---- lock gating of seven up fingers (source and cascode gates)
+* ---- lock: seven of the ten fingers steered into dum while lock is low
 * While lock is low the loop runs on the whole static gain, about 3.3 times the fast gain it has
-* in lock, so seven of the ten fingers are switched off and Icp is 30 uA: the crossover is then
-* the same in both states. The pull-offs are long: in lock their leakage reaches the mirrors'
-* gate lines, and at ff, 125 C minimum-length ones took 0.8 % off Icp.
-xmtgn3 vpgo lock  vpg7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ transmission gate, carries no dc current
-xmtgp3 vpgo lockb vpg7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpu3  vpg7 lock  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off: seven sources' gates to vdd
-xmtgn4 ib   lock  ib7  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode gate line, as the source's
-xmtgp4 ib   lockb ib7  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpu4  ib7  lock  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off: seven cascodes' gates to vdd
+* in lock, so seven of the ten fingers are kept off vctrl and Icp is 30 uA: the crossover is then
+* the same in both states. Their gates stay on the bias lines and the switches sit between their
+* sources and cascodes (below), so neither the bias lines nor pc and nc see a step when lock
+* rises: switching the gates instead collapsed both currents for 10 to 30 ns and put about 70 fC
+* of net charge into vctrl (doc/notes/cp-lock-edge.md). While lock is low the seven up and the
+* seven down sources meet at dum, so their currents cancel there and the follower takes only
+* their mismatch.
 
 * ---- 1x PMOS copy feeding the NMOS reference
 xmpk  xk  vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ equal to the unit source (always on)
@@ -47,14 +45,6 @@ xmtgn2 vng en  vngo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmtgp2 vng enb vngo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd  vngo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ off: output sinks' gates to vss
 
-* ---- lock gating of seven down fingers (source and cascode gates)
-xmtgn5 vngo lock  vng7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ transmission gate, carries no dc current
-xmtgp5 vngo lockb vng7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd5  vng7 lockb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off: seven sources' gates to vss
-xmtgn6 vnc  lock  vnc7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode gate line, as the source's
-xmtgp6 vnc  lockb vnc7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd6  vnc7 lockb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off: seven cascodes' gates to vss
-
 * ---- steering gates: out switches held off while en is low
 * Each pair's two gates pass the same kit cell, so the pfd's 100 ps lead of the out gate over the
 * dummy gate is kept; the dummies keep toggling into dum while en is low. The _1 cells' slower
@@ -67,9 +57,12 @@ xgdd  dnb vdd vss vss vdd vdd dnbg sky130_fd_sc_hd__and2_1   $ dummy NMOS gate: 
 * ---- up branch: source, cascode, steering pair
 * The 8 um unit finger is kept, so the two devices bin as the ten-finger device did.
 xmps3  ps  vpgo vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16   $ 3 unit fingers, always on: 30 uA while lock is low; W/L 160 in all for Vov ~0.12 V
-xmps7  ps  vpg7 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32   $ 7 unit fingers, on with lock: 100 uA in all; L 0.5 for ro and matching
+xmps7  ps7 vpgo vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32   $ 7 unit fingers, always on: through their cascodes with lock (100 uA in all); L 0.5 for ro and matching
 xmpsc3 pc  ib   ps  vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ 3 unit cascode fingers
-xmpsc7 pc  ib7  ps  vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32  $ 7 unit cascode fingers, on with lock
+xmpsc7 pc  ib   pcs vdd sky130_fd_pr__pfet_01v8 w=56 l=0.25 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32  $ 7 unit cascode fingers, carry current with lock
+xmpl7  pcs  lockb ps7 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ lock high: sources to cascodes; ~12 mV at 70 uA, a small share of the sources' 0.18 V
+xmpkn7 ps7  lockb dum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lock low: sources into dum (transmission gate, dum 0.4 to vdd - 0.4 V)
+xmpkp7 ps7  lock  dum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpo  vctrl upbg pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ out switch: up high -> into vctrl; 12 um for ~40 mV at 100 uA (headroom)
 xmpd2 dum   upg  pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     $ dummy switch, equal to the out switch
 
@@ -78,27 +71,30 @@ xmno  vctrl dng  nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xmnd2 dum   dnbg nc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy switch, equal to the out switch
 * 10 copies of the unit cascode and source, as separate devices: one nf=10 device lands in another
 * model bin than the unit and mirrors 11.5x, not 10x (doc/notes/cp-nmos-ratio.md). Copies 3 to 9
-* are on only with lock.
+* carry current through their cascodes only with lock.
 xmnsc0 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
 xmnsc1 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
 xmnsc2 nc  vnc ns  vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmnsc3 nc  vnc7 ns vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmnsc4 nc  vnc7 ns vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmnsc5 nc  vnc7 ns vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmnsc6 nc  vnc7 ns vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmnsc7 nc  vnc7 ns vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmnsc8 nc  vnc7 ns vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
-xmnsc9 nc  vnc7 ns vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc3 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc4 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc5 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc6 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc7 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc8 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnsc9 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.25 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ unit cascode copy
+xmnl7  ncs lock  ns7 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ lock high: sources to cascodes; ~10 mV at 70 uA
+xmnkn7 ns7 lockb dum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ lock low: sources from dum (transmission gate)
+xmnkp7 ns7 lock  dum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmns0  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA (W/L 52 in all: Vov ~0.12 V)
 xmns1  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
 xmns2  ns  vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
-xmns3  ns  vng7 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
-xmns4  ns  vng7 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
-xmns5  ns  vng7 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
-xmns6  ns  vng7 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
-xmns7  ns  vng7 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
-xmns8  ns  vng7 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
-xmns9  ns  vng7 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns3  ns7 vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns4  ns7 vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns5  ns7 vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns6  ns7 vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns7  ns7 vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns8  ns7 vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
+xmns9  ns7 vngo vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ unit source copy, 10 uA
 
 * ---- unity-gain amplifier holding dum at vctrl: NMOS-pair OTA || PMOS-pair OTA, outputs tied
 * NMOS (lvt) pair, 10 uA tail, PMOS mirror load; works from vctrl ~ 0.5 V up
@@ -122,14 +118,10 @@ cwenb  enb  vss 3f
 cwvpg  vpg  vss 2f
 cwib   ib   vss 3f
 cwvpgo vpgo vss 3f
-cwvpg7 vpg7 vss 3f
-cwib7  ib7  vss 2f
 cwlockb lockb vss 4f
 cwvng  vng  vss 3f
 cwvngo vngo vss 2f
-cwvng7 vng7 vss 2.5f
 cwvnc  vnc  vss 2f
-cwvnc7 vnc7 vss 2f
 cwxr   xr   vss 1.5f
 cwxk   xk   vss 1.5f
 cwxn   xn   vss 1.5f
@@ -137,6 +129,10 @@ cwps   ps   vss 1.5f
 cwpc   pc   vss 2f
 cwns   ns   vss 1.5f
 cwnc   nc   vss 2f
+cwps7  ps7  vss 1.5f
+cwpcs  pcs  vss 1.5f
+cwns7  ns7  vss 1.5f
+cwncs  ncs  vss 1.5f
 cwdum  dum  vss 4f
 cwa1   a1   vss 2f
 cwb1   b1   vss 2f

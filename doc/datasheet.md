@@ -335,8 +335,13 @@ the same voltage whichever switch conducts. The amplifier is an NMOS-pair and a 
 with their outputs tied, so one of them works at each end of the control window. A stacked MIM
 capacitor of about 1.6 pF keeps `dum` within about 0.1 V during a one-sided pulse of 1 ns.
 
-While `lock` is low only 3 of the 10 fingers conduct (30 µA), so that the loop's gain during the
-acquisition on the whole static gain equals its gain in lock on the fast gain. With `cp_en` low
+While `lock` is low only 3 of the 10 fingers reach vctrl (30 µA), so that the loop's gain during
+the acquisition on the whole static gain equals its gain in lock on the fast gain. The other 7 up
+and 7 down fingers stay biased and are switched between their sources and cascodes: while `lock`
+is low their sources meet at `dum`, where their currents cancel, and when `lock` rises they join
+their cascodes with no step on the bias lines. The cplock bench's net charge at the lock edge is
+4.6 / 7.0 / 3.2 fC at tt / ss / ff (schematic, signoff sim runs of the cplock bench in
+doc/notes/cp-lock-edge.md), against 66 / 44 / 78 fC with the gates switched. With `cp_en` low
 the sources' gate lines are cut and pulled off, and kit gates hold both out
 switches off. The references and the amplifier stay on and the dummy gates keep switching, so `dum`
 keeps following vctrl and no charge is shared onto vctrl when the pump is enabled. The out gate and

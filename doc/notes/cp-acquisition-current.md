@@ -89,4 +89,5 @@ or dn held on at vdd/2 (tt, schematic, outside the benches) shows both currents 
 to 20 ns, Iup within 1 % of its final value 40 ns after the edge and Idn after 52 ns. At the
 PFD's 0.45 ns pulses the unequal recovery adds roughly 45 fC to vctrl over the first few
 reference cycles, about what the pump's enable adds ("Loop bench: the pump's enable moved a
-locked start by 46 ps"). No bench covers this edge yet.
+locked start by 46 ps"). The cplock bench now measures this edge, and the fingers are steered
+at their drains instead (doc/notes/cp-lock-edge.md).
