@@ -34,9 +34,10 @@ CROSSINGS = [
 ]
 
 # Each block's shortest bench; the ring also runs its band bench, which holds the locked range rows,
-# and the pump its lock-edge bench (a leakage or a bias that moves with the corner moves the kick).
+# and the v2i and the pump their lock-edge benches (leakage and bias move the kick with the corner).
 RUN = {
     "v2i": "bias, v2i",
+    "v2ilock": "v2i",
     "ringstart": "ring",
     "ring": "ring",
     "pfd": "pfd",

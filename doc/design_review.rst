@@ -544,8 +544,12 @@ CI run of d3c5d85; no circuit was simulated for the review.
    * - TP10
      - Leakage and injection at the slow filter's switches.
      - low
-     - Transmission gates; the disable switches on the diodes' side of the resistors.
-     - Not covered by a bench; listed in ``signoff/pending``.
+     - Transmission gates; the disable switches on the diodes' side of the resistors. The
+       v2ilock bench then measured the lock edge's step at 0.42 to 0.68 % of the tuning current,
+       far above the hand estimate. Slow gates with minimum-width switches met its row but moved
+       the running ring by 1.5 % between the two states, so they were not adopted; the row stays
+       missed (doc/notes/v2i-lock-edge.md).
+     - v2ilock bench, row ``v2i_lock_step`` (tt, ss, ff), listed in ``signoff/pending``.
    * - TP11
      - Static benches must bypass the slow filter.
      - low
