@@ -63,7 +63,7 @@ BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
 TR_STEPS = 60       # time steps an 800 MHz cycle in the runs of the whole top (20.8 ps)
 T_SETTLE = 1.0e-6   # settling run
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a",
-          "kv_fast_ratio", "slow_tau_s")
+          "kv_fast_ratio", "slow_tau_s", "div_delay_s")
 
 MODEL_BINARY = os.path.join(ROOT, "build", "model", "avequad_model")
 NOISE_KEYS = ("ring_sphi_a", "ring_sphi_b", "cp_noise_a2_hz", "cp_flicker_a2", "ref_jitter_s2_hz",
@@ -150,6 +150,15 @@ def main():
           f"{c_v2i*1e15:.0f} fF on C2 ({c2*1e15:.0f} fF) take {cost:.1f} deg of phase margin at "
           f"the {fc/1e6:.1f} MHz crossover; {stage(t0, c0)}", flush=True)
 
+    # Settling run: lock error and the static offset. It runs beside the pre-runs (one more
+    # ngspice thread), with the divider's delay from the block simulation of the ring at the lock
+    # point (within 2 ps of the pre-runs' in the CI run of f0db428), so the bench's wall time
+    # stays inside its 20 minutes on a slower machine.
+    t3 = time.time()
+    deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, p["div_delay_s"][0], T_SETTLE, lag, c_v2i,
+                             rho=p["kv_fast_ratio"][0], tau_slow=p["slow_tau_s"][0])
+    settle_job = ld.start_ngspice(deck, folder, "settle")
+
     # Correct the preset from I's frequency in the pre-runs
     t1, c1_cpu = time.time(), cpu_minutes()
     vset, tried = v0, []
@@ -172,14 +181,14 @@ def main():
                            f"{PRESET_TRIES} presets")
     ld.check_tracking(folder, meas, vdd, t_ref)
     div_delay = ld.divider_delay(folder, meas, vdd, 10e-9)
-    print(f"[pre-runs, {corner}] divider delay {div_delay*1e12:.0f} ps; {stage(t1, c1_cpu)}",
+    print(f"[pre-runs, {corner}] divider delay {div_delay*1e12:.0f} ps (the settling run takes "
+          f"{p['div_delay_s'][0]*1e12:.0f} ps, from the ring at the lock point); "
+          f"{stage(t1, c1_cpu)}",
           flush=True)
 
-    # Settling run: lock error and the static offset
-    t3, c3 = time.time(), cpu_minutes()
-    deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, div_delay, T_SETTLE, lag, c_v2i,
-                             rho=p["kv_fast_ratio"][0], tau_slow=p["slow_tau_s"][0])
-    ld.run_ngspice(deck, folder, "settle")
+    # The settling run's figures
+    c3 = cpu_minutes()
+    settle_job.wait()
     st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
     print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
           f"divider behind the tuning lag] first edge errors "

@@ -83,6 +83,32 @@ def run_ngspice(deck_text, folder, name):
     return out
 
 
+class NgspiceJob:
+    """One run_ngspice in a thread of its own; wait() returns its output or raises its failure."""
+
+    def __init__(self, deck_text, folder, name):
+        self._out, self._exc = None, None
+        self._thread = threading.Thread(target=self._work, args=(deck_text, folder, name))
+        self._thread.start()
+
+    def _work(self, deck_text, folder, name):
+        try:
+            self._out = run_ngspice(deck_text, folder, name)
+        except Exception as exc:  # raised again by wait()
+            self._exc = exc
+
+    def wait(self):
+        self._thread.join()
+        if self._exc is not None:
+            raise self._exc
+        return self._out
+
+
+def start_ngspice(deck_text, folder, name):
+    """Start run_ngspice in the background; the job's wait() gives its output."""
+    return NgspiceJob(deck_text, folder, name)
+
+
 def run_ngspice_together(jobs):
     """Run every (deck_text, folder, name) of jobs at once, one ngspice process each, and return
     their outputs in order; after all have ended, raise the first failure."""

@@ -99,10 +99,11 @@ two-run form, and each figure names its run. First it simulates the blocks at th
 model bench does (tuning curves, the tuning path's lag, pump, filter), and pre-runs of the whole
 top correct the preset until I runs within 0.02 % of 800 MHz. The settling run (PFD, pump,
 filter and bias on transistors, oscillator and divider behavioural behind the measured lag)
-starts from a 1 ns phase error and gives the lock error. The transistor run (every block on
-transistors) starts in lock, holds six reference cycles (spur, deterministic jitter, power),
-then steps the reference 100 ps ahead for 22 cycles, and the loop model runs the same step
-(model agreement). The count of every feedback cycle and the sign of the pump's charge are
+runs beside the pre-runs, starts from a 1 ns phase error and gives the lock error. Two
+transistor runs (every block on transistors) start in lock from the same state and hold six
+reference cycles (spur, deterministic jitter, power); then one steps the reference 100 ps ahead
+for 28 cycles and the other does not, and their difference is the step response, which the loop
+model's runs of the same step match or not (model agreement). The count of every feedback cycle and the sign of the pump's charge are
 checked over the whole transistor run. With the extracted ring in the top, the loop bench sweeps
 its tuning curves at three control points in two transients side by side, and the runs of the
 whole top take 60 time steps an 800 MHz cycle (20.8 ps), so that the bench stays inside its

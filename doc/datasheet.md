@@ -233,6 +233,10 @@ and `vbn34` for stages 3 and 4, at copy ratios of 4 and 8 rather than 24, so tha
 noise is small at the ring. The fast core's fixed currents take `ib` through a filter of its own.
 While `lock` is low both filters are bypassed by transmission gates: the band search and the
 acquisition then run on the whole static gain, and the slow line is settled when `lock` rises.
+When the gates open, their channel charge lands on the filtered lines: the v2ilock bench reads a
+step of the tuning current of 5864 / 4247 / 6808 ppm at tt / ss / ff (schematic, ring held at
+0 V), against the row `v2i_lock_step` of 2000 ppm, which is missed and listed in
+`signoff/pending` (design note "v2i: the lock edge steps the tuning current by 0.4 to 0.7 %").
 In lock the fast path carries about a third of the gain (0.32 at tt). With `bias_en` low every
 mirror is off and the ring's starved path is cut.
 
@@ -738,9 +742,11 @@ The IP is therefore not released. The drawn ring is.
 
 The ring is the only drawn block. Every bench that holds the ring simulates its extracted
 netlist, while the other blocks are schematics with estimated wire loads on the nets between
-them. The corner crossings in the document "Corner crossings" (run of 73deb60) simulated the extracted ring
-and the final loop filter. Five of their cases miss a row or give no figure. The PFD's width
-error misses at ss, 1.71 V, −40 °C, where the ring and preset benches also stop before giving
-their figures. The preset's levels miss at three crossings, and its switches leak 654 nA at ff,
-1.71 V, 125 °C. Every row not met is
-listed in `signoff/pending`.
+them. The corner crossings in the document "Corner crossings" (run of bd6192e) simulated the
+extracted ring, the two-path tuning path and the pump with its lock-edge steering. At
+ss, 1.71 V, −40 °C the PFD's width error misses, and the logic's band rule puts 500 MHz 4.7 %
+below the window of the band it picks. The preset's levels miss at all four crossings, and its
+switches leak 653 nA at ff, 1.71 V, 125 °C. The v2i's lock-edge step misses at all four, as at
+the sign-off corners. The buffer bench gives no figure at ss, 1.71 V, −40 °C (a band switch
+inside its window) or at ff, 1.89 V, −40 °C (an ngspice overflow). Every row not met is listed in
+`signoff/pending`.
