@@ -438,7 +438,8 @@ and the test or run that covers it here.
        Then three attempts on the model's dynamics at ss, none adopted: the lag run's local gain,
        a second pole on the fast path (none below 10 MHz), and steps of −100 and +50 ps that
        show the transistor answer at ss is not linear in the step (its odd part against the
-       model: 9.7 %). The row stays pending at ss (31.5 % in the CI run of 8d749a9).
+       model: 9.7 %). The row stays pending at ss (31.5 % in the CI run of 8d749a9, 30.4 % in the CI
+       run of fc19dec).
      - Loop bench ``model_error_pct`` (row ``model_agreement``) at every corner; unit tests of the
        differencing (tests/test_loopdeck.py).
    * - K3

@@ -35,8 +35,8 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
-window, extracted) at 1081 / 892 / 1295 MHz at tt / ss / ff. The table below is from the CI run
-(`.ci/run` on a clean clone) of commit 7072063, where `signoff/avequad.toml` ended in SIGNOFF OPEN.
+window, extracted) at 1081 / 891 / 1295 MHz at tt / ss / ff. The table below is from the CI run
+(`.ci/run` on a clean clone) of commit fc19dec, where `signoff/avequad.toml` ended in SIGNOFF OPEN.
 Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
 fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
 are therefore extracted figures, the model rows come from the loop model (model bench) on the
@@ -52,19 +52,21 @@ with its figure and reason.
 | range_low (MHz) | ≤ 500 | 293 | 269 | 332 | ring bench, extracted | met |
 | range_high (MHz) | ≥ 800 | 1081 | 894 | 1286 | ring bench, extracted | met |
 | band_overlap (%) | ≥ 10 | 77 | 52 | 86 | ring bench, extracted | met |
-| lock_typical, lock (ps) | ≤ 50 | 15.3 | 39.5 | 5.0 | loop bench, settling run | met |
-| ref_spur (dBc) | ≤ −35 | −65.6 | −67.0 | −68.7 | loop bench, transistor run | met |
-| det_jitter (ps pk-pk) | ≤ 15 | 0.84 | 1.50 | 4.74 | loop bench, transistor run | met |
+| lock_typical, lock (ps) | ≤ 50 | 14.6 | 38.2 | 4.5 | loop bench, settling run | met |
+| ref_spur (dBc) | ≤ −35 | −66.4 | −68.3 | −63.4 | loop bench, transistor run | met |
+| det_jitter (ps pk-pk) | ≤ 15 | 0.85 | 1.85 | 3.65 | loop bench, transistor run | met |
 | power (mW) | ≤ 12 at tt | 9.64 | | | loop bench, transistor run, every block | met |
-| model_agreement (%) | ≤ 20 | 7.7 | no figure | 7.2 | loop bench against the model | not measured at ss |
-| phase_margin (deg) | ≥ 55 | 59.5 … 60.0 | 61.4 … 62.8 | 59.6 … 59.7 | model, in lock | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 4.18 … 4.31 | 3.34 … 3.64 | | model, in lock | met |
+| model_agreement (%) | ≤ 20 | 4.2 | 30.4 | 15.6 | loop bench against the model | missed at ss |
+| phase_margin (deg) | ≥ 55 | 59.6 … 60.1 | 61.5 … 62.8 | 59.6 … 59.7 | model, in lock | met |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 4.16 … 4.30 | 3.32 … 3.63 | | model, in lock | met |
 | cold_lock (µs) | ≤ 20 | 5.9 | 8.9 | 5.8 | model with the logic | met |
-| random_jitter (ps rms) | ≤ 10 | 5.66 | 4.87 | 5.71 | model, estimate | met |
+| random_jitter (ps rms) | ≤ 10 | 5.67 | 4.88 | 5.72 | model, estimate | met |
 | quadrature (deg), both bands | ±4 | −0.06 … −0.04 | −0.01 … 0.00 | −0.42 … −0.02 | quad bench | met |
 | quad_trim_removed (%) | ≥ 75 | 113 | 80 | 108 | quadtrim bench | met |
 | duty_i, duty_q (%) | 47 … 53 | 49.7 … 49.8 | 50.0 … 50.1 | 49.7 … 49.8 | buffer bench | met |
 | drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.34 | 0.29 | 0.37 | drift bench, extracted | met |
+| pump_lock_edge (fC) | ≤ 20 | 4.6 | 7.0 | 3.2 | cplock bench | met |
+| v2i_lock_step (ppm) | ≤ 2000 | 5864 | 4247 | 6808 | v2ilock bench | missed |
 | preset_top_level (mV) | ≤ 5 | 0.02 | 20.2 | 20.3 | preset bench | missed at ss and ff |
 | logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
 | flow_setup, flow_hold (ns) | ≥ 0 | | 0.106, 0.215 | 2.09, 0.121 | flow bench, routed netlist, at the flow's ss and ff Liberty corners | met |
@@ -75,19 +77,20 @@ slow path from vctrl"). The slow two thirds of every starved source follow vctrl
 with a pole near 20 kHz, so the loop in lock runs on the fast third's gain and the tuning path's
 noise no longer sets the jitter; the pump (about 3 ps) is now its largest source. While the logic's
 `lock` is low the filter is bypassed and the pump runs at 3 of its 10 fingers, so the band search
-and the acquisition run on the whole static gain at the same loop gain. The loop filter is sized
-on the fast gain (R 17.3 kΩ, C1 19.7 pF). The transistor run starts in lock and takes a 100 ps
-step of the reference; its answer is the difference of a stepped and an unstepped run from the
-same state. At ss the undershoot still grew at the end of the 22-cycle record, so that run gave no
-figure; the record is now 34 cycles (`signoff/pending`). The logic's routed netlist meets timing at the flow's slow and fast corners,
-with 0.106 ns of setup slack at ss on the reference watchdog's count of quiet fb cycles.
+and the acquisition run on the whole static gain at the same loop gain. The pump's other seven
+fingers are switched at their sources, so the lock edge kicks vctrl by 3 to 7 fC (design note
+"Pump: the lock edge kicked vctrl by 44 to 78 fC"); the slow filter's bypass switches still step
+the tuning current by 0.4 to 0.7 % at that edge (row v2i_lock_step, missed). The loop filter is
+sized on the fast gain (R 17.3 kΩ, C1 19.7 pF). The model agrees with the transistor loop's step
+at tt and ff; at ss the transistor loop's answer is not linear in the step, and the model meets
+only its part odd in the step (design note "Model against transistors: the step comparison was
+misreferenced"). The logic's routed netlist meets timing at the flow's slow and fast corners.
 
-The CI run of 7072063 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF FAIL for
-`signoff/avequad.toml`, because two rows in `signoff/pending` (random_jitter, quad_trim_removed) were
-met and model_agreement gave no figure at ss, in 33.5 minutes and 185 CPU-min on the 8-core
-machine. Those pending rows were updated in the next commit. `signoff run --release` refuses the IP while
-those items are open (datasheet, section Release). Only SIGNOFF PASS is signed off: the drawn
-ring is, and the whole IP is not.
+The CI run of fc19dec ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/avequad.toml`, in 38.8 minutes and 222 CPU-min on the 8-core machine: over the 200
+CPU-min budget on a day the machine ran about a fifth slower than before (document "CPU record").
+`signoff run --release` refuses the IP while items are open (datasheet, section Release). Only
+SIGNOFF PASS is signed off: the drawn ring is, and the whole IP is not.
 
 ## How the loop bench runs
 

@@ -160,3 +160,8 @@ The loop bench is not changed: measuring the odd part alone would take a third t
 corner (about 4.5 CPU-min, past the CI budget) and would drop a behaviour of the transistor
 loop from the comparison. The row stays pending at ss with these attempts. The next one is a
 pump charge table over edge errors of both signs, taken from the PFD deck, in the model.
+
+After the pump's lock-edge steering (design note "Pump: the lock edge kicked vctrl by 44 to 78
+fC") and the 28-cycle record, the CI run of fc19dec reads 4.2, 30.4 and 15.6 % at tt, ss and
+ff: the transistor loop peaks at 9.8, 13.9 and 11.1 ps against the model's 10.1, 9.7 and 12.8
+ps. The pump's change moved the ff figure from 7.2 % but keeps it inside the row.
