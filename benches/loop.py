@@ -157,7 +157,7 @@ def main():
     t3 = time.time()
     deck, _ = ld.settle_deck(cells, vdd, vs, fs, v0, p["div_delay_s"][0], T_SETTLE, lag, c_v2i,
                              rho=p["kv_fast_ratio"][0], tau_slow=p["slow_tau_s"][0])
-    settle_job = ld.start_ngspice(deck, folder, "settle")
+    settle_job = ld.NgspiceJob(deck, folder, "settle")
 
     # Correct the preset from I's frequency in the pre-runs
     t1, c1_cpu = time.time(), cpu_minutes()

@@ -97,39 +97,24 @@ class NgspiceJob:
         except Exception as exc:  # raised again by wait()
             self._exc = exc
 
-    def wait(self):
+    def join(self):
+        """Wait for the run's end without raising its failure."""
         self._thread.join()
+
+    def wait(self):
+        self.join()
         if self._exc is not None:
             raise self._exc
         return self._out
 
 
-def start_ngspice(deck_text, folder, name):
-    """Start run_ngspice in the background; the job's wait() gives its output."""
-    return NgspiceJob(deck_text, folder, name)
-
-
 def run_ngspice_together(jobs):
     """Run every (deck_text, folder, name) of jobs at once, one ngspice process each, and return
     their outputs in order; after all have ended, raise the first failure."""
-    results = [None] * len(jobs)
-    failures = [None] * len(jobs)
-
-    def work(k):
-        try:
-            results[k] = run_ngspice(*jobs[k])
-        except Exception as exc:  # kept until every run has ended
-            failures[k] = exc
-
-    threads = [threading.Thread(target=work, args=(k,)) for k in range(len(jobs))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    for failure in failures:
-        if failure is not None:
-            raise failure
-    return results
+    started = [NgspiceJob(*job) for job in jobs]
+    for job in started:
+        job.join()
+    return [job.wait() for job in started]
 
 
 # ---------------------------------------------------------------- sweep of the loaded ring
