@@ -347,25 +347,29 @@ def read_columns(path):
 
 
 def pump_deck(includes, vdd, vctrl_lock):
-    """Icp up and down over the window, the idle leakage into vctrl, the pump's output current
-    noise while on (the cp bench's three pumps on one bias block; lpf with preset low on the idle
-    pump's vctrl)."""
+    """Icp up and down over the window, the idle leakage into vctrl, and the pump's output current
+    noise with up and dn both on (four pumps on one bias block; lpf with preset low on the idle
+    pump's vctrl).
+
+    In lock up and dn are both on through the reset pulse, so the noise that reaches vctrl is that
+    of Iup - Idn. The bias block's and the PMOS reference's noise is common to both sides and
+    cancels there; the noise of one side alone would count it."""
     lo, hi = WINDOW_EDGE, vdd - WINDOW_EDGE
     st = (hi - lo) / (CP_POINTS - 1)
     return [
         f"vdd vdd 0 {vdd}", f"vh hi 0 {vdd}", "vl lo 0 0",
         "xb vdd 0 vdd ib1 ib2 ib3 ib4 ib5 bias",
-        f"xl4 ib4 ib4 vdd vdd {DIODE}", f"xl5 ib5 ib5 vdd vdd {DIODE}",
-        "cwib1 ib1 0 5f", "cwib2 ib2 0 5f", "cwib3 ib3 0 5f",
-        # one control voltage for the three pumps: a bench source and two copies of it
+        f"xl5 ib5 ib5 vdd vdd {DIODE}",
+        "cwib1 ib1 0 5f", "cwib2 ib2 0 5f", "cwib3 ib3 0 5f", "cwib4 ib4 0 5f",
+        # one control voltage for the four pumps: a bench source and three copies of it
         f"vvc vcs 0 dc {vctrl_lock:.5f} ac 1",
-        "evd vcd 0 vcs 0 1", "evi vci 0 vcs 0 1",
-        # ammeters and their 1 ohm transresistances for .noise
-        "vamu vcs vcu 0", "hu nu 0 vamu 1",
-        "vamd vcd vcdd 0", "hd nd 0 vamd 1",
-        "xup  vdd 0 hi ib1 hi lo lo hi vcu hi cp",
-        "xdn  vdd 0 hi ib2 lo hi hi lo vcdd hi cp",
+        "evd vcd 0 vcs 0 1", "evi vci 0 vcs 0 1", "evb vcb 0 vcs 0 1",
+        # ammeter of the pump with both sides on and its 1 ohm transresistance for .noise
+        "vamb vcb vcbb 0", "hb nb 0 vamb 1",
+        "xup  vdd 0 hi ib1 hi lo lo hi vcs hi cp",
+        "xdn  vdd 0 hi ib2 lo hi hi lo vcd hi cp",
         "xidle vdd 0 hi ib3 lo hi lo hi vci hi cp",
+        "xboth vdd 0 hi ib4 hi lo hi lo vcbb hi cp",
         lpf_line(includes, "xlpf", {"vdd": "vdd", "vss": "0", "preset": "lo", "preset_top": "lo",
                                     "preset_bottom": "lo", "vctrl": "vci"}),
         ".options sparse",
@@ -375,16 +379,21 @@ def pump_deck(includes, vdd, vctrl_lock):
         "let iup = i(vvc)", "let idn = -i(evd)", "let ileak = i(evi)",
         "wrdata cp_dc.txt iup idn ileak",
         "destroy all",
-        f"noise v(nu) vvc {NOISE_SWEEP}", "wrdata cp_noise_up.txt noise1.onoise_spectrum",
-        "destroy all",
-        f"noise v(nd) vvc {NOISE_SWEEP}", "wrdata cp_noise_dn.txt noise1.onoise_spectrum",
+        f"noise v(nb) vvc {NOISE_SWEEP}", "wrdata cp_noise.txt noise1.onoise_spectrum",
         ".endc", ".end"]
 
 
 def lpf_deck(includes, vdd):
-    """AC current into vctrl of the filter alone (preset low); 1 Gohm sets its DC level."""
-    return [f"vdd vdd 0 {vdd}", "vl lo 0 0", f"vm vm 0 {vdd / 2}", "rdc vm vctrl 1g",
-            "iac 0 vctrl dc 0 ac 1",
+    """AC current into vctrl of the filter (preset low) with the pump on it, enabled with up and dn
+    off, so that C2 holds the pump's capacitance on vctrl too; 10 Mohm sets the DC level, and its
+    conductance leaves the fit's capacitances as they are."""
+    return [f"vdd vdd 0 {vdd}", f"vh hi 0 {vdd}", "vl lo 0 0", f"vm vm 0 {vdd / 2}",
+            "rdc vm vctrl 10meg", "iac 0 vctrl dc 0 ac 1",
+            "xb vdd 0 vdd ib1 ib2 ib3 ib4 ib5 bias",
+            *(f"xl{k} ib{k} ib{k} vdd vdd {DIODE}" for k in range(2, 6)),
+            wired_instance(includes, "cp", "xcp", {"vdd": "vdd", "vss": "0", "en": "hi", "ib": "ib1",
+                                                   "up": "lo", "upb": "hi", "dn": "lo", "dnb": "hi",
+                                                   "vctrl": "vctrl", "lock": "hi"}),
             lpf_line(includes, "xlpf", {"vdd": "vdd", "vss": "0", "preset": "lo",
                                         "preset_top": "lo", "preset_bottom": "lo",
                                         "vctrl": "vctrl"}),
@@ -811,11 +820,8 @@ def pump_figures(includes, folder, vdd, vctrl):
            "leak_a": float(np.interp(vctrl, v, dc["ileak"]))}
     if min(out["icp_up_a"].min(), out["icp_dn_a"].min()) <= 0:
         raise RuntimeError("pump: a current of the wrong sign")
-    fits = []
-    for side in ("up", "dn"):
-        n = read_columns(os.path.join(folder, f"cp_noise_{side}.txt"))
-        fits.append(bf.white_flicker(n["frequency"], n["noise1.onoise_spectrum"] ** 2))
-    white, flicker = bf.noisier(fits)
+    n = read_columns(os.path.join(folder, "cp_noise.txt"))
+    white, flicker = bf.white_flicker(n["frequency"], n["noise1.onoise_spectrum"] ** 2)
     out["cp_noise_a2_hz"], out["cp_flicker_a2"] = white, flicker
     return out
 
@@ -1183,7 +1189,7 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
     stage("pump", c0, "Icp up " + " ".join(f"{i*1e6:.1f}" for i in pump["icp_up_a"]) + ", dn "
           + " ".join(f"{i*1e6:.1f}" for i in pump["icp_dn_a"]) + f" uA over "
           f"{pump['icp_points'][0]:.2f}..{pump['icp_points'][-1]:.2f} V; idle leakage "
-          f"{pump['leak_a']*1e12:.1f} pA at {v_lock:.3f} V; output noise while on "
+          f"{pump['leak_a']*1e12:.1f} pA at {v_lock:.3f} V; noise of Iup - Idn with both on "
           f"{pump['cp_noise_a2_hz']:.3g} A^2/Hz + {pump['cp_flicker_a2']:.3g} A^2 / f")
 
     # Pump current while lock is low
@@ -1196,7 +1202,7 @@ def block_params(folder, vdd, corner, cells, temp_c=None, noise=True, log=print,
     c0 = cpu_minutes()
     p.update(lpf_figures(cells, folder, vdd))
     stage("filter", c0, f"R {p['r_ohm']/1e3:.2f} kOhm, C1 {p['c1_f']*1e12:.2f} pF, C2 "
-          f"{p['c2_f']*1e12:.3f} pF")
+          f"{p['c2_f']*1e12:.3f} pF (the pump's capacitance on vctrl included)")
 
     # PFD
     c0 = cpu_minutes()

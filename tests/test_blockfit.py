@@ -151,17 +151,6 @@ def test_white_flicker_known():
         bf.white_flicker(f[:-1], 1e-22 + 1e-16 / f)
 
 
-def test_noisier_both_orders():
-    a, b = (1e-22, 1e-16), (3e-22, 1e-17)
-    # 2.0e-22 against 3.1e-22 at 1 MHz; 1.0e-19 against 1.3e-20 at 1 kHz
-    assert bf.noisier([a, b]) == b
-    assert bf.noisier([b, a]) == b
-    assert bf.noisier([a, b], f_ref=1e3) == a
-    assert bf.noisier([b, a], f_ref=1e3) == a
-    with pytest.raises(ValueError):
-        bf.noisier([])
-
-
 def test_phase_noise_coefficients_known():
     h = np.full(8, 2e12)
     white = np.full((2, 8), 1e-22)

@@ -347,15 +347,6 @@ def settle_fit(t, v, t_start):
     return v_end, float(c[0] - t_start)
 
 
-def noisier(fits, f_ref=1e6):
-    """The (S, K) pair of fits with the larger S + K/f at f_ref."""
-    if not fits:
-        raise ValueError("noisier: no fit")
-    for white, flicker in fits:
-        _finite([white, flicker], "fit", 2)
-    return max(fits, key=lambda wf: wf[0] + wf[1] / f_ref)
-
-
 def band_average(f, s, f_lo, f_hi):
     """Mean of a PSD s over [f_lo, f_hi] in linear frequency (the white PSD of equal integral),
     trapezoids between log-interpolated samples."""
