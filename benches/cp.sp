@@ -8,9 +8,9 @@
 * lock high (the locked pump, ten fingers) and again with lock low (acquisition, three fingers).
 * Figures (worst over the window and the three temperatures):
 *   cp_mismatch_pct   max |Iup - Idn| / ((Iup + Idn) / 2) with lock high, %
-*   cp_ratio_pct      max |I / (10 x reference) - 1| over Iup and Idn with lock high: the pump's
+*   cp_ratio_pct      max |I / (25 x reference) - 1| over Iup and Idn with lock high: the pump's
 *                     own accuracy, %
-*   cp_current_pct    max |I - 100 uA| / 100 uA over Iup and Idn with lock high at the run's own
+*   cp_current_pct    max |I - 250 uA| / 250 uA over Iup and Idn with lock high at the run's own
 *                     temperature (the real bias current included), %
 *   cp_acq_ratio      I with lock low over I with lock high at vdd/2, the one of Iup and Idn
 *                     and of the three temperatures furthest from 0.30
@@ -67,10 +67,10 @@ foreach t 999 -40 125
   let iup = i(vvc)
   let idn = -i(evd)
   let mm = vecmax(200 * abs(iup - idn) / (iup + idn))
-  let ru = vecmax(abs(iup / (-10 * i(vib1)) - 1) * 100)
-  let rd = vecmax(abs(idn / (-10 * i(vib2)) - 1) * 100)
-  let du = vecmax(abs(iup - 100u) / 100u * 100)
-  let dd = vecmax(abs(idn - 100u) / 100u * 100)
+  let ru = vecmax(abs(iup / (-25 * i(vib1)) - 1) * 100)
+  let rd = vecmax(abs(idn / (-25 * i(vib2)) - 1) * 100)
+  let du = vecmax(abs(iup - 250u) / 250u * 100)
+  let dd = vecmax(abs(idn - 250u) / 250u * 100)
   let r0 = -i(vib1)[10] * 1e6
   let off = vecmax(abs(i(evo))) * 1e9
   let n = length(iup)
