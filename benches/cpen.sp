@@ -4,7 +4,7 @@
 * the feedback off frequency: ref 100 MHz and fb 80 MHz, each a bench pulse (80 ps edges) through
 * 100 Ohm and two kit inverters, so the pfd pumps up most of each cycle. vctrl and C1 start at vdd/2
 * (the settling from the rails is the preset bench's); 0.3 us of pumping go by before the window.
-* A pump that ignored en would pull vctrl by ~Icp x 5.5 kOhm x duty, hundreds of mV.
+* A pump that ignored en would pull vctrl by hundreds of mV against the preset.
 * The window is 0.1 us: ref and fb repeat their relative phase every 50 ns, so it holds every
 * pumping pattern twice.
 * Figure:

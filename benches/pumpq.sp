@@ -76,7 +76,7 @@ cwi4 ib4 0 5f
 .options method=trap
 * the first aligned edges (5 ns) clear whatever state the flip-flops take at the operating
 * point; the pump's dum node then needs ~100 ns to return to vctrl (its follower slews at
-* ~6 V/us), so the charge is taken over the last three cycles
+* ~12 V/us on 4 pF), so the charge is taken over the last three cycles
 .tran 20p 164.6n 0 20p
 
 .control

@@ -7,8 +7,8 @@
 * point at tt, ss and ff (model bench, Kv over the step), 0.29 to 0.31 of the static gain. While
 * lock is low the pump runs 3 of its 10 fingers on the whole static gain, so the crossover is the
 * same in both states.
-xr    vctrl vc1 vss sky130_fd_pr__res_high_po_0p69 l=13.58               $ 6.92 kOhm (tt, 526 + 471 l): Icp R = 1.73 V puts fc = Icp R Kf / (2 pi N) at 3.8 to 4.2 MHz for N = 5 to 8
-xc1a0 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5                   $ C1: 15 stacked pairs, 49.4 pF: zero at 0.47 MHz (fc / 8.5) for 60 deg at tt
+xr    vctrl vc1 vss sky130_fd_pr__res_high_po_0p69 l=12.69               $ 6.50 kOhm (tt, 526 + 471 l): Icp R = 1.62 V puts fc = Icp R Kf / (2 pi N) at 4.0 to 4.3 MHz for N = 5 to 8
+xc1a0 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5                   $ C1: 16 stacked pairs, 52.6 pF: zero at 0.47 MHz (fc / 8.8) for 60 deg at tt
 xc1b0 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
 xc1a1 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b1 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
@@ -38,9 +38,12 @@ xc1a13 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b13 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
 xc1a14 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b14 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
+xc1a15 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+xc1b15 vc1 vss sky130_fd_pr__cap_mim_m3_2 w=28.5 l=28.5
 * C2 carries most of the second pole's capacitance: with the v2i's gates (0.24 to 0.29 pF) and the
-* switches on vctrl it puts the pole near 8 fc. Its bottom plate (met3) is on vss.
-xc2   vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15                    $ C2: ~0.47 pF
+* pump's switches and follower inputs on vctrl (about 0.1 pF) it puts the pole near 7 fc. Its
+* bottom plate (met3) is on vss.
+xc2   vctrl vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13                    $ C2: ~0.36 pF
 
 * ---- preset selects: mid, top or bottom while preset is high (never top and bottom), none while low
 xmi1  presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter, minimum
