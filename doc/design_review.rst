@@ -568,3 +568,101 @@ CI run of d3c5d85; no circuit was simulated for the review.
      - The lpf has no C2 capacitor; the model takes the v2i's capacitance from the bench at
        every corner.
      - Model ``phase_margin``.
+
+Review of the filter's C2 proposal (P1–P11)
+-------------------------------------------
+
+Before any circuit changed, one fresh reviewer read the proposal for review M3 (the design note
+"Filter: a kit C2 on a stronger pump", section Proposal) against the pump, filter, v2i, bias and
+top netlists, the pump's benches and rows, the logic and the model bench, by hand calculation, a
+small linear loop and one ``.noise`` deck of the bias block and pump at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - The pump's noise would not reach 1.9 ps: the up side is 95–99 % the bias block's noise and
+       the dn side 20–54 % the NMOS reference's, and the proposal left both. The model also
+       counted one side alone, while in lock both are on through the reset pulse and the noise
+       common to both cancels.
+     - high
+     - The model bench measures the noise of Iup − Idn with up and dn both on. The NMOS
+       reference is fed from the PMOS one, and it and the NMOS sources are 13/1 µm. The pump's
+       in-band jitter at tt went from 3.07 ps (one side) and 2.75 ps (both on) to 1.05 ps.
+     - Model bench: the pump's line of the jitter by source at tt, ss and ff. Tests on stand-in
+       blocks: a noise common to both sides leaves only the other side's noise.
+   * - P2
+     - The preset charging 49 pF misses its 150 cycles (about 213 at ss); a divider stiff
+       enough draws 0.48 mW against the 0.2 mW row.
+     - high
+     - No row and no wait changed. vmid comes from a light divider and two class-AB source
+       followers on C1, biased from replicas on vmid; the end levels from the former divider
+       with a helper transistor for the far rail. 74 / 121 / 116 cycles at ss for the three
+       levels, 0.106 mW at ff.
+     - Preset bench at tt, ss and ff; the model's cold lock at every N.
+   * - P3
+     - pump_net_charge and pump_lock_edge tighten 2.5 times in time at 250 µA.
+     - medium
+     - The rows stay as they are, decided before the change. The steering gates and the follower
+       were redesigned for them (P4, P7); the net charge at zero error is 4.6 / 7.4 / 5.0 fC and
+       the lock edge 19 / 30 / 14 fC at tt / ss / ff. The misses at ss (and ff for the net
+       charge) are listed in ``signoff/pending``.
+     - Benches ``pumpq`` and ``cplock`` at tt, ss and ff.
+   * - P4
+     - The steering cells drive 2.5 times their load, and the edges grow more unequal.
+     - medium
+     - Each steering gate is a nor2_2 or nand2_2 and an inv_4; the PMOS and NMOS out switches
+       switch within 25 ps of each other. No or2 or and2 of any size met the net charge row.
+     - ``pfd`` (its outputs drive the new cells: pfd_width 28.3 ps at tt), ``pumpq``,
+       ``cplock``.
+   * - P5
+     - Headroom: rp and rn, the lock switches, the acquisition gates, the 1:2.5 copy's ratio.
+     - medium
+     - rp unchanged (the PMOS reference stays at 10 µA), rn 8.1 kΩ, lock switches 40 and 15 µm,
+       acquisition gates 10/20 µm, and always-on switches at the lock switches' current density
+       in the references and the always-on fingers. No 1:2.5 copy: the references and fingers are
+       integer counts of one finger.
+     - cp bench at tt, ss and ff, at −40 and 125 °C: cp_ratio 1.53 % at ff, cp_current 8.10 %
+       at ss.
+   * - P6
+     - The cp bench, the rows' abouts and both fault patches hard-code today's pump and filter.
+     - medium
+     - 250 µA and 25 × ib in the bench and the abouts; both patches regenerated.
+     - The faults: the cp bench with the steering fault at tt, ss and ff, the model bench with
+       the resistor fault at tt.
+   * - P7
+     - The dum follower with 10 µA tails on 4 pF recovers in 25 ns, longer than a cycle.
+     - medium
+     - 50 µA tails on 4 pF; 25 µA tails left the lock edge's kick at 29 fC at tt.
+     - ``pumpq``, ``cplock``, ``cpen``.
+   * - P8
+     - Power is under-counted: pump_power about 0.75–0.8 mW against 0.5.
+     - low
+     - Every item counted: pump_power reads 0.73 mW at tt and is listed in
+       ``signoff/pending`` (the row is not re-budgeted here).
+     - pfd bench ``pump_power``; loop bench power at tt.
+   * - P9
+     - 45 µm MIM units exceed the kit generator's 30 µm.
+     - low
+     - C1 of 16 stacked pairs of 28.5 µm, C2 one 13 µm cap_mim_m3_1 with its bottom plate on vss.
+     - The lpf netlist; the model's C1 and C2 at each corner.
+   * - P10
+     - The model leaves out the pump's capacitance on vctrl.
+     - low
+     - The filter's AC deck carries the pump (enabled, idle): C2 reads 0.45 pF at tt.
+     - Model ``pm_deg`` and ``pm_ends_deg`` at every corner; a test on stand-in blocks.
+   * - P11
+     - cp_en settles about four times longer with the larger gate lines.
+     - low
+     - The gate lines stay live while en is low; en parks the out switches, and two small
+       switches hold pc and nc at dum. In a static step deck at tt Iup is within 2 % 20 ns after
+       en rises, and Idn is at 79 % after 20 ns and within 2 % after 120 ns; the former pump's Idn
+       was at 50 % and 84 % after 20 and 50 ns.
+     - A cp_en step deck by hand (design note "Filter: a kit C2 on a stronger pump"); ``cp_off``
+       and ``cpen`` at every corner.

@@ -332,46 +332,64 @@ holds one value for each reference cycle. The logic uses it to detect lock.
 
 ### Charge pump (cp)
 
-`cp` is a cascoded current-steering pump of about 100 µA each way, ten times its `ib` current.
+`cp` is a cascoded current-steering pump of about 250 µA each way, 25 times its `ib` current.
 Self-biased cascoded diodes, each with a kit resistor that sets the drain voltage of its source
-device, give the PMOS and NMOS references. The up and down sources are ten unit copies of these with
-their cascodes. Each source feeds a steering pair of an out switch into vctrl and an equal dummy
-switch into a node `dum`. A unity-gain amplifier holds `dum` at vctrl, so the cascode's drain sees
-the same voltage whichever switch conducts. The amplifier is an NMOS-pair and a PMOS-pair amplifier
-with their outputs tied, so one of them works at each end of the control window. A stacked MIM
-capacitor of about 1.6 pF keeps `dum` within about 0.1 V during a one-sided pulse of 1 ns.
+device, give the PMOS and NMOS references. The PMOS reference carries `ib` (10 µA) in two 4 µm
+fingers, and each of the ten up sources is five such fingers (25 µA). The NMOS reference is fed
+from the PMOS one through a copy of one output finger, so the noise of the bias block and of the
+PMOS reference moves the up and down currents alike and cancels while both are on. The NMOS
+reference and the ten down sources are 13/1 µm devices, long for low flicker. Each source feeds a
+steering pair of an out switch into vctrl and an equal dummy switch into a node `dum`. A
+unity-gain amplifier holds `dum` at vctrl, so the cascode's drain sees the same voltage whichever
+switch conducts. The amplifier is an NMOS-pair and a PMOS-pair amplifier with 50 µA tails and
+their outputs tied, so one of them works at each end of the control window. Two stacked MIM pairs
+of about 4 pF keep `dum` within about 0.1 V during a one-sided pulse of 1 ns.
 
-While `lock` is low only 3 of the 10 fingers reach vctrl (30 µA), so that the loop's gain during
+Each steering gate is a two-input kit gate and an inv_4, so the PMOS and NMOS out switches turn on
+and off within 25 ps of each other. The out gate and the dummy gate of each pair pass the same kit
+cells, which keeps the detector's lead of the out gate over the dummy gate. The pump's net charge
+a cycle at zero edge error is 4.6 / 7.4 / 5.0 fC at tt / ss / ff at its worst over the window, at
+three quarters of it (signoff sim runs of the pumpq bench on commit fab40a4, schematic). At the
+typical lock points near the middle of the window it is under 4 fC, a static offset under 16 ps.
+
+While `lock` is low only 3 of the 10 fingers reach vctrl (75 µA), so that the loop's gain during
 the acquisition on the whole static gain equals its gain in lock on the fast gain. The other 7 up
 and 7 down fingers stay biased and are switched between their sources and cascodes: while `lock`
 is low their sources meet at `dum`, where their currents cancel, and when `lock` rises they join
 their cascodes with no step on the bias lines. The cplock bench's net charge at the lock edge is
-4.6 / 7.0 / 3.2 fC at tt / ss / ff (schematic, signoff sim runs of the cplock bench in
-doc/notes/cp-lock-edge.md), against 66 / 44 / 78 fC with the gates switched. With `cp_en` low
-the sources' gate lines are cut and pulled off, and kit gates hold both out
-switches off. The references and the amplifier stay on and the dummy gates keep switching, so `dum`
-keeps following vctrl and no charge is shared onto vctrl when the pump is enabled. The out gate and
-the dummy gate of each pair pass the same kit cell, which keeps the detector's lead of the out gate
-over the dummy gate.
+19 / 30 / 14 fC at tt / ss / ff (signoff sim runs of the cplock bench on commit fab40a4,
+schematic), a phase kick of 76 to 120 ps.
+With `cp_en` low kit gates hold both out switches off and two small switches hold the steering
+nodes at `dum`. The sources, references and amplifier stay on, so `dum` keeps following vctrl and
+the pump's current is there as soon as `cp_en` rises. The pump and detector draw 0.73 mW at tt
+(pfd bench on commit fab40a4, schematic).
 
 ### Loop filter and preset (lpf)
 
 `lpf` holds the loop filter and the preset. The filter is a resistor R in series with C1,
-together in parallel with C2, from vctrl to vss, all kit devices. R is 17.3 kΩ of
-high-resistance poly and C1 is 19.7 pF of six stacked MIM pairs (cap_mim_m3_1 under
-cap_mim_m3_2), a zero near 0.47 MHz. C2 is not a separate capacitor: the v2i's gates (about
-0.26 pF) and the switches on vctrl put the extra pole near 8 times the crossover. R is sized on
-the fast path's gain at the 800 MHz lock point (about 118 MHz/V at tt), so that Icp·R·Kf/(2π·N)
-is near 4 MHz in lock. The bandwidth and phase-margin rows come from the loop model, which counts
-the reference sampling delay, the tuning path's lag and the slow path's doublet.
+together in parallel with C2, from vctrl to vss, all kit devices. R is 6.50 kΩ of
+high-resistance poly and C1 is 52.6 pF of 16 stacked MIM pairs (cap_mim_m3_1 under
+cap_mim_m3_2), a zero near 0.47 MHz. C2 is a 13 µm square of cap_mim_m3_1, about 0.36 pF,
+beside the v2i's gates (about 0.26 pF) and the pump's switches on vctrl; together they put the
+extra pole near 7 times the crossover. R is sized on the fast path's gain at the 800 MHz lock
+point (about 118 MHz/V at tt), so that Icp·R·Kf/(2π·N) is near 4 MHz in lock. The bandwidth and
+phase-margin rows come from the loop model, which counts the reference sampling delay, the
+tuning path's lag and the slow path's doublet.
 
-The preset drives vctrl and, through its own gate, C1 directly rather than through R. It is a
-string of nine identical units of high-resistance poly (about 22 kΩ in all, 0.15 mW while on)
-with taps at 2/9, 1/2 and 7/9 of vdd. Switches at both ends cut the string off while `preset` is
-low, so it then draws only leakage. Transmission gates of about 300 Ω connect the selected tap.
-`preset` alone selects vmid, and with `preset_top` or `preset_bottom` it selects the top or the
-bottom tap. Never raise `preset_top` and `preset_bottom` together (the logic never does). The
-taps are ratios of vdd, so the top and bottom levels are 0.4 V from the rails only at 1.8 V.
+The preset drives C1 directly rather than through R, and vctrl follows through R.
+`preset` alone selects vmid: a divider of two 29 kΩ resistors sets vmid, and two source
+followers on C1, an NMOS pull-up and a PMOS pull-down, take C1 there. Each is biased from a
+replica whose source sits on vmid, so at vmid both carry about 10 µA and their currents cancel,
+and away from vmid one of them conducts strongly (up to about 1.6 mA from a rail at ff). With
+`preset_top` or `preset_bottom` a string of nine identical units (about 22 kΩ in all, 0.15 mW
+while on) with taps at 2/9 and 7/9 of vdd drives vctrl and C1 through transmission gates of
+about 300 Ω, and a transistor with its gate on the far rail helps from that rail until it is
+0.1 to 0.3 V short of the level. Never raise `preset_top` and `preset_bottom` together (the logic
+never does). The taps are ratios of vdd, so the top and bottom levels are 0.4 V from the rails
+only at 1.8 V. With `preset` low every part is off and the preset draws only leakage. From either
+rail C1 settles within 5 mV of vmid in 51 / 74 / 33 reference cycles at tt / ss / ff and of the
+top and bottom levels within 122 cycles, at 0.11 mW at most while on (signoff sim runs of the
+preset bench on commit 81d7ba1, schematic).
 
 ### Divider (div, div_dummy)
 

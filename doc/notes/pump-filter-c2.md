@@ -57,3 +57,135 @@ N; `ref_spur`, `det_jitter`, `power` (aim at 10.2 mW at most); the pump's own ro
 (`cp_mismatch`, `cp_current`, `cp_ratio`, `cp_acq_ratio`, `cp_off`, `cp_en_off`,
 `pump_net_charge`, `pump_lock_edge`); `preset_time` (the preset now charges 49 pF); the model's
 `kv_fast_design` window, which follows Icp·R.
+
+## As built
+
+A fresh review of the proposal (design review, "Review of the filter's C2 proposal", P1 to P11)
+came before any circuit changed. What was built differs from the proposal as follows.
+
+### Pump
+- **References.** The PMOS reference stays at 10 µA from `ib` and is built of two 4 µm fingers;
+  an output finger is five of them (25 µA), and the PMOS copy that feeds the NMOS reference is one
+  output finger. The proposal's separate 1:2.5 copy of `ib` is not needed: with the NMOS
+  reference fed from the PMOS one, the noise of the bias block and of the PMOS reference moves
+  Iup and Idn alike and cancels while both are on (P1). The NMOS reference and the ten NMOS
+  sources are 13/1 µm, four times the area a plain 2.5x scaling gives, because the NMOS
+  reference's flicker, ten times over, is 80 to 90 % of the noise of Iup - Idn. The PMOS sources
+  stay at L 0.5 µm.
+- **Headroom (P5).** rp is unchanged (the PMOS reference runs at 10 µA as before), rn is 8.1 kΩ.
+  The lock switches are 40 and 15 µm and the acquisition gates 10/20 µm. Always-on switches at
+  the lock switches' current density sit in the references and in the three always-on fingers:
+  without them the seven locked fingers' sources saw 15 mV less than the reference's, and
+  cp_ratio read 3.0 % at ff.
+- **Steering gates (P4).** The proposal kept the or2_1 and and2_1 cells. Every or2 and and2, of
+  size 1, 2 or 4 and in every mix, left the pump's net charge at zero error between 5 and 15 fC
+  somewhere in the window at some corner: an or2 turns its PMOS on late, because its internal
+  nor drives the output stage, and the PMOS out switch then turned on 80 to 130 ps after the NMOS
+  one. Each gate is now a nor2_2 or nand2_2 followed by an inv_4. The PMOS and NMOS out switches
+  turn on and off within 25 ps of each other (decks of the pumpq bench's kind, by hand on
+  commit fab40a4). Their inputs load the pfd's outputs differently, and pfd_width reads 28.3 ps
+  at tt against 23.7 before, inside its 30 ps.
+- **en (P11).** A cp_en step deck showed that cutting the sources' gate lines, as before, left Idn
+  at half its value 50 ns after en rose, because the 1 µm NMOS sources put about 1.2 pF on their
+  line. The gate lines now stay live and en only parks the out switches; two small switches hold
+  pc and nc at dum while en is low, since otherwise a parked out switch saw the whole supply and
+  leaked up to 1.8 µA into vctrl (cp_off at ff). In the same static deck (one pump with up on,
+  one with dn on, cp_en stepped at 20 ns; by hand at tt and ss on commit fab40a4, schematic) Iup
+  is within 2 % 19 to 24 ns after en rises and Idn is at 79 % after 20 ns and within 2 % after
+  90 to 120 ns; the former pump's Idn was at 50 % and 84 % after 20 and 50 ns. In this deck
+  dum takes the whole up current once en rises, which a pump driven by the pfd does not see.
+- **Follower (P7).** Tails of 50 µA, not 25, on 4 pF of two stacked MIM pairs: 25 µA tails left
+  the lock edge's kick at 29 fC at tt. dum's recovery after the lock edge sets that kick.
+
+### Filter
+- R is 6.50 kΩ, C1 52.6 pF (16 stacked pairs of 28.5 µm, the kit's limit is 30 µm, P9) and C2 a
+  13 µm square of cap_mim_m3_1, about 0.36 pF with its bottom plate on vss. With R 6.92 kΩ, C1
+  49.4 pF and C2 0.47 pF (the first build) the model put the bandwidth at 4.57 MHz at tt for the
+  one cold start of six that locks N = 5 in band 7 (fast gain 86 MHz/V), and the phase margin at
+  57.7 deg (model bench at tt, schematic). Icp·R is therefore 1.62 V, not 1.73 V.
+- The model's filter deck carries the pump, enabled and idle, on vctrl (P10): C2 reads 0.45 pF
+  at tt, which holds the MIM, the preset's switches, and the pump's switches and follower inputs.
+  The proposal's claim that the gates move the pole about a tenth as much as before was wrong:
+  their ±0.025 pF in about 0.7 pF on vctrl is ±4 %, against ±8 % before.
+
+### Preset (P2)
+A resistive divider settles C1 no faster than its power allows: with 49 pF the same divider
+needed about 213 cycles at ss, and one stiff enough for 150 cycles draws about 0.25 mW at ff. The
+preset is now two parts.
+- **vmid**: a 58 kΩ divider sets vmid, and two source followers on C1 (an lvt NMOS pull-up and an
+  lvt PMOS pull-down, 25/0.5 and 50/0.5 µm) are biased from replicas whose sources sit on vmid.
+  At C1 = vmid both carry about 10 µA and their currents cancel; away from it one of them turns
+  on hard. The replicas' bias is about 1.5 µA from a resistor. The followers' peak current from
+  a rail start is about 1.6 mA at ff.
+- **Top and bottom**: the former nine-unit divider, on only while `preset_top` or
+  `preset_bottom` is high, with its transmission gates as before, and one helper transistor for
+  the far rail each (an lvt NMOS with its gate on vdd for the top, an lvt PMOS with its gate on
+  vss for the bottom). Each helper stops 0.1 to 0.3 V short of its level and leaks under 1.5 mV
+  of level error there.
+WAIT_CYCLES stays at 150 and no preset row changed.
+
+### Figures
+Schematic, `signoff sim signoff/avequad.toml BENCH --corner C --samples 0`. Before: the benches
+on commit 4da3676; after: the pump's benches on commit fab40a4 (the pump has not changed since),
+the preset, cpen and model benches on commit 81d7ba1. Rows marked with * are listed in
+`signoff/pending`.
+
+| Row | Limit | Before tt / ss / ff | After tt / ss / ff |
+|---|---|---|---|
+| cp_mismatch (%) | ≤ 2 | 0.82 / 1.19 / 1.49 | 1.10 / 1.03 / 1.39 |
+| cp_current (%) | ≤ 10 | 1.52 / 7.47 / 5.94 | 1.10 / 8.10 / 5.54 |
+| cp_ratio (%) | ≤ 3 | 1.35 / 1.42 / 2.41 | 0.88 / 0.74 / 1.53 |
+| cp_acq_ratio | 0.28 … 0.32 | 0.302 / 0.302 / 0.304 | 0.300 / 0.300 / 0.302 |
+| cp_off (nA) | ≤ 20 | 0.33 / 0.34 / 0.25 | 0.15 / 0.14 / 0.21 |
+| cp_en_off (mV) | ≤ 5 | 0.15 / 0.28 / 0.84 | 0.67 / 0.84 / 1.06 |
+| pump_net_charge (fC) | ≤ 5 | 1.46 / 2.28 / 2.17 | 4.59 / 7.39* / 5.03* |
+| pump_lock_edge (fC) | ≤ 20 | 4.60 / 7.02 / 3.23 | 19.1 / 29.9* / 14.4 |
+| pump_power (mW) | ≤ 0.5 at tt | 0.324 | 0.730* |
+| pfd_width (ps) | ≤ 30 | 23.7 / 23.7 / 23.3 | 28.3 / 28.7 / 28.1 |
+| pfd_reset (ns) | 0.15 … 1 | 0.451 / 0.639 / 0.330 | 0.444 / 0.632 / 0.323 |
+| preset_time (cycles) | ≤ 150 | 65.6 / 85.8 / 47.3 | 51.3 / 74.1 / 33.2 |
+| preset_top_time (cycles) | ≤ 150 | 47.7 / 62.1 / 35.9 | 96.6 / 121.5 / 72.9 |
+| preset_bottom_time (cycles) | ≤ 150 | 45.8 / 60.4 / 34.1 | 91.3 / 115.6 / 68.6 |
+| preset_mid_level (mV) | ≤ 5 | 0.15 / 0.32 / 0.84 | 0.53 / 0.65 / 1.00 |
+| preset_top_level (mV) | ≤ 5 | 0.02 / 20.2* / 20.3* | 0.14 / 21.1* / 20.3* |
+| preset_bottom_level (mV) | ≤ 5 | 0.27 / 19.6* / 18.7* | 0.45 / 21.4* / 18.6* |
+| preset_power (mW) | ≤ 0.2 | 0.147 / 0.113 / 0.192 | 0.082 / 0.064 / 0.106 |
+| preset_off (nA) | ≤ 100 | 0.94 / 26.6 / 0.18 | 1.35 / 43.1 / 0.25 |
+
+The model bench (schematic; before: at tt on commit 4da3676, at ss and ff from the CI run of
+fc19dec; after: on commit 81d7ba1):
+
+| Figure | Row | Before tt / ss / ff | After tt / ss / ff |
+|---|---|---|---|
+| phase_margin, each N (deg) | ≥ 55 (aim 58) | 59.6…60.1 / 61.5…62.8 / 59.6…59.7 | 60.3…61.6 / 62.7…63.9 / 61.5…61.6 |
+| phase margin at the window ends (deg) | | 61.4 / – / – | 62.4 / 63.2 / 60.9 |
+| bandwidth, each N (MHz) | 3.6 … 4.4 at tt | 4.16…4.30 / 3.32…3.63 / – | 3.98…4.34 / 3.17…3.47 / 3.89…3.93 |
+| random_jitter (ps) | ≤ 10 | 5.67 / 4.88 / 5.72 | 4.93 / 4.03 / 5.06 |
+| the pump's line of it (ps) | aim ≤ 1.9 | 3.07 (2.75 counted as Iup − Idn) / – / – | 1.05 / 1.07 / 0.92 |
+| cold_lock (µs) | ≤ 20 | 5.91 / 8.87 / 5.78 | 6.07 / 8.91 / 5.79 |
+| kv_fast_design (MHz/V) | 110 … 132 at tt | 123.95 | 123.95 |
+
+The pump's line "before, counted as Iup − Idn" is the model bench at tt on the circuits of commit
+4da3676 with the measurement of commit 7663567. Its noise is still fitted as S + K/f: the
+difference's spectrum rises above the fit by up to 1.6 times between 100 kHz and 1 MHz, where
+the fit of one side alone had read 3.5 times low. The noise of Iup − Idn at tt, vctrl 0.9 V, by
+device (a `.noise` deck of the bias block and one pump, both sides on, by hand on commit fab40a4):
+the NMOS reference's source 82 % at 10 kHz and 100 kHz and 75 % at 1 MHz, the PMOS copy feeding
+it 8 to 15 %, the ten NMOS sources 8 % together; the bias block and the PMOS reference cancel.
+Against the current the noise is 0.48 ppm/√Hz at 100 kHz, against 1.38 before (the same deck on
+the circuits of commit 4da3676, where the NMOS reference's source was 88 %).
+
+The loop bench at tt on commit 81d7ba1 (schematic blocks, extracted ring), before from the CI
+run of fc19dec:
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| lock (ps) | ≤ 50 | 14.6 | 20.8 |
+| ref_spur (dBc) | ≤ −35 | −66.4 | −69.9 |
+| det_jitter (ps pk-pk) | ≤ 15 | 0.85 | 0.74 |
+| power (mW) | ≤ 12, aim 10.2 | 9.64 | 10.06 |
+| model_agreement (%) | ≤ 20 | 4.2 | 2.1 |
+| loop_count, loop_sign (cycles) | 0 | 0, 0 | 0, 0 |
+
+The settling run's static offset over its last 20 cycles is −13.7 ps. The bench took 12.0 min
+and 21.4 CPU-min.
