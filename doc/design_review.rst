@@ -603,11 +603,11 @@ them has its rows listed in ``signoff/pending``.
    * - M3
      - The filter has no C2 of its own: the second pole is the v2i's gate capacitance.
      - high
-     - Proposed: a cap_mim C2 on vctrl on a 250 µA pump and a 6.9 kΩ R (design note "Filter: a
-       kit C2 on a stronger pump"); one fresh reviewer read the proposal before any circuit
-       changed (P1–P11 below). Not built yet: the circuits are unchanged and the item is open.
-     - Open; ``filter-c2-m3`` is in ``signoff/pending``. Then model ``phase_margin`` and
-       ``bandwidth``, loop ``ref_spur``, ``det_jitter`` and ``power``, the pump's rows.
+     - A 13 µm cap_mim_m3_1 C2 on vctrl (about 0.36 pF), R 6.50 kΩ and C1 52.6 pF on a 250 µA
+       pump (design note "Filter: a kit C2 on a stronger pump", section As built); one fresh
+       reviewer read the proposal before any circuit changed (P1–P11 below).
+     - Model ``phase_margin``, ``bandwidth`` and ``rj_ps``; loop ``ref_spur``, ``det_jitter``
+       and ``power``; the pump's rows at tt, ss and ff.
    * - M4
      - The loop's static error is never run at the crossings; the PFD's up pulse is 23 to
        43 ps wider than dn.
@@ -639,11 +639,10 @@ them has its rows listed in ``signoff/pending``.
 Review of the filter's C2 proposal (P1–P11)
 -------------------------------------------
 
-Before any circuit changed, one fresh reviewer read the proposal of design note "Filter: a kit C2
-on a stronger pump" against the pump, filter, v2i, bias and top netlists, the pump's benches and
-rows, the sequencer and the model bench, with hand calculations, a small linear loop and one
-``.noise`` deck of bias and pump at tt. The decisions below were taken on its findings; none of
-the circuits has changed yet, so every test named is still to be run.
+Before any circuit changed, one fresh reviewer read the proposal for review M3 (the design note
+"Filter: a kit C2 on a stronger pump", section Proposal) against the pump, filter, v2i, bias and
+top netlists, the pump's benches and rows, the logic and the model bench, by hand calculation, a
+small linear loop and one ``.noise`` deck of the bias block and pump at tt.
 
 .. list-table::
    :header-rows: 1
@@ -655,67 +654,82 @@ the circuits has changed yet, so every test named is still to be run.
      - fix
      - test or run
    * - P1
-     - The pump's noise would not reach 1.9 ps: most of it comes from the bias block, which the
-       proposal leaves as it is. The model takes the noisier side alone, although noise common to
-       up and dn cancels while both are on in the reset pulse.
+     - The pump's noise would not reach 1.9 ps: the up side is 95–99 % the bias block's noise and
+       the dn side 20–54 % the NMOS reference's, and the proposal left both. The model also
+       counted one side alone, while in lock both are on through the reset pulse and the noise
+       common to both cancels.
      - high
-     - Measure the pump's noise as the difference current with up and dn both on; feed the NMOS
-       reference from the PMOS side; enlarge the NMOS reference's area.
-     - Model bench ``rj_ps`` and its pump term at tt, ss and ff, before and after.
+     - The model bench measures the noise of Iup − Idn with up and dn both on. The NMOS
+       reference is fed from the PMOS one, and it and the NMOS sources are 13/1 µm. The pump's
+       in-band jitter at tt went from 3.07 ps (one side) and 2.75 ps (both on) to 1.05 ps.
+     - Model bench: the pump's line of the jitter by source at tt, ss and ff. Tests on stand-in
+       blocks: a noise common to both sides leaves only the other side's noise.
    * - P2
-     - The preset charging 49 pF takes about 163 / 213 / 118 cycles at tt / ss / ff against the
-       150 of ``preset_time`` and the logic's wait; a divider 2.5 times stiffer draws 0.48 mW
-       against ``preset_power``'s 0.2 mW.
+     - The preset charging 49 pF misses its 150 cycles (about 213 at ss); a divider stiff
+       enough draws 0.48 mW against the 0.2 mW row.
      - high
-     - No row is eased and the logic's wait is kept: the preset must get stronger within its
-       power (a stronger divider within the row, wider gates to C1, or a buffer while preset).
-     - Preset bench at tt, ss and ff; logic bench; model ``cold_lock``.
+     - No row and no wait changed. vmid comes from a light divider and two class-AB source
+       followers on C1, biased from replicas on vmid; the end levels from the former divider
+       with a helper transistor for the far rail. 74 / 121 / 116 cycles at ss for the three
+       levels, 0.106 mW at ff.
+     - Preset bench at tt, ss and ff; the model's cold lock at every N.
    * - P3
-     - ``pump_net_charge`` (5 fC) and ``pump_lock_edge`` (20 fC) become 2.5 times tighter in
-       time at 250 µA; scaled, the net charge reads 5.7 fC at ss.
+     - pump_net_charge and pump_lock_edge tighten 2.5 times in time at 250 µA.
      - medium
-     - The rows are kept in fC; the steering edges are matched (P4) to meet them.
-     - pumpq and cplock benches at tt, ss and ff.
+     - The rows stay as they are, decided before the change. The steering gates and the follower
+       were redesigned for them (P4, P7); the net charge at zero error is 4.6 / 7.4 / 5.0 fC and
+       the lock edge 19 / 30 / 14 fC at tt / ss / ff. The misses at ss (and ff for the net
+       charge) are listed in ``signoff/pending``.
+     - Benches ``pumpq`` and ``cplock`` at tt, ss and ff.
    * - P4
-     - The steering gate cells would drive 2.5 times today's gate load, and their edges would
-       become more unequal.
+     - The steering cells drive 2.5 times their load, and the edges grow more unequal.
      - medium
-     - Cells chosen to keep today's edges at the new load, the same for out and dummy gates.
-     - pfd, pumpq and cplock benches; ``lock`` at ss.
+     - Each steering gate is a nor2_2 or nand2_2 and an inv_4; the PMOS and NMOS out switches
+       switch within 25 ps of each other. No or2 or and2 of any size met the net charge row.
+     - ``pfd`` (its outputs drive the new cells: pfd_width 28.3 ps at tt), ``pumpq``,
+       ``cplock``.
    * - P5
-     - Headroom: the references' resistors, the lock switches and the acquisition gates sized for
-       100 µA would collapse the top of the window at ss.
+     - Headroom: rp and rn, the lock switches, the acquisition gates, the 1:2.5 copy's ratio.
      - medium
-     - Resistors set by simulation; switches and gates scaled; the 1:2.5 copy from unit devices.
-     - cp bench at the corner and at −40 and 125 °C.
+     - rp unchanged (the PMOS reference stays at 10 µA), rn 8.1 kΩ, lock switches 40 and 15 µm,
+       acquisition gates 10/20 µm, and always-on switches at the lock switches' current density
+       in the references and the always-on fingers. No 1:2.5 copy: the references and fingers are
+       integer counts of one finger.
+     - cp bench at tt, ss and ff, at −40 and 125 °C: cp_ratio 1.53 % at ff, cp_current 8.10 %
+       at ss.
    * - P6
-     - The cp bench and both fault patches name today's 100 µA, 10 × ib and line contents.
+     - The cp bench, the rows' abouts and both fault patches hard-code today's pump and filter.
      - medium
-     - The bench at 250 µA and 25 × ib; both patches regenerated.
-     - The faults of ``signoff run``; cp bench.
+     - 250 µA and 25 × ib in the bench and the abouts; both patches regenerated.
+     - The faults: the cp bench with the steering fault at tt, ss and ff, the model bench with
+       the resistor fault at tt.
    * - P7
-     - The dum follower's slew falls from 6 to 2.5 V/µs with 2.5 times the charge.
+     - The dum follower with 10 µA tails on 4 pF recovers in 25 ns, longer than a cycle.
      - medium
-     - Follower tails at 25 µA with a 4 pF hold capacitor.
-     - pumpq and cpen benches.
+     - 50 µA tails on 4 pF; 25 µA tails left the lock edge's kick at 29 fC at tt.
+     - ``pumpq``, ``cplock``, ``cpen``.
    * - P8
-     - Power is under-counted: +0.42 to 0.47 mW, ``pump_power`` at about 0.75 mW against 0.5.
+     - Power is under-counted: pump_power about 0.75–0.8 mW against 0.5.
      - low
-     - Count every item; ``pump_power`` is not eased, and a miss is listed with its reason.
-     - pfd bench ``pump_power``; loop bench ``power``.
+     - Every item counted: pump_power reads 0.73 mW at tt and is listed in
+       ``signoff/pending`` (the row is not re-budgeted here).
+     - pfd bench ``pump_power``; loop bench power at tt.
    * - P9
-     - C1 units of 45 µm exceed the kit generator's 30 µm.
+     - 45 µm MIM units exceed the kit generator's 30 µm.
      - low
-     - 15 stacked pairs of 28.5 µm (49.4 pF); C2 one 15 × 15 µm m3_1 unit.
-     - The lpf's netlist; the model bench's filter fit.
+     - C1 of 16 stacked pairs of 28.5 µm, C2 one 13 µm cap_mim_m3_1 with its bottom plate on vss.
+     - The lpf netlist; the model's C1 and C2 at each corner.
    * - P10
-     - The model leaves out the pump's own capacitance on vctrl (0.3 to 0.6° of margin).
+     - The model leaves out the pump's capacitance on vctrl.
      - low
-     - The pump in the model bench's filter AC deck.
-     - Model ``phase_margin`` at every corner and window end.
+     - The filter's AC deck carries the pump (enabled, idle): C2 reads 0.45 pF at tt.
+     - Model ``pm_deg`` and ``pm_ends_deg`` at every corner; a test on stand-in blocks.
    * - P11
-     - Longer sources put ten times the gate area on the pump's gate lines: about 100 ns of
-       wrong current after ``cp_en`` rises.
+     - cp_en settles about four times longer with the larger gate lines.
      - low
-     - Enable gates scaled, or the gate lines left live while en is low.
-     - A ``cp_en`` step deck.
+     - The gate lines stay live while en is low; en parks the out switches, and two small
+       switches hold pc and nc at dum. In a static step deck at tt Iup is within 2 % 20 ns after
+       en rises, and Idn is at 79 % after 20 ns and within 2 % after 120 ns; the former pump's Idn
+       was at 50 % and 84 % after 20 and 50 ns.
+     - A cp_en step deck by hand (design note "Filter: a kit C2 on a stronger pump"); ``cp_off``
+       and ``cpen`` at every corner.
