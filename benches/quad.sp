@@ -10,11 +10,13 @@ quad bench: quadrature error after correction, open loop, bands nearest 800 and 
 * the band search, one code after another in the same run (codes 0 and 15, then neighbours of
 * the period-linear guess until each target lies between two timed codes; the nearer is used).
 * Then the 800 MHz band with quad_en low for 20 ns and 0.45 us with the correction on, and the
-* 500 MHz band with quad_en low for 20 ns (the integrator shorted) and 0.45 us on. In the CI run
+* 500 MHz band with quad_en low for 20 ns (the integrator shorted) and 0.30 us on. In the CI run
 * of ddb7dc7 (extracted ring, tt, ss, ff and the ten mismatch samples) the tap error moved less
 * than 0.02 degree after 0.40 us on in either band, so the 800 MHz band's 0.6 us was cut to this;
 * the integrator's output common mode rings for about 0.25 us after the ring starts and holds
-* the steering off meanwhile. The 500 MHz band keeps the 25 ps step:
+* the steering off meanwhile. The 500 MHz band starts long after that: in the CI run of 3fe9c44
+* (tt, ss, ff and the ten samples) its tap error moved at most 0.011 degree from 0.30 to 0.45 us
+* on, so it runs 0.30 us. The 500 MHz band keeps the 25 ps step:
 * at 1/50 of its own cycle (40 ps) the taps read 0.12 degree and the pins 0.53 degree at tt,
 * against 0.00 and 0.02 at 25 ps.
 * The waveforms (differential taps o0, o90, the pins clk_i, clk_q and quad_en) go to
@@ -290,7 +292,7 @@ let o90d = v(o90p) - v(o90n)
 let vd_int = v(gp) - v(gn)
 wrdata quad_800.txt o0d o90d v(clk_i) v(clk_q) vd_int v(itr12) v(itr34) v(quad_en)
 
-* ---------------- 3. 500 MHz band, same run: 20 ns with the correction off, then 0.45 us on ----------------
+* ---------------- 3. 500 MHz band, same run: 20 ns with the correction off, then 0.30 us on ----------------
 alter vquad_en dc = 0
 let cc = chosen[1]
 let bit0 = cc - 2*floor(cc/2)
@@ -310,7 +312,7 @@ delete all
 stop when time > $&tq
 resume
 alter vquad_en dc = $&vddc
-let tend = tq + 450e-9
+let tend = tq + 300e-9
 delete all
 stop when time > $&tend
 resume

@@ -34,7 +34,7 @@ from tools import meas  # noqa: E402
 
 OFF_NS = 15.0       # correction-off window, ending where quad_en rises
 ON_NS = 40.0        # correction-on window at the end of the run
-SETTLE_NS = 450.0   # the least correction time before the run ends
+SETTLE_NS = {"800": 450.0, "500": 300.0, "trim": 450.0}   # least correction time, by run
 MIN_SHIFT_DEG = 0.5   # a known load that shifts the error by less tests nothing
 
 
@@ -50,8 +50,9 @@ def quad_error_deg(t, i_sig, q_sig, level=0.0, t0=None, t1=None):
     return 180.0 if err == -180.0 else float(err)
 
 
-def run_errors(path, vdd):
-    """(error_off, error_on, pin_error_on) in degrees from one run's wrdata file."""
+def run_errors(path, vdd, settle_ns):
+    """(error_off, error_on, pin_error_on) in degrees from one run's wrdata file, which must go
+    on for settle_ns after the correction starts."""
     w = meas.read_wrdata(path)
     for key in ("o0d", "o90d", "v(clk_i)", "v(clk_q)", "v(quad_en)"):
         if key not in w:
@@ -59,9 +60,9 @@ def run_errors(path, vdd):
     t = w["time"]
     t_end = t[-1]
     tq = correction_start(t, w["v(quad_en)"], vdd)
-    if t_end - tq < 0.99 * SETTLE_NS * 1e-9:
+    if t_end - tq < 0.99 * settle_ns * 1e-9:
         raise ValueError(f"{path}: run ends {t_end - tq:g} s after quad_en rises, "
-                         f"need {SETTLE_NS} ns")
+                         f"need {settle_ns} ns")
     off = quad_error_deg(t, w["o0d"], w["o90d"], 0.0, tq - OFF_NS * 1e-9, tq)
     on = quad_error_deg(t, w["o0d"], w["o90d"], 0.0, t_end - ON_NS * 1e-9, t_end)
     pin = quad_error_deg(t, w["v(clk_i)"], w["v(clk_q)"], vdd / 2,
@@ -117,14 +118,14 @@ def main():
     done = False
     if any(os.path.exists(p) for p in quad):
         for path, band in zip(quad, ("800", "500")):
-            off, on, pin = run_errors(path, vdd)
+            off, on, pin = run_errors(path, vdd, SETTLE_NS[band])
             print(f"band {band} MHz:")
             print(f"error_off_deg = {off:.4f}")
             print(f"error_deg = {on:.4f}")
             print(f"pin_error_deg = {pin:.4f}")
         done = True
     if any(os.path.exists(p) for p in trim):
-        base, l12, l34 = (run_errors(p, vdd)[:2] for p in trim)
+        base, l12, l34 = (run_errors(p, vdd, SETTLE_NS["trim"])[:2] for p in trim)
         s12, s34 = l12[0] - base[0], l34[0] - base[0]
         print(f"trim base: off {base[0]:.4f}, on {base[1]:.4f} degrees")
         print(f"load 1-2: off {l12[0]:.4f}, on {l12[1]:.4f}; load 3-4: off {l34[0]:.4f}, "

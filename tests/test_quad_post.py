@@ -189,14 +189,26 @@ def test_main_without_quad_en_fails(tmp_path):
 
 
 def test_main_short_correction_fails(tmp_path):
-    # the run ends 300 ns after quad_en rises: not settled, so no figure
+    # the 800 MHz run ends 300 ns after quad_en rises, short of its 450: no figure
     t = grid(t_end=TQ + 300e-9, step=10e-12)
     i = clock(t, 0.1e-9)
     for band in ("800", "500"):
         write_run(tmp_path / f"quad_{band}.txt", t, i, clock(t, 0.1e-9 + T / 4))
     r = run_post(tmp_path)
     assert r.returncode != 0
-    assert "quad_en rises" in r.stderr
+    assert "quad_800.txt: run ends" in r.stderr
+
+
+@pytest.mark.parametrize("on_ns, ok", [(250, False), (305, True)])
+def test_main_500_band_needs_300_ns(tmp_path, on_ns, ok):
+    # the 500 MHz run needs 300 ns of correction, the 800 MHz run its full 450
+    t = grid(t_end=RUN_END, step=10e-12)
+    i = clock(t, 0.1e-9)
+    write_run(tmp_path / "quad_800.txt", t, i, clock(t, 0.1e-9 + T / 4))
+    t5 = grid(t_end=TQ + on_ns * 1e-9, step=10e-12)
+    write_run(tmp_path / "quad_500.txt", t5, clock(t5, 0.1e-9), clock(t5, 0.1e-9 + T / 4))
+    r = run_post(tmp_path)
+    assert (r.returncode == 0) == ok, r.stderr
 
 
 def test_main_garbled_file_fails(tmp_path):

@@ -138,8 +138,8 @@ These run single parts or longer sweeps:
     make crossings  # each block's shortest bench at the corner crossings (doc/crossings.md)
     make mc       # 100 mismatch samples of the quad and buffer benches at tt (doc/mc.md)
 
-They install the Python packages they use. `.ci/run` runs `make` and then `make test` on a clean
-clone, and installs Icarus, Verilator, Yosys and g++ where they are missing. OpenROAD and its
+They install the Python packages they use. `.ci/run` runs `make test` on a clean clone (the
+main job's bench is one of the sign-off's runs, so CI does not run it a second time), and installs Icarus, Verilator, Yosys and g++ where they are missing. OpenROAD and its
 flow scripts, Magic, netgen and ngspice come with the machine. `make bringup REAL="bias osc
 div"` closes the loop with behavioural stand-ins for the blocks not named (bring-up only, no
 sign-off row uses it).
