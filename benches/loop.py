@@ -5,7 +5,7 @@ The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a 
 (doc/notes/loop-transistor-cpu.md), so the specification's two runs stand in for it
 (benches/loopdeck.py):
  1. the block simulations the step needs at this corner (benches/model.py, block_params for a
-    phase-step file: no noise, ISF kicks, late or presets): bands 0 to 5 at three control
+    phase-step file: no noise, ISF kicks, late or presets): bands 0 to 3 at three control
     points, the logic's band and vctrl for 800 MHz, the ring there with the real divider and
     lock high (the tuning path's first-order lag, the v2i's capacitance on vctrl, the divider
     delay, I's frequency for the first preset), R, C1 and C2, the pump and the PFD;
@@ -68,7 +68,7 @@ PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
 TR_STEPS = 60       # time steps an 800 MHz cycle in the runs of the whole top (20.8 ps)
 T_SETTLE = 1.0e-6   # settling run
-SWEPT_CODES = range(6)
+SWEPT_CODES = range(4)   # 800 MHz is in band 0, 1 and 2 at ss, tt and ff; a pick of band 3 fails
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a",
           "kv_fast_ratio", "slow_tau_s", "div_delay_s")
 

@@ -102,7 +102,7 @@ bench: the whole transistor loop is too slow for 1.0 µs"). Most of its MOSFETs 
 kit flip-flops and the CML divider, so a microsecond of it would take most of the
 bench's 20 minutes. The loop bench (`benches/loop.py`) therefore takes the specification's
 two-run form, and each figure names its run. First it simulates the blocks it needs at the
-corner: the tuning curves of bands 0 to 5 at three control points (the 800 MHz band lies there),
+corner: the tuning curves of bands 0 to 3 at three control points (the 800 MHz band lies there),
 the ring at the lock point with the real divider and `lock` high (the tuning path's lag, the
 v2i's capacitance, the divider delay and the ring's frequency there), the pump, the filter, the
 PFD and the preset. Pre-runs of the whole top, started from the preset that ring's frequency

@@ -19,10 +19,11 @@ tt on 4da3676, schematic blocks and extracted ring, 21.2 CPU-min in all).
 - Every deck ran on ngspice's default sparse solver.
 
 **Fix.**
-- The bench sweeps bands 0 to 5 only. The logic's band for 800 MHz lies there at every corner,
-  and the bench fails if the rule picks the slowest swept band, where a slower one might also
-  hold the target. The model accepts a parameter file with some bands for its phase step alone,
-  and refuses it for the cold starts.
+- The bench sweeps bands 0 to 3 only (0 to 5 in the CI run of 2fde328). The logic's band for
+  800 MHz lies there at every corner (0, 1 and 2 at ss, tt and ff), and the bench fails if the
+  rule picks the slowest swept band, where a slower one might also hold the target. The model
+  accepts a parameter file with some bands for its phase step alone, and refuses it for the
+  cold starts.
 - The ring's run at the lock point has no kicks and runs at 60 steps a cycle, the step of the
   whole top, in a thread of its own beside the tuning-path, pump, filter and PFD decks. The
   late threshold and the presets are not simulated: the model takes a file for the phase step
@@ -51,3 +52,10 @@ other runs on the 8-core machine, schematic blocks and extracted ring): at tt 7.
 CPU-min (commit 82973a4), at ff 8.3 min and 13.6 CPU-min (commit edac9d5, with bands 0 to 5
 and no late or preset decks). The CPU time of one bench moved by up to 15 % with the load
 beside it; the CI run's own figures are in the document "CPU record".
+
+**After the 250 µA pump and the filter's C2** (design note "Filter: a kit C2 on a stronger
+pump"), the settling run's deck of the loop bench at ff took 180 CPU-s against 145 on the
+circuits before, run side by side on this machine: the pump has ten fingers with their steering
+gates, and the filter its preset followers. The settling run's time step was tried at 50 and
+100 ps on that deck. Its static offset read -24.1 and +4.3 ps against -5.5 ps at 25 ps, and the
+transistor runs read -5.4 ps, so the 25 ps step stays.
