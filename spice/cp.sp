@@ -6,9 +6,15 @@
 xmen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ logic inverter, minimum
 xmen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x for equal edges
 
-* ---- lock inverter
+* ---- lock phases: lockb through an inverter, lockp through an always-on transmission gate
+* Both phases move together, so the up and the down fingers join their cascodes at the same moment
+* and the charge that fills pcs cancels the charge that empties ncs. Driven from lock and lockb
+* alone, the NMOS side switched one inverter delay before the PMOS side and put -24 fC into vctrl
+* at ss when the edge met a reset pulse.
 xmlk1 lockb lock vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68   $ 2.5x the minimum for the 2.5x switch gates on lockb
 xmlk2 lockb lock vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78     $ switches once a lock
+xmlkn lock  vdd  lockp vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ as the inverter, for its delay
+xmlkp lock  vss  lockp vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * ---- PMOS reference: self-biased cascoded diode (ib sinks 10 uA)
 * Every PMOS source and cascode is built of 4 um fingers at 5 uA each: the reference has 2, an
@@ -28,11 +34,13 @@ xrp   vpg ib  vss sky130_fd_pr__res_high_po_0p69 l=36                           
 * While lock is low the loop runs on the whole static gain, about 3.3 times the fast gain it has
 * in lock, so seven of the ten fingers are kept off vctrl and Icp is 75 uA: the crossover is then
 * the same in both states. Their gates stay on the bias lines and the switches sit between their
-* sources and cascodes (below), so neither the bias lines nor pc and nc see a step when lock
-* rises: switching the gates instead collapsed both currents for 10 to 30 ns and put about 70 fC
-* of net charge into vctrl (doc/notes/cp-lock-edge.md). While lock is low the seven up and the
-* seven down sources meet at dum, so their currents cancel there and the follower takes only
-* their mismatch.
+* sources and cascodes (below): switching the gates instead collapsed both currents for 10 to
+* 30 ns and put about 70 fC of net charge into vctrl (doc/notes/cp-lock-edge.md). While lock is
+* low the seven fingers run through replica cascodes into dum, where the up and the down currents
+* cancel and the follower takes only their mismatch. The sources then sit at the same voltage in
+* both states. Steered straight into dum, ps7 and ns7 swung 0.45 and 0.52 V at the edge, which
+* kicked ib and vnc by 0.16 and 0.18 V through the devices' capacitance; the bias lines took
+* 40 ns to return, and the lock edge read 29.9 fC at ss (doc/notes/pump-filter-c2.md).
 
 * ---- PMOS copy feeding the NMOS reference
 * The NMOS reference is fed from the PMOS one, so the noise of ib and of the PMOS reference
@@ -70,8 +78,8 @@ xmps3s pss vss  ps  vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=3
 xmpsc3 pc  ib   pss vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64    $ 3 cascode fingers
 xmpsc7 pc  ib   pcs vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44 $ 7 cascode fingers, carry current with lock
 xmpl7  pcs  lockb ps7 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ lock high: sources to cascodes; ~12 mV at 175 uA, a small share of the sources' 0.18 V
-xmpkn7 ps7  lockb dum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ lock low: sources into dum (transmission gate, dum 0.4 to vdd - 0.4 V)
-xmpkp7 ps7  lock  dum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpl7r pcsr lockp ps7 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ lock low: sources to the replica cascodes, the same drop
+xmpsc7r dum ib  pcsr vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44 $ replica of the 7 cascode fingers, into dum
 xmpo  vctrl upbg pc vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58     $ out switch: up high -> into vctrl; 30 um for ~40 mV at 250 uA (headroom)
 xmpd2 dum   upg  pc vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58     $ dummy switch, equal to the out switch
 * While en is low the dummy is off during each up pulse and pc would rise to vdd: the parked out
@@ -96,9 +104,15 @@ xmnsc7 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26
 xmnsc8 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ unit cascode copy
 xmnsc9 nc  vnc ncs vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ unit cascode copy
 xmns3s nss vdd   ns  vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38   $ always on, as xmnrs
-xmnl7  ncs lock  ns7 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58    $ lock high: sources to cascodes; ~10 mV at 175 uA
-xmnkn7 ns7 lockb dum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ lock low: sources from dum (transmission gate)
-xmnkp7 ns7 lock  dum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmnl7  ncs lockp ns7 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58    $ lock high: sources to cascodes; ~10 mV at 175 uA
+xmnl7r ncsr lockb ns7 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ lock low: sources to the replica cascodes, the same drop
+xmnsc3r dum vnc ncsr vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica cascode copy
+xmnsc4r dum vnc ncsr vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica cascode copy
+xmnsc5r dum vnc ncsr vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica cascode copy
+xmnsc6r dum vnc ncsr vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica cascode copy
+xmnsc7r dum vnc ncsr vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica cascode copy
+xmnsc8r dum vnc ncsr vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica cascode copy
+xmnsc9r dum vnc ncsr vss sky130_fd_pr__nfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica cascode copy
 xmns0  ns  vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ unit source copy, 25 uA (W/L 130 in all: Vov ~0.12 V); L 1 um for a quarter of the flicker
 xmns1  ns  vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ unit source copy, 25 uA
 xmns2  ns  vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ unit source copy, 25 uA
@@ -137,6 +151,7 @@ cwenb  enb  vss 3f
 cwvpg  vpg  vss 2f
 cwib   ib   vss 3f
 cwlockb lockb vss 4f
+cwlockp lockp vss 4f
 cwvng  vng  vss 3f
 cwvnc  vnc  vss 2f
 cwxr   xr   vss 1.5f
@@ -155,6 +170,8 @@ cwps7  ps7  vss 1.5f
 cwpcs  pcs  vss 1.5f
 cwns7  ns7  vss 1.5f
 cwncs  ncs  vss 1.5f
+cwpcsr pcsr vss 1.5f
+cwncsr ncsr vss 1.5f
 cwdum  dum  vss 4f
 cwa1   a1   vss 2f
 cwb1   b1   vss 2f
