@@ -125,8 +125,10 @@ xmns8  ns7 vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58
 xmns9  ns7 vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ unit source copy, 25 uA
 
 * ---- unity-gain amplifier holding dum at vctrl: NMOS-pair OTA || PMOS-pair OTA, outputs tied
-* Tails of two output fingers (50 uA): 12 V/us on the 4 pF that holds 250 fC, and twice the gm of
-* 25 uA tails, which halved dum's recovery after the lock edge (cplock at tt: 20 fC, 29 fC with 25 uA).
+* Tails of two output fingers (50 uA): 12 V/us on the 4 pF that holds 250 fC, so dum is back at
+* vctrl soon after a one-sided pulse (doc/notes/cp-dum-follower-slew.md). Since the locked fingers
+* run through replica cascodes, the lock edge no longer leans on the follower: with 25 uA tails it
+* read 4.9 / 3.9 / 4.8 fC at tt / ss / ff. The tails stay at 50 uA for the slew.
 * NMOS (lvt) pair, 50 uA tail, PMOS mirror load; works from vctrl ~ 0.5 V up
 xman1 a1  vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input pair, lvt for the low end
 xman2 dum dum   tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -189,3 +189,79 @@ run of fc19dec:
 
 The settling run's static offset over its last 20 cycles is −13.7 ps. The bench took 12.0 min
 and 21.4 CPU-min.
+
+## Lock edge and net charge at 250 µA
+
+### Lock edge
+**Seen.** The cplock bench read 19.1 / 29.9 / 14.4 fC at tt / ss / ff, over its 20 fC row at ss.
+In a deck of the cplock kind at ss, `dum` rose 26 mV after the edge and took about 50 ns to return,
+and each cycle's charge into vctrl followed it at about 0.3 fC/mV.
+
+**Cause.** While `lock` was low the seven locked fingers' sources sat at `dum` through
+transmission gates, and their cascodes' sources floated near cut-off. When `lock` rose, ps7 and
+ns7 swung by 0.45 and 0.52 V and pcs and ncs by about 0.47 V. Through the devices' capacitance
+this kicked `ib` by +0.16 V and `vnc` by −0.18 V, and `vpg` and `vng` by 17 and 36 mV. The bias
+lines took 40 ns to return, and the up and down currents moved apart while they did, so `dum`
+was pushed away from vctrl. The follower is not what limits the recovery.
+
+**Fix.** While `lock` is low the seven fingers now run through replica cascodes into `dum` (a
+140 µm PMOS and seven 13 µm NMOS copies, each behind a lock switch equal to the real one). The
+sources then sit at the same voltage in both states. A first build, with the real switches on
+`lockb` and `lock`, switched the NMOS side one inverter delay before the PMOS side. At ss the
+charge that fills pcs then landed inside the reset pulse and put −24 fC into vctrl in the edge's
+cycle. Both sides now switch on one pair of phases. `lockb` comes through the inverter and
+`lockp` through an always-on transmission gate of the same size, so the charge that fills pcs and
+the charge that empties ncs cancel.
+
+### Net charge at zero error
+The net charge a cycle stays over its row at ss and ff, at three quarters of the window. At the
+end of each pulse the 30 µm PMOS out gate rises in about 76 ps and the 7.5 µm NMOS gate falls in
+26 ps (ss). The common node pc floats for about 200 ps until the dummy turns on, and it rises
+0.29 V, which keeps the PMOS switch conducting after the NMOS one is off. That is about +8 fC of
+the 6.4 fC total at ss, three quarters of the window. The changes tried are below. The figures
+are for the middle, three quarters and top of the window at ss, from decks of the pumpq kind
+with one channel, by hand on commit 64e2947, schematic.
+
+| Change | Middle | Three quarters | Top |
+|---|---|---|---|
+| As built | 3.4 | 6.4 | 0.5 |
+| inv_8 on all four switch gates | 0.9 | 1.8 | −5.9 |
+| Make-before-break at both edges, three-stage out gates | 1.4 | 0.4 | −7.6 |
+| Dummy gate from the out request and its delayed copy | −1.2 | 2.8 | −3.0 |
+| The same with a nor2_4 up gate | | 13.8 | |
+| lvt NMOS out and dummy switches | 1.8 | 5.6 | 0.1 |
+
+The dummy-gate change reads −4.6 fC at a quarter of the window at ff and −7.6 at its top. Each
+change that removes the turn-off charge at three quarters moves as much charge at the window's
+top, where the PMOS cascode is in triode and the turn-on charge of the out switch is no longer
+given back. The spread over the window stays at 6 to 9 fC, so no single timing trim meets the
+row at every corner. The row stays in `signoff/pending`.
+
+### Power
+The pfd bench reads 0.730 mW at tt (on commit 64e2947, schematic). A hand count at 1.8 V from the currents the pump is built
+for gives Icp 0.450 mW, since 250 µA flows from vdd to vss through `dum` all the time. The
+follower's two 50 µA tails take 0.180 mW, the PMOS copy feeding the NMOS reference 0.045 mW and
+`ib` 0.018 mW. The remaining 0.037 mW is the switching of the pfd and the steering gates. Icp
+alone takes 90 % of the 0.5 mW budget, so the row is out of reach at 250 µA. Follower tails of
+25 µA would give 0.64 mW and kept the lock edge at 4.9 / 3.9 / 4.8 fC (decks of the cplock kind,
+by hand on commit 64e2947). They were not adopted, because they halve the follower's slew on
+`dum` and the row stays missed.
+
+### Figures
+Schematic, `signoff sim signoff/avequad.toml BENCH --corner C --samples 0`. Before: the runs on
+commit fab40a4. After: the runs on commit 64e2947. Rows marked with * are listed in
+`signoff/pending`.
+
+| Row | Limit | Before tt / ss / ff | After tt / ss / ff |
+|---|---|---|---|
+| cp_mismatch (%) | ≤ 2 | 1.10 / 1.03 / 1.39 | 1.14 / 1.04 / 1.39 |
+| cp_current (%) | ≤ 10 | 1.10 / 8.10 / 5.54 | 1.10 / 8.10 / 5.54 |
+| cp_ratio (%) | ≤ 3 | 0.88 / 0.74 / 1.53 | 0.88 / 0.74 / 1.33 |
+| cp_acq_ratio | 0.28 … 0.32 | 0.300 / 0.300 / 0.302 | 0.300 / 0.300 / 0.301 |
+| cp_off (nA) | ≤ 20 | 0.15 / 0.14 / 0.21 | 0.15 / 0.14 / 0.21 |
+| cp_en_off (mV) | ≤ 5 | 0.67 / 0.84 / 1.06 | 0.67 / 0.84 / 1.06 |
+| pump_net_charge (fC) | ≤ 5 | 4.59 / 7.39* / 5.03* | 4.75 / 7.52* / 5.20* |
+| pump_lock_edge (fC) | ≤ 20 | 19.1 / 29.9* / 14.4 | 2.93 / 2.02 / 3.24 |
+| pump_power (mW) | ≤ 0.5 at tt | 0.730* | 0.730* |
+| pfd_width (ps) | ≤ 30 | 28.3 / 28.7 / 28.1 | 28.3 / 28.7 / 28.1 |
+| pfd_reset (ns) | 0.15 … 1 | 0.444 / 0.632 / 0.323 | 0.444 / 0.632 / 0.323 |
