@@ -226,12 +226,14 @@ with one channel, by hand on commit 64e2947, schematic.
 |---|---|---|---|
 | As built | 3.4 | 6.4 | 0.5 |
 | inv_8 on all four switch gates | 0.9 | 1.8 | −5.9 |
+| inv_8 on the two PMOS switch gates alone | 1.2 | 2.0 | −5.7 |
 | Make-before-break at both edges, three-stage out gates | 1.4 | 0.4 | −7.6 |
 | Dummy gate from the out request and its delayed copy | −1.2 | 2.8 | −3.0 |
 | The same with a nor2_4 up gate | | 13.8 | |
 | lvt NMOS out and dummy switches | 1.8 | 5.6 | 0.1 |
 
-The dummy-gate change reads −4.6 fC at a quarter of the window at ff and −7.6 at its top. Each
+The dummy-gate change reads −4.6 fC at a quarter of the window at ff and −7.6 at its top, and inv_8
+on the PMOS gates alone reads −9.5 at the top at ff. Each
 change that removes the turn-off charge at three quarters moves as much charge at the window's
 top, where the PMOS cascode is in triode and the turn-on charge of the out switch is no longer
 given back. The spread over the window stays at 6 to 9 fC, so no single timing trim meets the
