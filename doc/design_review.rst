@@ -677,9 +677,11 @@ small linear loop and one ``.noise`` deck of the bias block and pump at tt.
      - pump_net_charge and pump_lock_edge tighten 2.5 times in time at 250 µA.
      - medium
      - The rows stay as they are, decided before the change. The steering gates and the follower
-       were redesigned for them (P4, P7); the net charge at zero error is 4.6 / 7.4 / 5.0 fC and
-       the lock edge 19 / 30 / 14 fC at tt / ss / ff. The misses at ss (and ff for the net
-       charge) are listed in ``signoff/pending``.
+       were redesigned for them (P4, P7), and the seven locked fingers run through replica
+       cascodes into dum while lock is low (design note "Filter: a kit C2 on a stronger pump",
+       section "Lock edge and net charge at 250 µA"). The lock edge reads 2.9 / 2.0 / 3.2 fC at
+       tt / ss / ff. The net charge at zero error, 4.8 / 7.5 / 5.2 fC, is listed in
+       ``signoff/pending`` at ss and ff with six timing changes tried.
      - Benches ``pumpq`` and ``cplock`` at tt, ss and ff.
    * - P4
      - The steering cells drive 2.5 times their load, and the edges grow more unequal.

@@ -241,3 +241,24 @@ changed: the transistor loop at ss locks near -30 ps, where its answer is not li
 (the third attempt above), and its peak depends on the state the runs start from (the preset
 within 0.02 %, the static offset, vctrl at the step). The row can therefore move across its limit
 when the loop bench's start changes, although the model and the circuits do not.
+
+## On the 250 µA pump and the filter's C2
+
+With the pump at 250 µA and the filter's own C2 (design note "Filter: a kit C2 on a stronger
+pump"), the loop bench on commit 1097c6d (signoff sim at each corner, schematic blocks,
+extracted ring) reads model_agreement 13.0 / 36.7 / 31.7 % at tt / ss / ff. The transistor
+loop's step response peaks at 9.0 / 7.2 / 9.9 ps against the model's 10.2 / 9.9 / 13.0 ps. It
+falls more slowly than the model's over the first cycles (80.0 against 76.4 ps two cycles after
+the step at ss) and undershoots less.
+
+Two causes were ruled out on those runs:
+- **The pump's gain.** The model rerun from the ss and ff parameter files with both currents
+  scaled by 0.9 and 0.8 peaks at 10.6 and 11.5 ps (ss) and 13.9 and 14.9 ps (ff). A weaker pump
+  deepens the model's undershoot, while the transistor loop's is shallower.
+- **The pump's bend.** The charge a cycle of the stepped run less the unstepped one, against the
+  edge error, stays within 0.23 to 0.25 fC/ps from 100 down to 20 ps at ss. At ff it falls from
+  0.23 fC/ps at 40 ps to 0.19 fC/ps at 100 ps, which shortens the first cycles' correction
+  there, but ss misses by more with no bend.
+
+The row is listed again in `signoff/pending` at ss and ff, with these and the four attempts
+above.
