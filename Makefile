@@ -22,7 +22,7 @@ main: deps layout model
 	$(PYTHON) tools/loop_figures.py build/main/spec/values.csv
 
 # The transistor loop at the typical corner (the settling run and the run with every block on
-# transistors, started in lock), about 13 CPU-min
+# transistors, started in lock), about 16 CPU-min
 loop: deps layout model
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 

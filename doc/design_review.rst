@@ -621,8 +621,9 @@ them has its rows listed in ``signoff/pending``.
      - medium
      - Each group's tabulated spectrum, and the pump's, integrated through the closed loop;
        each xhigh_po body's 4kT/R counted through the transfer of 1 A across it (design note
-       "Jitter counted from the tables"). The pump's table then reads 5.9 ps at tt, where its
-       fit read 3.1 ps.
+       "Jitter counted from the tables"). The pump's table of the noisier side read 5.9 ps at
+       tt, where its fit read 3.1 ps; counted as Iup − Idn with both sides on (P1), it reads
+       1.39 ps in the CI run of 773442e.
      - Model bench ``rj_ps`` and its split by source at tt, ss and ff; tests of a known low-pass
        table, of two equal bodies and of a missing body.
    * - M6
@@ -633,7 +634,9 @@ them has its rows listed in ``signoff/pending``.
        without the ISF kicks and beside the other block decks, starts its pre-runs from the
        ring's frequency with the real divider and lock high, and runs its decks on KLU; every
        transient deck of the ring, the PFD and the pump runs on KLU (design note "Loop bench:
-       the CI budget").
+       the CI budget"). Open: in the CI run of 773442e, on the 250 µA pump, the loop bench took
+       12.0 to 13.9 minutes and 17 to 19 CPU-min a corner, and the whole run 232 CPU-min
+       (``signoff/pending``, cpu-budget).
      - ``doc/cpu.rst`` from a whole CI run.
 
 Review of the filter's C2 proposal (P1–P11)

@@ -36,7 +36,7 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
 window, extracted) at 1081 / 891 / 1295 MHz at tt / ss / ff. The table below is from the CI run
-(`.ci/run` on a clean clone) of commit 2fde328, where `signoff/avequad.toml` ended in SIGNOFF
+(`.ci/run` on a clean clone) of commit 773442e, where `signoff/avequad.toml` ended in SIGNOFF
 OPEN. Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
 fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
 are therefore extracted figures, the model rows come from the loop model (model bench) on the
@@ -53,45 +53,44 @@ with its figure and reason.
 | range_low (MHz) | ≤ 500 | 293 | 269 | 332 | ring bench, extracted | met |
 | range_high (MHz) | ≥ 800 | 1081 | 894 | 1286 | ring bench, extracted | met |
 | band_overlap (%) | ≥ 10 | 77 | 52 | 86 | ring bench, extracted | met |
-| lock_typical, lock (ps) | ≤ 50 | 14.7 | 37.7 | 4.5 | loop bench, settling run | met |
-| ref_spur (dBc) | ≤ −35 | −66.3 | −67.2 | −55.6 | loop bench, transistor run | met |
-| det_jitter (ps pk-pk) | ≤ 15 | 1.01 | 1.28 | 3.29 | loop bench, transistor run | met |
-| power (mW) | ≤ 12 at tt | 9.64 | | | loop bench, transistor run, every block | met |
-| model_agreement (%) | ≤ 20 | 4.0 | 15.4 | 14.3 | loop bench against the model | met |
-| phase_margin (deg) | ≥ 55 | 59.5 … 60.0 | 61.5 … 62.8 | 59.6 … 59.7 | model, in lock | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 4.16 … 4.29 | 3.32 … 3.63 | | model, in lock | met |
-| cold_lock (µs) | ≤ 20 | 5.9 | 8.9 | 5.8 | model with the logic | met |
-| random_jitter (ps rms) | ≤ 10 | 7.66 | 7.30 | 7.49 | model, estimate | met |
+| lock_typical, lock (ps) | ≤ 50 | 19.4 | 43.5 | 8.0 | loop bench, settling run | met |
+| ref_spur (dBc) | ≤ −35 | −75.4 | −67.8 | −64.9 | loop bench, transistor run | met |
+| det_jitter (ps pk-pk) | ≤ 15 | 1.34 | 1.26 | 2.91 | loop bench, transistor run | met |
+| power (mW) | ≤ 12 at tt | 10.06 | | | loop bench, transistor run, every block | met |
+| model_agreement (%) | ≤ 20 | 8.6 | 37.5 | 36.7 | loop bench against the model | missed at ss and ff |
+| phase_margin (deg) | ≥ 55 | 60.2 … 61.6 | 62.7 … 63.9 | 61.5 … 61.6 | model, in lock | met |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.98 … 4.34 | 3.17 … 3.47 | | model, in lock | met |
+| cold_lock (µs) | ≤ 20 | 6.1 | 8.9 | 5.8 | model with the logic | met |
+| random_jitter (ps rms) | ≤ 10 | 5.18 | 4.38 | 5.30 | model, estimate | met |
 | quadrature (deg), both bands | ±4 | −0.06 … −0.04 | −0.01 … 0.00 | −0.42 … −0.02 | quad bench | met |
 | quadrature_mismatch (deg) | ±4 | −1.76 … 1.61 | | | quad bench, 10 samples | met |
-| quad_trim_removed (%) | ≥ 75 | 108 | 80 | 108 | quadtrim bench | met |
+| quad_trim_removed (%) | ≥ 75 | 106 | 81 | 106 | quadtrim bench | met |
 | duty_i, duty_q (%) | 47 … 53 | 49.7 … 49.8 | 50.0 … 50.1 | 49.7 … 49.8 | buffer bench | met |
 | drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.34 | 0.29 | 0.37 | drift bench, extracted | met |
-| pump_lock_edge (fC) | ≤ 20 | 4.6 | 7.0 | 3.2 | cplock bench | met |
+| pump_lock_edge (fC) | ≤ 20 | 2.9 | 2.0 | 3.2 | cplock bench | met |
+| pump_net_charge (fC) | ≤ 5 | 4.75 | 7.52 | 5.20 | pumpq bench | missed at ss and ff |
+| pump_power (mW) | ≤ 0.5 at tt | 0.730 | | | pfd bench | missed |
 | v2i_lock_step (ppm) | ≤ 2000 | 5864 | 4247 | 6808 | v2ilock bench | missed |
-| preset_top_level (mV) | ≤ 5 | 0.02 | 20.2 | 20.3 | preset bench | missed at ss and ff |
+| preset_top_level (mV) | ≤ 5 | 0.14 | 21.1 | 20.3 | preset bench | missed at ss and ff |
 | logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
 | flow_setup, flow_hold (ns) | ≥ 0 | | 0.106, 0.215 | 2.09, 0.121 | flow bench, routed netlist, at the flow's ss and ff Liberty corners | met |
 | flow_routed (violations) | 0 | 0 | | | flow bench, routed netlist | met |
 
-Random jitter is now counted from the tables (design note "Jitter counted from the tables"):
-the pump's own table gives 5.9 ps at tt where its former fit gave 3.1 ps, and the res_xhigh_po
-bodies of the slow lines and the bias filters add about 1 ps in quadrature, so the figure rose
-from 5.67 to 7.66 ps at tt. The model takes the noisier side of the pump alone; a review of the
-proposed filter change (design review, P1) finds that noise common to up and dn cancels while
-both are on, so the pump's share is likely smaller than counted. The loop filter still has no
-C2 capacitor of its own (review M3): a kit C2 on a 250 µA pump was proposed and reviewed, and is
-not built yet (`signoff/pending`, filter-c2-m3). The tuning path has a fast and a slow path from
-vctrl (design note "Tuning path: a fast and a slow path from vctrl"), the slow filter's bypass
-switches still step the tuning current by 0.4 to 0.7 % at the lock edge (row v2i_lock_step,
-missed), and the model now agrees with the transistor loop's step at every corner, although the
-transistor answer at ss moves with the loop bench's start (design note "Model against
-transistors: the step comparison was misreferenced").
+The loop filter has its own C2, a 13 µm cap_mim_m3_1 on vctrl, on a 250 µA pump with R 6.5 kΩ
+and C1 52.6 pF (design note "Filter: a kit C2 on a stronger pump"). Random jitter is counted from
+each source's table, and the pump's noise as Iup − Idn with both sides on, where the noise
+common to both cancels: the pump's share at tt is 1.39 ps, against 5.9 ps from the noisier side
+alone in the CI run of 2fde328. The pump's lock edge is mended by replica cascodes, but its net
+charge at zero error stays over its row at ss and ff, and its power over its row at tt, since
+the steered 250 µA alone draws 0.45 mW. On the new pump the model's step response undershoots
+more than the transistor loop's at ss and ff (row model_agreement, missed; design note "Model
+against transistors"). The slow filter's bypass switches still step the tuning current by 0.4 to
+0.7 % at the lock edge (row v2i_lock_step, missed).
 
-The CI run of 2fde328 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml`, in 34.0 minutes and 188 CPU-min on the 8-core machine: inside the 200
-CPU-min ceiling and over the 150 CPU-min aim (document "CPU record"; `signoff/pending`,
-cpu-budget). The loop bench took 9.8, 8.7 and 10.2 minutes at tt, ss and ff. `signoff run
+The CI run of 773442e ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/avequad.toml`, in 35.8 minutes and 232 CPU-min on the 8-core machine: over both the
+150 CPU-min aim and the 200 CPU-min ceiling (document "CPU record"; `signoff/pending`,
+cpu-budget). The loop bench took 13.9, 12.0 and 13.9 minutes at tt, ss and ff. `signoff run
 --release` refuses the IP while items are open (datasheet, section Release). Only SIGNOFF PASS is
 signed off: the drawn ring is, and the whole IP is not.
 
@@ -122,13 +121,13 @@ budget", and the document "CPU record").
 
 Two commands set the project up and check it, and each builds and installs what it uses:
 
-    make          # the main job, about 6 CPU-min: the model bench at tt (every block simulated,
+    make          # the main job, about 7 CPU-min: the model bench at tt (every block simulated,
                   # then the loop model), printing bandwidth, phase margin, cold lock and jitter
     make test     # everything: logic, model and layout built, unit tests, then both sign-off runs
 
 These run single parts or longer sweeps:
 
-    make loop     # the transistor loop at tt (settling run and transistor run), about 12 CPU-min
+    make loop     # the transistor loop at tt (settling run and transistor run), about 16 CPU-min
     make layout   # the drawn ring, build/layout/ring.gds (layout/ring.py), and its extracted
                   # netlist with parallel fingers merged (layout/merge_parallel.py)
     make layout-plot  # its plot, doc/plots/ring_layout.png (needs $PYTHON_EXE with klayout)

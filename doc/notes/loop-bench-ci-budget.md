@@ -58,4 +58,6 @@ pump"), the settling run's deck of the loop bench at ff took 180 CPU-s against 1
 circuits before, run side by side on this machine: the pump has ten fingers with their steering
 gates, and the filter its preset followers. The settling run's time step was tried at 50 and
 100 ps on that deck. Its static offset read -24.1 and +4.3 ps against -5.5 ps at 25 ps, and the
-transistor runs read -5.4 ps, so the 25 ps step stays.
+transistor runs read -5.4 ps, so the 25 ps step stays. ngspice's device bypass (`.options
+bypass=1`) on the same deck saved 10 % of its CPU time and moved the offset to +10.2 ps, so it is
+not used either.

@@ -267,3 +267,28 @@ commit fab40a4. After: the runs on commit 64e2947. Rows marked with * are listed
 | pump_power (mW) | ≤ 0.5 at tt | 0.730* | 0.730* |
 | pfd_width (ps) | ≤ 30 | 28.3 / 28.7 / 28.1 | 28.3 / 28.7 / 28.1 |
 | pfd_reset (ns) | 0.15 … 1 | 0.444 / 0.632 / 0.323 | 0.444 / 0.632 / 0.323 |
+
+## In the CI run of 773442e
+
+Both branches were merged on main and the whole `.ci/run` was run on a clean clone (schematic
+blocks, extracted ring). The pump's rows read as in the table above. The model bench counts the
+pump's noise as Iup − Idn with both sides on, from its table (no fit).
+
+| Row | Limit | CI run of 2fde328 (100 µA) tt / ss / ff | CI run of 773442e (250 µA, C2) tt / ss / ff |
+|---|---|---|---|
+| phase_margin, each N (deg) | ≥ 55 | 59.5…60.0 / 61.5…62.8 / 59.6…59.7 | 60.2…61.6 / 62.7…63.9 / 61.5…61.6 |
+| bandwidth, each N (MHz) | 3.6 … 4.4 at tt | 4.16…4.29 | 3.98…4.34 |
+| random_jitter (ps) | ≤ 10 | 7.66 / 7.30 / 7.49 | 5.18 / 4.38 / 5.30 |
+| the pump's line of it at tt (ps) | aim ≤ 1.9 | 5.9 (the noisier side alone) | 1.39 (Iup − Idn) |
+| cold_lock (µs) | ≤ 20 | 5.9 / 8.9 / 5.8 | 6.07 / 8.91 / 5.79 |
+| lock (ps) | ≤ 50 | 14.7 / 37.7 / 4.5 | 19.4 / 43.5 / 8.0 |
+| ref_spur (dBc) | ≤ −35 | −66.3 / −67.2 / −55.6 | −75.4 / −67.8 / −64.9 |
+| det_jitter (ps pk-pk) | ≤ 15 | 1.01 / 1.28 / 3.29 | 1.34 / 1.26 / 2.91 |
+| power at tt (mW) | ≤ 12, aim 10.2 | 9.64 | 10.06 |
+| model_agreement (%) | ≤ 20 | 4.0 / 15.4 / 14.3 | 8.6 / 37.5* / 36.7* |
+
+The lock error at ss, 43.5 ps, is within 6.5 ps of its row. It follows the pump's net charge at
+zero error (7.5 fC at ss, 30 ps of offset at 250 µA) and the PFD's up pulse, 28.7 ps wider than
+dn, which review M4 leaves open. model_agreement is missed at ss and ff on the new
+pump (design note "Model against transistors", section "On the 250 µA pump and the filter's
+C2").
