@@ -634,9 +634,9 @@ them has its rows listed in ``signoff/pending``.
        without the ISF kicks and beside the other block decks, starts its pre-runs from the
        ring's frequency with the real divider and lock high, and runs its decks on KLU; every
        transient deck of the ring, the PFD and the pump runs on KLU (design note "Loop bench:
-       the CI budget"). Open: in the CI run of 773442e, on the 250 µA pump, the loop bench took
-       12.0 to 13.9 minutes and 17 to 19 CPU-min a corner, and the whole run 232 CPU-min
-       (``signoff/pending``, cpu-budget).
+       the CI budget"). Open: in the CI run of 56d4585, on the 250 µA pump, the loop bench took
+       8.8 to 9.7 minutes and 11.6 to 13.4 CPU-min a corner, and the whole run 180 CPU-min
+       (232 in the run of 773442e on a busier host; ``signoff/pending``, cpu-budget).
      - ``doc/cpu.rst`` from a whole CI run.
 
 Review of the filter's C2 proposal (P1–P11)

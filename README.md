@@ -88,9 +88,11 @@ against transistors"). The slow filter's bypass switches still step the tuning c
 0.7 % at the lock edge (row v2i_lock_step, missed).
 
 The CI run of 773442e ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml`, in 35.8 minutes and 232 CPU-min on the 8-core machine: over both the
-150 CPU-min aim and the 200 CPU-min ceiling (document "CPU record"; `signoff/pending`,
-cpu-budget). The loop bench took 13.9, 12.0 and 13.9 minutes at tt, ss and ff. `signoff run
+`signoff/avequad.toml`. The CI run of 56d4585 (only documents changed) gave the same figures in
+28.4 minutes and 180 CPU-min on the 8-core machine, over the 150 CPU-min aim and inside the 200
+CPU-min ceiling, with the loop bench at 9.3, 8.8 and 9.7 minutes at tt, ss and ff. The run of
+773442e took 232 CPU-min on a busier host (document "CPU record"; `signoff/pending`,
+cpu-budget). `signoff run
 --release` refuses the IP while items are open (datasheet, section Release). Only SIGNOFF PASS is
 signed off: the drawn ring is, and the whole IP is not.
 
