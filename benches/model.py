@@ -159,7 +159,10 @@ def sweep_deck(includes, vdd, plan, t_stop, step, out="sweep.txt"):
     for k in range(4):
         lines += [f"vb{k} b{k}s 0 {pwl(bpts[k])}",
                   f"xbb{k} b{k}s vss vss vdd vdd b{k} sky130_fd_sc_hd__buf_1"]
-    lines += [".options klu", ".save v(o0p) v(o0n)", f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+    # minbreak: without it ngspice stopped on "timestep too small" at a band bit's edge (vb3) at
+    # the 14 ps step, at tt and ss
+    lines += [".options klu minbreak=0.1p", ".save v(o0p) v(o0n)",
+              f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {out} v(o0p) v(o0n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -186,10 +189,10 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
     def slot_of(c, k):
         return 3.6 * slowest(c, k)
 
-    # 50 time steps a cycle up to 1.8 GHz and 1.17 GHz (the extracted ring's code 0 reaches
-    # 1.32 GHz at ff, code 8 0.80 GHz)
+    # 50 time steps a cycle up to 1.43 GHz and 0.91 GHz, the ring bench's steps (the extracted
+    # ring's code 0 reaches 1.32 GHz at ff, code 8 0.80 GHz); a faster slot fails below
     parts = []
-    for half, step in ((range(0, 8), 11e-12), (range(8, 16), 17e-12)):
+    for half, step in ((range(0, 8), 14e-12), (range(8, 16), 22e-12)):
         part = [c for c in codes if c in half]
         if part:
             plan, t_stop = sweep_plan(part, vs, slot_of)

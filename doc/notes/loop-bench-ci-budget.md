@@ -61,3 +61,11 @@ gates, and the filter its preset followers. The settling run's time step was tri
 transistor runs read -5.4 ps, so the 25 ps step stays. ngspice's device bypass (`.options
 bypass=1`) on the same deck saved 10 % of its CPU time and moved the offset to +10.2 ps, so it is
 not used either.
+
+The block decks' tuning sweep (model bench and loop bench) runs at the ring bench's steps, 14 ps
+for codes 0 to 7 and 22 ps for 8 to 15, instead of 11 and 17 ps. At first ngspice stopped on
+"timestep too small" at a band bit's edge at tt and ss. With `minbreak=0.1p` the sweep runs at
+every corner, in 3.08 against 3.82 CPU-min at tt (the same bands' decks run by hand on the model
+bench's netlists of commit 1097c6d), and the curves moved by at most 0.03 % (905.04 against
+905.30 MHz for band 0 at vdd/2).
+
