@@ -22,7 +22,7 @@ xmlkp lock  vss  lockp vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.60
 xmpr  xr  vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 2 fingers, 10 uA
 xmprs xrs vss xr  vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18   $ always on: the lock switch's drop at its current density (4.4 uA/um)
 xmprc vpg ib xrs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 2 cascode fingers
-xrp   vpg ib  vss sky130_fd_pr__res_high_po_0p69 l=36                                      $ ~18 kOhm: 10 uA x rp sets the source's Vsd ~ 0.18 V
+xrp   vpg ib  vss sky130_fd_pr__res_high_po_0p69 l=22                                      $ ~11 kOhm: source Vsd 0.2 V at ss, the rest of the 0.4 V top for cascode and out switch
 
 * ---- enable: en only parks the out switches (steering gates below)
 * The sources, references and follower stay on while en is low, so dum keeps following vctrl
@@ -62,10 +62,12 @@ xmnr  xn  vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 
 * or2_1, and the PMOS and NMOS out switches turn on and off within 25 ps of each other. An or2 of
 * any size turns its PMOS on late (its internal nor drives the output stage), and the pump's net
 * charge at zero error then changed by up to 10 fC over the window (doc/notes/pump-filter-c2.md).
+* The PMOS pair's inv_8 closes the float of pc at the end of each pulse: with inv_4 the 30 um out
+* gate rose in 76 ps against 26 ps on the NMOS side, and the charge pc gathered went into vctrl.
 xgu   upb enb vss vss vdd vdd upbn sky130_fd_sc_hd__nor2_2    $ out PMOS gate: held high (off) while en is low
-xgui  upbn vss vss vdd vdd upbg sky130_fd_sc_hd__inv_4
+xgui  upbn vss vss vdd vdd upbg sky130_fd_sc_hd__inv_8   $ drives the 30 um out gate
 xgud  up  vss vss vss vdd vdd upn  sky130_fd_sc_hd__nor2_2    $ dummy PMOS gate: same cells, input tied inactive
-xgudi upn vss vss vdd vdd upg sky130_fd_sc_hd__inv_4
+xgudi upn vss vss vdd vdd upg sky130_fd_sc_hd__inv_8    $ as the out gate
 xgd   dn  en  vss vss vdd vdd dnn  sky130_fd_sc_hd__nand2_2   $ out NMOS gate: held low (off) while en is low
 xgdi  dnn vss vss vdd vdd dng sky130_fd_sc_hd__inv_4
 xgdd  dnb vdd vss vss vdd vdd dnbn sky130_fd_sc_hd__nand2_2   $ dummy NMOS gate: same cells, input tied inactive
@@ -132,8 +134,11 @@ xmns9  ns7 vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58
 * NMOS (lvt) pair, 50 uA tail, PMOS mirror load; works from vctrl ~ 0.5 V up
 xman1 a1  vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input pair, lvt for the low end
 xman2 dum dum   tn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmal1 a1  a1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48      $ mirror load
-xmal2 dum a1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* The loads are lvt so a1 stays near vdd - 0.5 V and the input pair saturates up to the window's
+* top. With regular loads at ff (cold) a1 sat at 0.75 V, the pair ran in triode at vctrl = vdd - 0.4 V,
+* dum fell 78 mV below vctrl and each cycle lost 9 fC refilling pc.
+xmal1 a1  a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ mirror load, lvt for the top
+xmal2 dum a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xmant tn  vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xmant2 tn vng vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ tail = two unit sources, 50 uA
 * PMOS pair, 50 uA tail, NMOS mirror load; works from vctrl ~ vdd - 0.6 V down
