@@ -22,7 +22,7 @@ xmlkp lock  vss  lockp vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.60
 xmpr  xr  vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 2 fingers, 10 uA
 xmprs xrs vss xr  vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18   $ always on: the lock switch's drop at its current density (4.4 uA/um)
 xmprc vpg ib xrs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 2 cascode fingers
-xrp   vpg ib  vss sky130_fd_pr__res_high_po_0p69 l=22                                      $ ~11 kOhm: source Vsd 0.2 V at ss, the rest of the 0.4 V top for cascode and out switch
+xrp   vpg ib  vss sky130_fd_pr__res_high_po_0p69 l=28                                      $ ~14 kOhm: source Vsd ~0.23 V at ss; 36 (18 kOhm) left the cascode 87 mV at the top
 
 * ---- enable: en only parks the out switches (steering gates below)
 * The sources, references and follower stay on while en is low, so dum keeps following vctrl
@@ -79,7 +79,7 @@ xmps7  ps7 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=35 ad=20.88 as=20.
 xmps3s pss vss  ps  vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58   $ always on, as xmprs
 xmpsc3 pc  ib   pss vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64    $ 3 cascode fingers
 xmpsc7 pc  ib   pcs vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44 $ 7 cascode fingers, carry current with lock
-xmpl7  pcs  lockb ps7 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ lock high: sources to cascodes; ~12 mV at 175 uA, a small share of the sources' 0.18 V
+xmpl7  pcs  lockb ps7 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ lock high: sources to cascodes; ~12 mV at 175 uA, a small share of the sources' Vsd
 xmpl7r pcsr lockp ps7 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ lock low: sources to the replica cascodes, the same drop
 xmpsc7r dum ib  pcsr vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44 $ replica of the 7 cascode fingers, into dum
 xmpo  vctrl upbg pc vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58     $ out switch: up high -> into vctrl; 30 um for ~40 mV at 250 uA (headroom)
