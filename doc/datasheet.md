@@ -345,13 +345,14 @@ switch conducts. The amplifier is an NMOS-pair and a PMOS-pair amplifier with 50
 their outputs tied, so one of them works at each end of the control window. Two stacked MIM pairs
 of about 4 pF keep `dum` within about 0.1 V during a one-sided pulse of 1 ns.
 
-Each steering gate is a two-input kit gate and an inv_4, so the PMOS and NMOS out switches turn on
-and off within 25 ps of each other. The out gate and the dummy gate of each pair pass the same kit
-cells, which keeps the detector's lead of the out gate over the dummy gate. The pump's net charge
-a cycle at zero edge error is 4.8 / 7.5 / 5.2 fC at tt / ss / ff at its worst over the window, at
-three quarters of it (signoff sim runs of the pumpq bench on commit 64e2947, schematic), over its
-5 fC row at ss and ff. At the typical lock points near the middle of the window it is 4.1 fC or
-less, a static offset under 17 ps.
+Each steering gate is a two-input kit gate and an inverter, an inv_8 on the 30 µm PMOS gates and
+an inv_4 on the 7.5 µm NMOS gates, so the out switches of both sides turn off about together. The
+out gate and the dummy gate of each pair pass the same kit cells, which keeps the detector's lead
+of the out gate over the dummy gate. The amplifier's NMOS pair has lvt mirror loads, so it stays
+in saturation up to the window's top and `dum` stays within 18 mV of vctrl. The pump's net charge
+a cycle at zero edge error is 2.7 / 4.4 / 3.6 fC at tt / ss / ff at its worst over the window
+(signoff sim runs of the pumpq bench on commit 809f8f0, schematic), a static offset of at most
+18 ps.
 
 While `lock` is low only 3 of the 10 fingers reach vctrl (75 µA), so that the loop's gain during
 the acquisition on the whole static gain equals its gain in lock on the fast gain. The other 7 up
@@ -359,12 +360,12 @@ and 7 down fingers stay biased and are switched between their sources and cascod
 is low they run through replica cascodes into `dum`, where their currents cancel, so their
 sources sit at the same voltage in both states. When `lock` rises they join their cascodes on one
 pair of lock phases, so the bias lines see no step. The cplock bench's net charge at the lock edge
-is 2.9 / 2.0 / 3.2 fC at tt / ss / ff (signoff sim runs of the cplock bench on commit 64e2947,
-schematic), a phase kick of 8 to 13 ps.
+is 5.0 / 2.5 / 4.0 fC at tt / ss / ff (signoff sim runs of the cplock bench on commit 809f8f0,
+schematic), a phase kick of 10 to 20 ps.
 With `cp_en` low kit gates hold both out switches off and two small switches hold the steering
 nodes at `dum`. The sources, references and amplifier stay on, so `dum` keeps following vctrl and
-the pump's current is there as soon as `cp_en` rises. The pump and detector draw 0.73 mW at tt
-(pfd bench on commit 64e2947, schematic), of which Icp alone is 0.45 mW.
+the pump's current is there as soon as `cp_en` rises. The pump and detector draw 0.74 mW at tt
+(pfd bench on commit 809f8f0, schematic), of which Icp alone is 0.45 mW.
 
 ### Loop filter and preset (lpf)
 

@@ -237,7 +237,53 @@ on the PMOS gates alone reads −9.5 at the top at ff. Each
 change that removes the turn-off charge at three quarters moves as much charge at the window's
 top, where the PMOS cascode is in triode and the turn-on charge of the out switch is no longer
 given back. The spread over the window stays at 6 to 9 fC, so no single timing trim meets the
-row at every corner. The row stays in `signoff/pending`.
+row at every corner.
+
+### Net charge at the window's top
+**Cause.** Decks of the same kind on commit 09a39c4 (by hand, schematic) found two faults at the
+top, vctrl = vdd − 0.4 V. At ss the PMOS source took 0.24 V and the out switch 54 mV, which left
+the cascode 87 mV with up on, so it ran in triode. At ff the follower let `dum` sit 78 mV below
+vctrl. Its NMOS pair's PMOS mirror loads need 1.14 V at −40 °C, so `a1` sat at 0.75 V, just over
+the pair's tail at 0.72 V, and the pair ran in triode. Each up pulse then raised pc by that
+offset and gave the charge back into `dum`, about −9 fC a cycle. At three quarters of the window
+the offset was 17 mV.
+
+**Fix.** The mirror loads are lvt devices, which puts `a1` at 1.37 V at ff. `dum` then stays
+within 14 mV of vctrl at the top and within 18 mV over the window at every corner. rp is 28 µm
+(about 14 kΩ at tt) instead of 36, so the source's Vsd at ss drops to about 0.23 V and the cascode
+gains that headroom. With the top mended, inv_8 on the two PMOS steering gates takes the
+turn-off charge out across the whole window. The table gives the attempts, each as the largest
+net charge over the five points of the window, from one-channel decks of the pumpq kind on
+commit 09a39c4 (by hand, schematic). A shorter rp of 22 µm read 4.21 / 4.22 fC at ss / ff but put
+cp_mismatch at 1.84 % at ff, since the source nears triode at −40 °C.
+
+| Change | Middle at ss | Three quarters at ss | Top at ss | Worst at ff |
+|---|---|---|---|---|
+| rp 22 µm | 3.9 | 7.2 | 5.1 | |
+| rp 22 µm, inv_8 on the PMOS gates | 1.9 | 2.1 | −2.5 | −8.7 at the top (pumpq bench) |
+| 60 µm PMOS out and dummy switches | 4.5 | 9.8 | 10.7 | |
+| rp 22 µm, inv_8 on the PMOS gates, lvt loads | 4.2 | 4.1 | 0.7 | 4.2 |
+| rp 36 µm, inv_8 on the PMOS gates, lvt loads | 4.4 | 4.6 | −0.3 | 4.4 |
+| rp 28 µm, inv_8 on the PMOS gates, lvt loads (built) | 4.4 | 4.4 | 0.5 | |
+
+The pumpq bench now reads 2.72 / 4.42 / 3.60 fC at tt / ss / ff (signoff sim runs on commit
+809f8f0, schematic), all positive near the middle of the window, so the static offset is a lead of
+up of at most about 18 ps. The before figures are from the runs on commit 64e2947 in the
+table above.
+
+| Row | Limit | Before tt / ss / ff | After tt / ss / ff |
+|---|---|---|---|
+| cp_mismatch (%) | ≤ 2 | 1.14 / 1.04 / 1.39 | 1.15 / 0.97 / 1.57 |
+| cp_current (%) | ≤ 10 | 1.10 / 8.10 / 5.54 | 1.09 / 8.29 / 5.58 |
+| cp_ratio (%) | ≤ 3 | 0.88 / 0.74 / 1.33 | 0.90 / 0.70 / 1.39 |
+| cp_acq_ratio | 0.28 … 0.32 | 0.300 / 0.300 / 0.301 | 0.300 / 0.300 / 0.301 |
+| cp_off (nA) | ≤ 20 | 0.15 / 0.14 / 0.21 | 0.16 / 0.15 / 0.27 |
+| cp_en_off (mV) | ≤ 5 | 0.67 / 0.84 / 1.06 | 0.67 / 0.84 / 1.06 |
+| pump_net_charge (fC) | ≤ 5 | 4.75 / 7.52* / 5.20* | 2.72 / 4.42 / 3.60 |
+| pump_lock_edge (fC) | ≤ 20 | 2.93 / 2.02 / 3.24 | 4.99 / 2.48 / 4.02 |
+| pump_power (mW) | ≤ 0.5 at tt | 0.730* | 0.738* |
+| pfd_width (ps) | ≤ 30 | 28.3 / 28.7 / 28.1 | 27.8 / 28.2 / 27.6 |
+| pfd_reset (ns) | 0.15 … 1 | 0.444 / 0.632 / 0.323 | 0.444 / 0.632 / 0.323 |
 
 ### Power
 The pfd bench reads 0.730 mW at tt (on commit 64e2947, schematic). A hand count at 1.8 V from the currents the pump is built
