@@ -623,7 +623,7 @@ them has its rows listed in ``signoff/pending``.
        each xhigh_po body's 4kT/R counted through the transfer of 1 A across it (design note
        "Jitter counted from the tables"). The pump's table of the noisier side read 5.9 ps at
        tt, where its fit read 3.1 ps; counted as Iup − Idn with both sides on (P1), it reads
-       1.39 ps in the CI run of 773442e.
+       1.39 ps in the CI runs of 773442e and 237c578.
      - Model bench ``rj_ps`` and its split by source at tt, ss and ff; tests of a known low-pass
        table, of two equal bodies and of a missing body.
    * - M6
@@ -634,9 +634,10 @@ them has its rows listed in ``signoff/pending``.
        without the ISF kicks and beside the other block decks, starts its pre-runs from the
        ring's frequency with the real divider and lock high, and runs its decks on KLU; every
        transient deck of the ring, the PFD and the pump runs on KLU (design note "Loop bench:
-       the CI budget"). Open: in the CI run of 56d4585, on the 250 µA pump, the loop bench took
-       8.8 to 9.7 minutes and 11.6 to 13.4 CPU-min a corner, and the whole run 180 CPU-min
-       (232 in the run of 773442e on a busier host; ``signoff/pending``, cpu-budget).
+       the CI budget"). Open: in the CI run of 237c578, on the 250 µA pump, the loop bench took
+       7.6 to 9.0 minutes and 10.4 to 12.3 CPU-min a corner, and the whole run 159 CPU-min
+       (180 and 232 in two runs of the same figures on a busier host; ``signoff/pending``,
+       cpu-budget).
      - ``doc/cpu.rst`` from a whole CI run.
 
 Review of the filter's C2 proposal (P1–P11)
@@ -682,9 +683,11 @@ small linear loop and one ``.noise`` deck of the bias block and pump at tt.
      - The rows stay as they are, decided before the change. The steering gates and the follower
        were redesigned for them (P4, P7), and the seven locked fingers run through replica
        cascodes into dum while lock is low (design note "Filter: a kit C2 on a stronger pump",
-       section "Lock edge and net charge at 250 µA"). The lock edge reads 2.9 / 2.0 / 3.2 fC at
-       tt / ss / ff. The net charge at zero error, 4.8 / 7.5 / 5.2 fC, is listed in
-       ``signoff/pending`` at ss and ff with six timing changes tried.
+       section "Lock edge and net charge at 250 µA"). The follower's mirror loads are lvt, the
+       PMOS source's degeneration shorter and the PMOS steering gates inv_8, so the PMOS cascode
+       stays in saturation at the window's top (section "Net charge at the window's top"). In
+       the CI run of 237c578 the lock edge reads 5.0 / 2.5 / 4.0 fC and the net charge at zero
+       error 2.7 / 4.4 / 3.6 fC at tt / ss / ff.
      - Benches ``pumpq`` and ``cplock`` at tt, ss and ff.
    * - P4
      - The steering cells drive 2.5 times their load, and the edges grow more unequal.

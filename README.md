@@ -36,7 +36,7 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
 window, extracted) at 1081 / 891 / 1295 MHz at tt / ss / ff. The table below is from the CI run
-(`.ci/run` on a clean clone) of commit 773442e, where `signoff/avequad.toml` ended in SIGNOFF
+(`.ci/run` on a clean clone) of commit 237c578, where `signoff/avequad.toml` ended in SIGNOFF
 OPEN. Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
 fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
 are therefore extracted figures, the model rows come from the loop model (model bench) on the
@@ -53,23 +53,23 @@ with its figure and reason.
 | range_low (MHz) | ≤ 500 | 293 | 269 | 332 | ring bench, extracted | met |
 | range_high (MHz) | ≥ 800 | 1081 | 894 | 1286 | ring bench, extracted | met |
 | band_overlap (%) | ≥ 10 | 77 | 52 | 86 | ring bench, extracted | met |
-| lock_typical, lock (ps) | ≤ 50 | 19.4 | 43.5 | 8.0 | loop bench, settling run | met |
-| ref_spur (dBc) | ≤ −35 | −75.4 | −67.8 | −64.9 | loop bench, transistor run | met |
-| det_jitter (ps pk-pk) | ≤ 15 | 1.34 | 1.26 | 2.91 | loop bench, transistor run | met |
-| power (mW) | ≤ 12 at tt | 10.06 | | | loop bench, transistor run, every block | met |
-| model_agreement (%) | ≤ 20 | 8.6 | 37.5 | 36.7 | loop bench against the model | missed at ss and ff |
-| phase_margin (deg) | ≥ 55 | 60.2 … 61.6 | 62.7 … 63.9 | 61.5 … 61.6 | model, in lock | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.98 … 4.34 | 3.17 … 3.47 | | model, in lock | met |
+| lock_typical, lock (ps) | ≤ 50 | 31.1 | 47.7 | 13.9 | loop bench, settling run | met |
+| ref_spur (dBc) | ≤ −35 | −68.2 | −68.0 | −57.5 | loop bench, transistor run | met |
+| det_jitter (ps pk-pk) | ≤ 15 | 1.55 | 1.54 | 2.94 | loop bench, transistor run | met |
+| power (mW) | ≤ 12 at tt | 10.07 | | | loop bench, transistor run, every block | met |
+| model_agreement (%) | ≤ 20 | 5.5 | 34.0 | 37.3 | loop bench against the model | missed at ss and ff |
+| phase_margin (deg) | ≥ 55 | 60.3 … 61.6 | 62.8 … 64.0 | 61.6 … 61.7 | model, in lock | met |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.98 … 4.34 | 3.18 … 3.47 | | model, in lock | met |
 | cold_lock (µs) | ≤ 20 | 6.1 | 8.9 | 5.8 | model with the logic | met |
-| random_jitter (ps rms) | ≤ 10 | 5.18 | 4.38 | 5.30 | model, estimate | met |
+| random_jitter (ps rms) | ≤ 10 | 5.18 | 4.34 | 5.34 | model, estimate | met |
 | quadrature (deg), both bands | ±4 | −0.06 … −0.04 | −0.01 … 0.00 | −0.42 … −0.02 | quad bench | met |
 | quadrature_mismatch (deg) | ±4 | −1.76 … 1.61 | | | quad bench, 10 samples | met |
 | quad_trim_removed (%) | ≥ 75 | 106 | 81 | 106 | quadtrim bench | met |
 | duty_i, duty_q (%) | 47 … 53 | 49.7 … 49.8 | 50.0 … 50.1 | 49.7 … 49.8 | buffer bench | met |
 | drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.34 | 0.29 | 0.37 | drift bench, extracted | met |
-| pump_lock_edge (fC) | ≤ 20 | 2.9 | 2.0 | 3.2 | cplock bench | met |
-| pump_net_charge (fC) | ≤ 5 | 4.75 | 7.52 | 5.20 | pumpq bench | missed at ss and ff |
-| pump_power (mW) | ≤ 0.5 at tt | 0.730 | | | pfd bench | missed |
+| pump_lock_edge (fC) | ≤ 20 | 5.0 | 2.5 | 4.0 | cplock bench | met |
+| pump_net_charge (fC) | ≤ 5 | 2.72 | 4.42 | 3.60 | pumpq bench | met |
+| pump_power (mW) | ≤ 0.5 at tt | 0.738 | | | pfd bench | missed |
 | v2i_lock_step (ppm) | ≤ 2000 | 5864 | 4247 | 6808 | v2ilock bench | missed |
 | preset_top_level (mV) | ≤ 5 | 0.14 | 21.1 | 20.3 | preset bench | missed at ss and ff |
 | logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
@@ -80,21 +80,22 @@ The loop filter has its own C2, a 13 µm cap_mim_m3_1 on vctrl, on a 250 µA pum
 and C1 52.6 pF (design note "Filter: a kit C2 on a stronger pump"). Random jitter is counted from
 each source's table, and the pump's noise as Iup − Idn with both sides on, where the noise
 common to both cancels: the pump's share at tt is 1.39 ps, against 5.9 ps from the noisier side
-alone in the CI run of 2fde328. The pump's lock edge is mended by replica cascodes, but its net
-charge at zero error stays over its row at ss and ff, and its power over its row at tt, since
-the steered 250 µA alone draws 0.45 mW. On the new pump the model's step response undershoots
-more than the transistor loop's at ss and ff (row model_agreement, missed; design note "Model
-against transistors"). The slow filter's bypass switches still step the tuning current by 0.4 to
-0.7 % at the lock edge (row v2i_lock_step, missed).
+alone in the CI run of 2fde328. The pump's lock edge is mended by replica cascodes, and its net
+charge at zero error by lvt loads in the `dum` follower, a shorter PMOS source degeneration and
+stronger PMOS steering gates. Its power stays over its row at tt, since the steered 250 µA alone
+draws 0.45 mW. The static lock error at ss, 47.7 ps, is within 2.3 ps of its row. On the new
+pump the model's step response departs from the transistor loop's at ss and ff (row
+model_agreement, missed; design note "Model against transistors"). The slow filter's bypass
+switches still step the tuning current by 0.4 to 0.7 % at the lock edge (row v2i_lock_step,
+missed).
 
-The CI run of 773442e ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml`. The CI run of 56d4585 (only documents changed) gave the same figures in
-28.4 minutes and 180 CPU-min on the 8-core machine, over the 150 CPU-min aim and inside the 200
-CPU-min ceiling, with the loop bench at 9.3, 8.8 and 9.7 minutes at tt, ss and ff. The run of
-773442e took 232 CPU-min on a busier host (document "CPU record"; `signoff/pending`,
-cpu-budget). `signoff run
---release` refuses the IP while items are open (datasheet, section Release). Only SIGNOFF PASS is
-signed off: the drawn ring is, and the whole IP is not.
+The CI run of 237c578 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/avequad.toml`, in 25.1 minutes and 159 CPU-min on the 8-core machine, over the 150
+CPU-min aim and inside the 200 CPU-min ceiling, with the loop bench at 8.2, 7.6 and 9.0 minutes
+at tt, ss and ff. The host's state moves these figures by up to 1.8 times (document "CPU
+record"; `signoff/pending`, cpu-budget). `signoff run --release` refuses the IP while items are
+open (datasheet, section Release). Only SIGNOFF PASS is signed off: the drawn ring is, and the
+whole IP is not.
 
 ## How the loop bench runs
 

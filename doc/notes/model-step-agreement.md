@@ -262,3 +262,9 @@ Two causes were ruled out on those runs:
 
 The row is listed again in `signoff/pending` at ss and ff, with these and the four attempts
 above.
+
+In the CI run of 237c578, after the pump's net charge at zero error was mended, the row reads 5.5
+/ 34.0 / 37.3 %. The transistor loop's peak is 10.0 / 7.4 / 20.5 ps against the model's 10.2 /
+9.9 / 12.8 ps. At ff the transistor peak moved from 9.5 ps (CI run of 773442e) to 20.5 ps, which
+is another sign that the transistor answer depends on the state the runs start from.
+

@@ -338,3 +338,15 @@ zero error (7.5 fC at ss, 30 ps of offset at 250 µA) and the PFD's up pulse, 28
 dn, which review M4 leaves open. model_agreement is missed at ss and ff on the new
 pump (design note "Model against transistors", section "On the 250 µA pump and the filter's
 C2").
+
+## In the CI run of 237c578
+
+After the net charge was mended (section "Net charge at the window's top"), the whole `.ci/run`
+on a clean clone read, at tt / ss / ff: pump_net_charge 2.72 / 4.42 / 3.60 fC, pump_lock_edge
+4.99 / 2.48 / 4.02 fC, pump_power 0.738 mW at tt (still listed in `signoff/pending`),
+phase_margin 60.3 to 64.0 deg, random_jitter 5.18 / 4.34 / 5.34 ps, lock 31.1 / 47.7 / 13.9 ps,
+ref_spur −68.2 / −68.0 / −57.5 dBc, det_jitter 1.55 / 1.54 / 2.94 ps and power 10.07 mW at tt.
+The lock error at ss is now within 2.3 ps of its row, although the pump's net charge fell: the
+static offset there also holds the PFD's up pulse, 28.2 ps wider than dn, which review M4 leaves
+open. model_agreement reads 5.5 / 34.0 / 37.3 %.
+
