@@ -966,9 +966,10 @@ def pump_figures(includes, folder, vdd, vctrl):
         raise RuntimeError("pump: the noise run does not span the jitter band")
     out["cp_noise_a2_hz"], out["cp_flicker_a2"] = 0.0, 0.0
     out["cp_noise_f_hz"] = f[span]
-    out["cp_noise_table_a2_hz"] = n["noise1.onoise_spectrum"][span] ** 2
-    if not np.all(np.isfinite(out["cp_noise_table_a2_hz"])) or out["cp_noise_table_a2_hz"].min() <= 0:
+    table = n["noise1.onoise_spectrum"][span] ** 2
+    if not np.all(np.isfinite(table)) or table.min() <= 0:
         raise RuntimeError("pump: the noise of Iup - Idn is missing or not positive")
+    out["cp_noise_table_a2_hz"] = table
     return out
 
 
