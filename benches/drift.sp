@@ -8,7 +8,9 @@ drift bench: band held while temperature and supply drift (issue case)
 *    0.4 V and then at vdd - 0.4 V, in one transient.
 * Each transient starts as in benches/ring.sp: the operating point with the taps held at the
 * kicked state, ring_en released at 0.5 ns, the first slot 15 ns later, 15 ns of settling after a
-* vctrl step, 12.5 ps time step (50 a cycle up to 1.6 GHz; a faster slot stops the run).
+* vctrl step, 14 ps time step as in the ring bench's codes 0-7 (50 a cycle up to 1.43 GHz; a
+* faster slot stops the run). Phase 1 holds codes 0-7 and phase 2 the 800 MHz bands, so no
+* transient can take the 22 ps of the ring bench's slow half.
 * Lines "ext code vctrl_v f_hz" go to drift_pts.txt (ext 0 = X0, 1 = X1) and "lock ext target
 * code" lines record the choices; benches/drift_post.py finds the vctrl each held code needs at
 * the other extreme (piecewise linear through its three points) and prints drift_margin_v, the
@@ -106,7 +108,7 @@ let ts = vector(16)
 let tw = vector(16)
 let tstart = 15.5e-9
 let tgap = 15e-9
-let tmaxv = 12.5e-12
+let tmaxv = 14e-12
 let edge = 50e-12
 echo "ext code vctrl_v f_hz" > drift_pts.txt
 
