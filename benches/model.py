@@ -182,7 +182,8 @@ def tuning_curves(includes, folder, vdd, codes=range(16), levels_v=None):
     A slot lasts 3.6 of its code's slowest expected period at its level; the ring settles for
     two periods after the band switch (a unit switched on discharges its floating bottom plate
     into the node over about two cycles), then the slot's differential o0 crossings give its
-    frequency over whole cycles (1.6 periods hold three crossings, one whole cycle)."""
+    frequency over whole cycles (1.6 periods hold three crossings, one whole cycle). The two
+    periods take only the switch's fast part: a tail of 0.1 to 0.5 % is still in the reading."""
     vs = levels(vdd) if levels_v is None else list(levels_v)
     curves = {}
 

@@ -15,6 +15,10 @@ ring bench: the 16 bands over the control window, tuning gain and range
 * bottom plate into the node over about two cycles) after each switch, then two differential o0 crossings
 * give the half period. Time step: 14 ps for codes 0-7 and 22 ps for 8-15 (50 a cycle up to
 * 1.43 GHz and 0.91 GHz; a faster slot stops the run).
+* Points are read before the ring has settled: a tail of 0.1 to 0.5 % follows each band switch
+* (0.15 to 0.9 % at a level's first slot, 15 ns after the vctrl step), and one half period differs
+* from its cycle by up to 0.5 % with the ring's phase. Any change of step or slot timing therefore
+* moves single points by up to 1 % and the gains by several percent.
 * Each point is a line "code vctrl_v f_hz" in ring_pts.txt; benches/ring_post.py makes the
 * figures (f_low_mhz, f_high_mhz, overlap_pct, Kv per band and the ratio of its two halves,
 * vctrl and Kv at the 800, 700, 600 and 500 MHz lock points). A slot whose crossings fail to

@@ -16,3 +16,8 @@ after two), and the model bench's expected periods allow for the extracted ring.
 bench, whose choice of band read code 8 at 834 MHz at ss in the CI run of ee96b12, takes slots
 of 2.6 periods measured from 0.6 slot (at 0.7 its slowest code at 125 °C had no room left for
 its two crossings).
+
+**Later.** Slots of six periods at tt, ss and ff (note "Tuning sweeps: the settling cannot be
+shortened, and the drift bench takes 14 ps") show that the two periods take only the fast part. A
+tail with a time constant of roughly 4 to 13 ns follows, and a whole cycle read 0.6 slot after
+the switch is still 0.13 to 0.27 % (median) and up to 0.49 % from the slot's last cycle.
