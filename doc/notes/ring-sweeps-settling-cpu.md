@@ -59,9 +59,19 @@ unchanged drift deck's points at ff by a median 0.23 % (drift_margin_v 0.3614 V 
 run's 0.3693 V). The likely path is `numdgt`, which sets the digits of the edge times that the
 deck writes into its sources. Hand runs must use all of signoff's start-up lines.
 
-None of these was adopted for the ring bench or the model bench. The model bench reads whole
-cycles, so the half-period error does not reach it, but it shares the settling tail, and its
-slots (two periods of settling, 18 ns after each step) were left as they are.
+The model bench reads whole cycles, so the half-period error does not reach it, but its points
+still moved with the same steps. Its two sweep decks from the CI run of da4c572 were run by hand
+at the bench's steps and at the steps above, and read as the bench reads them:
+
+| Corner | Points moved (median / max) | Half-window gains (median / max) | CPU of both decks |
+| --- | --- | --- | --- |
+| tt | 0.032 / 0.089 % | 0.13 / 0.28 % | 173 s before, 131 s after |
+| ss | 0.056 / 0.127 % | 0.23 / 0.83 % | 187 s before, 136 s after |
+
+This is the trapezoidal rule's own error at 50 steps a cycle, beyond the 0.03 % on points and
+0.5 % on gains that the sweeps are held to. None of these changes was adopted for the ring bench
+or the model bench, and the model bench's slots (two periods of settling, 18 ns after each step)
+were left as they are.
 
 ## Drift bench at 14 ps
 
