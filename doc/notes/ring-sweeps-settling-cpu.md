@@ -11,7 +11,8 @@ vctrl step and before the first slot, and the 0.6 slot of settling after each ba
 A study deck took the ring bench's netlist and its sequence of vctrl steps and band switches from
 the CI run of da4c572 (extracted ring, schematic bias, v2i and loads), but held each slot for six
 estimated periods of its own code and waited 40 ns after each vctrl step. Each half of the codes
-ran at its bench step (14 and 22 ps) at tt, ss and ff, two hand runs side by side. The reference
+ran at its bench step (14 and 22 ps) at tt, ss and ff, two hand runs side by side (start-up file
+with ngbehavior and num_threads only, which changes the phases below but not the sizes). The reference
 of each slot is its last whole cycle of the differential o0 crossings. All figures are relative
 errors against that reference, over the 80 slots of a corner.
 
@@ -91,7 +92,8 @@ The margins are from signoff sim of the drift bench at each corner (schematic bl
 ring), two corners side by side. The chosen codes did not change. The drift points moved by a
 median 0.006 to 0.009 % and at most 0.027 %, except two points at tt where the other half period
 was read (0.67 %). The CPU times are hand runs of the CI deck before and after the change, side
-by side in pairs, which the same host ran about twice as fast as the CI run. The time points fall
+by side in pairs with the shorter start-up file, which the same host ran about twice as fast as
+the CI run. The time points fall
 by 10.6 % in every transient.
 
 ## Still open
