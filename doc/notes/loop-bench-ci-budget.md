@@ -69,3 +69,53 @@ every corner, in 3.08 against 3.82 CPU-min at tt (the same bands' decks run by h
 bench's netlists of commit 1097c6d), and the curves moved by at most 0.03 % (905.04 against
 905.30 MHz for band 0 at vdd/2).
 
+
+## The settling run's oscillator, the first preset and the ring's run (checked, not adopted)
+
+The loop bench took 9.8 min and 17.3 CPU-min at ff in `signoff sim signoff/avequad.toml loop
+--corner ff --samples 0` on da4c572 (schematic blocks, extracted ring), beside one hand-run
+settling deck for part of the time. Its figures were those of the CI run of da4c572. Three ways
+to cut its time were tried on that run's decks by hand, one ngspice thread a deck and at most
+three decks at once on the 8-core machine. None kept its figures, so the bench is unchanged.
+
+**Phase-integrator oscillator.** The settling run's two coupled integrators (x, y) were replaced
+by one phase node (dθ/dt = ω(veff), fb from sin(θ + φ) through the same tanh and kit inverters),
+which trapezoidal integration follows exactly at any step. At 25 ps it gave the same figures as
+the two integrators, so the 20 ppm frequency error of the pair does not set them. The maximum step
+was then raised, ngspice's own step control taking the PFD and pump edges. The table gives the
+static offset and lock_err_ps (settling decks of the CI run of da4c572, model oscillator,
+schematic blocks).
+
+| Oscillator | Maximum step | ff offset | ff lock_err_ps | ss offset | tt offset |
+|---|---|---|---|---|---|
+| two integrators | 25 ps (today's deck) | -9.8 ps | 13.9 | -40.3 ps | -19.8 ps |
+| phase | 25 ps | -9.7 ps | 13.9 | -40.4 ps | -19.8 ps |
+| two integrators | 50 ps | -27.3 ps | 27.5 | | |
+| phase | 50 ps | -27.3 ps | 27.6 | | |
+| two integrators | 100 ps | +0.8 ps | 8.6 | | |
+| phase | 100 ps | -1.1 ps | 4.4 | | |
+| phase, `chgtol=1e-16` | 100 ps | -8.3 ps | 13.2 | | |
+
+The larger steps move the offset by the same amount with either oscillator, so the cause is in
+the transistor part. ngspice's step control accepts a charge error up to its `chgtol` (10 fC) a
+step, where the offset moves by 1 ps for each 0.24 fC of the pump's net charge a cycle at ff. A
+`chgtol` of 0.1 fC brings the 100 ps run to -8.3 ps, still 1.5 ps off, for 126 CPU-s against
+132 for the 25 ps deck (each beside two other decks), and `trtol=1` alone gave about -7.7 ps. The settling run keeps
+its two integrators and its fixed 25 ps step.
+
+**Ring at the lock point at a second vctrl.** A second run of that deck, without the step, 1 %
+of 800 MHz below the curve's vctrl, costs 20 to 30 CPU-s. The secant through the two runs puts
+the first preset at 0.7740, 0.7408 and 0.8024 V at tt, ss and ff. There the pre-runs of the CI run
+of da4c572 read I about +0.022, +0.031 and +0.04 % off 800 MHz, against F_AIM of 0.02 %. The
+ring's deck (no pump, PFD or filter) runs 0.02 to 0.04 % off the whole top at the same vctrl,
+which is as large as the slope error the secant removes, so a second pre-run would still be
+needed at ss and ff.
+
+**An earlier vctrl step in the ring's run.** With the step at 62.5 ns instead of 97.4 ns the run
+would be 30 % shorter, but at ff the lag read 5.02 against 4.60 ns and the fast gain 135.7
+against 143.7 MHz/V, because the tuning path still creeps then.
+
+**A pre-run stopped 1 ns after its first fb edge past 55 ns** (instead of at 65.5 ns) would save
+about a tenth of each pre-run. Each `stop` and `resume` in ngspice moves the later time points,
+though. With a stop at 55 ns, the clk_i edges after it moved by up to 1.2 ps and I's frequency
+before the placement moved by 0.0015 % (tt). Stopping there is not used.
