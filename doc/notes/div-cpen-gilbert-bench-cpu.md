@@ -35,3 +35,13 @@ cycle, so 910 input cycles are needed. When every grid point passes, as at tt, s
 bisection cannot leave out any point, because the figure needs every point below the top one.
 Those 910 cycles alone cost about 45 % of the former time. The rest is the start of each case
 (about 7 cycles) and the pulse sources' breakpoints (about 63 steps a cycle instead of 50).
+
+## Operating points of the div cases (measured, nothing changed)
+
+The div deck of the CI run of da4c572 was run by hand with `rusage`, at tt alone and at ff
+beside a second run. At tt the 28 operating points took 6.4 s of 155 s of analysis, and the
+transients 148 s (69 411 time points, 3.8 Newton iterations each, 71 % of the time in device
+loading). At ff they took 11 s of 139 s, about 1 600 Newton iterations each, with no fall-back
+to gmin stepping in the hand run (the CI run's log at ff shows 14). `.options noopiter` gave
+10.5 s. A cheaper start could therefore save 4 to 8 % at most, and the time goes into the
+counted cycles themselves, so the deck is left as it is.

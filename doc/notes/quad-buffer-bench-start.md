@@ -62,3 +62,59 @@ the run's start: the 800 MHz band read -0.08 degree in one run and +0.30 in anot
 search only had shorter timing windows. The steering does not act while the integrator's common
 mode is low, so the loop only moves after about 0.25 us.
 
+
+## A shorter band search and a single buffer run (tried, not adopted)
+
+**Seen.** At tt the band search ends at 74 ns: 20 ns of bias settling, then six codes of about
+2 ns plus three estimated periods each. That is 9 % of the quad run (864 ns), 5 % of quadtrim's
+three runs and 30 % of buffer's two runs (136 and 112 ns, each from its own operating point).
+The chosen bands are close calls at tt. In the CI run of da4c572 the nearer code of the 800 MHz
+bracket was nearer by 0.35 % of 800 MHz in quad at tt and by 0.02 % in buffer sample 3, so a
+drift of the ring's frequency of that size changes the band.
+
+**Tried.** Each variant was run as the search alone on the 29 decks of the CI run of da4c572
+(quad and buffer at tt, ss, ff and the ten mismatch samples, quadtrim at tt, ss and ff), by
+hand, two at a time. The two-step stop was then run whole, with `signoff sim` at tt, ss and ff
+and three mismatch samples at tt (schematic, two runs at a time).
+
+| variant | search end at tt | bands kept |
+| --- | --- | --- |
+| as in the CI run of da4c572 | 74.2 ns | 29 of 29 |
+| first timing at 10 ns instead of 20 | 56.9 ns | 3 of 29 |
+| two-step stop, 1 ns wait after a code switch | 59.5 ns | 26 of 29 |
+| two-step stop, 2 ns wait | 65.7 ns | 29 of 29 |
+
+The two-step stop ends the run one estimated period after the wait, once rise 1 is in, and
+again two estimated periods after rise 1, instead of three after the wait. It times the same
+two cycles. Starting at 10 ns, code 0 reads up to 16 % slow while the bias settles, and the
+period-linear guess then sends most 800 MHz targets to code 0, so the 20 ns are needed. A 1 ns
+wait moved quad at tt, quad sample 3 and buffer at tt from band 2 to band 1.
+
+The two-step stop kept every band, and the timed frequencies moved by 0.5 % at most. Every
+measured window then starts 8.5 ns earlier (at tt), in runs whose bias and integrator common
+mode are still settling, and the figures moved beyond this work's tolerances (0.01 degree,
+0.05 % duty, 0.3 ps skew):
+
+| figure (CI run of da4c572 → two-step stop) | tt | ss | ff | sample 1 | sample 3 |
+| --- | --- | --- | --- | --- | --- |
+| quad error_deg, 800 MHz (deg) | −0.055 → −0.125 | −0.000 → −0.036 | −0.417 → −0.415 | 1.612 → 1.631 | −0.110 → −0.171 |
+| quad pin_error_deg, 500 MHz (deg) | 0.030 → 0.002 | −0.028 → −0.040 | 0.169 → −0.305 | 3.377 → 3.000 | −1.893 → −1.911 |
+| buffer delay_skew_ps, 800 MHz | −0.07 → −0.24 | −0.03 → −0.11 | 0.37 → 0.61 | −0.67 → −5.21 | −2.03 → −2.10 |
+| buffer duty_q_pct, 800 MHz | 49.75 → 49.70 | 50.07 → 50.03 | 49.74 → 49.76 | 49.39 → 49.54 | 49.78 → 49.78 |
+| quadtrim trim_removed_pct | 106.2 → 112.4 | 80.9 → 82.3 | 106.4 → 103.8 | | |
+
+Buffer's 500 MHz run was also continued in the first run (bits and ld stepped with `alter`,
+4 ns to settle, then 44 cycles), which saves 21 ns and the second operating point. The
+800 MHz figures stayed exactly, and at 500 MHz the delay skew moved by −0.06, −0.11, −0.29 and
++0.93 ps at tt and in samples 1 to 3, and duty_i_pct by +0.08 % in sample 3 (`signoff sim` at
+tt with three mismatch samples, two runs at a time).
+
+**Cause.** These benches read their figures while the run is still settling after the ring
+starts, so each figure depends on the time at which its window falls. The search's length and
+the buffer's second start are part of that timeline. At 25 ps steps every ns saved is about
+40 time points, so the two-step stop would save about 1 % of quad and 3 % of buffer.
+
+**Not adopted.** The decks keep the search and the buffer's second run as they are. A cut in
+front of a measured window needs the benches to measure in a settled state first, which
+changes their figures and is a question for the rows' owner. The buffer's 800 MHz delay skew in
+sample 1 (−0.67 ps against −5.21 ps, 8.5 ns apart) shows how far that figure is from settled.
