@@ -9,7 +9,7 @@ drift bench: band held while temperature and supply drift (issue case)
 * Each transient starts as in benches/ring.sp: the operating point with the taps held at the
 * kicked state, ring_en released at 0.5 ns, the first slot 15 ns later, 15 ns of settling after a
 * vctrl step, 14 ps time step as in the ring bench's codes 0-7 (50 a cycle up to 1.43 GHz; a
-* faster slot stops the run). Phase 1 holds codes 0-7 and phase 2 the 800 MHz bands, so no
+* faster slot stops the run). Phase 1 times codes 0-7 among all 16 and phase 2 the 800 MHz bands, so no
 * transient can take the 22 ps of the ring bench's slow half. The points carry the ring bench's
 * unsettled tail and phase-dependent half period (up to 1 % on a single point).
 * Lines "ext code vctrl_v f_hz" go to drift_pts.txt (ext 0 = X0, 1 = X1) and "lock ext target
