@@ -44,6 +44,8 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -54,20 +56,24 @@ import model  # noqa: E402
 F_TARGET = 800e6
 F_TOL = 5e-4        # I's frequency off 800 MHz over the locked stretch
 F_AIM = 2e-4        # the pre-runs' aim, inside F_TOL
-DRIFT_MAX = 20e-12  # edge errors' straight-line movement over the locked stretch
+TR_DRIFT_MAX = 3e-12     # the unstepped run's straight-line movement over its whole record
+SETTLE_DRIFT_MAX = 2e-12  # the settling run's over its last 20 cycles
 K_LOCK = 6          # locked reference cycles: spur over 5 whole periods, jitter, power
-M_STEP = 28         # reference cycles after the phase step: at ss the undershoot peaks at
-                    # cycle 21 (-14.1 ps, CI run of 8d749a9) and is back to -13.5 ps by 26
+PAST_PEAK = 5       # the step record runs this many cycles past the model's peak
+M_STEP_MAX = 40     # longest step record
 STEP_LEAD = 100e-12
 SETTLE_BAND = 0.2   # settling threshold, a share of the step
 T_PLACE = 55e-9     # the ring's start has settled (doc/notes/loop-start-drift.md)
 T_PRERUN = 65.5e-9  # one fb period past T_PLACE
 T_SNAP_PRE = 50e-9  # the pre-run's snapshot, before the tracking reference can switch
+T_LOCK = 25e-9      # lock's flop leaves reset: lock rises at the next reference edge, so the
+                    # slow line follows vctrl through the pre-run's start, as in acquisition
 T_BEFORE_STEP = 2e-9  # the locked stretch's snapshot, this long before the step's edge
 PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
 TR_STEPS = 60       # time steps an 800 MHz cycle in the runs of the whole top (20.8 ps)
-T_SETTLE = 1.0e-6   # settling run
+T_SETTLE = 1.2e-6   # settling run
+SETTLE_LEAD = 100e-12  # its phase error at the start
 SWEPT_CODES = range(4)   # 800 MHz is in band 0, 1 and 2 at ss, tt and ff; a pick of band 3 fails
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a",
           "kv_fast_ratio", "slow_tau_s", "div_delay_s")
@@ -177,7 +183,8 @@ def main():
     # stays inside its 20 minutes on a slower machine.
     t3 = time.time()
     deck, _ = ld.settle_deck(cells, vdd, vs, fs, v_curve, p["div_delay_s"][0], T_SETTLE, lag,
-                             c_v2i, rho=p["kv_fast_ratio"][0], tau_slow=p["slow_tau_s"][0])
+                             c_v2i, lead=SETTLE_LEAD, rho=p["kv_fast_ratio"][0],
+                             tau_slow=p["slow_tau_s"][0])
     settle_job = ld.NgspiceJob(deck, folder, "settle")
 
     # Correct the preset from I's frequency in the pre-runs
@@ -186,7 +193,8 @@ def main():
     for attempt in range(1, PRESET_TRIES + 1):
         ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, T_PRERUN, cp_en_at=0.0,
                                   quad_en_at=ld.T_IDLE, track=True, name="prerun",
-                                  steps_per_cycle=TR_STEPS, snapshot_at=T_SNAP_PRE),
+                                  steps_per_cycle=TR_STEPS, snapshot_at=T_SNAP_PRE,
+                                  lock_at=T_LOCK),
                        folder, "prerun")
         t_ref, _ = ld.place_reference(folder, meas, vdd, 0.0, T_PLACE)
         f_i, gate = ld.start_state(folder, meas, vdd, t_ref, BIAS_STARTED)
@@ -201,8 +209,12 @@ def main():
         raise RuntimeError(f"pre-runs: I not within {F_AIM*100:.2f} % of 800 MHz after "
                            f"{PRESET_TRIES} presets")
     ld.check_tracking(folder, meas, vdd, t_ref)
+    t_lock, lock_after_fb = ld.lock_edge(folder, meas, vdd, T_LOCK, T_SNAP_PRE)
     div_delay = ld.divider_delay(folder, meas, vdd, 10e-9)
-    print(f"[pre-runs, {corner}] divider delay {div_delay*1e12:.0f} ps (the settling run takes "
+    print(f"[pre-runs, {corner}] lock low from the operating point (slow line bypassed, pump on "
+          f"its acquisition fingers), rising at {t_lock*1e9:.3f} ns, {lock_after_fb*1e12:.0f} ps "
+          f"after the fb edge that the reference follows; divider delay {div_delay*1e12:.0f} ps "
+          f"(the settling run takes "
           f"{p['div_delay_s'][0]*1e12:.0f} ps, from the ring at the lock point); "
           f"{stage(t1, c1_cpu)}",
           flush=True)
@@ -214,18 +226,38 @@ def main():
     print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
           f"divider behind the tuning lag] first edge errors "
           + " ".join(f"{e*1e12:.0f}" for e in st["errs_all"][:12])
-          + f" ps; static offset {st['offset_s']*1e12:+.1f} ps over the last 20 cycles; "
+          + f" ps; last 20 "
+          + " ".join(f"{e*1e12:.1f}" for e in st["errs_last"])
+          + f" ps: static offset {st['offset_s']*1e12:+.1f} ps, drift {st['drift_s']*1e12:+.2f} ps; "
           f"{stage(t3, c3)}", flush=True)
-    print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
+    print(f"settle_drift_ps = {abs(st['drift_s'])*1e12:.4g}")
+    if abs(st["drift_s"]) <= SETTLE_DRIFT_MAX:
+        print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
+    else:
+        # a tail is no static error: the lock rows stay unmeasured
+        print(f"[settling run, {corner}] not settled (drift over {SETTLE_DRIFT_MAX*1e12:.0f} ps): "
+              "lock_err_ps is not given", flush=True)
+
+    # The model's step from the preset, for the record's length: its peak cycle plus PAST_PEAK
+    estimate = ld.step_difference(*(model_step(params, code, vset, lead, 3 * M_STEP_MAX, 0.0)
+                                    for lead in (STEP_LEAD, 0.0)), 0)
+    m_step = meas.step_peak_cycle(estimate) + 1 + PAST_PEAK
+    if m_step > M_STEP_MAX:
+        raise RuntimeError(f"the model's step peaks at cycle {m_step - 1 - PAST_PEAK}, past the "
+                           f"longest record of {M_STEP_MAX} cycles")
+    print(f"[model, {corner}] the step from the preset peaks at cycle {m_step - 1 - PAST_PEAK} "
+          f"({meas.step_peak(estimate)*1e12:.1f} ps): {m_step} cycles recorded after the step",
+          flush=True)
 
     # The locked stretch on transistors, continued from the last pre-run's snapshot: the
     # reference turns periodic at t_ref and the run stops two nanoseconds before the step
     t2, c2_cpu = time.time(), cpu_minutes()
     t_ref, _ = ld.place_reference(folder, meas, vdd, st["offset_s"], T_PLACE)
-    t_stop = t_ref + (K_LOCK + M_STEP - 1) * ld.T_REF + 3e-9
+    t_stop = t_ref + (K_LOCK + m_step - 1) * ld.T_REF + 3e-9
     t_cut = t_ref + K_LOCK * ld.T_REF - T_BEFORE_STEP
     _, t_pre = ld.read_snapshot(os.path.join(folder, "prerun.ic"))
-    common = dict(cp_en_at=0.0, quad_en_at=ld.T_IDLE, track=True, steps_per_cycle=TR_STEPS)
+    common = dict(cp_en_at=0.0, quad_en_at=ld.T_IDLE, track=True, steps_per_cycle=TR_STEPS,
+                  lock_at=T_LOCK)
     ld.run_ngspice(ld.tr_deck(top, vdd, code, vset, t_cut, t_ref, name="tr_locked",
                               restart=(os.path.join(folder, "prerun.ic"), t_pre),
                               snapshot_at=t_cut - 0.2e-9, **common), folder, "tr_locked")
@@ -255,7 +287,7 @@ def main():
           f"locked stretch's at {t_mid*1e9:.3f} ns: each run is the pre-run to the first, the "
           "locked stretch to the second and its own run after it", flush=True)
     caps = (c1, c2 + c_v2i)
-    runs = {name: ld.tr_figures(run_folder, meas, vdd, t_ref, K_LOCK, M_STEP, caps, name=name)
+    runs = {name: ld.tr_figures(run_folder, meas, vdd, t_ref, K_LOCK, m_step, caps, name=name)
             for _, run_folder, name in jobs}
     tr, unstepped = runs["tr_stepped"], runs["tr_unstepped"]
     ld.check_reference_step(tr["ref_edges"], unstepped["ref_edges"], K_LOCK, STEP_LEAD)
@@ -271,7 +303,9 @@ def main():
               + " ".join(str(c) for c in run["counts"]), flush=True)
     print(f"[transistor runs, {corner}] locked stretch of tr_unstepped: I at "
           f"{unstepped['f_i']/1e6:.3f} MHz ({(unstepped['f_i']/F_TARGET - 1)*100:+.3f} %), offset "
-          f"{unstepped['lock_offset']*1e12:+.1f} ps, drift {unstepped['drift']*1e12:+.1f} ps; at the step "
+          f"{unstepped['lock_offset']*1e12:+.1f} ps; over the whole record of tr_unstepped "
+          f"drift {unstepped['drift_all']*1e12:+.2f} ps and largest edge error "
+          f"{unstepped['largest_err']*1e12:.1f} ps; at the step "
           f"vctrl {unstepped['vctrl_step']:.5f} V, I {(unstepped['f_i_step']/F_TARGET - 1)*100:+.4f} % off; "
           f"step response (tr_stepped less tr_unstepped) "
           + " ".join(f"{e*1e12:.1f}" for e in step)
@@ -284,16 +318,18 @@ def main():
     print(f"power_mw = {unstepped['power_mw']:.4g}")
     print(f"count_errors = {tr['count_errors'] + unstepped['count_errors']}")
     print(f"sign_errors = {tr['sign_errors']}")
+    print(f"tr_drift_ps = {abs(unstepped['drift_all'])*1e12:.4g}")
     try:
         ld.check_frequency(unstepped["f_i"], F_TARGET, F_TOL, "tr_unstepped, locked stretch")
-        ld.check_drift(unstepped["errs"][:K_LOCK], DRIFT_MAX)
+        ld.check_drift(unstepped["errs"], TR_DRIFT_MAX)
     except RuntimeError as exc:
-        # A stretch that is not locked gives no spur, jitter or step response: those rows
-        # stay unmeasured (and so fail) rather than take the figures of a moving clock.
-        print(f"[transistor runs, {corner}] not locked: {exc}; spur_dbc, dj_pp_ps and "
-              "model_error_pct are not given", flush=True)
+        # A run that is not locked gives no lock error, spur, jitter or step response: those
+        # rows stay unmeasured (and so fail) rather than take the figures of a moving clock.
+        print(f"[transistor runs, {corner}] not locked: {exc}; lock_tr_ps, spur_dbc, dj_pp_ps "
+              "and model_error_pct are not given", flush=True)
         print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
         return
+    print(f"lock_tr_ps = {unstepped['largest_err']*1e12:.4g}")
 
     # Measure the locked stretch
     spur = meas.spur_dbc(unstepped["i_edges"], ld.F_REF, F_TARGET, tol=F_TOL)
@@ -320,7 +356,7 @@ def main():
         raise RuntimeError(f"no {MODEL_BINARY} (make model): model_error_pct can't be given")
     c4 = cpu_minutes()
     offset = unstepped["f_i_step"] / F_TARGET - 1
-    cycles = 3 * M_STEP
+    cycles = 3 * m_step
     model_runs = {lead: model_step(params, code, unstepped["vctrl_step"], lead, cycles, offset)
                   for lead in (STEP_LEAD, 0.0)}
     model_stepped, model_unstepped = model_runs[STEP_LEAD], model_runs[0.0]
@@ -337,10 +373,28 @@ def main():
           + " ".join(f"{e*1e12:.1f}" for e in model_errs) + " ps", flush=True)
     peak_x = meas.step_peak(model_errs)
     settle_x = meas.settling_cycles(model_errs, threshold)
+    peak_cycle = meas.step_peak_cycle(model_errs)
     error = meas.step_model_error_pct(step, model_errs, threshold)
-    print(f"[model, {corner}] first error {model_errs[0]*1e12:.1f} ps, peak {peak_x*1e12:.1f} ps, "
-          f"first within {threshold*1e12:.0f} ps after {settle_x:.2f} reference cycles",
-          flush=True)
+    print(f"[model, {corner}] first error {model_errs[0]*1e12:.1f} ps, peak {peak_x*1e12:.1f} ps "
+          f"at cycle {peak_cycle}, first within {threshold*1e12:.0f} ps after {settle_x:.2f} "
+          "reference cycles", flush=True)
+
+    # The tail's charge a cycle: the pump's, stepped less unstepped, against Icp times the
+    # model's step error (its pump is linear), from the first zero crossing to the record's end
+    tail = ld.tail_cycles(step)
+    q_tr = np.asarray(tr["charges"][K_LOCK:]) - np.asarray(unstepped["charges"][K_LOCK:])
+    q_model = icp * np.asarray(model_errs[:len(step)])
+    print(f"[step response, {corner}] transistor peak {peak*1e12:.1f} ps, tail charge "
+          f"{np.mean(q_tr[tail])*1e15:+.2f} fC a cycle over cycles {tail.start} to "
+          f"{tail.stop - 1}; model peak {peak_x*1e12:.1f} ps, tail charge "
+          f"{np.mean(q_model[tail])*1e15:+.2f} fC a cycle", flush=True)
+    if peak_cycle + PAST_PEAK >= len(step):
+        # the record must run past the model's peak to see the tail
+        print(f"[model, {corner}] its peak at cycle {peak_cycle} lies within {PAST_PEAK} cycles "
+              f"of the record's end ({len(step)} cycles): model_error_pct is not given",
+              flush=True)
+        print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
+        return
     print(f"model_error_pct = {error:.4g}")
     print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
 

@@ -325,9 +325,13 @@ def _switch_on(vdd, t_on, t0=0.0):
 
 
 def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad", t_stop=None, step=None,
-              track=False, quad_en_at=None, t0=0.0):
+              track=False, quad_en_at=None, t0=0.0, lock_at=None):
     """Bench lines around the top netlist: supplies, control bits, reference, loads; t0 as in
-    `reference`."""
+    `reference`. lock_at None ties lock high from the operating point; otherwise lock is low
+    there (the slow line bypassed, the pump on its acquisition fingers) and rises as the
+    logic raises it: a flop clocked by the reference, out of clear from lock_at, through two
+    kit inverters, so it rises inside the PFD's reset pulse after the first reference edge past
+    lock_at."""
     b = _bits(code, 4)
     ld = _bits(N_DIV - 1, 3)
     lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
@@ -338,9 +342,27 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad", t_stop=None, 
         # the ring's start kick: en low holds o0p low and o0n high until released
         f"vring_en ring_en 0 {_switch_on(vdd, 0.5e-9, t0)}",
         "vpreset preset 0 0",
-        # locked: the slow line filtered, at its operating point for the preset vctrl
-        f"vlock lock 0 {vdd}",
     ]
+    if lock_at is None:
+        # locked: the slow line filtered, at its operating point for the preset vctrl
+        lines.append(f"vlock lock 0 {vdd}")
+    else:
+        # The flop is the edge-triggered NAND flop (D high, clear from lock_rb) of kit gates:
+        # its state sits on bench nets, which a snapshot keeps. A kit dfrtp keeps it on the
+        # cell's inner nets, which wrnodev leaves out, so lock fell for a cycle at a restart.
+        nand3 = "sky130_fd_sc_hd__nand3_1"
+        lines += [
+            f"vlock_rb lock_rb 0 {_switch_on(vdd, lock_at, t0)}",
+            f"xlock_g1 vdd lock_y4 lock_y2 vss vss vdd vdd lock_y1 {nand3}",
+            f"xlock_g2 lock_y1 lock_rb ref vss vss vdd vdd lock_y2 {nand3}",
+            f"xlock_g3 lock_y2 ref lock_y4 vss vss vdd vdd lock_y3 {nand3}",
+            f"xlock_g4 lock_y3 lock_rb vdd vss vss vdd vdd lock_y4 {nand3}",
+            f"xlock_g5 vdd lock_y2 lock_qb vss vss vdd vdd lock_q {nand3}",
+            f"xlock_g6 lock_q lock_y3 lock_rb vss vss vdd vdd lock_qb {nand3}",
+            "xlock_i1 lock_q vss vss vdd vdd lock_n sky130_fd_sc_hd__inv_1",
+            "xlock_i2 lock_n vss vss vdd vdd lock sky130_fd_sc_hd__inv_2",
+            "cw_lock lock vss 5f",
+        ]
     # acquisition (the logic's step 4): pump on and quadrature integrator released together
     # unless quad_en_at says otherwise; until then the integrator is shorted, its trim centred
     # as in the sweep. cp_en_at 0 has the pump on through the operating point.
@@ -362,7 +384,7 @@ def top_bench(vdd, code, t_ref=None, cp_en_at=None, top="avequad", t_stop=None, 
 
 BIAS_GATE = "v(xt.xbias.n1)"
 TR_PROBES = ("v(ref) v(fb) v(clk_i) v(clk_q) v(vctrl) v(xt.xlpf.vc1) v(xt.o45p) v(xt.o45n)"
-             f" v(late) v(xt.up) v(xt.dn) i(vdd) {BIAS_GATE}")
+             f" v(late) v(xt.up) v(xt.dn) v(lock) i(vdd) {BIAS_GATE}")
 
 
 # Hold the taps at the kicked state (every p low, every n high) through the operating point: the
@@ -374,7 +396,7 @@ KICK_STATE = tuple((f"o{tap}{side}", side == "n") for tap in (0, 45, 90, 135) fo
 def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
             top="avequad", name="tr", steps_per_cycle=200, probes=TR_PROBES,
             ic_nodes=("vctrl", "xt.xlpf.vc1"), hold_taps=None, step=None, track=False,
-            quad_en_at=None, snapshot_at=None, restart=None):
+            quad_en_at=None, snapshot_at=None, restart=None, lock_at=None):
     """The whole top on transistors from the preset band and vctrl (pre-run: t_ref None, no
     reference, pump off and integrator shorted throughout). The taps are held kicked through the
     operating point on the real top (hold_taps None) and where hold_taps says so. step as in
@@ -391,7 +413,7 @@ def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
              + (f", continued from {t0 * 1e9:.4f} ns" if restart else "")]
     lines += includes
     bench = top_bench(vdd, code, t_ref, cp_en_at, top, t_stop=t_stop, step=step,
-                      track=track, quad_en_at=quad_en_at, t0=t0)
+                      track=track, quad_en_at=quad_en_at, t0=t0, lock_at=lock_at)
     lines += bench
     step = 1.0 / 800e6 / steps_per_cycle
     vecs = probes
@@ -521,6 +543,42 @@ def check_tracking(folder, meas, vdd, t_ref, name="prerun"):
     if not near.any() or w["v(fb)"][near].max() > vdd / 2:
         raise RuntimeError(f"{name}: fb not low where the reference turns periodic "
                            f"({t_sw*1e9:.2f} ns)")
+
+
+def lock_edge(folder, meas, vdd, t_after, t_before, name="prerun"):
+    """The pre-run's lock edge: its rising mid-crossing, which must be the only one and lie
+    between t_after and t_before with lock low at the operating point, and its delay after the
+    last fb edge (the edge the reference follows)."""
+    w = meas.read_wrdata(os.path.join(folder, name + ".txt"))
+    t = w["time"]
+    if w["v(lock)"][0] > vdd / 2:
+        raise RuntimeError(f"{name}: lock high at the operating point")
+    def edges(kind):
+        try:
+            return list(meas.crossings(t, w["v(lock)"], vdd / 2, kind))
+        except ValueError:  # none
+            return []
+
+    rises, falls = edges("rise"), edges("fall")
+    if len(rises) != 1 or len(falls) or not t_after < rises[0] < t_before:
+        raise RuntimeError(f"{name}: lock should rise once between {t_after*1e9:.1f} and "
+                           f"{t_before*1e9:.1f} ns; rises at {[round(x*1e9, 3) for x in rises]} "
+                           f"ns, falls at {[round(x*1e9, 3) for x in falls]} ns")
+    fb_e = meas.crossings(t, w["v(fb)"], vdd / 2, "rise", t1=rises[0])
+    if len(fb_e) == 0:
+        raise RuntimeError(f"{name}: no fb edge before lock rises")
+    return float(rises[0]), float(rises[0] - fb_e[-1])
+
+
+def tail_cycles(step):
+    """The step response's tail: from its first sign change to the record's end, as a slice."""
+    e = np.asarray(step, dtype=float)
+    if e.size < 2 or not np.all(np.isfinite(e)) or e[0] == 0:
+        raise ValueError(f"tail_cycles: {e.size} errors, need 2 finite with a non-zero first")
+    flipped = np.nonzero(np.sign(e) == -np.sign(e[0]))[0]
+    if flipped.size == 0:
+        raise ValueError("tail_cycles: the response never changes sign")
+    return slice(int(flipped[0]), int(e.size))
 
 
 def check_frequency(f, f_target, tol, what):
@@ -681,6 +739,8 @@ def tr_figures(folder, meas, vdd, t_ref, k_lock, m_step, caps, name="tr"):
         "charges": charges,
         "lock_offset": float(np.mean(locked)),
         "drift": drift(locked),
+        "drift_all": drift(errs),
+        "largest_err": float(np.max(np.abs(errs))),
         "count_errors": sum(1 for c in counts if c != N_DIV),
         "counts": counts,
         "sign_errors": sign_errors,
@@ -873,4 +933,6 @@ def settle_figures(folder, meas, vdd, t_stop, n_lock=20, name="settle"):
     first = meas.edge_errors(ref_e[1:40], fb_e)  # the clearing pulse left out
     return {"lock_err_ps": 1e12 * max(abs(x) for x in errs),
             "offset_s": float(np.mean(errs)),
+            "drift_s": drift(errs),
+            "errs_last": list(errs),
             "errs_all": first}

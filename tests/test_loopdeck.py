@@ -559,3 +559,86 @@ def test_restart_deck_moves_every_source():
     # a restart inside a reference pulse is refused
     with pytest.raises(ValueError):
         ld.top_bench(1.8, 1, t_ref, 0.0, t_stop=120e-9, track=True, t0=t_ref + 1e-9)
+
+
+def test_lock_flop_in_every_deck_and_high_after_a_restart():
+    print("lock: a flop of kit gates clocked by the reference, out of clear from lock_at")
+    pre = ld.top_bench(1.8, 1, cp_en_at=0.0, track=True, lock_at=25e-9)
+    run = ld.top_bench(1.8, 1, 57.8e-9, 0.0, t_stop=120e-9, track=True, lock_at=25e-9, t0=50e-9)
+    assert [ln.split()[:3] for ln in pre] == [ln.split()[:3] for ln in run]
+    assert "vlock_rb lock_rb 0 pwl(0 0 2.5e-08 0 2.505e-08 1.8)" in pre
+    assert "vlock_rb lock_rb 0 1.8" in run
+    assert sum(ln.startswith("xlock_g") for ln in pre) == 6
+    assert not any(ln.startswith("vlock ") for ln in pre)
+    # without lock_at, lock is tied high from the operating point
+    assert "vlock lock 0 1.8" in ld.top_bench(1.8, 1)
+    # a restart before the release moves it; one inside the release's edge is refused
+    later = ld.top_bench(1.8, 1, 57.8e-9, 0.0, t_stop=120e-9, track=True, lock_at=55e-9,
+                         t0=50e-9)
+    assert "vlock_rb lock_rb 0 pwl(0 0 5e-09 0 5.05e-09 1.8)" in later
+    with pytest.raises(ValueError):
+        ld.top_bench(1.8, 1, 57.8e-9, 0.0, t_stop=120e-9, track=True, lock_at=49.98e-9,
+                     t0=50e-9)
+
+
+def _lock_file(tmp_path, lock_rises, fb_edges=(7.5e-9, 17.5e-9, 27.5e-9, 37.5e-9)):
+    t = np.linspace(0, 50e-9, 50001)
+    fb = np.zeros_like(t)
+    for e in fb_edges:
+        fb[(t >= e) & (t < e + 1.3e-9)] = 1.8
+    lock = np.zeros_like(t)
+    for k, e in enumerate(lock_rises):        # alternate rises and falls
+        lock[t >= e] = 1.8 if k % 2 == 0 else 0.0
+    with open(tmp_path / "prerun.txt", "w") as f:
+        f.write(" time v(fb) v(lock)\n")
+        for a, b, c in zip(t, fb, lock):
+            f.write(f" {a:.9e} {b:.6e} {c:.6e}\n")
+    return str(tmp_path)
+
+
+def test_lock_edge_known_answer_and_misplaced(tmp_path):
+    t, after = ld.lock_edge(_lock_file(tmp_path, [27.8e-9]), meas, 1.8, 25e-9, 50e-9)
+    assert t == pytest.approx(27.8e-9, abs=2e-12)
+    assert after == pytest.approx(0.3e-9, abs=3e-12)
+    with pytest.raises(RuntimeError, match="once"):          # before lock_at
+        ld.lock_edge(_lock_file(tmp_path, [17.8e-9]), meas, 1.8, 25e-9, 50e-9)
+    with pytest.raises(RuntimeError, match="once"):          # rises, falls and rises
+        ld.lock_edge(_lock_file(tmp_path, [27.8e-9, 30e-9, 38e-9]), meas, 1.8, 25e-9, 50e-9)
+    with pytest.raises(RuntimeError, match="once"):          # never
+        ld.lock_edge(_lock_file(tmp_path, []), meas, 1.8, 25e-9, 50e-9)
+    with pytest.raises(RuntimeError, match="operating point"):
+        ld.lock_edge(_lock_file(tmp_path, [0.0]), meas, 1.8, 25e-9, 50e-9)
+    with pytest.raises(ValueError):
+        ld.lock_edge(str(tmp_path / "missing"), meas, 1.8, 25e-9, 50e-9)
+
+
+def test_tail_cycles_from_first_sign_change():
+    assert ld.tail_cycles([100e-12, 40e-12, -10e-12, -30e-12, -5e-12]) == slice(2, 5)
+    assert ld.tail_cycles([-100e-12, 10e-12, 30e-12]) == slice(1, 3)
+    for bad in ([100e-12, 50e-12, 10e-12], [0.0, -1e-12], [1e-12], [1e-12, float("nan")]):
+        with pytest.raises(ValueError):
+            ld.tail_cycles(bad)
+
+
+def test_settle_figures_drift_of_the_last_cycles(tmp_path):
+    # fb lags the reference by 30 ps, then by 30 ps plus 0.1 ps more each cycle
+    t_ref = np.arange(1, 81) * 10e-9
+    err = np.where(np.arange(80) < 60, 30e-12, 30e-12 + 0.1e-12 * (np.arange(80) - 59))
+    # pulses with 100 ps linear edges, each signal on its own corners
+    def pulses(starts):
+        pts = [(0.0, 0.0)]
+        for s in starts:
+            pts += [(s, 0.0), (s + 100e-12, 1.8), (s + 2e-9, 1.8), (s + 2.1e-9, 0.0)]
+        return np.array(pts + [(805e-9, 0.0)]).T
+
+    r_t, r_v = pulses(t_ref)
+    f_t, f_v = pulses(t_ref + err)
+    t = np.union1d(r_t, f_t)
+    ref, fb = np.interp(t, r_t, r_v), np.interp(t, f_t, f_v)
+    with open(tmp_path / "settle.txt", "w") as f:
+        f.write(" time v(ref) v(fb) v(vctrl)\n")
+        for a, b, c in zip(t, ref, fb):
+            f.write(f" {a:.9e} {b:.6e} {c:.6e} 0.9\n")
+    st = ld.settle_figures(str(tmp_path), meas, 1.8, 806e-9)   # the last 20 edges
+    assert st["drift_s"] == pytest.approx(1.9e-12, abs=0.02e-12)
+    assert st["lock_err_ps"] == pytest.approx(32.0, abs=0.05)

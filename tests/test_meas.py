@@ -454,6 +454,23 @@ def test_step_peak_garbled_raises():
             meas.step_peak(bad)
 
 
+def test_step_peak_cycle_is_the_overshoots_index():
+    assert meas.step_peak_cycle(STEP) == 5
+    assert meas.step_peak_cycle([-x for x in STEP]) == 5
+    # a larger value before the sign change is not the overshoot
+    assert meas.step_peak_cycle([100 * PS, -20 * PS, -40 * PS, -10 * PS]) == 2
+
+
+def test_step_peak_cycle_without_overshoot_or_at_the_end_raises():
+    with pytest.raises(ValueError, match="never"):
+        meas.step_peak_cycle([100 * PS, 50 * PS, 20 * PS, 5 * PS])
+    with pytest.raises(ValueError, match="grows"):
+        meas.step_peak_cycle(STEP[:6])
+    for bad in ([], [100 * PS], [0.0, 5 * PS], [100 * PS, float("nan")]):
+        with pytest.raises(ValueError):
+            meas.step_peak_cycle(bad)
+
+
 def test_settling_cycles_interpolates_first_entry():
     # first within 20 ps at cycle 4 (-10 ps); cycle 3 at 30 ps
     assert meas.settling_cycles(STEP, 20 * PS) == pytest.approx(3 + 10 / 20)

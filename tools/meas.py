@@ -385,6 +385,22 @@ def step_peak(errors):
     return float(after.max())
 
 
+def step_peak_cycle(errors):
+    """Index (cycles after the step) of step_peak's largest |error| after the first sign
+    change; raises when the sign never changes or the peak is the record's last value."""
+    e = _vector(errors, "errors", 2)
+    if e[0] == 0:
+        raise ValueError("step_peak_cycle: the first error after the step is zero")
+    flipped = np.nonzero(np.sign(e) == -np.sign(e[0]))[0]
+    if flipped.size == 0:
+        raise ValueError("step_peak_cycle: the response never changes sign")
+    k = int(flipped[0] + np.argmax(np.abs(e[flipped[0]:])))
+    if k == e.size - 1:
+        raise ValueError(f"step_peak_cycle: the overshoot still grows at the record's end "
+                         f"({e[k]:g})")
+    return k
+
+
 def settling_cycles(errors, threshold):
     """Settling time of a phase-step response, in reference periods after
     the step: where |error| first falls within threshold, linearly
