@@ -13,29 +13,37 @@ The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a 
     operating point, the quadrature integrator held (a settled quadrature loop holds its trim;
     released here, its slow ramp would pull the loop through the whole run), correct the preset
     vctrl until I runs within 0.02 % of 800 MHz, and give the feedback edges and the divider's
-    delay;
+    delay. lock is low from the operating point, as in acquisition (the slow line bypassed and
+    following vctrl, the pump on its acquisition fingers), and rises as the logic raises it, a
+    flop clocked by the reference out of clear from T_LOCK;
  3. the settling run: PFD, pump, filter and bias on transistors, oscillator and divider
     behavioural (the band's tuning curve behind the lag, the v2i's capacitance on vctrl), from
-    the preset vctrl with a 1 ns phase error, 1.0 us: the lock error and the loop's static
-    offset over the last 20 reference cycles;
+    the preset vctrl with a SETTLE_LEAD phase error, T_SETTLE long: the lock error and the loop's
+    static offset over the last 20 reference cycles, given only when those cycles' straight-line
+    fit moves by at most SETTLE_DRIFT_MAX (a tail is no static error);
  4. two transistor runs of the top, every block (spice/avequad.sp), as the pre-runs until the
     reference turns periodic on the feedback edges at the static offset. They share their start
     through ngspice snapshots: the last pre-run's at T_SNAP_PRE, continued through the locked
     stretch (tr_locked) to a second snapshot T_BEFORE_STEP ahead of the step, and both run on
-    side by side from that one state: tr_stepped, whose reference steps STEP_LEAD ahead after K_LOCK reference
-    cycles, and tr_unstepped, whose reference does not. tr_unstepped's K_LOCK locked cycles
-    give I's spur and deterministic jitter and the power; the step response over M_STEP cycles
-    is tr_stepped's edge errors less tr_unstepped's, so a pull-in still under way in both
-    cancels; the count over both runs, the pump charge's sign over tr_stepped;
+    side by side from that one state: tr_stepped, whose reference steps STEP_LEAD ahead after
+    K_LOCK reference cycles, and tr_unstepped, whose reference does not. The step record runs
+    PAST_PEAK cycles past the peak of the model's step from the preset. tr_unstepped must hold
+    lock over its whole record (its edge errors' straight-line fit moving by at most
+    TR_DRIFT_MAX): it gives the largest edge error, and over its K_LOCK locked cycles I's spur,
+    deterministic jitter and the power; the step response is tr_stepped's edge errors less
+    tr_unstepped's; the count over both runs, the pump charge's sign over tr_stepped;
  5. the model (build/model/avequad_model --step) from the transistor runs' state at the step
     (band, vctrl, I's frequency offset over the period before it), once with the step and
-    once without, its step response again the difference, against the transistor runs'.
-Figures: lock_err_ps (3), spur_dbc, dj_pp_ps, power_mw, count_errors, sign_errors (4),
-model_error_pct (5). Exits non-zero when a simulation or a measurement fails. When I runs more
-than 0.05 % off 800 MHz over the locked stretch or its edge errors drift, spur_dbc, dj_pp_ps and
-model_error_pct are not given, and when the step response has no peak or does not settle inside
-its window, model_error_pct is not given, so those rows fail as unmeasured. Two runs that differ
-before the step, in their reference or their edge errors, fail the bench.
+    once without, its step response again the difference, against the transistor runs', with
+    the tail's charge a cycle of both.
+Figures: settle_drift_ps, lock_err_ps (3), tr_drift_ps, lock_tr_ps, spur_dbc, dj_pp_ps,
+power_mw, count_errors, sign_errors (4), model_error_pct (5). Exits non-zero when a simulation
+or a measurement fails. When I runs more than 0.05 % off 800 MHz over the locked stretch or
+tr_unstepped's edge errors drift, lock_tr_ps, spur_dbc, dj_pp_ps and model_error_pct are not
+given; when the step response has no peak or does not settle inside its window, or the model's
+peak lies within PAST_PEAK cycles of the record's end, model_error_pct is not given; so those
+rows fail as unmeasured. Two runs that differ before the step, in their reference or their
+edge errors, fail the bench.
 """
 import math
 import os
