@@ -321,10 +321,14 @@ BANK_Y = 3.3                     # first capm row: 1.34 um and more clear of the
 BANK_X = 3.2                     # bank a's first column; bank b mirrors it about LINK / 2
 LINK = 33.84
 WIRE_B = Y_IN - Y_IP
-SW_DRAIN, SW_VSS, SW_ROW = 20.0, 20.5, 20.9
+KEEP_X, KEEP_ROW, KEEP_TAP = 20.85, 21.3, 23.95    # keeper row: x line, PMOS row, n-tap
+KEEP_WIRE = 21.8                 # the wire's drop to the x line
+KEEP_WELL = (20.95, 24.45)
+SW_DRAIN, SW_VSS, SW_ROW = 24.8, 25.3, 25.7
 RING_VSS = SW_ROW + 3.2          # vss ring above the switches, with their p-tap under it
 RING_PITCH = 0.6
 SWITCHES = {0: (1.0, 1), 1: (2.0, 1), 2: (2.0, 2), 3: (2.0, 4)}  # bit: (finger width, fingers)
+KEEPERS = {0: (0.42, 2.0), 1: (0.42, 1.0), 2: (0.84, 1.0), 3: (1.68, 1.0)}  # bit: (width, length)
 
 
 def bank(f, wire_y):
@@ -387,14 +391,25 @@ def link_cell(lib, name, twist):
         g = f.sub(LINK - BANK_X, BANK_Y, mx=-1) if mirror else f.sub(BANK_X, BANK_Y)
         taps = bank(g, wire - BANK_Y)
         gs = f.sub(LINK, 0, mx=-1) if mirror else f
-        switch_row(gs, {bit: BANK_X + x for bit, x in taps.items()})
+        drains = {bit: BANK_X + x for bit, x in taps.items()}
+        bars = switch_row(gs, drains)
+        keeper_row(gs, drains, bars)
     f.tap(BANK_X - 0.6, RING_VSS - 0.15, LINK - BANK_X + 0.6, RING_VSS + 0.15, False)
     f.hline("m1", RING_VSS, BANK_X - 0.6, LINK - BANK_X + 0.6, 0.5)
+
+    # keepers' n-well and its tap, fed from the vdd ring on met4 at the centre
+    f.box("nwell", BANK_X, KEEP_WELL[0], LINK - BANK_X, KEEP_WELL[1])
+    f.tap(BANK_X + 0.5, KEEP_TAP - 0.15, LINK - BANK_X - 0.5, KEEP_TAP + 0.15, True)
+    f.hline("m1", KEEP_TAP, BANK_X + 0.5, LINK - BANK_X - 0.5, 0.5)
+    f.via12(LINK / 2, KEEP_TAP)
+    f.via3(LINK / 2, KEEP_TAP)
+    f.vline("m4", LINK / 2, KEEP_TAP - 0.25, RING_VSS + 6.2 + 0.4, 0.5)
     return cell
 
 
 def switch_row(f, drains):
     """Band switches above a bank; drains on the met2 lines from the islands."""
+    bars = {}
     for bit, xd in drains.items():
         w, nf = SWITCHES[bit]
         length = 0.58 + nf * 0.15 + (nf - 1) * 0.28
@@ -417,12 +432,46 @@ def switch_row(f, drains):
         f.via1(xg, dev["bar_y"])
         f.vline("m2", xg, dev["bar_y"], ring + 0.16)
         f.via1(xg, ring)
+        bars[bit] = (xg, dev["bar_y"])
 
     # vss: track under the sources, p-tap under the vss ring, joined at the row's ends
     f.hline("m2", SW_VSS, BANK_X - 0.6, LINK / 2 + 0.16)
     for x in (BANK_X - 0.45, LINK / 2):
         f.via1(x, SW_VSS)
         f.strip(x, SW_VSS, RING_VSS)
+    return bars
+
+
+def keeper_row(f, drains, bars):
+    """Keepers between the bank and its switches: each PMOS from the bank's wire to a plate.
+
+    Drains sit on the plates' met2 lines, sources on a met1 line fed from the first top-plate
+    strap, and each gate drops on met3 from its switch's gate.
+    """
+    sources = []
+    for bit, xd in drains.items():
+        w, l = KEEPERS[bit]
+        dev = f.mos(xd - (l + 0.435), KEEP_ROW, w, l, 1, True, "up")
+        xs, xk = dev["cols"][0], (dev["bar_x"][0] + dev["bar_x"][1]) / 2
+        f.via1(xd, KEEP_ROW + w / 2)
+        f.strip(xs, KEEP_X, KEEP_ROW + 0.1)
+        sources.append(xs)
+
+        # gate: met3 from the keeper's bar up to the switch's bar
+        xg, yg = bars[bit]
+        f.via12(xk, dev["bar_y"])
+        f.vline("m3", xk, dev["bar_y"], yg + 0.25, 0.5)
+        f.hline("m3", yg, xk - 0.25, xg + 0.25, 0.5)
+        f.via2(xg, yg)
+
+    # sources: the bank's wire, taken up from the first strap on met4 and down 1.34 um and
+    # more clear of the capm
+    xw = BANK_X + COLS[0] + 1.15
+    f.box("m4", xw - 0.5, BANK_Y + max(ROWS[3]) + UNIT - 0.3, xw + 0.5, KEEP_WIRE + 0.25)
+    f.via3(xw, KEEP_WIRE)
+    f.via12(xw, KEEP_WIRE)
+    f.box("m1", xw - 0.16, KEEP_X, min(sources) + 0.13, KEEP_WIRE + 0.16)
+    f.hline("m1", KEEP_X, xw - 0.13, max(sources) + 0.13)
 
 
 # ---- the block: four quarters about the centre ----
