@@ -103,6 +103,16 @@ def test_ring_copy_from_the_schematic_takes_its_stage_devices():
     assert copy.nodes == {"p": "xs4_spa", "n": "xs4_sna"}
 
 
+def test_ring_copy_leaves_the_band_keepers_out():
+    # A keeper sits on the tap with its source on a plate, like a starved switch, but its gate
+    # is a band line: it must be left out, not taken for a second switch
+    copy = nc.stage_copy(nc.read_subckts(text_of(os.path.join(ROOT, "spice", "ring.sp"))),
+                         "ring", "o0p")
+    keepers = sorted(f.name for f in copy.left_out if f.g in ("b0", "b1", "b2", "b3"))
+    assert keepers == ["xbk0p_xk0", "xbk0p_xk1", "xbk0p_xk2", "xbk0p_xk3"]
+    assert copy.paths["starved_p"].g == "o135p"
+
+
 def test_edited_size_reaches_the_noise_deck(tmp_path):
     # The copy follows the netlist: a source drawn 5 um wide is copied 5 um wide at every
     # bias point, where a typed copy would keep its old size

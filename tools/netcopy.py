@@ -259,6 +259,12 @@ def stage_copy(netlist, cell, tap):
     partner = partner_of(tap)
     on_tap = [f.facing(tap) for f in devices if tap in (f.d, f.s)]
 
+    # Band keepers: a source on a bank plate, gate on a band line (a port with no partner)
+    def differential(net):
+        return net[-1:] in ("p", "n") and partner_of(net) in ports
+    keepers = [f for f in on_tap if f.s not in RAILS and f.g in ports and not differential(f.g)]
+    on_tap = [f for f in on_tap if f not in keepers]
+
     # Switches of the starved inverter: a source on an internal node
     switches = {side: _one([f for f in on_tap if f.s not in RAILS and f.polarity == side],
                            f"starved {side.upper()}MOS switches (drain on the tap, source on an"
@@ -271,7 +277,7 @@ def stage_copy(netlist, cell, tap):
     # Fast inverter and cross-coupled pair: a source on the rail of their kind
     paths = {f"starved_{side}": switches[side] for side in "pn"}
     rail_of = {"p": "vdd", "n": "vss"}
-    left_out = []
+    left_out = list(keepers)
     for f in on_tap:
         if f.s not in RAILS:
             continue
