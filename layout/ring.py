@@ -321,14 +321,15 @@ BANK_Y = 3.3                     # first capm row: 1.34 um and more clear of the
 BANK_X = 3.2                     # bank a's first column; bank b mirrors it about LINK / 2
 LINK = 33.84
 WIRE_B = Y_IN - Y_IP
-KEEP_X, KEEP_ROW, KEEP_TAP = 20.85, 21.3, 23.95    # keeper row: x line, PMOS row, n-tap
+KEEP_X, KEEP_ROW, KEEP_TAP = 20.85, 21.3, 22.75    # keeper row: x line, PMOS row, n-tap
 KEEP_WIRE = 21.8                 # the wire's drop to the x line
-KEEP_WELL = (20.95, 24.45)
-SW_DRAIN, SW_VSS, SW_ROW = 24.8, 25.3, 25.7
+KEEP_WELL = (20.95, 23.1)
+SW_DRAIN, SW_VSS, SW_ROW = 23.35, 23.85, 24.25
 RING_VSS = SW_ROW + 3.2          # vss ring above the switches, with their p-tap under it
 RING_PITCH = 0.6
 SWITCHES = {0: (1.0, 1), 1: (2.0, 1), 2: (2.0, 2), 3: (2.0, 4)}  # bit: (finger width, fingers)
-KEEPERS = {0: (0.42, 2.0), 1: (0.42, 1.0), 2: (0.84, 1.0), 3: (1.68, 1.0)}  # bit: (width, length)
+KEEPER_W, KEEPER_SHIFT = 0.42, 0.6   # keeper drains 0.6 um left of the plate line, clear of
+                                     # the gate's via
 
 
 def bank(f, wire_y):
@@ -445,15 +446,17 @@ def switch_row(f, drains):
 def keeper_row(f, drains, bars):
     """Keepers between the bank and its switches: each PMOS from the bank's wire to a plate.
 
-    Drains sit on the plates' met2 lines, sources on a met1 line fed from the first top-plate
-    strap, and each gate drops on met3 from its switch's gate.
+    Drains join the plates' met2 lines, sources a met1 line fed from the first top-plate strap,
+    and each gate drops on met3 from its switch's gate.
     """
     sources = []
     for bit, xd in drains.items():
-        w, l = KEEPERS[bit]
-        dev = f.mos(xd - (l + 0.435), KEEP_ROW, w, l, 1, True, "up")
+        xdrain = xd - KEEPER_SHIFT
+        dev = f.mos(xdrain - 0.585, KEEP_ROW, KEEPER_W, 0.15, 1, True, "up")
         xs, xk = dev["cols"][0], (dev["bar_x"][0] + dev["bar_x"][1]) / 2
-        f.via1(xd, KEEP_ROW + w / 2)
+        ym = KEEP_ROW + KEEPER_W / 2
+        f.box("m1", xdrain - 0.13, ym - 0.16, xd + 0.16, ym + 0.16)
+        f.via1(xd, ym)
         f.strip(xs, KEEP_X, KEEP_ROW + 0.1)
         sources.append(xs)
 
@@ -466,11 +469,11 @@ def keeper_row(f, drains, bars):
 
     # sources: the bank's wire, taken up from the first strap on met4 and down 1.34 um and
     # more clear of the capm
-    xw = BANK_X + COLS[0] + 1.15
+    xw = BANK_X + COLS[0] + 0.9
     f.box("m4", xw - 0.5, BANK_Y + max(ROWS[3]) + UNIT - 0.3, xw + 0.5, KEEP_WIRE + 0.25)
     f.via3(xw, KEEP_WIRE)
     f.via12(xw, KEEP_WIRE)
-    f.box("m1", xw - 0.16, KEEP_X, min(sources) + 0.13, KEEP_WIRE + 0.16)
+    f.strip(xw, KEEP_X - 0.16, KEEP_WIRE)
     f.hline("m1", KEEP_X, xw - 0.13, max(sources) + 0.13)
 
 

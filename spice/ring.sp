@@ -41,25 +41,26 @@ xmxnb op on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 * window top still above 1000 MHz at ss; the off-state residue barely grows with the unit.
 * Switches: 1 um of minimum-length NMOS per unit (R_on x C_unit ~ 20 ps against a ~150 ps
 * stage delay); a wider switch only adds off-state residue through its drain junction.
-* Keepers: a PMOS from x to each plate, gate on the bit, so an off unit's plate sits at x's own
-* mean and its swing (about 0.85 of x's) stays inside the rails. Left floating, it clamped on the
-* switch's junction and crept 0.2-0.25 V/us; tied to vdd or vss it would swing past the rail.
-* W/L 0.21 a unit (a few hundred kohm while x is high, ten times C_unit's reactance at 500 MHz):
-* the plate settles in a few ns, and the keeper sees only the plate's small share of the swing.
+* Keepers: a minimum PMOS from x to each plate, gate on the bit, so an off unit's plate sits
+* near x's mean and swings with it inside the rails. Left floating, the n side's plates dipped to
+* -0.32 V on the switch's junction and crept 0.2-0.4 V/us; tied to a rail, a plate would swing
+* 0.75 V past it. Tied to x, its resistance hardly matters (a shorted unit leaves only its plate's
+* parasitics), but its gate and junctions load the node: at 0.42/0.5 um the top band ran 2 % slower
+* than at 0.42/0.15 (doc/notes/ring-bank-keepers.md). Off with its bit on (gate at vdd).
 .subckt ring_bank vdd vss x b0 b1 b2 b3
 xc0a x n0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xs0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk0 n0 b0 x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk0 n0 b0 x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1a x n1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc1b x n1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xs1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk1 n1 b1 x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1 n1 b1 x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2a x n2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc2b x n2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc2c x n2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc2d x n2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xs2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk2 n2 b2 x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk2 n2 b2 x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc3a x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc3b x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc3c x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -69,7 +70,7 @@ xc3f x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc3g x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc3h x n3 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xs3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xk3 n3 b3 x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xk3 n3 b3 x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ring_bank
 
 .subckt ring vdd vss en vbp12 vbn12 vbp34 vbn34 vbps vbns b0 b1 b2 b3 o0p o0n o45p o45n o90p o90n o135p o135n
