@@ -36,6 +36,7 @@ FIRST_NS, SEGMENT_NS, REFERENCE_NS = 40.0, 60.0, 10.0
 PLATES_NS = 170.0
 PLATE_TIMES_NS = (20.0, 60.0, 100.0, 140.0, 160.0)
 BANKS = ("0p", "0n", "90p", "90n")
+BIAS_LINES = ("vbp12", "vbn12", "vbps", "vbns")
 STEP_PS = 14.0
 
 
@@ -146,7 +147,7 @@ def build_deck(run_sp, schedule, stop_s, vdd):
     if not any(ln.startswith("xring ") for ln in body):
         raise ValueError(f"{run_sp}: no ring instance")
     body += band_sources(schedule, vdd)
-    saves = " ".join(["v(o0p)", "v(o0n)"] + plate_nodes())
+    saves = " ".join(["v(o0p)", "v(o0n)"] + plate_nodes() + [f"v({n})" for n in BIAS_LINES])
     step = STEP_PS * 1e-12
     body += [".control", "set wr_singlescale", "set wr_vecnames",
              f"save {saves}", f"tran {step:.4g} {stop_s:.6g} 0 {step:.4g}",
@@ -202,6 +203,13 @@ def report_switch(w):
                     tau = f"none ({exc})"
                 print(f"  plate {bank} n{bit}: first cycle {levels[0] * 1e3:.0f} mV, final "
                       f"{final * 1e3:.0f} mV, time constant {tau}")
+        for line in BIAS_LINES:
+            levels = cycle_averages(t, w[f"v({line})"], edges)
+            late = levels[edges[:-1] >= t_end - REFERENCE_NS * 1e-9].mean()
+            at = [levels[int(np.argmin(np.abs(edges[:-1] - t_sw - x * 1e-9)))]
+                  for x in (2, 5, 10, 20)]
+            print(f"  {line}: {late * 1e3:.1f} mV at the end; " + ", ".join(
+                f"{(a - late) * 1e3:+.2f}" for a in at) + " mV off it 2, 5, 10, 20 ns after")
         print("  t_after_ns dev_pct")
         for dt, dev in rows:
             if dt <= 45e-9:
