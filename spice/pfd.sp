@@ -15,19 +15,25 @@ xffd fbck  vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
 xrn  qu qd vss vss vdd vdd rn   sky130_fd_sc_hd__nand2_1
 xrd  rn    vss vss vdd vdd rstb sky130_fd_sc_hd__clkdlybuf4s18_1
 
-* out-switch gates: one inv_2 on each state flop, so qu and qd carry equal loads
-xub  qu    vss vss vdd vdd upb  sky130_fd_sc_hd__inv_2
+* out-switch gates
+* The PMOS gate takes an odd number of inversions from its flop and the NMOS gate an even number,
+* so the paths cannot hold the same count of stages. They are matched on what reaches vctrl instead:
+* the widths of up and dn, and the two pairs' dummy turn-off, each within a few ps.
+xub  qu    vss vss vdd vdd upb  sky130_fd_sc_hd__inv_2    $ one inv_2 on each flop: equal loads on qu and qd
 xdn1 qd    vss vss vdd vdd qdn  sky130_fd_sc_hd__inv_2
-xdn2 qdn   vss vss vdd vdd dn   sky130_fd_sc_hd__inv_2
+xdn2 qdn   vss vss vdd vdd dn   sky130_fd_sc_hd__inv_4    $ inv_4: with inv_2 the slow rise into the cp's nand2_2 cut dn 20 ps short of qd
 
 * dummy-switch gates: each the out gate through three inverters (~100 ps later). Each steering
 * pair then turns its out switch on before the dummy turns off, and off before the dummy turns
 * on, so the charge of the pair's common node goes to dum and never to vctrl. With the two gates
 * crossing together the NMOS common node dipped ~0.3 V at every dn turn-on and refilled from
 * vctrl: -11 fC a cycle, a 107 ps static phase offset (doc/notes/loop-static-phase-offset.md).
+* Each pair's current reaches vctrl in full only once its dummy is off, so the PMOS dummy must turn
+* off with the NMOS one: the cp's nor2_2 and inv_8 turn upg ~45 ps later than its nand2_2 and inv_4
+* turn dnbg (tt), and the last two stages of up are inv_4 to make that up (doc/notes/pfd-path-match.md).
 xua0 upb   vss vss vdd vdd ua0  sky130_fd_sc_hd__inv_2
-xua1 ua0   vss vss vdd vdd ua1  sky130_fd_sc_hd__inv_2
-xua2 ua1   vss vss vdd vdd up   sky130_fd_sc_hd__inv_2
+xua1 ua0   vss vss vdd vdd ua1  sky130_fd_sc_hd__inv_4    $ inv_4 with xua2: up as wide as dn, PMOS dummy off with the NMOS one
+xua2 ua1   vss vss vdd vdd up   sky130_fd_sc_hd__inv_4
 xda0 dn    vss vss vdd vdd da0  sky130_fd_sc_hd__inv_2
 xda1 da0   vss vss vdd vdd da1  sky130_fd_sc_hd__inv_2
 xda2 da1   vss vss vdd vdd dnb  sky130_fd_sc_hd__inv_2
