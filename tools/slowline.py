@@ -1,0 +1,165 @@
+"""Fast share and slow time constant from a vctrl step on the running ring"""
+import math
+
+import numpy as np
+
+from tools import meas
+
+LINES = {"p": ("v(vbps)", "v(xv2i.vbpsd)"), "n": ("v(vbns)", "v(xv2i.vbnsd)")}
+DIFF = ("v(o0p)", "v(o0n)")
+WINDOW = 16             # ring cycles a window
+SETTLE = 30e-9          # from the step to the fast path's settled frequency
+BEFORE = 2              # windows compared before the step
+MATCH_HZ = 1e3          # the largest window difference the runs may show before the step
+
+
+def _edges(w, t_step, cycles):
+    """Rising edges of the ring from BEFORE windows ahead of the step, a window's end on the
+    last edge before it."""
+    d = meas.differential(w, *DIFF)
+    e = meas.crossings(w["time"], d, 0.0, "rise")
+    start = int(np.searchsorted(e, t_step)) - 1 - BEFORE * cycles
+    if start < 0:
+        raise ValueError(f"slow line: fewer than {BEFORE} windows before the step")
+    return e[start:]
+
+
+def _window_means(t, v, edges):
+    """The mean of v over each span between consecutive edges (trapezoid)."""
+    c = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    area = np.interp(edges, t, c)
+    return np.diff(area) / np.diff(edges)
+
+
+def windows(stepped, unstepped, t_step, cycles=WINDOW):
+    """Window means of the stepped run less the unstepped one, edge for edge from BEFORE windows
+    ahead of the step: time (the stepped run's window middle), frequency and every line and diode.
+
+    Raises when a vector is missing, when the runs hold fewer than four windows after the step
+    or when they differ before it by more than MATCH_HZ."""
+    for w, name in ((stepped, "stepped"), (unstepped, "unstepped")):
+        missing = [v for v in ("time",) + DIFF + sum(LINES.values(), ()) if v not in w]
+        if missing:
+            raise ValueError(f"slow line: the {name} run has no {', '.join(missing)}")
+    e_s, e_u = _edges(stepped, t_step, cycles), _edges(unstepped, t_step, cycles)
+    count = (min(e_s.size, e_u.size) - 1) // cycles
+    if count < 6:
+        raise ValueError("slow line: fewer than six windows in the runs")
+    e_s, e_u = e_s[:count * cycles + 1:cycles], e_u[:count * cycles + 1:cycles]
+    out = {"t": (e_s[1:] + e_s[:-1]) / 2, "start": e_s[:-1], "end": e_s[1:],
+           "df": cycles / np.diff(e_s) - cycles / np.diff(e_u)}
+    for side, names in LINES.items():
+        for key, name in zip(("line", "diode"), names):
+            out[f"{key}_{side}"] = (_window_means(stepped["time"], stepped[name], e_s)
+                                    - _window_means(unstepped["time"], unstepped[name], e_u))
+    before = e_s[1:] < t_step
+    if np.max(np.abs(out["df"][before])) > MATCH_HZ:
+        raise ValueError("slow line: the runs differ before the step by "
+                         f"{np.max(np.abs(out['df'][before])):.3g} Hz")
+    if (~before).sum() < 4:
+        raise ValueError("slow line: fewer than four windows after the step")
+    return out
+
+
+def lag_tau(win, side, t_step, t_from):
+    """Time constant of the first-order lag line' = (diode - line) / tau from t_step on: the
+    least-squares tau of tau line = the integral of (diode - line) from t_step, both as window
+    means, over the windows that start from t_from."""
+    line, diode = win[f"line_{side}"], win[f"diode_{side}"]
+    start, end = win["start"], win["end"]
+    # both runs agree before the step, so a window's mean times its length is its exact integral
+    gap = (diode - line) * (end - start)
+    area = np.cumsum(gap) - gap / 2
+    keep = start >= t_from
+    x, y = line[keep], area[keep]
+    if not np.sum(x * x) > 0:
+        raise ValueError(f"slow line: the {side} line does not move after the step")
+    tau = float(np.sum(x * y) / np.sum(x * x))
+    if not tau > 0:
+        raise ValueError(f"slow line: the {side} line moves away from its diode (tau {tau:.3g} s)")
+    return tau
+
+
+def exp_fit(t, y, t_step, tau_lo=1e-7, tau_hi=1e-3):
+    """F, S and tau of y = F + S (1 - exp(-(t - t_step) / tau)) (linear in F and S, tau
+    searched on a log scale), with the largest residual."""
+    x = t - t_step
+
+    def solve(tau):
+        a = np.column_stack([np.ones_like(x), 1 - np.exp(-x / tau)])
+        coef = np.linalg.lstsq(a, y, rcond=None)[0]
+        return coef, a @ coef - y
+
+    def cost(log_tau):
+        return float(np.sum(solve(10 ** log_tau)[1] ** 2))
+
+    grid = np.linspace(math.log10(tau_lo), math.log10(tau_hi), 201)
+    k = int(np.argmin([cost(g) for g in grid]))
+    if k in (0, grid.size - 1):
+        raise ValueError("slow line: the exponential's time constant is at the end of its "
+                         f"search ({10 ** grid[k]:.3g} s)")
+    lo, hi = grid[k - 1], grid[k + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a, b = hi - golden * (hi - lo), lo + golden * (hi - lo)
+        if cost(a) < cost(b):
+            hi = b
+        else:
+            lo = a
+    tau = float(10 ** ((lo + hi) / 2))
+    (fast, slow), err = solve(tau)
+    return {"fast": float(fast), "slow": float(slow), "tau": tau,
+            "residual": float(np.max(np.abs(err)))}
+
+
+def step_fit(stepped, unstepped, t_step, dv, cycles=WINDOW):
+    """The fast share and the slow time constants from a vctrl step of dv at t_step.
+
+    Lines: each slow line's lag behind its diode. Frequency: the fast step F and the slow
+    gain S from f = F + S u(t), where u is the mean of the two lines' moves, each over its
+    diode's settled move (so u tends to 1); and, apart from the lines, an exponential fitted
+    to the frequency. Raises when the step does not move the frequency."""
+    win = windows(stepped, unstepped, t_step, cycles)
+    after = win["start"] >= t_step + SETTLE
+    if after.sum() < 4:
+        raise ValueError("slow line: fewer than four windows after the fast path settles")
+    t, df = win["t"][after], win["df"][after]
+    if not abs(df.mean()) > 100 * MATCH_HZ:
+        raise ValueError(f"slow line: the step moves the frequency by {df.mean():.3g} Hz only")
+    out = {"windows": win, "dv": dv, "t_step": t_step}
+    shape = np.zeros_like(t)
+    for side in LINES:
+        line, diode = win[f"line_{side}"], win[f"diode_{side}"]
+        out[f"tau_{side}"] = lag_tau(win, side, t_step, t_step + SETTLE)
+        d_final = float(diode[after].mean())
+        if not abs(d_final) > 0:
+            raise ValueError(f"slow line: the {side} diode does not move")
+        out[f"diode_{side}"] = d_final
+        shape += line[after] / d_final / len(LINES)
+    a = np.column_stack([np.ones_like(shape), shape])
+    (fast, slow), *_ = np.linalg.lstsq(a, df, rcond=None)
+    out.update(fast_hz=float(fast), slow_hz=float(slow),
+               residual_hz=float(np.max(np.abs(a @ np.array([fast, slow]) - df))))
+    total = fast + slow
+    if not (fast > 0 and slow > 0 or fast < 0 and slow < 0):
+        raise ValueError(f"slow line: fast {fast:.3g} Hz and slow {slow:.3g} Hz of unlike sign")
+    out["fast_share"] = float(fast / total)
+    out["exp"] = exp_fit(t, df, t_step)
+    out["exp"]["fast_share"] = out["exp"]["fast"] / (out["exp"]["fast"] + out["exp"]["slow"])
+    return out
+
+
+def report(fit):
+    dv = fit["dv"]
+    e = fit["exp"]
+    return [
+        f"vctrl step {dv*1e3:.1f} mV: diodes move {fit['diode_p']*1e3:+.3f} mV (p) and "
+        f"{fit['diode_n']*1e3:+.3f} mV (n)",
+        f"slow lines' lag: tau_p {fit['tau_p']*1e6:.3f} us, tau_n {fit['tau_n']*1e6:.3f} us",
+        f"frequency on the lines: fast {fit['fast_hz']/dv/1e6:.2f} MHz/V, slow "
+        f"{fit['slow_hz']/dv/1e6:.2f} MHz/V, fast share {fit['fast_share']:.4f} (largest "
+        f"residual {fit['residual_hz']/1e3:.1f} kHz)",
+        f"frequency alone: fast {e['fast']/dv/1e6:.2f} MHz/V, slow {e['slow']/dv/1e6:.2f} MHz/V,"
+        f" fast share {e['fast_share']:.4f}, tau {e['tau']*1e6:.3f} us (largest residual "
+        f"{e['residual']/1e3:.1f} kHz)",
+    ]
