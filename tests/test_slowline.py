@@ -15,10 +15,10 @@ T_STEP = 200e-9
 SPAN = 3e-6
 
 
-def run(fast, slow, tau_p, tau_n, d_p=-4e-3, d_n=3e-3, stepped=True):
+def run(fast, slow, tau_p, tau_n, d_p=-4e-3, d_n=3e-3, jump=0.0, stepped=True):
     """A ring at F0 whose frequency steps by fast at T_STEP and moves by slow times the mean of
-    the lines' moves; each line lags its diode, which steps by d_p or d_n, and carries a ripple
-    at the ring's frequency."""
+    the lines' lags; each line jumps by jump times its diode's step (d_p or d_n) and then lags
+    the diode, and carries a ripple at the ring's frequency."""
     t = np.arange(0, T_STEP + SPAN, 1 / F0 / 40)
     x = np.clip(t - T_STEP, 0, None)
     on = (t > T_STEP) if stepped else np.zeros_like(t, dtype=bool)
@@ -30,7 +30,7 @@ def run(fast, slow, tau_p, tau_n, d_p=-4e-3, d_n=3e-3, stepped=True):
     for side, d_step, tau, mid in (("p", d_p, tau_p, 0.95), ("n", d_n, tau_n, 0.62)):
         step = np.where(on, 1.0, 0.0)
         w[f"v(xv2i.vb{side}sd)"] = mid + d_step * step
-        w[f"v(vb{side}s)"] = (mid + d_step * step * (1 - np.exp(-x / tau))
+        w[f"v(vb{side}s)"] = (mid + d_step * step * (1 - (1 - jump) * np.exp(-x / tau))
                               + 2e-3 * np.sin(2 * np.pi * phase + 0.4))
     return w
 
@@ -50,10 +50,20 @@ def test_known_share_and_time_constants():
     assert r["diode_n"] == pytest.approx(3e-3, rel=1e-3)
 
 
+def test_jump_at_the_step_leaves_the_time_constants():
+    r = fit(fast=0.7e6, slow=1.4e6, tau_p=3e-6, tau_n=2e-6, jump=0.02)
+    assert r["tau_p"] == pytest.approx(3e-6, rel=0.02)
+    assert r["tau_n"] == pytest.approx(2e-6, rel=0.02)
+    assert r["jump_p"] == pytest.approx(-0.02 * 4e-3, rel=0.05)
+    assert r["jump_n"] == pytest.approx(0.02 * 3e-3, rel=0.05)
+
+
 def test_frequency_alone_gives_its_own_time_constant():
     r = fit(fast=0.7e6, slow=1.4e6, tau_p=2e-6, tau_n=2e-6)
     assert r["exp"]["tau"] == pytest.approx(2e-6, rel=0.03)
     assert r["exp"]["fast_share"] == pytest.approx(1 / 3, rel=0.02)
+    low, high = r["exp"]["tau_span"]
+    assert low <= r["exp"]["tau"] <= high and high < 1.05 * low
     assert r["fast_share"] == pytest.approx(1 / 3, rel=0.01)
 
 

@@ -62,27 +62,34 @@ def windows(stepped, unstepped, t_step, cycles=WINDOW):
 
 
 def lag_tau(win, side, t_step, t_from):
-    """Time constant of the first-order lag line' = (diode - line) / tau from t_step on: the
-    least-squares tau of tau line = the integral of (diode - line) from t_step, both as window
-    means, over the windows that start from t_from."""
+    """Time constant of the first-order lag line' = (diode - line) / tau from t_step on, and
+    the line's jump at the step: the least-squares fit of line = jump + (the integral of
+    (diode - line) from t_step) / tau, both as window means, over the windows from t_from.
+
+    The step couples into the line through capacitance within a few nanoseconds (tens of
+    microvolts on the running ring), which the jump takes up."""
     line, diode = win[f"line_{side}"], win[f"diode_{side}"]
     start, end = win["start"], win["end"]
     # both runs agree before the step, so a window's mean times its length is its exact integral
     gap = (diode - line) * (end - start)
     area = np.cumsum(gap) - gap / 2
     keep = start >= t_from
-    x, y = line[keep], area[keep]
-    if not np.sum(x * x) > 0:
+    x, y = area[keep], line[keep]
+    if not np.ptp(y) > 0:
         raise ValueError(f"slow line: the {side} line does not move after the step")
-    tau = float(np.sum(x * y) / np.sum(x * x))
-    if not tau > 0:
-        raise ValueError(f"slow line: the {side} line moves away from its diode (tau {tau:.3g} s)")
-    return tau
+    a = np.column_stack([np.ones_like(x), x])
+    (jump, rate), *_ = np.linalg.lstsq(a, y, rcond=None)
+    if not rate > 0:
+        raise ValueError(f"slow line: the {side} line moves away from its diode")
+    residual = float(np.max(np.abs(a @ np.array([jump, rate]) - y)))
+    return float(1 / rate), float(jump), residual
 
 
-def exp_fit(t, y, t_step, tau_lo=1e-7, tau_hi=1e-3):
+def exp_fit(t, y, t_step, tau_lo=1e-7, tau_hi=1e-3, flat=1.01):
     """F, S and tau of y = F + S (1 - exp(-(t - t_step) / tau)) (linear in F and S, tau
-    searched on a log scale), with the largest residual."""
+    searched on a log scale), with the largest residual and the span of tau over which the
+    rms residual stays within flat of its least (a record much shorter than tau pins F and
+    S / tau, not tau)."""
     x = t - t_step
 
     def solve(tau):
@@ -94,7 +101,8 @@ def exp_fit(t, y, t_step, tau_lo=1e-7, tau_hi=1e-3):
         return float(np.sum(solve(10 ** log_tau)[1] ** 2))
 
     grid = np.linspace(math.log10(tau_lo), math.log10(tau_hi), 201)
-    k = int(np.argmin([cost(g) for g in grid]))
+    costs = np.array([cost(g) for g in grid])
+    k = int(np.argmin(costs))
     if k in (0, grid.size - 1):
         raise ValueError("slow line: the exponential's time constant is at the end of its "
                          f"search ({10 ** grid[k]:.3g} s)")
@@ -108,17 +116,30 @@ def exp_fit(t, y, t_step, tau_lo=1e-7, tau_hi=1e-3):
             lo = a
     tau = float(10 ** ((lo + hi) / 2))
     (fast, slow), err = solve(tau)
+    near = np.append(grid[costs <= flat ** 2 * cost(math.log10(tau))], math.log10(tau))
     return {"fast": float(fast), "slow": float(slow), "tau": tau,
-            "residual": float(np.max(np.abs(err)))}
+            "residual": float(np.max(np.abs(err))),
+            "tau_span": (float(10 ** near.min()), float(10 ** near.max()))}
+
+
+def share_on(shape, df):
+    """Fast and slow parts of df = fast + slow shape (least squares)."""
+    a = np.column_stack([np.ones_like(shape), shape])
+    (fast, slow), *_ = np.linalg.lstsq(a, df, rcond=None)
+    if not (fast > 0 and slow > 0 or fast < 0 and slow < 0):
+        raise ValueError(f"slow line: fast {fast:.3g} Hz and slow {slow:.3g} Hz of unlike sign")
+    residual = float(np.max(np.abs(a @ np.array([fast, slow]) - df)))
+    return float(fast), float(slow), residual
 
 
 def step_fit(stepped, unstepped, t_step, dv, cycles=WINDOW):
     """The fast share and the slow time constants from a vctrl step of dv at t_step.
 
     Lines: each slow line's lag behind its diode. Frequency: the fast step F and the slow
-    gain S from f = F + S u(t), where u is the mean of the two lines' moves, each over its
-    diode's settled move (so u tends to 1); and, apart from the lines, an exponential fitted
-    to the frequency. Raises when the step does not move the frequency."""
+    gain S from f = F + S u(t), where u is a line's move over its diode's settled move (so u
+    tends to 1), for the mean of the two lines and for each alone (the two lines move alike,
+    so the frequency can't tell their weights apart); and, apart from the lines, an
+    exponential fitted to the frequency. Raises when the step does not move the frequency."""
     win = windows(stepped, unstepped, t_step, cycles)
     after = win["start"] >= t_step + SETTLE
     if after.sum() < 4:
@@ -126,24 +147,24 @@ def step_fit(stepped, unstepped, t_step, dv, cycles=WINDOW):
     t, df = win["t"][after], win["df"][after]
     if not abs(df.mean()) > 100 * MATCH_HZ:
         raise ValueError(f"slow line: the step moves the frequency by {df.mean():.3g} Hz only")
-    out = {"windows": win, "dv": dv, "t_step": t_step}
-    shape = np.zeros_like(t)
+    out = {"windows": win, "dv": dv, "t_step": t_step, "shares": {}}
+    shapes = {}
     for side in LINES:
-        line, diode = win[f"line_{side}"], win[f"diode_{side}"]
-        out[f"tau_{side}"] = lag_tau(win, side, t_step, t_step + SETTLE)
-        d_final = float(diode[after].mean())
+        tau, jump, residual = lag_tau(win, side, t_step, t_step + SETTLE)
+        d_final = float(win[f"diode_{side}"][after].mean())
         if not abs(d_final) > 0:
             raise ValueError(f"slow line: the {side} diode does not move")
-        out[f"diode_{side}"] = d_final
-        shape += line[after] / d_final / len(LINES)
-    a = np.column_stack([np.ones_like(shape), shape])
-    (fast, slow), *_ = np.linalg.lstsq(a, df, rcond=None)
-    out.update(fast_hz=float(fast), slow_hz=float(slow),
-               residual_hz=float(np.max(np.abs(a @ np.array([fast, slow]) - df))))
-    total = fast + slow
-    if not (fast > 0 and slow > 0 or fast < 0 and slow < 0):
-        raise ValueError(f"slow line: fast {fast:.3g} Hz and slow {slow:.3g} Hz of unlike sign")
-    out["fast_share"] = float(fast / total)
+        out.update({f"tau_{side}": tau, f"jump_{side}": jump, f"line_residual_{side}": residual,
+                    f"diode_{side}": d_final})
+        shapes[side] = win[f"line_{side}"][after] / d_final
+    shapes["mean"] = sum(shapes[side] for side in LINES) / len(LINES)
+    for name, shape in shapes.items():
+        fast, slow, residual = share_on(shape, df)
+        out["shares"][name] = {"fast": fast, "slow": slow, "share": fast / (fast + slow),
+                               "residual": residual}
+    mean = out["shares"]["mean"]
+    out.update(fast_hz=mean["fast"], slow_hz=mean["slow"], fast_share=mean["share"],
+               residual_hz=mean["residual"])
     out["exp"] = exp_fit(t, df, t_step)
     out["exp"]["fast_share"] = out["exp"]["fast"] / (out["exp"]["fast"] + out["exp"]["slow"])
     return out
@@ -152,14 +173,18 @@ def step_fit(stepped, unstepped, t_step, dv, cycles=WINDOW):
 def report(fit):
     dv = fit["dv"]
     e = fit["exp"]
-    return [
-        f"vctrl step {dv*1e3:.1f} mV: diodes move {fit['diode_p']*1e3:+.3f} mV (p) and "
-        f"{fit['diode_n']*1e3:+.3f} mV (n)",
-        f"slow lines' lag: tau_p {fit['tau_p']*1e6:.3f} us, tau_n {fit['tau_n']*1e6:.3f} us",
-        f"frequency on the lines: fast {fit['fast_hz']/dv/1e6:.2f} MHz/V, slow "
-        f"{fit['slow_hz']/dv/1e6:.2f} MHz/V, fast share {fit['fast_share']:.4f} (largest "
-        f"residual {fit['residual_hz']/1e3:.1f} kHz)",
-        f"frequency alone: fast {e['fast']/dv/1e6:.2f} MHz/V, slow {e['slow']/dv/1e6:.2f} MHz/V,"
-        f" fast share {e['fast_share']:.4f}, tau {e['tau']*1e6:.3f} us (largest residual "
-        f"{e['residual']/1e3:.1f} kHz)",
-    ]
+    rows = [f"vctrl step {dv*1e3:.1f} mV: diodes move {fit['diode_p']*1e3:+.3f} mV (p) and "
+            f"{fit['diode_n']*1e3:+.3f} mV (n)"]
+    for side in LINES:
+        rows.append(f"slow line {side}: tau {fit[f'tau_{side}']*1e6:.3f} us, jump at the step "
+                    f"{fit[f'jump_{side}']*1e6:+.2f} uV (largest residual "
+                    f"{fit[f'line_residual_{side}']*1e6:.2f} uV)")
+    for name, s in fit["shares"].items():
+        rows.append(f"frequency on the {name} line shape: fast {s['fast']/dv/1e6:.2f} MHz/V, "
+                    f"slow {s['slow']/dv/1e6:.2f} MHz/V, fast share {s['share']:.4f} (largest "
+                    f"residual {s['residual']/1e3:.1f} kHz)")
+    rows.append(f"frequency alone: fast {e['fast']/dv/1e6:.2f} MHz/V, slow "
+                f"{e['slow']/dv/1e6:.2f} MHz/V, fast share {e['fast_share']:.4f}, tau "
+                f"{e['tau']*1e6:.3f} us, rms within 1 % from {e['tau_span'][0]*1e6:.2f} to "
+                f"{e['tau_span'][1]*1e6:.2f} us (largest residual {e['residual']/1e3:.1f} kHz)")
+    return rows
