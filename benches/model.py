@@ -1020,9 +1020,10 @@ def split_deck(netlist, vdd, copy, code, vctrl):
     through an ammeter a side), lock high, the v2i loaded as in the top.
 
     The ring sits on a bench supply at 0 V, as in the tuning noise deck: a running ring has no
-    operating point. Its gates then load the lines (and are the slow filter's capacitor) in
-    accumulation or inversion, a little above their mean in a running ring, so slow_tau_s
-    reads somewhat long."""
+    operating point. Its gates load the lines (and are the slow filter's capacitor) at other
+    biases than in a running ring: the PMOS slow sources are depleted rather than inverted, so
+    the PMOS line's tau reads about 15 % short, and the fit's slow_tau_s about 7 % short at ss
+    (design note "Model against transistors", fifth attempt)."""
     lines, top = held_ring_lines(netlist, vdd, code, vctrl)
 
     # Copy each source with its own parameters, its drain on the side's held node

@@ -268,3 +268,75 @@ In the CI run of 237c578, after the pump's net charge at zero error was mended, 
 9.9 / 12.8 ps. At ff the transistor peak moved from 9.5 ps (CI run of 773442e) to 20.5 ps, which
 is another sign that the transistor answer depends on the state the runs start from.
 
+
+## Fifth attempt: the slow line on the running ring
+
+Review S3 read the model's deeper undershoot tail at ss and ff as a slow path that is too
+strong, and traced it to kv_fast_ratio and slow_tau_s, which the model bench fits from an AC
+run with the ring held on a bench supply at 0 V. The slow line was therefore measured once on the
+running ring at ss and compared with that fit.
+
+**What was run.** The hand script `benches/slowline.py` builds the model bench's loaded ring
+(bias, v2i, the extracted ring with its tap loads and the real divider, lock high from the
+operating point) at the lock point of a model bench run at ss (band 0, vctrl 0.7777 V), and runs
+it twice side by side from the same state: once with a 10 mV vctrl step at 50 ns and once
+without, each 2.5 µs past the step at 50 time steps a ring cycle (trap, KLU, one thread, about
+15 CPU-min a run). The step response is the difference of the two runs, window by window
+(16 ring cycles), so the lines' own drift from the ring's start cancels. Each slow line is fitted
+as a first-order lag behind its diode node with a jump at the step (about 30 µV, coupled through
+capacitance), and the frequency as a fast step plus a slow part that follows the lines' moves.
+
+```
+signoff sim signoff/avequad.toml model --corner ss --samples 0 --out build/base_ss
+SPICE_USERINIT_DIR=build/base_ss/spice python3 benches/slowline.py build/base_ss/spec/model/ss \
+    --code 0 --vctrl 0.7777 --vdd 1.71 --span 2.5e-6 --out build/slowtau_ss
+```
+
+| At ss, band 0, 800 MHz | AC fit, ring held (model bench) | Running ring (hand script) |
+|---|---|---|
+| PMOS line (vbps) tau (µs) | 9.12 | 10.76 |
+| NMOS line (vbns) tau (µs) | 12.32 | 12.15 |
+| slow_tau_s, one pole for both lines (µs) | 10.88 | 11.71 |
+| Fast share | 0.334 (current of the copied sources) | 0.28 to 0.30 (frequency) |
+| Fast gain (MHz/V) | 78 (model at its lock point) | 63, 66 with the lines' jump (70 in the model bench's lag run) |
+| Whole gain (MHz/V) | 233 (model's curve) | 209 to 225 |
+
+The per-line time constants in the first column come from the model bench's split deck rerun by
+hand with each line's transfer written out. The running value of slow_tau_s is the AC fit of the
+same deck with each side's slow pole scaled by its line's running-to-held ratio. The frequency
+alone does not fix the slow time constant: over 2.5 µs the rms residual of a fast step plus one
+exponential stays within 1 % of its least from 6.6 to 24 µs, so the frequency is read against
+the lines' measured moves. Since the two lines move alike, the frequency can't weigh one against
+the other, and the share spans the PMOS line's shape (0.302) to the NMOS line's (0.279).
+
+**Why the PMOS line differs.** With the ring's supply at 0 V the PMOS slow sources have their
+gate 0.57 V above source and well, so they are off, while in the running ring they conduct. An
+AC run at 10 kHz on one 32/0.3 µm slow source at ss gives a gate capacitance of 52 fF at the
+held bias against 59 to 72 fF with the source at vdd and the drain between 1.0 and 1.65 V, which
+is 13 to 38 % more. The NMOS slow sources read 40 fF held and 34 to 39 fF with the drain between
+0.05 and 0.7 V, and the line's own 0.29 pF MIM dilutes that change. A powered but stopped ring
+in the AC deck was not tried: with no current in its stages the starved nodes would sit near the
+rail, where the PMOS source reads 72 fF, more than the running line shows.
+
+**What it means for the miss.** The model was rerun from the ss parameter file with the running
+values (`avequad_model PARAMS --step 8 0 0.772 LEAD 34 0`, from the model's own lock point,
+with a lead of 100 ps and of 0, differenced):
+
+| Model's parameters | Peak (ps) | Mean error over cycles 15 to 27 (ps) |
+|---|---|---|
+| As fitted (share 0.334, tau 10.88 µs) | 9.37 | -8.97 |
+| tau 11.71 µs | 9.31 | -8.92 |
+| tau 9.79 µs (10 % short) | 9.45 | -9.06 |
+| Share 0.30 | 10.19 | -9.59 |
+| Share 0.28 | 10.78 | -9.83 |
+
+A 10 % change of slow_tau_s moves the model's tail by less than 0.1 ps, against the 2 ps by
+which it misses the transistor loop's at ss. The slow line's time constant is therefore not the
+cause. The running ring's lower fast share deepens the model's tail further from the transistor loop's 7.4 ps, as the first attempt found
+with the lag run's gain. Neither parameter is changed. The model bench's split deck keeps its
+AC fit, and its docstring now gives the measured bias (slow_tau_s about 7 % short at ss). If the
+running value is wanted later, the same pair of runs cut to 600 ns past the step gives both
+lines' time constants within 1 % of the 2.5 µs fit (the same waveforms, refitted), for about
+4 CPU-min a run at ss. In the unstepped run the PMOS line sits 4.8 mV off its diode after the
+ring's start and closes only 0.9 mV of that in 2.5 µs, and the NMOS line moves from 0.8 to
+1.2 mV off its diode, so the transistor runs' slow lines do not start settled (review S1).
