@@ -116,3 +116,11 @@ def test_short_run_fails():
     b = {k: v[keep] for k, v in b.items()}
     with pytest.raises(ValueError):
         sl.step_fit(a, b, T_STEP, 0.01)
+
+
+def test_unfitted_exponential_is_reported():
+    kw = dict(fast=0.7e6, slow=1e-3, tau_p=3e-6, tau_n=3e-6)
+    r = sl.step_fit(run(**kw), run(stepped=False, **kw), T_STEP, 0.01)
+    rows = sl.report(r)
+    print("\n".join(rows))
+    assert "failed" in r["exp"] and "not fitted" in rows[-1]

@@ -165,8 +165,12 @@ def step_fit(stepped, unstepped, t_step, dv, cycles=WINDOW):
     mean = out["shares"]["mean"]
     out.update(fast_hz=mean["fast"], slow_hz=mean["slow"], fast_share=mean["share"],
                residual_hz=mean["residual"])
-    out["exp"] = exp_fit(t, df, t_step)
-    out["exp"]["fast_share"] = out["exp"]["fast"] / (out["exp"]["fast"] + out["exp"]["slow"])
+    # A short record may leave the exponential unfitted: say so and keep the lines' figures
+    try:
+        out["exp"] = exp_fit(t, df, t_step)
+        out["exp"]["fast_share"] = out["exp"]["fast"] / (out["exp"]["fast"] + out["exp"]["slow"])
+    except ValueError as exc:
+        out["exp"] = {"failed": str(exc)}
     return out
 
 
@@ -183,6 +187,9 @@ def report(fit):
         rows.append(f"frequency on the {name} line shape: fast {s['fast']/dv/1e6:.2f} MHz/V, "
                     f"slow {s['slow']/dv/1e6:.2f} MHz/V, fast share {s['share']:.4f} (largest "
                     f"residual {s['residual']/1e3:.1f} kHz)")
+    if "failed" in e:
+        rows.append(f"frequency alone: not fitted ({e['failed']})")
+        return rows
     rows.append(f"frequency alone: fast {e['fast']/dv/1e6:.2f} MHz/V, slow "
                 f"{e['slow']/dv/1e6:.2f} MHz/V, fast share {e['fast_share']:.4f}, tau "
                 f"{e['tau']*1e6:.3f} us, rms within 1 % from {e['tau_span'][0]*1e6:.2f} to "

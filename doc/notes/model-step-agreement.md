@@ -340,3 +340,19 @@ lines' time constants within 1 % of the 2.5 µs fit (the same waveforms, refitte
 4 CPU-min a run at ss. In the unstepped run the PMOS line sits 4.8 mV off its diode after the
 ring's start and closes only 0.9 mV of that in 2.5 µs, and the NMOS line moves from 0.8 to
 1.2 mV off its diode, so the transistor runs' slow lines do not start settled (review S1).
+
+**At ff the pair of runs is not clean.** The same runs at ff (band 2, vctrl 0.8328 V, 1 µs past
+the step, from a model bench run at ff; the split deck gives 8.24 and 8.34 µs for the held
+lines and slow_tau_s 8.48 µs) do not give a first-order lag. The NMOS line's difference moves
+away from its diode by up to 0.24 mV between 300 and 650 ns after the step, and the PMOS line's
+fitted time constant falls from 18 to 7 µs as the record grows from 250 ns to 1 µs. The
+unstepped run shows why: with vctrl fixed, the NMOS line climbs from 0.1 to 1.6 mV above its
+diode in 0.8 µs, about ten times faster than its RC allows, and the PMOS line moves 0.2 mV
+further below its diode, while the ring speeds up by 2.3 MHz/µs (0.28 %/µs). So at ff a charge
+of about 1 nA reaches the NMOS line from the running ring, and it differs between the stepped and
+the unstepped run. If each line carries half of the model's slow gain (an estimate, not
+measured), the NMOS line's climb alone speeds the ring up by about 1.8 MHz/µs, most of the drift.
+Its source was not found. The lines' extracted coupling is mostly to vss (53 fF), to vbps
+(13 fF) and to the fast NMOS lines (11 fF each), and no band plate couples to it directly. At ss
+the same drift is about ten times slower (0.12 mV/µs) and cancels in the difference, where the
+fits leave residuals below 1 µV.
