@@ -347,12 +347,12 @@ lines and slow_tau_s 8.48 µs) do not give a first-order lag. The NMOS line's di
 away from its diode by up to 0.24 mV between 300 and 650 ns after the step, and the PMOS line's
 fitted time constant falls from 18 to 7 µs as the record grows from 250 ns to 1 µs. The
 unstepped run shows why: with vctrl fixed, the NMOS line climbs from 0.1 to 1.6 mV above its
-diode in 0.8 µs, about ten times faster than its RC allows, and the PMOS line moves 0.2 mV
-further below its diode, while the ring speeds up by 2.3 MHz/µs (0.28 %/µs). So at ff a charge
-of about 1 nA reaches the NMOS line from the running ring, and it differs between the stepped and
-the unstepped run. If each line carries half of the model's slow gain (an estimate, not
+diode in 0.8 µs (1.9 mV/µs, away from its diode, which no RC lag does), and the PMOS line moves
+0.2 mV further below its diode, while the ring speeds up by 2.3 MHz/µs (0.28 %/µs). So at ff a
+current of the order of 1 nA reaches the NMOS line from the running ring, and it differs between
+the stepped and the unstepped run. If each line carries half of the model's slow gain (an estimate, not
 measured), the NMOS line's climb alone speeds the ring up by about 1.8 MHz/µs, most of the drift.
-Its source was not found. The lines' extracted coupling is mostly to vss (53 fF), to vbps
+Its source was not found. The NMOS line's extracted coupling is mostly to vss (53 fF), to vbps
 (13 fF) and to the fast NMOS lines (11 fF each), and no band plate couples to it directly. At ss
-the same drift is about ten times slower (0.12 mV/µs) and cancels in the difference, where the
+the same drift is more than ten times slower (0.12 mV/µs) and cancels in the difference, where the
 fits leave residuals below 1 µV.
