@@ -337,7 +337,8 @@ with the lag run's gain. Neither parameter is changed. The model bench's split d
 AC fit, and its docstring now gives the measured bias (slow_tau_s about 7 % short at ss). If the
 running value is wanted later, the same pair of runs cut to 600 ns past the step gives both
 lines' time constants within 1 % of the 2.5 µs fit (the same waveforms, refitted), for about
-4 CPU-min a run at ss. In the unstepped run the PMOS line sits 4.8 mV off its diode after the
+4 CPU-min a run at ss. At ff the same pair would first need the NMOS line's drift (below)
+removed. In the unstepped run the PMOS line sits 4.8 mV off its diode after the
 ring's start and closes only 0.9 mV of that in 2.5 µs, and the NMOS line moves from 0.8 to
 1.2 mV off its diode, so the transistor runs' slow lines do not start settled (review S1).
 
