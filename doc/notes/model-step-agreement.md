@@ -351,9 +351,12 @@ unstepped run shows why: with vctrl fixed, the NMOS line climbs from 0.1 to 1.6 
 diode in 0.8 µs (1.9 mV/µs, away from its diode, which no RC lag does), and the PMOS line moves
 0.2 mV further below its diode, while the ring speeds up by 2.3 MHz/µs (0.28 %/µs). So at ff a
 current of the order of 1 nA reaches the NMOS line from the running ring, and it differs between
-the stepped and the unstepped run. If each line carries half of the model's slow gain (an estimate, not
-measured), the NMOS line's climb alone speeds the ring up by about 1.8 MHz/µs, most of the drift.
-Its source was not found. The NMOS line's extracted coupling is mostly to vss (53 fF), to vbps
+the stepped and the unstepped run. The same deck run once with `lock` low (the bypass closed, the lines on
+their diodes) drifts by 0.36 MHz/µs only, and runs 4.8 MHz slower than with `lock` high, where
+the PMOS line starts 5.8 mV below its diode after the ring's start. So at ff most of the ring's
+drift at fixed vctrl, and part of its frequency, come from the slow lines while they are
+filtered. In that pair the starved nodes' cycle means (xs4_sna, xs4_spa) hold within 1 mV, so
+the charge does not come through the NMOS sources' drains. Its source was not found. The NMOS line's extracted coupling is mostly to vss (53 fF), to vbps
 (13 fF) and to the fast NMOS lines (11 fF each), and no band plate couples to it directly. At ss
 the same drift is more than ten times slower (0.12 mV/µs) and cancels in the difference, where the
 fits leave residuals below 1 µV.
