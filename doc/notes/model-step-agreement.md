@@ -271,20 +271,20 @@ is another sign that the transistor answer depends on the state the runs start f
 
 ## Fifth attempt: the slow line on the running ring
 
-Review S3 read the model's deeper undershoot tail at ss and ff as a slow path that is too
-strong, and traced it to kv_fast_ratio and slow_tau_s, which the model bench fits from an AC
-run with the ring held on a bench supply at 0 V. The slow line was therefore measured once on the
-running ring at ss and compared with that fit.
+Review S3 read the model's deeper undershoot tail at ss and ff as a slow path that is too strong,
+and traced it to kv_fast_ratio and slow_tau_s, which the model bench fits from an AC run with the
+ring held on a bench supply at 0 V. The slow line was therefore measured once on the running ring
+at ss and compared with that fit.
 
-**What was run.** The hand script `benches/slowline.py` builds the model bench's loaded ring
-(bias, v2i, the extracted ring with its tap loads and the real divider, lock high from the
-operating point) at the lock point of a model bench run at ss (band 0, vctrl 0.7777 V), and runs
-it twice side by side from the same state: once with a 10 mV vctrl step at 50 ns and once
-without, each 2.5 µs past the step at 50 time steps a ring cycle (trap, KLU, one thread, about
-15 CPU-min a run). The step response is the difference of the two runs, window by window
-(16 ring cycles), so the lines' own drift from the ring's start cancels. Each slow line is fitted
-as a first-order lag behind its diode node with a jump at the step (about 30 µV, coupled through
-capacitance), and the frequency as a fast step plus a slow part that follows the lines' moves.
+**What was run.** The hand script `benches/slowline.py` builds the model bench's loaded ring (bias,
+v2i, the extracted ring with its tap loads and the real divider, lock high from the operating
+point) at the lock point of a model bench run at ss (band 0, vctrl 0.7777 V), and runs it twice
+side by side from the same state: once with a 10 mV vctrl step at 50 ns and once without, each 2.5
+µs past the step at 50 time steps a ring cycle (trap, KLU, one thread, about 15 CPU-min a run). The
+step response is the difference of the two runs, window by window (16 ring cycles), so the lines'
+own drift from the ring's start cancels. Each slow line is fitted as a first-order lag behind its
+diode node with a jump at the step (about 30 µV, coupled through capacitance), and the frequency as
+a fast step plus a slow part that follows the lines' moves.
 
 ```
 signoff sim signoff/avequad.toml model --corner ss --samples 0 --out build/base_ss
@@ -305,22 +305,22 @@ The per-line time constants in the first column come from the model bench's spli
 hand with each line's transfer written out. The running value of slow_tau_s is the AC fit of the
 same deck with each side's slow pole scaled by its line's running-to-held ratio. The frequency
 alone does not fix the slow time constant: over 2.5 µs the rms residual of a fast step plus one
-exponential stays within 1 % of its least from 6.6 to 24 µs, so the frequency is read against
-the lines' measured moves. Since the two lines move alike, the frequency can't weigh one against
-the other, and the share spans the PMOS line's shape (0.302) to the NMOS line's (0.279).
+exponential stays within 1 % of its least from 6.6 to 24 µs, so the frequency is read against the
+lines' measured moves. Since the two lines move alike, the frequency can't weigh one against the
+other, and the share spans the PMOS line's shape (0.302) to the NMOS line's (0.279).
 
-**Why the PMOS line differs.** With the ring's supply at 0 V the PMOS slow sources have their
-gate 0.57 V above source and well, so they are off, while in the running ring they conduct. An
-AC run at 10 kHz on one 32/0.3 µm slow source at ss gives a gate capacitance of 52 fF at the
-held bias against 59 to 72 fF with the source at vdd and the drain between 1.0 and 1.65 V, which
-is 13 to 38 % more. The NMOS slow sources read 40 fF held and 34 to 39 fF with the drain between
-0.05 and 0.7 V, and the line's own 0.29 pF MIM dilutes that change. A powered but stopped ring
-in the AC deck was not tried: with no current in its stages the starved nodes would sit near the
-rail, where the PMOS source reads 72 fF, more than the running line shows.
+**Why the PMOS line differs.** With the ring's supply at 0 V the PMOS slow sources have their gate
+0.57 V above source and well, so they are off, while in the running ring they conduct. An AC run at
+10 kHz on one 32/0.3 µm slow source at ss gives a gate capacitance of 52 fF at the held bias
+against 59 to 72 fF with the source at vdd and the drain between 1.0 and 1.65 V, which is 13 to 38
+% more. The NMOS slow sources read 40 fF held and 34 to 39 fF with the drain between 0.05 and 0.7
+V, and the line's own 0.29 pF MIM dilutes that change. A powered but stopped ring in the AC deck
+was not tried: with no current in its stages the starved nodes would sit near the rail, where the
+PMOS source reads 72 fF, more than the running line shows.
 
 **What it means for the miss.** The model was rerun from the ss parameter file with the running
-values (`avequad_model PARAMS --step 8 0 0.772 LEAD 34 0`, from the model's own lock point,
-with a lead of 100 ps and of 0, differenced):
+values (`avequad_model PARAMS --step 8 0 0.772 LEAD 34 0`, from the model's own lock point, with a
+lead of 100 ps and of 0, differenced):
 
 | Model's parameters | Peak (ps) | Mean error over cycles 15 to 27 (ps) |
 |---|---|---|
@@ -330,33 +330,33 @@ with a lead of 100 ps and of 0, differenced):
 | Share 0.30 | 10.19 | -9.59 |
 | Share 0.28 | 10.78 | -9.83 |
 
-A 10 % change of slow_tau_s moves the model's tail by less than 0.1 ps, against the 2 ps by
-which it misses the transistor loop's at ss. The slow line's time constant is therefore not the
-cause. The running ring's lower fast share deepens the model's tail further from the transistor loop's 7.4 ps, as the first attempt found
-with the lag run's gain. Neither parameter is changed. The model bench's split deck keeps its
-AC fit, and its docstring now gives the measured bias (slow_tau_s about 7 % short at ss). If the
-running value is wanted later, the same pair of runs cut to 600 ns past the step gives both
-lines' time constants within 1 % of the 2.5 µs fit (the same waveforms, refitted), for about
-4 CPU-min a run at ss. At ff the same pair would first need the NMOS line's drift (below)
-removed. In the unstepped run the PMOS line sits 4.8 mV off its diode after the
-ring's start and closes only 0.9 mV of that in 2.5 µs, and the NMOS line moves from 0.8 to
-1.2 mV off its diode, so the transistor runs' slow lines do not start settled (review S1).
+A 10 % change of slow_tau_s moves the model's tail by less than 0.1 ps, against the 2 ps by which
+it misses the transistor loop's at ss. The slow line's time constant is therefore not the cause.
+The running ring's lower fast share deepens the model's tail further from the transistor loop's 7.4
+ps, as the first attempt found with the lag run's gain. Neither parameter is changed. The model
+bench's split deck keeps its AC fit, and its docstring now gives the measured bias (slow_tau_s
+about 7 % short at ss). If the running value is wanted later, the same pair of runs cut to 600 ns
+past the step gives both lines' time constants within 1 % of the 2.5 µs fit (the same waveforms,
+refitted), for about 4 CPU-min a run at ss. At ff the same pair would first need the NMOS line's
+drift (below) removed. In the unstepped run the PMOS line sits 4.8 mV off its diode after the
+ring's start and closes only 0.9 mV of that in 2.5 µs, and the NMOS line moves from 0.8 to 1.2 mV
+off its diode, so the transistor runs' slow lines do not start settled (review S1).
 
-**At ff the pair of runs is not clean.** The same runs at ff (band 2, vctrl 0.8328 V, 1 µs past
-the step, from a model bench run at ff; the split deck gives 8.24 and 8.34 µs for the held
-lines and slow_tau_s 8.48 µs) do not give a first-order lag. The NMOS line's difference moves
-away from its diode by up to 0.24 mV between 300 and 650 ns after the step, and the PMOS line's
-fitted time constant falls from 18 to 7 µs as the record grows from 250 ns to 1 µs. The
-unstepped run shows why: with vctrl fixed, the NMOS line climbs from 0.1 to 1.6 mV above its
-diode in 0.8 µs (1.9 mV/µs, away from its diode, which no RC lag does), and the PMOS line moves
-0.2 mV further below its diode, while the ring speeds up by 2.3 MHz/µs (0.28 %/µs). So at ff a
-current of the order of 1 nA reaches the NMOS line from the running ring, and it differs between
-the stepped and the unstepped run. The same deck run once with `lock` low (the bypass closed, the lines on
-their diodes) drifts by 0.36 MHz/µs only, and runs 4.8 MHz slower than with `lock` high, where
-the PMOS line starts 5.8 mV below its diode after the ring's start. So at ff most of the ring's
-drift at fixed vctrl, and part of its frequency, come from the slow lines while they are
-filtered. In that pair the starved nodes' cycle means (xs4_sna, xs4_spa) hold within 1 mV, so
-the charge does not come through the NMOS sources' drains. Its source was not found. The NMOS line's extracted coupling is mostly to vss (53 fF), to vbps
-(13 fF) and to the fast NMOS lines (11 fF each), and no band plate couples to it directly. At ss
-the same drift is more than ten times slower (0.12 mV/µs) and cancels in the difference, where the
-fits leave residuals below 1 µV.
+**At ff the pair of runs is not clean.** The same runs at ff (band 2, vctrl 0.8328 V, 1 µs past the
+step, from a model bench run at ff; the split deck gives 8.24 and 8.34 µs for the held lines and
+slow_tau_s 8.48 µs) do not give a first-order lag. The NMOS line's difference moves away from its
+diode by up to 0.24 mV between 300 and 650 ns after the step, and the PMOS line's fitted time
+constant falls from 18 to 7 µs as the record grows from 250 ns to 1 µs. The unstepped run shows
+why: with vctrl fixed, the NMOS line climbs from 0.1 to 1.6 mV above its diode in 0.8 µs (1.9
+mV/µs, away from its diode, which no RC lag does), and the PMOS line moves 0.2 mV further below its
+diode, while the ring speeds up by 2.3 MHz/µs (0.28 %/µs). So at ff a current of the order of 1 nA
+reaches the NMOS line from the running ring, and it differs between the stepped and the unstepped
+run. The same deck run once with `lock` low (the bypass closed, the lines on their diodes) drifts
+by 0.36 MHz/µs only, and runs 4.8 MHz slower than with `lock` high, where the PMOS line starts 5.8
+mV below its diode after the ring's start. So at ff most of the ring's drift at fixed vctrl, and
+part of its frequency, come from the slow lines while they are filtered. In that pair the starved
+nodes' cycle means (xs4_sna, xs4_spa) hold within 1 mV, so the charge does not come from a drift of
+the NMOS sources' drains. Its source was not found. The NMOS line's extracted coupling is mostly to
+vss (53 fF), to vbps (13 fF) and to the fast NMOS lines (11 fF each), and the band bank's bottom
+plates couple to it by about 0.8 fF in all. At ss the same drift is more than ten times slower
+(0.12 mV/µs) and cancels in the difference, where the fits leave residuals below 1 µV.
