@@ -44,6 +44,8 @@ REF_EDGE = 100e-12
 REF_HIGH = 4.9e-9
 T_SWITCH = 3e-9        # a tracking reference turns periodic this long before its first edge
 PSEUDO_TRANSIENT = "Transient op started"
+# transient options of the transistor runs, their pre-runs and the settling run
+TRAN_OPTIONS = "method=trap klu"
 
 
 def _bits(code, n):
@@ -412,7 +414,7 @@ def tr_deck(includes, vdd, code, vctrl0, t_stop, t_ref=None, cp_en_at=None,
         run = [f"stop when time > {snapshot_at - t0:.7g}", "run", f"wrnodev {name}.ic",
                "delete all", "resume"]
     lines += [
-        ".options method=trap klu",
+        ".options " + TRAN_OPTIONS,
         ".save " + vecs,
         f".tran {step:.4g} {t_stop - t0:.4g} 0 {step:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", *run,
@@ -851,7 +853,7 @@ def settle_deck(includes, vdd, vs, fs, vctrl0, div_delay, t_stop, lag, c_v2i, le
         "xfo2 fbi vss vss vdd vdd fb sky130_fd_sc_hd__inv_2",
         f".ic v(x)=1 v(y)=0 v(vctrl)={vctrl0:.5f} v(xlpf.vc1)={vctrl0:.5f}"
         f" v(vlag)={vctrl0:.5f} v(vslow)={vctrl0:.5f}",
-        ".options method=trap klu",
+        ".options " + TRAN_OPTIONS,
         ".save v(ref) v(fb) v(vctrl) v(up) v(dn)",
         f".tran 25p {t_stop:.4g} 0 25p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
