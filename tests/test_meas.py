@@ -585,3 +585,95 @@ def test_worst_both_orders():
 def test_worst_garbled_raises(values, sense):
     with pytest.raises(ValueError):
         meas.worst(values, sense)
+
+
+# ------------------------------------------------------------ charge_linearity
+
+PS = 1e-12
+FC = 1e-15
+TABLE = np.arange(-40, 41, 4) * PS            # 21 errors, 4 ps apart
+
+
+def test_charge_linearity_straight_table():
+    r = meas.charge_linearity(TABLE, 0.25 * FC / PS * TABLE + 3 * FC, 8 * PS)
+    assert r["slope"] == pytest.approx(0.25 * FC / PS, rel=1e-9)
+    assert r["departure_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert len(r["local"]) == 19
+
+
+def test_charge_linearity_kink():
+    # slope s below zero error, s + d above: the least-squares slope is s + d/2, and every
+    # local slope departs by d/2 (the pair across the kink reads s + d/2 itself)
+    s, d = 0.24 * FC / PS, 0.04 * FC / PS
+    q = s * TABLE + d * np.maximum(TABLE, 0)
+    r = meas.charge_linearity(TABLE, q, 8 * PS)
+    assert r["slope"] == pytest.approx(s + d / 2, rel=1e-9)
+    assert r["departure_pct"] == pytest.approx(100 * (d / 2) / (s + d / 2), rel=1e-6)
+
+
+@pytest.mark.parametrize("where", [-20, 12])
+def test_charge_linearity_one_jag_either_side(where):
+    # a 0.5 fC jag on one point tilts the mean slope towards it, so the worst pair is the one
+    # on the jag's far side from the table's centre
+    q = 0.25 * FC / PS * TABLE
+    k = int(np.argmin(np.abs(TABLE - where * PS)))
+    q[k] += 0.5 * FC
+    r = meas.charge_linearity(TABLE, q, 8 * PS)
+    de = TABLE - TABLE.mean()
+    slope = 0.25 * FC / PS + 0.5 * FC * de[k] / np.sum(de * de)
+    assert r["slope"] == pytest.approx(slope, rel=1e-9)
+    assert r["departure_pct"] == pytest.approx(
+        100 * (0.5 * FC / (8 * PS) + abs(slope - 0.25 * FC / PS)) / slope, rel=1e-6)
+    assert r["worst_at"] == pytest.approx((where - 8 if where < 0 else where) * PS)
+
+
+def test_charge_linearity_larger_of_two_jags():
+    q = 0.25 * FC / PS * TABLE
+    q[5] += 0.2 * FC
+    q[15] -= 0.6 * FC
+    r = meas.charge_linearity(TABLE, q, 8 * PS)
+    assert r["worst_at"] == pytest.approx(TABLE[15])
+    q = 0.25 * FC / PS * TABLE
+    q[5] -= 0.6 * FC
+    q[15] += 0.2 * FC
+    r = meas.charge_linearity(TABLE, q, 8 * PS)
+    assert r["worst_at"] == pytest.approx(TABLE[3])
+
+
+def test_charge_linearity_wrong_sign_fails():
+    with pytest.raises(ValueError):
+        meas.charge_linearity(TABLE, -0.25 * FC / PS * TABLE, 8 * PS)
+
+
+def test_charge_linearity_flat_fails():
+    with pytest.raises(ValueError):
+        meas.charge_linearity(TABLE, np.full(TABLE.size, 2 * FC), 8 * PS)
+
+
+def test_charge_linearity_too_few_points_fails():
+    e = TABLE[:4]
+    with pytest.raises(ValueError):
+        meas.charge_linearity(e, 0.25 * FC / PS * e, 8 * PS)
+
+
+def test_charge_linearity_no_pairs_fails():
+    e = np.arange(0, 50, 10) * PS
+    with pytest.raises(ValueError):
+        meas.charge_linearity(e, 0.25 * FC / PS * e, 8 * PS)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_charge_linearity_non_finite_fails(bad):
+    q = 0.25 * FC / PS * TABLE
+    q[3] = bad
+    with pytest.raises(ValueError):
+        meas.charge_linearity(TABLE, q, 8 * PS)
+
+
+def test_charge_linearity_garbled_input_fails():
+    with pytest.raises(ValueError):
+        meas.charge_linearity(TABLE, 0.25 * FC / PS * TABLE[:-1], 8 * PS)
+    with pytest.raises(ValueError):
+        meas.charge_linearity(TABLE[::-1], 0.25 * FC / PS * TABLE, 8 * PS)
+    with pytest.raises(ValueError):
+        meas.charge_linearity(TABLE, 0.25 * FC / PS * TABLE, 0.0)

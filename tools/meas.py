@@ -28,7 +28,7 @@ __all__ = [
     "read_wrdata", "crossings", "differential", "frequency", "duty_pct",
     "phase_lag_deg", "edge_errors", "tie", "pk_pk", "spur_dbc",
     "step_peak", "settling_cycles", "step_model_error_pct",
-    "average_power_w", "worst",
+    "average_power_w", "worst", "charge_linearity",
 ]
 
 # A supply probe whose minority-sign charge exceeds this share of the
@@ -481,6 +481,58 @@ def average_power_w(t, i_supply, vdd, t0=None, t1=None):
                          f"{100 * t_min / (hi - lo):.0f} % of the window); "
                          "garbled supply probe")
     return vdd * abs(q) / (hi - lo)
+
+
+# ---------------------------------------------------------------- pump charge table
+
+# A table shorter than this has no mean slope worth comparing against.
+_LINEARITY_MIN_POINTS = 5
+
+
+def charge_linearity(errors, charges, span):
+    """Local gain of a PFD and pump's charge table against its mean gain.
+
+    errors: edge errors (s, ref ahead of fb positive), strictly increasing;
+    charges: the net charge a cycle (C) at each.  The local slope is taken
+    over every pair of points exactly span apart; the mean slope is the
+    least-squares slope of the whole table.  Returns a dict: slope (C/s),
+    local (the local slopes), at (each pair's lower error), departure_pct
+    (the largest |local - slope| / slope, %) and worst_at (that pair's
+    lower error).  Raises when the table has fewer than five points or no
+    two pairs span apart, or when its mean slope is not positive (the pump
+    would push the loop away from lock)."""
+    e = _increasing(_vector(errors, "errors", _LINEARITY_MIN_POINTS), "errors")
+    q = _vector(charges, "charges", _LINEARITY_MIN_POINTS)
+    if q.size != e.size:
+        raise ValueError(f"charges: {q.size} values against {e.size} errors")
+    span = _scalar(span, "span")
+    if span <= 0:
+        raise ValueError(f"span must be positive, got {span:g}")
+
+    # Pair the points span apart
+    lower, upper = [], []
+    for k, x in enumerate(e):
+        j = int(np.argmin(np.abs(e - (x + span))))
+        if abs(e[j] - x - span) <= 1e-3 * span:
+            lower.append(k)
+            upper.append(j)
+    if len(lower) < 2:
+        raise ValueError(f"charge_linearity: {len(lower)} pair(s) of points {span:g} s "
+                         "apart, need at least 2")
+    lower, upper = np.array(lower), np.array(upper)
+
+    # Mean slope by least squares
+    de = e - e.mean()
+    slope = float(np.sum(de * (q - q.mean())) / np.sum(de * de))
+    if not slope > 0:
+        raise ValueError(f"charge_linearity: mean slope {slope:g} C/s is not positive")
+
+    # Largest departure of a local slope
+    local = (q[upper] - q[lower]) / (e[upper] - e[lower])
+    off = np.abs(local - slope)
+    k = int(np.argmax(off))
+    return {"slope": slope, "local": local, "at": e[lower],
+            "departure_pct": 100.0 * float(off[k]) / slope, "worst_at": float(e[lower[k]])}
 
 
 # ---------------------------------------------------------------- worst
