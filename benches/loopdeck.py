@@ -44,8 +44,10 @@ REF_EDGE = 100e-12
 REF_HIGH = 4.9e-9
 T_SWITCH = 3e-9        # a tracking reference turns periodic this long before its first edge
 PSEUDO_TRANSIENT = "Transient op started"
-# transient options of the transistor runs, their pre-runs and the settling run
-TRAN_OPTIONS = "method=trap klu"
+# transient options of the transistor runs, their pre-runs and the settling run. The charge
+# tolerance is far below ngspice's 1e-14 C: at the default the pump's charge a cycle is off by up
+# to 1.5 fC (6 ps of edge error), and at 3e-17 its table against edge error is straight.
+TRAN_OPTIONS = "method=trap klu chgtol=3e-17"
 
 
 def _bits(code, n):
