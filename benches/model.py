@@ -432,7 +432,7 @@ T_LATE = 24.5e-9        # late of the second cycle is read before the third
 
 def pfd_deck(vdd, vctrl_lock, errors, t_stop, probes=""):
     """PFD loaded by its pump, one channel an edge error (ref ahead of fb), edges through
-    100 ohm, the pumps' vctrl at the lock point.
+    100 ohm, the pumps' vctrl at the lock point, at the loop bench's own transient options.
 
     The flip-flops are held reset through the operating point: with one of them set there, the
     pump's dum follower starts off by the pump current and needs ~100 ns to return (benches/
@@ -453,10 +453,78 @@ def pfd_deck(vdd, vctrl_lock, errors, t_stop, probes=""):
         lines.append(f".ic v(xp{k}.rstb)=0")
     save = " ".join(f"v(up{k}) v(dn{k}) v(late{k}) i(vct{k})" for k in range(len(errors)))
     save += probes
-    lines += [".options method=trap", f".save {save}", f".tran 20p {t_stop:.4g} 0 20p",
+    lines += [".options " + ld.TRAN_OPTIONS, f".save {save}", f".tran 20p {t_stop:.4g} 0 20p",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata pfd.txt {save}", ".endc", ".end"]
     return lines
+
+
+# The charge table of pump_linearity: 21 edge errors, one a reference cycle after LINEARITY_SETTLE
+# cycles at the first (the pump's own state takes about five cycles to follow a jump in error)
+LINEARITY_ERRORS = tuple(k * 4e-12 for k in range(-10, 11))
+LINEARITY_SETTLE = 8
+LINEARITY_SPAN = 8e-12
+# The settling run's step, the coarser of the loop bench's two: the table must be straight at it
+LINEARITY_STEP = 25e-12
+T_EDGE0 = 5e-9          # the first reference edge; the rest follow a period apart
+T_BEFORE = 2e-9         # a cycle's charge window opens this long before its reference edge
+
+
+def linearity_deck(includes, vdd, vctrl_lock, errors=LINEARITY_ERRORS, settle=LINEARITY_SETTLE):
+    """PFD, pump and filter (preset low) at the loop bench's own transient setting; fb's edge
+    error (ref ahead of fb) steps through errors, one a cycle, after settle cycles at the first.
+    An ammeter sits between the pump and vctrl. Returns the lines and the start of each table
+    cycle's charge window."""
+    edges = [errors[0]] * settle + list(errors)
+    fb = ["0 0"]
+    for k, e in enumerate(edges):
+        t = T_EDGE0 + k * ld.T_REF + e
+        fb += [f"{t:.7g} 0", f"{t + 100e-12:.7g} {vdd}", f"{t + 5e-9:.7g} {vdd}",
+               f"{t + 5.1e-9:.7g} 0"]
+    starts = [T_EDGE0 + (settle + k) * ld.T_REF - T_BEFORE for k in range(len(errors))]
+    t_stop = starts[-1] + ld.T_REF + 1e-9
+    lines = [f"vdd vdd 0 {vdd}", "vlo lo 0 0", "xb vdd 0 vdd ib0 ib1 ib2 ib3 ib4 bias",
+             *(f"xl{k} ib{k} ib{k} vdd vdd {DIODE}" for k in range(1, 5)),
+             f"vr rs 0 pulse(0 {vdd} {T_EDGE0:.4g} 100p 100p 4.9n {ld.T_REF:.4g})",
+             "rr rs ref 100", f"vf fs 0 pwl({' '.join(fb)})", "rf fs fb 100",
+             "xp vdd 0 ref fb up upb dn dnb late pfd",
+             wired_instance(includes, "cp", "xc", {"vdd": "vdd", "vss": "0", "en": "vdd",
+                                                   "ib": "ib0", "up": "up", "upb": "upb",
+                                                   "dn": "dn", "dnb": "dnb", "vctrl": "cpo",
+                                                   "lock": "vdd"}),
+             "vam cpo vctrl 0",
+             lpf_line(includes, "xlpf", {"vdd": "vdd", "vss": "0", "preset": "lo",
+                                         "preset_top": "lo", "preset_bottom": "lo",
+                                         "vctrl": "vctrl"}),
+             *(f"cw{n} {n} 0 5f" for n in ("up", "upb", "dn", "dnb", "ib0")),
+             f".ic v(xp.rstb)=0 v(vctrl)={vctrl_lock:.5f} v(xlpf.vc1)={vctrl_lock:.5f}",
+             ".options " + ld.TRAN_OPTIONS, ".save i(vam)",
+             f".tran {LINEARITY_STEP:.4g} {t_stop:.4g} 0 {LINEARITY_STEP:.4g}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+             "let points = length(time)", "echo \"linearity_points = $&points\"",
+             "wrdata linearity.txt i(vam)", ".endc", ".end"]
+    return lines, starts
+
+
+def linearity_figures(includes, folder, vdd, vctrl):
+    """pump_linearity: the charge table, its local slopes over LINEARITY_SPAN against its
+    least-squares slope, and the log's text."""
+    lines, starts = linearity_deck(includes, vdd, vctrl)
+    text = run_deck(includes, folder, "linearity", "* Avequad model bench: pump charge table",
+                    lines)
+    points = parse_figure(text, "linearity_points")
+    w = meas.read_wrdata(os.path.join(folder, "linearity.txt"))
+    charges = [bf.integrate(w["time"], w["i(vam)"], a, a + ld.T_REF) for a in starts]
+    os.remove(os.path.join(folder, "linearity.txt"))
+    r = meas.charge_linearity(LINEARITY_ERRORS, charges, LINEARITY_SPAN)
+    text = (f"charge a cycle " + " ".join(f"{q*1e15:.2f}" for q in charges) + " fC at "
+            f"{LINEARITY_ERRORS[0]*1e12:.0f}..{LINEARITY_ERRORS[-1]*1e12:.0f} ps in "
+            f"{(LINEARITY_ERRORS[1] - LINEARITY_ERRORS[0])*1e12:.0f} ps steps (ref ahead of fb "
+            f"positive; {ld.TRAN_OPTIONS}, {LINEARITY_STEP*1e12:.0f} ps step, {points:.0f} "
+            f"points); least-squares slope {r['slope']*1e3:.4f} fC/ps, local slopes over "
+            f"{LINEARITY_SPAN*1e12:.0f} ps " + " ".join(f"{x*1e3:.3f}" for x in r["local"])
+            + f"; largest departure {r['departure_pct']:.1f} % from {r['worst_at']*1e12:.0f} ps")
+    return r["departure_pct"], text
 
 
 PRESET_EDGE = 20e-9
@@ -1523,8 +1591,16 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     cells = [f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
-    path = block_params(folder, vdd, corner, cells)
-    return run_model(path)
+    figures = {}
+    path = block_params(folder, vdd, corner, cells, figures=figures)
+    code = run_model(path)
+
+    # Pump charge table at the lock point
+    c0 = cpu_minutes()
+    pct, text = linearity_figures(cells, folder, vdd, figures["v_lock"])
+    print(f"[pump linearity, {corner}] {text}; {cpu_minutes() - c0:.2f} CPU-min", flush=True)
+    print(f"pump_linearity_pct = {pct:.4g}", flush=True)
+    return code
 
 
 if __name__ == "__main__":

@@ -91,3 +91,41 @@ def test_filter_counts_the_pump_on_vctrl(tmp_path):
     assert out["r_ohm"] == pytest.approx(R_FILTER, rel=0.01)
     assert out["c1_f"] == pytest.approx(C1, rel=0.01)
     assert out["c2_f"] == pytest.approx(C2 + C_PUMP, rel=0.01)
+
+
+# ---------------------------------------------------------------- pump charge table deck
+
+def pwl_points(line):
+    values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_linearity_deck_steps_the_error_once_a_cycle(tmp_path):
+    includes = [f".include {tmp_path / 'stand_ins.sp'}"]
+    (tmp_path / "stand_ins.sp").write_text(stand_ins(False, "up"))
+    errors = (-8e-12, -4e-12, 0.0, 4e-12, 8e-12)
+    lines, starts = model.linearity_deck(includes, 1.8, 0.9, errors, settle=3)
+    fb = pwl_points(next(x for x in lines if x.startswith("vf ")))
+    rises = [t for (t, v), (_, v_next) in zip(fb, fb[1:]) if v == 0 and v_next == 1.8]
+    expected = [errors[0]] * 3 + list(errors)
+    assert len(rises) == len(expected)
+    for k, (t, e) in enumerate(zip(rises, expected)):
+        assert t == pytest.approx(model.T_EDGE0 + k * 10e-9 + e, abs=1e-14)
+
+    # each window holds its own cycle's reference edge, 2 ns in
+    assert len(starts) == len(errors)
+    for k, a in enumerate(starts):
+        assert a + 2e-9 == pytest.approx(model.T_EDGE0 + (3 + k) * 10e-9)
+
+    # the loop bench's own setting and the settling run's step
+    assert ".options " + model.ld.TRAN_OPTIONS in lines
+    tran = next(x for x in lines if x.startswith(".tran"))
+    assert float(tran.split()[1]) == pytest.approx(25e-12)
+    assert float(tran.split()[2]) > starts[-1] + 10e-9
+
+
+def test_linearity_table_has_21_points_4_ps_apart():
+    e = model.LINEARITY_ERRORS
+    assert len(e) == 21
+    assert e[0] == pytest.approx(-40e-12) and e[-1] == pytest.approx(40e-12)
+    assert all(b - a == pytest.approx(4e-12) for a, b in zip(e, e[1:]))
