@@ -35,7 +35,7 @@ cwdb0 dnb0 0 5f
 cwi0 ib0 0 5f
 cwlk lk 0 5f
 
-.options method=trap klu
+.options method=trap klu chgtol=3e-17
 .tran 20p 235n 0 20p
 
 .control

@@ -228,7 +228,6 @@ def main():
           flush=True)
 
     # The settling run's figures
-    c3 = cpu_minutes()
     settle_job.wait()
     st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
     print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
@@ -237,7 +236,8 @@ def main():
           + f" ps; last 20 "
           + " ".join(f"{e*1e12:.1f}" for e in st["errs_last"])
           + f" ps: static offset {st['offset_s']*1e12:+.1f} ps, drift {st['drift_s']*1e12:+.2f} ps; "
-          f"{stage(t3, c3)}", flush=True)
+          f"{(time.time() - t3)/60:.1f} min (it ran beside the pre-runs, whose CPU time counts "
+          f"its own)", flush=True)
     print(f"settle_drift_ps = {abs(st['drift_s'])*1e12:.4g}")
     if abs(st["drift_s"]) <= SETTLE_DRIFT_MAX:
         print(f"lock_err_ps = {st['lock_err_ps']:.4g}")

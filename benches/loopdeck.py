@@ -5,24 +5,27 @@ naming its run:
 
   prerun   - the top from the preset band and vctrl, the pump on through the operating point and
              the reference following fb (no phase error), the quadrature integrator held with
-             its trim centred: I's frequency before the placement (the bench
-             corrects the preset until it is on target), the feedback edges the reference is
-             placed on, and the divider's delay.
+             its trim centred, lock low so the slow lines' bypass stays closed: I's frequency
+             before the placement (the bench corrects the preset until it is on target), the
+             feedback edges the reference is placed on, and the divider's delay.
   tr       - transistors alone (spice/avequad.sp, every block), the pre-run's deck until the
              reference turns periodic on a feedback edge at the loop's static offset, run twice
              side by side from that same state: once with a phase step of the reference after
-             the locked reference cycles, once without it. The run without the step gives the
-             locked stretch (I's spur and deterministic jitter, supply power); the difference of
-             the two runs' edge errors is the step response, so a pull-in still under way
-             cancels. The count (ring cycles per fb cycle) over both runs and the pump charge's
-             sign over the stepped one.
+             the locked reference cycles, once without it. Lock is low from the operating point
+             and raised by a flop of kit gates clocked by the reference, as the logic raises it.
+             The run without the step gives the locked stretch (its edge error's drift and
+             largest value over the whole record, I's spur and deterministic jitter, supply
+             power); the difference of the two runs' edge errors is the step response, recorded
+             to the model's peak cycle plus five. The count (ring cycles per fb cycle) over both
+             runs and the pump charge's sign over the stepped one.
   settle   - the settling run: the PFD, pump, filter and bias on transistors, the oscillator and
              divider behavioural (a phase-domain oscillator at f/N on the band's tuning curve,
              behind the tuning path's first-order lag, the v2i's capacitance on vctrl, the
-             divider delay of the pre-run), from the preset vctrl with a 1 ns phase error,
-             1.0 us. It gives the lock error and the static offset over the last 20 reference
-             cycles.
+             divider delay of the pre-run), from the preset vctrl with a 100 ps phase error,
+             1.2 us. It gives the drift of its last 20 reference cycles, and the lock error and
+             static offset over them once that drift is within 2 ps.
 
+Every run that reads the pump's charge takes TRAN_OPTIONS.
 The sweep below (the ring with its real tap loads) serves the bring-up. Benches drive the
 reference through 100 ohm with 100 ps edges and load clk_i and clk_q with 50 fF; the supply comes
 from {vdd}. The caller gives the include lines (signoff's header and cells, or the bring-up's).

@@ -73,7 +73,7 @@ cwd4 dn4 0 5f
 cwdb4 dnb4 0 5f
 cwi4 ib4 0 5f
 
-.options method=trap klu
+.options method=trap klu chgtol=3e-17
 * the first aligned edges (5 ns) clear whatever state the flip-flops take at the operating
 * point; the pump's dum node then needs ~100 ns to return to vctrl (its follower slews at
 * ~12 V/us on 4 pF), so the charge is taken over the last three cycles

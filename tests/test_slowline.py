@@ -70,8 +70,10 @@ def test_frequency_alone_gives_its_own_time_constant():
 def test_time_constants_in_both_orders():
     a = fit(fast=0.7e6, slow=1.4e6, tau_p=4e-6, tau_n=2e-6)
     b = fit(fast=0.7e6, slow=1.4e6, tau_p=2e-6, tau_n=4e-6)
-    assert a["tau_p"] == pytest.approx(4e-6, rel=0.02) and a["tau_n"] == pytest.approx(2e-6, rel=0.02)
-    assert b["tau_p"] == pytest.approx(2e-6, rel=0.02) and b["tau_n"] == pytest.approx(4e-6, rel=0.02)
+    assert a["tau_p"] == pytest.approx(4e-6, rel=0.02)
+    assert a["tau_n"] == pytest.approx(2e-6, rel=0.02)
+    assert b["tau_p"] == pytest.approx(2e-6, rel=0.02)
+    assert b["tau_n"] == pytest.approx(4e-6, rel=0.02)
 
 
 def test_falling_step_keeps_the_share():

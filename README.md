@@ -108,17 +108,21 @@ corner: the tuning curves of bands 0 to 3 at three control points (the 800 MHz b
 the ring at the lock point with the real divider and `lock` high (the tuning path's lag, the
 v2i's capacitance, the divider delay and the ring's frequency there), the pump, the filter, the
 PFD and the preset. Pre-runs of the whole top, started from the preset that ring's frequency
-gives, correct the preset until I runs within 0.02 % of 800 MHz. The settling run (PFD, pump,
-filter and bias on transistors, oscillator and divider behavioural behind the measured lag)
-runs beside the pre-runs, starts from a 1 ns phase error and gives the lock error. Two
-transistor runs (every block on transistors) start in lock from the same state and hold six
-reference cycles (spur, deterministic jitter, power); then one steps the reference 100 ps ahead
-for 28 cycles and the other does not, and their difference is the step response, which the loop
-model's runs of the same step match or not (model agreement). The count of every feedback cycle
-and the sign of the pump's charge are checked over the whole transistor run. The runs of the
-whole top take 60 time steps an 800 MHz cycle (20.8 ps) on ngspice's KLU solver, so that the
-bench stays well inside its 20 minutes in a whole CI run (design note "Loop bench: the CI
-budget", and the document "CPU record").
+gives with `lock` low (the slow lines' bypass closed, as in the product before lock), correct
+the preset until I runs within 0.02 % of 800 MHz. The settling run (PFD, pump, filter and bias
+on transistors, oscillator and divider behavioural behind the measured lag) runs beside the
+pre-runs, starts from a 100 ps phase error, runs 1.2 µs and gives the drift of its last 20
+cycles and, once that is within 2 ps, the lock error. Two transistor runs (every block on
+transistors) start from the same state, raise `lock` through a flop clocked by the reference,
+and hold six reference cycles (spur, deterministic jitter, power); then one steps the reference
+100 ps ahead and the other does not, to the loop model's peak cycle plus five. The unstepped
+run's edge error may drift by at most 3 ps over its record, and its largest value is the row
+`lock_transistor`. The two runs' difference is the step response, which the loop model's runs
+of the same step match or not (model agreement). The count of every feedback cycle and the sign
+of the pump's charge are checked over the whole transistor run. The runs of the whole top take
+60 time steps an 800 MHz cycle (20.8 ps) on ngspice's KLU solver with a charge tolerance of
+3e-17 C, at which the pump's charge table against edge error is straight (row
+`pump_linearity`; design note "Loop bench: the CI budget", and the document "CPU record").
 
 ## Commands
 
