@@ -62,13 +62,15 @@ The measurement holds up:
 
 **Fix.** Nothing changes on this branch. The keepers are already the minimum device, and the
 band rule belongs to a later issue. Keep these figures in mind when you take that issue up:
-- Band 1 meets the row only with the lock point at about 0.83 V or below. That figure
-  interpolates between 120.0 and 103.3 MHz/V, and it needs band 1 about 8 MHz (1 %) faster at
-  that vctrl.
+- Band 1 meets the row only with the lock point at about 0.83 V or below. The same deck at
+  0.828 V reads 110.3 MHz/V at 792.3 MHz, so band 1 would have to be about 8 MHz (1 %) faster
+  there.
 - Band 0 overshoots. At 0.7255 V, the five-point curve's 800 MHz point, the ring with keepers runs
   at 811.1 MHz with 135.1 MHz/V. So at tt no band of this ring meets the row.
 - Don't raise the fast share to get 118 MHz/V at today's lock point. It would overshoot as soon
   as the lock point moves back down the curve.
 - The model overstates the gain. Its curve gives 359 MHz/V at 0.8573 V, against the ring's local
   327 MHz/V. So the model's loop at tt runs on 121 MHz/V where the ring gives 103 to 104, and the
-  bandwidth and phase margin rows at tt read that higher gain.
+  bandwidth and phase margin rows at tt read that higher gain. The model binary of branch kvfast,
+  run on that run's parameter file with kv_fast_ratio scaled to 0.2877 (103 MHz/V at N = 8),
+  puts N = 8's crossover at 3.30 MHz instead of 3.85 MHz, under the bandwidth row's 3.6 MHz.
