@@ -40,10 +40,10 @@ In the quad bench (signoff sim at tt with two mismatch samples, and at ss and ff
 the tree at b85544d with the variant's integ, schematic blocks and extracted ring) the
 quadrature loop's time constant fell from about 100 to about 43 ns. Every figure at 800 MHz then
 reads within 0.02 degree of its 0.9 us value at 0.36 us, and every figure at 500 MHz at 0.16 us,
-at tt, ss and ff and in both samples. Those spans would take about a quarter off each quad run's simulated
-time (635 against 865 ns at tt). quadtrim at tt still moves by 3.7 points of trim_removed_pct
-between 0.30 and 0.45 us, from a slow drift in its run with the stages 3-4 load, so its span
-would stay.
+at tt, ss and ff and in both samples. Those spans would take about a quarter off each quad
+run's simulated time (635 against 865 ns at tt). quadtrim at tt still moves by 3.7 points of
+trim_removed_pct between 0.30 and 0.45 us, from a slow drift in its run with the stages 3-4
+load, so its span would stay.
 
 | figure, quad bench | main, 0.45 / 0.30 us | main, 0.9 / 0.6 us | feed-forward from `ss`, 0.45 / 0.30 us |
 | --- | --- | --- | --- |
