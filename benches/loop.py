@@ -81,7 +81,7 @@ PRESET_TRIES = 5
 BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
 TR_STEPS = 60       # time steps an 800 MHz cycle in the runs of the whole top (20.8 ps)
 T_SETTLE = 1.2e-6   # settling run
-SETTLE_LEAD = 100e-12  # its phase error at the start
+SETTLE_LEAD = 0.0  # the reference on the computed fb edge: the fb path adds about 0.1 ns
 SWEPT_CODES = range(4)   # 800 MHz is in band 0, 1 and 2 at ss, tt and ff; a pick of band 3 fails
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a",
           "kv_fast_ratio", "slow_tau_s", "div_delay_s")

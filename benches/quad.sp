@@ -12,10 +12,13 @@ quad bench: quadrature error after correction, open loop, bands nearest 800 and 
 * Then the 800 MHz band with quad_en low for 20 ns and 0.45 us with the correction on, and the
 * 500 MHz band with quad_en low for 20 ns (the integrator shorted) and 0.30 us on. In the CI run
 * of ddb7dc7 (extracted ring, tt, ss, ff and the ten mismatch samples) the tap error moved less
-* than 0.02 degree after 0.40 us on in either band, so the 800 MHz band's 0.6 us was cut to this;
-* the integrator's output common mode rings for about 0.25 us after the ring starts and holds
-* the steering off meanwhile. The 500 MHz band starts long after that: in the CI run of 3fe9c44
-* (tt, ss, ff and the ten samples) its tap error moved at most 0.011 degree from 0.30 to 0.45 us
+* than 0.02 degree after 0.40 us on in either band, so the 800 MHz band's 0.6 us was cut to this.
+* That no longer holds: on b85544d the quadrature loop settles with a time constant of about
+* 100 ns at 800 MHz, and mismatch sample 1 at tt moves 0.043 degree from 0.40 to 0.45 us and
+* reads -2.265 degree at 0.45 us against -2.379 at 0.9 us (design note "integ: a faster
+* common-mode loop does not shorten the quad benches"; signoff/pending, quad-buffer-settled-reading).
+* The integrator's output common mode settles within 20 mV in 31 to 40 ns. In the CI run of 3fe9c44
+* (tt, ss, ff and the ten samples) the 500 MHz band's tap error moved at most 0.011 degree from 0.30 to 0.45 us
 * on, so it runs 0.30 us. The 500 MHz band keeps the 25 ps step:
 * at 1/50 of its own cycle (40 ps) the taps read 0.12 degree and the pins 0.53 degree at tt,
 * against 0.00 and 0.02 at 25 ps.

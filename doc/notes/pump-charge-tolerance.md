@@ -42,9 +42,10 @@ little, since the pump's own curvature at the dn-heavy end is about 8 to 10 % (t
 | model bench, PFD decks | `pump_linearity` tt / ss / ff | 89 / 68 / 98 % | 9.7 / 7.9 / 11.8 % | |
 | loop bench, pre-run (65.5 ns, ss) | | | | 1.55× (1.71× points) |
 | loop bench, settling run (1 µs, ss, PFD of 7fe82e1) | largest of the last 20 errors, mean | 47.73 ps, −40.32 ps | 49.26 ps, −42.71 ps | 1.80× (1.32× points) |
-| `pumpq` | `pump_net_charge` tt | 3.84 fC | 3.47 fC | |
-| `cplock` | `pump_lock_edge` tt | 5.26 fC | 5.81 fC | |
+| `pumpq` | `pump_net_charge` tt / ss / ff | 3.84 / 3.19 / 6.74 fC | 3.47 / 3.55 / 4.72 fC | 1.45× (ss and ff) |
+| `cplock` | `pump_lock_edge` tt / ss / ff | 5.26 / 4.60 / 7.55 fC | 5.81 / 5.36 / 7.07 fC | 1.41× (ss and ff) |
 
+At the default setting `pump_net_charge` read 6.74 fC at ff, over its 5 fC, on the matched PFD.
 The pump and loop figures are from hand reruns of the benches' decks and signoff sim on
-698d58e (schematic pump and PFD, extracted ring); CPU ratios are from a shared host and move by
+698d58e and b85544d (schematic pump and PFD, extracted ring); CPU ratios are from a shared host and move by
 about 10 %, the point counts do not.
