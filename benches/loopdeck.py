@@ -21,8 +21,8 @@ naming its run:
   settle   - the settling run: the PFD, pump, filter and bias on transistors, the oscillator and
              divider behavioural (a phase-domain oscillator at f/N on the band's tuning curve,
              behind the tuning path's first-order lag, the v2i's capacitance on vctrl, the
-             divider delay of the pre-run), from the preset vctrl with a 100 ps phase error,
-             1.2 us. It gives the drift of its last 20 reference cycles, and the lock error and
+             divider delay of the pre-run), from the preset vctrl with the reference on the
+             computed fb edge, 1.2 us. It gives the drift of its last 20 reference cycles, and the lock error and
              static offset over them once that drift is within 2 ps.
 
 Every run that reads the pump's charge takes TRAN_OPTIONS.

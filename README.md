@@ -111,7 +111,8 @@ PFD and the preset. Pre-runs of the whole top, started from the preset that ring
 gives with `lock` low (the slow lines' bypass closed, as in the product before lock), correct
 the preset until I runs within 0.02 % of 800 MHz. The settling run (PFD, pump, filter and bias
 on transistors, oscillator and divider behavioural behind the measured lag) runs beside the
-pre-runs, starts from a 100 ps phase error, runs 1.2 µs and gives the drift of its last 20
+pre-runs, starts with the reference on its computed feedback edge (the feedback path's own
+delay leaves a first error of 40 to 110 ps), runs 1.2 µs and gives the drift of its last 20
 cycles and, once that is within 2 ps, the lock error. Two transistor runs (every block on
 transistors) start from the same state, raise `lock` through a flop clocked by the reference,
 and hold six reference cycles (spur, deterministic jitter, power); then one steps the reference
@@ -121,8 +122,8 @@ run's edge error may drift by at most 3 ps over its record, and its largest valu
 of the same step match or not (model agreement). The count of every feedback cycle and the sign
 of the pump's charge are checked over the whole transistor run. The runs of the whole top take
 60 time steps an 800 MHz cycle (20.8 ps) on ngspice's KLU solver with a charge tolerance of
-3e-17 C, at which the pump's charge table against edge error is straight (row
-`pump_linearity`; design note "Loop bench: the CI budget", and the document "CPU record").
+3e-17 C, at which the pump's charge a cycle is resolved to a few percent (row
+`pump_linearity`; design note "Pump decks: the charge tolerance"; design note "Loop bench: the CI budget", and the document "CPU record").
 
 ## Commands
 
@@ -134,7 +135,7 @@ Two commands set the project up and check it, and each builds and installs what 
 
 These run single parts or longer sweeps:
 
-    make loop     # the transistor loop at tt (settling run and transistor run), about 16 CPU-min
+    make loop     # the transistor loop at tt (settling run and transistor run), about 30 CPU-min
     make layout   # the drawn ring, build/layout/ring.gds (layout/ring.py), and its extracted
                   # netlist with parallel fingers merged (layout/merge_parallel.py)
     make layout-plot  # its plot, doc/plots/ring_layout.png (needs $PYTHON_EXE with klayout)

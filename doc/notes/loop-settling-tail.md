@@ -21,3 +21,13 @@ transistor runs) and runs 1.2 us. The bench prints the straight-line movement of
 edge errors as `settle_drift_ps` (row `settle_drift`, at most 2 ps) and gives `lock_err_ps` only
 when that holds. At ss the loop bench on c0c33df read a drift of 0.68 ps and a lock error of
 20.9 ps, at the default tolerances.
+
+**Since.** With the PFD's paths matched and the pump's charge resolved (design notes "pfd: up
+28 ps wider than dn at zero error" and "Pump decks: the charge tolerance"), the run started 100 ps
+off read a drift of 2.36 ps at ss (loop bench at ss on 698d58e, static offset −16.9 ps): the
+first error is about 206 ps, because the feedback path's inverters add about 0.1 ns to the
+computed edge. The run now starts with the reference on the computed edge, so the first error is
+the feedback path's own delay (71, 106 and 40 ps at tt, ss and ff). Signoff sim of the loop bench
+on the decks of f73611d read a drift of 0.39 / 1.29 / 0.20 ps and a static offset of +2.6 /
+−15.1 / +11.2 ps at tt / ss / ff.
+

@@ -5,7 +5,7 @@ plates") and the transistor runs started as the product starts (lock low through
 raised by the logic's flop at about 30 ns), the unstepped transistor run still walks over its
 record. The straight-line fit of its edge errors moves by 17.2 ps at tt and 4.9 ps at ss
 (`lock_transistor_drift`, at most 3 ps), so the bench gives no `lock_tr_ps`, spur, deterministic
-jitter or model comparison there (signoff sim of the loop bench on b85544d, schematic blocks,
+jitter or model comparison there (signoff sim of the loop bench on the decks of f73611d, schematic blocks,
 extracted ring, chgtol 3e-17):
 
 | corner | edge errors of tr_unstepped, first and last | pump charge a cycle | drift |
