@@ -23,8 +23,10 @@ main: deps layout model
 
 # The transistor loop at the typical corner (the settling run and the run with every block on
 # transistors, started in lock), about 16 CPU-min
+# The whole loop bench, transistor runs included, outside the sign-off run: make loop CORNER=ss
+CORNER ?= tt
 loop: deps layout model
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
+	AVEQUAD_LOOP_TRANSISTOR_RUNS=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -36,6 +36,10 @@ The whole loop on transistors for 1.0 us at 200 steps a cycle is too slow for a 
     (band, vctrl, I's frequency offset over the period before it), once with the step and
     once without, its step response again the difference, against the transistor runs', with
     the tail's charge a cycle of both.
+In the sign-off run the bench stops after step 3: at the charge tolerance that resolves the pump
+(TRAN_OPTIONS) steps 2, 4 and 5 take it to 16 to 20+ minutes a corner, past 60 % of its time-out,
+so they run outside it (make loop CORNER=..., which sets AVEQUAD_LOOP_TRANSISTOR_RUNS=1), and the
+rows they give are listed in signoff/pending with the figures of those runs.
 Figures: settle_drift_ps, lock_err_ps (3), tr_drift_ps, lock_tr_ps, spur_dbc, dj_pp_ps,
 power_mw, count_errors, sign_errors (4), model_error_pct (5). Exits non-zero when a simulation
 or a measurement fails. When I runs more than 0.05 % off 800 MHz over the locked stretch or
@@ -82,6 +86,7 @@ BIAS_STARTED = 0.3  # V on the bias core's gate; near 0 V while unstarted
 TR_STEPS = 60       # time steps an 800 MHz cycle in the runs of the whole top (20.8 ps)
 T_SETTLE = 1.2e-6   # settling run
 SETTLE_LEAD = 0.0  # the reference on the computed fb edge: the fb path adds about 0.1 ns
+TRANSISTOR_RUNS = os.environ.get("AVEQUAD_LOOP_TRANSISTOR_RUNS") == "1"  # make loop sets it
 SWEPT_CODES = range(4)   # 800 MHz is in band 0, 1 and 2 at ss, tt and ff; a pick of band 3 fails
 PARAMS = ("vctrl_points", "lag_s", "c_v2i_f", "r_ohm", "c1_f", "c2_f", "icp_up_a", "icp_dn_a",
           "kv_fast_ratio", "slow_tau_s", "div_delay_s")
@@ -145,6 +150,27 @@ def in_folder(includes, folder):
     return lines
 
 
+def settle_figures(folder, vdd, corner, settle_job, t_start):
+    """Wait for the settling run and print its figures: settle_drift_ps always, lock_err_ps only
+    when the last 20 cycles have settled (a tail is no static error). Returns its figures."""
+    settle_job.wait()
+    st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
+    print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
+          f"divider behind the tuning lag] first edge errors "
+          + " ".join(f"{e*1e12:.0f}" for e in st["errs_all"][:12])
+          + f" ps; last 20 "
+          + " ".join(f"{e*1e12:.1f}" for e in st["errs_last"])
+          + f" ps: static offset {st['offset_s']*1e12:+.1f} ps, drift {st['drift_s']*1e12:+.2f} ps; "
+          f"{(time.time() - t_start)/60:.1f} min", flush=True)
+    print(f"settle_drift_ps = {abs(st['drift_s'])*1e12:.4g}")
+    if abs(st["drift_s"]) <= SETTLE_DRIFT_MAX:
+        print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
+    else:
+        print(f"[settling run, {corner}] not settled (drift over {SETTLE_DRIFT_MAX*1e12:.0f} ps): "
+              "lock_err_ps is not given", flush=True)
+    return st
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -194,6 +220,18 @@ def main():
                              c_v2i, lead=SETTLE_LEAD, rho=p["kv_fast_ratio"][0],
                              tau_slow=p["slow_tau_s"][0])
     settle_job = ld.NgspiceJob(deck, folder, "settle")
+    if not TRANSISTOR_RUNS:
+        # At the charge tolerance that resolves the pump, the pre-runs and the transistor runs
+        # take the bench to 16 to 20+ minutes a corner, past 60 % of its time-out: they run
+        # outside the sign-off run (make loop), and their rows are listed in signoff/pending.
+        settle_figures(folder, vdd, corner, settle_job, t3)
+        print(f"[transistor runs, {corner}] not run here: pre-runs and transistor runs take the "
+              "bench over 60 % of its time-out at chgtol 3e-17 (make loop runs them, with "
+              "AVEQUAD_LOOP_TRANSISTOR_RUNS=1); lock_tr_ps, tr_drift_ps, spur_dbc, dj_pp_ps, "
+              "power_mw, count_errors, sign_errors and model_error_pct are not given",
+              flush=True)
+        print(f"[loop bench, {corner}] {stage(t0, c0)} in all")
+        return
 
     # Correct the preset from I's frequency in the pre-runs
     t1, c1_cpu = time.time(), cpu_minutes()
@@ -228,23 +266,7 @@ def main():
           flush=True)
 
     # The settling run's figures
-    settle_job.wait()
-    st = ld.settle_figures(folder, meas, vdd, T_SETTLE)
-    print(f"[settling run, {corner}, transistor PFD/pump/filter, behavioural oscillator and "
-          f"divider behind the tuning lag] first edge errors "
-          + " ".join(f"{e*1e12:.0f}" for e in st["errs_all"][:12])
-          + f" ps; last 20 "
-          + " ".join(f"{e*1e12:.1f}" for e in st["errs_last"])
-          + f" ps: static offset {st['offset_s']*1e12:+.1f} ps, drift {st['drift_s']*1e12:+.2f} ps; "
-          f"{(time.time() - t3)/60:.1f} min (it ran beside the pre-runs, whose CPU time counts "
-          f"its own)", flush=True)
-    print(f"settle_drift_ps = {abs(st['drift_s'])*1e12:.4g}")
-    if abs(st["drift_s"]) <= SETTLE_DRIFT_MAX:
-        print(f"lock_err_ps = {st['lock_err_ps']:.4g}")
-    else:
-        # a tail is no static error: the lock rows stay unmeasured
-        print(f"[settling run, {corner}] not settled (drift over {SETTLE_DRIFT_MAX*1e12:.0f} ps): "
-              "lock_err_ps is not given", flush=True)
+    st = settle_figures(folder, vdd, corner, settle_job, t3)
 
     # The model's step from the preset, for the record's length: its peak cycle plus PAST_PEAK
     estimate = ld.step_difference(*(model_step(params, code, vset, lead, 3 * M_STEP_MAX, 0.0)

@@ -741,3 +741,83 @@ small linear loop and one ``.noise`` deck of the bias block and pump at tt.
        was at 50 % and 84 % after 20 and 50 ns.
      - A cp_en step deck by hand (design note "Filter: a kit C2 on a stronger pump"); ``cp_off``
        and ``cpen`` at every corner.
+
+Review of the locked state (S1–S6)
+----------------------------------
+
+One reviewer read the pump, PFD, filter, the v2i's slow lines, the loop bench and the model
+against the logs of a whole CI run of 7fe82e1 on a clean clone, and held-out reruns checked each
+finding. The fixes were measured with ``signoff sim`` of the named benches (schematic blocks,
+extracted ring) and hand reruns of the benches' decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The transistor runs do not start in lock: the unstepped run at ss walks from −40 to
+       −57 ps while the pump takes 5.3, then 10.0 fC a cycle. The band bank's floating plates
+       charge, and ``lock`` is tied high from t = 0.
+     - high
+     - Each off unit's plate has a 0.42/0.15 µm PMOS keeper to its ring node, gate on its bit,
+       drawn by the ring's layout script (design note "ring: keepers for the off units' bottom
+       plates"). The keeper ties the plate to the node, not to a rail, because the plate swings
+       about ±0.75 V and a rail tie would forward-bias the junctions. The pre-runs start with
+       ``lock`` low and a flop clocked by the reference raises it. Row ``lock_transistor`` and
+       check ``lock_transistor_drift`` (3 ps over the record). Open: the runs still walk 17.2 ps
+       at tt and 4.9 ps at ss, now from the lock edge's step on the slow lines (review M1, design
+       note "Loop bench: the transistor runs walk after the lock edge"), so the rows that rest
+       on the transistor runs stay in ``signoff/pending``.
+     - Ring bench at tt, ss and ff; ``signoff run signoff/ring.toml`` (SIGNOFF PASS); the loop
+       bench with its transistor runs (``make loop``) at tt, ss and ff.
+   * - S2
+     - The step's tail at ff sticks between −10 and −30 ps; read at first as a low-gain band of
+       the PFD and pump.
+     - high
+     - Refuted as a circuit band; it is the simulator's (S4). The up and dn paths were matched
+       on what reaches vctrl: ``pfd_width`` reads 9.97 / 10.56 / 8.57 ps at tt / ss / ff, was
+       about 28 ps (design note "pfd: up 28 ps wider than dn at zero error").
+     - pfd bench at tt, ss and ff; ``pump_linearity``.
+   * - S3
+     - The model's undershoot tail at ss and ff asks for about 18 % more charge a cycle than the
+       transistor loop's; the slow path's share and time constant come from an AC fit with the
+       ring as a static load.
+     - medium
+     - The slow line was measured on the running ring at ss (``benches/slowline.py``): 11.71 µs
+       against the fit's 10.88 µs. A 10 % change of slow_tau moves the model's tail by less than
+       0.1 ps, so it is not the cause and the parameters stay. The fifth attempt is recorded in
+       the design note "Model against transistors"; ``model_agreement`` stays in
+       ``signoff/pending``.
+     - ``benches/slowline.py`` at ss (outside CI), with its tests.
+   * - S4
+     - The pump's charge a cycle carries up to ±2 fC of time-step error at the benches' 20 to
+       25 ps steps.
+     - high
+     - Every deck whose figure rests on the pump's charge takes ``chgtol=3e-17``, chosen by
+       measurement as the cheapest setting whose charge table is straight within 8 % (design
+       note "Pump decks: the charge tolerance", with every figure and its cost before and
+       after). Row ``pump_linearity`` (model bench): 9.6 / 9.1 / 15.2 % at tt / ss / ff. The
+       loop bench at this setting runs past 60 % of its time-out, so the sign-off run stops after
+       its settling run and ``make loop`` runs the rest.
+     - Model bench ``pump_linearity`` at tt, ss and ff; ``pumpq``, ``cplock``; the loop bench.
+   * - S5
+     - At ff the transistor peak lies on a flat stretch; the peak alone can't settle the
+       comparison.
+     - low
+     - The record runs to the model's peak cycle plus five, and the bench prints the tail's
+       charge beside the peak.
+     - Loop bench (``make loop``).
+   * - S6
+     - The settling run ends before the loop has settled: the lock row reads a tail.
+     - medium
+     - The settling run starts with the reference on the computed feedback edge and runs
+       1.2 µs. The bench prints the drift of its last 20 cycles (row ``settle_drift``, 2 ps) and
+       gives the lock error only once that holds: drift 0.39 / 1.29 / 0.20 ps and static offset
+       +2.6 / −15.1 / +11.2 ps at tt / ss / ff (design note "Loop bench: the settling run read a
+       tail as the lock error").
+     - Loop bench at tt, ss and ff.

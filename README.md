@@ -123,7 +123,16 @@ of the same step match or not (model agreement). The count of every feedback cyc
 of the pump's charge are checked over the whole transistor run. The runs of the whole top take
 60 time steps an 800 MHz cycle (20.8 ps) on ngspice's KLU solver with a charge tolerance of
 3e-17 C, at which the pump's charge a cycle is resolved to a few percent (row
-`pump_linearity`; design note "Pump decks: the charge tolerance"; design note "Loop bench: the CI budget", and the document "CPU record").
+`pump_linearity`; design notes "Pump decks: the charge tolerance" and "Loop bench: the CI
+budget", and the document "CPU record").
+
+At that setting the pre-runs and the transistor runs take the bench to 16 to 20 minutes or more
+a corner, past 60 % of its 20-minute time-out. The sign-off run therefore runs only the block
+simulations and the settling run (rows `lock`, `lock_typical` and `settle_drift`). The
+transistor runs' rows (`lock_transistor`, `lock_transistor_drift`, `ref_spur`, `det_jitter`,
+`power`, `model_agreement`, `loop_count` and `loop_sign`) are listed in `signoff/pending` with
+the figures of the whole bench, which you run outside sign-off with `make loop CORNER=tt` (or
+`ss`, `ff`).
 
 ## Commands
 
@@ -135,7 +144,7 @@ Two commands set the project up and check it, and each builds and installs what 
 
 These run single parts or longer sweeps:
 
-    make loop     # the transistor loop at tt (settling run and transistor run), about 30 CPU-min
+    make loop     # the whole loop bench at tt, transistor runs included (CORNER=ss or ff), about 30 CPU-min
     make layout   # the drawn ring, build/layout/ring.gds (layout/ring.py), and its extracted
                   # netlist with parallel fingers merged (layout/merge_parallel.py)
     make layout-plot  # its plot, doc/plots/ring_layout.png (needs $PYTHON_EXE with klayout)
