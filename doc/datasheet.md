@@ -254,7 +254,13 @@ slow device on `vbps` and `vbns`.
 
 Each of the eight nodes carries a bank of 15 MIM units of 2.3 × 2.3 µm (about 12 fF each),
 switched to vss by NMOS devices in groups of 1, 2, 4 and 8 under `b0` to `b3`. A bit at 1 adds
-its capacitance, so code 0 is the fastest band and code 15 the slowest. While `ring_en` is low a
+its capacitance, so code 0 is the fastest band and code 15 the slowest. While a bit is 0, a
+0.42/0.15 µm PMOS keeper from the ring node to each of its units' bottom plates holds the plate
+near the node's mean. A floating plate would charge through the switch's junction and move the
+ring by about 0.3 % a microsecond. The keeper goes to the node rather than a rail because the
+plate swings about ±0.75 V, which would forward-bias a junction on either rail. An opened plate
+settles with a time constant of 1 to 5 ns at tt. The keepers and their wiring cost about 4 % of the top band (design
+note "ring: keepers for the off units' bottom plates"). While `ring_en` is low a
 kick pair holds o0p low and o0n high, and the ring starts from that state when `ring_en` rises.
 A matching dummy pair on o90 keeps the I and Q taps equally loaded. The taps' loads are also
 balanced between the two halves of the ring. I (o0) and Q (o90) each carry an output buffer and
@@ -271,7 +277,8 @@ comes from `make layout-plot`). The four stages sit at the corners of a square, 
 adjacent edge. Each tap's two wires therefore run straight along one side to the next stage,
 and all four links have the same shape. The link into stage 1 carries the ring's twist. Each
 link's two banks sit outward of its wires, with the MIM top plates on the ring node and the
-bottom plates towards the switches. The band lines, vss, the bias lines and vdd run as rings
+bottom plates towards the switches, with the plates' keepers in a row of their own between each
+bank and its switches. The band lines, vss, the bias lines and vdd run as rings
 around the block, and the en inverter, the kick and its dummy sit in the centre.
 
 Because stage 2's physical op output drives the o90n wire, the dummy kick is drawn as the
@@ -324,6 +331,13 @@ Each dummy-switch gate is its out-switch gate, inverted and delayed through thre
 (about 100 ps). Each steering pair in the pump therefore turns its out switch on before its
 dummy turns off, and off before its dummy turns on, so the charge of the pair's common node goes
 to the dummy branch and never to vctrl.
+
+The PMOS out-switch gate takes an odd count of inversions from its flip-flop and the NMOS gate an
+even count, so the two paths can't have the same stages. They are matched on what reaches vctrl
+instead: the dn driver is an inv_4 and the last two stages of the up dummy chain are inv_4, so up
+and dn keep the flip-flops' width and the two dummies turn off together. At zero error up and
+dn then differ by 8.6 to 10.6 ps over tt, ss and ff (`pfd_width`, pfd bench, signoff sim on
+b85544d, schematic), where they differed by about 28 ps before.
 
 The `late` output flags a cycle with a large edge error. The XOR of the two flip-flop states is
 caught by its own copy delayed by about 0.25 ns, so a wider pulse sets a catch flop. An output
@@ -777,8 +791,9 @@ The ring is the only drawn block. Every bench that holds the ring simulates its 
 netlist, while the other blocks are schematics with estimated wire loads on the nets between
 them. The corner crossings in the document "Corner crossings" (run of bd6192e) simulated the
 extracted ring, the two-path tuning path and the pump with its lock-edge steering. At
-ss, 1.71 V, −40 °C the PFD's width error misses, and the logic's band rule puts 500 MHz 4.7 %
-below the window of the band it picks. The preset's levels miss at all four crossings, and its
+ss, 1.71 V, −40 °C the logic's band rule puts 500 MHz 4.7 % below the window of the band it
+picks. The PFD's width error missed there too, and with its paths matched it reads 16.6 ps
+against 30 ps (pfd bench at that crossing, signoff sim on b85544d, schematic). The preset's levels miss at all four crossings, and its
 switches leak 653 nA at ff, 1.71 V, 125 °C. The v2i's lock-edge step misses at all four, as at
 the sign-off corners. The buffer bench gives no figure at ss, 1.71 V, −40 °C (a band switch
 inside its window) or at ff, 1.89 V, −40 °C (an ngspice overflow). Every row not met is listed in

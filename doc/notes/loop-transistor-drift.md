@@ -18,20 +18,22 @@ the pump took 5.3, then 10.0 fC a cycle.
 
 **Cause.** The lock edge. When lock rises, the v2i's bypass gates open and their channel charge
 lands on the slow lines (v2ilock bench: 5864, 4247 and 6808 ppm at tt, ss and ff, pending as
-`v2i_lock_step`). Restarted from the bench's own snapshot with more nets saved (ss, the
-sign-off `.spiceinit`), the PMOS line sits 2.0 mV under its diode 90 ns after the edge and keeps
+`v2i_lock_step`). Restarted from the bench's own snapshot with more nets saved (ss, ngspice
+with `ngbehavior=hsa`), the PMOS line sits 2.0 mV under its diode 90 ns after the edge and keeps
 moving by about 0.7 mV/µs, while the bias block and the fast core's filtered bias hold within
-0.1 mV.
-The slow line carries two thirds of the tuning current and returns over its 7 to 11 µs, so the
-ring at fixed controls keeps moving and the loop tracks a ramp that began at the lock edge. A
-type-2 loop whose zero (R C1, 342 ns at tt, 457 ns at ss) lies far below its crossover takes
-about that long to settle onto a ramp, so the error walks through the whole record. At tt the
-lock step is largest and the zero fastest, and the walk is largest.
+0.1 mV. The slow line carries two thirds of the tuning current and its filter's time
+constant is 7 to 11 µs, so the ring at fixed controls keeps moving for microseconds, and the
+loop tracks a ramp that began at the lock edge. A type-2 loop whose zero (R C1, 342 ns at tt,
+457 ns at ss) lies far below its crossover takes about that long to settle onto a ramp, so the
+error walks through the whole record. The lock step is larger at tt than at ss (5864 against
+4247 ppm), and so is the walk.
 
-**Fix.** Not in this issue. The lock edge's step is review M1 (the mode change), the next
-issue's work. Until it lands, `lock_transistor_drift`, and the rows the bench then withholds,
-stay in `signoff/pending` with these figures. The gate stays: a figure read on a ramp is not the
-lock.
+**Fix.** Open. The lock edge's step is review M1 (the mode change), which is taken up next.
+Until it lands, `lock_transistor_drift` and the rows the bench then withholds stay in
+`signoff/pending` with these figures. The gate stays, because a figure read on a ramp is not
+the lock. At the charge tolerance that resolves the pump, the transistor runs also take the
+bench past 60 % of its time-out, so the sign-off run stops after the settling run and
+`make loop CORNER=...` runs them.
 
 Steps taken so far, each read in the loop bench at ss:
 1. Keepers on the bank's plates: the walk over the record fell from 17 ps (−40 to −57 ps, CI run
