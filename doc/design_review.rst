@@ -769,8 +769,8 @@ extracted ring) and hand reruns of the benches' decks.
        plates"). The keeper ties the plate to the node, not to a rail, because the plate swings
        about ±0.75 V and a rail tie would forward-bias the junctions. The pre-runs start with
        ``lock`` low and a flop clocked by the reference raises it. Row ``lock_transistor`` and
-       check ``lock_transistor_drift`` (3 ps over the record). Open: the runs still walk 17.2 ps
-       at tt and 4.9 ps at ss, now from the lock edge's step on the slow lines (review M1, design
+       check ``lock_transistor_drift`` (3 ps over the record). Open: the runs still walk 17.2,
+       4.9 and 48.4 ps at tt, ss and ff, now from the lock edge's step on the slow lines (review M1, design
        note "Loop bench: the transistor runs walk after the lock edge"), so the rows that rest
        on the transistor runs stay in ``signoff/pending``.
      - Ring bench at tt, ss and ff; ``signoff run signoff/ring.toml`` (SIGNOFF PASS); the loop

@@ -3,15 +3,17 @@
 **Seen.** With the band bank's plates held (design note "ring: keepers for the off units' bottom
 plates") and the transistor runs started as the product starts (lock low through the pre-runs,
 raised by the logic's flop at about 30 ns), the unstepped transistor run still walks over its
-record. The straight-line fit of its edge errors moves by 17.2 ps at tt and 4.9 ps at ss
+record. The straight-line fit of its edge errors moves by 17.2 ps at tt, 4.9 ps at ss and 48.4 ps at ff
 (`lock_transistor_drift`, at most 3 ps), so the bench gives no `lock_tr_ps`, spur, deterministic
 jitter or model comparison there (signoff sim of the loop bench on the decks of f73611d, schematic blocks,
-extracted ring, chgtol 3e-17):
+extracted ring, chgtol 3e-17; at ff the same bench run by hand in signoff's ngspice set-up with
+no time-out, since it did not finish in 20 minutes):
 
 | corner | edge errors of tr_unstepped, first and last | pump charge a cycle | drift |
 |---|---|---|---|
 | tt | +2 ps, then −3 to −15 ps over 29 cycles | +0.3 to −4.2 fC | 17.2 ps |
 | ss | −16 ps, then −14 to −21 ps over 39 cycles | −0.4 to −2.2 fC | 4.9 ps |
+| ff | +11 ps, then −3 to −37 ps over 28 cycles | +0.3 to −10.7 fC | 48.4 ps |
 
 Before the keepers, in the CI run of 7fe82e1, the same run at ss walked from −40 to −57 ps while
 the pump took 5.3, then 10.0 fC a cycle.
@@ -25,8 +27,8 @@ moving by about 0.7 mV/µs, while the bias block and the fast core's filtered bi
 constant is 7 to 11 µs, so the ring at fixed controls keeps moving for microseconds, and the
 loop tracks a ramp that began at the lock edge. A type-2 loop whose zero (R C1, 342 ns at tt,
 457 ns at ss) lies far below its crossover takes about that long to settle onto a ramp, so the
-error walks through the whole record. The lock step is larger at tt than at ss (5864 against
-4247 ppm), and so is the walk.
+error walks through the whole record. The walk follows the lock step: 4247, 5864 and 6808 ppm at ss, tt and ff
+against 4.9, 17.2 and 48.4 ps.
 
 **Fix.** Open. The lock edge's step is review M1 (the mode change), which is taken up next.
 Until it lands, `lock_transistor_drift` and the rows the bench then withholds stay in
