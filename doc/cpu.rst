@@ -1,7 +1,7 @@
 CPU record
 ==========
 
-Minutes of each bench run in the CI run of a8395c5: wall time from each run folder's first
+Minutes of each bench run in CI run of 72d39fa: wall time from each run folder's first
 file to its last (one ngspice thread a run). Samples are the mismatch runs at tt.
 A row marked (CPU) gives the CPU time that a command bench counted for its own runs.
 
@@ -15,59 +15,59 @@ A row marked (CPU) gives the CPU time that a command bench counted for its own r
      - samples (sum)
      - total
    * - buffer
-     - 1.9
-     - 1.5
-     - 1.3
-     - 16.5 (10)
-     - 21.2
-   * - cp
+     - 1.0
      - 0.9
-     - 0.7
-     - 1.4
+     - 1.2
+     - 11.1 (10)
+     - 14.2
+   * - cp
+     - 0.8
+     - 0.6
+     - 1.3
      - —
-     - 3.0
+     - 2.7
    * - cpen
      - 0.6
+     - 0.5
      - 0.7
+     - —
+     - 1.8
+   * - cplock
+     - 0.9
+     - 0.9
      - 1.0
      - —
-     - 2.2
-   * - cplock
-     - 0.7
-     - 0.9
-     - 0.9
-     - —
-     - 2.4
-   * - div
-     - 2.9
-     - 3.0
-     - 3.9
-     - —
-     - 9.8
-   * - drift
-     - 3.4
      - 2.8
+   * - div
+     - 2.7
+     - 2.5
+     - 3.4
+     - —
+     - 8.6
+   * - drift
+     - 2.8
+     - 2.5
      - 3.0
      - —
-     - 9.1
+     - 8.3
    * - flow
-     - 6.1
+     - 5.5
      - —
      - —
      - —
-     - 6.1
+     - 5.5
    * - flow (CPU)
-     - 6.5
+     - 5.8
      - —
      - —
      - —
-     - 6.5
+     - 5.8
    * - gilbert
      - 0.2
      - 0.2
      - 0.2
-     - 2.2 (10)
-     - 2.8
+     - 2.0 (10)
+     - 2.7
    * - logic
      - 0.1
      - —
@@ -75,106 +75,112 @@ A row marked (CPU) gives the CPU time that a command bench counted for its own r
      - —
      - 0.1
    * - loop
-     - 15.0
-     - 13.7
-     - 15.8
+     - 6.8
+     - 6.5
+     - 6.6
      - —
-     - 44.4
+     - 20.0
    * - loop (CPU)
-     - 18.5
-     - 19.1
-     - 21.7
+     - 7.0
+     - 6.7
+     - 7.0
      - —
-     - 59.3
+     - 20.7
    * - model
-     - 5.1
-     - 5.1
+     - 5.3
+     - 5.0
      - 5.7
      - —
-     - 15.9
+     - 16.0
    * - model (CPU)
-     - 7.2
-     - 6.9
-     - 8.0
+     - 5.5
+     - 5.5
+     - 6.2
      - —
-     - 22.1
+     - 17.2
    * - pfd
-     - 1.9
-     - 1.9
-     - 1.9
+     - 1.8
+     - 1.8
+     - 1.8
      - —
-     - 5.8
+     - 5.5
    * - preset
-     - 0.6
-     - 0.6
+     - 0.5
      - 0.7
+     - 0.5
      - —
-     - 1.9
+     - 1.7
    * - pumpq
+     - 5.4
+     - 5.0
+     - 5.5
+     - —
+     - 15.9
+   * - quad
+     - 2.8
+     - 2.5
+     - 3.3
+     - 26.9 (10)
+     - 35.4
+   * - quadtrim
+     - 5.3
+     - 4.2
+     - 5.4
+     - —
+     - 14.9
+   * - ring
+     - 4.5
      - 4.1
-     - 4.0
      - 4.5
      - —
-     - 12.6
-   * - quad
-     - 3.9
-     - 3.9
-     - 3.9
-     - 43.4 (10)
-     - 55.1
-   * - quadtrim
-     - 4.9
-     - 4.4
-     - 5.0
-     - —
-     - 14.3
-   * - ring
-     - 6.4
-     - 6.2
-     - 6.1
-     - —
-     - 18.7
+     - 13.2
    * - ringstart
      - 0.2
      - 0.2
-     - 0.4
+     - 0.2
      - —
-     - 0.8
+     - 0.6
    * - v2i
-     - 1.2
      - 0.9
-     - 1.5
+     - 0.7
+     - 1.8
      - —
-     - 3.7
+     - 3.4
    * - v2ilock
      - 0.1
      - 0.2
-     - 0.2
+     - 0.1
      - —
-     - 0.5
+     - 0.4
 
-All runs: 231 minutes.
+All runs: 174 minutes.
+
 
 Spans are wall time; with one ngspice thread a run they are close to CPU time from above. The
 loop and model benches run more than one ngspice thread at a time (the loop bench its pre-runs
-beside the settling run and its two transistor runs side by side, the model bench its ring at
-the lock point beside the other block decks), so their own CPU counts stand in the rows marked
-(CPU); the flow bench runs OpenROAD on two cores and prints its own CPU time.
+beside the settling run, the model bench its ring at the lock point beside the other block
+decks), so their own CPU counts stand in the rows marked (CPU); the flow bench runs OpenROAD on
+two cores and prints its own CPU time.
 
-The whole ``.ci/run`` of a fresh clone of a8395c5 with an empty HOME (installs, builds, unit
-tests, both sign-off runs, the four fault runs) took 14 310 s of user and 146 s of system CPU
-time, as ``/usr/bin/time`` counted it: **241 CPU-min, over the 150 CPU-min aim and the 200
-CPU-min ceiling**, and 36.1 minutes of wall time. It was green (ring SIGNOFF PASS, avequad
-SIGNOFF OPEN). The host ran slowly in this run: every bench took about 1.5 times its time in
-the CI run of 237c578, which took 159 CPU-min and 25.1 minutes on the same benches (the drift
-bench since runs at 14 ps, about 10 % fewer time points). The CI run of da4c572, also the same
-benches, took 225 CPU-min and 34.6 minutes. The same decks therefore vary by 1.4 to 1.8 times in
-CPU time with the state of the host.
+The whole ``.ci/run`` of a fresh clone of 72d39fa with an empty HOME (installs, builds, unit
+tests, both sign-off runs, the fault runs) took 10 993 s of user and 126 s of system CPU time,
+as ``/usr/bin/time`` counted it: **185 CPU-min, over the 150 CPU-min aim and inside the 200
+CPU-min ceiling**, and 30.5 minutes of wall time on an otherwise idle 8-core machine. It was
+green (ring SIGNOFF PASS, avequad SIGNOFF OPEN). Every bench stayed within 60 % of its
+time-out; the closest were ``pumpq`` (5.5 of 10 minutes at ff), the model bench (6.2 CPU-min
+of 12 at ff), and the ring and drift benches (4.5 of 9 and 3.0 of 6 minutes).
 
-The loop bench took 15.0, 13.7 and 15.8 minutes of wall time and counted 18.5, 19.1 and 21.7
-CPU-min at tt, ss and ff in this run: over the 12 minutes and 12 CPU-min aimed at, and over 60 %
-of its 20-minute time-out at tt and ff. In the CI run of 237c578 it took 8.2, 7.6 and 9.0 minutes
-and 10.5, 10.4 and 12.3 CPU-min. The other benches stayed under 60 % of their time-outs.
+Since the CI run of 7fe82e1 (202 CPU-min on a host of the same kind), every deck whose figure
+rests on the pump's charge runs at ``chgtol=3e-17`` (design note "Pump decks: the charge
+tolerance"): on the same decks that costs 1.45 times the CPU in ``pumpq`` and 1.41 times in
+``cplock``, and 1.55 times in a loop pre-run. At that setting the loop bench's pre-runs and
+transistor runs took 30.7 and 27.9 CPU-min at tt and ss and did not end inside the 20-minute
+time-out at ff (signoff sim on the decks of f73611d, on a shared host), so the sign-off run of
+the loop bench now stops after its block simulations and settling run: 7.0, 6.7 and 7.0 CPU-min
+at tt, ss and ff here, against 14.4, 14.5 and 17.4 in the CI run of 7fe82e1. Its transistor runs
+are run by ``make loop CORNER=...`` outside CI, and their rows are in ``signoff/pending``. The
+host's state moves CPU time by up to 1.8 times on the same decks (the CI runs of 237c578, da4c572
+and a8395c5 took 159, 225 and 241 CPU-min on the same benches).
 
 Since the CI run of 2fde328 (188 CPU-min), ``.ci/run`` no longer runs the main job, the quad
 bench's 500 MHz band runs 0.30 µs of correction instead of 0.45, the quadtrim runs 0.45 µs
@@ -185,7 +191,10 @@ larger steps in the loop bench's settling run (also with a phase-integrator osci
 one-pre-run preset, shorter settling in the tuning sweeps, per-corner sweep steps, device bypass,
 a shorter band search, and a single buffer run (design notes "Loop bench: the CI budget",
 "Tuning sweeps: the settling cannot be shortened, and the drift bench takes 14 ps" and "quad,
-quadtrim and buffer benches: no ss figure, and over their CPU budget"). The budget stays open in
+quadtrim and buffer benches: no ss figure, and over their CPU budget"). A faster common-mode
+loop in the integrator did not shorten the quad benches (design note "integ: a faster
+common-mode loop does not shorten the quad benches"). The largest share left is the quad and
+buffer benches' mismatch samples (26.9 and 11.1 minutes here). The budget stays open in
 ``signoff/pending`` (cpu-budget).
 
 This file is generated by ``tools/cpu_record.py``; the paragraphs after its table are written into

@@ -50,6 +50,19 @@ def test_table_lines(tmp_path):
     assert lines[4].endswith("| met (stretch) |")
 
 
+def test_row_without_figures_reads_not_measured(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    values = results_table.read_values(str(path))
+    rows = ROWS + [{"name": "ref_spur", "figure": "loop.spur_dbc", "max": -35, "unit": "dBc"}]
+    status = {"range_high": "met", "lock": "missed, pending", "duty_i_mismatch": "met",
+              "ref_spur": "missed, pending"}
+    lines = results_table.table(rows, values, status).splitlines()
+    assert lines[3].endswith("| missed, pending |")
+    assert lines[5].endswith("|  |  |  | loop bench, transistor run | "
+                             "extracted ring, other blocks schematic | not measured, pending |")
+
+
 def test_row_missing_from_report_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES)
@@ -86,14 +99,17 @@ def test_garbled_values_fail(tmp_path, text):
 
 def test_report_status(tmp_path):
     path = tmp_path / "report.json"
-    items = [{"name": "lock", "status": "pass"}, {"name": "power", "status": "fail"}]
+    items = [{"name": "lock", "status": "pass"}, {"name": "power", "status": "fail"},
+             {"name": "ref_spur", "status": "fail", "pending": "not given"}]
     notes = ["stretch row power_tight, missed on the schematic: 8.575 mW (at most 8) at tt",
              "stretch row det_jitter_tight, met on the schematic: 3.193 ps (at most 5) at ff",
+             "stretch row cold_lock_fast, not measured: 3 of 3 runs gave no value",
              "lock_typical: the first closed loop is held at the typical corner"]
     path.write_text(json.dumps({"checks": {"spec": {"items": items, "notes": notes}}}))
     assert results_table.read_status(str(path)) == {
-        "lock": "met", "power": "missed", "power_tight": "missed (stretch)",
-        "det_jitter_tight": "met (stretch)"}
+        "lock": "met", "power": "missed", "ref_spur": "missed, pending",
+        "power_tight": "missed (stretch)", "det_jitter_tight": "met (stretch)",
+        "cold_lock_fast": "not measured (stretch)"}
     path.write_text(json.dumps({"checks": {"spec": {"items": [{"name": "lock", "status": "odd"}]}}}))
     with pytest.raises(results_table.TableError):
         results_table.read_status(str(path))

@@ -5,7 +5,8 @@
 
 Writes doc/plots/tuning_curves.png (ring bench: every band at the window's three points, tt ss ff)
 and doc/plots/lock_transient.png (loop bench at tt: vctrl and the edge error of the settling run,
-and vctrl of the transistor run). The tuning curves' labels say which ring netlist the run
+and vctrl of the stepped transistor run where the run folder holds it; the sign-off run stops
+after the settling run, make loop runs the transistor runs, and the plot's title says which). The tuning curves' labels say which ring netlist the run
 simulated, from the sign-off configuration (default signoff/avequad.toml): a cell with a layout key
 is extracted. The PNGs are generated files; this script is their generator. Raises when an input is
 missing.
@@ -59,16 +60,21 @@ def lock(folder, out, run):
     ref = meas.crossings(t, st["v(ref)"], 0.9, "rise")[1:]
     fb = meas.crossings(t, st["v(fb)"], 0.9, "rise")
     err = meas.edge_errors(ref, fb)
-    tr = meas.read_wrdata(os.path.join(folder, "tr_stepped", "tr_stepped.txt"))
+    tr_path = os.path.join(folder, "tr_stepped", "tr_stepped.txt")
+    with_tr = os.path.exists(tr_path)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     a1.plot(t * 1e6, st["v(vctrl)"], lw=0.6, label="settling run (behavioural osc./div.)")
-    a1.plot(tr["time"] * 1e6, tr["v(vctrl)"], lw=0.6, label="transistor run (all blocks, 100 ps step)")
+    if with_tr:
+        tr = meas.read_wrdata(tr_path)
+        a1.plot(tr["time"] * 1e6, tr["v(vctrl)"], lw=0.6,
+                label="transistor run (all blocks, 100 ps step)")
     a1.set_ylabel("vctrl (V)")
     a1.legend(fontsize=7)
     a2.plot(ref * 1e6, [e * 1e12 for e in err], marker=".", lw=0.8)
     a2.set_ylabel("fb - ref edge (ps)")
     a2.set_xlabel("time (µs)")
-    fig.suptitle(f"Lock from a 1 ns phase error at 800 MHz, loop bench at tt, {run}", fontsize=9)
+    runs = "" if with_tr else "settling run only, "
+    fig.suptitle(f"Lock at 800 MHz, loop bench at tt, {runs}{run}", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "lock_transient.png"), dpi=80)
 

@@ -35,67 +35,74 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 
 The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
-window, extracted) at 1081 / 891 / 1295 MHz at tt / ss / ff. The table below is from the CI run
-(`.ci/run` on a clean clone) of commit 237c578, where `signoff/avequad.toml` ended in SIGNOFF
+window, extracted) at 1038 / 856 / 1243 MHz at tt / ss / ff. The table below is from the CI run
+(`.ci/run` on a clean clone) of commit 72d39fa, where `signoff/avequad.toml` ended in SIGNOFF
 OPEN. Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
 fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
 are therefore extracted figures, the model rows come from the loop model (model bench) on the
-extracted ring's measured curves, and the loop rows from the loop bench's two runs (lock error:
-settling run; spur, jitter, power, model agreement: transistor run). Random jitter is an
-estimate from the ring's impulse sensitivity function and `.noise`, counted from each source's
-tabulated spectrum with every res_xhigh_po body's thermal noise added. The flow rows come from
-the logic's routed netlist (flow bench). The datasheet ("Avequad quadrature clock generator",
-section Performance) gives every row by corner, and every row not met is in `signoff/pending`
-with its figure and reason.
+extracted ring's measured curves, and the loop rows from the loop bench's settling run. The loop
+bench's transistor runs (every block on transistors) are not part of the sign-off run (see "How
+the loop bench runs"), so their rows read "not measured" there and are listed in
+`signoff/pending`; the figures given for them are from `make loop` runs, each named. Random
+jitter is an estimate from the ring's impulse sensitivity function and `.noise`, counted from
+each source's tabulated spectrum with every res_xhigh_po body's thermal noise added. The flow
+rows come from the logic's routed netlist (flow bench). The datasheet ("Avequad quadrature clock
+generator", section Performance) gives every row by corner, and every row not met is in
+`signoff/pending` with its figure and reason.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | ≤ 500 | 293 | 269 | 332 | ring bench, extracted | met |
-| range_high (MHz) | ≥ 800 | 1081 | 894 | 1286 | ring bench, extracted | met |
-| band_overlap (%) | ≥ 10 | 77 | 52 | 86 | ring bench, extracted | met |
-| lock_typical, lock (ps) | ≤ 50 | 31.1 | 47.7 | 13.9 | loop bench, settling run | met |
-| ref_spur (dBc) | ≤ −35 | −68.2 | −68.0 | −57.5 | loop bench, transistor run | met |
-| det_jitter (ps pk-pk) | ≤ 15 | 1.55 | 1.54 | 2.94 | loop bench, transistor run | met |
-| power (mW) | ≤ 12 at tt | 10.07 | | | loop bench, transistor run, every block | met |
-| model_agreement (%) | ≤ 20 | 5.5 | 34.0 | 37.3 | loop bench against the model | missed at ss and ff |
-| phase_margin (deg) | ≥ 55 | 60.3 … 61.6 | 62.8 … 64.0 | 61.6 … 61.7 | model, in lock | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.98 … 4.34 | 3.18 … 3.47 | | model, in lock | met |
-| cold_lock (µs) | ≤ 20 | 6.1 | 8.9 | 5.8 | model with the logic | met |
-| random_jitter (ps rms) | ≤ 10 | 5.18 | 4.34 | 5.34 | model, estimate | met |
-| quadrature (deg), both bands | ±4 | −0.06 … −0.04 | −0.01 … 0.00 | −0.42 … −0.02 | quad bench | met |
-| quadrature_mismatch (deg) | ±4 | −1.76 … 1.61 | | | quad bench, 10 samples | met |
-| quad_trim_removed (%) | ≥ 75 | 106 | 81 | 106 | quadtrim bench | met |
-| duty_i, duty_q (%) | 47 … 53 | 49.7 … 49.8 | 50.0 … 50.1 | 49.7 … 49.8 | buffer bench | met |
-| drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.34 | 0.29 | 0.37 | drift bench, extracted | met |
-| pump_lock_edge (fC) | ≤ 20 | 5.0 | 2.5 | 4.0 | cplock bench | met |
-| pump_net_charge (fC) | ≤ 5 | 2.72 | 4.42 | 3.60 | pumpq bench | met |
-| pump_power (mW) | ≤ 0.5 at tt | 0.738 | | | pfd bench | missed |
-| v2i_lock_step (ppm) | ≤ 2000 | 5864 | 4247 | 6808 | v2ilock bench | missed |
-| preset_top_level (mV) | ≤ 5 | 0.14 | 21.1 | 20.3 | preset bench | missed at ss and ff |
+| range_low (MHz) | ≤ 500 | 288 | 267 | 328 | ring bench, extracted | met |
+| range_high (MHz) | ≥ 800 | 1036 | 851 | 1234 | ring bench, extracted | met |
+| band_overlap (%) | ≥ 10 | 79 | 54 | 87 | ring bench, extracted | met |
+| lock_typical, lock (ps) | ≤ 50 | 2.8 | 15.9 | 11.5 | loop bench, settling run | met |
+| settle_drift (ps), last 20 cycles | ≤ 2 | 0.39 | 1.29 | 0.20 | loop bench, settling run | met |
+| lock_transistor_drift (ps) | ≤ 3 | 17.2 | 4.9 | 48.4 | `make loop`, signoff sim on f73611d (ff by hand) | missed, pending |
+| ref_spur (dBc) | ≤ −35 | | | | loop bench, transistor run | not measured, pending |
+| det_jitter (ps pk-pk) | ≤ 15 | | | | loop bench, transistor run | not measured, pending |
+| power (mW) | ≤ 12 at tt | 10.19 | | | `make loop`, signoff sim on f73611d, every block | met there, pending |
+| model_agreement (%) | ≤ 20 | | | | loop bench against the model | not measured, pending |
+| phase_margin (deg) | ≥ 55 | 60.1 … 62.0 | 61.9 … 66.7 | 61.4 … 61.6 | model, in lock | met |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.85 … 4.39 | 2.18 … 3.59 | 3.97 … 4.03 | model, in lock | met |
+| cold_lock (µs) | ≤ 20 | 6.0 | 8.7 | 5.8 | model with the logic | met |
+| random_jitter (ps rms) | ≤ 10 | 4.91 | 4.06 | 5.12 | model, estimate | met |
+| kv_fast_design (MHz/V) | 110 … 132 at tt | 103.3 | | | model bench | missed, pending |
+| pump_linearity (%) | ≤ 15 | 9.57 | 9.13 | 15.16 | model bench, PFD and pump | missed at ff, pending |
+| quadrature (deg), both bands | ±4 | −0.07 … −0.03 | −0.06 … −0.03 | −0.08 … −0.03 | quad bench | met |
+| quadrature_mismatch (deg) | ±4 | −2.27 … 1.42 | | | quad bench, 10 samples | met |
+| quad_trim_removed (%) | ≥ 75 | 119 | 87 | 62 | quadtrim bench | missed at ff, pending |
+| duty_i, duty_q (%) | 47 … 53 | 49.6 … 49.8 | 50.0 | 49.5 … 49.9 | buffer bench | met |
+| drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.33 | 0.29 | 0.32 | drift bench, extracted | met |
+| pfd_width (ps) | ≤ 30 | 10.0 | 10.6 | 8.6 | pfd bench | met |
+| pump_lock_edge (fC) | ≤ 20 | 5.8 | 5.4 | 7.1 | cplock bench | met |
+| pump_net_charge (fC) | ≤ 5 | 3.47 | 3.55 | 4.72 | pumpq bench | met |
+| pump_power (mW) | ≤ 0.5 at tt | 0.744 | | | pfd bench | missed, pending |
+| v2i_lock_step (ppm) | ≤ 2000 | 5828 | 4216 | 6770 | v2ilock bench | missed, pending |
+| preset_top_level (mV) | ≤ 5 | 0.14 | 21.1 | 20.3 | preset bench | missed at ss and ff, pending |
 | logic_bench (failures), reset_known | 0 | 0 | | | logic bench, Icarus reset test | met |
-| flow_setup, flow_hold (ns) | ≥ 0 | | 0.106, 0.215 | 2.09, 0.121 | flow bench, routed netlist, at the flow's ss and ff Liberty corners | met |
+| flow_setup, flow_hold (ns) | ≥ 0 | 0.106, 0.121 | | | flow bench, routed netlist, worst of the flow's ss and ff Liberty corners | met |
 | flow_routed (violations) | 0 | 0 | | | flow bench, routed netlist | met |
 
-The loop filter has its own C2, a 13 µm cap_mim_m3_1 on vctrl, on a 250 µA pump with R 6.5 kΩ
-and C1 52.6 pF (design note "Filter: a kit C2 on a stronger pump"). Random jitter is counted from
-each source's table, and the pump's noise as Iup − Idn with both sides on, where the noise
-common to both cancels: the pump's share at tt is 1.39 ps, against 5.9 ps from the noisier side
-alone in the CI run of 2fde328. The pump's lock edge is mended by replica cascodes, and its net
-charge at zero error by lvt loads in the `dum` follower, a shorter PMOS source degeneration and
-stronger PMOS steering gates. Its power stays over its row at tt, since the steered 250 µA alone
-draws 0.45 mW. The static lock error at ss, 47.7 ps, is within 2.3 ps of its row. On the new
-pump the model's step response departs from the transistor loop's at ss and ff (row
-model_agreement, missed; design note "Model against transistors"). The slow filter's bypass
-switches still step the tuning current by 0.4 to 0.7 % at the lock edge (row v2i_lock_step,
-missed).
+Since the CI run of 237c578 (design review, "Review of the locked state (S1–S6)"): the band
+bank's off units hold their bottom plates through keepers, the PFD's up and dn paths are matched
+(`pfd_width` about 10 ps, was 28), every deck whose figure rests on the pump's charge runs at a
+charge tolerance that resolves it (design note "Pump decks: the charge tolerance"), and the
+settling run starts on its computed feedback edge and is read only once it has settled, so
+`lock` now reads the static error (15.9 ps at ss, against 47.7 ps read on a tail before). The
+transistor runs start with `lock` low and raise it as the logic does; they then walk after the
+lock edge (`lock_transistor_drift`), because the v2i's bypass switches step its slow lines
+(`v2i_lock_step`), which the next issue (the mode change, review M1) takes up. The keepers slow
+band 1 by about 3.5 %, so the band rule locks 800 MHz higher on the v2i's gain curve, where the
+fast gain reads 103.3 MHz/V at tt (`kv_fast_design`, design note "ring: the keepers moved the
+lock point down the fast gain"). The pump's power stays over its row at tt, since the steered
+250 µA alone draws 0.45 mW.
 
-The CI run of 237c578 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml`, in 25.1 minutes and 159 CPU-min on the 8-core machine, over the 150
-CPU-min aim and inside the 200 CPU-min ceiling, with the loop bench at 8.2, 7.6 and 9.0 minutes
-at tt, ss and ff. The host's state moves these figures by up to 1.8 times (document "CPU
-record"; `signoff/pending`, cpu-budget). `signoff run --release` refuses the IP while items are
-open (datasheet, section Release). Only SIGNOFF PASS is signed off: the drawn ring is, and the
-whole IP is not.
+The CI run of 72d39fa ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/avequad.toml`, in 30.5 minutes and 185 CPU-min on the 8-core machine, over the 150
+CPU-min aim and inside the 200 CPU-min ceiling, with the loop bench (settling run only) at 7.0,
+6.7 and 7.0 CPU-min at tt, ss and ff (document "CPU record"; `signoff/pending`, cpu-budget).
+`signoff run --release` refuses the IP while items are open (datasheet, section Release). Only
+SIGNOFF PASS is signed off: the drawn ring is, and the whole IP is not.
 
 ## How the loop bench runs
 

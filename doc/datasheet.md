@@ -132,8 +132,8 @@ A cold start passes these points, counted in reference cycles from the rise of `
 
 The loop model runs this sequence around the RTL from reset at each N = 5 to 8 and from six
 starting states (vctrl at either rail, the divider at three points of its count). The slowest
-of these locks in 6.10 µs at tt, 8.91 µs at ss and 5.83 µs at ff, against the specification's
-20 µs (model bench in the CI run of 237c578, on the block simulations at each corner). At ss the
+of these locks in 5.98 µs at tt, 8.67 µs at ss and 5.76 µs at ff, against the specification's
+20 µs (model bench in the CI run of 72d39fa, on the block simulations at each corner). At ss the
 ring needs its fastest band for N = 8, so that start includes the reach count.
 
 ### Lock and loss of lock
@@ -299,15 +299,17 @@ The drawn ring covers 12 065 µm² (about 110 × 110 µm) and Magic extracts 107
 capacitance in all (capacitance only). Each ring node carries 35 to 43 fF of it, of which about
 4.5 fF is coupling to its own complement, and each starved source node 9 to 14 fF (per-net sums
 of `signoff extract signoff/ring.toml ring` on the same layout). The area, the total wiring and
-the extracted rows of the table below come from `signoff run signoff/ring.toml` in the CI run of
+the checks named here come from `signoff run signoff/ring.toml` in the CI run of
 commit 67fd34f, which also passed the kit's KLayout deck and Magic's full rules with no violation and
 matched all 222 devices and 19 ports in LVS. That was the ring before the tuning path's split; the
 split ring covers 12 688 µm² in the CI run of fc19dec, where `signoff/ring.toml` again ended in
-SIGNOFF PASS.
+SIGNOFF PASS. With the band bank's keepers the ring covers 14 242 µm², and Magic's 526 devices
+merge into 182; in the CI run of 72d39fa `signoff/ring.toml` ended in SIGNOFF PASS, with DRC and
+LVS passed, and gave the figures of the table below.
 
 | Figure (extracted ring, code 0, vctrl at vdd − 0.4 V) | tt | ss | ff |
 |---|---|---|---|
-| Highest frequency, row `drawn_ring_top` (at least 800 MHz) | 1095 MHz | 901 MHz | 1315 MHz |
+| Highest frequency, row `drawn_ring_top` (at least 800 MHz), CI run of 72d39fa | 1038 MHz | 856 MHz | 1243 MHz |
 | Bare schematic, for comparison (`signoff sim` of the same bench with `--schematic`, not a CI run) | 1581 MHz | | |
 
 The benches of `signoff/avequad.toml` simulate this extraction with each device's parallel
@@ -584,17 +586,25 @@ file); the cold starts refuse it.
 
 ## Performance
 
-The figures below come from the CI run (`.ci/run` on a clean clone) of commit 237c578, in
+The figures below come from the CI run (`.ci/run` on a clean clone) of commit 72d39fa, in
 which `signoff run signoff/avequad.toml` ended in SIGNOFF OPEN (everything that failed is listed
-in `signoff/pending`: model_agreement, v2i_lock_step, preset_top_level, preset_bottom_level and
-pump_power) and `signoff run
-signoff/ring.toml` in SIGNOFF PASS. The ring in every bench that holds it is the extracted ring
-(Magic's extraction of `layout/ring.py`, parallel fingers merged), and the other blocks are
-schematics with estimated wire loads. The loop bench gives its figures from two runs. The
-settling run has the PFD, pump, filter and bias on transistors, with the oscillator and divider
-behavioural and fitted to their benches at the same corner. The transistor run has every block on
-transistors. The model rows come from the loop model on the block simulations of the model bench
-at the same corner. Rows not met are listed in `signoff/pending` with their reasons.
+in `signoff/pending`) and `signoff run signoff/ring.toml` in SIGNOFF PASS. The ring in every
+bench that holds it is the extracted ring (Magic's extraction of `layout/ring.py`, parallel
+fingers merged, with the band bank's keepers), and the other blocks are schematics with
+estimated wire loads. In the sign-off run the loop bench runs its block simulations and its
+settling run: the PFD, pump, filter and bias on transistors, with the oscillator and divider
+behavioural and fitted to their benches at the same corner, started on the computed feedback
+edge and read once its last 20 cycles hold within 2 ps (row `settle_drift`: 0.39 / 1.29 /
+0.20 ps at tt / ss / ff in that run's log). Its transistor runs, with every block on transistors,
+run outside sign-off under `make loop` and take the bench past 60 % of its time-out at the charge
+tolerance that resolves the pump's charge. Their rows (`ref_spur`, `det_jitter`, `power`,
+`model_agreement`, `lock_transistor` and the counts) are therefore not measured in that run and
+are listed in `signoff/pending`, with the figures of `make loop`: those runs still walk after the
+lock edge (17.2 / 4.9 / 48.4 ps at tt / ss / ff against 3 ps, signoff sim on the decks of
+f73611d and a hand run at ff, schematic blocks and extracted ring), from the v2i's lock-edge
+step on its slow lines, which the next issue's mode change takes up. The model rows come from the
+loop model on the block simulations of the model bench at the same corner. Rows not met are
+listed in `signoff/pending` with their reasons.
 
 ### Results by corner
 
@@ -603,41 +613,41 @@ specification's rows, then the product's stretch rows, which gate nothing. The p
 (presets, pump, divider, drift and the other block rows) are in the table of every row below.
 
 <!-- results by corner: generated by tools/results_table.py; do not edit by hand -->
-Figures of the CI run of 237c578, least … greatest where a row has several values at a corner (each N, band or sample). Status is signoff's, and a stretch row gates nothing.
+Figures of the CI run of 72d39fa, least … greatest where a row has several values at a corner (each N, band or sample). Status is signoff's, and a stretch row gates nothing.
 
 | Row | Limit | Unit | tt | ss | ff | Run | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 500 | MHz | 292.5 | 269.1 | 332.3 | ring bench | extracted ring | met |
-| range_high | ≥ 800 | MHz | 1081 | 893.7 | 1286 | ring bench | extracted ring | met |
-| band_overlap | ≥ 10 | % | 77.36 | 52.08 | 86.01 | ring bench | extracted ring | met |
-| lock_typical | ≤ 50 | ps | 31.11 |  |  | loop bench, settling run | schematic, oscillator fitted to the extracted ring | met |
-| lock | ≤ 50 | ps | 31.11 | 47.73 | 13.93 | loop bench, settling run | schematic, oscillator fitted to the extracted ring | met |
-| ref_spur | ≤ -35 | dBc | -68.15 | -68.01 | -57.52 | loop bench, transistor run | extracted ring, other blocks schematic | met |
-| det_jitter | ≤ 15 | ps | 1.551 | 1.539 | 2.935 | loop bench, transistor run | extracted ring, other blocks schematic | met |
-| power | ≤ 12 | mW | 10.07 |  |  | loop bench, transistor run | extracted ring, other blocks schematic | met |
-| model_agreement | ≤ 20 | % | 5.499 | 33.98 | 37.3 | loop bench, transistor run against the model | model against extracted ring, other blocks schematic | missed |
-| quadrature | -4 … 4 | deg | -0.0554 … -0.0403 | -0.014 … -0.0002 | -0.4165 … -0.0214 | quad bench | extracted ring, other blocks schematic | met |
-| quadrature_mismatch | -4 … 4 | deg | -1.759 … 1.612 |  |  | quad bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
-| duty_i | 47 … 53 | % | 49.66 … 49.77 | 50 | 49.66 … 49.74 | buffer bench | extracted ring, other blocks schematic | met |
-| duty_q | 47 … 53 | % | 49.75 … 49.81 | 50.03 … 50.07 | 49.74 … 49.8 | buffer bench | extracted ring, other blocks schematic | met |
-| duty_i_mismatch | 47 … 53 | % | 48.91 … 50.43 |  |  | buffer bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
-| duty_q_mismatch | 47 … 53 | % | 49 … 50.34 |  |  | buffer bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
-| random_jitter | ≤ 10 | ps | 5.177 | 4.342 | 5.336 | model bench | model, an estimate from the ISF and .noise | met |
-| cold_lock | ≤ 20 | us | 6.097 | 8.908 | 5.827 | model bench | model on block simulations | met |
-| phase_margin | ≥ 55 | deg | 60.33 … 61.64 | 62.79 … 63.98 | 61.56 … 61.65 | model bench | model on block simulations | met |
-| bandwidth | 3.6 … 4.4 | MHz | 3.982 … 4.34 |  |  | model bench | model on block simulations | met |
+| range_low | ≤ 500 | MHz | 288 | 266.6 | 327.8 | ring bench | extracted ring | met |
+| range_high | ≥ 800 | MHz | 1036 | 850.9 | 1234 | ring bench | extracted ring | met |
+| band_overlap | ≥ 10 | % | 78.65 | 53.79 | 86.52 | ring bench | extracted ring | met |
+| lock_typical | ≤ 50 | ps | 2.782 |  |  | loop bench, settling run | schematic, oscillator fitted to the extracted ring | met |
+| lock | ≤ 50 | ps | 2.782 | 15.93 | 11.51 | loop bench, settling run | schematic, oscillator fitted to the extracted ring | met |
+| ref_spur | ≤ -35 | dBc |  |  |  | loop bench, transistor run | extracted ring, other blocks schematic | not measured, pending |
+| det_jitter | ≤ 15 | ps |  |  |  | loop bench, transistor run | extracted ring, other blocks schematic | not measured, pending |
+| power | ≤ 12 | mW |  |  |  | loop bench, transistor run | extracted ring, other blocks schematic | not measured, pending |
+| model_agreement | ≤ 20 | % |  |  |  | loop bench, transistor run against the model | model against extracted ring, other blocks schematic | not measured, pending |
+| quadrature | -4 … 4 | deg | -0.0727 … -0.0311 | -0.0585 … -0.0258 | -0.0764 … -0.0256 | quad bench | extracted ring, other blocks schematic | met |
+| quadrature_mismatch | -4 … 4 | deg | -2.265 … 1.422 |  |  | quad bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
+| duty_i | 47 … 53 | % | 49.62 … 49.77 | 49.98 | 49.54 … 49.71 | buffer bench | extracted ring, other blocks schematic | met |
+| duty_q | 47 … 53 | % | 49.71 … 49.83 | 50.04 … 50.05 | 49.79 … 49.85 | buffer bench | extracted ring, other blocks schematic | met |
+| duty_i_mismatch | 47 … 53 | % | 49.01 … 50.29 |  |  | buffer bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
+| duty_q_mismatch | 47 … 53 | % | 49.61 … 50.35 |  |  | buffer bench, 10 mismatch samples | extracted ring, other blocks schematic | met |
+| random_jitter | ≤ 10 | ps | 4.912 | 4.056 | 5.122 | model bench | model, an estimate from the ISF and .noise | met |
+| cold_lock | ≤ 20 | us | 5.978 | 8.668 | 5.757 | model bench | model on block simulations | met |
+| phase_margin | ≥ 55 | deg | 60.06 … 62.04 | 61.89 … 66.7 | 61.42 … 61.58 | model bench | model on block simulations | met |
+| bandwidth | 3.6 … 4.4 | MHz | 3.849 … 4.392 |  |  | model bench | model on block simulations | met |
 | logic_bench | ≤ 0 | checks | 0 |  |  | logic bench, Icarus reset test | RTL | met |
 | reset_known | ≤ 0 | outputs | 0 |  |  | logic bench, Icarus reset test | RTL | met |
 | flow_setup | ≥ 0 | ns | 0.1056 |  |  | flow bench | routed netlist | met |
 | flow_hold | ≥ 0 | ns | 0.1212 |  |  | flow bench | routed netlist | met |
 | flow_routed | ≤ 0 | violations | 0 |  |  | flow bench | routed netlist | met |
-| quadrature_pins | -4 … 4 | deg | -0.1469 … 0.0303 | -0.0279 … -0.0115 | -0.6989 … 0.1687 | quad bench | extracted ring, other blocks schematic | met (stretch) |
-| quadrature_tight | -1 … 1 | deg | -0.0554 … -0.0403 | -0.014 … -0.0002 | -0.4165 … -0.0214 | quad bench | extracted ring, other blocks schematic | met (stretch) |
-| det_jitter_tight | ≤ 5 | ps | 1.551 | 1.539 | 2.935 | loop bench, transistor run | extracted ring, other blocks schematic | met (stretch) |
-| random_jitter_tight | ≤ 3 | ps | 5.177 | 4.342 | 5.336 | model bench | model, an estimate from the ISF and .noise | missed (stretch) |
-| power_tight | ≤ 8 | mW | 10.07 |  |  | loop bench, transistor run | extracted ring, other blocks schematic | missed (stretch) |
-| cold_lock_fast | ≤ 5 | us | 6.097 | 8.908 | 5.827 | model bench | model on block simulations | missed (stretch) |
-| bandwidth_corners | 3.6 … 4.4 | MHz | 3.982 … 4.34 | 3.179 … 3.469 | 3.891 … 3.93 | model bench | model on block simulations | missed (stretch) |
+| quadrature_pins | -4 … 4 | deg | -0.185 … -0.1257 | -0.1099 … -0.0552 | -0.067 … -0.0373 | quad bench | extracted ring, other blocks schematic | met (stretch) |
+| quadrature_tight | -1 … 1 | deg | -0.0727 … -0.0311 | -0.0585 … -0.0258 | -0.0764 … -0.0256 | quad bench | extracted ring, other blocks schematic | met (stretch) |
+| det_jitter_tight | ≤ 5 | ps |  |  |  | loop bench, transistor run | extracted ring, other blocks schematic | not measured (stretch) |
+| random_jitter_tight | ≤ 3 | ps | 4.912 | 4.056 | 5.122 | model bench | model, an estimate from the ISF and .noise | missed (stretch) |
+| power_tight | ≤ 8 | mW |  |  |  | loop bench, transistor run | extracted ring, other blocks schematic | not measured (stretch) |
+| cold_lock_fast | ≤ 5 | us | 5.978 | 8.668 | 5.757 | model bench | model on block simulations | missed (stretch) |
+| bandwidth_corners | 3.6 … 4.4 | MHz | 3.849 … 4.392 | 2.179 … 3.587 | 3.965 … 4.031 | model bench | model on block simulations | missed (stretch) |
 <!-- end of results by corner -->
 
 ### Every row
@@ -649,46 +659,46 @@ schematic block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached: slowest band, control at the low end of its window | at most 500 | 332.29 | MHz | ff | 269.08 | 332.29 | met on the schematic |
-| Highest frequency reached: fastest band, control at the high end of its window | at least 800 | 893.65 | MHz | ss | 893.65 | 1285.7 | met on the schematic |
-| Overlap of each pair of adjacent bands, as a share of the narrower band's span | at least 10 | 52.078 | % | ss | 52.078 | 86.01 | met on the schematic |
-| Transistor loop reaches and holds lock: largest reference-to-feedback edge error over the last 20 reference cycles | at most 50 | 31.11 | ps | tt | 31.11 | 31.11 | met on the schematic |
-| Transistor loop reaches and holds lock at every corner | at most 50 | 47.73 | ps | ss | 13.93 | 47.73 | met on the schematic |
-| Reference spur of I at 800 MHz, locked (transistor loop) | at most -35 | -57.52 | dBc | ff | -68.15 | -57.52 | met on the schematic |
-| Deterministic jitter of I, peak to peak, at 800 MHz, locked (transistor loop) | at most 15 | 2.935 | ps | ff | 1.539 | 2.935 | met on the schematic |
-| Supply power locked at 800 MHz, buffers and quadrature correction included (transistor loop) | at most 12 | 10.07 | mW | tt | 10.07 | 10.07 | met on the schematic |
-| Model against transistors on the response to a phase step: larger error of peak and of settling time | at most 20 | 37.3 | % | ff | 5.499 | 37.3 | missed on the schematic |
-| I-to-Q phase minus 90 degrees at the ring taps after correction, no trim code | at least -4, at most 4 | -0.4165 | deg | ff | -0.4165 | -0.0002 | met on the schematic |
-| The same under mismatch, every sample | at least -4, at most 4 | -1.7587 | deg | tt sample 4 | -1.7587 | 1.6118 | met on the schematic |
-| Duty cycle of I at its 50 fF load, no trim | at least 47, at most 53 | 49.657 | % | ff | 49.657 | 49.999 | met on the schematic |
-| Duty cycle of Q at its 50 fF load, no trim | at least 47, at most 53 | 49.742 | % | ff | 49.742 | 50.074 | met on the schematic |
-| Duty cycle of I under mismatch, every sample | at least 47, at most 53 | 48.913 | % | tt sample 7 | 48.913 | 50.435 | met on the schematic |
-| Duty cycle of Q under mismatch, every sample | at least 47, at most 53 | 49.004 | % | tt sample 10 | 49.004 | 50.341 | met on the schematic |
-| Random jitter of I, rms, 10 kHz to 40 MHz at 800 MHz: an estimate from the impulse sensitivity function and .noise (model) | at most 10 | 5.336 | ps | ff | 4.342 | 5.336 | met on the schematic |
-| Cold lock from reset, band search included, worst over N = 5 to 8 (model around the logic) | at most 20 | 8.908 | us | ss | 5.827 | 8.908 | met on the schematic |
-| Phase margin of the main loop, reference sampling delay included, each N = 5 to 8 (model) | at least 55 | 60.33 | deg | tt | 60.33 | 63.98 | met on the schematic |
-| Unity-gain bandwidth of the main loop, each N = 5 to 8 (model) | at least 3.6, at most 4.4 | 4.34 | MHz | tt | 3.982 | 4.34 | met on the schematic |
+| Lowest frequency reached: slowest band, control at the low end of its window | at most 500 | 327.85 | MHz | ff | 266.6 | 327.85 | met on the schematic |
+| Highest frequency reached: fastest band, control at the high end of its window | at least 800 | 850.92 | MHz | ss | 850.92 | 1234 | met on the schematic |
+| Overlap of each pair of adjacent bands, as a share of the narrower band's span | at least 10 | 53.786 | % | ss | 53.786 | 86.524 | met on the schematic |
+| Transistor loop reaches and holds lock: largest reference-to-feedback edge error over the last 20 reference cycles | at most 50 | 2.782 | ps | tt | 2.782 | 2.782 | met on the schematic |
+| Transistor loop reaches and holds lock at every corner | at most 50 | 15.93 | ps | ss | 2.782 | 15.93 | met on the schematic |
+| Reference spur of I at 800 MHz, locked (transistor loop) | at most -35 |  | dBc |  |  |  | not measured |
+| Deterministic jitter of I, peak to peak, at 800 MHz, locked (transistor loop) | at most 15 |  | ps |  |  |  | not measured |
+| Supply power locked at 800 MHz, buffers and quadrature correction included (transistor loop) | at most 12 |  | mW |  |  |  | not measured |
+| Model against transistors on the response to a phase step: larger error of peak and of settling time | at most 20 |  | % |  |  |  | not measured |
+| I-to-Q phase minus 90 degrees at the ring taps after correction, no trim code | at least -4, at most 4 | -0.0764 | deg | ff | -0.0764 | -0.0256 | met on the schematic |
+| The same under mismatch, every sample | at least -4, at most 4 | -2.2648 | deg | tt sample 1 | -2.2648 | 1.422 | met on the schematic |
+| Duty cycle of I at its 50 fF load, no trim | at least 47, at most 53 | 49.536 | % | ff | 49.536 | 49.983 | met on the schematic |
+| Duty cycle of Q at its 50 fF load, no trim | at least 47, at most 53 | 49.706 | % | tt | 49.706 | 50.045 | met on the schematic |
+| Duty cycle of I under mismatch, every sample | at least 47, at most 53 | 49.01 | % | tt sample 1 | 49.01 | 50.291 | met on the schematic |
+| Duty cycle of Q under mismatch, every sample | at least 47, at most 53 | 49.611 | % | tt sample 6 | 49.611 | 50.353 | met on the schematic |
+| Random jitter of I, rms, 10 kHz to 40 MHz at 800 MHz: an estimate from the impulse sensitivity function and .noise (model) | at most 10 | 5.122 | ps | ff | 4.056 | 5.122 | met on the schematic |
+| Cold lock from reset, band search included, worst over N = 5 to 8 (model around the logic) | at most 20 | 8.668 | us | ss | 5.757 | 8.668 | met on the schematic |
+| Phase margin of the main loop, reference sampling delay included, each N = 5 to 8 (model) | at least 55 | 60.06 | deg | tt | 60.06 | 66.7 | met on the schematic |
+| Unity-gain bandwidth of the main loop, each N = 5 to 8 (model) | at least 3.6, at most 4.4 | 4.392 | MHz | tt | 3.849 | 4.392 | met on the schematic |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs that are unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1056 | ns | tt | 0.1056 | 0.1056 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1212 | ns | tt | 0.1212 | 0.1212 | met |
 | Routing violations of the logic after the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Quadrature error at the output pins, after the buffers | at least -4, at most 4 | -0.6989 | deg | ff | -0.6989 | 0.1687 | met on the schematic (stretch) |
-| Quadrature error within 1 degree | at least -1, at most 1 | -0.4165 | deg | ff | -0.4165 | -0.0002 | met on the schematic (stretch) |
-| Deterministic jitter within 5 ps | at most 5 | 2.935 | ps | ff | 1.539 | 2.935 | met on the schematic (stretch) |
-| Random jitter within 3 ps rms | at most 3 | 5.336 | ps | ff | 4.342 | 5.336 | missed on the schematic (stretch) |
-| Power within 8 mW | at most 8 | 10.07 | mW | tt | 10.07 | 10.07 | missed on the schematic (stretch) |
-| Cold lock within 5 us | at most 5 | 8.908 | us | ss | 5.827 | 8.908 | missed on the schematic (stretch) |
-| Bandwidth within 10% of 4 MHz at every corner | at least 3.6, at most 4.4 | 3.179 | MHz | ss | 3.179 | 4.34 | missed on the schematic (stretch) |
-| 800 MHz lock point (the slowest band reaching 800 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 37.695 | % | tt | 37.695 | 49.158 | met on the schematic |
-| 500 MHz lock point (the slowest band reaching 500 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 25.555 | % | ss | 25.555 | 47.612 | met on the schematic |
-| Static tuning gain at the 800 MHz lock point (both paths), never above 450; the filter is sized on the fast gain (row kv_fast_design) | at least 125, at most 450 | 392.4 | MHz/V | ff | 206.68 | 392.4 | met on the schematic |
-| Tuning gain over the upper half of the window at least half that over the lower half, every band | at least 0.5 | 0.6415 |  | ss | 0.6415 | 1.1601 | met on the schematic |
-| Tuning gain over each outer half of the window, every band: positive (review D5) | at least 1 | 66.475 | MHz/V | ss | 66.475 | 211.4 | met on the schematic |
-| Ring started from its common-mode latch state with no kick oscillates: differential swing 15-20 ns after the start, worse of two runs (review D4) | at least 1 | 1.721 | V | ss | 1.721 | 1.9063 | met on the schematic |
+| Quadrature error at the output pins, after the buffers | at least -4, at most 4 | -0.185 | deg | tt | -0.185 | -0.0373 | met on the schematic (stretch) |
+| Quadrature error within 1 degree | at least -1, at most 1 | -0.0764 | deg | ff | -0.0764 | -0.0256 | met on the schematic (stretch) |
+| Deterministic jitter within 5 ps | at most 5 |  | ps |  |  |  | not measured (stretch) |
+| Random jitter within 3 ps rms | at most 3 | 5.122 | ps | ff | 4.056 | 5.122 | missed on the schematic (stretch) |
+| Power within 8 mW | at most 8 |  | mW |  |  |  | not measured (stretch) |
+| Cold lock within 5 us | at most 5 | 8.668 | us | ss | 5.757 | 8.668 | missed on the schematic (stretch) |
+| Bandwidth within 10% of 4 MHz at every corner | at least 3.6, at most 4.4 | 2.179 | MHz | ss | 2.179 | 4.392 | missed on the schematic (stretch) |
+| 800 MHz lock point (the slowest band reaching 800 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 59.768 | % | ss | 45.049 | 59.768 | met on the schematic |
+| 500 MHz lock point (the slowest band reaching 500 MHz at vdd/2) inside the inner 75 % of the control window | at least 12.5, at most 87.5 | 31.875 | % | ss | 31.875 | 45.521 | met on the schematic |
+| Static tuning gain at the 800 MHz lock point (both paths), never above 450; the filter is sized on the fast gain (row kv_fast_design) | at least 125, at most 450 | 439.62 | MHz/V | ff | 158.45 | 439.62 | met on the schematic |
+| Tuning gain over the upper half of the window at least half that over the lower half, every band | at least 0.5 | 0.64992 |  | ss | 0.64992 | 1.141 | met on the schematic |
+| Tuning gain over each outer half of the window, every band: positive (review D5) | at least 1 | 64.101 | MHz/V | ss | 64.101 | 207.11 | met on the schematic |
+| Ring started from its common-mode latch state with no kick oscillates: differential swing 15-20 ns after the start, worse of two runs (review D4) | at least 1 | 1.7208 | V | ss | 1.7208 | 1.9062 | met on the schematic |
 | Tuning current rises at both window ends at -40, 27 and 125 C, both bias outputs (review D5) | at least 1 | 278.87 | uA/V | ss | 278.87 | 395.42 | met on the schematic |
-| Band chosen at -40 C / 1.89 V still reaches 800 and 500 MHz inside the window at 125 C / 1.71 V, and the reverse | at least 0 | 0.2926 | V | ss | 0.2926 | 0.3693 | met on the schematic |
-| v2i with the ring's gates, vctrl at vdd/2: largest relative step of the starved replicas' currents 0.2 and 1.0 us after lock rises | at most 2000 | 6807.7 | ppm | ff | 4246.6 | 6807.7 | missed on the schematic |
+| Band chosen at -40 C / 1.89 V still reaches 800 and 500 MHz inside the window at 125 C / 1.71 V, and the reverse | at least 0 | 0.294 | V | ss | 0.294 | 0.3338 | met on the schematic |
+| v2i with the ring's gates, vctrl at vdd/2: largest relative step of the starved replicas' currents 0.2 and 1.0 us after lock rises | at most 2000 | 6769.9 | ppm | ff | 4215.6 | 6769.9 | missed on the schematic |
 | Charge pump: largest \|Iup - Idn\| / mean over vctrl 0.4 ... vdd - 0.4 V, at the corner's temperature and at -40 and 125 C (real bias) | at most 2 | 1.5724 | % | ff | 0.96615 | 1.5724 | met on the schematic |
 | Charge pump: largest deviation of Iup or Idn from 250 uA over the window at the corner (real bias current included) | at most 10 | 8.2873 | % | ss | 1.0884 | 8.2873 | met on the schematic |
 | Charge pump: largest deviation of Iup or Idn from 25 x its reference current over the window, corner and -40 / 125 C (the pump's own accuracy) | at most 3 | 1.3911 | % | ff | 0.70417 | 1.3911 | met on the schematic |
@@ -702,38 +712,42 @@ schematic block.
 | Preset mid level: largest \|level - vdd/2\| on vctrl and C1, settled, from either start | at most 5 | 1.0029 | mV | ff | 0.5268 | 1.0029 | met on the schematic |
 | Preset power while preset is high, at the mid level (its divider and followers), settled | at most 0.2 | 0.10624 | mW | ff | 0.0638 | 0.10624 | met on the schematic |
 | lpf supply current with preset low: leakage only (a divider left on would draw ~80 uA) | at most 100 | 43.119 | nA | ss | 0.24623 | 43.119 | met on the schematic |
-| Review case: cp_en low, preset high, fb at 80 MHz against ref 100 MHz through the pfd: largest \|vctrl - vdd/2\| from 0.3 to 0.4 us | at most 5 | 1.0643 | mV | ff | 0.6673 | 1.0643 | met on the schematic |
-| PFD minimum reset pulse (narrower of up and dn at zero phase error): long enough for the pump to switch fully (no dead zone), short for noise | at least 0.15, at most 1 | 0.32271 | ns | ff | 0.32271 | 0.63233 | met on the schematic |
-| PFD: largest \|(up width - dn width) - phase error\| at 0, +-0.1, +-0.5 ns | at most 30 | 28.23 | ps | ss | 27.601 | 28.23 | met on the schematic |
+| Review case: cp_en low, preset high, fb at 80 MHz against ref 100 MHz through the pfd: largest \|vctrl - vdd/2\| from 0.3 to 0.4 us | at most 5 | 1.0664 | mV | ff | 0.6674 | 1.0664 | met on the schematic |
+| PFD minimum reset pulse (narrower of up and dn at zero phase error): long enough for the pump to switch fully (no dead zone), short for noise | at least 0.15, at most 1 | 0.34274 | ns | ff | 0.34274 | 0.64996 | met on the schematic |
+| PFD: largest \|(up width - dn width) - phase error\| at 0, +-0.1, +-0.5 ns | at most 30 | 10.561 | ps | ss | 8.5692 | 10.561 | met on the schematic |
 | PFD: up is the wider pulse when ref leads, dn when fb leads (+-0.1, +-0.5 ns) | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | PFD: late is low at a 0.1 ns edge error (either sign) | at most 0 | 0 | flag | tt | 0 | 0 | met on the schematic |
 | PFD: late is high at a 0.5 ns edge error (either sign) | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | PFD: each steering pair of the cp turns its out switch on before its dummy turns off and off before its dummy turns on (upb leads up, dn leads dnb, both edges), so the pair's common-node charge never reaches vctrl | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Pump driven by the pfd at zero edge error: largest net charge a reference cycle into vctrl over the window (0.4 V to vdd - 0.4 V); 5 fC at 250 uA is a 20 ps static phase offset | at most 5 | 4.4201 | fC | ss | 2.7217 | 4.4201 | met on the schematic |
-| Pump driven by the pfd at zero edge error, vctrl at vdd/2, lock rising inside the reset pulse: net charge into vctrl over ten reference cycles from the edge, less ten settled cycles | at most 20 | 4.9882 | fC | tt | 2.4775 | 4.9882 | met on the schematic |
-| pfd + cp supply power at 100 MHz, zero phase error | at most 0.5 | 0.7384 | mW | tt | 0.7384 | 0.7384 | missed on the schematic |
+| Pump driven by the pfd at zero edge error: largest net charge a reference cycle into vctrl over the window (0.4 V to vdd - 0.4 V); 5 fC at 250 uA is a 20 ps static phase offset | at most 5 | 4.719 | fC | ff | 3.47 | 4.719 | met on the schematic |
+| Pump driven by the pfd at zero edge error, vctrl at vdd/2, lock rising inside the reset pulse: net charge into vctrl over ten reference cycles from the edge, less ten settled cycles | at most 20 | 7.0677 | fC | ff | 5.3583 | 7.0677 | met on the schematic |
+| pfd + cp supply power at 100 MHz, zero phase error | at most 0.5 | 0.74368 | mW | tt | 0.74368 | 0.74368 | missed on the schematic |
 | Divider: cases (N = 5...8 at N x 100 MHz and N x 115 MHz) whose input cycles per fb cycle differ from N in any of 5 fb cycles, or with too few fb edges | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
 | Divider: highest input frequency (grid 900...1300 MHz) at which every N = 5...8 counts right, and every lower grid point too; the ring's top is about 1.1 GHz at ff | at least 1000 | 1300 | MHz | tt | 1300 | 1300 | met on the schematic |
 | Divider supply power at N = 8, 800 MHz (div alone; div_dummy printed as dummy_power_mw) | at most 2.1 | 1.9308 | mW | tt | 1.9308 | 1.9308 | met on the schematic |
-| Share of a known tap load's quadrature shift (stages 1-2, then 3-4) that the correction removes, the worse of the two; a dead loop gives ~0, a reversed one < 0 | at least 75 | 80.88 | % | ss | 80.88 | 106.36 | met on the schematic |
-| The known load on stages 1-2 delays Q (error rises) with the correction off: the case bites, with its sign | at least 0.5 | 0.656 | deg | ff | 0.656 | 1.0961 | met on the schematic |
-| The known load on stages 3-4 advances Q (error falls; printed negated) with the correction off: the case bites, with its sign | at least 0.5 | 0.6337 | deg | ff | 0.6337 | 0.9643 | met on the schematic |
+| Share of a known tap load's quadrature shift (stages 1-2, then 3-4) that the correction removes, the worse of the two; a dead loop gives ~0, a reversed one < 0 | at least 75 | 62.4 | % | ff | 62.4 | 119.32 | missed on the schematic |
+| The known load on stages 1-2 delays Q (error rises) with the correction off: the case bites, with its sign | at least 0.5 | 0.6687 | deg | ff | 0.6687 | 0.983 | met on the schematic |
+| The known load on stages 3-4 advances Q (error falls; printed negated) with the correction off: the case bites, with its sign | at least 0.5 | 0.6573 | deg | ff | 0.6573 | 0.9857 | met on the schematic |
 | Detector null (Ioutn = Ioutp) minus 90 degrees, I and Q at 800 MHz from bench sources through kit inverters | at least -1, at most 1 | -0.038784 | deg | ss | -0.038784 | -0.0067278 | met on the schematic |
 | Detector gain d(Ioutn - Ioutp)/dphi: positive (outn sinks more as Q lags more), at least ~0.35 of the ideal 0.22 uA/deg | at least 0.08 | 0.31384 | uA/deg | tt | 0.31384 | 0.32483 | met on the schematic |
 | The detector's null under mismatch, every sample, within the plan's 2-degree detector-offset budget (architecture section 9); the integrator's load match is judged by the quad bench | at least -2, at most 2 | 0.76676 | deg | tt sample 4 | -0.59054 | 0.76676 | met on the schematic |
-| Supply power of the I buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4685 | mW | tt | 0.4685 | 0.4685 | met on the schematic |
-| Supply power of the Q buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4684 | mW | tt | 0.4684 | 0.4684 | met on the schematic |
-| Delay of the Q buffer minus the I buffer's, tap crossing to pin, both bands (3.5 ps = 1 degree at 800 MHz): the instances, their loads and the edges of the taps o0 and o90 must match | at least -3.5, at most 3.5 | -0.3997 | ps | ff | -0.3997 | 0.3749 | met on the schematic |
-| The same under mismatch, every sample (3.5 ps = 1 degree at 800 MHz) | at least -3.5, at most 3.5 | 8.3141 | ps | tt sample 4 | -3.9487 | 8.3141 | missed on the schematic (stretch) |
-| Both transistor runs started in lock (every block on transistors, N = 8), with and without the phase step: fb cycles whose count of ring cycles differs from 8 | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
-| Stepped transistor run, locked and after a 100 ps phase step: cycles whose pump charge over the pulse, C1 dv(vc1) + (C2 + the v2i's capacitance) dv(vctrl), has the wrong sign for the edge error (errors under 20 ps not judged) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
-| Fast path's tuning gain at the 800 MHz lock point (a 20 mV vctrl step, 15 ns) within the range the loop filter is designed for at tt | at least 110, at most 132 | 125.06 | MHz/V | tt | 125.06 | 125.06 | met on the schematic |
+| Supply power of the I buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4964 | mW | tt | 0.4964 | 0.4964 | met on the schematic |
+| Supply power of the Q buffer at the 800 MHz band into its 50 fF pin (budget 0.6 mW each) | at most 0.6 | 0.4961 | mW | tt | 0.4961 | 0.4961 | met on the schematic |
+| Delay of the Q buffer minus the I buffer's, tap crossing to pin, both bands (3.5 ps = 1 degree at 800 MHz): the instances, their loads and the edges of the taps o0 and o90 must match | at least -3.5, at most 3.5 | -0.3644 | ps | tt | -0.3644 | 0.1161 | met on the schematic |
+| The same under mismatch, every sample (3.5 ps = 1 degree at 800 MHz) | at least -3.5, at most 3.5 | 11.215 | ps | tt sample 9 | -8.6098 | 11.215 | missed on the schematic (stretch) |
+| Both transistor runs started in lock (every block on transistors, N = 8), with and without the phase step: fb cycles whose count of ring cycles differs from 8 | at most 0 |  | cycles |  |  |  | not measured |
+| Stepped transistor run, locked and after a 100 ps phase step: cycles whose pump charge over the pulse, C1 dv(vc1) + (C2 + the v2i's capacitance) dv(vctrl), has the wrong sign for the edge error (errors under 20 ps not judged) | at most 0 |  | cycles |  |  |  | not measured |
+| Unstepped transistor run (every block on transistors, started with lock low and lock raised as the logic does): largest edge error over its whole record | at most 50 |  | ps |  |  |  | not measured |
+| Unstepped transistor run: movement of the straight-line fit of its edge errors over its whole record | at most 3 |  | ps |  |  |  | not measured |
+| Settling run: movement of the straight-line fit of its last 20 edge errors, the cycles the row lock reads | at most 2 | 1.288 | ps | ss | 0.1977 | 1.288 | met on the schematic |
+| PFD and pump on the loop filter, charge a cycle at edge errors -40 to +40 ps in 4 ps steps at the loop bench's transient options: largest departure of a local slope over 8 ps from the table's least-squares slope | at most 15 | 15.16 | % | ff | 9.129 | 15.16 | missed on the schematic |
+| Fast path's tuning gain at the 800 MHz lock point (a 20 mV vctrl step, 15 ns) within the range the loop filter is designed for at tt | at least 110, at most 132 | 103.29 | MHz/V | tt | 103.29 | 103.29 | missed on the schematic |
 
 ### Plots
 
 The plots below are from the same run. The tuning curves are the ring bench's, every band at
-the window's ends and middle. The lock transient is the loop bench's at tt (settling run and
-transistor run). Phase noise by source and the cold lock are the loop model's at tt, on the
+the window's ends and middle. The lock transient is the loop bench's settling run at tt (the
+sign-off run does not run the transistor runs). Phase noise by source and the cold lock are the loop model's at tt, on the
 block parameters of the model bench (the phase noise is an estimate from the ring's impulse
 sensitivity function and `.noise`).
 
