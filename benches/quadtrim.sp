@@ -6,7 +6,11 @@ quadtrim bench: the quadrature loop removes a known load's shift, and with the r
 * stages 3-4 (o135, o0). A load on stages 1-2 delays Q: the error rises; on 3-4 it falls.
 * The load is small because the trim reaches only ~+/-0.9 degree (+/-15 % of the half current;
 * +11 fF shifts Q by ~2.5 degrees, see doc/notes/quad-trim-authority.md).
-* Three runs at 25 ps steps, each from one operating point with the ring unpowered (see vddr).
+* Three runs at 10 ps steps, each from one operating point with the ring unpowered (see vddr).
+* Keep the step at 10 ps. At 25 ps the detector's charge a cycle is off by tenths of a degree,
+* by an amount that changes with the ring's frequency: the base run settled at -0.18 degree at
+* 812 MHz and -0.50 at 804 MHz (ff, vctrl 20 mV lower), and at 10 ps both read -0.08 (design
+* note "quadtrim at ff: the 25 ps step, not the loop, moved the detector's null").
 * Base run: 20 ns for the bias to settle, the band search in the same run (as in
 * benches/quad.sp), then the band with quad_en low for 20 ns and 0.45 us with the correction on.
 * Runs l12 and l34: started at that band, quad_en low until the base run's quad_en rose, then
@@ -141,7 +145,7 @@ let tqv = vector(2)*0
 * ---------------- 1. base run: bias settling, then the band search ----------------
 let tnow = 20e-9
 stop when time > $&tnow
-tran 25p 3u 0 25p
+tran 10p 3u 0 10p
 let it = 0
 while phase < 3
   * time every code in the queue that has no frequency yet
@@ -325,7 +329,7 @@ while kr < 3
   save v(o0p) v(o0n) v(o90p) v(o90n) v(clk_i) v(clk_q) v(gp) v(gn) v(quad_en)
   let tq = tqv[0]
   stop when time > $&tq
-  tran 25p 3u 0 25p
+  tran 10p 3u 0 10p
   alter vquad_en dc = $&vddc
   let tend = tq + 450e-9
   delete all
