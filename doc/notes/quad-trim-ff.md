@@ -36,6 +36,8 @@ base runs of the hand deck with vctrl moved by 20 mV settled as follows.
 | Deck setting (ff)            | 819 MHz | 812 MHz | 804 MHz |
 |------------------------------|---------|---------|---------|
 | 25 ps step                   | +0.037  | -0.179  | -0.499  |
+| 20 ps step                   |         | -0.074  | -0.065  |
+| 15 ps step                   |         | -0.089  | -0.070  |
 | 10 ps step                   |         | -0.080  | -0.079  |
 | 5 ps step                    |         | -0.080  |         |
 | 25 ps step, chgtol = 1e-17   |         | -0.083  | -0.083  |
@@ -60,7 +62,13 @@ these figures (signoff sim on the deck of this change, schematic blocks and extr
 
 The two loads are now removed alike at every corner, as the ring's symmetry would have it. The
 bench took 10.0, 9.3 and 10.4 minutes of wall time at tt, ss and ff, against 5.3, 4.2 and 5.4
-in the CI run of 72d39fa (20-minute time-out).
+in the CI run of 72d39fa (20-minute time-out), so it adds about 15 CPU-minutes to a CI run.
+
+A 20 ps step costs about what 25 ps did and read 121.8, 87.1 and 117.3 % at tt, ss and ff (same
+runs with the deck at 20 ps). It is not used, because the two frequencies tried cannot show
+that it stays clear of the error at other periods. Trapezoidal integration's local error falls
+with the cube of the step, so 20 ps removes only about half of what 25 ps leaves, and 10 ps about
+15 times as much.
 
 **Open.** The quad bench still runs its 800 MHz band at 25 ps, so its error_deg carries the same
 error of a few tenths of a degree (the row allows 4 degrees). The readings in the design note
