@@ -43,16 +43,17 @@ base runs of the hand deck with vctrl moved by 20 mV settled as follows.
 | 25 ps step, chgtol = 1e-17   |         | -0.083  | -0.083  |
 
 The ring before the bank's keepers (373a226^1, extracted, band 3) gave -0.30, -0.07 and
--0.15 degree at 799, 791 and 784 MHz at 25 ps, which is not even monotonic. A tenth of a degree
-is about 0.02 fC a cycle of the detector's output charge (0.13 uA a degree), while that output
-is a train of 40 uA pulses. At 25 ps and ngspice's default charge tolerance the charge a cycle
-carries an error of that size. It most likely depends on where the steps fall on the edges, which
-moves with the period. The 1 % lower frequency of the loaded runs therefore moved the null by about -0.3 degree. The keepers
-did not act on the loop. They changed the band chosen at ff from 3 to 2 and with it the
-frequency, and so where this error falls.
+-0.15 degree at 799, 791 and 784 MHz at 25 ps, which is not even monotonic, and -0.076 at both
+792 and 784 MHz at 10 ps. A tenth of a degree is about 0.02 fC a cycle of the detector's output
+charge (0.13 uA a degree), while that output is a train of 40 uA pulses. At 25 ps and ngspice's
+default charge tolerance the charge a cycle carries an error of that size, most likely set by
+where the steps fall on the edges, which moves with the period. The 1 % lower frequency of the
+loaded runs therefore moved the null by about -0.3 degree. The keepers do not move the null at
+10 ps. They changed the band chosen at ff from 3 to 2 and with it the frequency, and so where
+this error falls.
 
 **Fix.** benches/quadtrim.sp runs at 10 ps steps. The circuit is unchanged. The bench then gave
-these figures (signoff sim on the deck of this change, schematic blocks and extracted ring).
+these figures (signoff sim on the deck of 5b9305d, schematic blocks and extracted ring).
 
 | Corner | Band, f (MHz) | Shift 1-2 (deg) | Shift 3-4 (deg) | Removed 1-2 (%) | Removed 3-4 (%) |
 |--------|---------------|-----------------|-----------------|-----------------|-----------------|
@@ -64,13 +65,15 @@ The two loads are now removed alike at every corner, as the ring's symmetry woul
 bench took 10.0, 9.3 and 10.4 minutes of wall time at tt, ss and ff, against 5.3, 4.2 and 5.4
 in the CI run of 72d39fa (20-minute time-out), so it adds about 15 CPU-minutes to a CI run.
 
-A 20 ps step costs about what 25 ps did and read 121.8, 87.1 and 117.3 % at tt, ss and ff (same
-runs with the deck at 20 ps). It is not used, because the two frequencies tried cannot show
-that it stays clear of the error at other periods. Trapezoidal integration's local error falls
-with the cube of the step, so 20 ps removes only about half of what 25 ps leaves, and 10 ps about
-15 times as much.
+A 20 ps step costs about what 25 ps did and read 121.8, 87.1 and 117.3 % at tt, ss and ff
+(signoff sim with the deck's step changed by hand). It is not used, because the two frequencies
+tried cannot show that it stays clear of the error at other periods. Trapezoidal integration's
+local error falls with the cube of the step, so 20 ps leaves about half of the error at 25 ps,
+and 10 ps about a fifteenth.
 
-**Open.** The quad bench still runs its 800 MHz band at 25 ps, so its error_deg carries the same
-error of a few tenths of a degree (the row allows 4 degrees). The readings in the design note
-"quadtrim: the detector's null follows the taps' waveform, not only their phase" were taken at
-25 ps.
+**Open.** The quad bench still runs at 25 ps. At ff its error_deg read -0.074 and -0.036 degree
+at 10 ps (signoff sim on the deck of 9c183ae with the step changed by hand, no samples) against
+-0.08 and -0.03 in the CI run of 72d39fa, so its band there is clear of the error. Other
+frequencies, such as a mismatch sample's, can still be off by a few tenths of a degree (the row
+allows 4 degrees). The readings in the design note "quadtrim: the detector's null follows the
+taps' waveform, not only their phase" were taken at 25 ps.
