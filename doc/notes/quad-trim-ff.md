@@ -71,6 +71,11 @@ tried cannot show that it stays clear of the error at other periods. Trapezoidal
 local error falls with the cube of the step, so 20 ps leaves about half of the error at 25 ps,
 and 10 ps about a fifteenth.
 
+The 25 ps step with chgtol = 1e-17 also resolves the null and read 121.8, 87.7 and 118.2 % at tt, ss
+and ff, but cost more than the 10 ps step: 14.3, 10.7 and 17.1 minutes against 10.0, 10.2 and
+10.0 for the 10 ps deck, run side by side (signoff sim on the decks of 6b71ced, six runs at once
+on the 8-core machine). So the bench keeps 10 ps.
+
 **Open.** The quad bench still runs at 25 ps. At ff its error_deg read -0.074 and -0.036 degree
 at 10 ps (signoff sim on the deck of 9c183ae with the step changed by hand, no samples) against
 -0.08 and -0.03 in the CI run of 72d39fa, so its band there is clear of the error. Other
