@@ -36,7 +36,7 @@ lpf (kit R and MIM, stiff preset), div and div_dummy (CML loadable down-counter)
 The ring is drawn (`layout/ring.py`), and its own configuration `signoff/ring.toml` ends in
 SIGNOFF PASS: DRC and LVS clean, and the row `drawn_ring_top` (fastest band at the top of the
 window, extracted) at 1038 / 856 / 1243 MHz at tt / ss / ff. The table below is from the CI run
-(`.ci/run` on a clean clone) of commit 72d39fa, where `signoff/avequad.toml` ended in SIGNOFF
+(`.ci/run` on a clean clone) of commit 42dd660, where `signoff/avequad.toml` ended in SIGNOFF
 OPEN. Every bench that holds the ring simulated the extracted ring (Magic's extraction, parallel
 fingers merged); the other blocks are schematics with `cw*` wire-load estimates. The ring rows
 are therefore extracted figures, the model rows come from the loop model (model bench) on the
@@ -70,7 +70,7 @@ generator", section Performance) gives every row by corner, and every row not me
 | pump_linearity (%) | ≤ 15 | 9.57 | 9.13 | 15.16 | model bench, PFD and pump | missed at ff, pending |
 | quadrature (deg), both bands | ±4 | −0.07 … −0.03 | −0.06 … −0.03 | −0.08 … −0.03 | quad bench | met |
 | quadrature_mismatch (deg) | ±4 | −2.27 … 1.42 | | | quad bench, 10 samples | met |
-| quad_trim_removed (%) | ≥ 75 | 119 | 87 | 62 | quadtrim bench | missed at ff, pending |
+| quad_trim_removed (%) | ≥ 75 | 122 | 87 | 118 | quadtrim bench, 10 ps steps | met |
 | duty_i, duty_q (%) | 47 … 53 | 49.6 … 49.8 | 50.0 | 49.5 … 49.9 | buffer bench | met |
 | drift_margin (V), band kept from −40 to 125 °C | ≥ 0 | 0.33 | 0.29 | 0.32 | drift bench, extracted | met |
 | pfd_width (ps) | ≤ 30 | 10.0 | 10.6 | 8.6 | pfd bench | met |
@@ -94,13 +94,18 @@ lock edge (`lock_transistor_drift`), because the v2i's bypass switches step its 
 (`v2i_lock_step`), which the next issue (the mode change, review M1) takes up. The keepers slow
 band 1 by about 3.5 %, so the band rule locks 800 MHz higher on the v2i's gain curve, where the
 fast gain reads 103.3 MHz/V at tt (`kv_fast_design`, design note "ring: the keepers moved the
-lock point down the fast gain"). The pump's power stays over its row at tt, since the steered
+lock point down the fast gain"). The quadtrim bench runs at 10 ps steps, since at 25 ps the
+detector's null moved with the ring's frequency and read as a 62 % trim share at ff (design note
+"quadtrim at ff: the 25 ps step, not the loop, moved the detector's null"). At ff the pump's
+charge table bends at its dn-heavy end (`pump_linearity` 15.16 %), because the PMOS steering pair
+breaks before it makes; three attempts are recorded in the design note "Pump: the charge table
+bends at the dn-heavy end at ff". The pump's power stays over its row at tt, since the steered
 250 µA alone draws 0.45 mW.
 
-The CI run of 72d39fa ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml`, in 30.5 minutes and 185 CPU-min on the 8-core machine, over the 150
-CPU-min aim and inside the 200 CPU-min ceiling, with the loop bench (settling run only) at 7.0,
-6.7 and 7.0 CPU-min at tt, ss and ff (document "CPU record"; `signoff/pending`, cpu-budget).
+The CI run of 42dd660 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/avequad.toml`, in 32.8 minutes and 187 CPU-min on the 8-core machine, over the 150
+CPU-min aim and inside the 200 CPU-min ceiling, with the loop bench (settling run only) at 5.9,
+5.6 and 6.3 CPU-min at tt, ss and ff (document "CPU record"; `signoff/pending`, cpu-budget).
 `signoff run --release` refuses the IP while items are open (datasheet, section Release). Only
 SIGNOFF PASS is signed off: the drawn ring is, and the whole IP is not.
 
