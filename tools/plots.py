@@ -6,9 +6,9 @@
 Writes doc/plots/tuning_curves.png (ring bench: every band at the window's three points, tt ss ff)
 and doc/plots/lock_transient.png (loop bench at tt: vctrl and the edge error of the settling run,
 and vctrl of the stepped transistor run where the run folder holds it; the sign-off run stops
-after the settling run, make loop runs the transistor runs, and the plot's title says which). The tuning curves' labels say which ring netlist the run
-simulated, from the sign-off configuration (default signoff/avequad.toml): a cell with a layout key
-is extracted. The PNGs are generated files; this script is their generator. Raises when an input is
+after the settling run, make loop runs the transistor runs, and the plot's title says which).
+The tuning curves' labels say which ring netlist the run simulated, from the sign-off
+configuration (default signoff/avequad.toml): a cell with a layout key is extracted. The PNGs are generated files; this script is their generator. Raises when an input is
 missing.
 """
 import os
