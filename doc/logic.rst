@@ -133,9 +133,11 @@ Start-up and lock
 All counts are reference cycles of 10 ns.
 
 1. Reset. While ``rst_n`` is low, and while CTRL.enable is 0, the logic holds the reset state:
-   ``bias_en`` high, ``ring_en`` low (the start kick holds the ring's first stage), ``cp_en``
+   ``bias_en`` high, ``ring_en`` low (the start kick pulls on the ring's first stage), ``cp_en``
    low, ``preset`` high, ``quad_en`` low. ``band`` is 8 after reset. While CTRL.enable is 0 it
-   keeps its last code, and the search starts again from 8 when enable is set.
+   keeps its last code, and the search starts again from 8 when enable is set. At ss (1.71 V,
+   125 °C) ``ring_en`` low does not stop the ring, so ``clk_i``, ``clk_q`` and ``fb`` keep
+   toggling while the logic is in reset or CTRL.enable is 0.
 2. Wait. ``ring_en`` rises and the logic waits 150 cycles (1.5 µs) with the preset on, so that
    vctrl settles at vmid from any start, a railed vctrl after a loss of lock included (D2). The
    wait is repeated on every entry to the search.

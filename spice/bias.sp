@@ -56,9 +56,11 @@ xmoffn2 g2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * start-up: msp is a weak pull-up (0.42/16, < 1 uA); while su is high, mst and mst2 pull the
 * PMOS gates of both cores down
-* Sense no (0.62 ... 0.72 V in operation), which rises only once both cores run. On n1 (0.43 V
-* at ff, 1.89 V, 125 C) msn left su at 0.58 V and mst doubled I1. On g1 the kick ended before
-* the beta core had started, and the outputs took 15 us to settle.
+* Sense no (0.62 ... 0.72 V in operation). After a slow supply ramp at ss, -40 C, no rises far
+* enough to release su with both cores at a few percent of their current, and the outputs stay
+* low until msp lifts su and kicks the cores again, several us later. On n1 (0.43 V at ff,
+* 1.89 V, 125 C) msn left su at 0.58 V and mst doubled I1. On g1 the kick ended before the beta
+* core had started, and the outputs took 15 us to settle.
 xmsp su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsn su no vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsd su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -92,7 +92,8 @@ xbk135n vdd vss o135n b0 b1 b2 b3 ring_bank
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * start kick on o0 only: o0p pulled low by enb, o0n pulled high by en. NMOS 4 um outpulls stage
-* 4's PMOS side while en is low; PMOS 8 um is as strong on o0n
+* 4's PMOS side while en is low, except at ss, 1.71 V, 125 C, where the ring keeps running with
+* en low; PMOS 8 um is as strong on o0n
 xmk0p o0p enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmk0n o0n en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * kick dummy on o90: loads the Q tap as the kick loads the I tap, so both halves stay balanced.

@@ -50,7 +50,7 @@ The analog macro `avequad` has these pins:
 | `b0` to `b3` | in | `clk_ref` | Band code from `band[3:0]`, 0 the fastest band, 15 the slowest |
 | `ld0` to `ld2` | in | `clk_ref` | Divider load value N − 1 from `ld[2:0]` |
 | `bias_en` | in | static | Enables bias, v2i, divider and its dummy, and the detector |
-| `ring_en` | in | `clk_ref` | Ring enable. Low holds the ring in its start state |
+| `ring_en` | in | `clk_ref` | Ring enable. Low holds the ring in its start state, except at ss, 1.71 V, 125 °C, where the ring keeps running |
 | `cp_en` | in | `clk_ref` | Charge pump enable. Low holds the out switches off |
 | `quad_en` | in | `clk_ref` | Releases the quadrature integrator. Low shorts it |
 | `lock` | in | `clk_ref` | From the logic's `lock`. High switches in the slow path's filter and the pump's full current |
@@ -87,16 +87,24 @@ except `ld` and `bias_en` comes straight from a flip-flop, so the analog control
 
 ### Power-up and calibration
 
-Apply the supply and the reference, hold `rst_n` low, then release it. The logic comes out of
-reset at N = 8 with every feature on (CTRL reads 0x87) and starts by itself. You need the
-register port only to choose another N or to change the defaults. To start at another N, write
-CTRL as early as the first `clk_ref` edge after the release (0x57, 0x67 or 0x77 for N = 5, 6
-or 7). Such a write is kept. The sequencer starts on the third `clk_ref` edge after the release
+Apply the supply and the reference, and hold `rst_n` low for at least 20 µs after vdd reaches its
+final value, then release it. The hold is needed because after a slow supply ramp at the slow
+corner and −40 °C the bias can take several microseconds to start (see Bias). A sequence started
+before then runs the wait, the band search and the reach count on a collapsed bias, with the
+divider, the v2i and the pump far below their currents, so the counts and the band come out wrong
+and `cal_fail` can follow.
+
+The logic comes out of reset at N = 8 with every feature on (CTRL reads 0x87) and starts by itself.
+You need the register port only to choose another N or to change the defaults. To start at another
+N, write CTRL as early as the first `clk_ref` edge after the release (0x57, 0x67 or 0x77 for N = 5,
+6 or 7). Such a write is kept. The sequencer starts on the third `clk_ref` edge after the release
 and counts in reference cycles of 10 ns:
 
-1. Reset. While `rst_n` is low, or while CTRL.enable is 0, `ring_en` is low and the ring is held
-   in its start state, the pump is off, the preset is on and the integrator is shorted. The band
-   is 8 after reset. The bias runs and starts by its own start-up circuit.
+1. Reset. While `rst_n` is low, or while CTRL.enable is 0, `ring_en` is low, the pump is off,
+   the preset is on and the integrator is shorted. The band is 8 after reset. The bias runs and
+   starts by its own start-up circuit. At tt, at ff and at ss with −40 °C, `ring_en` low holds the
+   ring in its start state. At ss (1.71 V, 125 °C) `ring_en` low does not stop the ring, so
+   `clk_i`, `clk_q` and `fb` keep toggling while the logic is in reset or CTRL.enable is 0.
 2. Wait. `ring_en` rises and the logic waits 150 cycles (1.5 µs) with the preset on, so that
    vctrl settles at vmid from any start. Every entry to the search begins with this wait.
 3. Band search. Each step applies a trial code, waits 8 cycles and counts `fb` edges over a
@@ -212,8 +220,12 @@ on a strong-inversion 1:4 pair. The pair's current 2β·V0² then depends on a r
 not on the threshold or the resistor corner. R1 is three quarters n-diffusion and one quarter
 high-resistance poly, so R2/R1 falls with temperature and offsets the drift of the mobility. Six
 copies of the pair's current feed the output diode, which the five outputs mirror 1:1. A
-start-up device senses the output diode, which conducts only once both cores run, and pulls the
-cores' PMOS gates down until it does. `bias_en` low turns the block off.
+start-up device senses the output diode's gate and pulls the cores' PMOS gates down until that
+gate rises. The gate can rise far enough to release the start-up device while both cores still run
+at a small fraction of their current. This happens after a slow supply ramp at ss and −40 °C, and
+the outputs then stay far below 10 µA until the start-up node's weak pull-up kicks the cores
+again, several microseconds later. The hold of `rst_n` under Power-up and calibration covers this
+case. `bias_en` low turns the block off.
 
 ### V-to-I converter (v2i)
 
@@ -261,7 +273,10 @@ ring by about 0.3 % a microsecond. The keeper goes to the node rather than a rai
 plate swings about ±0.75 V, which would forward-bias a junction on either rail. An opened plate
 settles with a time constant of 1 to 5 ns at tt. The keepers and their wiring cost about 4 % of the top band (design
 note "ring: keepers for the off units' bottom plates"). While `ring_en` is low a
-kick pair holds o0p low and o0n high, and the ring starts from that state when `ring_en` rises.
+kick pair (a 4/0.15 µm NMOS on o0p and an 8/0.15 µm PMOS on o0n) pulls o0p low and o0n high, and
+the ring starts from that state when `ring_en` rises. At ss (1.71 V, 125 °C) the pair does not
+hold o0p against stage 4, so the ring keeps running while `ring_en` is low and `clk_i`, `clk_q`
+and `fb` keep toggling. It runs on when `ring_en` rises.
 A matching dummy pair on o90 keeps the I and Q taps equally loaded. The taps' loads are also
 balanced between the two halves of the ring. I (o0) and Q (o90) each carry an output buffer and
 the detector (about 15 fF), and o45 and o135 carry the divider and its dummy (about 3 fF), so
@@ -393,7 +408,8 @@ beside the v2i's gates (about 0.26 pF) and the pump's switches on vctrl; togethe
 extra pole near 7 times the crossover. R is sized on the fast path's gain at the 800 MHz lock
 point (about 118 MHz/V at tt), so that Icp·R·Kf/(2π·N) is near 4 MHz in lock. The bandwidth and
 phase-margin rows come from the loop model, which counts the reference sampling delay, the
-tuning path's lag and the slow path's doublet.
+tuning path's lag and the slow path's doublet. At tt, N = 8, the ring's fast gain at the lock
+point is lower than this estimate, and the bandwidth row fails there (see Results by corner).
 
 The preset drives C1 directly rather than through R, and vctrl follows through R.
 `preset` alone selects vmid: a divider of two 29 kΩ resistors sets vmid, and two source
@@ -586,25 +602,28 @@ file); the cold starts refuse it.
 
 ## Performance
 
-The figures below come from the CI run (`.ci/run` on a clean clone) of commit 42dd660, in
-which `signoff run signoff/avequad.toml` ended in SIGNOFF OPEN (everything that failed is listed
-in `signoff/pending`) and `signoff run signoff/ring.toml` in SIGNOFF PASS. The ring in every
-bench that holds it is the extracted ring (Magic's extraction of `layout/ring.py`, parallel
-fingers merged, with the band bank's keepers), and the other blocks are schematics with
-estimated wire loads. In the sign-off run the loop bench runs its block simulations and its
-settling run: the PFD, pump, filter and bias on transistors, with the oscillator and divider
-behavioural and fitted to their benches at the same corner, started on the computed feedback
-edge and read once its last 20 cycles hold within 2 ps (row `settle_drift`: 0.39 / 1.29 /
-0.20 ps at tt / ss / ff in that run's log). Its transistor runs, with every block on transistors,
-run outside sign-off under `make loop` and take the bench past 60 % of its time-out at the charge
-tolerance that resolves the pump's charge. Their rows (`ref_spur`, `det_jitter`, `power`,
-`model_agreement`, `lock_transistor` and the counts) are therefore not measured in that run and
-are listed in `signoff/pending`, with the figures of `make loop`: those runs still walk after the
-lock edge (17.2 / 4.9 / 48.4 ps at tt / ss / ff against 3 ps, signoff sim on the decks of
-f73611d and a hand run at ff, schematic blocks and extracted ring), from the v2i's lock-edge
-step on its slow lines, which the next issue's mode change takes up. The model rows come from the
-loop model on the block simulations of the model bench at the same corner. Rows not met are
-listed in `signoff/pending` with their reasons.
+The figures below come from the CI run (`.ci/run` on a clean clone) of commit 42dd660, in which
+`signoff run signoff/avequad.toml` ended in SIGNOFF OPEN (everything that failed is listed in
+`signoff/pending`) and `signoff run signoff/ring.toml` in SIGNOFF PASS. The ring in every bench
+that holds it is the extracted ring (Magic's extraction of `layout/ring.py`, parallel fingers
+merged, with the band bank's keepers), and the other blocks are schematics with estimated wire
+loads. In the sign-off run the loop bench runs its block simulations and its settling run: the PFD,
+pump, filter and bias on transistors, with the oscillator and divider behavioural and fitted to
+their benches at the same corner, started on the computed feedback edge and read once its last 20
+cycles hold within 2 ps (row `settle_drift`: 0.39 / 1.29 / 0.20 ps at tt / ss / ff in that run's
+log). Its transistor runs, with every block on transistors, run outside sign-off under `make loop`
+and take the bench past 60 % of its time-out at the charge tolerance that resolves the pump's
+charge. Their rows (`ref_spur`, `det_jitter`, `power`, `model_agreement`, `lock_transistor` and the
+counts) are therefore not measured in that run and are listed in `signoff/pending`, with the
+figures of `make loop`: those runs still walk after the lock edge (17.2 / 4.9 / 48.4 ps at tt / ss
+/ ff against 3 ps, signoff sim on the decks of f73611d and a hand run at ff, schematic blocks and
+extracted ring), from the v2i's lock-edge step on its slow lines, which the next issue's mode
+change takes up. Every figure given for the transistor runs comes from runs started in lock. They
+start near lock from their pre-runs, whose preset puts I within 0.02 % of 800 MHz, and `lock` rises
+on the first reference edge after 25 ns. A transistor run started from the preset at vmid, as the
+logic acquires, with `lock` raised by the logic's lock detector, fails the 50 ps `lock` row at tt
+after the lock edge. The model rows come from the loop model on the block simulations of the model
+bench at the same corner. Rows not met are listed in `signoff/pending` with their reasons.
 
 ### Results by corner
 
@@ -650,12 +669,22 @@ Figures of the CI run of 42dd660, least … greatest where a row has several val
 | bandwidth_corners | 3.6 … 4.4 | MHz | 3.849 … 4.392 | 2.179 … 3.587 | 3.965 … 4.031 | model bench | model on block simulations | missed (stretch) |
 <!-- end of results by corner -->
 
+The row `bandwidth` fails at tt, N = 8, with the ring's own gain, although the table gives it as
+met. The loop model reads band 1's tuning curve from five points and runs at tt on 121 MHz/V of
+fast gain at the 800 MHz lock point, where the ring gives 103.3 MHz/V (`kv_fast_design`). With
+the ring's gain, N = 8's crossover falls to 3.30 MHz, under the row's 3.6 MHz (the model rerun on
+the model bench's parameters at tt with the fast gain scaled to 103 MHz/V, design note "ring: the
+keepers moved the lock point down the fast gain"). The 3.849 … 4.392 MHz above are therefore
+model figures and not the row's. The miss is listed in `signoff/pending`, and its cause is the
+fast gain at the band-1 lock point.
+
 ### Every row
 
 Every row of the specification and of the project, as signoff judged it in the same run. The
 table is the one that run wrote (`build/signoff/avequad/spec/table.md`), copied unchanged. Its
 status column is signoff's own wording, which says "on the schematic" for any bench that holds a
-schematic block.
+schematic block. Its unity-gain bandwidth row is judged on the model's gain, and the row fails at
+tt, N = 8, with the ring's own gain (see Results by corner).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
