@@ -63,7 +63,7 @@ generator", section Performance) gives every row by corner, and every row not me
 | power (mW) | ≤ 12 at tt | 10.19 | | | `make loop`, signoff sim on f73611d, every block | met there, pending |
 | model_agreement (%) | ≤ 20 | | | | loop bench against the model | not measured, pending |
 | phase_margin (deg) | ≥ 55 | 60.1 … 62.0 | 61.9 … 66.7 | 61.4 … 61.6 | model, in lock | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.85 … 4.39 | 2.18 … 3.59 | 3.97 … 4.03 | model, in lock | met in the model; fails at tt, N = 8, with the ring's own gain (3.30 MHz, model rerun), pending |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.85 … 4.39 | 2.18 … 3.59 | 3.97 … 4.03 | model, in lock | met in the model; fails at tt, N = 8, with the ring's own gain (3.30 MHz, model rerun with the ring's gain), pending |
 | cold_lock (µs) | ≤ 20 | 6.0 | 8.7 | 5.8 | model with the logic | met |
 | random_jitter (ps rms) | ≤ 10 | 4.91 | 4.06 | 5.12 | model, estimate | met |
 | kv_fast_design (MHz/V) | 110 … 132 at tt | 103.3 | | | model bench | missed, pending |
@@ -83,26 +83,26 @@ generator", section Performance) gives every row by corner, and every row not me
 | flow_setup, flow_hold (ns) | ≥ 0 | 0.106, 0.121 | | | flow bench, routed netlist, worst of the flow's ss and ff Liberty corners | met |
 | flow_routed (violations) | 0 | 0 | | | flow bench, routed netlist | met |
 
-Since the CI run of 237c578 (design review, "Review of the locked state (S1–S6)"): the band
-bank's off units hold their bottom plates through keepers, the PFD's up and dn paths are matched
+Since the CI run of 237c578 (design review, "Review of the locked state (S1–S6)"): the band bank's
+off units hold their bottom plates through keepers, the PFD's up and dn paths are matched
 (`pfd_width` about 10 ps, was 28), every deck whose figure rests on the pump's charge runs at a
 charge tolerance that resolves it (design note "Pump decks: the charge tolerance"), and the
-settling run starts on its computed feedback edge and is read only once it has settled, so
-`lock` now reads the static error (15.9 ps at ss, against 47.7 ps read on a tail before). The
-transistor runs start near lock from their pre-runs (see "How the loop bench runs"). They then
-walk after the lock edge (`lock_transistor_drift`), because the v2i's bypass switches step its
-slow lines (`v2i_lock_step`), which the next issue (the mode change, review M1) takes up. The
-keepers slow band 1 by about 3.5 %, so the band rule locks 800 MHz higher on the v2i's gain
-curve, where the fast gain reads 103.3 MHz/V at tt (`kv_fast_design`, design note "ring: the
-keepers moved the lock point down the fast gain"). The loop model reads 121 MHz/V there from its
-five-point curve, so its bandwidth at tt is read on more gain than the ring has, and with the
-ring's own gain the row `bandwidth` fails at tt, N = 8 (table above). The quadtrim bench runs at
-10 ps steps, since at 25 ps the detector's null moved with the ring's frequency and read as a 62 % trim share at ff (design note
-"quadtrim at ff: the 25 ps step, not the loop, moved the detector's null"). At ff the pump's
-charge table bends at its dn-heavy end (`pump_linearity` 15.16 %), because the PMOS steering pair
-breaks before it makes; three attempts are recorded in the design note "Pump: the charge table
-bends at the dn-heavy end at ff". The pump's power stays over its row at tt, since the steered
-250 µA alone draws 0.45 mW.
+settling run starts on its computed feedback edge and is read only once it has settled, so `lock`
+now reads the static error (15.9 ps at ss, against 47.7 ps read on a tail before). The transistor
+runs start near lock from their pre-runs (see "How the loop bench runs"). They then walk after the
+lock edge (`lock_transistor_drift`), because the v2i's bypass switches step its slow lines
+(`v2i_lock_step`), which the next issue (the mode change, review M1) takes up. The keepers slow
+band 1 by about 3.5 %, so the band rule locks 800 MHz higher on the v2i's gain curve, where the
+fast gain reads 103.3 MHz/V at tt (`kv_fast_design`, design note "ring: the keepers moved the lock
+point down the fast gain"). The loop model reads 121 MHz/V there from its five-point curve, so its
+bandwidth at tt is read on more gain than the ring has, and with the ring's own gain the row
+`bandwidth` fails at tt, N = 8 (table above, and the model rerun in the same design note). The
+quadtrim bench runs at 10 ps steps, since at 25 ps the detector's null moved with the ring's
+frequency and read as a 62 % trim share at ff (design note "quadtrim at ff: the 25 ps step, not the
+loop, moved the detector's null"). At ff the pump's charge table bends at its dn-heavy end
+(`pump_linearity` 15.16 %), because the PMOS steering pair breaks before it makes; three attempts
+are recorded in the design note "Pump: the charge table bends at the dn-heavy end at ff". The
+pump's power stays over its row at tt, since the steered 250 µA alone draws 0.45 mW.
 
 The CI run of 42dd660 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
 `signoff/avequad.toml`, in 32.8 minutes and 187 CPU-min on the 8-core machine, over the 150
@@ -113,35 +113,34 @@ SIGNOFF PASS is signed off: the drawn ring is, and the whole IP is not.
 
 ## How the loop bench runs
 
-The whole loop on transistors costs about 10 ms of CPU a time step here (design note "Loop
-bench: the whole transistor loop is too slow for 1.0 µs"). Most of its MOSFETs are in the PFD's
-kit flip-flops and the CML divider, so a microsecond of it would take most of the
-bench's 20 minutes. The loop bench (`benches/loop.py`) therefore takes the specification's
-two-run form, and each figure names its run. First it simulates the blocks it needs at the
-corner: the tuning curves of bands 0 to 3 at three control points (the 800 MHz band lies there),
-the ring at the lock point with the real divider and `lock` high (the tuning path's lag, the
-v2i's capacitance, the divider delay and the ring's frequency there), the pump, the filter, the
-PFD and the preset. Pre-runs of the whole top, started from the preset that ring's frequency
-gives with `lock` low (the slow lines' bypass closed, as in the product before lock), correct
-the preset until I runs within 0.02 % of 800 MHz. The settling run (PFD, pump, filter and bias
-on transistors, oscillator and divider behavioural behind the measured lag) runs beside the
-pre-runs, starts with the reference on its computed feedback edge (the feedback path's own
-delay leaves a first error of 40 to 110 ps), runs 1.2 µs and gives the drift of its last 20
-cycles and, once that is within 2 ps, the lock error. Two transistor runs (every block on
-transistors) start near lock from the same state, with `lock` raised on the first reference edge
-after 25 ns through a flop clocked by the reference, and hold six reference cycles (spur, deterministic jitter, power); then one steps the reference
-100 ps ahead and the other does not, to the loop model's peak cycle plus five. The unstepped
-run's edge error may drift by at most 3 ps over its record, and its largest value is the row
-`lock_transistor`. The two runs' difference is the step response, which the loop model's runs
-of the same step match or not (model agreement). Their figures are therefore those of a loop
-started in lock. A transistor run started from the preset at vmid, as the logic acquires, with `lock`
-raised by the logic's lock detector, fails the 50 ps `lock` row at tt after the lock edge
-(`signoff/pending`, lock_transistor). The count of every feedback cycle and the sign
-of the pump's charge are checked over the whole transistor run. The runs of the whole top take
-60 time steps an 800 MHz cycle (20.8 ps) on ngspice's KLU solver with a charge tolerance of
-3e-17 C, at which the pump's charge a cycle is resolved to a few percent (row
-`pump_linearity`; design notes "Pump decks: the charge tolerance" and "Loop bench: the CI
-budget", and the document "CPU record").
+The whole loop on transistors costs about 10 ms of CPU a time step here (design note "Loop bench:
+the whole transistor loop is too slow for 1.0 µs"). Most of its MOSFETs are in the PFD's kit
+flip-flops and the CML divider, so a microsecond of it would take most of the bench's 20 minutes.
+The loop bench (`benches/loop.py`) therefore takes the specification's two-run form, and each
+figure names its run. First it simulates the blocks it needs at the corner: the tuning curves of
+bands 0 to 3 at three control points (the 800 MHz band lies there), the ring at the lock point with
+the real divider and `lock` high (the tuning path's lag, the v2i's capacitance, the divider delay
+and the ring's frequency there), the pump, the filter, the PFD and the preset. Pre-runs of the
+whole top, started from the preset that ring's frequency gives with `lock` low (the slow lines'
+bypass closed, as in the product before lock), correct the preset until I runs within 0.02 % of 800
+MHz. The settling run (PFD, pump, filter and bias on transistors, oscillator and divider
+behavioural behind the measured lag) runs beside the pre-runs, starts with the reference on its
+computed feedback edge (the feedback path's own delay leaves a first error of 40 to 110 ps), runs
+1.2 µs and gives the drift of its last 20 cycles and, once that is within 2 ps, the lock error. Two
+transistor runs (every block on transistors) start near lock from the same state, with `lock`
+raised on the first reference edge after 25 ns through a flop clocked by the reference, and hold
+six reference cycles (spur, deterministic jitter, power); then one steps the reference 100 ps ahead
+and the other does not, to the loop model's peak cycle plus five. The unstepped run's edge error
+may drift by at most 3 ps over its record, and its largest value is the row `lock_transistor`. The
+two runs' difference is the step response, which the loop model's runs of the same step match or
+not (model agreement). Their figures are those of a loop started in lock. A transistor run started
+from the preset at vmid, as the logic acquires, with `lock` raised by the logic's lock detector,
+fails the 50 ps `lock` row at tt after the lock edge (`signoff/pending`, lock_transistor). The
+count of every feedback cycle and the sign of the pump's charge are checked over the whole
+transistor run. The runs of the whole top take 60 time steps an 800 MHz cycle (20.8 ps) on
+ngspice's KLU solver with a charge tolerance of 3e-17 C, at which the pump's charge a cycle is
+resolved to a few percent (row `pump_linearity`; design notes "Pump decks: the charge tolerance"
+and "Loop bench: the CI budget", and the document "CPU record").
 
 At that setting the pre-runs and the transistor runs take the bench to 16 to 20 minutes or more
 a corner, past 60 % of its 20-minute time-out. The sign-off run therefore runs only the block
