@@ -105,9 +105,11 @@ are recorded in the design note "Pump: the charge table bends at the dn-heavy en
 pump's power stays over its row at tt, since the steered 250 µA alone draws 0.45 mW.
 
 The CI run of 42dd660 ended in SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/avequad.toml`, in 32.8 minutes and 187 CPU-min on the 8-core machine, over the 150
-CPU-min aim and inside the 200 CPU-min ceiling, with the loop bench (settling run only) at 5.9,
-5.6 and 6.3 CPU-min at tt, ss and ff (document "CPU record"; `signoff/pending`, cpu-budget).
+`signoff/avequad.toml`, in 32.8 minutes and 187 CPU-min on the 8-core machine of that run, over
+the 150 CPU-min aim and inside the 200 CPU-min ceiling. The present machine runs the benches about
+2 to 3 times slower, so `signoff/avequad.toml` triples every bench's time-out (`patience = 3`).
+The CI run of 7b4e3a1 gave the same figures and verdicts there in 75.9 minutes and 469 CPU-min,
+far over the ceiling (document "CPU record"; `signoff/pending`, cpu-budget).
 `signoff run --release` refuses the IP while items are open (datasheet, section Release). Only
 SIGNOFF PASS is signed off: the drawn ring is, and the whole IP is not.
 
