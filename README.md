@@ -63,7 +63,7 @@ generator", section Performance) gives every row by corner, and every row not me
 | power (mW) | ≤ 12 at tt | 10.19 | | | `make loop`, signoff sim on f73611d, every block | met there, pending |
 | model_agreement (%) | ≤ 20 | | | | loop bench against the model | not measured, pending |
 | phase_margin (deg) | ≥ 55 | 60.1 … 62.0 | 61.9 … 66.7 | 61.4 … 61.6 | model, in lock | met |
-| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.85 … 4.39 | 2.18 … 3.59 | 3.97 … 4.03 | model, in lock | met in the model; fails at tt, N = 8, with the ring's own gain (3.30 MHz, model rerun with the ring's gain), pending |
+| bandwidth (MHz) | 3.6 … 4.4 at tt | 3.85 … 4.39 | 2.18 … 3.59 | 3.97 … 4.03 | model, in lock | met in the model; fails at tt, N = 8, with the ring's own gain (3.30 MHz, model rerun), pending |
 | cold_lock (µs) | ≤ 20 | 6.0 | 8.7 | 5.8 | model with the logic | met |
 | random_jitter (ps rms) | ≤ 10 | 4.91 | 4.06 | 5.12 | model, estimate | met |
 | kv_fast_design (MHz/V) | 110 … 132 at tt | 103.3 | | | model bench | missed, pending |
