@@ -156,7 +156,7 @@ the figures of the whole bench, which you run outside sign-off with `make loop C
 
 Two commands set the project up and check it, and each builds and installs what it uses:
 
-    make          # the main job, about 7 CPU-min: the model bench at tt (every block simulated,
+    make          # the main job, about 12 CPU-min here: the model bench at tt (every block simulated,
                   # then the loop model), printing bandwidth, phase margin, cold lock and jitter
     make test     # everything: logic, model and layout built, unit tests, then both sign-off runs
 
